@@ -1,0 +1,241 @@
+"""Cell bench: level shifter on a line stage, reference buffer skew and the x9 combiner."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from shudlx import measure, spice  # noqa: E402
+
+T = 2.5e-9
+EDGE = 20e-12
+MAX_STEP = 1e-12
+DRIVE_OHMS = 300
+CLOCK_OHMS = 1e3
+PHASE_OHMS = 1e3
+LOGIC_LOAD = 3e-15
+SPINE_LOAD = 30e-15
+SETTLE = 3
+MEASURED = 3
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# edge pairing
+
+def _edges(name, edges):
+    try:
+        edges = np.asarray(edges, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} is not numeric") from None
+    if edges.ndim != 1 or edges.size == 0:
+        raise MeasurementError(f"{name} holds no edges")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasurementError(f"{name} is not a sorted list of edge times")
+    return edges
+
+
+def follow(launch, arrival):
+    """Time from each launch edge to the first arrival edge after it."""
+    launch, arrival = _edges("launch", launch), _edges("arrival", arrival)
+    if arrival[-1] <= launch[-1]:
+        raise MeasurementError("an arrival edge is missing after the last launch edge")
+    return arrival[np.searchsorted(arrival, launch, side="right")] - launch
+
+
+def nearest_skew(first, second):
+    """Worst |second - first| with each edge of first paired to the nearest edge of second."""
+    first, second = _edges("first", first), _edges("second", second)
+    index = np.searchsorted(second, first)
+    lower = second[np.clip(index - 1, 0, second.size - 1)]
+    upper = second[np.clip(index, 0, second.size - 1)]
+    return float(np.max(np.minimum(np.abs(first - lower), np.abs(upper - first))))
+
+
+def shifter_figures(input_rise, input_fall, tap_rise, tap_fall, timing_rise, timing_fall,
+                    tap_b_rise, tap_b_fall, period):
+    """Delays, duty error and tap skews of one level shifter, from the edges of one window.
+
+    The input edges are the crossings of in_p - in_n through zero. The duty
+    error is the high time of tap minus that of the input, in % of period.
+    """
+    rise = follow(input_rise, tap_rise)
+    fall = follow(input_fall, tap_fall)
+    input_high = follow(input_rise, input_fall)
+    tap_high = follow(tap_rise, tap_fall)
+    count = min(input_high.size, tap_high.size)
+    return {
+        "shifter_rise_ps": float(np.mean(rise)) * 1e12,
+        "shifter_fall_ps": float(np.mean(fall)) * 1e12,
+        "shifter_duty_error_pct": float(np.mean(tap_high[:count] - input_high[:count])) / period * 100,
+        "shifter_timing_skew_ps": max(nearest_skew(tap_rise, timing_rise),
+                                      nearest_skew(tap_fall, timing_fall)) * 1e12,
+        "shifter_complement_skew_ps": max(nearest_skew(tap_rise, tap_b_fall),
+                                          nearest_skew(tap_fall, tap_b_rise)) * 1e12,
+    }
+
+
+def half_period_deviation(edges):
+    """Worst |interval - mean| / mean in % over the intervals between successive edges."""
+    _, _, worst = measure.periods_stats(_edges("edges", edges))
+    return worst
+
+
+# decks
+
+def window(edges):
+    start = SETTLE * T
+    found = edges[(edges > start) & (edges <= start + MEASURED * T)]
+    if found.size == 0:
+        raise MeasurementError("no edges in the measured window")
+    return found
+
+
+def simulate(name, title, body, probes, header, netlist, workdir, includes=()):
+    stop = (SETTLE + MEASURED + 0.5) * T
+    control = "\n".join([
+        ".control",
+        f"tran {MAX_STEP} {stop} 0 {MAX_STEP}",
+        f"wrdata {name}.dat {' '.join(probes)}",
+        "let sim_end = time[length(time)-1]",
+        "print sim_end",
+        ".endc"])
+    deck = spice.deck_text(title, body + "\n" + control, header, netlist, includes)
+    spice.run(deck, name, workdir, stop_time=stop)
+    return spice.read_wrdata(Path(workdir) / f"{name}.dat", len(probes))
+
+
+def line_piece(vdd, input_p, input_n):
+    """Bias and three stages, band 1 at the preset, stage 0 driven from input_p and input_n."""
+    return f"""
+Vband0 band0 0 {vdd}
+Vband1 band1 0 0
+Vcntl vcntl 0 {vdd / 2}
+Xbias vcntl vbn vbp vdd 0 line_bias
+Xstage0 {input_p} {input_n} o0_p o0_n vbn vbp band0 band1 vdd 0 delay_stage
+Xstage1 o0_p o0_n o1_p o1_n vbn vbp band0 band1 vdd 0 delay_stage
+Xstage2 o1_p o1_n o2_p o2_n vbn vbp band0 band1 vdd 0 delay_stage
+"""
+
+
+def clock_sources(vdd):
+    return f"""
+Vvdd vdd 0 {vdd}
+Vdrive_p drive_p 0 pulse(0 {vdd} 0.2n {EDGE} {EDGE} {T / 2 - EDGE} {T})
+Vdrive_n drive_n 0 pulse({vdd} 0 0.2n {EDGE} {EDGE} {T / 2 - EDGE} {T})
+"""
+
+
+def run_shifter(vdd, header, netlist, workdir):
+    """Level shifter on stage 1, with an xor3 input on its combiner taps and a latch and buffer on timing."""
+    body = clock_sources(vdd) + f"""
+Rdrive_p drive_p ref_p {DRIVE_OHMS}
+Rdrive_n drive_n ref_n {DRIVE_OHMS}
+""" + line_piece(vdd, "ref_p", "ref_n") + f"""
+Vshift vdd_shift 0 {vdd}
+Xshift o1_p o1_n tap tap_b timing vdd_shift 0 level_shifter
+* b high and c low keep the xor3 in the states the combiner uses
+Xcombiner tap tap_b vdd 0 0 vdd x x_b vdd 0 xor3
+Xlatch timing 0 q vdd 0 sample_latch
+Xbuffer timing buffered vdd 0 clock_buffer
+"""
+    probes = ["v(o0_p,o0_n)", "v(o1_p,o1_n)", "v(tap)", "v(tap_b)", "v(timing)", "i(Vshift)"]
+    time, (stage0, stage1, tap, tap_b, timing, current) = simulate(
+        "shifter", "cell bench, level shifter", body, probes, header, netlist, workdir)
+
+    def edges(value, level, edge):
+        return window(measure.crossings(time, value, level, edge))
+
+    result = shifter_figures(edges(stage1, 0, "rise"), edges(stage1, 0, "fall"),
+                             edges(tap, vdd / 2, "rise"), edges(tap, vdd / 2, "fall"),
+                             edges(timing, vdd / 2, "rise"), edges(timing, vdd / 2, "fall"),
+                             edges(tap_b, vdd / 2, "rise"), edges(tap_b, vdd / 2, "fall"), T)
+    stage = follow(edges(stage0, 0, "rise"), edges(stage1, 0, "rise"))
+    result["stage_delay_ps"] = float(np.mean(stage)) * 1e12
+    start = SETTLE * T
+    result["shifter_power_uw"] = measure.mean_power(time, -current, vdd, start, start + MEASURED * T,
+                                                    period=T) * 1e6
+    return result
+
+
+def run_reference(vdd, header, netlist, workdir):
+    """Reference buffer from a CMOS clock through 1 kOhm, driving stage 0."""
+    body = clock_sources(vdd) + f"""
+Rclock drive_p ckref {CLOCK_OHMS}
+Vref vdd_ref 0 {vdd}
+Xref ckref ref_p ref_n ref_clk vdd_ref 0 reference_buffer
+Clogic ref_clk 0 {LOGIC_LOAD}
+""" + line_piece(vdd, "ref_p", "ref_n")
+    probes = ["v(ckref)", "v(ref_p)", "v(ref_n)", "v(ref_clk)", "i(Vref)"]
+    time, (ckref, ref_p, ref_n, ref_clk, current) = simulate(
+        "reference", "cell bench, reference buffer", body, probes, header, netlist, workdir)
+
+    def edges(value, edge):
+        return window(measure.crossings(time, value, vdd / 2, edge))
+
+    start = SETTLE * T
+    return {
+        "refbuf_skew_ps": max(nearest_skew(edges(ref_p, "rise"), edges(ref_n, "fall")),
+                              nearest_skew(edges(ref_n, "rise"), edges(ref_p, "fall"))) * 1e12,
+        "refbuf_delay_ps": float(np.mean(follow(edges(ckref, "rise"), edges(ref_p, "rise")))) * 1e12,
+        "refclk_delay_ps": float(np.mean(follow(edges(ckref, "rise"), edges(ref_clk, "rise")))) * 1e12,
+        "refbuf_power_uw": measure.mean_power(time, -current, vdd, start, start + MEASURED * T,
+                                              period=T) * 1e6,
+    }
+
+
+def run_combiner(vdd, header, netlist, workdir):
+    """Combiner from nine ideal phases through 1 kOhm, at 3.6 GHz into the two spines."""
+    lines = [f"Vcomb vdd_comb 0 {vdd}"]
+    ports = []
+    for phase in range(1, 10):
+        delay = 0.2e-9 + phase * T / 9
+        lines.append(f"Vphase{phase} drive{phase} 0 pulse(0 {vdd} {delay} {EDGE} {EDGE} {T / 2 - EDGE} {T})")
+        lines.append(f"Vphase{phase}_b drive{phase}_b 0 pulse({vdd} 0 {delay} {EDGE} {EDGE} {T / 2 - EDGE} {T})")
+        lines.append(f"Rphase{phase} drive{phase} t{phase} {PHASE_OHMS}")
+        lines.append(f"Rphase{phase}_b drive{phase}_b t{phase}_b {PHASE_OHMS}")
+        ports += [f"t{phase}", f"t{phase}_b"]
+    lines.append(f"Xcombiner {' '.join(ports)} clk9_p clk9_n vdd_comb 0 combiner")
+    lines.append(f"Cspine_p clk9_p 0 {{{SPINE_LOAD}*cscale}}")
+    lines.append(f"Cspine_n clk9_n 0 {{{SPINE_LOAD}*cscale}}")
+    probes = ["v(clk9_p)", "v(clk9_n)", "i(Vcomb)"]
+    time, (clk9_p, clk9_n, current) = simulate(
+        "combiner", "cell bench, combiner", "\n".join(lines), probes, header, netlist, workdir,
+        includes=("circuits/combiner.sp",))
+
+    rising = window(measure.crossings(time, clk9_p, vdd / 2, "rise"))
+    both = np.sort(np.concatenate([measure.crossings(time, clk9_p - clk9_n, 0, "rise"),
+                                   measure.crossings(time, clk9_p - clk9_n, 0, "fall")]))
+    start = SETTLE * T
+    return {
+        "combiner_period_dev_pct": half_period_deviation(rising),
+        "combiner_half_period_dev_pct": half_period_deviation(window(both)),
+        "combiner_period_ps": float(np.mean(np.diff(rising))) * 1e12,
+        "combiner_power_uw": measure.mean_power(time, -current, vdd, start, start + MEASURED * T,
+                                                period=T) * 1e6,
+    }
+
+
+def main():
+    header, netlist, workdir = spice.signoff_env()
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasurementError("SIGNOFF_VDD is unset or not a number") from None
+    result = {}
+    for run in (run_shifter, run_reference, run_combiner):
+        result.update(run(vdd, header, netlist, workdir))
+    for name, value in result.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, MeasurementError, ValueError) as error:
+        print(f"cell bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

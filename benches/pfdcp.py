@@ -1,0 +1,344 @@
+"""pfdcp bench: static phase offset of the detector and pump over the control window and mismatch seeds."""
+
+import math
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from shudlx import spice  # noqa: E402
+
+PS = 1e-12
+PERIOD = 2.5e-9
+EDGE = 20e-12
+SOURCE_OHMS = 1000
+MAX_STEP = 1.9e-12
+START = 1.0013e-9
+HOLD_CYCLES = 1
+OFFSETS = (-5 * PS, 0.0, 5 * PS)
+SEED_SPAN = 4 * PS
+SEGMENT_CYCLES = 2
+SKIP_CYCLES = 1
+SEEDS = 10
+SEED_BASE = 1000
+MISMATCH_CELLS = ("phase_detector", "charge_pump")
+WORKERS = 2
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+# window points
+
+def window_points(vdd):
+    return {"bottom": 0.15, "middle": vdd / 2, "top": vdd - 0.15}
+
+
+# mismatch
+
+def _logical_lines(text):
+    """Netlist lines with '+' continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def device_multiplier(line):
+    """The m of one instance line as a SPICE expression, '1' when absent."""
+    found = re.search(r"\bm\s*=\s*(\{[^}]*\}|[^\s{}]+)", line, re.IGNORECASE)
+    if not found:
+        return "1"
+    value = found.group(1).strip("{}").strip()
+    if not value:
+        raise MeasurementError(f"empty multiplier in: {line}")
+    return value
+
+
+def apply_mismatch(text, cells, sigma, seed):
+    """Give every N instance of the named subcircuits a seeded delvtrand of sigma/sqrt(m).
+
+    Returns the rewritten netlist and the number of devices that got a draw.
+    """
+    if not math.isfinite(sigma) or sigma < 0:
+        raise MeasurementError(f"sigma {sigma} is not a usable threshold spread")
+    rng = np.random.default_rng(seed)
+    wanted = {cell.lower() for cell in cells}
+    seen = set()
+    inside = None
+    count = 0
+    out = []
+    for line in _logical_lines(text):
+        words = line.split()
+        key = words[0].lower() if words else ""
+        if key == ".subckt":
+            if len(words) < 2:
+                raise MeasurementError("a .subckt line without a name")
+            inside = words[1].lower()
+            seen.add(inside)
+        elif key == ".ends":
+            inside = None
+        elif inside in wanted and key.startswith("n"):
+            if "delvtrand" in line.lower():
+                raise MeasurementError(f"instance already has a threshold shift: {line}")
+            multiplier = device_multiplier(line)
+            draw = float(rng.standard_normal()) * sigma
+            line = f"{line} delvtrand={{{draw:.6e}/sqrt({multiplier})}}"
+            count += 1
+        out.append(line)
+    missing = wanted - seen
+    if missing:
+        raise MeasurementError(f"no subcircuit {', '.join(sorted(missing))} in the netlist")
+    if count == 0:
+        raise MeasurementError("no devices to give a threshold shift")
+    return "\n".join(out) + "\n", count
+
+
+# measurements
+
+def segment_drifts(samples, offsets, cycles, skip):
+    """vcntl drift per cycle in each offset segment, from a line fit over its settled cycles.
+
+    samples holds vcntl read once a cycle: sample 0 before the first measured cycle, then one
+    after each cycle, segment by segment.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if len(offsets) == 0 or cycles - skip < 1 or skip < 0:
+        raise MeasurementError("segments too short to fit a drift")
+    if samples.ndim != 1 or len(samples) != len(offsets) * cycles + 1:
+        raise MeasurementError(f"expected {len(offsets) * cycles + 1} vcntl samples, got {samples.shape}")
+    if not np.all(np.isfinite(samples)):
+        raise MeasurementError("vcntl samples that are not numbers")
+    drifts = []
+    for index in range(len(offsets)):
+        first = index * cycles + skip
+        points = samples[first:(index + 1) * cycles + 1]
+        slope = np.polyfit(np.arange(len(points)), points, 1)[0]
+        drifts.append(float(slope))
+    return drifts
+
+
+def zero_offset(offsets, drifts):
+    """Offset at which the drift crosses zero, interpolated between the two offsets around it.
+
+    The drift is piecewise linear with a knee near zero offset, where up and down swap the
+    role of the wider pulse, so the crossing is taken between neighbours. Outside the measured
+    range the nearest end pair is extended. fb later than ref widens up, so the drift must rise
+    with the offset, and a flat or falling pair means a swapped edge or a dead pump.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    drifts = np.asarray(drifts, dtype=float)
+    if offsets.shape != drifts.shape or offsets.ndim != 1 or len(offsets) < 2:
+        raise MeasurementError("need at least two offsets with one drift each")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(drifts))):
+        raise MeasurementError("offsets or drifts that are not numbers")
+    order = np.argsort(offsets)
+    offsets, drifts = offsets[order], drifts[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasurementError("repeated offsets")
+    if np.any(np.diff(drifts) <= 0):
+        raise MeasurementError("drift does not rise with the fb delay")
+    index = int(np.searchsorted(drifts, 0.0))
+    index = min(max(index, 1), len(offsets) - 1)
+    x0, x1 = offsets[index - 1], offsets[index]
+    y0, y1 = drifts[index - 1], drifts[index]
+    return float(x0 - y0 * (x1 - x0) / (y1 - y0))
+
+
+def worst_offset(values):
+    """Largest magnitude of a set of offsets, with its sign."""
+    values = list(values)
+    if not values:
+        raise MeasurementError("no offsets to take the worst of")
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+        raise MeasurementError("an offset that is not a number")
+    return max(values, key=abs)
+
+
+def overlap_time(time, up, down, vdd, start, stop, step=0.05 * PS):
+    """Time within [start, stop] for which up and down are both above vdd/2."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasurementError("overlap window is outside the run")
+    grid = np.arange(start, stop, step)
+    both = (np.interp(grid, time, up) > vdd / 2) & (np.interp(grid, time, down) > vdd / 2)
+    return np.count_nonzero(both) * step
+
+
+# deck
+# vcntl is held at the window point through the first cycle, then left on the loop capacitor while
+# fb steps through the offsets. The offset at which vcntl stops drifting is the static offset.
+
+def clock_points(offsets):
+    """PWL points of ref and fb, fb moved by each offset for SEGMENT_CYCLES cycles after the hold."""
+    delays = [offsets[0]] * HOLD_CYCLES
+    for offset in offsets:
+        delays += [offset] * SEGMENT_CYCLES
+    ref, fb = [(0.0, 0)], [(0.0, 0)]
+    for n, delay in enumerate(delays):
+        for points, shift in ((ref, 0.0), (fb, delay)):
+            rise = START + n * PERIOD + shift
+            fall = rise + PERIOD / 2
+            points += [(rise - EDGE / 2, 0), (rise + EDGE / 2, 1), (fall - EDGE / 2, 1), (fall + EDGE / 2, 0)]
+    return ref, fb, START + len(delays) * PERIOD
+
+
+def pwl_source(name, node, points):
+    words = [f"{t:.6e} {'{vdd}' if level else '0'}" for t, level in points]
+    lines = [f"V{name} {node} 0 PWL("]
+    for i in range(0, len(words), 6):
+        lines.append("+ " + " ".join(words[i:i + 6]))
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+def sample_times(offsets):
+    """vcntl read half a period after each ref edge, from the last hold cycle on."""
+    first = HOLD_CYCLES - 1
+    count = len(offsets) * SEGMENT_CYCLES + 1
+    return [START + (first + k) * PERIOD + PERIOD / 2 for k in range(count)]
+
+
+def deck_body(point, offsets, data_file):
+    ref, fb, stop = clock_points(offsets)
+    release = START + (HOLD_CYCLES - 1) * PERIOD + PERIOD / 4
+    lines = [
+        "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+        pwl_source("ref", "ref_source", ref), pwl_source("fb", "fb_source", fb),
+        f"Rref ref_source ref {SOURCE_OHMS}", f"Rfb fb_source fb {SOURCE_OHMS}",
+        "* phase 0 drives the sampling clock buffer, phase 9 its dummy and the input stage of latch 9",
+        "Xref_load ref ref_load vdd vss clock_buffer",
+        "Xfb_load fb fb_load vdd vss clock_buffer",
+        "Nfb_latch_p fb_latch fb vdd vdd pmos_lvt nfin=2 l=20n",
+        "Nfb_latch_n fb_latch fb vss vss nmos_lvt nfin=2 l=20n",
+        "Cfb_latch fb_latch vss {wire_cap}",
+        "* arm rises after the operating point, so the detector starts from reset",
+        f"Varm arm 0 PWL(0 0 {START / 2:.6e} 0 {START / 2 + EDGE:.6e} {{vdd}})",
+        "Vover over 0 0", "Vunder under 0 0", "Vpreset preset 0 0",
+        "Xdetector ref fb arm over under up up_b down down_b vdd vss phase_detector",
+        "Xbias ibias vdd vss ptat_bias",
+        "Xpump up up_b down down_b ibias vdd vdd vcntl vdd vss charge_pump",
+        "Xfilter vcntl preset vdd vss loop_filter",
+        "* vcntl held at the window point until the pump has settled",
+        f"Vhold hold 0 {point:.6f}",
+        f"Vrelease release 0 PWL(0 1 {release:.6e} 1 {release + 10 * PS:.6e} 0)",
+        "* a 10 ohm hold, exactly zero once released",
+        "Bhold hold vcntl I = v(release) * 0.1 * (v(hold) - v(vcntl))",
+        f".tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}",
+        ".control", "run",
+        f"wrdata {data_file} v(vcntl) v(up) v(down)",
+        "let sim_end = time[length(time)-1]", "print sim_end", ".endc",
+    ]
+    return "\n".join(lines), stop
+
+
+def load_run(path, stop):
+    try:
+        time, values = spice.read_wrdata(path, 3)
+    except ValueError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    if len(time) < 2 or np.any(np.diff(time) < 0) or time[-1] < stop * (1 - 1e-6):
+        raise MeasurementError(f"{path}: time does not run from 0 to {stop:.4e} s")
+    if not all(np.all(np.isfinite(v)) for v in values):
+        raise MeasurementError(f"{path}: values that are not numbers")
+    return time, values
+
+
+def measure_run(name, point, header, netlist, workdir, vdd, offsets):
+    """Zero-drift offset and the overlap at one window point for one netlist."""
+    data = f"{name}.dat"
+    body, stop = deck_body(point, offsets, data)
+    deck = spice.deck_text(f"pfdcp bench, {name}", body, header, netlist)
+    spice.run(deck, name, workdir, stop_time=stop)
+    time, (vcntl, up, down) = load_run(Path(workdir) / data, stop)
+    samples = np.interp(sample_times(offsets), time, vcntl)
+    drifts = segment_drifts(samples, offsets, SEGMENT_CYCLES, SKIP_CYCLES)
+    centre = int(np.argmin(np.abs(offsets)))
+    cycle = START + (HOLD_CYCLES + (centre + 1) * SEGMENT_CYCLES - 1) * PERIOD
+    overlap = overlap_time(time, up, down, vdd, cycle - PERIOD / 4, cycle + PERIOD / 4)
+    return {"offset": zero_offset(offsets, drifts), "drifts": drifts, "overlap": overlap,
+            "vcntl": float(samples[-1])}
+
+
+# signoff
+
+def corner_number(name, header, param):
+    """A corner figure from the environment, else from the header's .param line."""
+    value = os.environ.get(name)
+    if value is None:
+        for line in Path(header).read_text().splitlines():
+            words = line.split()
+            if len(words) >= 2 and words[0].lower() == ".param":
+                for word in words[1:]:
+                    if word.lower().startswith(param + "="):
+                        value = word.split("=", 1)[1]
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} is unset or not a number") from None
+    if not math.isfinite(number) or number < 0:
+        raise MeasurementError(f"{name} = {value} is not usable")
+    return number
+
+
+def main():
+    header, netlist, workdir = spice.signoff_env()
+    workdir = Path(workdir)
+    vdd = corner_number("SIGNOFF_VDD", header, "vdd")
+    sigma = corner_number("SIGNOFF_SIGMA_VT", header, "sigma_vt")
+    try:
+        seeds = int(os.environ.get("PFDCP_SEEDS", SEEDS))
+    except ValueError:
+        raise MeasurementError("PFDCP_SEEDS is not a whole number") from None
+    if seeds < 0:
+        raise MeasurementError("PFDCP_SEEDS is negative")
+    points = window_points(vdd)
+    text = netlist.read_text()
+    workdir.mkdir(parents=True, exist_ok=True)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {where: pool.submit(measure_run, f"{where}_nominal", point, header, netlist, workdir, vdd, OFFSETS)
+                   for where, point in points.items()}
+        nominal = {where: future.result() for where, future in futures.items()}
+
+        # Each seed brackets the nominal zero at its window point, so two offsets do.
+        futures = []
+        for seed in range(SEED_BASE, SEED_BASE + seeds):
+            rewritten, _ = apply_mismatch(text, MISMATCH_CELLS, sigma, seed)
+            path = workdir / f"cells_seed{seed}.spice"
+            path.write_text(rewritten)
+            for where, point in points.items():
+                centre = round(nominal[where]["offset"] / (0.1 * PS)) * 0.1 * PS
+                offsets = (centre - SEED_SPAN, centre + SEED_SPAN)
+                futures.append(pool.submit(measure_run, f"{where}_seed{seed}", point, header, path, workdir, vdd,
+                                           offsets))
+        results = [future.result() for future in futures]
+
+    for index, seed in enumerate(range(SEED_BASE, SEED_BASE + seeds)):
+        found = results[index * len(points):(index + 1) * len(points)]
+        print(f"seed {seed}: " + ", ".join(f"{where} {r['offset'] / PS:.3f} ps" for where, r in zip(points, found)))
+
+    for where, r in nominal.items():
+        drifts = " ".join(f"{d * 1e6:.2f}" for d in r["drifts"])
+        print(f"{where}: offset {r['offset'] / PS:.3f} ps, drift {drifts} uV/cycle, vcntl {r['vcntl']:.4f} V")
+    offsets = [r["offset"] for r in list(nominal.values()) + results]
+    print(f"offset_nominal_mid_ps = {nominal['middle']['offset'] / PS:.3f}")
+    print(f"offset_nominal_ps = {abs(worst_offset([r['offset'] for r in nominal.values()])) / PS:.3f}")
+    print(f"offset_ps = {abs(worst_offset(offsets)) / PS:.3f}")
+    print(f"seeds = {seeds}")
+    print(f"overlap_ps = {max(r['overlap'] for r in nominal.values()) / PS:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, MeasurementError) as error:
+        print(f"pfdcp bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,43 @@
+* delay_stage: differential stage with replica-biased symmetric load and switched band load
+.subckt delay_stage in_p in_n out_p out_n vbn vbp band0 band1 vdd vss
+
+* input pair: about 2 uA a fin at the preset, weak inversion, so a 0.3 V swing switches it fully
+Npair_p out_n in_p tail vss nmos_lvt nfin=1 l=60n m=16
+Npair_n out_p in_n tail vss nmos_lvt nfin=1 l=60n m=16
+
+* tail: copy of the bias diode, 80 nm for flicker noise and output resistance
+Ntail tail vbn vss vss nmos_lvt nfin=2 l=80n m=16
+
+* symmetric load: two equal halves, each with half the tail current at the low level
+* rvt with 80 fins keeps both halves in weak inversion (0.3 V at 16 uA), so the vbp half acts as a
+* current source and the diode as a sharp clamp. Edges then slew and settle within about 2.5 stage delays.
+Ndiode_p out_p out_p vdd vdd pmos_rvt nfin=5 l=60n m=16
+Ndiode_n out_n out_n vdd vdd pmos_rvt nfin=5 l=60n m=16
+Nload_p out_p vbp vdd vdd pmos_rvt nfin=5 l=60n m=16
+Nload_n out_n vbp vdd vdd pmos_rvt nfin=5 l=60n m=16
+
+* base load: about 17 fF of inverted gate, which sets band 0
+* A gate capacitance rather than a capacitor, so the load follows the process (about 20% lower at ss) and not cscale.
+Nbase_p vss out_p vss vss nmos_lvt nfin=5 l=100n m=16
+Nbase_n vss out_n vss vss nmos_lvt nfin=5 l=100n m=16
+
+* band load: gate capacitance grounded through a switch on the band bit (bit 0 about 12 fF, bit 1 about 22 fF)
+* With the bit low the switch is off and the capacitance floats in series with its own small parasitics.
+* The 16-fin switches are about 0.5 kOhm, under 10 ps against their capacitance.
+Ncap0_p sw0_p out_p sw0_p vss nmos_lvt nfin=3 l=115n m=16
+Ncap0_n sw0_n out_n sw0_n vss nmos_lvt nfin=3 l=115n m=16
+Nsw0_p sw0_p band0 vss vss nmos_lvt nfin=1 l=20n m=16
+Nsw0_n sw0_n band0 vss vss nmos_lvt nfin=1 l=20n m=16
+Ncap1_p sw1_p out_p sw1_p vss nmos_lvt nfin=7 l=92n m=16
+Ncap1_n sw1_n out_n sw1_n vss nmos_lvt nfin=7 l=92n m=16
+Nsw1_p sw1_p band1 vss vss nmos_lvt nfin=1 l=20n m=16
+Nsw1_n sw1_n band1 vss vss nmos_lvt nfin=1 l=20n m=16
+
+Ctail tail vss {wire_cap}
+Cout_p out_p vss {wire_cap}
+Cout_n out_n vss {wire_cap}
+Csw0_p sw0_p vss {wire_cap}
+Csw0_n sw0_n vss {wire_cap}
+Csw1_p sw1_p vss {wire_cap}
+Csw1_n sw1_n vss {wire_cap}
+.ends delay_stage

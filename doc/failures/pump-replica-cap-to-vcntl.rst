@@ -1,0 +1,13 @@
+Pump replica compensation tied to vcntl
+=======================================
+
+The first closed transistor loop at tt (loop bench, 44 cycles) never locked. vcntl climbed by about
+11 mV a cycle while the detector pumped down, ran through the top of the control window and reached
+vdd, and the under flag then held.
+A bench with the pump, filter and line bias alone, both switches off and vcntl on the loop capacitor,
+showed the pump driving current into vcntl that grew from 0.07 uA to 1.8 uA in 30 ns.
+The 2.5 pF compensation capacitor of the replica loop ran from the replica node to vcntl. The replica
+loop moves that node to follow vcntl, so the capacitor fed each move back into vcntl, a positive loop
+through the 1 pF loop capacitor.
+The capacitor now goes from the replica node to ground. With it there, the same bench holds vcntl
+within 0.1 mV over 60 ns.

@@ -1,0 +1,1 @@
+"""Measurement and simulation helpers of the shudlx benches."""

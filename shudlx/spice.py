@@ -1,0 +1,101 @@
+"""Run ngspice decks for the command benches, with the signoff header and cells."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi {osdi}
+"""
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def signoff_env():
+    """Header, netlist and work folder of a signoff command bench."""
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        workdir = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        raise SimulationError(f"not run by signoff: {missing} is unset") from None
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimulationError(f"missing {path}")
+    return header, netlist, workdir
+
+
+def write_spiceinit(workdir):
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+    if not osdi.is_file():
+        raise SimulationError(f"missing {osdi}")
+    (Path(workdir) / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
+
+
+def deck_text(title, body, header, netlist, includes=()):
+    """A deck with the corner header, the listed cells and our own assemblies."""
+    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / name}" for name in includes]
+    return "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
+
+
+def run(deck, name, workdir, stop_time=None, timeout=None):
+    """Run one deck in workdir and return its log text.
+
+    stop_time is the end of the transient. ngspice can abort a transient
+    with a small time step and still exit 0, so the run must print
+    'sim_end = <time>' from its control block and reach stop_time.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(workdir)
+    deck_path = workdir / f"{name}.sp"
+    deck_path.write_text(deck)
+    log_path = workdir / f"{name}.log"
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log,
+                                stderr=subprocess.STDOUT, timeout=timeout)
+    text = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log_path}")
+    for pattern in (r"^\s*Error", r"simulation\(s\) aborted", r"Timestep too small",
+                    r"doAnalyses: .*", r"run simulation\(s\) aborted"):
+        found = re.search(pattern, text, re.MULTILINE)
+        if found:
+            raise SimulationError(f"{name}: '{found.group(0).strip()}' in {log_path}")
+    if stop_time is not None:
+        end = re.findall(r"^sim_end\s*=\s*(\S+)", text, re.MULTILINE)
+        if not end:
+            raise SimulationError(f"{name}: no sim_end line in {log_path}")
+        if float(end[-1]) < stop_time * (1 - 1e-6):
+            raise SimulationError(f"{name}: stopped at {end[-1]} s before {stop_time} s")
+    return text
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file of `columns` vectors into (time, [values...])."""
+    import numpy as np
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing {path}")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * columns:
+        raise SimulationError(f"{path}: expected {2 * columns} columns, got shape {data.shape}")
+    time = data[:, 0]
+    return time, [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def measures(text):
+    """Every 'name = value' line of a log, last value of a name kept."""
+    found = {}
+    for match in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE):
+        found[match.group(1).lower()] = float(match.group(2))
+    return found

@@ -1,0 +1,227 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import decode
+from benches.decode import Cycle, MeasurementError
+from shudlx import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+PS = 1e-12
+NS = 1e-9
+VDD = 0.7
+
+
+def pulses(edges, stop=6 * NS, step=0.5 * PS, ramp=10 * PS):
+    """A wave sampled every step, rising at each (start) and falling at each (end) of edges."""
+    time = np.arange(0, stop, step)
+    wave = np.zeros_like(time)
+    for start, end in edges:
+        rise = np.clip((time - start) / ramp + 0.5, 0, 1)
+        fall = np.clip((time - end) / ramp + 0.5, 0, 1)
+        wave += VDD * (rise - fall)
+    return time, wave
+
+
+def flags(over, under, enable=True, preset=False, delay=None):
+    return decode.decode_step(over, under, decode.sampled_phases(delay), enable, preset)
+
+
+# decode table
+
+def test_sampled_phases_known_patterns():
+    assert decode.sampled_phases(1.0)[:8] == [False] * 4 + [True] * 4
+    assert decode.sampled_phases(2.0)[:8] == [False, False, True, True, False, False, True, True]
+    assert decode.sampled_phases(0.7)[:8] == [False] * 6 + [True] * 2
+
+
+@pytest.mark.parametrize("below, above, flag", [(1.48, 1.52, 0), (0.77, 0.73, 1)])
+def test_set_thresholds(below, above, flag):
+    assert not any(flags(False, False, delay=below)[:2])
+    assert flags(False, False, delay=above)[flag]
+
+
+def test_release_threshold_clears_each_flag_on_its_side():
+    assert flags(True, False, delay=1.266)[:2] == (False, False)
+    assert flags(True, False, delay=1.306)[:2] == (True, False)
+    assert flags(False, True, delay=1.306)[:2] == (False, False)
+    assert flags(False, True, delay=1.266)[:2] == (False, True)
+
+
+def test_flags_are_exclusive():
+    assert flags(False, True, delay=1.52) == (True, False, False)
+    assert flags(True, False, delay=0.73) == (False, True, False)
+
+
+def test_enable_and_preset_clear_everything():
+    assert flags(True, False, enable=False, delay=1.52) == (False, False, True)
+    assert flags(True, False, preset=True, delay=1.52) == (False, False, False)
+    assert flags(False, False, delay=1.0) == (False, False, True)
+
+
+def test_expected_states_follow_history_and_late_preset():
+    cycles = [Cycle(1.4), Cycle(1.52), Cycle(1.4), Cycle(1.4, preset_late=True), Cycle(1.4)]
+    assert decode.expected_states(cycles) == [(False, False, True), (True, False, False),
+                                              (True, False, False), (False, False, False),
+                                              (False, False, True)]
+
+
+# sources
+
+@pytest.mark.parametrize("k", [1, 3, 6, 9])
+def test_phase_sources_sample_as_the_table(k):
+    cycles = [Cycle(d) for d in (1.48, 0.73, 8.02, 1.306, 3.98, 1.35, 0.8)]
+    stop = decode.START + len(cycles) * decode.T
+    high, edges = decode.phase_edges(decode.phase_offsets(cycles, k), stop)
+    points = decode.pwl(high, edges)
+    times = np.array([p[0] for p in points])
+    levels = np.array([float(p[1]) for p in points])
+    assert np.all(np.diff(times) > 0)
+    assert np.all(np.diff([t for t, _ in edges]) > 0.2 * decode.T)
+    for n, cycle in enumerate(cycles):
+        at = decode.START + n * decode.T
+        assert (np.interp(at, times, levels) > 0.5) == decode.sampled_phases(cycle.delay)[k - 1]
+
+
+def test_phase_zero_rises_on_the_sampling_edge():
+    cycles = [Cycle(1.0)] * 3
+    high, edges = decode.phase_edges(decode.phase_offsets(cycles, 0), decode.START + 3 * decode.T)
+    assert not high
+    rising = [t for t, r in edges if r]
+    assert rising[:3] == pytest.approx([decode.START + n * decode.T for n in range(3)], abs=0.01 * PS)
+
+
+# measurements
+
+def test_level_at_reads_rails_and_rejects_mid_level():
+    time = np.array([0.0, 1.0, 2.0])
+    assert decode.level_at(time, np.array([0.0, 0.7, 0.7]), 1.5, VDD) is True
+    assert decode.level_at(time, np.array([0.7, 0.0, 0.0]), 1.5, VDD) is False
+    assert decode.level_at(time, np.array([0.0, 0.35, 0.35]), 1.5, VDD) is None
+    with pytest.raises(MeasurementError):
+        decode.level_at(time, np.array([0.0, 0.7, 0.7]), 3.0, VDD)
+    with pytest.raises(MeasurementError):
+        decode.level_at(time, np.array([0.0, np.nan, 0.7]), 1.0, VDD)
+
+
+def test_wrong_decisions_count():
+    cycles = [Cycle(1.0), Cycle(1.0), Cycle(1.0), Cycle(1.0, check=False), Cycle(1.5, over_free=True)]
+    wanted = [(False, False, True), (True, False, False), (False, True, False), (False, False, True),
+              (True, False, False)]
+    seen = [(False, False, True), (True, True, False), (None, True, False), (True, True, True),
+            (False, False, True)]
+    assert decode.count_wrong(cycles, seen, wanted) == 2
+    assert decode.count_wrong(cycles, wanted, wanted) == 0
+    assert decode.wrong_decision((True, True, False), (True, True, False))
+    assert decode.wrong_decision((False, True, False), (True, False, False))
+    assert decode.wrong_decision((False, True, False), (False, False, True), over_free=True)
+    with pytest.raises(MeasurementError):
+        decode.count_wrong(cycles[:2], seen, wanted)
+
+
+def test_first_pulse_up_and_down():
+    time, arm = pulses([(1 * NS, 9 * NS)])
+    _, up = pulses([(2.0 * NS, 2.4 * NS)])
+    _, down = pulses([(2.3 * NS, 2.4 * NS)])
+    assert decode.first_pulse(time, up, down, arm, VDD, 0, 5 * NS) == "up"
+    assert decode.first_pulse(time, down, up, arm, VDD, 0, 5 * NS) == "down"
+
+
+def test_first_pulse_skips_a_pulse_ending_at_arming():
+    time, arm = pulses([(1 * NS, 9 * NS)])
+    _, up = pulses([(0.5 * NS, 1.01 * NS), (3 * NS, 3.1 * NS)])
+    _, down = pulses([(2 * NS, 2.1 * NS)])
+    assert decode.first_pulse(time, up, down, arm, VDD, 0, 5 * NS) == "down"
+
+
+def test_first_pulse_fails_without_arming_or_pulse():
+    time, arm = pulses([(1 * NS, 9 * NS)])
+    _, quiet = pulses([])
+    _, up = pulses([(2 * NS, 2.1 * NS)])
+    with pytest.raises(MeasurementError):
+        decode.first_pulse(time, up, quiet, quiet, VDD, 0, 5 * NS)
+    with pytest.raises(MeasurementError):
+        decode.first_pulse(time, quiet, quiet, arm, VDD, 0, 5 * NS)
+
+
+def test_overlap_known_answer_in_both_orders():
+    time, up = pulses([(1.000 * NS, 1.030 * NS)])
+    _, down = pulses([(1.010 * NS, 1.030 * NS)])
+    assert decode.overlap(time, up, down, VDD, 0.9 * NS, 1.2 * NS) == pytest.approx(20 * PS, abs=0.3 * PS)
+    assert decode.overlap(time, down, up, VDD, 0.9 * NS, 1.2 * NS) == pytest.approx(20 * PS, abs=0.3 * PS)
+    _, apart = pulses([(1.1 * NS, 1.15 * NS)])
+    assert decode.overlap(time, up, apart, VDD, 0.9 * NS, 1.2 * NS) == 0
+    assert decode.high_time(time, up, VDD, 0.9 * NS, 1.2 * NS) == pytest.approx(30 * PS, abs=0.3 * PS)
+    with pytest.raises(MeasurementError):
+        decode.overlap(time, up, down, VDD, 0.9 * NS, 7 * NS)
+
+
+@pytest.mark.parametrize("lag", [3 * PS, -3 * PS])
+def test_complement_skew_either_way(lag):
+    time, up = pulses([(1 * NS, 1.05 * NS)])
+    _, low = pulses([(0, 1 * NS + lag), (1.05 * NS + lag, 9 * NS)])
+    assert decode.complement_skew(time, up, low, VDD, 0.9 * NS, 1.2 * NS) == pytest.approx(3 * PS, abs=0.2 * PS)
+
+
+def test_complement_skew_fails_without_edges():
+    time, up = pulses([(1 * NS, 1.05 * NS)])
+    _, quiet = pulses([])
+    with pytest.raises(MeasurementError):
+        decode.complement_skew(time, up, quiet, VDD, 0.9 * NS, 1.2 * NS)
+    with pytest.raises(MeasurementError):
+        decode.complement_skew(time, quiet, quiet, VDD, 0.9 * NS, 1.2 * NS)
+
+
+# inputs
+
+def write_waves(path, time, columns):
+    rows = [np.column_stack([time, c]) for c in columns]
+    np.savetxt(path, np.hstack(rows))
+
+
+def test_load_waves_reads_a_good_file(tmp_path):
+    time = np.linspace(0, 1 * NS, 11)
+    path = tmp_path / "run.dat"
+    write_waves(path, time, [time * k for k in range(len(decode.SIGNALS))])
+    read_time, waves = decode.load_waves(path, 1 * NS)
+    assert set(waves) == set(decode.SIGNALS)
+    assert waves["arm"][-1] == pytest.approx(2 * NS)
+
+
+def test_load_waves_rejects_bad_files(tmp_path):
+    time = np.linspace(0, 1 * NS, 11)
+    short = tmp_path / "short.dat"
+    write_waves(short, time, [time] * len(decode.SIGNALS))
+    with pytest.raises(MeasurementError):
+        decode.load_waves(short, 2 * NS)
+    narrow = tmp_path / "narrow.dat"
+    write_waves(narrow, time, [time] * 3)
+    with pytest.raises(spice.SimulationError):
+        decode.load_waves(narrow, 1 * NS)
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("0 0.1 x\nnot a number\n")
+    with pytest.raises(MeasurementError):
+        decode.load_waves(garbled, 1 * NS)
+    with pytest.raises(spice.SimulationError):
+        decode.load_waves(tmp_path / "missing.dat", 1 * NS)
+
+
+def test_header_vdd(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.temp 110\n.param vdd=0.665\n")
+    assert decode.header_vdd(header) == pytest.approx(0.665)
+    header.write_text("* ss\n.temp 110\n")
+    with pytest.raises(MeasurementError):
+        decode.header_vdd(header)
+
+
+def test_bench_fails_outside_signoff():
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "decode.py")], env=env,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "wrong_decisions" not in result.stdout
