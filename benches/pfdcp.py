@@ -16,6 +16,8 @@ PS = 1e-12
 PERIOD = 2.5e-9
 EDGE = 20e-12
 SOURCE_OHMS = 1000
+# With a 2 ps step and edges on round times the transient aborted at a ref edge (time step too
+# small), so the step and the first edge are kept off that grid.
 MAX_STEP = 1.9e-12
 START = 1.0013e-9
 HOLD_CYCLES = 1
@@ -23,6 +25,7 @@ OFFSETS = (-5 * PS, 0.0, 5 * PS)
 SEED_SPAN = 4 * PS
 SEGMENT_CYCLES = 2
 SKIP_CYCLES = 1
+# ten seeds keep a corner near 5 minutes on two processes
 SEEDS = 10
 SEED_BASE = 1000
 MISMATCH_CELLS = ("phase_detector", "charge_pump")

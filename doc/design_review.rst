@@ -69,8 +69,8 @@ First review
      - period_deviation, static_phase_error_mismatch
      - Multiplier m of 16 or more on matched devices of the line, shifters and pump; resistor
        degeneration in the pump; overlap at most 30 ps.
-     - Built into the circuits. mismatch and pfdcp benches and the expansion check not built yet
-       (pending).
+     - pfdcp bench (detector and pump, 10 seeds a corner, window bottom, middle and top). The
+       mismatch bench and the expansion check are not built yet (pending).
    * - R9
      - Phase 0 carries the sampler and detector load, about 8 ps of static error at ss.
      - static_phase_error, period_deviation

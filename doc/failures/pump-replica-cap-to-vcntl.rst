@@ -9,5 +9,6 @@ showed the pump driving current into vcntl that grew from 0.07 uA to 1.8 uA in 3
 The 2.5 pF compensation capacitor of the replica loop ran from the replica node to vcntl. The replica
 loop moves that node to follow vcntl, so the capacitor fed each move back into vcntl, a positive loop
 through the 1 pF loop capacitor.
-The capacitor now goes from the replica node to ground. With it there, the same bench holds vcntl
-within 0.1 mV over 60 ns.
+The capacitor was moved to ground, and the same bench then held vcntl within 0.1 mV over 60 ns.
+To ground it slewed too slowly behind an override ramp (see the note on the replica's slew), so it
+now goes to the dump node, the follower's copy of vcntl, which closes no loop through the filter.

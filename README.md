@@ -26,7 +26,32 @@ ckref -> reference_buffer -+-> ref_clk (logic clock)
    combiner taps 1..9 -> xor3 x3 (1/4/7, 2/5/8, 3/6/9) -> xor3 -> clock_buffer x2 -> clk9_p, clk9_n
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below is from the schematic (no layout is drawn), simulated in ngspice with the ASAP7
+BSIM-CMG models, 0.15 fF on every local net, and the run named beside it. tt is 0.7 V and 25 C, ss
+0.665 V and 110 C, ff 0.735 V and -10 C. The specification's rows that are not met, and the parts not
+built yet, are listed in signoff/pending.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Closed loop locks from 1.7T, self-correcting mode | yes, cycle 13 (5 cycles of over) | locks | loop bench, tt |
+| Static phase error of phase 9 | 4.4 ps | 10 ps | loop bench, tt, fitted to the settling tail |
+| Power at 3.6 GHz, buffers and 30 fF spines included | 1.38 mW | 12 mW | loop bench, tt |
+| Override step per cycle | 0.10T to 0.12T | 0.03T to 0.12T | loop bench, tt |
+| Shortest line delay (band 0, window top) | 0.79 to 0.85 ns | 2.0 ns or less | line bench, tt, ss, ff |
+| Longest line delay (band 3, window bottom) | stalls at tt and ff, 4.33 ns at ss | 3.125 ns or more | line bench |
+| Band 0 and band 3 at the preset | 1.80 and 4.30 ns | 2.14 ns or less, 2.95 ns or more | line bench, tt |
+| D(preset) / D(window top), worst band | 1.76 | 1.24 or more | line bench, ss |
+| Wrong flag decisions, arming errors | 0 of 71, 0 of 5 | 0 | decode bench, tt, ss, ff |
+| Detector up/down overlap | 19 ps (25 ps at ss) | 30 ps | decode bench |
+| Pump up/down mismatch over the window | 0.11% (0.58% at ss) | 5% | pump deck, tt |
+| Level shifter duty error | 0.02% of T (0.10% at ss) | 0.5% | cells bench, tt |
+| Reference buffer skew | 1.5 ps | 3 ps | cells bench, tt |
+
+The lock transient of the loop bench at tt, drawn by scripts/plot_lock.py from the bench's lock.csv:
+
+![lock transient](doc/lock_transient.png)
 
 ## Running it
 
