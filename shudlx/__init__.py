@@ -1,1 +1,1 @@
-"""Measurement and simulation helpers of the shudlx benches."""
+"""Simulation and measurement code of the shudlx benches."""

@@ -38,6 +38,7 @@ built yet, are listed in signoff/pending.
 | Closed loop locks from 1.7T, self-correcting mode | yes, cycle 13 (5 cycles of over) | locks | loop bench, tt |
 | Static phase error of phase 9 | 4.4 ps | 10 ps | loop bench, tt, fitted to the settling tail |
 | Power at 3.6 GHz, buffers and 30 fF spines included | 1.38 mW | 12 mW | loop bench, tt |
+| Detector and pump offset, worst of 10 seeds and the window | 5.0 ps (nominal 0.9 to 2.8 ps) | 10 ps | pfdcp bench, ss (nominal: tt, ss, ff) |
 | Override step per cycle | 0.10T to 0.12T | 0.03T to 0.12T | loop bench, tt |
 | Shortest line delay (band 0, window top) | 0.79 to 0.85 ns | 2.0 ns or less | line bench, tt, ss, ff |
 | Longest line delay (band 3, window bottom) | stalls at tt and ff, 4.33 ns at ss | 3.125 ns or more | line bench |
