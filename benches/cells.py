@@ -47,15 +47,6 @@ def follow(launch, arrival):
     return arrival[np.searchsorted(arrival, launch, side="right")] - launch
 
 
-def nearest_skew(first, second):
-    """Worst |second - first| with each edge of first paired to the nearest edge of second."""
-    first, second = _edges("first", first), _edges("second", second)
-    index = np.searchsorted(second, first)
-    lower = second[np.clip(index - 1, 0, second.size - 1)]
-    upper = second[np.clip(index, 0, second.size - 1)]
-    return float(np.max(np.minimum(np.abs(first - lower), np.abs(upper - first))))
-
-
 def shifter_figures(input_rise, input_fall, tap_rise, tap_fall, timing_rise, timing_fall,
                     tap_b_rise, tap_b_fall, period):
     """Delays, duty error and tap skews of one level shifter, from the edges of one window.
@@ -72,10 +63,10 @@ def shifter_figures(input_rise, input_fall, tap_rise, tap_fall, timing_rise, tim
         "shifter_rise_ps": float(np.mean(rise)) * 1e12,
         "shifter_fall_ps": float(np.mean(fall)) * 1e12,
         "shifter_duty_error_pct": float(np.mean(tap_high[:count] - input_high[:count])) / period * 100,
-        "shifter_timing_skew_ps": max(nearest_skew(tap_rise, timing_rise),
-                                      nearest_skew(tap_fall, timing_fall)) * 1e12,
-        "shifter_complement_skew_ps": max(nearest_skew(tap_rise, tap_b_fall),
-                                          nearest_skew(tap_fall, tap_b_rise)) * 1e12,
+        "shifter_timing_skew_ps": max(measure.nearest_skew(tap_rise, timing_rise),
+                                      measure.nearest_skew(tap_fall, timing_fall)) * 1e12,
+        "shifter_complement_skew_ps": max(measure.nearest_skew(tap_rise, tap_b_fall),
+                                          measure.nearest_skew(tap_fall, tap_b_rise)) * 1e12,
     }
 
 
@@ -179,8 +170,8 @@ Clogic ref_clk 0 {LOGIC_LOAD}
 
     start = SETTLE * T
     return {
-        "refbuf_skew_ps": max(nearest_skew(edges(ref_p, "rise"), edges(ref_n, "fall")),
-                              nearest_skew(edges(ref_n, "rise"), edges(ref_p, "fall"))) * 1e12,
+        "refbuf_skew_ps": max(measure.nearest_skew(edges(ref_p, "rise"), edges(ref_n, "fall")),
+                              measure.nearest_skew(edges(ref_n, "rise"), edges(ref_p, "fall"))) * 1e12,
         "refbuf_delay_ps": float(np.mean(follow(edges(ckref, "rise"), edges(ref_p, "rise")))) * 1e12,
         "refclk_delay_ps": float(np.mean(follow(edges(ckref, "rise"), edges(ref_clk, "rise")))) * 1e12,
         "refbuf_power_uw": measure.mean_power(time, -current, vdd, start, start + MEASURED * T,

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from shudlx import spice  # noqa: E402
+from shudlx import measure, spice  # noqa: E402
 
 T = 2.5e-9
 START = 0.5 * T
@@ -146,34 +146,24 @@ def control_points(cycles, name):
     return out
 
 
-def pwl_source(name, node, points):
-    body = " ".join(f"{t:.5e} {'{vdd}' if v else '0'}" for t, v in points)
-    lines = [f"V{name} {node} 0 PWL("]
-    words = body.split(" ")
-    for i in range(0, len(words), 8):
-        lines.append("+ " + " ".join(words[i:i + 8]))
-    lines.append("+ )")
-    return "\n".join(lines)
-
-
 def deck_body(cycles, data_file):
     stop = START + len(cycles) * T
     lines = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", ""]
 
     high, edges = phase_edges(phase_offsets(cycles, 0), stop)
-    lines.append(pwl_source("p0", "s0", pwl(high, edges)))
-    lines.append(pwl_source("p0b", "s0b", pwl(high, edges, invert=True)))
+    lines.append(spice.pwl_source("p0", "s0", pwl(high, edges)))
+    lines.append(spice.pwl_source("p0b", "s0b", pwl(high, edges, invert=True)))
     lines += [f"Rp0 s0 p0 {SOURCE_OHMS}", f"Rp0b s0b p0b {SOURCE_OHMS}",
               "Xclk p0 clk vdd vss clock_buffer", "Xclkb p0b clk_b vdd vss clock_buffer"]
     for k in range(1, 10):
         high, edges = phase_edges(phase_offsets(cycles, k), stop)
-        lines.append(pwl_source(f"p{k}", f"s{k}", pwl(high, edges)))
+        lines.append(spice.pwl_source(f"p{k}", f"s{k}", pwl(high, edges)))
         lines += [f"Rp{k} s{k} p{k} {SOURCE_OHMS}", f"Xlatch{k} p{k} clk q{k} vdd vss sample_latch"]
     # Phase 9 keeps its dummy clock buffer, so ref and fb see the same load. The other dummies
     # would move an edge by well under a picosecond and are left out to save run time.
     lines.append("Xdummy9 p9 dummy9 vdd vss clock_buffer")
-    lines.append(pwl_source("preset", "preset", control_points(cycles, "preset")))
-    lines.append(pwl_source("enable", "enable", control_points(cycles, "enable")))
+    lines.append(spice.pwl_source("preset", "preset", control_points(cycles, "preset")))
+    lines.append(spice.pwl_source("enable", "enable", control_points(cycles, "enable")))
     lines += ["Xdecode q1 q2 q3 q4 q5 q6 q7 q8 clk clk_b enable preset over under arm vdd vss decode",
               "Xdetector p0 p9 arm over under up up_b down down_b vdd vss phase_detector"]
     lines += [f"C{name} {name} 0 {PUMP_LOAD}" for name in ("up", "up_b", "down", "down_b")]
@@ -227,34 +217,19 @@ def count_wrong(cycles, seen, wanted):
     return sum(wrong_decision(s, w, c.over_free) for c, s, w in zip(cycles, seen, wanted) if c.check)
 
 
-def crossings(time, wave, level, start, stop, rising=True):
-    """Interpolated times at which a wave crosses level in one direction within [start, stop]."""
-    above = wave > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    found = []
-    for i in index:
-        t = time[i] + (level - wave[i]) * (time[i + 1] - time[i]) / (wave[i + 1] - wave[i])
-        if start <= t <= stop:
-            found.append(float(t))
-    return found
-
-
 def first_pulse(time, up, down, arm, vdd, start, stop):
     """'up' or 'down', whichever pump signal rises first after arm rises within [start, stop].
 
     An override pulse can still be ending as arm rises, so only edges after arming count.
     """
-    armed = crossings(time, arm, vdd / 2, start, stop)
-    if not armed:
+    armed = measure.crossings(time, arm, vdd / 2, "rise", start, stop)
+    if armed.size == 0:
         raise MeasurementError(f"arm never rises between {start:.4e} and {stop:.4e} s")
     t_arm = armed[0]
     firsts = {}
     for name, wave in (("up", up), ("down", down)):
-        rises = crossings(time, wave, vdd / 2, t_arm, stop)
-        if rises:
+        rises = measure.crossings(time, wave, vdd / 2, "rise", t_arm, stop)
+        if rises.size:
             firsts[name] = rises[0]
     if not firsts:
         raise MeasurementError(f"no detector pulse after arming at {t_arm:.4e} s")
@@ -263,33 +238,19 @@ def first_pulse(time, up, down, arm, vdd, start, stop):
     return min(firsts, key=firsts.get)
 
 
-def high_time(time, wave, vdd, start, stop, step=0.05 * PS):
-    grid = np.arange(start, stop, step)
-    return np.count_nonzero(np.interp(grid, time, wave) > vdd / 2) * step
-
-
-def overlap(time, up, down, vdd, start, stop, step=0.05 * PS):
-    """Time within [start, stop] for which up and down are both above vdd/2."""
-    if start < time[0] or stop > time[-1]:
-        raise MeasurementError("overlap window is outside the run")
-    grid = np.arange(start, stop, step)
-    both = (np.interp(grid, time, up) > vdd / 2) & (np.interp(grid, time, down) > vdd / 2)
-    return np.count_nonzero(both) * step
-
-
 def complement_skew(time, wave, wave_b, vdd, start, stop):
     """Worst time between an edge and the opposite edge of its complement at vdd/2."""
     worst = 0.0
-    pairs = ((True, False), (False, True))
     count = 0
-    for rising, rising_b in pairs:
-        edges = crossings(time, wave, vdd / 2, start, stop, rising)
-        edges_b = crossings(time, wave_b, vdd / 2, start - 50 * PS, stop + 50 * PS, rising_b)
-        for t in edges:
-            if not edges_b:
-                raise MeasurementError("complement has no matching edge")
-            worst = max(worst, min(abs(t - tb) for tb in edges_b))
-            count += 1
+    for edge, edge_b in (("rise", "fall"), ("fall", "rise")):
+        edges = measure.crossings(time, wave, vdd / 2, edge, start, stop)
+        edges_b = measure.crossings(time, wave_b, vdd / 2, edge_b, start - 50 * PS, stop + 50 * PS)
+        if edges.size == 0:
+            continue
+        if edges_b.size == 0:
+            raise MeasurementError("complement has no matching edge")
+        worst = max(worst, measure.nearest_skew(edges, edges_b))
+        count += edges.size
     if count == 0:
         raise MeasurementError("no edges to compare with the complement")
     return worst
@@ -381,8 +342,9 @@ def evaluate(cycles, time, waves, vdd):
         if cycle.pfd:
             window = (start - 0.3 * T, start + 0.5 * T)
             results["pfd"][cycle.pfd] = {
-                "overlap": overlap(time, waves["up"], waves["down"], vdd, *window),
-                "net": high_time(time, waves["up"], vdd, *window) - high_time(time, waves["down"], vdd, *window),
+                "overlap": measure.overlap_time(time, waves["up"], waves["down"], vdd / 2, *window),
+                "net": (measure.high_time(time, waves["up"], vdd / 2, *window)
+                        - measure.high_time(time, waves["down"], vdd / 2, *window)),
                 "skew": max(complement_skew(time, waves["up"], waves["up_b"], vdd, *window),
                             complement_skew(time, waves["down"], waves["down_b"], vdd, *window)),
             }
@@ -434,6 +396,6 @@ def header_vdd(header):
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, MeasurementError) as error:
+    except (spice.SimulationError, MeasurementError, ValueError) as error:
         print(f"decode bench failed: {error}", file=sys.stderr)
         sys.exit(1)

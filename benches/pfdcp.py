@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from shudlx import spice  # noqa: E402
+from shudlx import measure, spice  # noqa: E402
 
 PS = 1e-12
 PERIOD = 2.5e-9
@@ -166,15 +166,6 @@ def worst_offset(values):
     return max(values, key=abs)
 
 
-def overlap_time(time, up, down, vdd, start, stop, step=0.05 * PS):
-    """Time within [start, stop] for which up and down are both above vdd/2."""
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise MeasurementError("overlap window is outside the run")
-    grid = np.arange(start, stop, step)
-    both = (np.interp(grid, time, up) > vdd / 2) & (np.interp(grid, time, down) > vdd / 2)
-    return np.count_nonzero(both) * step
-
-
 # deck
 # vcntl is held at the window point through the first cycle, then left on the loop capacitor while
 # fb steps through the offsets. The offset at which vcntl stops drifting is the static offset.
@@ -193,15 +184,6 @@ def clock_points(offsets):
     return ref, fb, START + len(delays) * PERIOD
 
 
-def pwl_source(name, node, points):
-    words = [f"{t:.6e} {'{vdd}' if level else '0'}" for t, level in points]
-    lines = [f"V{name} {node} 0 PWL("]
-    for i in range(0, len(words), 6):
-        lines.append("+ " + " ".join(words[i:i + 6]))
-    lines.append("+ )")
-    return "\n".join(lines)
-
-
 def sample_times(offsets):
     """vcntl read half a period after each ref edge, from the last hold cycle on."""
     first = HOLD_CYCLES - 1
@@ -214,7 +196,7 @@ def deck_body(point, offsets, data_file):
     release = START + (HOLD_CYCLES - 1) * PERIOD + PERIOD / 4
     lines = [
         "Vdd vdd 0 {vdd}", "Vss vss 0 0",
-        pwl_source("ref", "ref_source", ref), pwl_source("fb", "fb_source", fb),
+        spice.pwl_source("ref", "ref_source", ref), spice.pwl_source("fb", "fb_source", fb),
         f"Rref ref_source ref {SOURCE_OHMS}", f"Rfb fb_source fb {SOURCE_OHMS}",
         "* phase 0 drives the sampling clock buffer, phase 9 its dummy and the input stage of latch 9",
         "Xref_load ref ref_load vdd vss clock_buffer",
@@ -265,7 +247,7 @@ def measure_run(name, point, header, netlist, workdir, vdd, offsets):
     drifts = segment_drifts(samples, offsets, SEGMENT_CYCLES, SKIP_CYCLES)
     centre = int(np.argmin(np.abs(offsets)))
     cycle = START + (HOLD_CYCLES + (centre + 1) * SEGMENT_CYCLES - 1) * PERIOD
-    overlap = overlap_time(time, up, down, vdd, cycle - PERIOD / 4, cycle + PERIOD / 4)
+    overlap = measure.overlap_time(time, up, down, vdd / 2, cycle - PERIOD / 4, cycle + PERIOD / 4)
     return {"offset": zero_offset(offsets, drifts), "drifts": drifts, "overlap": overlap,
             "vcntl": float(samples[-1])}
 
@@ -342,6 +324,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, MeasurementError) as error:
+    except (spice.SimulationError, MeasurementError, ValueError) as error:
         print(f"pfdcp bench failed: {error}", file=sys.stderr)
         sys.exit(1)

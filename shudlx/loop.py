@@ -22,17 +22,11 @@ def cycles(time, phases, vcntl, over, under, up, down, vdd, period, start=0.0):
     vcntl_at = np.interp(starts, time, vcntl)
     over_at = measure.flag_at(time, over, starts, threshold)
     under_at = measure.flag_at(time, under, starts, threshold)
-    up_time = _high_time(time, up, threshold, starts, period)
-    down_time = _high_time(time, down, threshold, starts, period)
+    ends = np.minimum(starts + period, time[-1])
+    up_time = [measure.high_time(time, up, threshold, edge, end) for edge, end in zip(starts, ends)]
+    down_time = [measure.high_time(time, down, threshold, edge, end) for edge, end in zip(starts, ends)]
     return [(k, starts[k] * 1e9, vcntl_at[k], errors[k] * 1e12, int(over_at[k]), int(under_at[k]),
              up_time[k] * 1e9, down_time[k] * 1e9) for k in range(delays.size)], errors
-
-
-def _high_time(time, value, threshold, starts, period):
-    high = (value >= threshold).astype(float)
-    total = np.concatenate([[0.0], np.cumsum(np.diff(time) * high[:-1])])
-    ends = np.minimum(starts + period, time[-1])
-    return np.interp(ends, time, total) - np.interp(starts, time, total)
 
 
 def lock_figures(errors, period):

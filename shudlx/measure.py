@@ -57,11 +57,12 @@ def _count(name, value, minimum):
     return int(value)
 
 
-def crossings(time, value, level, edge):
+def crossings(time, value, level, edge, start=None, stop=None):
     """Times at which value crosses level, rising ("rise") or falling ("fall").
 
     A sample exactly at level counts as above it, so a waveform that touches
-    the level gives one crossing, not two.
+    the level gives one crossing, not two. start and stop, when given, keep
+    only the crossings from start to stop, both ends included.
     """
     time, value = _waveform(time, value)
     level = _number("level", level)
@@ -76,7 +77,59 @@ def crossings(time, value, level, edge):
 
     before, after = value[index], value[index + 1]
     fraction = (level - before) / (after - before)
-    return time[index] + fraction * (time[index + 1] - time[index])
+    found = time[index] + fraction * (time[index + 1] - time[index])
+
+    # window
+    if start is not None:
+        found = found[found >= _number("start", start)]
+    if stop is not None:
+        found = found[found <= _number("stop", stop)]
+    return found
+
+
+def nearest_skew(first, second):
+    """Worst |second - first| with each edge of first paired to the nearest edge of second."""
+    first = _increasing("first", _vector("first", first), strict=True)
+    second = _increasing("second", _vector("second", second), strict=True)
+    index = np.searchsorted(second, first)
+    lower = second[np.clip(index - 1, 0, second.size - 1)]
+    upper = second[np.clip(index, 0, second.size - 1)]
+    return float(np.max(np.minimum(np.abs(first - lower), np.abs(upper - first))))
+
+
+def _window_grid(time, start, stop, step):
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    step = _number("step", step, positive=True)
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start} to {stop} s is not inside {time[0]} to {time[-1]} s")
+    return np.arange(start, stop, step), step
+
+
+def high_time(time, value, threshold, start, stop, step=0.05e-12):
+    """Time from start to stop for which value is at or above threshold.
+
+    The wave is interpolated onto a grid of step from start, and every grid
+    point that is high counts for one step, so each edge is placed to within
+    a step whatever the simulator's own time step.
+    """
+    time, value = _waveform(time, value)
+    threshold = _number("threshold", threshold)
+    grid, step = _window_grid(time, start, stop, step)
+    return np.count_nonzero(np.interp(grid, time, value) >= threshold) * step
+
+
+def overlap_time(time, first, second, threshold, start, stop, step=0.05e-12):
+    """Time from start to stop for which first and second are both at or above threshold.
+
+    Sampled on the grid of high_time.
+    """
+    time, first = _waveform(time, first)
+    _, second = _waveform(time, second)
+    threshold = _number("threshold", threshold)
+    grid, step = _window_grid(time, start, stop, step)
+    both = (np.interp(grid, time, first) >= threshold) & (np.interp(grid, time, second) >= threshold)
+    return np.count_nonzero(both) * step
 
 
 def line_delays(ref_edges, fb_edges, offset=0):

@@ -1,5 +1,6 @@
 """Run ngspice decks for the command benches, with the signoff header and cells."""
 
+import math
 import os
 import re
 import subprocess
@@ -45,6 +46,34 @@ def deck_text(title, body, header, netlist, includes=()):
     lines = [f"* {title}", f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / name}" for name in includes]
     return "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
+
+
+def pwl_source(name, node, points):
+    """Voltage source V<name> from node to ground through (time, level) points.
+
+    A true level is {vdd} and a false one 0. Times are written to seven
+    significant digits, which holds edges to 0.01 ps up to 100 ns.
+    """
+    times = []
+    for time, _ in points:
+        try:
+            time = float(time)
+        except (TypeError, ValueError):
+            raise ValueError(f"V{name}: PWL time {time!r} is not a number") from None
+        if not math.isfinite(time):
+            raise ValueError(f"V{name}: PWL time {time} is not finite")
+        times.append(time)
+    if not times:
+        raise ValueError(f"V{name}: no PWL points")
+    if times[0] < 0 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError(f"V{name}: PWL times must start at or after 0 and rise")
+
+    words = [f"{time:.6e} {'{vdd}' if level else '0'}" for time, (_, level) in zip(times, points)]
+    lines = [f"V{name} {node} 0 PWL("]
+    for i in range(0, len(words), 6):
+        lines.append("+ " + " ".join(words[i:i + 6]))
+    lines.append("+ )")
+    return "\n".join(lines)
 
 
 def run(deck, name, workdir, stop_time=None, timeout=None):

@@ -42,15 +42,6 @@ def test_garbled_edges_fail(edges):
         cells.follow(edges, [5e-9])
 
 
-def test_nearest_skew_finds_the_worst_pair_in_both_orders():
-    first = np.array([1e-9, 2e-9, 3e-9])
-    late = np.array([1.001e-9, 2.003e-9, 3.002e-9])
-    assert cells.nearest_skew(first, late) == pytest.approx(3e-12)
-    assert cells.nearest_skew(late, first) == pytest.approx(3e-12)
-    early = np.array([0.999e-9, 1.996e-9, 2.998e-9])
-    assert cells.nearest_skew(first, early) == pytest.approx(4e-12)
-
-
 # level shifter figures
 
 def shifter_case(rise_delay, fall_delay, timing_shift=0.0, complement_shift=0.0):

@@ -148,18 +148,6 @@ def test_first_pulse_fails_without_arming_or_pulse():
         decode.first_pulse(time, quiet, quiet, arm, VDD, 0, 5 * NS)
 
 
-def test_overlap_known_answer_in_both_orders():
-    time, up = pulses([(1.000 * NS, 1.030 * NS)])
-    _, down = pulses([(1.010 * NS, 1.030 * NS)])
-    assert decode.overlap(time, up, down, VDD, 0.9 * NS, 1.2 * NS) == pytest.approx(20 * PS, abs=0.3 * PS)
-    assert decode.overlap(time, down, up, VDD, 0.9 * NS, 1.2 * NS) == pytest.approx(20 * PS, abs=0.3 * PS)
-    _, apart = pulses([(1.1 * NS, 1.15 * NS)])
-    assert decode.overlap(time, up, apart, VDD, 0.9 * NS, 1.2 * NS) == 0
-    assert decode.high_time(time, up, VDD, 0.9 * NS, 1.2 * NS) == pytest.approx(30 * PS, abs=0.3 * PS)
-    with pytest.raises(MeasurementError):
-        decode.overlap(time, up, down, VDD, 0.9 * NS, 7 * NS)
-
-
 @pytest.mark.parametrize("lag", [3 * PS, -3 * PS])
 def test_complement_skew_either_way(lag):
     time, up = pulses([(1 * NS, 1.05 * NS)])

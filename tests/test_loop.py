@@ -2,18 +2,9 @@ import numpy as np
 import pytest
 
 from shudlx import loop
+from tests.waveforms import VDD, square
 
-VDD = 0.7
 PERIOD = 2.5e-9
-
-
-def square(time, edges, width):
-    """0/VDD pulses of the given width starting at each edge, with 10 ps ramps."""
-    value = np.zeros_like(time)
-    for edge in edges:
-        value = np.maximum(value, VDD * np.clip(np.minimum((time - edge) / 10e-12,
-                                                           (edge + width - time) / 10e-12), 0, 1))
-    return value
 
 
 def run(delays, up_width=0.0, over_cycles=()):
@@ -43,6 +34,20 @@ def test_flags_and_pump_time_per_cycle():
     assert [row[5] for row in rows] == [0, 0, 0, 0]
     assert [row[6] for row in rows] == pytest.approx([0.5] * 4, abs=0.02)
     assert [row[7] for row in rows] == pytest.approx([0.0] * 4, abs=1e-9)
+
+
+def test_pump_time_between_coarse_samples():
+    # a 3.7 ps time step puts the pulse edges between samples
+    time = np.arange(0, 8 * PERIOD, 3.7e-12)
+    ref = 1e-9 + PERIOD * np.arange(4)
+    phases = [square(time, ref + k * PERIOD / 9, PERIOD / 2) for k in range(10)]
+    flat = np.zeros_like(time)
+    up = square(time, ref + 0.2e-9, 0.3e-9)
+    down = square(time, ref + 0.6e-9, 0.1e-9)
+    rows, _ = loop.cycles(time, phases, flat, flat, flat, up, down, VDD, PERIOD)
+    # each pulse is above vdd/2 for its width less one 10 ps ramp
+    assert [row[6] for row in rows] == pytest.approx([0.29] * 4, abs=1e-4)
+    assert [row[7] for row in rows] == pytest.approx([0.09] * 4, abs=1e-4)
 
 
 def test_vcntl_read_at_each_reference_edge():

@@ -80,6 +80,153 @@ def test_crossings_rejects_bad_input(time, value, level, edge):
         measure.crossings(time, value, level, edge)
 
 
+
+def test_crossings_window_keeps_both_edges_inside():
+    starts = [0.3e-9, 2.8e-9, 5.3e-9]
+    time, value = pulse_train(starts, width=0.9e-9)
+    rise = measure.crossings(time, value, 0.35, "rise", 1e-9, 5.3e-9)
+    fall = measure.crossings(time, value, 0.35, "fall", 1e-9, 5.3e-9)
+    assert rise == pytest.approx([2.81e-9], abs=1e-15)
+    assert fall == pytest.approx([1.21e-9, 3.71e-9], abs=1e-15)
+
+
+def test_crossings_window_ends_are_inside():
+    time, value = clock(100 * PS, 700 * PS)
+    assert measure.crossings(time, value, 0.35, "rise", start=110 * PS).size == 1
+    assert measure.crossings(time, value, 0.35, "rise", stop=110 * PS).size == 1
+    assert measure.crossings(time, value, 0.35, "rise", start=111 * PS).size == 0
+    assert measure.crossings(time, value, 0.35, "fall", stop=709 * PS).size == 0
+
+
+@pytest.mark.parametrize("start, stop", [(math.nan, None), (None, "late"), (None, math.inf)])
+def test_crossings_window_rejects_bad_ends(start, stop):
+    time, value = clock(100 * PS, 700 * PS)
+    with pytest.raises(ValueError):
+        measure.crossings(time, value, 0.35, "rise", start, stop)
+
+
+# edge pairing
+
+def test_nearest_skew_finds_the_worst_pair_in_both_orders():
+    first = np.array([1e-9, 2e-9, 3e-9])
+    late = np.array([1.001e-9, 2.003e-9, 3.002e-9])
+    assert measure.nearest_skew(first, late) == pytest.approx(3e-12)
+    assert measure.nearest_skew(late, first) == pytest.approx(3e-12)
+    early = np.array([0.999e-9, 1.996e-9, 2.998e-9])
+    assert measure.nearest_skew(first, early) == pytest.approx(4e-12)
+
+
+def test_nearest_skew_pairs_each_edge_with_its_nearest():
+    # the 2 ns edge sits 0.4 ns after one edge and 0.6 ns before the next
+    assert measure.nearest_skew([2e-9], [1.6e-9, 2.6e-9]) == pytest.approx(0.4e-9)
+    assert measure.nearest_skew([2e-9], [1.4e-9, 2.4e-9]) == pytest.approx(0.4e-9)
+    assert measure.nearest_skew([0.5e-9, 4e-9], [1e-9, 2e-9]) == pytest.approx(2e-9)
+
+
+@pytest.mark.parametrize("first, second", [
+    ([], [1e-9]),
+    ([1e-9], []),
+    ([2e-9, 1e-9], [1e-9]),
+    ([1e-9, 1e-9], [1e-9]),
+    ([1e-9], [1e-9, math.nan]),
+    (["early"], [1e-9]),
+    ([[1e-9], [2e-9]], [1e-9]),
+])
+def test_nearest_skew_rejects_bad_input(first, second):
+    with pytest.raises(ValueError):
+        measure.nearest_skew(first, second)
+
+
+# high time and overlap
+
+def test_high_time_of_a_known_pulse():
+    # the pulse crosses 0.35 V at 110 ps and 710 ps
+    time, value = clock(100 * PS, 700 * PS, stop=1.1e-9)
+    assert measure.high_time(time, value, 0.35, 0, 1e-9) == pytest.approx(600 * PS, abs=0.1 * PS)
+    assert measure.high_time(time, 0.7 - value, 0.35, 0, 1e-9) == pytest.approx(400 * PS, abs=0.1 * PS)
+
+
+def test_high_time_follows_each_edge_and_the_threshold():
+    time, value = clock(100 * PS, 700 * PS, stop=1.1e-9)
+    assert measure.high_time(time, value, 0.35, 0, 400 * PS) == pytest.approx(290 * PS, abs=0.1 * PS)
+    assert measure.high_time(time, value, 0.35, 400 * PS, 1e-9) == pytest.approx(310 * PS, abs=0.1 * PS)
+    assert measure.high_time(time, value, 0.14, 0, 1e-9) == pytest.approx(612 * PS, abs=0.1 * PS)
+
+
+def test_high_time_places_edges_between_coarse_samples():
+    # a 7 ps time step, with the crossings between samples
+    time, value = clock(100 * PS, 700 * PS, step=7 * PS, stop=1.1e-9)
+    assert measure.high_time(time, value, 0.35, 0, 0.95e-9) == pytest.approx(600 * PS, abs=0.1 * PS)
+
+
+@pytest.mark.parametrize("time, value, threshold, start, stop", [
+    ([0.0, 1e-9, 2e-9], [0.0, 0.7, 0.0], 0.35, 0, 3e-9),
+    ([0.0, 1e-9, 2e-9], [0.0, 0.7, 0.0], 0.35, -1e-9, 1e-9),
+    ([0.0, 1e-9, 2e-9], [0.0, 0.7, 0.0], 0.35, 1e-9, 1e-9),
+    ([0.0, 1e-9, 2e-9], [0.0, 0.7, 0.0], 0.35, 1.5e-9, 0.5e-9),
+    ([0.0, 1e-9, 2e-9], [0.0, 0.7], 0.35, 0, 1e-9),
+    ([0.0, 1e-9, 2e-9], [0.0, math.nan, 0.0], 0.35, 0, 1e-9),
+    ([0.0, 1e-9, 2e-9], [0.0, 0.7, 0.0], math.nan, 0, 1e-9),
+    ([0.0, 2e-9, 1e-9], [0.0, 0.7, 0.0], 0.35, 0, 1e-9),
+])
+def test_high_time_rejects_bad_input(time, value, threshold, start, stop):
+    with pytest.raises(ValueError):
+        measure.high_time(time, value, threshold, start, stop)
+
+
+def test_high_time_rejects_a_bad_step():
+    time, value = clock(100 * PS, 700 * PS, stop=1.1e-9)
+    for step in (0.0, -0.05 * PS, math.nan):
+        with pytest.raises(ValueError):
+            measure.high_time(time, value, 0.35, 0, 1e-9, step)
+
+
+def pump_pulse(time, rise, fall, ramp=10 * PS):
+    """A 0.7 V pulse crossing 0.35 V at rise and at fall."""
+    return 0.7 * (np.clip((time - rise) / ramp + 0.5, 0, 1) - np.clip((time - fall) / ramp + 0.5, 0, 1))
+
+
+def test_overlap_time_known_answer_in_both_orders():
+    time = np.arange(0, 2e-9, 0.5 * PS)
+    up = pump_pulse(time, 1.000e-9, 1.030e-9)
+    down = pump_pulse(time, 1.010e-9, 1.030e-9)
+    assert measure.overlap_time(time, up, down, 0.35, 0.9e-9, 1.2e-9) == pytest.approx(20 * PS, abs=0.3 * PS)
+    assert measure.overlap_time(time, down, up, 0.35, 0.9e-9, 1.2e-9) == pytest.approx(20 * PS, abs=0.3 * PS)
+    assert measure.high_time(time, up, 0.35, 0.9e-9, 1.2e-9) == pytest.approx(30 * PS, abs=0.3 * PS)
+
+
+@pytest.mark.parametrize("rise, fall, both", [
+    (0.990e-9, 1.012e-9, 12 * PS),
+    (1.018e-9, 1.100e-9, 12 * PS),
+])
+def test_overlap_time_follows_both_edges(rise, fall, both):
+    time = np.arange(0, 2e-9, 0.5 * PS)
+    up = pump_pulse(time, 1.000e-9, 1.030e-9)
+    down = pump_pulse(time, rise, fall)
+    assert measure.overlap_time(time, up, down, 0.35, 0.9e-9, 1.2e-9) == pytest.approx(both, abs=0.3 * PS)
+
+
+def test_overlap_time_of_pulses_apart_is_zero():
+    time = np.arange(0, 2e-9, 0.5 * PS)
+    up = pump_pulse(time, 1.000e-9, 1.030e-9)
+    apart = pump_pulse(time, 1.100e-9, 1.150e-9)
+    assert measure.overlap_time(time, up, apart, 0.35, 0.9e-9, 1.2e-9) == 0
+    assert measure.overlap_time(time, apart, up, 0.35, 0.9e-9, 1.2e-9) == 0
+
+
+def test_overlap_time_rejects_bad_input():
+    time = np.arange(0, 2e-9, 0.5 * PS)
+    up = pump_pulse(time, 1.000e-9, 1.030e-9)
+    with pytest.raises(ValueError):
+        measure.overlap_time(time, up, up, 0.35, 0.9e-9, 7e-9)
+    with pytest.raises(ValueError):
+        measure.overlap_time(time, up, up, 0.35, 1.2e-9, 0.9e-9)
+    with pytest.raises(ValueError):
+        measure.overlap_time(time, up, up[:-1], 0.35, 0.9e-9, 1.2e-9)
+    with pytest.raises(ValueError):
+        measure.overlap_time(time, up, np.full(time.size, math.nan), 0.35, 0.9e-9, 1.2e-9)
+
+
 # line delays and phase errors
 
 def test_line_delays_pair_edges_by_count():

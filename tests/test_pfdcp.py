@@ -180,15 +180,6 @@ def test_fb_moves_by_each_offset():
     assert pfdcp.sample_times(offsets)[-1] < stop
 
 
-def test_overlap_of_known_pulses():
-    time = np.arange(0, 1e-9, 0.1 * PS)
-    up = np.where((time > 100 * PS) & (time < 130 * PS), 0.7, 0.0)
-    down = np.where((time > 110 * PS) & (time < 150 * PS), 0.7, 0.0)
-    assert pfdcp.overlap_time(time, up, down, 0.7, 0, 0.5e-9) == pytest.approx(20 * PS, abs=0.3 * PS)
-    with pytest.raises(MeasurementError):
-        pfdcp.overlap_time(time, up, down, 0.7, 0, 2e-9)
-
-
 def test_bench_outside_signoff_fails(tmp_path):
     env = {"PATH": "/usr/bin:/bin"}
     result = subprocess.run([sys.executable, str(ROOT / "benches/pfdcp.py")], cwd=tmp_path, env=env,

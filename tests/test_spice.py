@@ -56,3 +56,44 @@ def test_signoff_env_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(spice.SimulationError):
         spice.signoff_env()
+
+
+# PWL sources
+
+STEPS = [(0.0, False), (0.99e-9, False), (1.01e-9, True), (2.99e-9, True), (3.01e-9, False)]
+
+
+def test_pwl_source_text():
+    text = spice.pwl_source("ref", "ref_source", STEPS + [(12.3456789e-9, 1), (20e-9, 0)])
+    lines = text.splitlines()
+    assert lines[0] == "Vref ref_source 0 PWL("
+    assert lines[1] == ("+ 0.000000e+00 0 9.900000e-10 0 1.010000e-09 {vdd} 2.990000e-09 {vdd} "
+                        "3.010000e-09 0 1.234568e-08 {vdd}")
+    assert lines[2] == "+ 2.000000e-08 0"
+    assert lines[3] == "+ )"
+
+
+def test_pwl_source_levels_through_ngspice(tmp_path):
+    deck = "\n".join(["* pwl levels", ".param vdd=0.7", spice.pwl_source("a", "a", STEPS), "R1 a 0 1k",
+                      ".tran 10p 4n", ".control", "run", "wrdata pwl.dat v(a)",
+                      "let sim_end = time[length(time)-1]", "print sim_end", ".endc", ".end", ""])
+    spice.run(deck, "pwl", tmp_path, stop_time=4e-9)
+    time, (value,) = spice.read_wrdata(tmp_path / "pwl.dat", 1)
+    # low, high from 1.01 to 2.99 ns, low again, crossing half way at 1.00 and 3.00 ns
+    assert np.interp([0.5e-9, 2e-9, 3.5e-9], time, value) == pytest.approx([0, 0.7, 0], abs=1e-6)
+    assert np.interp([1.0e-9, 3.0e-9], time, value) == pytest.approx([0.35, 0.35], abs=1e-3)
+
+
+@pytest.mark.parametrize("points", [
+    [],
+    [(0.0, 0), (2e-9, 1), (1e-9, 0)],
+    [(0.0, 0), (1e-9, 1), (1e-9, 0)],
+    [(-1e-9, 0), (1e-9, 1)],
+    [(0.0, 0), (float("nan"), 1)],
+    [(0.0, 0), ("late", 1)],
+    [(0.0, 0), (None, 1)],
+    [(0.0, 0, 1)],
+])
+def test_pwl_source_rejects_bad_points(points):
+    with pytest.raises(ValueError):
+        spice.pwl_source("ref", "ref_source", points)
