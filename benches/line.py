@@ -1,23 +1,10 @@
-"""Line bench: tuning curves of the four bands, with a level shifter on every phase.
-
-The line delay D runs from the rising crossing of phase 0's timing tap at
-vdd/2 to that of phase 9, with a 400 MHz reference. Each band is one
-transient in which vcntl steps from fast to slow, and D at a step is the
-mean of two edges launched after the line has settled at that step. A step
-at which fewer than two edges cross the line counts as a stalled line. It is
-counted in stalled_points, and its delay enters the figures as 0, so every
-figure built on it fails its limit (999 ns where the limit is a maximum).
-
-Band overlap is the worst over adjacent bands k, k + 1 of
-(D_bottom(k) - D_top(k + 1)) / D_top(k + 1) in percent, where bottom and
-top are the ends of the control window (0.15 V and vdd - 0.15 V).
-"""
+"""Line bench: the four bands' tuning curves at the rates where the band search uses them."""
 
 import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -26,7 +13,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from shudlx import spice  # noqa: E402
 from shudlx import line  # noqa: E402
 
-T = 2.5e-9
+PRESET_PERIOD = 2.5e-9
+FASTEST_PERIOD = 2.0e-9
+SLOWEST_PERIOD = 3.125e-9
+SHORT = 0.9
 START = 0.2e-9
 EDGE = 20e-12
 SOURCE_OHMS = 500
@@ -34,101 +24,136 @@ TAP_LOAD = 0.5e-15
 MAX_STEP = 2e-12
 WINDOW_MARGIN = 0.15
 EDGES = 2
+DISCARD = 2
+STALL_EDGES = 2
+DISCARD = 2
+BOTTOM_CYCLES = 3
 STEP_LEAD = 0.1e-9
 STEP_RAMP = 50e-12
-LAST_TAP = 0.8e-9
-TARGET_DELAY = 2.5e-9
+LAST_TAP = 0.6e-9
 STOPPED = 999.0
 STALLED = 0.0
+PROCESSES = 3
 
-# Rough tt delays in ns at the window bottom, preset and top, which only set
-# the step lengths, stretched at each corner for margin.
-EXPECTED = {0: (3.2, 1.75, 1.0), 1: (4.4, 2.45, 1.35), 2: (5.8, 3.3, 1.8), 3: (7.5, 4.3, 2.35)}
-CORNER_STRETCH = {"ss": 1.2, "tt": 1.2, "ff": 1.25}
+# Rough tt delays at the preset in ns, and the delay at each step over the
+# preset delay. They only set the step lengths, stretched at each corner.
+PRESET_GUESS = {0: 1.85, 1: 2.35, 2: 2.95, 3: 3.45}
+ROLE_SCALE = {"vcntl_vdd": 0.4, "top": 0.5, "preset": 1.0, "stall1": 1.55, "stall2": 1.8,
+              "bottom": 1.95, "vcntl_zero": 2.0}
+CORNER_STRETCH = {"ss": 1.15, "tt": 1.15, "ff": 1.2}
+
+# steps a stalled line may drop edges at, so they enter no figure but the stall ones
+STALL_ROLES = ("stall1", "stall2", "bottom")
 
 
 @dataclass
 class Point:
     band: int
     vcntl: float
-    expected: float
-    role: str = ""
+    role: str
+    edges: int = EDGES
+    kind: str = ""
+    period: float = 0.0
     start: float = 0.0
     end: float = 0.0
     first_launch: float = 0.0
     delay: float = None
     power: float = None
+    switching: dict = field(default_factory=dict)
+
+
+@dataclass
+class Run:
+    name: str
+    kind: str
+    period: float
+    steps: list
+    stop: float = 0.0
 
 
 def window(vdd):
     return WINDOW_MARGIN, vdd / 2, vdd - WINDOW_MARGIN
 
 
-def band_steps(band, vdd):
-    """Steps of one band, fastest first, so that the line settles at each from the one before."""
+def clamp_period(period):
+    return min(max(period, FASTEST_PERIOD), SLOWEST_PERIOD)
+
+
+def preset_run(vdd):
+    steps = [Point(band, window(vdd)[1], "preset") for band in range(4)]
+    return Run("presets", "presets", PRESET_PERIOD, steps)
+
+
+def fast_run(band, period, vdd):
+    """Top, preset and the stall search down to the window bottom, at the fastest rate of the band."""
     bottom, preset, top = window(vdd)
-    slow, middle, fast = EXPECTED[band]
-    steps = [Point(band, top, fast, "top"),
-             Point(band, preset + (top - preset) / 3, fast + (middle - fast) / 3, "upper"),
-             Point(band, preset, middle, "preset"),
-             Point(band, bottom, slow, "bottom")]
+    third = (preset - bottom) / 3
+    steps = [Point(band, top, "top"),
+             Point(band, preset, "preset"),
+             Point(band, preset - third, "stall1", STALL_EDGES),
+             Point(band, preset - 2 * third, "stall2", STALL_EDGES),
+             Point(band, bottom, "bottom", BOTTOM_CYCLES)]
     if band == 0:
-        steps.insert(0, Point(0, vdd, 0.9 * fast, "vcntl_vdd"))
+        steps.insert(0, Point(0, vdd, "vcntl_vdd"))
+    return Run(f"band{band}_fast", "fast", period, steps)
+
+
+def slow_run(band, period, vdd):
+    """Preset and window bottom at the slowest rate of the band."""
+    bottom, preset, _ = window(vdd)
+    steps = [Point(band, preset, "preset"), Point(band, bottom, "bottom")]
     if band == 3:
-        steps.append(Point(3, 0.0, 1.15 * slow, "vcntl_zero"))
-    return steps
+        steps.append(Point(3, 0.0, "vcntl_zero"))
+    return Run(f"band{band}_slow", "slow", period, steps)
 
 
-def schedule(steps, stretch):
-    """Step times: each starts just before a reference launch, the first after two start-up edges."""
-    launch = START + T / 2
-    discard = 2
-    for step in steps:
-        step.start = 0.0 if step is steps[0] else launch - STEP_LEAD
-        step.first_launch = launch + discard * T
-        last_launch = step.first_launch + (EDGES - 1) * T
-        end = last_launch + stretch * step.expected * 1e-9 + LAST_TAP
-        periods = math.ceil((end + STEP_LEAD - launch) / T)
-        launch += periods * T
+def schedule(run, stretch, presets):
+    """Step times: each starts just before a reference launch and drops two edges.
+
+    Near the window bottom the bias settles over two or three periods (the
+    500 fF on vbn and vbp against the floor current), and a single dropped
+    edge left the two measured ones apart by up to 8% at ss.
+    """
+    period = run.period
+    launch = START + period / 2
+    for step in run.steps:
+        step.kind, step.period = run.kind, period
+        expected = ROLE_SCALE[step.role] * presets[step.band] * 1e-9
+        step.start = 0.0 if step is run.steps[0] else launch - STEP_LEAD
+        step.first_launch = launch + DISCARD * period
+        last_launch = step.first_launch + (step.edges - 1) * period
+        end = last_launch + stretch * expected + LAST_TAP
+        launch += math.ceil((end + STEP_LEAD - launch) / period) * period
         step.end = launch - STEP_LEAD
-        discard = 1
-    return steps[-1].end
+    run.stop = run.steps[-1].end
+    return run
 
 
-def band_deck(steps, vdd, name, stop):
-    bits = [(steps[0].band >> bit) & 1 for bit in (0, 1)]
-    ramp = [f"0 {steps[0].vcntl:.5f}"]
-    for step in steps[1:]:
-        ramp.append(f"{step.start - STEP_RAMP:.5e} {ramp[-1].split()[1]}")
-        ramp.append(f"{step.start:.5e} {step.vcntl:.5f}")
-    taps = " ".join(f"v(timing{k})" for k in range(10))
-    return [
-        f"alter vband0 dc = {bits[0] * vdd}",
-        f"alter vband1 dc = {bits[1] * vdd}",
-        f"alter @vcntl[pwl] = [ {' '.join(ramp)} ]",
-        f"tran {MAX_STEP} {stop * 1e12:.0f}p 0 {MAX_STEP}",
-        f"wrdata {name}.dat {taps} i(vline)",
-        f"let end_{name} = time[length(time)-1]",
-        f"print end_{name}",
-    ]
+def pwl(run, value):
+    points = [f"0 {value(run.steps[0]):.5f}"]
+    for before, step in zip(run.steps, run.steps[1:]):
+        points.append(f"{step.start - STEP_RAMP:.5e} {value(before):.5f}")
+        points.append(f"{step.start:.5e} {value(step):.5f}")
+    return " ".join(points)
 
 
-def deck_body(runs, vdd):
-    """Line, bias and shifters, and one transient per band in one control block.
+def deck_body(run, vdd):
+    """Line, bias and shifters, with vcntl and the band bits stepping at the step starts.
 
     The reference starts high, so the first rising edge follows a low half
     period as in steady state.
     """
+    period = run.period
     outputs = " ".join(f"o{k}_p o{k}_n" for k in range(10))
     lines = [
         ".options method=trap",
         f"Vline vdd_line 0 {vdd}",
         f"Vshift vdd 0 {vdd}",
-        "Vcntl vcntl 0 pwl(0 0 1 0)",
-        "Vband0 band0 0 0",
-        "Vband1 band1 0 0",
-        f"Vref_p ref_p 0 pulse({vdd} 0 {START} {EDGE} {EDGE} {T / 2 - EDGE} {T})",
-        f"Vref_n ref_n 0 pulse(0 {vdd} {START} {EDGE} {EDGE} {T / 2 - EDGE} {T})",
+        f"Vcntl vcntl 0 pwl({pwl(run, lambda step: step.vcntl)})",
+        f"Vband0 band0 0 pwl({pwl(run, lambda step: (step.band & 1) * vdd)})",
+        f"Vband1 band1 0 pwl({pwl(run, lambda step: (step.band >> 1) * vdd)})",
+        f"Vref_p ref_p 0 pulse({vdd} 0 {START} {EDGE} {EDGE} {period / 2 - EDGE} {period})",
+        f"Vref_n ref_n 0 pulse(0 {vdd} {START} {EDGE} {EDGE} {period / 2 - EDGE} {period})",
         f"Rref_p ref_p in_p {SOURCE_OHMS}",
         f"Rref_n ref_n in_n {SOURCE_OHMS}",
         "Xbias vcntl vbn vbp vdd_line 0 line_bias",
@@ -138,108 +163,160 @@ def deck_body(runs, vdd):
         lines.append(f"Xshift{k} o{k}_p o{k}_n tap{k} tap_b{k} timing{k} vdd 0 level_shifter")
         for node in (f"tap{k}", f"tap_b{k}", f"timing{k}"):
             lines.append(f"C{node} {node} 0 {TAP_LOAD}")
-    lines.append(".control")
-    for name, (steps, stop) in runs.items():
-        lines += band_deck(steps, vdd, name, stop)
-    lines += ["let sim_end = time[length(time)-1]", "print sim_end", ".endc"]
+    taps = " ".join(f"v(timing{k})" for k in range(10))
+    lines += [
+        ".control",
+        f"tran {MAX_STEP} {run.stop:.9e} 0 {MAX_STEP}",
+        f"wrdata {run.name}.dat {taps} i(vline)",
+        "let sim_end = time[length(time)-1]",
+        "print sim_end",
+        ".endc",
+    ]
     return "\n".join(lines)
 
 
-def run_part(part, runs, vdd, header, netlist, workdir):
-    deck = spice.deck_text(f"line bench, {part}", deck_body(runs, vdd), header, netlist,
+def simulate(run, vdd, header, netlist, workdir):
+    deck = spice.deck_text(f"line bench, {run.name}", deck_body(run, vdd), header, netlist,
                            includes=["circuits/delay_line.sp"])
-    last = list(runs.values())[-1][1]
-    text = spice.run(deck, part, workdir, stop_time=last)
-    ends = spice.measures(text)
-    for name, (steps, stop) in runs.items():
-        end = ends.get(f"end_{name}")
-        if end is None or end < stop * (1 - 1e-6):
-            raise spice.SimulationError(f"{part}: band run {name} stopped early")
+    spice.run(deck, run.name, workdir, stop_time=run.stop)
+    return run
 
 
-def measure_band(name, steps, vdd, workdir):
-    time, columns = spice.read_wrdata(Path(workdir) / f"{name}.dat", 11)
+def measure_run(run, vdd, workdir):
+    time, columns = spice.read_wrdata(Path(workdir) / f"{run.name}.dat", 11)
     taps, current = columns[:10], columns[10]
-    launch, arrival = line.edge_chains(time, taps, vdd / 2, T)
-    for step in steps:
-        try:
-            delay = line.window_delay(launch, arrival, step.first_launch, step.end, EDGES)
-        except line.MeasurementError as error:
-            print(f"band {step.band} at {step.vcntl:.3f} V: {error}", file=sys.stderr)
-            continue
-        step.delay = delay * 1e9
-        span = (time >= step.first_launch) & (time <= step.first_launch + EDGES * T)
+    edges = line.tap_edges(time, taps, vdd / 2)
+    launch, arrival = line.edge_chains(edges, run.period)
+    for step in run.steps:
+        if step.kind == "fast" and step.role == "bottom":
+            step.switching = {k: line.switches_every_cycle(edges[k], step.first_launch, step.edges,
+                                                           run.period) for k in (1, 2, 3)}
+        span = (time >= step.first_launch) & (time <= step.first_launch + step.edges * run.period)
         charge = np.trapezoid(current[span], time[span])
         step.power = -float(charge / (time[span][-1] - time[span][0])) * vdd * 1e3
+        try:
+            step.delay = 1e9 * line.step_delay(edges[0], launch, arrival, step.first_launch,
+                                               step.end, step.edges)
+        except line.MeasurementError as error:
+            print(f"{run.name}, {step.role} at {step.vcntl:.3f} V: {error}", file=sys.stderr)
+    return run
+
+
+def later_runs(presets, vdd):
+    """Each band at its fastest and slowest rate, from the presets at 400 MHz.
+
+    Band k is chosen from the rate at which band k - 1 reads short down to
+    the rate at which it reads short itself, each clamped to 320 to 500 MHz.
+    """
+    runs = []
+    for band in range(4):
+        if presets[band] is None:
+            raise line.MeasurementError(f"band {band} lost edges at the preset at 400 MHz")
+    for band in range(4):
+        fast = FASTEST_PERIOD if band == 0 else clamp_period(presets[band - 1] * 1e-9 / SHORT)
+        slow = SLOWEST_PERIOD if band == 3 else clamp_period(presets[band] * 1e-9 / SHORT)
+        if band > 0:
+            runs.append(fast_run(band, fast, vdd))
+        if band < 3:
+            runs.append(slow_run(band, slow, vdd))
+    return runs
 
 
 def run_all(vdd, corner, header, netlist, workdir):
     stretch = CORNER_STRETCH.get(corner, max(CORNER_STRETCH.values()))
-    runs = {}
-    for band in range(4):
-        steps = band_steps(band, vdd)
-        runs[f"band{band}"] = (steps, schedule(steps, stretch))
-    parts = {"bands03": {k: runs[k] for k in ("band0", "band3")},
-             "bands12": {k: runs[k] for k in ("band1", "band2")}}
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = [pool.submit(run_part, part, part_runs, vdd, header, netlist, workdir)
-                   for part, part_runs in parts.items()]
-        for future in futures:
-            future.result()
-    for name, (steps, stop) in runs.items():
-        measure_band(name, steps, vdd, workdir)
-    return [step for steps, stop in runs.values() for step in steps]
+    first = [schedule(preset_run(vdd), stretch, PRESET_GUESS),
+             schedule(fast_run(0, FASTEST_PERIOD, vdd), stretch, PRESET_GUESS),
+             schedule(slow_run(3, SLOWEST_PERIOD, vdd), stretch, PRESET_GUESS)]
+    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        futures = [pool.submit(simulate, run, vdd, header, netlist, workdir) for run in first]
+        presets = measure_run(futures[0].result(), vdd, workdir)
+        measured = {step.band: step.delay for step in presets.steps}
+        second = later_runs(measured, vdd)
+        for run in second:
+            schedule(run, stretch, measured)
+        second.sort(key=lambda run: run.stop, reverse=True)
+        futures += [pool.submit(simulate, run, vdd, header, netlist, workdir) for run in second]
+        runs = [future.result() for future in futures]
+    for run in runs[1:]:
+        measure_run(run, vdd, workdir)
+    return runs
 
 
 def figures(points):
     bands = range(4)
-    table = {band: sorted((p for p in points if p.band == band and not p.role.startswith("vcntl")),
-                          key=lambda p: p.vcntl) for band in bands}
 
-    def at(band, role):
-        found = [p for p in table[band] if p.role == role]
+    def find(band, kind, role):
+        found = [p for p in points if p.band == band and p.kind == kind and p.role == role]
         if len(found) != 1:
-            raise line.MeasurementError(f"band {band}: no {role} step")
-        return STALLED if found[0].delay is None else found[0].delay
+            raise line.MeasurementError(f"band {band}: no {role} step in the {kind} run")
+        return found[0]
 
-    bottom = [at(band, "bottom") for band in bands]
-    preset = [at(band, "preset") for band in bands]
-    top = [at(band, "top") for band in bands]
-    slow = [p for p in table[3] if p.delay is not None]
-    kd, kd_vcntl = line.delay_gain([p.vcntl for p in slow], [p.delay for p in slow],
-                                   TARGET_DELAY * 1e9)
-    extremes = {p.role: p.delay for p in points if p.role.startswith("vcntl")}
-    power = [p.power for p in points if p.role == "top" and p.power is not None]
+    def at(band, kind, role):
+        delay = find(band, kind, role).delay
+        return STALLED if delay is None else delay
+
+    presets = [at(band, "presets", "preset") for band in bands]
+    fast_period = [find(band, "fast", "top").period * 1e9 for band in bands]
+    top = [at(band, "fast", "top") for band in bands]
+    fast_preset = [at(band, "fast", "preset") for band in bands]
+    slow_preset = [at(band, "slow", "preset") for band in bands]
+    bottom = [at(band, "slow", "bottom") for band in bands]
+    judged = [p for p in points if not p.role.startswith("vcntl")
+              and not (p.kind == "fast" and p.role in STALL_ROLES)]
+    power = [p.power for p in points if p.kind == "fast" and p.role == "top" and p.delay is not None]
     if not power:
         raise line.MeasurementError("the line stalled at the window top in every band")
 
     result = {
-        "stalled_points": sum(p.delay is None for p in points if not p.role.startswith("vcntl")),
+        "stalled_points": sum(p.delay is None for p in judged),
         "min_delay_ns": top[0] if top[0] > 0 else STOPPED,
         "max_delay_ns": bottom[3],
         "overlap_pct": line.overlap_pct(bottom, top),
     }
     for band in bands:
-        result[f"preset_band{band}_ns"] = preset[band]
+        result[f"preset_band{band}_ns"] = presets[band]
     result.update({
-        "ratio_preset_top_min": line.ratio_min(preset, top),
-        "ratio_bottom_preset_min": line.ratio_min(bottom, preset),
-        "band_ratio_margin_min": line.band_ratio_margin(preset, top),
-        "kd_band3_ns_per_v": kd,
-        "kd_band3_vcntl": kd_vcntl,
-        "line_power_mw": max(power),
+        "ratio_preset_top_min": line.ratio_min(fast_preset, top),
+        "ratio_bottom_preset_min": line.ratio_min(bottom, slow_preset),
+        "band_ratio_margin_min": line.band_ratio_margin(presets, top),
     })
-    for role in ("vcntl_zero", "vcntl_vdd"):
-        delay = extremes.get(role)
+
+    # stall case at the window bottom at the fastest rate of each band
+    ratios, reads_over, stalled_bands = [], True, 0
+    for band in bands:
+        search = [find(band, "fast", role).delay for role in ("preset",) + STALL_ROLES]
+        delay, stalled = line.stall_delay(search)
+        switching = find(band, "fast", "bottom").switching
+        switches = len(switching) == 3 and all(switching.values())
+        result[f"period_fast_band{band}_ns"] = fast_period[band]
+        result[f"period_slow_band{band}_ns"] = find(band, "slow", "preset").period * 1e9
+        result[f"stall_delay_band{band}_ns"] = delay
+        result[f"stall_band{band}"] = int(stalled)
+        result[f"stall_phases_switch_band{band}"] = int(switches)
+        ratios.append(delay / fast_period[band])
+        reads_over = reads_over and switches
+        stalled_bands += stalled
+    result["stalled_bands"] = stalled_bands
+    result["stall_delay_ratio_min"] = min(ratios)
+    result["stall_reads_over"] = int(reads_over)
+
+    slow = [p for p in points if p.band == 3 and p.kind == "fast" and p.delay is not None]
+    kd, kd_vcntl = line.delay_gain([p.vcntl for p in slow], [p.delay for p in slow],
+                                   fast_period[3])
+    result.update({"kd_band3_ns_per_v": kd, "kd_band3_vcntl": kd_vcntl,
+                   "line_power_mw": max(power)})
+    for role, kind, band in (("vcntl_zero", "slow", 3), ("vcntl_vdd", "fast", 0)):
+        delay = find(band, kind, role).delay
         result[f"line_runs_{role}"] = 0 if delay is None else 1
         result[f"delay_{role}_ns"] = STOPPED if delay is None else delay
     return result
 
 
 def write_table(points, path):
-    rows = ["band,vcntl,delay_ns"]
-    for point in sorted((p for p in points if p.delay is not None), key=lambda p: (p.band, p.vcntl)):
-        rows.append(f"{point.band},{point.vcntl:.4f},{point.delay:.4f}")
+    rows = ["band,vcntl,delay_ns,period_ns"]
+    for point in sorted((p for p in points if p.delay is not None and p.kind != "presets"),
+                        key=lambda p: (p.band, p.vcntl, p.period)):
+        rows.append(f"{point.band},{point.vcntl:.4f},{point.delay:.4f},{point.period * 1e9:.4f}")
     Path(path).write_text("\n".join(rows) + "\n")
 
 
@@ -250,7 +327,8 @@ def main():
     except (KeyError, ValueError):
         raise line.MeasurementError("SIGNOFF_VDD is unset or not a number") from None
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    points = run_all(vdd, corner, header, netlist, workdir)
+    runs = run_all(vdd, corner, header, netlist, workdir)
+    points = [step for run in runs for step in run.steps]
     result = figures(points)
     write_table(points, Path(workdir) / "tuning.csv")
     for name, value in result.items():

@@ -16,20 +16,28 @@ Ndiode_n out_n out_n vdd vdd pmos_rvt nfin=5 l=60n m=16
 Nload_p out_p vbp vdd vdd pmos_rvt nfin=5 l=60n m=16
 Nload_n out_n vbp vdd vdd pmos_rvt nfin=5 l=60n m=16
 
-* base load: about 17 fF of inverted gate, which sets band 0
-* A gate capacitance rather than a capacitor, so the load follows the process (about 20% lower at ss) and not cscale.
-Nbase_p vss out_p vss vss nmos_lvt nfin=5 l=100n m=16
-Nbase_n vss out_n vss vss nmos_lvt nfin=5 l=100n m=16
+* base load: about 15 fF, which sets band 0
+* Half of every load is inverted gate and half is capacitor. The gate part is about 20% lower at ss
+* and 35% higher at ff, the capacitor follows cscale, and the tail current rises at both ss (hot)
+* and ff, so the mix keeps the presets within about 12% of tt at both corners.
+Nbase_p vss out_p vss vss nmos_lvt nfin=2 l=110n m=16
+Nbase_n vss out_n vss vss nmos_lvt nfin=2 l=110n m=16
+Cbase_p out_p vss {7.4f*cscale}
+Cbase_n out_n vss {7.4f*cscale}
 
-* band load: gate capacitance grounded through a switch on the band bit (bit 0 about 12 fF, bit 1 about 22 fF)
-* With the bit low the switch is off and the capacitance floats in series with its own small parasitics.
-* The 16-fin switches are about 0.5 kOhm, under 10 ps against their capacitance.
-Ncap0_p sw0_p out_p sw0_p vss nmos_lvt nfin=3 l=115n m=16
-Ncap0_n sw0_n out_n sw0_n vss nmos_lvt nfin=3 l=115n m=16
+* band loads grounded through a switch on the band bit (bit 0 about 5.5 fF, bit 1 about 12.7 fF)
+* With the bit low the load floats in series with the small switch parasitics.
+* The 16-fin switches are about 0.5 kOhm, under 10 ps against their load.
+Ncap0_p sw0_p out_p sw0_p vss nmos_lvt nfin=1 l=80n m=16
+Ncap0_n sw0_n out_n sw0_n vss nmos_lvt nfin=1 l=80n m=16
+Cband0_p out_p sw0_p {2.75f*cscale}
+Cband0_n out_n sw0_n {2.75f*cscale}
 Nsw0_p sw0_p band0 vss vss nmos_lvt nfin=1 l=20n m=16
 Nsw0_n sw0_n band0 vss vss nmos_lvt nfin=1 l=20n m=16
-Ncap1_p sw1_p out_p sw1_p vss nmos_lvt nfin=7 l=92n m=16
-Ncap1_n sw1_n out_n sw1_n vss nmos_lvt nfin=7 l=92n m=16
+Ncap1_p sw1_p out_p sw1_p vss nmos_lvt nfin=2 l=94n m=16
+Ncap1_n sw1_n out_n sw1_n vss nmos_lvt nfin=2 l=94n m=16
+Cband1_p out_p sw1_p {6.35f*cscale}
+Cband1_n out_n sw1_n {6.35f*cscale}
 Nsw1_p sw1_p band1 vss vss nmos_lvt nfin=1 l=20n m=16
 Nsw1_n sw1_n band1 vss vss nmos_lvt nfin=1 l=20n m=16
 

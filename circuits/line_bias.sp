@@ -3,10 +3,11 @@
 
 * control current plus a floor, so that the line keeps a tail current at vcntl = 0
 * rvt is nearly off at the window bottom and, with 2.5 kOhm of degeneration, rises about 2.5 times
-* from the preset to the window top. The floor is about 0.6 of the preset current (19 uA at tt).
+* from the preset to the window top. The floor is about half the preset current, so the window
+* bottom sets D(bottom) / D(preset) near 1.7.
 Nctl sum vcntl deg vss nmos_rvt nfin=2 l=40n m=16
 Rdeg deg vss {2.5k*rscale}
-Rfloor sum vss {22k*rscale}
+Rfloor sum vss {33k*rscale}
 
 * 1:1 mirrors to the tail bias, 80 nm like the stage tails
 Nsum sum sum vdd vdd pmos_lvt nfin=2 l=80n m=16

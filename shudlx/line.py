@@ -1,42 +1,52 @@
-"""Delay-line measurements: edge times, line delay and the band figures."""
+"""Delay-line measurements: edge times, line delay, stalls and the band figures."""
 
 import numpy as np
+
+from shudlx import measure
 
 
 class MeasurementError(ValueError):
     pass
 
 
-def rising_crossings(time, values, level):
-    """Times at which values rise through level, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
-        raise MeasurementError("time and values must be equal 1-D arrays of two or more points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise MeasurementError("waveform holds a non-finite value")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time does not increase")
-    below = values[:-1] < level
-    above = values[1:] >= level
-    index = np.nonzero(below & above)[0]
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+def tap_edges(time, taps, level):
+    """Rising crossings of every tap at level."""
+    try:
+        return [measure.crossings(time, tap, level, "rise") for tap in taps]
+    except ValueError as error:
+        raise MeasurementError(str(error)) from None
 
 
-def edge_chains(time, taps, level, period):
+def _edges(name, values):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or not np.all(np.isfinite(array)):
+        raise MeasurementError(f"{name} must be a 1-D array of finite times")
+    if np.any(np.diff(array) <= 0):
+        raise MeasurementError(f"{name} are not in increasing order")
+    return array
+
+
+def _period(period):
+    if not (np.isfinite(period) and period > 0):
+        raise MeasurementError(f"period must be positive, got {period}")
+    return float(period)
+
+
+def edge_chains(edges, period):
     """Follow every rising edge of the first tap through the later taps.
 
-    An edge at tap k continues as the first rising edge of tap k + 1 that
-    comes after it, less than a period later, so a stage slower than a
-    period counts as a lost edge. Returns (launch, arrival) arrays
-    of the edges that reached the last tap. An edge lost on the way is
-    dropped, and so are edges whose paths merge into one arrival, since one
-    of them was lost and the other may have taken its place.
+    edges holds the rising edges of each tap in order along the line. An
+    edge at tap k continues as the first rising edge of tap k + 1 that comes
+    after it, less than a period later, so a stage slower than a period
+    counts as a lost edge. Returns (launch, arrival) arrays of the edges that
+    reached the last tap. An edge lost on the way is dropped, and so are
+    edges whose paths merge into one arrival, since one of them was lost and
+    the other may have taken its place.
     """
-    if len(taps) < 2:
+    if len(edges) < 2:
         raise MeasurementError("two or more taps are needed")
-    crossings = [rising_crossings(time, tap, level) for tap in taps]
+    period = _period(period)
+    crossings = [_edges(f"tap {k} edges", tap) for k, tap in enumerate(edges)]
     launch, arrival = [], []
     for start in crossings[0]:
         here = start
@@ -54,21 +64,73 @@ def edge_chains(time, taps, level, period):
     return launch[single], arrival[single]
 
 
-def window_delay(launch, arrival, start, end, edges=2, spread=0.05):
-    """Mean delay of the first `edges` edges launched after start and arrived by end."""
-    launch = np.asarray(launch, dtype=float)
+def step_delay(launches, launch, arrival, start, end, edges=2, spread=0.05):
+    """Mean delay of the first `edges` edges launched at or after start.
+
+    launches are every rising edge of the first tap, and (launch, arrival)
+    the edges that came through (edge_chains). Each of the chosen edges must
+    reach the last tap by end, so a line that drops a single edge in the
+    window counts as stalled and raises.
+    """
+    launches = _edges("launches", launches)
+    launch = _edges("launch", launch)
     arrival = np.asarray(arrival, dtype=float)
-    if launch.shape != arrival.shape:
-        raise MeasurementError("launch and arrival differ in length")
-    inside = (launch >= start) & (arrival <= end)
-    if np.count_nonzero(inside) < edges:
-        raise MeasurementError(f"{np.count_nonzero(inside)} edges crossed the line between "
-                               f"{start:.4g} s and {end:.4g} s, {edges} needed")
-    delays = (arrival - launch)[inside][:edges]
+    if launch.shape != arrival.shape or not np.all(np.isfinite(arrival)):
+        raise MeasurementError("launch and arrival differ in length or hold a non-finite time")
+    if edges < 1:
+        raise MeasurementError("one or more edges are needed")
+    chosen = launches[launches >= start][:edges]
+    if chosen.size < edges:
+        raise MeasurementError(f"{chosen.size} edges launched after {start:.4g} s, {edges} needed")
+    if launch.size == 0:
+        raise MeasurementError("no edge reached the last tap")
+    index = np.minimum(np.searchsorted(launch, chosen), launch.size - 1)
+    through = (launch[index] == chosen) & (arrival[index] <= end)
+    if not np.all(through):
+        raise MeasurementError(f"{np.count_nonzero(~through)} of {edges} edges launched after "
+                               f"{start:.4g} s did not reach the last tap by {end:.4g} s")
+    delays = arrival[index] - chosen
     mean = float(np.mean(delays))
     if np.ptp(delays) > spread * mean:
         raise MeasurementError(f"delays in one window disagree: {delays}")
     return mean
+
+
+def switches_every_cycle(edges, start, cycles, period):
+    """Whether a tap rises exactly once in each of `cycles` periods from start.
+
+    The periods are counted from half a period before the first edge at or
+    after start, so that an edge never sits on a period boundary.
+    """
+    edges = _edges("edges", edges)
+    period = _period(period)
+    if int(cycles) != cycles or cycles < 1:
+        raise MeasurementError(f"cycles must be a whole number of 1 or more, got {cycles}")
+    following = edges[edges >= start]
+    if following.size == 0:
+        return False
+    origin = following[0] - period / 2
+    inside = following[following < origin + cycles * period]
+    counts = np.bincount(((inside - origin) // period).astype(int), minlength=int(cycles))
+    return bool(np.all(counts == 1))
+
+
+def stall_delay(delays):
+    """Largest delay before the first stalled step, stepping towards the slow end.
+
+    delays are in step order, None for a step that lost an edge. Returns
+    (delay, stalled), the delay being 0 when the first step already stalled.
+    """
+    if len(delays) == 0:
+        raise MeasurementError("the stall search needs one or more steps")
+    largest = 0.0
+    for delay in delays:
+        if delay is None:
+            return largest, True
+        if not (np.isfinite(delay) and delay > 0):
+            raise MeasurementError(f"a step delay must be positive, got {delay}")
+        largest = max(largest, float(delay))
+    return largest, False
 
 
 def _check_bands(*columns):

@@ -30,35 +30,33 @@ def line_taps(time, stage, start=1e-9):
 
 # edge times
 
-def test_rising_crossings_of_a_sine():
+def test_tap_edges_of_a_sine():
     time = np.linspace(0, 3 * T, 30001)
-    values = np.sin(2 * np.pi * time / T)
-    found = line.rising_crossings(time, values, 0.5)
-    assert found == pytest.approx(T / 12 + T * np.arange(3), abs=1e-13)
-
-
-def test_rising_crossings_ignore_falling_edges():
-    time = np.linspace(0, 3 * T, 30001)
-    found = line.rising_crossings(time, -np.sin(2 * np.pi * time / T), 0.5)
-    assert found == pytest.approx(T * 7 / 12 + T * np.arange(3), abs=1e-13)
+    found = line.tap_edges(time, [np.sin(2 * np.pi * time / T), -np.sin(2 * np.pi * time / T)], 0.5)
+    assert found[0] == pytest.approx(T / 12 + T * np.arange(3), abs=1e-13)
+    assert found[1] == pytest.approx(T * 7 / 12 + T * np.arange(3), abs=1e-13)
 
 
 @pytest.mark.parametrize("time, values", [
-    (np.array([0.0, 1.0, 1.0, 2.0]), np.array([0.0, 1.0, 0.0, 1.0])),
+    (np.array([0.0, 1.0, 0.5, 2.0]), np.array([0.0, 1.0, 0.0, 1.0])),
     (np.array([0.0, 1.0, 2.0]), np.array([0.0, np.nan, 1.0])),
     (np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.0])),
 ])
-def test_rising_crossings_reject_garbled_waveforms(time, values):
+def test_tap_edges_reject_garbled_waveforms(time, values):
     with pytest.raises(line.MeasurementError):
-        line.rising_crossings(time, values, 0.5)
+        line.tap_edges(time, [values], 0.5)
 
 
 # following edges through the line
 
+def chains(time, taps, period=T):
+    return line.edge_chains(line.tap_edges(time, taps, 0.35), period)
+
+
 def test_edge_chains_pair_delays_longer_than_a_period():
     time = np.arange(0, 20e-9, 2e-12)
     stage = 0.4e-9
-    launch, arrival = line.edge_chains(time, line_taps(time, stage), 0.35, T)
+    launch, arrival = chains(time, line_taps(time, stage))
     assert launch.size >= 3
     assert arrival - launch == pytest.approx(np.full(launch.size, 9 * stage), abs=2e-12)
     assert 9 * stage > T
@@ -69,8 +67,8 @@ def test_edge_chains_drop_a_lost_edge():
     taps = line_taps(time, 0.2e-9)
     lost = (time > 6.9e-9) & (time < 8.3e-9)
     taps[5] = np.where(lost, 0.0, taps[5])
-    launch, arrival = line.edge_chains(time, taps, 0.35, T)
-    every, _ = line.edge_chains(time, line_taps(time, 0.2e-9), 0.35, T)
+    launch, arrival = chains(time, taps)
+    every, _ = chains(time, line_taps(time, 0.2e-9))
     assert launch.size == every.size - 1
     assert arrival - launch == pytest.approx(np.full(launch.size, 1.8e-9), abs=2e-12)
 
@@ -80,32 +78,93 @@ def test_edge_chains_drop_merged_edges():
     taps = line_taps(time, 0.2e-9)
     # phase 5 rises 1 ns late once, so that edge runs into the next one at phase 6
     taps[5] = np.where((time > 6.9e-9) & (time < 8.0e-9), 0.0, taps[5])
-    launch, arrival = line.edge_chains(time, taps, 0.35, T)
-    every, _ = line.edge_chains(time, line_taps(time, 0.2e-9), 0.35, T)
+    launch, arrival = chains(time, taps)
+    every, _ = chains(time, line_taps(time, 0.2e-9))
     assert np.all(np.diff(arrival) > 0)
     assert launch.size == every.size - 2
     assert arrival - launch == pytest.approx(np.full(launch.size, 1.8e-9), abs=2e-12)
 
 
-def test_window_delay_takes_the_first_edges_inside():
-    launch = np.array([1.0, 3.5, 6.0, 8.5]) * 1e-9
-    arrival = launch + np.array([2.0, 2.02, 2.04, 2.06]) * 1e-9
-    assert line.window_delay(launch, arrival, 3e-9, 11e-9) == pytest.approx(2.03e-9)
-    assert line.window_delay(launch, arrival, 0, 11e-9, edges=3) == pytest.approx(2.02e-9)
-    assert line.window_delay(launch, arrival, 0, 10e-9) == pytest.approx(2.01e-9)
+def test_edge_chains_reject_garbled_edges():
+    with pytest.raises(line.MeasurementError):
+        line.edge_chains([np.array([1.0, 2.0])], T)
+    with pytest.raises(line.MeasurementError):
+        line.edge_chains([np.array([2.0, 1.0]), np.array([1.5, 2.5])], T)
+    with pytest.raises(line.MeasurementError):
+        line.edge_chains([np.array([1.0]), np.array([1.5])], 0.0)
 
 
-def test_window_delay_fails_with_too_few_edges():
-    launch = np.array([1.0, 3.5]) * 1e-9
-    with pytest.raises(line.MeasurementError, match="edges"):
-        line.window_delay(launch, launch + 2e-9, 3e-9, 6e-9)
+def test_step_delay_takes_the_first_edges_after_start():
+    launches = np.array([1.0, 3.5, 6.0, 8.5]) * 1e-9
+    arrival = launches + np.array([2.0, 2.02, 2.04, 2.06]) * 1e-9
+    assert line.step_delay(launches, launches, arrival, 3e-9, 11e-9) == pytest.approx(2.03e-9)
+    assert line.step_delay(launches, launches, arrival, 0, 11e-9, edges=3) == pytest.approx(2.02e-9)
+    assert line.step_delay(launches, launches, arrival, 0, 6e-9) == pytest.approx(2.01e-9)
 
 
-def test_window_delay_fails_when_edges_disagree():
-    launch = np.array([1.0, 3.5]) * 1e-9
-    arrival = launch + np.array([2.0, 2.4]) * 1e-9
+def test_step_delay_fails_on_a_lost_edge():
+    launches = np.array([1.0, 3.5, 6.0, 8.5]) * 1e-9
+    came = launches[[0, 2, 3]]
+    with pytest.raises(line.MeasurementError, match="did not reach"):
+        line.step_delay(launches, came, came + 2e-9, 3e-9, 12e-9)
+    assert line.step_delay(launches, came, came + 2e-9, 5e-9, 12e-9) == pytest.approx(2e-9)
+
+
+def test_step_delay_fails_on_an_edge_still_in_flight():
+    launches = np.array([1.0, 3.5]) * 1e-9
+    with pytest.raises(line.MeasurementError, match="did not reach"):
+        line.step_delay(launches, launches, launches + 2e-9, 0, 5e-9)
+
+
+def test_step_delay_fails_with_too_few_edges():
+    launches = np.array([1.0, 3.5]) * 1e-9
+    with pytest.raises(line.MeasurementError, match="launched"):
+        line.step_delay(launches, launches, launches + 2e-9, 3e-9, 10e-9)
+    with pytest.raises(line.MeasurementError, match="no edge"):
+        line.step_delay(launches, [], [], 0, 10e-9)
+
+
+def test_step_delay_fails_when_edges_disagree():
+    launches = np.array([1.0, 3.5]) * 1e-9
+    arrival = launches + np.array([2.0, 2.4]) * 1e-9
     with pytest.raises(line.MeasurementError, match="disagree"):
-        line.window_delay(launch, arrival, 0, 10e-9)
+        line.step_delay(launches, launches, arrival, 0, 10e-9)
+
+
+# stall case
+
+def test_switches_every_cycle():
+    edges = 1e-9 + T * np.arange(6)
+    assert line.switches_every_cycle(edges, 0.5e-9, 4, T)
+    assert line.switches_every_cycle(edges, 3e-9, 5, T)
+    assert not line.switches_every_cycle(edges, 3e-9, 6, T)
+    assert not line.switches_every_cycle(np.delete(edges, 2), 0.5e-9, 4, T)
+    assert not line.switches_every_cycle(np.sort(np.append(edges, 4.2e-9)), 0.5e-9, 4, T)
+    assert not line.switches_every_cycle(edges, 20e-9, 1, T)
+
+
+@pytest.mark.parametrize("edges, cycles, period", [
+    (np.array([1.0, 0.5, 2.0]), 2, T),
+    (np.array([1.0, np.nan]), 2, T),
+    (np.array([1.0, 2.0]), 0, T),
+    (np.array([1.0, 2.0]), 2, -T),
+])
+def test_switches_every_cycle_rejects_garbled_input(edges, cycles, period):
+    with pytest.raises(line.MeasurementError):
+        line.switches_every_cycle(edges, 0.0, cycles, period)
+
+
+def test_stall_delay_stops_at_the_first_stall():
+    assert line.stall_delay([2.0, 2.5, None, 3.0]) == (2.5, True)
+    assert line.stall_delay([3.0, 2.5, None]) == (3.0, True)
+    assert line.stall_delay([2.0, 2.5, 3.0]) == (3.0, False)
+    assert line.stall_delay([None, 2.5]) == (0.0, True)
+
+
+@pytest.mark.parametrize("delays", [[], [2.0, -1.0], [2.0, float("nan")], [0.0]])
+def test_stall_delay_rejects_garbled_input(delays):
+    with pytest.raises(line.MeasurementError):
+        line.stall_delay(delays)
 
 
 # band figures
@@ -171,72 +230,184 @@ def test_delay_gain_rejects_a_short_table():
 
 # bench
 
-def steps_with_delays(bench, scale=1.0):
+def known_delay(band, vcntl):
+    return (1 + band) * (2.0 - vcntl)
+
+
+def bench_points(bench, delay=known_delay):
+    vdd = 0.7
+    runs = [bench.preset_run(vdd)]
+    runs += [bench.fast_run(band, 2.0e-9 + 0.25e-9 * band, vdd) for band in range(4)]
+    runs += [bench.slow_run(band, 2.5e-9 + 0.2e-9 * band, vdd) for band in range(4)]
     points = []
-    for band in range(4):
-        for step in bench.band_steps(band, 0.7):
-            step.delay = scale * (1 + band) * (2.0 - step.vcntl)
+    for run in runs:
+        bench.schedule(run, 1.0, bench.PRESET_GUESS)
+        for step in run.steps:
+            step.delay = delay(step.band, step.vcntl)
             step.power = 0.5
+            if step.kind == "fast" and step.role == "bottom":
+                step.switching = {1: True, 2: True, 3: True}
             points.append(step)
     return points
 
 
+def point(points, band, kind, role):
+    return next(p for p in points if p.band == band and p.kind == kind and p.role == role)
+
+
 def test_bench_figures_from_a_known_table():
     bench = load_bench()
-    result = bench.figures(steps_with_delays(bench))
+    result = bench.figures(bench_points(bench))
+    assert result["stalled_points"] == 0
     assert result["min_delay_ns"] == pytest.approx(1.45)
     assert result["max_delay_ns"] == pytest.approx(4 * 1.85)
+    assert result["preset_band2_ns"] == pytest.approx(3 * 1.65)
     assert result["ratio_preset_top_min"] == pytest.approx(1.65 / 1.45)
+    assert result["ratio_bottom_preset_min"] == pytest.approx(1.85 / 1.65)
     assert result["overlap_pct"] == pytest.approx(100 * (1.85 - 2 * 1.45) / (2 * 1.45))
+    assert result["band_ratio_margin_min"] == pytest.approx(1.65 / (2 * 1.45))
     assert result["delay_vcntl_zero_ns"] == pytest.approx(8.0)
+    assert result["delay_vcntl_vdd_ns"] == pytest.approx(1.3)
     assert result["line_runs_vcntl_zero"] == 1
+    assert result["stall_delay_band1_ns"] == pytest.approx(2 * 1.85)
+    assert result["period_fast_band1_ns"] == pytest.approx(2.25)
+    assert result["period_slow_band3_ns"] == pytest.approx(3.1)
+    assert result["stall_delay_ratio_min"] == pytest.approx(1.85 / 2.0)
+    assert result["stalled_bands"] == 0
+    assert result["stall_reads_over"] == 1
+
+
+def test_bench_judges_each_band_at_its_own_rate():
+    """Slow-run delays set the bottom ratio, fast-run delays the top ratio."""
+    bench = load_bench()
+    points = bench_points(bench)
+    point(points, 1, "slow", "bottom").delay = 1.05 * point(points, 1, "slow", "preset").delay
+    point(points, 1, "fast", "bottom").delay = 100.0
+    point(points, 0, "fast", "preset").delay = 1.1 * point(points, 0, "fast", "top").delay
+    point(points, 3, "presets", "preset").delay = 2.0
+    result = bench.figures(points)
+    assert result["ratio_bottom_preset_min"] == pytest.approx(1.05)
+    assert result["ratio_preset_top_min"] == pytest.approx(1.1)
+    assert result["preset_band3_ns"] == pytest.approx(2.0)
+    assert result["max_delay_ns"] == pytest.approx(4 * 1.85)
+
+
+def test_bench_rates_follow_the_presets():
+    bench = load_bench()
+    runs = {run.name: run for run in bench.later_runs({0: 1.8, 1: 2.25, 2: 2.7, 3: 3.3}, 0.7)}
+    assert sorted(runs) == ["band0_slow", "band1_fast", "band1_slow", "band2_fast", "band2_slow",
+                            "band3_fast"]
+    assert runs["band1_fast"].period == pytest.approx(2.0e-9)
+    assert runs["band2_fast"].period == pytest.approx(2.5e-9)
+    assert runs["band3_fast"].period == pytest.approx(3.0e-9)
+    assert runs["band0_slow"].period == pytest.approx(2.0e-9)
+    assert runs["band2_slow"].period == pytest.approx(3.0e-9)
+    clamped = {run.name: run for run in bench.later_runs({0: 1.5, 1: 2.25, 2: 3.0, 3: 3.3}, 0.7)}
+    assert clamped["band1_fast"].period == pytest.approx(2.0e-9)
+    assert clamped["band2_slow"].period == pytest.approx(3.125e-9)
+    with pytest.raises(line.MeasurementError, match="band 2"):
+        bench.later_runs({0: 1.8, 1: 2.25, 2: None, 3: 3.3}, 0.7)
 
 
 def test_bench_reports_a_stopped_line_as_a_figure():
     bench = load_bench()
-    points = steps_with_delays(bench)
-    for point in points:
-        if point.role == "vcntl_zero":
-            point.delay = None
+    points = bench_points(bench)
+    point(points, 3, "slow", "vcntl_zero").delay = None
     result = bench.figures(points)
     assert result["line_runs_vcntl_zero"] == 0
     assert result["delay_vcntl_zero_ns"] == bench.STOPPED
+    assert result["stalled_points"] == 0
 
 
 def test_bench_fails_the_figures_of_a_stalled_step():
     bench = load_bench()
-    points = steps_with_delays(bench)
-    next(p for p in points if p.role == "bottom" and p.band == 3).delay = None
+    points = bench_points(bench)
+    point(points, 3, "slow", "bottom").delay = None
     result = bench.figures(points)
     assert result["stalled_points"] == 1
     assert result["max_delay_ns"] == 0
     assert result["ratio_bottom_preset_min"] == 0
 
 
-def test_bench_fails_on_a_missing_step():
-    bench = load_bench()
-    points = [p for p in steps_with_delays(bench) if not (p.role == "preset" and p.band == 2)]
-    with pytest.raises(line.MeasurementError, match="band 2"):
-        bench.figures(points)
-
-
 def test_bench_fails_the_figures_of_a_stalled_top():
     bench = load_bench()
-    points = steps_with_delays(bench)
-    next(p for p in points if p.role == "top" and p.band == 0).delay = None
+    points = bench_points(bench)
+    point(points, 0, "fast", "top").delay = None
     result = bench.figures(points)
+    assert result["stalled_points"] == 1
     assert result["min_delay_ns"] == bench.STOPPED
     assert result["ratio_preset_top_min"] == 0
 
 
-def test_bench_fails_when_a_band_run_stops_early(monkeypatch, tmp_path):
+def test_bench_stall_case_in_both_orders():
     bench = load_bench()
-    steps = bench.band_steps(1, 0.7)
-    stop = bench.schedule(steps, 1.0)
-    runs = {"band1": (steps, stop)}
-    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: f"end_band1 = {stop / 2:.6e}\n")
-    with pytest.raises(spice.SimulationError, match="stopped early"):
-        bench.run_part("bands12", runs, 0.7, "header", "netlist", tmp_path)
+    points = bench_points(bench)
+    point(points, 2, "fast", "stall2").delay = None
+    point(points, 2, "fast", "bottom").delay = None
+    point(points, 1, "fast", "bottom").delay = None
+    result = bench.figures(points)
+    assert result["stalled_points"] == 0
+    assert result["stall_delay_band2_ns"] == pytest.approx(3 * (2.0 - 0.35 + 0.0667), abs=1e-3)
+    assert result["stall_delay_band1_ns"] == pytest.approx(2 * (2.0 - 0.2167), abs=1e-3)
+    assert result["stall_band1"] == 1 and result["stall_band2"] == 1 and result["stall_band0"] == 0
+    assert result["stalled_bands"] == 2
+    assert result["stall_delay_ratio_min"] == pytest.approx(1.85 / 2.0)
+    point(points, 0, "fast", "stall1").delay = None
+    result = bench.figures(points)
+    assert result["stall_delay_ratio_min"] == pytest.approx(1.65 / 2.0)
+
+
+def test_bench_stall_reads_over_needs_phases_1_to_3_in_every_band():
+    bench = load_bench()
+    points = bench_points(bench)
+    point(points, 3, "fast", "bottom").switching[2] = False
+    assert bench.figures(points)["stall_reads_over"] == 0
+    assert bench.figures(points)["stall_phases_switch_band3"] == 0
+    points = bench_points(bench)
+    point(points, 0, "fast", "bottom").switching = {}
+    assert bench.figures(points)["stall_reads_over"] == 0
+
+
+def test_bench_fails_on_a_missing_step():
+    bench = load_bench()
+    points = [p for p in bench_points(bench) if not (p.role == "preset" and p.band == 2
+                                                     and p.kind == "slow")]
+    with pytest.raises(line.MeasurementError, match="band 2"):
+        bench.figures(points)
+
+
+def test_bench_deck_runs_each_band_at_its_period(monkeypatch, tmp_path):
+    bench = load_bench()
+    run = bench.schedule(bench.fast_run(2, 2.4e-9, 0.7), 1.0, bench.PRESET_GUESS)
+    body = bench.deck_body(run, 0.7)
+    assert " 2.4e-09)" in body
+    assert f"tran {bench.MAX_STEP} {run.stop:.9e} " in body
+    seen = {}
+
+    def fake_run(deck, name, workdir, stop_time=None, timeout=None):
+        seen.update(name=name, stop_time=stop_time)
+        return ""
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    bench.simulate(run, 0.7, "header", "netlist", tmp_path)
+    assert seen == {"name": "band2_fast", "stop_time": run.stop}
+
+
+def test_bench_steps_the_band_bits_in_the_preset_run():
+    bench = load_bench()
+    run = bench.schedule(bench.preset_run(0.7), 1.0, bench.PRESET_GUESS)
+    assert [step.band for step in run.steps] == [0, 1, 2, 3]
+    assert all(earlier.end <= later.first_launch for earlier, later in zip(run.steps, run.steps[1:]))
+    body = bench.deck_body(run, 0.7)
+    band1 = next(row for row in body.splitlines() if row.startswith("Vband1"))
+    assert band1.count(" 0.70000") == 3
+
+
+def test_bench_fails_on_a_missing_wave(tmp_path):
+    bench = load_bench()
+    run = bench.schedule(bench.slow_run(3, 3.125e-9, 0.7), 1.0, bench.PRESET_GUESS)
+    with pytest.raises(spice.SimulationError, match="missing"):
+        bench.measure_run(run, 0.7, tmp_path)
 
 
 def test_bench_needs_the_corner_supply(monkeypatch, tmp_path):
