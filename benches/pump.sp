@@ -1,19 +1,23 @@
-* pump bench: charge pump currents over the control window, limiter and charge per pulse
+* pump bench: charge pump currents by band over the control window, limiter, charge per pulse, bias settling
 
 vdd vdd 0 {vdd}
 vhigh on 0 {vdd}
 vcscale cs 0 {cscale}
 
 * dc: vcntl held by vc, one pump with up asserted and one with down asserted
-vc vc 0 {vdd/2}
+* In the transient vc rises by 130 mV, as after the override, and the down current is read
+* against the up current.
+vc vc 0 dc 0.2 pwl(0 0.2 5n 0.2 6n 0.33)
 vmu vc cu 0
 vmd vc cd 0
+vband0 b0 0 0
+vband1 b1 0 0
 xbias_up ibias_up vdd 0 ptat_bias
-xpump_up on 0 0 on ibias_up 0 0 cu vdd 0 charge_pump
+xpump_up on 0 0 on ibias_up b0 b1 cu vdd 0 charge_pump
 xbias_dn ibias_dn vdd 0 ptat_bias
-xpump_dn 0 on on 0 ibias_dn 0 0 cd vdd 0 charge_pump
+xpump_dn 0 on on 0 ibias_dn b0 b1 cd vdd 0 charge_pump
 
-* transient: 0.5 ns up, 0.5 ns down, then a 30 ps overlap of both into the loop filter
+* transient in band 3: 0.5 ns up, 0.5 ns down, then a 30 ps overlap of both into the loop filter
 vddt vddt 0 {vdd}
 vpreset preset 0 pwl(0 {vdd} 2n {vdd} 2.02n 0)
 vup up 0 pwl(0 0 4n 0 4.02n {vdd} 4.52n {vdd} 4.54n 0 12n 0 12.02n {vdd} 12.05n {vdd} 12.07n 0)
@@ -21,7 +25,7 @@ vup_b up_b 0 pwl(0 {vdd} 4n {vdd} 4.02n 0 4.52n 0 4.54n {vdd} 12n {vdd} 12.02n 0
 vdown down 0 pwl(0 0 8n 0 8.02n {vdd} 8.52n {vdd} 8.54n 0 12n 0 12.02n {vdd} 12.05n {vdd} 12.07n 0)
 vdown_b down_b 0 pwl(0 {vdd} 8n {vdd} 8.02n 0 8.52n 0 8.54n {vdd} 12n {vdd} 12.02n 0 12.05n 0 12.07n {vdd})
 xbias_tr ibias_tr vddt 0 ptat_bias
-xpump_tr up up_b down down_b ibias_tr 0 0 vcntl vddt 0 charge_pump
+xpump_tr up up_b down down_b ibias_tr vddt vddt vcntl vddt 0 charge_pump
 xfilter vcntl preset vddt 0 loop_filter
 
 .control
@@ -40,40 +44,77 @@ set vmid = "$&vmid"
 set vwin_top = "$&vwin_top"
 set vabove = "$&vabove"
 set vsweep_top = "$&vsweep_top"
-set cap_pf = "$&v(cs)"
-* the transient set is unpowered during the sweep, which otherwise failed to converge
+* the loop filter holds 2.5 pF scaled by cscale
+let cap_pf = 2.5*v(cs)
+set cap_pf = "$&cap_pf"
+* the transient set is unpowered during the sweeps, which otherwise failed to converge
 alter vddt 0
-dc vc 0.05 $vsweep_top 0.005
 
-let iup = -i(vmu)*1e6
-let idn = i(vmd)*1e6
-meas dc iup_lo_ua find iup at=0.15
-meas dc idn_lo_ua find idn at=0.15
-meas dc iup_mid_ua find iup at=$vmid
-meas dc idn_mid_ua find idn at=$vmid
-meas dc iup_hi_ua find iup at=$vwin_top
-meas dc idn_hi_ua find idn at=$vwin_top
-let mismatch = 200*abs(iup - idn)/(iup + idn)
-meas dc mismatch_worst max mismatch from=0.15 to=$vwin_top
-let pump_mismatch_pct = mismatch_worst
+* dc sweep of each band
+foreach band 0 1 2 3
+  let bit0 = $band - 2*floor($band/2)
+  let bit1 = floor($band/2)
+  let vbit0 = bit0*$vsupply
+  let vbit1 = bit1*$vsupply
+  alter vband0 $&vbit0
+  alter vband1 $&vbit1
+  dc vc 0.05 $vsweep_top 0.01
+
+  let iup = -i(vmu)*1e6
+  let idn = i(vmd)*1e6
+  meas dc iup_mid find iup at=$vmid
+  meas dc idn_mid find idn at=$vmid
+  let mismatch = 200*abs(iup - idn)/(iup + idn)
+  meas dc mismatch_worst max mismatch from=0.15 to=$vwin_top
+  let icp = (iup_mid + idn_mid)/2
+  set icp_$band = "$&icp"
+  set mismatch_$band = "$&mismatch_worst"
+
+  * limiter: the cut side just outside the window, and where each side falls to half
+  meas dc idn_below find idn at=0.1
+  meas dc iup_above find iup at=$vabove
+  let half = icp/2
+  set half = "$&half"
+  meas dc limit_low when idn=$half rise=1
+  meas dc limit_high when iup=$half fall=1
+  let below = 100*abs(idn_below)/icp
+  let above = 100*abs(iup_above)/icp
+  set below_$band = "$&below"
+  set above_$band = "$&above"
+  set limit_low_$band = "$&limit_low"
+  set limit_high_$band = "$&limit_high"
+end
+
+* figures by band, and the worst
+let icp_band0_ua = $icp_0
+let icp_band1_ua = $icp_1
+let icp_band2_ua = $icp_2
+let icp_band3_ua = $icp_3
+let mismatch_band0_pct = $mismatch_0
+let mismatch_band1_pct = $mismatch_1
+let mismatch_band2_pct = $mismatch_2
+let mismatch_band3_pct = $mismatch_3
+print icp_band0_ua icp_band1_ua icp_band2_ua icp_band3_ua
+print mismatch_band0_pct mismatch_band1_pct mismatch_band2_pct mismatch_band3_pct
+let pump_mismatch_pct = max(max(mismatch_band0_pct, mismatch_band1_pct), max(mismatch_band2_pct, mismatch_band3_pct))
 print pump_mismatch_pct
-
-* limiter: the cut side just outside the window, and where each side falls to half
-meas dc idn_below_ua find idn at=0.1
-meas dc iup_above_ua find iup at=$vabove
-let icp_ua = (iup_mid_ua + idn_mid_ua)/2
-let half = icp_ua/2
-set half = "$&half"
-let idn_below_pct = 100*abs(idn_below_ua)/icp_ua
-let iup_above_pct = 100*abs(iup_above_ua)/icp_ua
+let icp_ua = icp_band3_ua
+let idn_below_pct = max(max($below_0, $below_1), max($below_2, $below_3))
+let iup_above_pct = max(max($above_0, $above_1), max($above_2, $above_3))
 print icp_ua idn_below_pct iup_above_pct
-meas dc limit_low_v when idn=$half rise=1
-meas dc limit_high_v when iup=$half fall=1
-let limit_high_below_vdd = $vsupply - limit_high_v
-print limit_high_below_vdd
+let limit_low_band0_v = $limit_low_0
+let limit_low_band3_v = $limit_low_3
+let limit_high_below_vdd_band0 = $vsupply - $limit_high_0
+let limit_high_below_vdd_band3 = $vsupply - $limit_high_3
+let limit_low_v = max(max($limit_low_0, $limit_low_1), max($limit_low_2, $limit_low_3))
+let limit_high_below_vdd = $vsupply - min(min($limit_high_0, $limit_high_1), min($limit_high_2, $limit_high_3))
+print limit_low_v limit_high_below_vdd
+print limit_low_band0_v limit_low_band3_v limit_high_below_vdd_band0 limit_high_below_vdd_band3
 
-* charge per pulse on the loop filter
+* charge per pulse on the loop filter, band 3
 alter vddt $vsupply
+alter vband0 $vsupply
+alter vband1 $vsupply
 tran 2p 16n
 meas tran v_before_up find v(vcntl) at=3.9n
 meas tran v_before_dn find v(vcntl) at=7.9n
@@ -90,5 +131,26 @@ let block_supply_ua = -1e6*supply_ua
 print step_up_mv step_dn_mv charge_up_fc charge_dn_fc step_mismatch_pct overlap_step_mv block_supply_ua
 let sim_end = time[length(time)-1]
 print sim_end
+
+* vcntl step, band 3
+* The up source follows the step at once, the down source only as fast as its gate bias.
+* down_settle_ns runs from the start of the step until the two last agree within 2%. The
+* transient set stays powered. Unpowered, it slowed this run past the bench's time-out.
+tran 10p 50n 0 100p
+let iup_step = -i(vmu)
+let idn_step = i(vmd)
+let step_gap = 200*abs(iup_step - idn_step)/(iup_step + idn_step)
+meas tran gap_end find step_gap at=49n
+meas tran gap_10ns find step_gap at=16n
+meas tran gap_last when step_gap=2 cross=last
+let down_settle_ns = 1e9*(gap_last - 5n)
+* a gap that never closes counts as the whole run
+if gap_end > 2
+  let down_settle_ns = 45
+end
+let down_gap_10ns_pct = gap_10ns
+print down_settle_ns down_gap_10ns_pct
+let step_end = time[length(time)-1]
+print step_end
 .endc
 .end

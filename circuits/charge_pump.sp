@@ -1,56 +1,101 @@
-* charge_pump: current steering, replica-biased down source, window limiter
+* charge_pump: current steering, replica-biased down source, window limiter, Icp by band
 .subckt charge_pump up up_b down down_b ibias band0 band1 vcntl vdd vss
 
-* Icp knob: Icp is about 96 / icp_ref_m times the ibias current. 24 gives about 19 uA at tt
-* and 16 about 28 uA. Rref follows the knob so the degeneration drop stays matched.
-.param icp_ref_m=24
+* band weights
+* Each band has its own reference diode, and Icp is about 192 / weight times the ibias current.
+* The line's delay gain grows with the band's preset delay, so the weights follow the presets
+* (1.88, 2.37, 3.04 and 3.51 ns at tt). With the 2.5 pF loop capacitor the loop gain then spans
+* 0.19 to 0.26 over 320 to 500 MHz at tt.
+.param weight_band0=20 weight_band1=24 weight_band2=30 weight_band3=38
 
-* reference diode, ibias sinks its current
-Nref ibias ibias refs vdd pmos_slvt nfin=2 l=60n m={icp_ref_m}
-Rref vdd refs {192k/icp_ref_m*rscale}
+* band decode, selb<k> is low in band k
+Nb0inv_p band0_b band0 vdd vdd pmos_lvt nfin=1 l=20n
+Nb0inv_n band0_b band0 vss vss nmos_lvt nfin=1 l=20n
+Nb1inv_p band1_b band1 vdd vdd pmos_lvt nfin=1 l=20n
+Nb1inv_n band1_b band1 vss vss nmos_lvt nfin=1 l=20n
+Nsel0_pa selb0 band0_b vdd vdd pmos_lvt nfin=1 l=20n
+Nsel0_pb selb0 band1_b vdd vdd pmos_lvt nfin=1 l=20n
+Nsel0_na selb0 band0_b sel0_x vss nmos_lvt nfin=1 l=20n
+Nsel0_nb sel0_x band1_b vss vss nmos_lvt nfin=1 l=20n
+Nsel1_pa selb1 band0 vdd vdd pmos_lvt nfin=1 l=20n
+Nsel1_pb selb1 band1_b vdd vdd pmos_lvt nfin=1 l=20n
+Nsel1_na selb1 band0 sel1_x vss nmos_lvt nfin=1 l=20n
+Nsel1_nb sel1_x band1_b vss vss nmos_lvt nfin=1 l=20n
+Nsel2_pa selb2 band0_b vdd vdd pmos_lvt nfin=1 l=20n
+Nsel2_pb selb2 band1 vdd vdd pmos_lvt nfin=1 l=20n
+Nsel2_na selb2 band0_b sel2_x vss nmos_lvt nfin=1 l=20n
+Nsel2_nb sel2_x band1 vss vss nmos_lvt nfin=1 l=20n
+Nsel3_pa selb3 band0 vdd vdd pmos_lvt nfin=1 l=20n
+Nsel3_pb selb3 band1 vdd vdd pmos_lvt nfin=1 l=20n
+Nsel3_na selb3 band0 sel3_x vss nmos_lvt nfin=1 l=20n
+Nsel3_nb sel3_x band1 vss vss nmos_lvt nfin=1 l=20n
+
+* reference diodes, ibias sinks their current
+* Only the selected diode conducts. Each resistor follows its weight so the degeneration drop
+* matches the mirrors' at every band.
+Nrefsw0 refa0 selb0 vdd vdd pmos_rvt nfin=2 l=20n m=8
+Rref0 refa0 refs0 {192k/weight_band0*rscale}
+Nref0 ibias ibias refs0 vdd pmos_slvt nfin=2 l=60n m={weight_band0}
+Nrefsw1 refa1 selb1 vdd vdd pmos_rvt nfin=2 l=20n m=8
+Rref1 refa1 refs1 {192k/weight_band1*rscale}
+Nref1 ibias ibias refs1 vdd pmos_slvt nfin=2 l=60n m={weight_band1}
+Nrefsw2 refa2 selb2 vdd vdd pmos_rvt nfin=2 l=20n m=8
+Rref2 refa2 refs2 {192k/weight_band2*rscale}
+Nref2 ibias ibias refs2 vdd pmos_slvt nfin=2 l=60n m={weight_band2}
+Nrefsw3 refa3 selb3 vdd vdd pmos_rvt nfin=2 l=20n m=8
+Rref3 refa3 refs3 {192k/weight_band3*rscale}
+Nref3 ibias ibias refs3 vdd pmos_slvt nfin=2 l=60n m={weight_band3}
 
 * up source
-* m=96 keeps the mirror in weak inversion (Vsg near 0.2 V) and averages the offset.
-* 2k drops about 40 mV, enough degeneration for both mismatch and output resistance.
-Nupcut upa upcut vdd vdd pmos_rvt nfin=2 l=20n m=16
-Rup upa ups {2k*rscale}
-Nupsrc upo ibias ups vdd pmos_slvt nfin=2 l=60n m=96
-Nupon vcntl up_b upo vdd pmos_slvt nfin=2 l=20n m=8
-Nupoff dump up upo vdd pmos_slvt nfin=2 l=20n m=8
+* m=192 keeps the mirror in weak inversion (Vsg near 0.2 V) up to the 53 uA of band 0 at ss.
+* 1k drops 20 to 45 mV, enough degeneration for both mismatch and output resistance.
+Nupcut upa upcut vdd vdd pmos_rvt nfin=2 l=20n m=32
+Rup upa ups {1k*rscale}
+Nupsrc upo ibias ups vdd pmos_slvt nfin=2 l=60n m=192
+Nupon vcntl up_b upo vdd pmos_slvt nfin=2 l=20n m=16
+Nupoff dump up upo vdd pmos_slvt nfin=2 l=20n m=16
 
 * down source, mirror image of the up source
-Ndnon vcntl down dno vss nmos_slvt nfin=2 l=20n m=8
-Ndnoff dump down_b dno vss nmos_slvt nfin=2 l=20n m=8
-Ndnsrc dno vbnf dns vss nmos_slvt nfin=2 l=60n m=96
-Rdn dns dna {2k*rscale}
-Ndncut dna dnen vss vss nmos_rvt nfin=2 l=20n m=16
+Ndnon vcntl down dno vss nmos_slvt nfin=2 l=20n m=16
+Ndnoff dump down_b dno vss nmos_slvt nfin=2 l=20n m=16
+Ndnsrc dno vbnf dns vss nmos_slvt nfin=2 l=60n m=192
+Rdn dns dna {1k*rscale}
+Ndncut dna dnen vss vss nmos_rvt nfin=2 l=20n m=32
 
 * bias decoupling
-* The down source takes vbn through a 20 ns low-pass, so switching kicks through its gate
-* capacitance land on 1 pF rather than on the replica loop.
+* The down source takes vbn through a 2 ns low-pass, which keeps switching kicks through its
+* gate off the replica loop. 20 ns with 1 pF put a slow mode next to the loop's own time
+* constant, and the down current lagged an override step for tens of cycles. A larger capacitor
+* behind a smaller resistor loads vbn and makes the replica loop ring.
 Rvbnf vbn vbnf {20k*rscale}
-Cvbnf vbnf vss {1p*cscale}
+Cvbnf vbnf vss {100f*cscale}
 * 200 fF lets the PTAT current settle ibias within a few ns of power-up
 Cibias ibias vdd {200f*cscale}
 
 * replica at quarter scale, switches held on
-* The amplifier below sets vbn so that rep sits at vcntl. The down source then sinks what
-* the up source gives at that same vcntl, whatever headroom is left at the window ends.
-Nrupcut rupa vss vdd vdd pmos_rvt nfin=2 l=20n m=4
-Rrup rupa rups {8k*rscale}
-Nrupsrc rupo ibias rups vdd pmos_slvt nfin=2 l=60n m=24
-Nrupon rep vss rupo vdd pmos_slvt nfin=2 l=20n m=2
-Nrdnon rep vdd rdno vss nmos_slvt nfin=2 l=20n m=2
-Nrdnsrc rdno vbn rdns vss nmos_slvt nfin=2 l=60n m=24
-Rrdn rdns rdna {8k*rscale}
-Nrdncut rdna vdd vss vss nmos_rvt nfin=2 l=20n m=4
+* The amplifier below sets vbn so that rep sits at dump, the follower's copy of vcntl. The
+* down source then sinks what the up source gives at that same voltage, whatever headroom is
+* left at the window ends.
+Nrupcut rupa vss vdd vdd pmos_rvt nfin=2 l=20n m=8
+Rrup rupa rups {4k*rscale}
+Nrupsrc rupo ibias rups vdd pmos_slvt nfin=2 l=60n m=48
+Nrupon rep vss rupo vdd pmos_slvt nfin=2 l=20n m=4
+Nrdnon rep vdd rdno vss nmos_slvt nfin=2 l=20n m=4
+Nrdnsrc rdno vbn rdns vss nmos_slvt nfin=2 l=60n m=48
+Rrdn rdns rdna {4k*rscale}
+Nrdncut rdna vdd vss vss nmos_rvt nfin=2 l=20n m=8
 
 * replica amplifier
 * A PMOS gain stage feeds the vbn diode, which keeps vbn a valid bias at any vcntl. An OTA
 * output would clamp at the pair's common source. The resistor tail still conducts at the
 * bottom of the window. The gain stage is short and small to keep the ra_o pole well above
 * the loop's crossover.
-Nra_a ra_d vcntl ra_s vss nmos_slvt nfin=2 l=20n m=16
+* The pair compares rep with ra_ref, which is vcntl at DC and follows dump within 5 ns. rep
+* rides on dump through Ccomp, so a pulse that moves dump does not read as a replica error and
+* kick vbn, while the follower's offset under load stays out of the match.
+Nra_a ra_d ra_ref ra_s vss nmos_slvt nfin=2 l=20n m=16
+Rra_ref vcntl ra_ref {20k*rscale}
+Cra_ref ra_ref dump {250f*cscale}
 Nra_b ra_o rep ra_s vss nmos_slvt nfin=2 l=20n m=16
 Rra_t ra_s vss {30k*rscale}
 Nra_ld ra_d ra_d vdd vdd pmos_slvt nfin=2 l=60n m=16
@@ -76,16 +121,17 @@ Nkick_n kick vbn vss vss nmos_slvt nfin=2 l=20n m=4
 Nkick rep kick dump vss nmos_lvt nfin=2 l=20n m=4
 
 * dump amplifier
-* Unity-gain follower of vcntl that must sink or source one Icp. The NMOS and PMOS pairs
-* with resistor tails share the work across the window.
+* Unity-gain follower of vcntl that must sink or source one Icp, 46 uA in band 0, and the
+* Ccomp current while vcntl ramps. The NMOS and PMOS pairs with resistor tails share the work
+* across the window. 3k tails hold dump within about 20 mV of vcntl under a full Icp.
 Ndan_a dan_d vcntl dan_s vss nmos_slvt nfin=2 l=20n m=16
 Ndan_b dump dump dan_s vss nmos_slvt nfin=2 l=20n m=16
-Rdan_t dan_s vss {8k*rscale}
+Rdan_t dan_s vss {3k*rscale}
 Ndan_ld dan_d dan_d vdd vdd pmos_slvt nfin=2 l=20n m=16
 Ndan_lo dump dan_d vdd vdd pmos_slvt nfin=2 l=20n m=16
 Ndap_a dap_d vcntl dap_s vdd pmos_slvt nfin=2 l=20n m=16
 Ndap_b dump dump dap_s vdd pmos_slvt nfin=2 l=20n m=16
-Rdap_t vdd dap_s {8k*rscale}
+Rdap_t vdd dap_s {3k*rscale}
 Ndap_ld dap_d dap_d vss vss nmos_slvt nfin=2 l=20n m=16
 Ndap_lo dump dap_d vss vss nmos_slvt nfin=2 l=20n m=16
 
@@ -122,12 +168,25 @@ Nlo_in lo_y lo_x vss vss nmos_lvt nfin=1 l=20n
 Nlo_op dnen lo_y vdd vdd pmos_lvt nfin=2 l=20n
 Nlo_on dnen lo_y vss vss nmos_lvt nfin=2 l=20n
 
-* band inputs, unused so far, each loads one gate
-Nband0 vss band0 vss vss nmos_lvt nfin=1 l=20n
-Nband1 vss band1 vss vss nmos_lvt nfin=1 l=20n
-
 * wire load
-Crefs refs vss {wire_cap}
+Cband0_b band0_b vss {wire_cap}
+Cband1_b band1_b vss {wire_cap}
+Cselb0 selb0 vss {wire_cap}
+Cselb1 selb1 vss {wire_cap}
+Cselb2 selb2 vss {wire_cap}
+Cselb3 selb3 vss {wire_cap}
+Csel0_x sel0_x vss {wire_cap}
+Csel1_x sel1_x vss {wire_cap}
+Csel2_x sel2_x vss {wire_cap}
+Csel3_x sel3_x vss {wire_cap}
+Crefa0 refa0 vss {wire_cap}
+Crefa1 refa1 vss {wire_cap}
+Crefa2 refa2 vss {wire_cap}
+Crefa3 refa3 vss {wire_cap}
+Crefs0 refs0 vss {wire_cap}
+Crefs1 refs1 vss {wire_cap}
+Crefs2 refs2 vss {wire_cap}
+Crefs3 refs3 vss {wire_cap}
 Cupa upa vss {wire_cap}
 Cups ups vss {wire_cap}
 Cupo upo vss {wire_cap}
@@ -146,6 +205,7 @@ Crdno rdno vss {wire_cap}
 Crdns rdns vss {wire_cap}
 Crdna rdna vss {wire_cap}
 Cra_d ra_d vss {wire_cap}
+Cra_ref_wire ra_ref vss {wire_cap}
 Cra_s ra_s vss {wire_cap}
 Cra_o ra_o vss {wire_cap}
 Cvbns vbns vss {wire_cap}
