@@ -1,0 +1,170 @@
+"""Model bench: the blocks measured at the corner, then the loop model over 320 to 500 MHz."""
+
+import argparse
+import importlib
+import math
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from shudlx import spice  # noqa: E402
+from model import blocks as blk  # noqa: E402
+from model import loop, measure, rows  # noqa: E402
+
+WORKERS = 2
+LOOP_WORKERS = 4
+LOOP_RATE = 400e6
+
+
+def corner_number(name):
+    text = os.environ.get(f"SIGNOFF_{name.upper()}")
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise measure.MeasurementError(f"SIGNOFF_{name.upper()} is unset or not a number") from None
+    if not math.isfinite(value):
+        raise measure.MeasurementError(f"SIGNOFF_{name.upper()} is not finite")
+    return value
+
+
+def simulate(name, title, body, stop, header, netlist, workdir, includes=()):
+    deck = spice.deck_text(title, body, header, netlist, includes)
+    started = time.monotonic()
+    text = spice.run(deck, name, workdir, stop_time=stop)
+    print(f"{name}: {time.monotonic() - started:.0f} s", file=sys.stderr)
+    return text
+
+
+def measure_blocks(vdd, header, netlist, workdir, workers=WORKERS):
+    """Every block measurement, slowest decks first."""
+    params = {name: corner_number(name) for name in ("rscale", "cscale", "wire_cap")}
+    c_loop = measure.loop_capacitance(Path(netlist).read_text(), params)
+
+    jobs = {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        for band in reversed(blk.BANDS):
+            body, points, stop = measure.chain_deck(band, vdd)
+            folder = Path(workdir) / f"chain{band}"
+            jobs[f"chain{band}"] = (pool.submit(simulate, "chain", f"model bench, line chain, band {band}", body,
+                                                stop, header, netlist, folder), points, folder)
+        body, stop, step_at = measure.line_lag_deck(vdd)
+        folder = Path(workdir) / "line_lag"
+        jobs["line_lag"] = (pool.submit(simulate, "line_lag", "model bench, line lag after a small vcntl step",
+                                        body, stop, header, netlist, folder, ["circuits/delay_line.sp"]),
+                            None, folder)
+        body, stop = measure.lag_deck(vdd)
+        jobs["lag"] = (pool.submit(simulate, "lag", "model bench, pump lag after a vcntl step", body, stop,
+                                   header, netlist, Path(workdir) / "lag"), None, Path(workdir) / "lag")
+        for band in blk.BANDS:
+            folder = Path(workdir) / f"pump{band}"
+            jobs[f"pump{band}"] = (pool.submit(simulate, "pump", f"model bench, pump currents, band {band}",
+                                               measure.pump_deck(vdd, band), None, header, netlist, folder),
+                                   None, folder)
+        for band in blk.BANDS:
+            body, stop = measure.override_deck(band, vdd)
+            folder = Path(workdir) / f"override{band}"
+            jobs[f"override{band}"] = (pool.submit(simulate, "override", f"model bench, override, band {band}",
+                                                   body, stop, header, netlist, folder), None, folder)
+        logs = {name: future.result() for name, (future, _, _) in jobs.items()}
+
+    tuning, stalls = {}, {}
+    for band in blk.BANDS:
+        _, points, folder = jobs[f"chain{band}"]
+        delays, ratios = measure.chain_results(folder / "chain.dat", points, vdd)
+        vcntl = [point[0] for point in points]
+        tuning[band] = (vcntl, delays)
+        stalls[band] = (vcntl, ratios)
+    pump = {band: measure.pump_results(jobs[f"pump{band}"][2] / "pump.dat", vdd) for band in blk.BANDS}
+    presets = [measure.preset_voltage(logs[f"pump{band}"]) for band in blk.BANDS]
+    preset_v = presets[0]
+    override = {}
+    for band in blk.BANDS:
+        found = measure.override_results(jobs[f"override{band}"][2] / "override.dat", vdd, c_loop, pump, band)
+        for side, values in found.items():
+            override[f"{side}{band}"] = values
+    lag = measure.lag_results(jobs["lag"][2] / "lag.dat", 1.0 / LOOP_RATE)
+    print("pump lag after a {:.0f} mV step, share of the settled current at 1, 2, 4, 8 cycles: {}".format(
+        measure.LAG_STEP * 1e3, {side: [f"{100 * share:.2f}%" for share in shares]
+                                 for side, shares in lag.items()}), file=sys.stderr)
+    line_lag, change, rms = measure.line_lag_results(jobs["line_lag"][2] / "line_lag.dat", step_at)
+    print(f"line lag after a {measure.LINE_LAG_STEP * 1e3:.0f} mV step: {line_lag * 1e9:.3f} ns, delay "
+          f"{change * 1e12:.1f} ps, fit rms {rms * 1e12:.2f} ps", file=sys.stderr)
+    blocks = measure.build(vdd, c_loop, preset_v, pump, tuning, stalls, override, line_lag)
+    return blocks, lag
+
+
+def describe(blocks):
+    """The measured blocks, on stderr, so the run log shows what the model was given."""
+    lines = [f"loop capacitor {blocks.c_loop * 1e12:.4f} pF, preset {blocks.preset_v:.4f} V, "
+             f"window {blocks.window[0]:.4f} to {blocks.window[1]:.4f} V, "
+             f"override {blocks.override_fraction:.3f} T at {blocks.override_scale:.3f} Icp up, "
+             f"{blocks.override_scale_down:.3f} Icp down, line lag {blocks.line_lag * 1e9:.3f} ns"]
+    for band in blk.BANDS:
+        vcntl, delays = blocks.tuning[band]
+        table = " ".join(f"{v:.3f}:{d * 1e9:.3f}" for v, d in zip(vcntl, delays))
+        lines.append(f"band {band}: D(ns) {table}, stall {blocks.stall_ratio[band]:.3f} T, "
+                     f"Icp {blk.icp(blocks, band, blocks.preset_v) * 1e6:.2f} uA")
+    print("\n".join(lines), file=sys.stderr)
+
+
+def loop_bench(blocks, header, netlist, workdir):
+    """The transistor loop at 400 MHz in the band of the search, and the model's step beside it."""
+    loopbench = importlib.import_module("shudlx.loopbench")
+
+    band, failed = loop.choose_band(blocks, LOOP_RATE)
+    if failed:
+        raise measure.MeasurementError(f"the search fails at {LOOP_RATE / 1e6:.0f} MHz")
+    v_lock = blk.vcntl_for(blocks, band, 1.0 / LOOP_RATE)
+    if v_lock is None:
+        raise measure.MeasurementError(f"band {band} does not reach {1e9 / LOOP_RATE:.3f} ns")
+    handle = loopbench.start(band=band, v_lock=v_lock, vdd=blocks.vdd, window=blocks.window, header=header,
+                             netlist=netlist, workdir=workdir)
+    return band, handle
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--loop", action="store_true",
+                        help="also run the transistor loop at 400 MHz and compare its phase step with the model")
+    args = parser.parse_args()
+    header, netlist, workdir = spice.signoff_env()
+    vdd = corner_number("vdd")
+
+    # The transistor decks wait for the blocks, so the loop bench measures them on more processes.
+    blocks, lag = measure_blocks(vdd, header, netlist, workdir, LOOP_WORKERS if args.loop else WORKERS)
+    describe(blocks)
+
+    handle = None
+    if args.loop:
+        band, handle = loop_bench(blocks, header, netlist, workdir)
+
+    result, records = rows.figures(blocks)
+    for record in records:
+        print(f"{record['f_ref'] / 1e6:.0f} MHz: band {record['band']}, a {record['a']}, "
+              f"locks {record['lock_self_correcting']}, {record['lock_two_periods']}, "
+              f"{record['lock_longest']}, {record['lock_preset']}, relock {record['relock']}", file=sys.stderr)
+
+    if handle is not None:
+        loopbench = importlib.import_module("shudlx.loopbench")
+        figures = loopbench.finish(handle, predict=lambda step, cycles: loop.step_response(
+            blocks, LOOP_RATE, band, step, cycles))
+        result.update(figures)
+
+    result["pump_lag_pct"] = 100 * max(max(shares) for shares in lag.values())
+    result["line_lag_ns"] = blocks.line_lag * 1e9
+    for name, value in result.items():
+        if value is None:
+            print(f"{name} has no value", file=sys.stderr)
+            continue
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError, ValueError, ImportError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,255 @@
+"""Block parameters of the loop model and the curves built on them."""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+BANDS = (0, 1, 2, 3)
+LEAK_SHARE = 0.01
+
+
+@dataclass
+class Blocks:
+    vdd: float
+    c_loop: float
+    preset_v: float
+    window: tuple
+    tuning: dict
+    stall_ratio: dict
+    running_in_stall: dict
+    pump: dict
+    override_fraction: float = 0.5
+    override_scale: float = 1.0
+    # the down side's own share when under drives more or less charge than over (None: the same)
+    override_scale_down: float = None
+    # time constant with which the line's delay follows vcntl (the line bias decoupling)
+    line_lag: float = 0.0
+    curves: dict = field(default=None, init=False, repr=False, compare=False)
+
+    def __post_init__(self):
+        if self.override_scale_down is None:
+            self.override_scale_down = self.override_scale
+        for name in ("vdd", "c_loop", "preset_v", "override_fraction", "override_scale", "override_scale_down"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise ValueError(f"{name} must be a positive number, got {value!r}")
+        lag = self.line_lag
+        if isinstance(lag, bool) or not isinstance(lag, (int, float)) or not math.isfinite(lag) or lag < 0:
+            raise ValueError(f"line_lag must be a finite time of 0 or more, got {lag!r}")
+        self.line_lag = float(lag)
+        if self.override_fraction > 1:
+            raise ValueError(f"override_fraction is a share of T, got {self.override_fraction}")
+        low, high = (float(v) for v in self.window)
+        if not 0 <= low < high <= self.vdd:
+            raise ValueError(f"window {self.window} is not inside 0 to vdd")
+        self.window = (low, high)
+        if not low <= self.preset_v <= high:
+            raise ValueError(f"preset {self.preset_v} V lies outside the window {self.window}")
+
+        for table, name in ((self.tuning, "tuning"), (self.pump, "pump"), (self.stall_ratio, "stall_ratio"),
+                            (self.running_in_stall, "running_in_stall")):
+            if set(table) != set(BANDS):
+                raise ValueError(f"{name} needs bands {BANDS}, got {sorted(table)}")
+
+        self.tuning = {band: _tuning_table(band, *self.tuning[band]) for band in BANDS}
+        self.pump = {band: _pump_table(band, *self.pump[band]) for band in BANDS}
+        for band in BANDS:
+            ratio = self.stall_ratio[band]
+            if not math.isfinite(ratio) or ratio <= 1:
+                raise ValueError(f"band {band}: stall ratio must exceed 1, got {ratio}")
+            running = self.running_in_stall[band]
+            if int(running) != running or not 3 <= running <= 9:
+                raise ValueError(f"band {band}: running_in_stall must be 3 to 9, got {running}")
+        self.curves = {}
+
+
+def _array(name, values, minimum):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not numeric") from None
+    if array.ndim != 1 or array.size < minimum:
+        raise ValueError(f"{name} needs {minimum} or more values in one dimension, got shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds a non-finite value")
+    return array
+
+
+def _tuning_table(band, vcntl, delay):
+    vcntl = _array(f"band {band} tuning vcntl", vcntl, 3)
+    delay = _array(f"band {band} tuning delay", delay, 3)
+    if vcntl.size != delay.size:
+        raise ValueError(f"band {band}: {vcntl.size} vcntl points for {delay.size} delays")
+    if np.any(np.diff(vcntl) <= 0):
+        raise ValueError(f"band {band}: tuning vcntl must rise strictly")
+    if np.any(delay <= 0) or np.any(np.diff(delay) > 0) or delay[-1] >= delay[0]:
+        raise ValueError(f"band {band}: delay must be positive and fall as vcntl rises")
+    return vcntl, delay
+
+
+def _pump_table(band, vcntl, up, down):
+    vcntl = _array(f"band {band} pump vcntl", vcntl, 3)
+    up = _array(f"band {band} up current", up, 3)
+    down = _array(f"band {band} down current", down, 3)
+    if not vcntl.size == up.size == down.size:
+        raise ValueError(f"band {band}: pump arrays differ in length")
+    if np.any(np.diff(vcntl) <= 0):
+        raise ValueError(f"band {band}: pump vcntl must rise strictly")
+    # A cut source leaks a little the wrong way when hot (0.14% of Icp at ss), which is kept.
+    floor = -LEAK_SHARE * max(np.max(up), np.max(down))
+    if np.any(up < floor) or np.any(down < floor):
+        raise ValueError(f"band {band}: pump current of the wrong sign beyond {LEAK_SHARE:.0%} of Icp")
+    return vcntl, up, down
+
+
+def _pchip_slopes(x, y):
+    """Fritsch-Carlson slopes, so the curve stays monotonic between the points."""
+    h = np.diff(x)
+    secant = np.diff(y) / h
+    slopes = np.zeros_like(y)
+    for k in range(1, len(x) - 1):
+        if secant[k - 1] * secant[k] <= 0:
+            continue
+        w1 = 2 * h[k] + h[k - 1]
+        w2 = h[k] + 2 * h[k - 1]
+        slopes[k] = (w1 + w2) / (w1 / secant[k - 1] + w2 / secant[k])
+    slopes[0] = _end_slope(h[0], h[1], secant[0], secant[1])
+    slopes[-1] = _end_slope(h[-1], h[-2], secant[-1], secant[-2])
+    return slopes
+
+
+def _end_slope(h0, h1, s0, s1):
+    slope = ((2 * h0 + h1) * s0 - h0 * s1) / (h0 + h1)
+    if slope * s0 <= 0:
+        return 0.0
+    if s0 * s1 <= 0 and abs(slope) > 3 * abs(s0):
+        return 3 * s0
+    return slope
+
+
+def _pchip(x, y, slopes, at):
+    at = np.clip(np.asarray(at, dtype=float), x[0], x[-1])
+    index = np.clip(np.searchsorted(x, at, side="right") - 1, 0, len(x) - 2)
+    h = x[index + 1] - x[index]
+    s = (at - x[index]) / h
+    h00 = (1 + 2 * s) * (1 - s) ** 2
+    h10 = s * (1 - s) ** 2
+    h01 = s ** 2 * (3 - 2 * s)
+    h11 = s ** 2 * (s - 1)
+    value = (h00 * y[index] + h10 * h * slopes[index] + h01 * y[index + 1]
+             + h11 * h * slopes[index + 1])
+    d00 = 6 * s ** 2 - 6 * s
+    d10 = 3 * s ** 2 - 4 * s + 1
+    d01 = -d00
+    d11 = 3 * s ** 2 - 2 * s
+    slope = (d00 * y[index] / h + d10 * slopes[index] + d01 * y[index + 1] / h
+             + d11 * slopes[index + 1])
+    return value, slope
+
+
+def _log_delay(blocks, band):
+    key = ("log_delay", band)
+    if key not in blocks.curves:
+        vcntl, delay = blocks.tuning[band]
+        logs = np.log(delay)
+        blocks.curves[key] = (vcntl, logs, _pchip_slopes(vcntl, logs))
+    return blocks.curves[key]
+
+
+def delay(blocks, band, vcntl):
+    """Line delay, monotonic cubic in log D between the table points, held flat past its ends."""
+    x, y, slopes = _log_delay(blocks, band)
+    value, _ = _pchip(x, y, slopes, vcntl)
+    return float(np.exp(value)) if np.ndim(value) == 0 else np.exp(value)
+
+
+def kd(blocks, band, vcntl):
+    """|dD/dvcntl| in s/V."""
+    x, y, slopes = _log_delay(blocks, band)
+    value, slope = _pchip(x, y, slopes, vcntl)
+    gain = np.abs(np.exp(value) * slope)
+    return float(gain) if np.ndim(gain) == 0 else gain
+
+
+def reach(blocks, band):
+    """Shortest and longest delay of a band inside the limiter's window."""
+    low, high = blocks.window
+    return delay(blocks, band, high), delay(blocks, band, low)
+
+
+def vcntl_for(blocks, band, target):
+    """vcntl at which the band gives delay target, or None beyond its reach."""
+    shortest, longest = reach(blocks, band)
+    if not shortest <= target <= longest:
+        return None
+    low, high = blocks.window
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if delay(blocks, band, middle) > target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def currents(blocks, band, vcntl):
+    """Up and down currents at vcntl, linear between the table points."""
+    x, up, down = blocks.pump[band]
+    return float(np.interp(vcntl, x, up)), float(np.interp(vcntl, x, down))
+
+
+def icp(blocks, band, vcntl):
+    """Mean of the up and down currents."""
+    up, down = currents(blocks, band, vcntl)
+    return 0.5 * (up + down)
+
+
+def gain(blocks, band, vcntl):
+    """Loop gain a = Icp Kd / C per cycle (for a delay error, the period cancels)."""
+    return icp(blocks, band, vcntl) * kd(blocks, band, vcntl) / blocks.c_loop
+
+
+def nominal():
+    """Blocks at tt, typed in from the model bench at tt (schematic, run build/lag/model_tt), for
+    benches that run no ngspice."""
+    return Blocks(vdd=0.7, c_loop=2.5e-12, preset_v=0.3471, window=(0.1275, 0.5723),
+                  tuning={band: (NOMINAL_VCNTL, delays) for band, delays in NOMINAL_DELAY.items()},
+                  stall_ratio=dict(NOMINAL_STALL), running_in_stall={band: 3 for band in BANDS},
+                  pump={band: (PUMP_VCNTL, up, NOMINAL_DOWN[band]) for band, up in NOMINAL_UP.items()},
+                  override_fraction=NOMINAL_OVERRIDE[0], override_scale=NOMINAL_OVERRIDE[1],
+                  override_scale_down=NOMINAL_OVERRIDE[2], line_lag=NOMINAL_LINE_LAG)
+
+
+# nominal figures, see nominal()
+NOMINAL_VCNTL = [0.10, 0.15, 0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.55, 0.60]
+NOMINAL_DELAY = {
+    0: [3.3155e-9, 3.3086e-9, 3.2587e-9, 3.0440e-9, 2.5007e-9, 1.8665e-9, 1.4092e-9, 1.1146e-9, 0.7937e-9,
+        0.7075e-9],
+    1: [4.1882e-9, 4.1807e-9, 4.1234e-9, 3.8491e-9, 3.1580e-9, 2.3551e-9, 1.7748e-9, 1.4017e-9, 0.9954e-9,
+        0.8864e-9],
+    2: [5.3883e-9, 5.3795e-9, 5.3085e-9, 4.9659e-9, 4.0676e-9, 3.0238e-9, 2.2763e-9, 1.7947e-9, 1.2705e-9,
+        1.1302e-9],
+    3: [6.2640e-9, 6.2541e-9, 6.1792e-9, 5.7963e-9, 4.7490e-9, 3.5196e-9, 2.6423e-9, 2.0827e-9, 1.4731e-9,
+        1.3101e-9],
+}
+NOMINAL_STALL = {0: 2.287, 1: 2.294, 2: 2.302, 3: 2.298}
+PUMP_VCNTL = [0.05, 0.10, 0.12, 0.13, 0.14, 0.15, 0.20, 0.35, 0.50, 0.55, 0.56, 0.57, 0.58, 0.60, 0.65]
+NOMINAL_UP = {
+    0: [47.09, 47.07, 47.06, 47.06, 47.05, 47.04, 46.98, 46.50, 45.54, 44.58, 44.21, 43.72, 0, 0, 0],
+    1: [39.89, 39.87, 39.87, 39.86, 39.85, 39.85, 39.78, 39.32, 38.49, 37.78, 37.53, 37.20, 0, 0, 0],
+    2: [32.59, 32.58, 32.57, 32.56, 32.56, 32.55, 32.48, 32.04, 31.32, 30.80, 30.62, 30.40, 0, 0, 0],
+    3: [26.34, 26.32, 26.32, 26.31, 26.31, 26.30, 26.23, 25.81, 25.18, 24.78, 24.65, 24.49, 0, 0, 0],
+}
+NOMINAL_DOWN = {
+    0: [0, 0, 0, 47.00, 47.01, 47.02, 46.98, 46.51, 45.56, 44.64, 44.30, 43.86, 43.27, 41.48, 32.60],
+    1: [0, 0, 0, 39.83, 39.83, 39.83, 39.78, 39.33, 38.51, 37.83, 37.59, 37.30, 36.91, 35.74, 29.37],
+    2: [0, 0, 0, 32.55, 32.55, 32.54, 32.48, 32.05, 31.34, 30.84, 30.68, 30.48, 30.23, 29.48, 25.28],
+    3: [0, 0, 0, 26.30, 26.30, 26.30, 26.23, 25.82, 25.20, 24.81, 24.69, 24.55, 24.38, 23.89, 21.14],
+}
+NOMINAL_UP = {band: [value * 1e-6 for value in values] for band, values in NOMINAL_UP.items()}
+NOMINAL_DOWN = {band: [value * 1e-6 for value in values] for band, values in NOMINAL_DOWN.items()}
+# share of T, up and down current over Icp
+NOMINAL_OVERRIDE = (0.499, 0.980, 1.058)
+# line lag of the model bench at tt (run build/lag/model_tt, 10 mV step at 0.35 V in band 1)
+NOMINAL_LINE_LAG = 0.955e-9

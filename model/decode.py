@@ -1,0 +1,87 @@
+"""Sampled line pattern and the flag decode, as the architecture's decode table."""
+
+import math
+
+PHASES = 9
+
+
+def sampled(ratio, previous=None, running=PHASES):
+    """Pattern q1 ... q9 latched on the phase 0 edge of a line of delay ratio * T.
+
+    Phase k is high when frac(k * ratio / 9) lies in [0.5, 1). In a stalled
+    line only phases 1 to running switch, and the later ones hold their
+    value from previous (low when previous is None).
+    """
+    if not math.isfinite(ratio) or ratio < 0:
+        raise ValueError(f"ratio must be finite and not negative, got {ratio}")
+    if not 1 <= running <= PHASES:
+        raise ValueError(f"running must be 1 to {PHASES}, got {running}")
+    if previous is None:
+        previous = (0,) * PHASES
+    if len(previous) != PHASES:
+        raise ValueError(f"previous needs {PHASES} values, got {len(previous)}")
+
+    pattern = []
+    for k in range(1, PHASES + 1):
+        if k > running:
+            pattern.append(int(previous[k - 1]))
+            continue
+        fraction = math.fmod(k * ratio / PHASES, 1.0)
+        pattern.append(int(0.5 <= fraction < 1.0))
+    return tuple(pattern)
+
+
+def _bits(q):
+    if len(q) < 8:
+        raise ValueError(f"q needs q1 to q8 at least, got {len(q)} values")
+    return [bool(bit) for bit in q]
+
+
+def over_set(q):
+    q = _bits(q)
+    return q[0] or q[1] or q[2]
+
+
+def under_set(q):
+    q = _bits(q)
+    return not any(q[0:6])
+
+
+def over_clear(q):
+    q = _bits(q)
+    return q[6] and not over_set(q)
+
+
+def under_clear(q):
+    q = _bits(q)
+    return (q[5] and not q[6] and not over_set(q)) or over_set(q)
+
+
+def lock_pattern(q):
+    q = _bits(q)
+    return not any(q[0:4]) and all(q[4:8])
+
+
+def search_class(q):
+    q = _bits(q)
+    if any(q[0:4]):
+        return "long"
+    if not any(q[0:5]):
+        return "short"
+    return "window"
+
+
+def next_flags(over, under, q, enable, preset):
+    """Flags after a register load: set, hold or clear, never both at once."""
+    if preset or not enable:
+        return 0, 0
+
+    # under set takes over away, over set takes under away
+    if over_set(q):
+        return 1, 0
+    if under_set(q):
+        return 0, 1
+
+    over = int(bool(over) and not over_clear(q))
+    under = int(bool(under) and not under_clear(q))
+    return over, under

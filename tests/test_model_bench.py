@@ -1,0 +1,63 @@
+import importlib.util
+import sys
+import types
+from pathlib import Path
+
+import pytest
+
+from model import blocks as blk
+from model import loop
+from shudlx import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def test_loop_mode_starts_the_transistor_loop_in_the_searched_band(monkeypatch):
+    bench = load_bench()
+    started = {}
+    fake = types.ModuleType("shudlx.loopbench")
+    fake.start = lambda **arguments: started.update(arguments) or "handle"
+    # the real module may already be imported by another test, and must never start here
+    monkeypatch.setitem(sys.modules, "shudlx.loopbench", fake)
+    blocks = blk.nominal()
+    band, handle = bench.loop_bench(blocks, "header", "netlist", "work")
+    assert handle == "handle"
+    assert band == loop.choose_band(blocks, 400e6)[0]
+    assert blk.delay(blocks, band, started["v_lock"]) == pytest.approx(2.5e-9, rel=1e-6)
+    assert started["window"] == blocks.window
+    assert started["vdd"] == blocks.vdd
+
+
+def test_loop_mode_fails_without_the_loop_bench(monkeypatch):
+    bench = load_bench()
+    monkeypatch.setitem(sys.modules, "shudlx.loopbench", None)
+    with pytest.raises(ImportError):
+        bench.loop_bench(blk.nominal(), "header", "netlist", "work")
+
+
+def test_bench_outside_signoff_fails(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    bench = load_bench()
+    monkeypatch.setattr(sys, "argv", ["model.py"])
+    with pytest.raises(spice.SimulationError):
+        bench.main()
+
+
+def test_missing_corner_parameter_fails(monkeypatch):
+    bench = load_bench()
+    monkeypatch.delenv("SIGNOFF_CSCALE", raising=False)
+    with pytest.raises(ValueError):
+        bench.corner_number("cscale")
+    monkeypatch.setenv("SIGNOFF_CSCALE", "fast")
+    with pytest.raises(ValueError):
+        bench.corner_number("cscale")
+    monkeypatch.setenv("SIGNOFF_CSCALE", "1.1")
+    assert bench.corner_number("cscale") == pytest.approx(1.1)

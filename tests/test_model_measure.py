@@ -1,0 +1,273 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import blocks as blk
+from model import measure
+from shudlx import spice
+
+VDD = 0.7
+PERIOD = 2.5e-9
+
+
+def square(time, rise, period, vdd=VDD, edge=10e-12):
+    phase = np.mod(time - rise + period / 4, period) - period / 4
+    high = (phase >= 0) & (phase < period / 2)
+    ramp = np.clip(phase / edge + 0.5, 0, 1) * (phase < period / 4) + (phase >= period / 4) * np.clip(
+        (period / 2 - phase) / edge + 0.5, 0, 1)
+    return vdd * np.where(high | (ramp > 0), ramp, 0)
+
+
+def chain_waves(stage, tau, launch=1e-9, amplitude=0.3):
+    time = np.arange(0, 6e-9, 1e-12)
+    timing = [square(time, launch + (k + 1) * stage, PERIOD) for k in range(3)]
+    # stage 2 input crosses at launch + 1.5 stages, its output charges with time constant tau
+    t_in = launch + 1.5 * stage
+    t_fall = t_in + PERIOD / 2
+    in2 = amplitude * np.tanh((time - t_in) / 20e-12) * (time < t_in + PERIOD / 4) \
+        - amplitude * np.tanh((time - t_fall) / 20e-12) * (time >= t_in + PERIOD / 4)
+    rise = -amplitude + 2 * amplitude * (1 - np.exp(-np.clip(time - t_in, 0, None) / tau))
+    fall = amplitude - 2 * amplitude * (1 - np.exp(-np.clip(time - t_fall, 0, None) / tau))
+    out2 = np.where(time < t_fall, rise, np.minimum(rise, fall))
+    return time, timing, in2, out2, launch
+
+
+def test_chain_point_scales_two_stages_to_nine():
+    stage = 0.25e-9
+    time, timing, in2, out2, launch = chain_waves(stage, 0.1e-9)
+    line_delay, _ = measure.chain_point(time, timing, in2, out2, VDD, launch, PERIOD)
+    assert line_delay == pytest.approx(9 * stage, rel=1e-3)
+
+
+def test_chain_point_stall_ratio_of_a_single_pole():
+    # zero crossing at tau ln 2, 90% of the swing at tau ln 10
+    time, timing, in2, out2, launch = chain_waves(0.25e-9, 0.1e-9)
+    _, stall = measure.chain_point(time, timing, in2, out2, VDD, launch, PERIOD)
+    assert stall == pytest.approx(4.5 * math.log(2) / math.log(10), rel=0.01)
+
+
+def test_chain_point_fails_without_edges():
+    time, timing, in2, out2, launch = chain_waves(0.25e-9, 0.1e-9)
+    timing[2] = np.zeros_like(time)
+    with pytest.raises(measure.MeasurementError):
+        measure.chain_point(time, timing, in2, out2, VDD, launch, PERIOD)
+
+
+def test_chain_point_fails_on_a_collapsed_swing():
+    time, timing, in2, out2, launch = chain_waves(0.25e-9, 0.1e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.chain_point(time, timing, in2, 0.02 * out2, VDD, launch, PERIOD)
+
+
+def test_wrdata_with_the_wrong_columns_fails(tmp_path):
+    path = tmp_path / "chain.dat"
+    np.savetxt(path, np.zeros((20, 8)))
+    with pytest.raises(spice.SimulationError):
+        measure.chain_results(path, [(0.35, PERIOD, 1e-9)], VDD)
+    with pytest.raises(spice.SimulationError):
+        measure.pump_results(tmp_path / "missing.dat", VDD)
+
+
+def test_pump_sweep_reads_and_a_short_one_fails(tmp_path):
+    path = tmp_path / "pump.dat"
+    vcntl = np.arange(0.05, 0.6501, 0.005)
+    np.savetxt(path, np.column_stack([vcntl, np.full(vcntl.size, 1e-5), vcntl, np.full(vcntl.size, 2e-5)]))
+    found, up, down = measure.pump_results(path, VDD)
+    assert found == pytest.approx(vcntl) and up[0] == 1e-5 and down[-1] == 2e-5
+    np.savetxt(path, np.column_stack([vcntl[:20], np.full(20, 1e-5), vcntl[:20], np.full(20, 1e-5)]))
+    with pytest.raises(measure.MeasurementError):
+        measure.pump_results(path, VDD)
+
+
+def synthetic_pump(low=0.13, high=0.57, icp=(10e-6, 14e-6, 18e-6, 22e-6)):
+    vcntl = np.arange(0.05, 0.6501, 0.005)
+    pump = {}
+    for band in blk.BANDS:
+        up = icp[band] * np.clip((high - vcntl) / 0.02 + 0.5, 0, 1)
+        down = icp[band] * np.clip((vcntl - low) / 0.02 + 0.5, 0, 1)
+        pump[band] = (vcntl, up, down)
+    return pump
+
+
+def test_limiter_window_at_the_half_current_points():
+    low, high = measure.limiter_window(synthetic_pump(), VDD)
+    assert low == pytest.approx(0.13, abs=1e-3)
+    assert high == pytest.approx(0.57, abs=1e-3)
+
+
+def test_limiter_that_never_cuts_fails():
+    pump = synthetic_pump()
+    vcntl, up, down = pump[2]
+    pump[2] = (vcntl, np.full_like(up, 1e-5), down)
+    with pytest.raises(measure.MeasurementError):
+        measure.limiter_window(pump, VDD)
+
+
+NETLIST = """* cells
+.subckt other a b
+Cbig a b 5p
+.ends other
+.subckt loop_filter vcntl preset vdd vss
+.param cloop=1p
+Cloop vcntl vss {cloop*cscale}
+Cextra vss vcntl 100f
+Cmid mid vss {wire_cap}
+.ends loop_filter
+"""
+
+
+def test_loop_capacitance_from_the_netlist():
+    params = {"cscale": 1.1, "wire_cap": 0.15e-15}
+    assert measure.loop_capacitance(NETLIST, params) == pytest.approx(1.1e-12 + 0.1e-12)
+
+
+@pytest.mark.parametrize("text", [
+    NETLIST.replace("loop_filter", "filter"),
+    NETLIST.replace("{cloop*cscale}", "{cloop*nothing}"),
+    NETLIST.replace("Cloop vcntl vss {cloop*cscale}\nCextra vss vcntl 100f\n", ""),
+])
+def test_loop_capacitance_fails_on_a_garbled_netlist(text):
+    with pytest.raises(measure.MeasurementError):
+        measure.loop_capacitance(text, {"cscale": 1.0, "wire_cap": 0.15e-15})
+
+
+def test_spice_numbers():
+    assert measure.spice_number("1p") == pytest.approx(1e-12)
+    assert measure.spice_number("2.5k") == pytest.approx(2500)
+    assert measure.spice_number("3meg") == pytest.approx(3e6)
+    assert measure.evaluate("{192k/24*rscale}", {"rscale": 1.2}) == pytest.approx(9600)
+    with pytest.raises(measure.MeasurementError):
+        measure.evaluate("{__import__('os')}", {})
+
+
+def test_override_from_a_known_pulse(tmp_path):
+    # over drives the pump for 0.4 T and vcntl climbs 12 mV a cycle; under the same, down
+    pump = synthetic_pump()
+    c_loop = 1e-12
+    time = np.arange(0, 12e-9, 1e-12)
+    start = 0.5e-9
+    ref = square(time, start, PERIOD)
+    phase = np.mod(time - start, PERIOD)
+    drive = VDD * ((phase < 0.4 * PERIOD) & (time >= start))
+    climbed = np.floor(np.clip(time - start, 0, None) / PERIOD) + np.clip(phase / (0.4 * PERIOD), 0, 1)
+    climbed[time < start] = 0
+    vcntl_over = 0.35 + 0.012 * climbed
+    vcntl_under = 0.35 - 0.012 * climbed
+    np.savetxt(tmp_path / "override.dat", np.column_stack(
+        [time, ref, time, drive, time, vcntl_over, time, drive, time, vcntl_under]))
+    found = measure.override_results(tmp_path / "override.dat", VDD, c_loop, pump, 1)
+    for side in ("over", "under"):
+        fraction, scale = found[side]
+        assert fraction == pytest.approx(0.4, abs=0.005)
+        assert scale == pytest.approx(c_loop * 0.012 / (14e-6 * 0.4 * PERIOD), rel=0.02)
+
+
+def test_tuning_points_include_the_preset_and_pass_the_limiter():
+    points = measure.tuning_points(0.665)
+    assert len(points) >= 7
+    assert 0.665 / 2 in points
+    assert min(points) < 0.12 and max(points) > 0.665 - 0.12
+
+
+def test_noise_sized_rise_is_flattened_and_a_real_one_fails():
+    vcntl = [0.6, 0.35, 0.15, 0.10]
+    flat_vcntl, flat = measure.flattened(0, vcntl, [1e-9, 2e-9, 3e-9, 2.995e-9])
+    assert list(flat_vcntl) == [0.10, 0.15, 0.35, 0.6]
+    assert list(flat) == [2.995e-9, 2.995e-9, 2e-9, 1e-9]
+    with pytest.raises(measure.MeasurementError):
+        measure.flattened(0, vcntl, [1e-9, 2e-9, 3e-9, 2.9e-9])
+    with pytest.raises(measure.MeasurementError):
+        measure.flattened(0, vcntl, [1e-9, 2.2e-9, 2e-9, 3e-9])
+
+
+def test_repeated_time_samples_are_dropped_and_backward_time_fails():
+    time, (values,) = measure.distinct([0.0, 1.0, 1.0, 2.0], [[0.0, 1.0, 1.5, 2.0]])
+    assert list(time) == [0.0, 1.0, 2.0]
+    assert list(values) == [0.0, 1.5, 2.0]
+    with pytest.raises(measure.MeasurementError):
+        measure.distinct([0.0, 2.0, 1.0], [[0.0, 1.0, 2.0]])
+
+
+# line lag
+
+STEP_AT = 7.65e-9
+
+
+def lag_edges(tau, change=-130e-12, share=0.8, settled=2.09e-9, skew=1e-12):
+    """Edges every half period around the step, falling ones skew later, the delay settling with tau."""
+    edges = []
+    for k in range(-6, 16):
+        launch = STEP_AT + 0.3e-9 + k * PERIOD / 2
+        if launch < STEP_AT:
+            delay = settled - change
+        else:
+            delay = settled - share * change * math.exp(-(launch - STEP_AT) / tau)
+        rising_edge = k % 2 == 0
+        edges.append((launch, delay + (0 if rising_edge else skew), rising_edge))
+    return edges
+
+
+@pytest.mark.parametrize("tau", [0.4e-9, 1.0e-9, 3.0e-9])
+def test_line_lag_fits_its_time_constant(tau):
+    found, change, rms = measure.line_lag(lag_edges(tau), STEP_AT, PERIOD)
+    assert found == pytest.approx(tau, rel=1e-3)
+    assert change == pytest.approx(-130e-12, rel=0.01)
+    assert rms < 0.01e-12
+
+
+def test_line_lag_that_settles_at_once_is_zero():
+    found, change, _ = measure.line_lag(lag_edges(1e-12), STEP_AT, PERIOD)
+    assert found == 0.0
+    assert change == pytest.approx(-130e-12, rel=0.01)
+
+
+@pytest.mark.parametrize("edges", [
+    lag_edges(1e-9, change=130e-12),
+    lag_edges(1e-9, change=-0.001e-12),
+    lag_edges(200e-9),
+    lag_edges(1e-9)[:9],
+])
+def test_line_lag_fails_on_a_wrong_or_missing_response(edges):
+    with pytest.raises(measure.MeasurementError):
+        measure.line_lag(edges, STEP_AT, PERIOD)
+
+
+def differential(time, edges, swing=0.3, ramp=10e-12):
+    """Low at the start, flipping at each edge."""
+    points_t, points_v = [0.0], [-swing]
+    level = -swing
+    for edge in edges:
+        points_t += [edge - ramp / 2, edge + ramp / 2]
+        points_v += [level, -level]
+        level = -level
+    return np.interp(time, points_t, points_v)
+
+
+def test_line_edges_pair_phase_0_with_phase_9():
+    time = np.arange(0, 20e-9, 1e-12)
+    launches = 0.5e-9 + np.arange(12) * PERIOD / 2
+    delays = 2.2e-9 - 10e-12 * np.arange(12)
+    edges = measure.line_edges(time, differential(time, launches), differential(time, launches + delays), PERIOD)
+    assert [sense for _, _, sense in edges] == [k % 2 == 0 for k in range(12)]
+    assert np.allclose([t for t, _, _ in edges], launches, atol=0.01e-12)
+    assert np.allclose([d for _, d, _ in edges], delays, atol=0.01e-12)
+
+
+def test_line_edges_fail_on_a_dropped_edge():
+    time = np.arange(0, 20e-9, 1e-12)
+    launches = 0.5e-9 + np.arange(12) * PERIOD / 2
+    arrivals = np.delete(launches + 2.2e-9, [4, 5])
+    with pytest.raises(measure.MeasurementError):
+        measure.line_edges(time, differential(time, launches), differential(time, arrivals), PERIOD)
+
+
+@pytest.mark.parametrize("band, bits", [(1, ("0.7", "0.0")), (2, ("0.0", "0.7"))])
+def test_line_lag_deck_steps_vcntl_up_before_a_rising_edge(band, bits):
+    body, stop, step_at = measure.line_lag_deck(VDD, band=band)
+    assert f"0.35000 {step_at:.6e} 0.36000)" in body
+    assert f"Vband0 band0_source 0 {bits[0]}" in body and f"Vband1 band1_source 0 {bits[1]}" in body
+    rise = measure.LINE_LAG_START + measure.LINE_LAG_BEFORE * measure.LINE_LAG_PERIOD
+    assert 0 < rise - step_at < 0.1 * measure.LINE_LAG_PERIOD
+    assert stop > rise + (measure.LINE_LAG_AFTER + 1) * measure.LINE_LAG_PERIOD - 1e-15
+    assert "delay_line" in body and "line_bias" in body
