@@ -2,19 +2,31 @@
 
 PYTHON ?= python3
 CONFIG := signoff/shudlx.toml
-RUNS := build/signoff/shudlx.sim.loop/spec/loop/tt
+LOOP_OUT := build/loop
 
-.PHONY: all loop line decode behavioural plot test signoff pytest clean
+.PHONY: all loop line decode model logic tuning behavioural test deps signoff pytest clean
 
 all: loop
 
 # the main job: transistor loop at tt, its figures and the lock plot
+# A row that misses its limit makes signoff exit 1, so the plot is drawn first and the
+# status is passed on after it.
 loop:
-	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) scripts/plot_lock.py $(RUNS)/lock.csv doc/lock_transient.png --run "transistor loop, tt, schematic"
+	status=0; signoff sim $(CONFIG) loop --corner tt --out $(LOOP_OUT) || status=$$?; \
+	$(PYTHON) scripts/plot_lock.py $(LOOP_OUT)/spec/loop/tt/lock.csv doc/lock_transient.png \
+		--run "transistor loop, tt, schematic" && exit $$status
 
-line decode:
+line decode model:
 	signoff sim $(CONFIG) $@ --corner tt
+
+logic:
+	signoff sim $(CONFIG) logic
+
+# tuning curves of the four bands at every corner, from the line bench
+tuning:
+	signoff sim $(CONFIG) line --corner tt,ss,ff --out build/line
+	$(PYTHON) scripts/plot_tuning.py doc/tuning_curves.png --run "line bench, schematic" \
+		$(foreach corner,tt ss ff,--corner $(corner)=build/line/spec/line/$(corner)/tuning.csv)
 
 behavioural:
 	mkdir -p build/behavioural
@@ -22,10 +34,13 @@ behavioural:
 	cd build/behavioural && ngspice -b loop_behavioural.sp > loop_behavioural.log
 	$(PYTHON) scripts/behavioural_lock.py build/behavioural/loop_behavioural.dat
 
-# what CI runs
-test: pytest signoff
+# what CI runs; the Python packages come first, so a fresh machine needs only make and the tools
+test: deps pytest signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest matplotlib numpy cocotb
 
 pytest:
 	$(PYTHON) -m pytest -q tests

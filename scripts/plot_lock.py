@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from shudlx import measure  # noqa: E402
+from shudlx import loopbench, measure  # noqa: E402
 
 COLUMNS = ("cycle", "time_ns", "vcntl_v", "error_ps", "over", "under", "up_ns", "down_ns")
 
@@ -64,6 +64,10 @@ def plot(table, run, output, period_ns=None):
     if locked:
         middle.axvline(cycle[lock], color="black", linestyle="--", linewidth=0.8,
                        label=f"lock, cycle {cycle[lock]:g}")
+        tail, _ = loopbench.settled_tail(table["error_ps"] * 1e-12, lock)
+        if tail is not None:
+            middle.axvspan(cycle[tail], cycle[-1], color="tab:gray", alpha=0.2,
+                           label=f"static error fit, drift below {loopbench.DRIFT_LIMIT * 1e12:g} ps a cycle")
     span = np.max(np.abs(table["error_ps"]))
     if span > 20 * band_ps:
         middle.set_yscale("symlog", linthresh=band_ps)

@@ -79,3 +79,30 @@ def test_plot_fails_without_a_table_or_run(tmp_path):
     assert plot(tmp_path / "missing.csv", output, "--run", "synthetic table, tt").returncode != 0
     assert plot(EXAMPLE, output).returncode != 0
     assert not output.exists()
+
+
+def drift_to_the_end(lines):
+    """Error rising 0.5 ps a cycle over the last rows, so no tail is settled."""
+    rows = [lines[0]]
+    for index, line in enumerate(lines[1:]):
+        fields = line.split(",")
+        fields[3] = f"{float(fields[3]) + 0.5 * max(0, index - 30):.3f}"
+        rows.append(",".join(fields))
+    return rows
+
+
+def never_locks(lines):
+    rows = [lines[0]]
+    for line in lines[1:]:
+        fields = line.split(",")
+        fields[3] = f"{float(fields[3]) + 100:.3f}"
+        rows.append(",".join(fields))
+    return rows
+
+
+@pytest.mark.parametrize("change", [drift_to_the_end, never_locks])
+def test_plot_draws_an_unsettled_or_unlocked_run(tmp_path, change):
+    output = tmp_path / "lock.png"
+    result = plot(edited(tmp_path, change), output, "--run", "synthetic table, tt")
+    assert result.returncode == 0, result.stderr
+    png_size(output)

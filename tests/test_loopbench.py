@@ -1,0 +1,289 @@
+import numpy as np
+import pytest
+
+from shudlx import loopbench, measure, spice
+from tests.waveforms import VDD, square
+
+PERIOD = loopbench.PERIOD
+PS = 1e-12
+
+
+def line_phases(time, starts, delays, fall=0.3e-9):
+    """Phases of a line that starts high and falls at `fall`, as the decks start."""
+    return [np.maximum(square(time, starts + k * delays / 9, 0.3 * PERIOD), square(time, [-1e-9], 1e-9 + fall))
+            for k in range(10)]
+
+
+# settling tail and static error
+
+def test_settling_tail_of_a_known_decay():
+    errors = 3 * PS + 40 * PS * 0.8 ** np.arange(60)
+    tail, slope = loopbench.settled_tail(errors)
+    # the drift 40 ps x ln(1/0.8) x 0.8^k falls below 0.05 ps a cycle at k = 23.2, and a window
+    # of 8 reads the slope near its middle
+    assert 18 <= tail <= 21
+    assert -0.05 * PS < slope < -0.005 * PS
+    assert measure.static_phase_error(errors, tail)[0] == pytest.approx(3 * PS, abs=0.02 * PS)
+
+
+def test_tail_starts_no_earlier_than_lock():
+    errors = np.full(40, -2 * PS)
+    assert loopbench.settled_tail(errors, start=12) == (12, pytest.approx(0, abs=1e-18))
+
+
+def test_drift_limit_catches_a_factor_of_two():
+    cycles = np.arange(30)
+    slow = 1 * PS + 0.03 * PS * cycles
+    tail, slope = loopbench.settled_tail(slow)
+    assert tail == 0 and slope == pytest.approx(0.03 * PS, rel=1e-6)
+    tail, slope = loopbench.settled_tail(1 * PS + 0.06 * PS * cycles)
+    assert tail is None and slope == pytest.approx(0.06 * PS, rel=1e-6)
+    tail, slope = loopbench.settled_tail(1 * PS - 0.06 * PS * cycles)
+    assert tail is None and slope == pytest.approx(-0.06 * PS, rel=1e-6)
+
+
+def test_run_that_ends_while_drifting_is_not_settled():
+    errors = 40 * PS * 0.9 ** np.arange(30)
+    tail, slope = loopbench.settled_tail(errors)
+    assert tail is None and slope < -0.05 * PS
+
+
+def test_a_late_kick_restarts_the_tail():
+    errors = np.zeros(50)
+    errors[30:] = 5 * PS * 0.5 ** np.arange(20)
+    tail, _ = loopbench.settled_tail(errors)
+    assert tail > 30
+
+
+# flags
+
+def test_flag_cycles_counts_either_flag_once():
+    over = [0, 1, 1, 1, 0, 0, 0, 0, 1, 0]
+    under = [0, 0, 0, 0, 0, 1, 1, 0, 1, 0]
+    assert loopbench.flag_cycles(over, under) == 6
+    assert loopbench.flag_cycles(under, over) == 6
+    assert loopbench.flag_cycles([0] * 10, [0] * 10) == 0
+
+
+@pytest.mark.parametrize("over, under", [([0, 2, 0], [0, 0, 0]), ([0, 1], [0, 0, 0]),
+                                         ([0, np.nan], [0, 0]), (["x", 0], [0, 0]), ([], [])])
+def test_flag_cycles_refuses_bad_flags(over, under):
+    with pytest.raises(ValueError):
+        loopbench.flag_cycles(over, under)
+
+
+def test_flag_cycles_of_a_lock_run(tmp_path):
+    """Over held in the first three cycles of a synthetic run reaches the table and the count."""
+    starts = 1e-9 + PERIOD * np.arange(16)
+    delays = np.where(np.arange(16) < 3, 1.6 * PERIOD, PERIOD)
+    time = np.arange(0, 19 * PERIOD, 2e-12)
+    over = square(time, [starts[k] - 0.5e-9 for k in range(3)], 1.0e-9)
+    flat = np.zeros_like(time)
+    supply = np.full_like(time, -1e-3)
+    run = (time, line_phases(time, starts, delays), (flat + 0.3, over, flat, flat, flat, supply))
+    figures = loopbench.lock_figures(run, VDD, tmp_path / "lock.csv")
+    assert figures["flag_cycles"] == 3
+    assert figures["locked"] == 1 and figures["lock_cycles"] == 3
+    assert figures["power_mw"] == pytest.approx(0.7, rel=1e-6)
+    assert figures["v_start"] == pytest.approx(0.3)
+    assert figures["static_phase_error_ps"] == pytest.approx(0, abs=0.2)
+    assert (tmp_path / "lock.csv").read_text().splitlines()[2].split(",")[4] == "1"
+
+
+def test_a_late_first_fall_of_phase_0_fails(tmp_path):
+    starts = 1e-9 + PERIOD * np.arange(16)
+    time = np.arange(0, 19 * PERIOD, 2e-12)
+    flat = np.zeros_like(time)
+    run = (time, line_phases(time, starts, np.full(16, PERIOD), fall=1.0e-9),
+           (flat + 0.3, flat, flat, flat, flat, flat - 1e-3))
+    with pytest.raises(ValueError):
+        loopbench.lock_figures(run, VDD, tmp_path / "lock.csv")
+
+
+# phase step
+
+def test_step_errors_find_the_stretched_period():
+    step = loopbench.PHASE_STEP
+    starts = 1e-9 + PERIOD * np.arange(12)
+    starts[6:] += step
+    delays = np.full(12, PERIOD + 3 * PS)
+    delays[6:] += 20 * PS
+    time = np.arange(0, 15 * PERIOD, 1e-12)
+    errors, index = loopbench.step_errors(time, line_phases(time, starts, delays), VDD, step)
+    # cycle 5 is followed by the late edge, so phase 9 comes early by the step
+    assert index == 5
+    assert errors[4] == pytest.approx(3 * PS, abs=0.2 * PS)
+    assert errors[5] == pytest.approx(3 * PS - step, abs=0.2 * PS)
+    assert errors[6] == pytest.approx(23 * PS, abs=0.2 * PS)
+
+
+@pytest.mark.parametrize("moved", [(), (4, 8)])
+def test_step_errors_need_exactly_one_step(moved):
+    starts = 1e-9 + PERIOD * np.arange(12)
+    for cycle in moved:
+        starts[cycle:] += loopbench.PHASE_STEP
+    time = np.arange(0, 15 * PERIOD, 1e-12)
+    with pytest.raises(ValueError):
+        loopbench.step_errors(time, line_phases(time, starts, np.full(12, PERIOD)), VDD, loopbench.PHASE_STEP)
+
+
+def response(gain, step, cycles):
+    values = np.empty(cycles)
+    values[0] = -step
+    values[1:] = gain * step * (1 - gain) ** np.arange(cycles - 1)
+    return values
+
+
+def test_step_error_of_equal_responses_is_zero_whatever_their_offsets():
+    step = 125 * PS
+    measured = response(0.25, step, 20) + 2 * PS
+    predicted = response(0.25, step, 20) - 1 * PS
+    assert loopbench.step_error_pct(measured, predicted, step, 2 * PS, -1 * PS) == pytest.approx(0, abs=1e-9)
+
+
+def test_step_error_shows_a_gain_off_by_two():
+    step = 125 * PS
+    measured = response(0.25, step, 20)
+    predicted = response(0.5, step, 20)
+    # first cycle after the step: 0.25 s against 0.5 s
+    assert loopbench.step_error_pct(measured, predicted, step, 0, 0) == pytest.approx(25, rel=1e-9)
+    assert loopbench.step_error_pct(predicted, measured, step, 0, 0) == pytest.approx(25, rel=1e-9)
+
+
+def test_step_error_takes_the_worst_gap_in_either_order():
+    step = 100 * PS
+    measured = np.zeros(10)
+    predicted = np.zeros(10)
+    predicted[1] = 10 * PS
+    predicted[5] = -30 * PS
+    assert loopbench.step_error_pct(measured, predicted, step, 0, 0) == pytest.approx(30)
+    assert loopbench.step_error_pct(measured, predicted[::-1], step, 0, 0) == pytest.approx(30)
+    assert loopbench.step_error_pct(predicted, measured, step, 0, 0) == pytest.approx(30)
+
+
+def test_step_error_counts_the_settled_values():
+    step = 100 * PS
+    measured = np.full(10, 5 * PS)
+    assert loopbench.step_error_pct(measured, np.zeros(10), step, 0, 0) == pytest.approx(5)
+    assert loopbench.step_error_pct(measured, np.zeros(10), step, 5 * PS, 0) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("predicted", [np.zeros(9), np.full(10, np.nan), None])
+def test_step_error_refuses_a_bad_prediction(predicted):
+    with pytest.raises(ValueError):
+        loopbench.step_error_pct(np.zeros(10), predicted, 100 * PS, 0, 0)
+
+
+# decks and their output
+
+def write_run(path, rows=20, garble=None):
+    time = np.arange(rows) * 1e-12
+    data = np.zeros((rows, 2 * loopbench.COLUMNS))
+    for k in range(loopbench.COLUMNS):
+        data[:, 2 * k] = time
+        data[:, 2 * k + 1] = 0.1 * k
+    np.savetxt(path, data)
+    if garble:
+        lines = path.read_text().splitlines()
+        lines[rows // 2] = garble
+        path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_run_file_is_read_by_column(tmp_path):
+    time, phases, rest = loopbench.read_run(write_run(tmp_path / "lock.dat"))
+    assert time.size == 20 and len(phases) == 10 and len(rest) == 6
+    assert phases[3][0] == pytest.approx(0.3) and rest[5][0] == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("garble", ["1.0e-12 0.5 nan-ish", "1e-12 0 1e-12", "reached time step too small"])
+def test_garbled_run_file_fails(tmp_path, garble):
+    with pytest.raises(spice.SimulationError):
+        loopbench.read_run(write_run(tmp_path / "lock.dat", garble=garble))
+
+
+@pytest.mark.filterwarnings("ignore:loadtxt")
+def test_missing_or_empty_run_file_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        loopbench.read_run(tmp_path / "lock.dat")
+    (tmp_path / "empty.dat").write_text("")
+    with pytest.raises(spice.SimulationError):
+        loopbench.read_run(tmp_path / "empty.dat")
+
+
+def test_reference_edges_move_once_by_the_step():
+    edges = loopbench.reference_edges(10, 125 * PS, 4)
+    assert np.diff(edges) == pytest.approx([PERIOD] * 3 + [PERIOD + 125 * PS] + [PERIOD] * 5)
+
+
+@pytest.mark.parametrize("band, band0, band1", [(0, "0", "0"), (1, "drive", "0"), (2, "0", "drive"),
+                                                (3, "drive", "drive")])
+def test_deck_holds_the_band_code(band, band0, band1):
+    deck = loopbench.Deck("lock", loopbench.reference_edges(3), 10e-9, 0.128)
+    text = loopbench.deck_body(deck, band, VDD)
+    assert f"Rband0 {band0} band0 1k" in text and f"Rband1 {band1} band1 1k" in text
+    assert f".ic v(vcntl)={loopbench.initial_voltage(0.128, VDD):.4f}" in text
+    assert loopbench.initial_voltage(0.128, VDD) < 0.128
+
+
+def test_start_refuses_a_lock_voltage_outside_the_window(tmp_path):
+    with pytest.raises(ValueError):
+        loopbench.start(1, 0.6, VDD, (0.128, 0.572), tmp_path / "h", tmp_path / "n", tmp_path)
+    with pytest.raises(ValueError):
+        loopbench.start(1, 0.3, VDD, (0.572, 0.128), tmp_path / "h", tmp_path / "n", tmp_path)
+
+
+def step_run(gain, static, cycles=24, moved=8):
+    """A first-order loop of gain a taking the reference step at edge `moved`."""
+    step = loopbench.PHASE_STEP
+    starts = 1e-9 + PERIOD * np.arange(cycles)
+    starts[moved:] += step
+    delays = np.full(cycles, PERIOD + static)
+    delays[moved:] += gain * step * (1 - gain) ** np.arange(cycles - moved)
+    time = np.arange(0, (cycles + 3) * PERIOD, 1e-12)
+    return time, line_phases(time, starts, delays), ()
+
+
+def first_order(gain, static):
+    def predict(step, cycles):
+        values = np.full(cycles, float(static))
+        if step:
+            values += response(gain, step, cycles)
+        return values
+    return predict
+
+
+def test_step_figure_lines_the_model_up_with_the_step_cycle():
+    run = step_run(0.25, 2 * PS)
+    assert loopbench.step_figure(run, VDD, first_order(0.25, -1 * PS)) == pytest.approx(0, abs=0.3)
+    assert loopbench.step_figure(run, VDD, first_order(0.5, -1 * PS)) == pytest.approx(25, abs=0.3)
+    assert loopbench.step_figure(step_run(0.5, 0), VDD, first_order(0.25, 0)) == pytest.approx(25, abs=0.3)
+
+
+def test_step_figure_catches_a_model_one_cycle_late():
+    def late(step, cycles):
+        return np.concatenate([[0.0], first_order(0.25, 0)(step, cycles)[:-1]])
+    assert loopbench.step_figure(step_run(0.25, 0), VDD, late) > 90
+
+
+def test_finish_fails_when_a_deck_leaves_no_data(tmp_path, monkeypatch):
+    def run(text, name, folder, stop_time=None):
+        folder.mkdir(parents=True, exist_ok=True)
+        if name == "step":
+            write_run(folder / "step.dat")
+        return "sim_end = 1"
+    monkeypatch.setattr(loopbench.spice, "run", run)
+    handle = loopbench.start(2, 0.37, VDD, (0.128, 0.572), tmp_path / "h", tmp_path / "n", tmp_path)
+    with pytest.raises(spice.SimulationError):
+        loopbench.finish(handle, None)
+
+
+def test_finish_fails_when_the_operating_point_ignored_the_start(tmp_path, monkeypatch):
+    def run(text, name, folder, stop_time=None):
+        folder.mkdir(parents=True, exist_ok=True)
+        write_run(folder / f"{name}.dat")
+        return "Note: Transient op started\nsim_end = 1"
+    monkeypatch.setattr(loopbench.spice, "run", run)
+    handle = loopbench.start(2, 0.37, VDD, (0.128, 0.572), tmp_path / "h", tmp_path / "n", tmp_path)
+    with pytest.raises(spice.SimulationError):
+        loopbench.finish(handle, None)
