@@ -60,4 +60,4 @@ node. The detector and pump offset that is left is what the pfdcp bench measures
 in doc/failures/.
 
 Figures in this table are from the schematic at tt: the swap runs from scripts/loop_swaps.py, the
-transistor runs from the loop bench (benches/loop.py, 46 cycles, preset until 17 ns).
+transistor runs from the first landing's loop bench (46 cycles, preset until 17 ns).

@@ -26,27 +26,28 @@ First review
      - The detector is held in reset during preset and while a flag holds, and the arm register
        releases it only on a falling edge of phase 0 (decode, phase detector).
      - decode bench, arming cases at 1.35T (up first) and 0.8T (down first); loop bench from 1.7T.
-       The model's edge-by-edge detector is not built yet (pending).
+       The model's detector runs edge by edge with its arming (model tests, model bench lock rows).
    * - R2
      - The sampled loop at a = 0.6 reaches 0.157 Fref, and the override step can jump the under-release
        window.
      - bandwidth_high, technique
      - a from 0.1 to 0.456, centre 0.25; the override step must stay between 0.03T and 0.12T.
-     - Model bench, not built yet (pending). The first cut forces the pump for T/2 a cycle, so the
-       step is a/2 periods (pending row for the override window).
+     - Model bench a_min, a_max and the bandwidth rows. The override still forces the pump for T/2 a
+       cycle, and the model's worst steps (0.002T to 0.14T at tt) miss the 0.03T to 0.12T window,
+       so the override window stays pending.
    * - R3
      - After four missing pulses both flags hold, the detector stays in reset and only the pump
        mismatch moves vcntl.
      - Relock stretch row, technique
      - Over set clears under, and under set clears over (exclusive flags).
-     - decode bench (no decision with both flags); model relock run and logic missing-pulse case not
-       built yet (pending).
+     - decode bench (no decision with both flags); model relock run (row relock_missing_pulses);
+       logic bench scenario missing_pulses.
    * - R4
      - Nothing bounds vcntl: a long down pulse takes it to ground, stage 0 stalls and phase 0 stops.
      - Wrong lock report, hang
      - Window limiter in the pump; the logic runs on ref_clk; reset asserts preset without a clock.
-     - line bench delay at vcntl = 0 and vdd; pump deck at the window ends. pfdcp bench and logic
-       watchdog case not built yet (pending).
+     - line bench delay at vcntl = 0 and vdd; pump deck at the window ends in every band; pfdcp
+       bench at the window ends; logic bench scenarios stalled_line and missing_pulses.
    * - R5
      - A band accepted at 0.95T with a ratio of 1.45 cannot reach the under release at 9T/7.
      - Escape from zero delay
@@ -58,12 +59,13 @@ First review
      - range_locks, lock_corners
      - Band 0 at the preset at most 2.14 ns, band 3 at least 2.95 ns, D(preset) / D(window top) at
        least 1.24, restart of the search after loss of lock.
-     - line bench, rows band0_preset, band3_preset, band_ratio_top. Model range run not built yet.
+     - line bench, rows band0_preset, band3_preset, band_ratio_top; model bench range_locks over 320
+       to 500 MHz in 5 MHz steps.
    * - R7
      - The search classes overlapped above 1.8T, so D = 2T read both short and long.
      - range_locks, lock_corners
      - Exclusive classes: short is q1 to q5 low, long is any of q1 to q4 high.
-     - Logic bench case with 00110011, not built yet (pending).
+     - logic bench scenario pattern_two_periods, and the planted fault logic_short_class_q5.
    * - R8
      - 10 mV per device gives 40% period deviation and 26 to 45 ps of static error.
      - period_deviation, static_phase_error_mismatch
@@ -117,7 +119,8 @@ for them at the time. Each held for the plan as written.
      - Lost output clock, false lock report
      - The watchdog must watch a flip-flop that toggles on every phase 0 edge, brought to ref_clk
        through a synchronizer, and never q.
-     - Logic and its bench are not built yet (pending, with this rule in the row).
+     - logic bench scenarios long_healthy_lock (10000 cycles, no restart) and stalled_line. The
+       watchdog uses Gray counters on phase 0 and phase 9 (L2, L6).
    * - W2
      - With preset delays of 1.50, 2.20, 3.25 and 4.75 ns and ratios at their minimum, band 2 is long
        at 400 MHz and band 1 short. The search keeps band 2, whose shortest delay is 2.62 ns, so the
@@ -125,8 +128,8 @@ for them at the time. Each held for the plan as written.
      - range_locks, lock_corners
      - Each band's D(preset) / D(window top) must be at least its preset ratio to the next faster
        band, and unlocked_rates counts only the band that the search chooses.
-     - line bench row band_step (band_ratio_margin_min of at least 1). The search and the model's
-       count are not built yet (pending).
+     - line bench row band_step (band_ratio_margin_min of at least 1); model bench range_locks,
+       which counts only the band that the search chooses.
    * - W3
      - q3 rises and q6 falls at the same delay, 1.5T. With the sampling clock late by the clock
        buffer, there is a narrow band of D where q1, q2, q3 and q6 all read low, so under sets while
@@ -144,3 +147,93 @@ for them at the time. Each held for the plan as written.
      - Tune each mismatch seed to D = T plus and minus the worst static phase error, and include the
        phase 9 to phase 1 period in the worst deviation.
      - Mismatch bench, not built yet (pending, with this rule in the row).
+
+Review of the first closed loop
+-------------------------------
+
+The first landing was read as a designer would read it, and the line and loop benches were rerun at
+tt, 320 and 500 MHz. The cases below changed the plan. Figures are from the schematic, in the run
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Nine single-pole stages stop passing edges above about 1.8T at the rate they carry, and the
+       line bench judged every band at 400 MHz, so bands 2 and 3 failed at a window bottom the
+       search never uses. Band 3's preset sat at 4.30 ns for the loop start.
+     - range_slow, band_overlap, band_ratio_bottom
+     - Bands re-laddered to presets of 1.88, 2.37, 3.04 and 3.51 ns at tt, with loads half gate and
+       half capacitor so that ss and ff stay within 12% of tt. Each band is judged at the rates
+       where the search uses it, and range_slow from band 3 at 320 MHz.
+     - line bench rows at tt, ss and ff; the stall case prints each band's delay at its window
+       bottom at its fastest choosing rate, where no band stalls (1.62T at tt).
+   * - L2
+     - A toggle of phase 0 keeps running when only the later stages stall, and a stalled line still
+       passes one edge in five at its end.
+     - Wrong lock report
+     - Gray counters on phase 0 and phase 9; fewer than 12 counts in 16 cycles of either is a line
+       fault.
+     - logic bench scenario stalled_line (fault within 36 cycles, never locked).
+   * - L3
+     - Level shifter edge error of 5.5 ps rms at m = 16 puts the worst 9x period at the limit.
+     - period_deviation
+     - Output inverters and the amplifier slope join the matched set.
+     - Not built yet; the mismatch bench and the shifter's matching stand in signoff/pending.
+   * - L4
+     - The loop bench started in band 3, which the search would not choose at 400 MHz, and at ss from
+       1.33T, where no flag acts.
+     - Technique shown at two corners only
+     - The loop bench starts in the search's band from a control voltage at the window bottom,
+       preset released at the start, and prints flag_cycles.
+     - loop bench, row flag_cycles at tt, ss and ff.
+   * - L5
+     - The README's test command stopped at once on a fresh machine (no pytest), and ``make loop``
+       ended in make's Error 1 before the plot.
+     - Usability
+     - ``make test`` installs its Python packages; ``make loop`` draws the plot before it passes on
+       signoff's status.
+     - ``.ci/run`` on a fresh clone with an empty HOME.
+   * - L6
+     - Near 488 MHz the phase 9 edge sits on the falling ref_clk edge for the whole search, so a
+       synchronized toggle reads at random and restarts a healthy line.
+     - search_failed at a legal rate
+     - 3-bit Gray counters, synchronized in two flops; a Gray count loses at most one count.
+     - logic bench scenario phase9_on_sampling_edge (488 MHz, phase 9 within 3 ps of the sampling
+       edge, seeded jitter, no restart).
+   * - L7
+     - The slower of two straddling bands is used up to D_k-1(preset) / 0.9, where its window bottom
+       lies past 2T, and the lock rows start at 2T, beyond the stall. A model whose line always
+       passes edges reports lock times from a path the transistors never take.
+     - lock_two_periods, lock_longest, relock
+     - The line bench checks the stall at each band's fastest choosing rate; the model holds the
+       phases past the last running one in a stall; the watchdog counts only while no flag holds;
+       the loop bench starts from the window bottom.
+     - line bench row stall_reads_over; model lock rows; logic bench; loop bench.
+   * - L8
+     - A write of override_disable while over holds arms the detector at 1.7T, which then pumps the
+       wrong way into the limiter, and nothing restarts it after a first lock.
+     - Hang after a mode change
+     - Every write that changes the override bit is a restart; 256 cycles after a loss of lock
+       without the lock pattern restart too.
+     - logic bench scenarios override_written_with_flag_and_locked and loss_without_recovery.
+   * - L9
+     - The pump ignored the band code, so a fell to about 0.07 in band 0 at 500 MHz.
+     - bandwidth_low, lock rows
+     - Icp scales with the band (a reference diode per band, weights 20, 24, 30 and 38), and the loop
+       capacitor is 2.5 pF for the re-laddered line's delay gain.
+     - model bench a_min, a_max and the bandwidth rows at tt, ss and ff.
+   * - L10
+     - The down source's gate filter (20 kOhm, 1 pF) trailed the replica by 60 mV for some 30 cycles
+       after the override, so the printed static error was a transient.
+     - static_phase_error
+     - The filter is 2 ns, and the replica amplifier compares with a copy of vcntl that follows the
+       dump node over about 5 ns. The static error is fitted only on a tail whose drift is below
+       0.05 ps a cycle, and that slope is printed.
+     - pump deck down_settle_ns; model bench pump_lag_pct; loop bench settle_slope_ps_per_cycle.
