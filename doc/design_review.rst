@@ -94,8 +94,9 @@ First review
      - 40 transistor cycles are too few at low gain, and the phase step had no run.
      - lock_corners, static_phase_error, model_agreement
      - Static error fitted to the settling tail, run length from the model, phase step in the same run.
-     - loop bench fits the tail; the phase step and the model-set run length are not built yet
-       (pending).
+     - loop bench: a lock deck of 44 cycles from the window bottom, fitted only on a tail whose drift
+       is below 0.05 ps a cycle, and a step deck of 28 cycles started near lock, run in parallel;
+       the model's step response beside it gives step_error_pct at tt, ss and ff.
 
 Second review
 -------------

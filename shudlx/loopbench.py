@@ -24,13 +24,16 @@ REFERENCE_FALL = 20e-12
 FIRST_EDGE = REFERENCE_FALL + PERIOD / 2
 PRESET_END = 0.85e-9
 
-# While preset holds it pulls vcntl towards vdd / 2 with this time constant (lock deck at tt, 0.128 V
-# to 0.177 V in 0.715 ns), so each deck starts that much further out to reach its voltage at release.
+# While preset holds it pulls vcntl towards vdd / 2 with this time constant (lock deck at tt with the
+# 1 pF filter, 0.128 V to 0.177 V in 0.715 ns), so each deck starts that much further out to reach
+# its voltage at release. With the 2.5 pF filter the lock deck lands 3 mV (tt) and 20 mV (ss) below
+# the limiter's low end, still on the flat bottom of the tuning curve; the bench prints v_start.
 PRESET_PULL = 2.8e-9
 
-# Lock deck: at tt the loop locked at cycle 12 after six cycles of over, and its drift stayed
-# below 0.05 ps a cycle from cycle 16, so 32 cycles leave room for a slower corner.
-LOCK_CYCLES = 32
+# Lock deck: at ss (2.5 pF) the loop locked at cycle 18 after 14 cycles of over, and its error
+# still fell by about 0.79 a cycle at cycle 33 (0.45 ps), so the drift of an 8-cycle window falls
+# below 0.05 ps a cycle near cycle 34, and 44 cycles leave a whole window after it.
+LOCK_CYCLES = 44
 POWER_CYCLES = 8
 
 # Step deck
