@@ -12,6 +12,14 @@ takes the charge pump from the phase detector, so the loop can never rest in har
 lock. Both flags release at 9/7 of a period, and the detector is armed only on the next falling edge
 of phase 0.
 
+The line has four bands (presets of 1.88, 2.37, 3.04 and 3.51 ns at tt), and the pump's current
+follows the band so that the loop gain stays near its centre in every band. A control logic block
+clocked by the reference chooses the band from the sampled phases while vcntl is held at the preset,
+releases the loop, reports lock and loss of lock, and restarts a loop that does not lock or whose line
+stops. A phase-domain model, whose parameters come from block simulations at each corner, carries
+what the transistor runs cannot cover in CI time: every rate and band, lock from two periods and from
+the longest delay, the override-off lock and relock after missing pulses.
+
 ## Block diagram
 
 ```
@@ -21,71 +29,105 @@ ckref -> reference_buffer -+-> ref_clk (logic clock)
                             level_shifter x10: combiner tap, its complement, timing tap
    phase 0 timing -> clock_buffer -> sampling clock;  phase 0 tap_b -> clock_buffer -> clk_b
    phase 1..9 timing -> sample_latch -> q<9:1> -> decode -> over, under, arm
-   phase 0, phase 9 -> phase_detector (override gates) -> charge_pump <- ptat_bias
+   phase 0, phase 9 -> phase_detector (override gates) -> charge_pump (band<1:0>) <- ptat_bias
    charge_pump -> loop_filter (C, preset) -> vcntl -> line_bias -> vbn, vbp
    combiner taps 1..9 -> xor3 x3 (1/4/7, 2/5/8, 3/6/9) -> xor3 -> clock_buffer x2 -> clk9_p, clk9_n
+   q<9:1>, over, under, phase 0 and phase 9 clocks -> control logic (rtl/) -> band<1:0>, preset, override_enable
 ```
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn), simulated in ngspice with the ASAP7
-BSIM-CMG models, 0.15 fF on every local net, and the run named beside it. tt is 0.7 V and 25 C, ss
-0.665 V and 110 C, ff 0.735 V and -10 C. The specification's rows that are not met, and the parts not
-built yet, are listed in signoff/pending.
+Figures marked schematic are from the transistor netlists (no layout is drawn), simulated in ngspice
+with the ASAP7 BSIM-CMG models and 0.15 fF on every local net. Figures marked model come from the
+phase-domain model with parameters that its bench measured on the schematic at the same corner. Each
+names the run that made it. tt is 0.7 V and 25 C, ss 0.665 V and 110 C, ff 0.735 V and -10 C. The
+specification's rows that are not met, and the parts not built yet, are listed in signoff/pending.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| Closed loop locks from 1.7T, self-correcting mode | yes, cycle 13 (5 cycles of over) | locks | loop bench, tt |
-| Static phase error of phase 9 | 4.4 ps | 10 ps | loop bench, tt, fitted to the settling tail |
-| Power at 3.6 GHz, buffers and 30 fF spines included | 1.38 mW | 12 mW | loop bench, tt |
-| Detector and pump offset, worst of 10 seeds and the window | 5.0 ps (nominal 0.9 to 2.8 ps) | 10 ps | pfdcp bench, ss (nominal: tt, ss, ff) |
-| Override step per cycle | 0.10T to 0.12T | 0.03T to 0.12T | loop bench, tt |
-| Shortest line delay (band 0, window top) | 0.79 to 0.85 ns | 2.0 ns or less | line bench, tt, ss, ff |
-| Longest line delay (band 3, window bottom) | stalls at tt and ff, 4.33 ns at ss | 3.125 ns or more | line bench |
-| Band 0 and band 3 at the preset | 1.80 and 4.30 ns | 2.14 ns or less, 2.95 ns or more | line bench, tt |
-| D(preset) / D(window top), worst band | 1.76 | 1.24 or more | line bench, ss |
-| Wrong flag decisions, arming errors | 0 of 71, 0 of 5 | 0 | decode bench, tt, ss, ff |
-| Detector up/down overlap | 19 ps (25 ps at ss) | 30 ps | decode bench |
-| Pump up/down mismatch over the window | 0.11% (0.58% at ss) | 5% | pump deck, tt |
-| Level shifter duty error | 0.02% of T (0.10% at ss) | 0.5% | cells bench, tt |
-| Reference buffer skew | 1.5 ps | 3 ps | cells bench, tt |
+| Figure | tt | ss | ff | Limit | Source, run |
+|---|---|---|---|---|---|
+| Closed loop from the window bottom at 400 MHz: lock cycle, cycles with a flag | 15, 11 (band 1) | 18, 14 (band 2) | 20, 12 (band 2) | locks, 1 or more | schematic, loop bench with a 32-cycle lock deck |
+| Static phase error of phase 9, drift of its tail | 0.04 ps, 0.008 ps a cycle | not fitted (drift 0.29 ps a cycle at cycle 32) | not fitted (drift 0.46 ps a cycle; error flat at -0.72 ps over the last 3 cycles) | 10 ps, 0.05 ps a cycle | schematic, loop bench with a 32-cycle lock deck |
+| Model against transistors after a 0.05T phase step | 13.5% (model without the line lag) | 13.0% (model without the line lag) | 4.0% | 20% | schematic and model, loop bench (step deck) |
+| Power at 3.6 GHz, buffers and 30 fF spines included | 1.06 mW | | | 12 mW at tt | schematic, loop bench (lock deck) |
+| Loop gain a over 320 to 500 MHz | 0.19 to 0.26 | 0.14 to 0.21 | 0.23 to 0.33 | 0.1 to 0.456 | model, model bench |
+| Lowest bandwidth | 13.2 MHz | 9.1 MHz | 14.6 MHz | 5 MHz or more | model, model bench |
+| Highest bandwidth over Fref | 0.048 | 0.037 | 0.065 | 0.1 or less | model, model bench |
+| Rates from 320 to 500 MHz that do not lock | 0 of 37 | 0 of 37 | 0 of 37 | 0 | model, model bench |
+| Lock from two periods, worst rate | 24 cycles | 30 cycles | 18 cycles | 150 | model, model bench |
+| Lock from the longest delay, worst rate | 24 cycles | 30 cycles | 19 cycles | 150 | model, model bench |
+| Lock with the override off, from the preset | 12 cycles | 17 cycles | 10 cycles | 100 | model, model bench |
+| Relock after four missing pulses (stretch) | 22 cycles | 25 cycles | 16 cycles | 150 | model, model bench |
+| Override step per cycle, worst each way | 0.002T to 0.15T | 0.008T to 0.10T | 0.001T to 0.21T | 0.03T to 0.12T | model, model bench (pending) |
+| Shortest line delay (band 0, vcntl at vdd - 0.15 V) | 0.79 ns | 0.85 ns | 0.67 ns | 2.0 ns or less | schematic, line bench |
+| Longest line delay (band 3 at 320 MHz, window bottom) | 5.81 ns | 4.97 ns | 5.79 ns | 3.125 ns or more | schematic, line bench |
+| Worst band overlap | 224% | 146% | 267% | 8% or more | schematic, line bench |
+| Band 0 and band 3 at the preset | 1.88, 3.51 ns | 1.66, 3.08 ns | 1.67, 3.17 ns | 2.14 ns or less, 2.95 ns or more | schematic, line bench |
+| D(preset) / D(window top), worst band | 2.36 | 1.91 | 2.49 | 1.24 or more | schematic, line bench |
+| D(window bottom) / D(preset), worst band | 1.65 | 1.60 | 1.83 | 1.57 or more | schematic, line bench |
+| Phases 1 to 3 switch at each band's window bottom at its fastest rate | yes | yes | yes | yes | schematic, line bench |
+| Logic testbench around the model: failed checks, scenarios | 0 of 14 | | | 0, 5 or more | model and RTL, logic bench |
+| Logic outputs unknown after reset | 0 | | | 0 | RTL in Icarus, logic bench |
+| Detector and pump offset, worst of 10 seeds and the window | 7.3 ps | | | 10 ps | schematic, pfdcp bench |
+| Pump up/down mismatch over the window, worst band | 0.12% | 0.62% | 0.10% | 5% | schematic, pump deck |
+| Pump current, band 0 to band 3 | 46.5 to 25.8 uA | 53.4 to 30.5 uA | 52.2 to 28.8 uA | | schematic, pump deck |
+| Wrong flag decisions, arming errors | 0 of 71, 0 of 5 | | | 0 | schematic, decode bench |
+| Level shifter duty error | 0.02% of T | | | 0.5% | schematic, cells bench |
+| Reference buffer skew | 1.5 ps | | | 3 ps | schematic, cells bench |
 
-The lock transient of the loop bench at tt, drawn by scripts/plot_lock.py from the bench's lock.csv:
+The loop rows come from runs with a lock deck of 32 cycles. At ss and ff the error had not yet
+settled to a drift below 0.05 ps a cycle by its end, so no static error was fitted there, and the
+bench now runs 44 cycles. The model rows, and the step comparisons at tt and ss, come from runs
+made before the model carried the line bias's lag (0.955 ns at tt); the step comparison at ff was
+made with it, and a model bench run at tt with it gave lock cycles of 21, 21, 11 and 14 in place of
+24, 24, 12 and 22, with the same gains and bandwidths. The pfdcp figure is from a run at tt with the
+2.5 pF loop capacitor. The decode and cells figures are from runs at tt on the first landing's
+circuits; the decode bench's blocks have not changed since, while the cells bench's line stage has,
+and `signoff run` in CI judges both at every corner.
+
+The lock transient of the loop bench at tt, drawn by scripts/plot_lock.py from the bench's lock.csv,
+and the tuning curves of the line bench at tt, ss and ff, drawn by scripts/plot_tuning.py:
 
 ![lock transient](doc/lock_transient.png)
 
+![tuning curves](doc/tuning_curves.png)
+
 ## Running it
 
-The main job runs the transistor loop at tt, prints its figures and redraws the lock plot:
+The main job runs the transistor loop at tt (after the block measurements of the model at that
+corner), prints its figures and redraws the lock plot:
 
 ```
 make loop
 ```
 
-The tests, which CI runs (`.ci/run` installs what they need and calls this):
+The tests, which CI runs (`.ci/run` installs make if needed, checks for the tools and calls this):
 
 ```
 make test
 ```
 
-It runs the pytest suite, then `signoff run signoff/shudlx.toml` over every bench at the tt, ss and ff
-corners, and prints signoff/pending, the list of what is not met or not built yet.
+It installs its Python packages, runs the pytest suite, then `signoff run signoff/shudlx.toml` over
+every bench at the tt, ss and ff corners with the planted faults, and prints signoff/pending, the list
+of what is not met or not built yet. `make model`, `make line`, `make decode` and `make logic` run one
+bench at tt, and `make tuning` runs the line bench at all three corners and redraws the tuning curves.
 
 ## Tools
 
 The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, the ASAP7 kit under `$PDK_ROOT`,
-Python 3 with numpy, matplotlib and pytest, and `signoff`, the sign-off command installed on the
-design machines. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. SIGNOFF OPEN
-means that everything that failed is on signoff/pending.
+Icarus Verilog 13, Python 3 with numpy, matplotlib, pytest and cocotb, and `signoff`, the sign-off
+command installed on the design machines. Only a last line of `SIGNOFF PASS` from `signoff run` is
+signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a leaf block, and the assemblies delay_line, combiner and shudlx |
-| benches/ | command benches (line, decode, loop) and the behavioural loop deck |
-| shudlx/ | the benches' simulation and measurement code |
-| scripts/ | the lock plot generator and the bring-up runs |
+| rtl/ | the control logic in SystemVerilog (sequencer, band search, watchdog, registers) |
+| model/ | the phase-domain model and the measurements that feed it |
+| benches/ | command benches (line, decode, pfdcp, cells, model and loop, logic with its cocotb scenarios in benches/logic/), the pump deck and the behavioural loop deck |
+| shudlx/ | the benches' simulation and measurement code, and the transistor loop decks |
+| scripts/ | the lock and tuning plot generators and the bring-up runs |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
-| doc/ | the design review, design notes and plots |
-| tests/ | pytest tests of the measurement code |
+| doc/ | the design review, design notes, failure notes and plots |
+| tests/ | pytest tests of the measurement code and the model, test inputs and the planted faults |
