@@ -23,7 +23,9 @@ START = 1.0013e-9
 HOLD_CYCLES = 1
 OFFSETS = (-5 * PS, 0.0, 5 * PS)
 SEED_SPAN = 4 * PS
-SEGMENT_CYCLES = 2
+# With the 2.5 pF loop capacitor a drift is a fraction of a millivolt a cycle, and a two-cycle
+# segment fitted its slope to two samples; at ff one seed then read a falling drift.
+SEGMENT_CYCLES = 4
 SKIP_CYCLES = 1
 # ten seeds keep a corner near 5 minutes on two processes
 SEEDS = 10

@@ -52,12 +52,14 @@ Nref3 ibias ibias refs3 vdd pmos_slvt nfin=2 l=60n m={weight_band3}
 Nupcut upa upcut vdd vdd pmos_rvt nfin=2 l=20n m=32
 Rup upa ups {1k*rscale}
 Nupsrc upo ibias ups vdd pmos_slvt nfin=2 l=60n m=192
-Nupon vcntl up_b upo vdd pmos_slvt nfin=2 l=20n m=16
-Nupoff dump up upo vdd pmos_slvt nfin=2 l=20n m=16
+* Steering switches at m=8: at m=16 their charge injection set the detector and pump offset at
+* 10.5 ps at ff (pfdcp bench), against 10 ps.
+Nupon vcntl up_b upo vdd pmos_slvt nfin=2 l=20n m=8
+Nupoff dump up upo vdd pmos_slvt nfin=2 l=20n m=8
 
 * down source, mirror image of the up source
-Ndnon vcntl down dno vss nmos_slvt nfin=2 l=20n m=16
-Ndnoff dump down_b dno vss nmos_slvt nfin=2 l=20n m=16
+Ndnon vcntl down dno vss nmos_slvt nfin=2 l=20n m=8
+Ndnoff dump down_b dno vss nmos_slvt nfin=2 l=20n m=8
 Ndnsrc dno vbnf dns vss nmos_slvt nfin=2 l=60n m=192
 Rdn dns dna {1k*rscale}
 Ndncut dna dnen vss vss nmos_rvt nfin=2 l=20n m=32
@@ -79,8 +81,8 @@ Cibias ibias vdd {200f*cscale}
 Nrupcut rupa vss vdd vdd pmos_rvt nfin=2 l=20n m=8
 Rrup rupa rups {4k*rscale}
 Nrupsrc rupo ibias rups vdd pmos_slvt nfin=2 l=60n m=48
-Nrupon rep vss rupo vdd pmos_slvt nfin=2 l=20n m=4
-Nrdnon rep vdd rdno vss nmos_slvt nfin=2 l=20n m=4
+Nrupon rep vss rupo vdd pmos_slvt nfin=2 l=20n m=2
+Nrdnon rep vdd rdno vss nmos_slvt nfin=2 l=20n m=2
 Nrdnsrc rdno vbn rdns vss nmos_slvt nfin=2 l=60n m=48
 Rrdn rdns rdna {4k*rscale}
 Nrdncut rdna vdd vss vss nmos_rvt nfin=2 l=20n m=8

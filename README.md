@@ -67,22 +67,23 @@ specification's rows that are not met, and the parts not built yet, are listed i
 | Phases 1 to 3 switch at each band's window bottom at its fastest rate | yes | yes | yes | yes | schematic, line bench |
 | Logic testbench around the model: failed checks, scenarios | 0 of 14 | | | 0, 5 or more | model and RTL, logic bench |
 | Logic outputs unknown after reset | 0 | | | 0 | RTL in Icarus, logic bench |
-| Detector and pump offset, worst of 10 seeds and the window | 7.3 ps | | | 10 ps | schematic, pfdcp bench |
-| Pump up/down mismatch over the window, worst band | 0.12% | 0.62% | 0.10% | 5% | schematic, pump deck |
-| Pump current, band 0 to band 3 | 46.5 to 25.8 uA | 53.4 to 30.5 uA | 52.2 to 28.8 uA | | schematic, pump deck |
+| Detector and pump offset, worst of 10 seeds and the window | 4.7 ps | 6.7 ps | 5.0 ps | 10 ps | schematic, pfdcp bench |
+| Pump up/down mismatch over the window, worst band | 0.13% | 0.94% | 0.10% | 5% | schematic, pump deck |
+| Pump current, band 0 to band 3 | 46.4 to 25.8 uA | 53.2 to 30.4 uA | 52.1 to 28.8 uA | | schematic, pump deck |
 | Wrong flag decisions, arming errors | 0 of 71, 0 of 5 | | | 0 | schematic, decode bench |
 | Level shifter duty error | 0.02% of T | | | 0.5% | schematic, cells bench |
 | Reference buffer skew | 1.5 ps | | | 3 ps | schematic, cells bench |
 
-The loop rows come from runs with a lock deck of 32 cycles. At ss and ff the error had not yet
-settled to a drift below 0.05 ps a cycle by its end, so no static error was fitted there, and the
-bench now runs 44 cycles. The model rows, and the step comparisons at tt and ss, come from runs
-made before the model carried the line bias's lag (0.955 ns at tt); the step comparison at ff was
-made with it, and a model bench run at tt with it gave lock cycles of 21, 21, 11 and 14 in place of
-24, 24, 12 and 22, with the same gains and bandwidths. The pfdcp figure is from a run at tt with the
-2.5 pF loop capacitor. The decode and cells figures are from runs at tt on the first landing's
-circuits; the decode bench's blocks have not changed since, while the cells bench's line stage has,
-and `signoff run` in CI judges both at every corner.
+The loop rows come from runs with a lock deck of 32 cycles and the pump's steering switches at m=16.
+At ss and ff the error had not yet settled to a drift below 0.05 ps a cycle by the deck's end, so no
+static error was fitted there, and the bench now runs 44 cycles. The model rows, and the step
+comparisons at tt and ss, come from runs made before the model carried the line bias's lag (0.955 ns
+at tt); the step comparison at ff was made with it, and a model bench run at tt with it gave lock
+cycles of 21, 21, 11 and 14 in place of 24, 24, 12 and 22, with the same gains and bandwidths. The
+pfdcp and pump figures are from runs with the 2.5 pF loop capacitor and the steering switches at
+m=8. The decode and cells figures are from runs at tt on the first landing's circuits; the decode
+bench's blocks have not changed since, while the cells bench's line stage has, and `signoff run` in
+CI judges both at every corner.
 
 The lock transient of the loop bench at tt, drawn by scripts/plot_lock.py from the bench's lock.csv,
 and the tuning curves of the line bench at tt, ss and ff, drawn by scripts/plot_tuning.py:
