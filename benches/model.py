@@ -9,6 +9,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from shudlx import spice  # noqa: E402
 from model import blocks as blk  # noqa: E402
@@ -17,6 +19,7 @@ from model import loop, measure, rows  # noqa: E402
 WORKERS = 2
 LOOP_WORKERS = 4
 LOOP_RATE = 400e6
+LINE_GRID = 0.002
 
 
 def corner_number(name):
@@ -120,8 +123,13 @@ def loop_bench(blocks, header, netlist, workdir):
     v_lock = blk.vcntl_for(blocks, band, 1.0 / LOOP_RATE)
     if v_lock is None:
         raise measure.MeasurementError(f"band {band} does not reach {1e9 / LOOP_RATE:.3f} ns")
-    handle = loopbench.start(band=band, v_lock=v_lock, vdd=blocks.vdd, window=blocks.window, header=header,
-                             netlist=netlist, workdir=workdir)
+    # the behavioural line follows the model's curve across the window, points 2 mV apart at most
+    low, high = blocks.window
+    line_vcntl = np.linspace(low, high, int(np.ceil((high - low) / LINE_GRID)) + 1)
+    line_delays = blk.delay(blocks, band, line_vcntl)
+    handle = loopbench.start(band=band, v_lock=v_lock, vdd=blocks.vdd, window=blocks.window,
+                             line_vcntl=line_vcntl, line_delays=line_delays, line_lag=blocks.line_lag,
+                             header=header, netlist=netlist, workdir=workdir)
     return band, handle
 
 

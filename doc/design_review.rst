@@ -94,9 +94,11 @@ First review
      - 40 transistor cycles are too few at low gain, and the phase step had no run.
      - lock_corners, static_phase_error, model_agreement
      - Static error fitted to the settling tail, run length from the model, phase step in the same run.
-     - loop bench: a lock deck of 44 cycles from the window bottom, fitted only on a tail whose drift
-       is below 0.05 ps a cycle, and a step deck of 28 cycles started near lock, run in parallel;
-       the model's step response beside it gives step_error_pct at tt, ss and ff.
+     - loop bench in the specification's two runs, because one transistor run of 44 cycles took
+       over 30 minutes a corner: a settling run of 44 cycles from the window bottom (transistor core,
+       behavioural line on the model's tuning curve), fitted only on a tail whose drift is below
+       0.05 ps a cycle, and ten transistor cycles started in lock with a 0.05T phase step, whose
+       response beside the model's gives step_error_pct at tt, ss and ff.
 
 Second review
 -------------
@@ -192,8 +194,8 @@ named.
        1.33T, where no flag acts.
      - Technique shown at two corners only
      - The loop bench starts in the search's band from a control voltage at the window bottom,
-       preset released at the start, and prints flag_cycles.
-     - loop bench, row flag_cycles at tt, ss and ff.
+       preset released at the start, and prints settle_flag_cycles.
+     - loop bench (settling run), row loop_flags_act at tt, ss and ff.
    * - L5
      - The README's test command stopped at once on a fresh machine (no pytest), and ``make loop``
        ended in make's Error 1 before the plot.

@@ -1,4 +1,11 @@
-"""Transistor loop bench: lock from the window bottom, then a reference phase step near lock."""
+"""Closed-loop bench in the two runs of the specification, started at 400 MHz.
+
+The settling run takes the transistor samplers, decode, detector, pump and
+filter around a behavioural line fitted to the model's tuning curve, from the
+window bottom until the error has settled. The hold run is the whole
+transistor top level, started in lock at a control voltage that a short
+open-loop run finds, and takes a reference phase step.
+"""
 
 import sys
 import time as clock
@@ -8,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import loop, measure, spice
+from . import behavioural_line, loop, measure, spice
 
 FREQUENCY = 400e6
 PERIOD = 1 / FREQUENCY
@@ -23,42 +30,49 @@ SOURCE_OHMS = 100
 REFERENCE_FALL = 20e-12
 FIRST_EDGE = REFERENCE_FALL + PERIOD / 2
 PRESET_END = 0.85e-9
+RELEASE = PRESET_END + EDGE
+# The start switch lets go after preset has, so that it also takes the preset switch's charge,
+# which moved vcntl by 0.8 mV (19 ps of error at tt) when both let go together.
+HOLD_END = PRESET_END + 0.1e-9
 
-# While preset holds it pulls vcntl towards vdd / 2 with this time constant (lock deck at tt with the
-# 1 pF filter, 0.128 V to 0.177 V in 0.715 ns), so each deck starts that much further out to reach
-# its voltage at release. With the 2.5 pF filter the lock deck lands 3 mV (tt) and 20 mV (ss) below
-# the limiter's low end, still on the flat bottom of the tuning curve; the bench prints v_start.
-PRESET_PULL = 2.8e-9
-
-# Lock deck: at ss (2.5 pF) the loop locked at cycle 18 after 14 cycles of over, and its error
+# Settling run: at ss the loop locked at cycle 18 after 14 cycles of over, and its error
 # still fell by about 0.79 a cycle at cycle 33 (0.45 ps), so the drift of an 8-cycle window falls
 # below 0.05 ps a cycle near cycle 34, and 44 cycles leave a whole window after it.
-LOCK_CYCLES = 44
-POWER_CYCLES = 8
+SETTLE_CYCLES = 44
 
-# Step deck
+# The first rising edge after the static start comes through the line 10 to 15 ps early.
+FIRST_EDGE_CYCLES = 1
+
+# Lock point: vcntl held either side of the model's lock voltage, edge 1 measured at the first
+# value and edge 4 at the second, launched two periods after the change so the bias has settled.
+POINT_OFFSET = 0.008
+POINT_CHANGE = FIRST_EDGE + 2.1 * PERIOD
+POINT_EDGES = (1, 4)
+POINT_SPAN = 1.2 * PERIOD
+
+# Hold run: vcntl held through the detector's answer to the first edge, then three cycles in lock,
+# the one that takes the phase step and six after it. The line's first three edges come through
+# 15, 5 and 1 ps early at a held vcntl (tt), and ten cycles are too few to fit a static error,
+# which comes from the settling run.
 PHASE_STEP = 0.05 * PERIOD
-SETTLE_CYCLES = 12
-AFTER_CYCLES = 16
-BASELINE_CYCLES = 4
+HOLD_RELEASE = FIRST_EDGE + 1.3 * PERIOD
+HOLD_BEFORE = 5
+HOLD_AFTER = 6
+BASELINE_CYCLES = 3
+POWER_CYCLES = 8
+OUTPUT_EDGES = 9
 
 # Settling rule of the static error
 DRIFT_LIMIT = 0.05e-12
 DRIFT_WINDOW = 8
 
-COLUMNS = 16
+SETTLE_COLUMNS = 16
+HOLD_COLUMNS = 17
+POINT_COLUMNS = 11
 
-BODY = """
-.include {root}/circuits/delay_line.sp
-.include {root}/circuits/combiner.sp
-.include {root}/circuits/shudlx.sp
-
+CONTROLS = """
 Vdd vdd 0 {{vdd}}
 Vdrive drive 0 {{vdd}}
-
-* reference through its source resistance, real edges
-{reference}
-Rck ck_source ckref {source_ohms}
 
 * band and mode codes held where the logic would hold them
 Rband0 {band0} band0 1k
@@ -69,13 +83,47 @@ Roverride drive override_enable 1k
 Vpreset preset_source 0 pwl(0 {{vdd}} {preset_end} {{vdd}} {preset_fall} 0)
 Rpreset preset_source preset 1k
 
+* vcntl held at the start voltage until release, so that preset's pull leaves no error
+{start_source}
+Shold vcntl vstart hold 0 start_switch
+Vhold hold 0 pwl(0 1 {hold_end} 1 {hold_fall} 0)
+.model start_switch sw vt=0.5 vh=0 ron=10 roff=1e12
+"""
+
+# clock pins of the logic's Gray counters, equal on phase 0 and phase 9
+LOGIC_CLOCKS = """Cphase0_clock phase0_clock 0 1f
+Cphase9_clock phase9_clock 0 1f"""
+
+SETTLE_BODY = """
+.include {root}/circuits/loop_core.sp
+{line}
+{controls}
+Xline vcntl {phases} tap0_b behavioural_line
+Xcore {phases} tap0_b band0 band1 override_enable preset over under
++ q1 q2 q3 q4 q5 q6 q7 q8 q9 vcntl phase0_clock phase9_clock vdd 0 loop_core
+{logic_clocks}
+{transient}"""
+
+TOP_BODY = """
+.include {root}/circuits/delay_line.sp
+.include {root}/circuits/combiner.sp
+.include {root}/circuits/loop_core.sp
+.include {root}/circuits/shudlx.sp
+{controls}
+* reference through its source resistance, real edges
+{reference}
+Rck ck_source ckref {source_ohms}
+
 Xdut ckref band0 band1 override_enable preset clk9_p clk9_n ref_clk over under
-+ q1 q2 q3 q4 q5 q6 q7 q8 q9 vcntl vdd 0 shudlx
++ q1 q2 q3 q4 q5 q6 q7 q8 q9 vcntl phase0_clock phase9_clock vdd 0 shudlx
 Cspine_p clk9_p 0 30f
 Cspine_n clk9_n 0 30f
 Cref_clk ref_clk 0 2f
+{logic_clocks}
+{transient}"""
 
-.ic v(vcntl)={v_start}
+TRANSIENT = """
+.ic v(vcntl)={v_start} {more_start}
 * The floating band capacitors leave the DC matrix singular, and ngspice then falls back to a
 * transient operating point that ignores .ic. 1 GOhm to ground at every node is 0.35 nA at vcntl,
 * about 0.03 ps of static error; 100 GOhm still failed at ff.
@@ -85,7 +133,7 @@ Cref_clk ref_clk 0 2f
 run
 let sim_end = time[length(time)-1]
 print sim_end
-wrdata {name}.dat {phases} v(vcntl) v(over) v(under) v(xdut.up) v(xdut.down) i(vdd)
+wrdata {name}.dat {probes}
 .endc
 """
 
@@ -106,10 +154,11 @@ class Handle:
     vdd: float
     window: tuple
     workdir: Path
-    lock: Deck
-    step: Deck
+    settle: Deck
     executor: ThreadPoolExecutor
     futures: dict = field(default_factory=dict)
+    hold: Deck = None
+    point: dict = None
 
 
 def reference_edges(cycles, step=0.0, step_cycle=None):
@@ -120,113 +169,221 @@ def reference_edges(cycles, step=0.0, step_cycle=None):
     return edges
 
 
-def reference_source(edges):
-    """Reference that starts high, falls once, then rises at each edge for half a period."""
-    points = [(0.0, True), (REFERENCE_FALL, True), (REFERENCE_FALL + EDGE, False)]
+def reference_transitions(edges):
+    """(time, level) of a reference that starts high, falls once, then is high for half of each period."""
+    transitions = [(REFERENCE_FALL, 0)]
     for edge in edges:
-        fall = edge + PERIOD / 2
-        points += [(edge, False), (edge + EDGE, True), (fall, True), (fall + EDGE, False)]
+        transitions += [(edge, 1), (edge + PERIOD / 2, 0)]
+    return transitions
+
+
+def reference_source(edges):
+    points = [(0.0, True)]
+    for time, level in reference_transitions(edges):
+        points += [(time, not level), (time + EDGE, bool(level))]
     return spice.pwl_source("ck", "ck_source", points)
 
 
-def initial_voltage(target, vdd):
-    """vcntl at the operating point that preset's pull leaves at `target` on release."""
-    return max(0.0, vdd / 2 - (vdd / 2 - target) * np.exp((PRESET_END + EDGE / 2) / PRESET_PULL))
-
-
-def deck_body(deck, band, vdd):
+def controls(band, start_points, hold_end):
+    """Band code, preset and the start hold; start_points are the (time, volts) of the held voltage."""
     if band not in (0, 1, 2, 3):
         raise ValueError(f"band must be 0 to 3, got {band!r}")
-    phases = " ".join(f"v(xdut.phase{k})" for k in range(10))
-    return BODY.format(root=spice.ROOT, reference=reference_source(deck.edges), source_ohms=SOURCE_OHMS,
-                       band0="drive" if band & 1 else "0", band1="drive" if band & 2 else "0",
-                       preset_end=PRESET_END, preset_fall=PRESET_END + EDGE,
-                       v_start=f"{initial_voltage(deck.v_start, vdd):.4f}",
-                       step=STEP, stop=f"{deck.stop:.6e}", name=deck.name, phases=phases)
+    start = " ".join(f"{time:.6e} {volts:.5f}" for time, volts in start_points)
+    return CONTROLS.format(band0="drive" if band & 1 else "0", band1="drive" if band & 2 else "0",
+                           preset_end=PRESET_END, preset_fall=PRESET_END + EDGE,
+                           start_source=f"Vstart vstart 0 pwl({start})",
+                           hold_end=f"{hold_end:.6e}", hold_fall=f"{hold_end + EDGE:.6e}")
+
+
+def phase_probes(prefix):
+    return " ".join(f"v({prefix}phase{k})" for k in range(10))
+
+
+def settle_body(deck, band, vdd, line_vcntl, line_delays, line_lag):
+    """The settling run: loop core on transistors around the behavioural line."""
+    transitions = reference_transitions(deck.edges)
+    line = behavioural_line.subcircuit(line_vcntl, line_delays, line_lag, vdd, transitions)
+    phases = " ".join(f"phase{k}" for k in range(10))
+    probes = f"{phase_probes('')} v(vcntl) v(over) v(under) v(xcore.up) v(xcore.down) i(vdd)"
+    start = behavioural_line.initial_conditions("xline", deck.v_start).removeprefix(".ic ")
+    return SETTLE_BODY.format(root=spice.ROOT, line=line, controls=controls(band, [(0.0, deck.v_start)], HOLD_END),
+                              phases=phases, logic_clocks=LOGIC_CLOCKS,
+                              transient=transient(deck, deck.v_start, probes, start))
+
+
+def transient(deck, v_start, probes, more_start=""):
+    return TRANSIENT.format(v_start=f"{v_start:.5f}", more_start=more_start, step=STEP, stop=f"{deck.stop:.6e}",
+                            name=deck.name, probes=probes)
+
+
+def top_body(deck, band, start_points, hold_end, probes):
+    """The transistor top level, vcntl held through start_points until hold_end."""
+    return TOP_BODY.format(root=spice.ROOT, controls=controls(band, start_points, hold_end),
+                           logic_clocks=LOGIC_CLOCKS, reference=reference_source(deck.edges), source_ohms=SOURCE_OHMS,
+                           transient=transient(deck, start_points[0][1], probes))
+
+
+def hold_probes():
+    return (f"{phase_probes('xdut.')} v(vcntl) v(over) v(under) v(xdut.xcore.up) v(xdut.xcore.down) i(vdd)"
+            " v(clk9_p)")
 
 
 def start_voltage(window):
-    """The lock deck starts at the limiter's low end, the slowest line that the pump can leave."""
+    """The settling run starts at the limiter's low end, the slowest line that the pump can leave."""
     low, high = (float(value) for value in window)
     if not 0 < low < high:
         raise ValueError(f"window must be (low, high) with 0 < low < high, got {window!r}")
     return low
 
 
-def start(band, v_lock, vdd, window, header, netlist, workdir):
-    """Start the lock deck and the step deck in the background and return at once."""
+def point_voltages(v_lock, window):
+    """The two held voltages of the lock-point run, inside the window."""
+    low, high = window
+    return max(low, v_lock - POINT_OFFSET), min(high, v_lock + POINT_OFFSET)
+
+
+def start(band, v_lock, vdd, window, line_vcntl, line_delays, line_lag, header, netlist, workdir):
+    """Start the settling run, and the lock-point run followed by the hold run, and return at once."""
     workdir = Path(workdir)
     v_start = start_voltage(window)
     if not window[0] <= v_lock <= window[1]:
         raise ValueError(f"v_lock {v_lock} V lies outside the window {window}")
 
     # spare edges, so that the last cycles counted have passed the line
-    lock_edges = reference_edges(LOCK_CYCLES + 3)
-    lock = Deck("lock", lock_edges, lock_edges[-1] + PERIOD / 2, v_start)
-    step_edges = reference_edges(SETTLE_CYCLES + AFTER_CYCLES + 2, PHASE_STEP, SETTLE_CYCLES)
-    step = Deck("step", step_edges, step_edges[-1] + PERIOD / 2, float(v_lock))
+    edges = reference_edges(SETTLE_CYCLES + 3)
+    settle = Deck("settle", edges, edges[-1] + PERIOD / 2, v_start)
+    settle_text = spice.deck_text("shudlx settling run, behavioural line",
+                                  settle_body(settle, band, vdd, line_vcntl, line_delays, line_lag), header, netlist)
 
     executor = ThreadPoolExecutor(max_workers=2)
-    handle = Handle(band, float(v_lock), float(vdd), tuple(window), workdir, lock, step, executor)
-    for deck in (lock, step):
-        text = spice.deck_text(f"shudlx closed loop, {deck.name} deck", deck_body(deck, band, vdd), header, netlist)
-        handle.futures[deck.name] = executor.submit(_run, deck, text, workdir / deck.name)
+    handle = Handle(band, float(v_lock), float(vdd), tuple(window), workdir, settle, executor)
+    handle.futures["settle"] = executor.submit(_run, settle, settle_text, workdir / "settle", SETTLE_COLUMNS)
+    handle.futures["hold"] = executor.submit(_hold, handle, header, netlist)
     return handle
 
 
-def _run(deck, text, folder):
+def _run(deck, text, folder, columns):
     began = clock.monotonic()
     log = spice.run(text, deck.name, folder, stop_time=deck.stop)
     deck.wall_seconds = clock.monotonic() - began
     if "Transient op started" in log:
         raise spice.SimulationError(f"{deck.name}: the operating point fell back to a transient, which "
                                     f"ignores the start voltage; see {folder / deck.name}.log")
-    return read_run(folder / f"{deck.name}.dat")
+    return read_run(folder / f"{deck.name}.dat", columns)
 
 
-def read_run(path):
-    """(time, phases 0 to 9, vcntl, over, under, up, down, supply current) of one deck."""
+def _hold(handle, header, netlist):
+    """Find the transistor lock point open loop, then run the hold deck from it."""
+    low, high = point_voltages(handle.v_lock, handle.window)
+    edges = reference_edges(POINT_EDGES[1] + 2)
+    point = Deck("point", edges, edges[POINT_EDGES[1]] + POINT_SPAN + EDGE, low)
+    held = [(0.0, low), (POINT_CHANGE, low), (POINT_CHANGE + EDGE, high)]
+    text = spice.deck_text("shudlx lock point, vcntl held", top_body(point, handle.band, held, 2 * point.stop,
+                                                                     f"{phase_probes('xdut.')} v(vcntl)"),
+                           header, netlist)
+    run = _run(point, text, handle.workdir / "point", POINT_COLUMNS)
+    v_hold, delays = lock_point(run, handle.vdd, (low, high))
+    handle.point = {"v_low": low, "v_high": high, "delay_low_ns": delays[0] * 1e9,
+                    "delay_high_ns": delays[1] * 1e9, "v_hold": v_hold, "wall_seconds": point.wall_seconds}
+    print(f"lock point: {low:.4f} V {delays[0] * 1e9:.4f} ns, {high:.4f} V {delays[1] * 1e9:.4f} ns, "
+          f"hold run from {v_hold:.4f} V (model {handle.v_lock:.4f} V)", file=sys.stderr)
+    if not handle.window[0] <= v_hold <= handle.window[1]:
+        raise ValueError(f"the lock point {v_hold:.4f} V lies outside the window {handle.window}")
+
+    edges = reference_edges(HOLD_BEFORE + HOLD_AFTER + 2, PHASE_STEP, HOLD_BEFORE)
+    handle.hold = Deck("hold", edges, edges[-1] + PERIOD / 2, v_hold)
+    text = spice.deck_text("shudlx hold run, transistors from lock",
+                           top_body(handle.hold, handle.band, [(0.0, v_hold)], HOLD_RELEASE, hold_probes()),
+                           header, netlist)
+    return _run(handle.hold, text, handle.workdir / "hold", HOLD_COLUMNS)
+
+
+def lock_point(run, vdd, voltages):
+    """vcntl at which the line's delay is one period, between the two held points of the run."""
+    time, phases, _ = run
+    edges = [measure.crossings(time, phase, vdd / 2, "rise") for phase in phases]
+    edges[0] = edges[0][edges[0] >= RELEASE]
+    starts, delays = measure.chained_delays(edges)
+    if starts.size <= POINT_EDGES[1]:
+        raise ValueError(f"{starts.size} edges came through the line, {POINT_EDGES[1] + 1} needed")
+    if abs(starts[POINT_EDGES[1]] - FIRST_EDGE - POINT_EDGES[1] * PERIOD) > PERIOD / 4:
+        raise ValueError("the lock point's edges do not line up with the reference")
+    low, high = delays[POINT_EDGES[0]], delays[POINT_EDGES[1]]
+    if not low > high:
+        raise ValueError(f"the delay did not fall from {voltages[0]} V to {voltages[1]} V "
+                         f"({low * 1e9:.4f} ns to {high * 1e9:.4f} ns)")
+    v_low, v_high = voltages
+    return float(v_low + (PERIOD - low) * (v_high - v_low) / (high - low)), (float(low), float(high))
+
+
+def read_run(path, columns):
+    """(time, phases 0 to 9, the other probes) of one deck."""
     try:
-        time, columns = spice.read_wrdata(path, COLUMNS)
+        time, values = spice.read_wrdata(path, columns)
     except ValueError as error:
         raise spice.SimulationError(f"{path}: {error}") from None
-    if time.size < 2 or np.any(np.diff(time) < 0) or not all(np.all(np.isfinite(c)) for c in columns):
+    if time.size < 2 or np.any(np.diff(time) < 0) or not all(np.all(np.isfinite(c)) for c in values):
         raise spice.SimulationError(f"{path}: time is not in order or values are not finite")
-    return time, columns[:10], columns[10:]
+    return time, values[:10], values[10:]
 
 
 def finish(handle, predict):
-    """Wait for both decks, measure them and return the bench's figures."""
-    done, _ = wait(handle.futures.values())
+    """Wait for both runs, measure them and return the bench's figures, each named by its run."""
+    wait(handle.futures.values())
     handle.executor.shutdown()
-    failures = [future.exception() for future in done if future.exception() is not None]
+    failures = [future.exception() for future in handle.futures.values() if future.exception() is not None]
     if failures:
         raise failures[0]
-    for deck in (handle.lock, handle.step):
-        print(f"{deck.name} deck: {deck.wall_seconds / 60:.1f} min wall time", file=sys.stderr)
+    for deck in (handle.settle, handle.hold):
+        print(f"{deck.name} run: {deck.wall_seconds / 60:.1f} min wall time", file=sys.stderr)
+    print(f"point run: {handle.point['wall_seconds'] / 60:.1f} min wall time", file=sys.stderr)
 
-    figures = lock_figures(handle.futures["lock"].result(), handle.vdd, handle.workdir / "lock.csv")
+    figures = settle_figures(handle.futures["settle"].result(), handle.vdd, handle.workdir / "settle.csv")
+    figures.update(hold_figures(handle.futures["hold"].result(), handle.vdd, predict,
+                                handle.workdir / "hold.csv"))
+    figures["hold_v_start"] = handle.point["v_hold"]
     figures["band"] = handle.band
-    if predict is not None:
-        figures["step_error_pct"] = step_figure(handle.futures["step"].result(), handle.vdd, predict)
+    figures["locked"] = int(figures["settle_locked"] == 1 and figures["hold_in_lock"] == 1
+                            and figures["hold_output_edges_ok"] == 1 and figures["hold_correction_ok"] == 1)
     return figures
 
 
-def lock_figures(run, vdd, table):
-    time, phases, (vcntl, over, under, up, down, supply) = run
+def settle_figures(run, vdd, table):
+    time, phases, (vcntl, over, under, up, down, _) = run
     released(time, phases[0], vdd)
-    rows, errors = loop.cycles(time, phases, vcntl, over, under, up, down, vdd, PERIOD, start=PRESET_END + EDGE)
+    rows, errors = loop.cycles(time, phases, vcntl, over, under, up, down, vdd, PERIOD, start=RELEASE)
     loop.write_table(rows, table)
 
     locked, cycle = measure.lock_cycle(errors, PERIOD)
-    figures = {"locked": int(locked), "lock_cycles": cycle, "v_start": rows[0][2],
-               "flag_cycles": flag_cycles([row[4] for row in rows], [row[5] for row in rows])}
+    figures = {"settle_locked": int(locked), "settle_lock_cycles": cycle, "settle_v_start": rows[0][2],
+               "settle_flag_cycles": flag_cycles([row[4] for row in rows], [row[5] for row in rows])}
     tail, slope = settled_tail(errors, cycle)
     if locked and tail is not None:
         figures["static_phase_error_ps"] = abs(measure.static_phase_error(errors, tail)[0]) * 1e12
     figures["settle_slope_ps_per_cycle"] = slope * 1e12
+    return figures
+
+
+def hold_figures(run, vdd, predict, table):
+    """Lock held from the start, nine output edges a cycle, the correction of the step, and power."""
+    time, phases, (vcntl, over, under, up, down, supply, output) = run
+    errors, index = step_errors(time, phases, vdd, PHASE_STEP)
+    if index < FIRST_EDGE_CYCLES + BASELINE_CYCLES:
+        raise ValueError(f"the step came at cycle {index}, before {BASELINE_CYCLES} cycles in lock")
+    rows, _ = loop.cycles(time, phases, vcntl, over, under, up, down, vdd, PERIOD, start=RELEASE)
+    loop.write_table(rows, table)
+
+    before = errors[FIRST_EDGE_CYCLES:index]
+    figures = {"hold_first_edge_error_ps": errors[0] * 1e12,
+               "hold_start_error_ps": before[0] * 1e12,
+               "hold_lock_error_ps": np.max(np.abs(before)) * 1e12,
+               "hold_in_lock": int(np.all(np.abs(before) <= measure.LOCK_TOLERANCE * PERIOD)),
+               "hold_output_edges_ok": int(output_edges_ok(time, phases[0], output, vdd, (index, index + 1))),
+               "hold_correction_ok": int(correction_ok(errors, index))}
     figures["power_mw"] = measure.mean_power(time, -supply, vdd, time[-1] - POWER_CYCLES * PERIOD, time[-1],
                                              PERIOD) * 1e3
+    if predict is not None:
+        figures["step_error_pct"] = step_figure(errors, index, predict)
     return figures
 
 
@@ -239,8 +396,8 @@ def released(time, phase0, vdd):
 
 def flag_cycles(over, under):
     """Cycles in which over or under held, from the flags read once a cycle (0 or 1 each)."""
-    over = measure._vector("over", over)
-    under = measure._vector("under", under)
+    over = measure.checked_vector("over", over)
+    under = measure.checked_vector("under", under)
     if over.size != under.size:
         raise ValueError(f"{over.size} over values for {under.size} under values")
     if not np.all(np.isin(over, (0, 1))) or not np.all(np.isin(under, (0, 1))):
@@ -250,7 +407,7 @@ def flag_cycles(over, under):
 
 def window_slopes(errors, window=DRIFT_WINDOW):
     """Least-squares slope, per cycle, of every run of `window` consecutive errors."""
-    errors = measure._vector("errors", errors, window)
+    errors = measure.checked_vector("errors", errors, window)
     steps = np.arange(window) - (window - 1) / 2
     runs = np.lib.stride_tricks.sliding_window_view(errors, window)
     return runs @ steps / np.sum(steps ** 2)
@@ -262,11 +419,11 @@ def settled_tail(errors, start=0, limit=DRIFT_LIMIT, window=DRIFT_WINDOW):
     Returns (tail start, slope over the tail), or (None, slope of the last
     window) when the run ends before the drift has fallen that far.
     """
-    errors = measure._vector("errors", errors, window)
+    errors = measure.checked_vector("errors", errors, window)
     if int(start) != start or start < 0:
         raise ValueError(f"start must be a cycle index, got {start!r}")
     start = int(start)
-    limit = measure._number("limit", limit, positive=True)
+    limit = measure.checked_number("limit", limit, positive=True)
     slopes = window_slopes(errors, window)
 
     fast = np.flatnonzero(np.abs(slopes) >= limit)
@@ -283,7 +440,7 @@ def step_errors(time, phases, vdd, step):
     Each error is phase 9 against the next phase 0 edge, so the cycle whose
     reference period is stretched by the step reads about -step.
     """
-    step = measure._number("step", step, positive=True)
+    step = measure.checked_number("step", step, positive=True)
     released(time, phases[0], vdd)
     edges = [measure.crossings(time, phase, vdd / 2, "rise") for phase in phases]
     edges[0] = edges[0][edges[0] >= PRESET_END + EDGE]
@@ -301,23 +458,59 @@ def step_errors(time, phases, vdd, step):
 
 def step_error_pct(measured, predicted, step, measured_settled, predicted_settled):
     """Largest gap between the two responses after the step, each from its own settled value, in % of the step."""
-    measured = measure._vector("measured", measured)
-    predicted = measure._vector("predicted", predicted)
-    step = measure._number("step", step, positive=True)
+    measured = measure.checked_vector("measured", measured)
+    predicted = measure.checked_vector("predicted", predicted)
+    step = measure.checked_number("step", step, positive=True)
     if measured.size != predicted.size:
         raise ValueError(f"{measured.size} measured cycles for {predicted.size} predicted")
-    gap = (measured - measure._number("measured_settled", measured_settled)) \
-        - (predicted - measure._number("predicted_settled", predicted_settled))
+    gap = (measured - measure.checked_number("measured_settled", measured_settled)) \
+        - (predicted - measure.checked_number("predicted_settled", predicted_settled))
     return float(np.max(np.abs(gap)) / step * 100)
 
 
-def step_figure(run, vdd, predict):
-    time, phases, _ = run
-    errors, index = step_errors(time, phases, vdd, PHASE_STEP)
-    if index < BASELINE_CYCLES:
-        raise ValueError(f"the step came at cycle {index}, before the loop had settled")
+def step_figure(errors, index, predict):
+    """step_error_pct of the hold run's errors, whose cycle `index` takes the step."""
     after = errors[index:]
     predicted = np.asarray(predict(PHASE_STEP, after.size), dtype=float)
     predicted_settled = float(np.mean(np.asarray(predict(0.0, BASELINE_CYCLES), dtype=float)))
     return step_error_pct(after, predicted, PHASE_STEP, np.mean(errors[index - BASELINE_CYCLES:index]),
                           predicted_settled)
+
+
+def output_edges_ok(time, phase0, output, vdd, skip=()):
+    """True when the x9 output rises exactly nine times in every whole reference cycle but those in skip.
+
+    Cycle 0 is left out, because the line starts from a static level. Each
+    cycle's window runs between phase 0 edges moved by one offset, which puts
+    the first checked cycle's boundary half an output period before its first
+    output edge, so that no output edge sits on a boundary.
+    """
+    starts = measure.crossings(time, phase0, vdd / 2, "rise")
+    starts = starts[starts >= RELEASE]
+    cycles = [k for k in range(1, starts.size - 1) if k not in set(skip)]
+    if not cycles:
+        raise ValueError(f"{starts.size} phase 0 edges after release leave no whole cycle to count")
+    rises = measure.crossings(time, output, vdd / 2, "rise")
+    first = rises[rises >= starts[cycles[0]]]
+    if first.size == 0:
+        return False
+    offset = first[0] - starts[cycles[0]] - PERIOD / (2 * OUTPUT_EDGES)
+    counts = [np.count_nonzero((rises >= starts[k] + offset) & (rises < starts[k + 1] + offset)) for k in cycles]
+    return all(count == OUTPUT_EDGES for count in counts)
+
+
+def correction_ok(errors, index, settle=3):
+    """True when the loop answers the step with the right sign and the error then shrinks.
+
+    The stretched cycle reads about -step, because phase 9 comes early. The
+    pump must then lengthen the line, so the next `settle` cycles lie above
+    the baseline, and the last error lies closer to it than their largest.
+    """
+    errors = measure.checked_vector("errors", errors, 2)
+    if not BASELINE_CYCLES <= index <= errors.size - settle - 2:
+        raise ValueError(f"the step at cycle {index} leaves no baseline or no cycles after it")
+    baseline = np.mean(errors[index - BASELINE_CYCLES:index])
+    if errors[index] - baseline > -PHASE_STEP / 2:
+        raise ValueError("the stretched cycle does not read the step")
+    answer = errors[index + 1:index + 1 + settle] - baseline
+    return bool(np.all(answer > 0) and abs(errors[-1] - baseline) < np.max(answer))

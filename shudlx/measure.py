@@ -5,7 +5,7 @@ import numpy as np
 RATIO_GRID = np.round(np.arange(100) * 0.01, 2)
 
 
-def _vector(name, values, minimum=1):
+def checked_vector(name, values, minimum=1):
     try:
         array = np.asarray(values, dtype=float)
     except (TypeError, ValueError):
@@ -28,14 +28,14 @@ def _increasing(name, array, strict):
 
 
 def _waveform(time, value):
-    time = _increasing("time", _vector("time", time, 2), strict=False)
-    value = _vector("value", value, 2)
+    time = _increasing("time", checked_vector("time", time, 2), strict=False)
+    value = checked_vector("value", value, 2)
     if time.size != value.size:
         raise ValueError(f"time has {time.size} samples, value {value.size}")
     return time, value
 
 
-def _number(name, value, positive=False):
+def checked_number(name, value, positive=False):
     try:
         number = float(value)
     except (TypeError, ValueError):
@@ -47,7 +47,7 @@ def _number(name, value, positive=False):
     return number
 
 
-def _count(name, value, minimum):
+def checked_count(name, value, minimum):
     try:
         whole = int(value) == value and not isinstance(value, bool)
     except (TypeError, ValueError):
@@ -65,7 +65,7 @@ def crossings(time, value, level, edge, start=None, stop=None):
     only the crossings from start to stop, both ends included.
     """
     time, value = _waveform(time, value)
-    level = _number("level", level)
+    level = checked_number("level", level)
     if edge not in ("rise", "fall"):
         raise ValueError(f"edge must be 'rise' or 'fall', got {edge!r}")
 
@@ -81,16 +81,16 @@ def crossings(time, value, level, edge, start=None, stop=None):
 
     # window
     if start is not None:
-        found = found[found >= _number("start", start)]
+        found = found[found >= checked_number("start", start)]
     if stop is not None:
-        found = found[found <= _number("stop", stop)]
+        found = found[found <= checked_number("stop", stop)]
     return found
 
 
 def nearest_skew(first, second):
     """Worst |second - first| with each edge of first paired to the nearest edge of second."""
-    first = _increasing("first", _vector("first", first), strict=True)
-    second = _increasing("second", _vector("second", second), strict=True)
+    first = _increasing("first", checked_vector("first", first), strict=True)
+    second = _increasing("second", checked_vector("second", second), strict=True)
     index = np.searchsorted(second, first)
     lower = second[np.clip(index - 1, 0, second.size - 1)]
     upper = second[np.clip(index, 0, second.size - 1)]
@@ -98,9 +98,9 @@ def nearest_skew(first, second):
 
 
 def _window_grid(time, start, stop, step):
-    start = _number("start", start)
-    stop = _number("stop", stop)
-    step = _number("step", step, positive=True)
+    start = checked_number("start", start)
+    stop = checked_number("stop", stop)
+    step = checked_number("step", step, positive=True)
     if not time[0] <= start < stop <= time[-1]:
         raise ValueError(f"window {start} to {stop} s is not inside {time[0]} to {time[-1]} s")
     return np.arange(start, stop, step), step
@@ -114,7 +114,7 @@ def high_time(time, value, threshold, start, stop, step=0.05e-12):
     a step whatever the simulator's own time step.
     """
     time, value = _waveform(time, value)
-    threshold = _number("threshold", threshold)
+    threshold = checked_number("threshold", threshold)
     grid, step = _window_grid(time, start, stop, step)
     return np.count_nonzero(np.interp(grid, time, value) >= threshold) * step
 
@@ -126,7 +126,7 @@ def overlap_time(time, first, second, threshold, start, stop, step=0.05e-12):
     """
     time, first = _waveform(time, first)
     _, second = _waveform(time, second)
-    threshold = _number("threshold", threshold)
+    threshold = checked_number("threshold", threshold)
     grid, step = _window_grid(time, start, stop, step)
     both = (np.interp(grid, time, first) >= threshold) & (np.interp(grid, time, second) >= threshold)
     return np.count_nonzero(both) * step
@@ -142,9 +142,9 @@ def line_delays(ref_edges, fb_edges, offset=0):
     edge, or more phase 9 edges than reference edges, means the inputs are
     swapped or the offset is wrong, and raises ValueError.
     """
-    ref_edges = _increasing("ref_edges", _vector("ref_edges", ref_edges), strict=True)
-    fb_edges = _increasing("fb_edges", _vector("fb_edges", fb_edges), strict=True)
-    offset = _count("offset", offset, 0)
+    ref_edges = _increasing("ref_edges", checked_vector("ref_edges", ref_edges), strict=True)
+    fb_edges = _increasing("fb_edges", checked_vector("fb_edges", fb_edges), strict=True)
+    offset = checked_count("offset", offset, 0)
 
     fb_edges = fb_edges[offset:]
     if fb_edges.size == 0:
@@ -165,12 +165,12 @@ def phase_errors(delays, period):
     period is T, or one period per delay (the reference edge k to k + 1)
     when the reference steps in phase. Positive errors mean phase 9 is late.
     """
-    delays = _vector("delays", delays)
+    delays = checked_vector("delays", delays)
     period = np.asarray(period, dtype=float)
     if period.ndim == 0:
-        period = np.full(delays.size, _number("period", period, positive=True))
+        period = np.full(delays.size, checked_number("period", period, positive=True))
     else:
-        period = _vector("period", period)
+        period = checked_vector("period", period)
         if period.size != delays.size:
             raise ValueError(f"{period.size} periods for {delays.size} delays")
         if np.any(period <= 0):
@@ -178,7 +178,10 @@ def phase_errors(delays, period):
     return delays - period
 
 
-def lock_cycle(errors, period, tolerance=0.01, hold=10):
+LOCK_TOLERANCE = 0.01
+
+
+def lock_cycle(errors, period, tolerance=LOCK_TOLERANCE, hold=10):
     """Lock cycle of a run and whether the run shows lock.
 
     cycle is the first index from which |e| <= tolerance * period holds for
@@ -189,10 +192,10 @@ def lock_cycle(errors, period, tolerance=0.01, hold=10):
     about three at the centre (a = 0.25), so a run that ends while the error
     is just passing into the band does not count.
     """
-    errors = _vector("errors", errors)
-    period = _number("period", period, positive=True)
-    tolerance = _number("tolerance", tolerance, positive=True)
-    hold = _count("hold", hold, 1)
+    errors = checked_vector("errors", errors)
+    period = checked_number("period", period, positive=True)
+    tolerance = checked_number("tolerance", tolerance, positive=True)
+    hold = checked_count("hold", hold, 1)
 
     outside = np.flatnonzero(np.abs(errors) > tolerance * period)
     cycle = int(outside[-1]) + 1 if outside.size else 0
@@ -210,8 +213,8 @@ def static_phase_error(errors, start):
     A tail much shorter than 1 / (1 - r) cycles leaves e_s an extrapolation,
     so the tail should span a few loop time constants.
     """
-    errors = _vector("errors", errors)
-    start = _count("start", start, 0)
+    errors = checked_vector("errors", errors)
+    start = checked_count("start", start, 0)
     tail = errors[start:]
     if tail.size < 3:
         raise ValueError(f"the tail from index {start} has {tail.size} cycles, 3 or more needed")
@@ -239,13 +242,13 @@ def mean_power(time, current, vdd, t_start, t_stop, period=None):
     which is checked when period is given.
     """
     time, current = _waveform(time, current)
-    vdd = _number("vdd", vdd, positive=True)
-    t_start = _number("t_start", t_start)
-    t_stop = _number("t_stop", t_stop)
+    vdd = checked_number("vdd", vdd, positive=True)
+    t_start = checked_number("t_start", t_start)
+    t_stop = checked_number("t_stop", t_stop)
     if not time[0] <= t_start < t_stop <= time[-1]:
         raise ValueError(f"window {t_start} to {t_stop} s is not inside {time[0]} to {time[-1]} s")
     if period is not None:
-        cycles = (t_stop - t_start) / _number("period", period, positive=True)
+        cycles = (t_stop - t_start) / checked_number("period", period, positive=True)
         if cycles < 0.5 or abs(cycles - round(cycles)) > 1e-6 * cycles:
             raise ValueError(f"window is {cycles:.6f} periods, not a whole number")
 
@@ -262,7 +265,7 @@ def mean_power(time, current, vdd, t_start, t_stop, period=None):
 
 def periods_stats(edges):
     """Periods between successive edges, their mean, and the worst |deviation| from the mean in %."""
-    edges = _increasing("edges", _vector("edges", edges, 2), strict=True)
+    edges = _increasing("edges", checked_vector("edges", edges, 2), strict=True)
     periods = np.diff(edges)
     mean = float(np.mean(periods))
     worst = float(np.max(np.abs(periods - mean)) / mean * 100)
@@ -272,8 +275,8 @@ def periods_stats(edges):
 def flag_at(time, value, sample_times, threshold):
     """Logic value (value >= threshold, linearly interpolated) at each sample time."""
     time, value = _waveform(time, value)
-    sample_times = _increasing("sample_times", _vector("sample_times", sample_times), strict=False)
-    threshold = _number("threshold", threshold)
+    sample_times = _increasing("sample_times", checked_vector("sample_times", sample_times), strict=False)
+    threshold = checked_number("threshold", threshold)
     if sample_times[0] < time[0] or sample_times[-1] > time[-1]:
         raise ValueError("sample times reach outside the waveform")
     return np.interp(sample_times, time, value) >= threshold
@@ -292,7 +295,7 @@ def chained_delays(phase_edges):
     """
     if len(phase_edges) < 2:
         raise ValueError(f"need phase 0 and at least one later phase, got {len(phase_edges)}")
-    edges = [_increasing(f"phase {k} edges", _vector(f"phase {k} edges", values), strict=True)
+    edges = [_increasing(f"phase {k} edges", checked_vector(f"phase {k} edges", values), strict=True)
              for k, values in enumerate(phase_edges)]
     starts = edges[0]
     arrival = starts.copy()

@@ -81,13 +81,12 @@ def test_flag_cycles_of_a_lock_run(tmp_path):
     flat = np.zeros_like(time)
     supply = np.full_like(time, -1e-3)
     run = (time, line_phases(time, starts, delays), (flat + 0.3, over, flat, flat, flat, supply))
-    figures = loopbench.lock_figures(run, VDD, tmp_path / "lock.csv")
-    assert figures["flag_cycles"] == 3
-    assert figures["locked"] == 1 and figures["lock_cycles"] == 3
-    assert figures["power_mw"] == pytest.approx(0.7, rel=1e-6)
-    assert figures["v_start"] == pytest.approx(0.3)
+    figures = loopbench.settle_figures(run, VDD, tmp_path / "settle.csv")
+    assert figures["settle_flag_cycles"] == 3
+    assert figures["settle_locked"] == 1 and figures["settle_lock_cycles"] == 3
+    assert figures["settle_v_start"] == pytest.approx(0.3)
     assert figures["static_phase_error_ps"] == pytest.approx(0, abs=0.2)
-    assert (tmp_path / "lock.csv").read_text().splitlines()[2].split(",")[4] == "1"
+    assert (tmp_path / "settle.csv").read_text().splitlines()[2].split(",")[4] == "1"
 
 
 def test_a_late_first_fall_of_phase_0_fails(tmp_path):
@@ -97,7 +96,7 @@ def test_a_late_first_fall_of_phase_0_fails(tmp_path):
     run = (time, line_phases(time, starts, np.full(16, PERIOD), fall=1.0e-9),
            (flat + 0.3, flat, flat, flat, flat, flat - 1e-3))
     with pytest.raises(ValueError):
-        loopbench.lock_figures(run, VDD, tmp_path / "lock.csv")
+        loopbench.settle_figures(run, VDD, tmp_path / "settle.csv")
 
 
 # phase step
@@ -176,10 +175,10 @@ def test_step_error_refuses_a_bad_prediction(predicted):
 
 # decks and their output
 
-def write_run(path, rows=20, garble=None):
+def write_run(path, rows=20, garble=None, columns=loopbench.SETTLE_COLUMNS):
     time = np.arange(rows) * 1e-12
-    data = np.zeros((rows, 2 * loopbench.COLUMNS))
-    for k in range(loopbench.COLUMNS):
+    data = np.zeros((rows, 2 * columns))
+    for k in range(columns):
         data[:, 2 * k] = time
         data[:, 2 * k + 1] = 0.1 * k
     np.savetxt(path, data)
@@ -191,24 +190,28 @@ def write_run(path, rows=20, garble=None):
 
 
 def test_run_file_is_read_by_column(tmp_path):
-    time, phases, rest = loopbench.read_run(write_run(tmp_path / "lock.dat"))
+    time, phases, rest = loopbench.read_run(write_run(tmp_path / "settle.dat"), loopbench.SETTLE_COLUMNS)
     assert time.size == 20 and len(phases) == 10 and len(rest) == 6
     assert phases[3][0] == pytest.approx(0.3) and rest[5][0] == pytest.approx(1.5)
+    path = write_run(tmp_path / "hold.dat", columns=loopbench.HOLD_COLUMNS)
+    assert len(loopbench.read_run(path, loopbench.HOLD_COLUMNS)[2]) == 7
+    with pytest.raises(spice.SimulationError):
+        loopbench.read_run(path, loopbench.SETTLE_COLUMNS)
 
 
 @pytest.mark.parametrize("garble", ["1.0e-12 0.5 nan-ish", "1e-12 0 1e-12", "reached time step too small"])
 def test_garbled_run_file_fails(tmp_path, garble):
     with pytest.raises(spice.SimulationError):
-        loopbench.read_run(write_run(tmp_path / "lock.dat", garble=garble))
+        loopbench.read_run(write_run(tmp_path / "settle.dat", garble=garble), loopbench.SETTLE_COLUMNS)
 
 
 @pytest.mark.filterwarnings("ignore:loadtxt")
 def test_missing_or_empty_run_file_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
-        loopbench.read_run(tmp_path / "lock.dat")
+        loopbench.read_run(tmp_path / "settle.dat", loopbench.SETTLE_COLUMNS)
     (tmp_path / "empty.dat").write_text("")
     with pytest.raises(spice.SimulationError):
-        loopbench.read_run(tmp_path / "empty.dat")
+        loopbench.read_run(tmp_path / "empty.dat", loopbench.SETTLE_COLUMNS)
 
 
 def test_reference_edges_move_once_by_the_step():
@@ -218,19 +221,26 @@ def test_reference_edges_move_once_by_the_step():
 
 @pytest.mark.parametrize("band, band0, band1", [(0, "0", "0"), (1, "drive", "0"), (2, "0", "drive"),
                                                 (3, "drive", "drive")])
-def test_deck_holds_the_band_code(band, band0, band1):
-    deck = loopbench.Deck("lock", loopbench.reference_edges(3), 10e-9, 0.128)
-    text = loopbench.deck_body(deck, band, VDD)
+def test_decks_hold_the_band_code_and_the_start(band, band0, band1):
+    deck = loopbench.Deck("hold", loopbench.reference_edges(3), 10e-9, 0.34)
+    text = loopbench.top_body(deck, band, [(0.0, 0.34)], loopbench.HOLD_END, "v(vcntl)")
     assert f"Rband0 {band0} band0 1k" in text and f"Rband1 {band1} band1 1k" in text
-    assert f".ic v(vcntl)={loopbench.initial_voltage(0.128, VDD):.4f}" in text
-    assert loopbench.initial_voltage(0.128, VDD) < 0.128
+    assert "Vstart vstart 0 pwl(0.000000e+00 0.34000)" in text and ".ic v(vcntl)=0.34000" in text
+    assert f"Vhold hold 0 pwl(0 1 {loopbench.HOLD_END:.6e} 1" in text
+    settle = loopbench.Deck("settle", loopbench.reference_edges(3), 10e-9, 0.13)
+    text = loopbench.settle_body(settle, band, VDD, [0.1, 0.6], [4e-9, 1e-9], 1e-9)
+    assert f"Rband0 {band0} band0 1k" in text and "v(xline.vline)=0.13" in text
 
 
 def test_start_refuses_a_lock_voltage_outside_the_window(tmp_path):
+    arguments = dict(line_vcntl=[0.1, 0.6], line_delays=[4e-9, 1e-9], line_lag=1e-9,
+                     header=tmp_path / "h", netlist=tmp_path / "n", workdir=tmp_path)
     with pytest.raises(ValueError):
-        loopbench.start(1, 0.6, VDD, (0.128, 0.572), tmp_path / "h", tmp_path / "n", tmp_path)
+        loopbench.start(1, 0.6, VDD, (0.128, 0.572), **arguments)
     with pytest.raises(ValueError):
-        loopbench.start(1, 0.3, VDD, (0.572, 0.128), tmp_path / "h", tmp_path / "n", tmp_path)
+        loopbench.start(1, 0.3, VDD, (0.572, 0.128), **arguments)
+    with pytest.raises(ValueError):
+        loopbench.start(1, 0.3, VDD, (0.128, 0.572), **dict(arguments, line_delays=[4e-9, -1e-9]))
 
 
 def step_run(gain, static, cycles=24, moved=8):
@@ -253,37 +263,181 @@ def first_order(gain, static):
     return predict
 
 
+def step_figure(run, predict):
+    errors, index = loopbench.step_errors(run[0], run[1], VDD, loopbench.PHASE_STEP)
+    return loopbench.step_figure(errors, index, predict)
+
+
 def test_step_figure_lines_the_model_up_with_the_step_cycle():
     run = step_run(0.25, 2 * PS)
-    assert loopbench.step_figure(run, VDD, first_order(0.25, -1 * PS)) == pytest.approx(0, abs=0.3)
-    assert loopbench.step_figure(run, VDD, first_order(0.5, -1 * PS)) == pytest.approx(25, abs=0.3)
-    assert loopbench.step_figure(step_run(0.5, 0), VDD, first_order(0.25, 0)) == pytest.approx(25, abs=0.3)
+    assert step_figure(run, first_order(0.25, -1 * PS)) == pytest.approx(0, abs=0.3)
+    assert step_figure(run, first_order(0.5, -1 * PS)) == pytest.approx(25, abs=0.3)
+    assert step_figure(step_run(0.5, 0), first_order(0.25, 0)) == pytest.approx(25, abs=0.3)
 
 
 def test_step_figure_catches_a_model_one_cycle_late():
     def late(step, cycles):
         return np.concatenate([[0.0], first_order(0.25, 0)(step, cycles)[:-1]])
-    assert loopbench.step_figure(step_run(0.25, 0), VDD, late) > 90
+    assert step_figure(step_run(0.25, 0), late) > 90
 
 
-def test_finish_fails_when_a_deck_leaves_no_data(tmp_path, monkeypatch):
+# hold run
+
+def test_correction_of_a_first_order_loop_has_the_right_sign():
+    errors = np.concatenate([np.full(5, 1 * PS), [1 * PS - loopbench.PHASE_STEP],
+                             1 * PS + response(0.25, loopbench.PHASE_STEP, 11)[1:]])
+    assert loopbench.correction_ok(errors, 5)
+    # a pump that shortens the line after the early phase 9
+    wrong = errors.copy()
+    wrong[6:] = 2 * PS - (wrong[6:] - 1 * PS)
+    assert not loopbench.correction_ok(wrong, 5)
+    # an answer that grows instead of decaying
+    growing = errors.copy()
+    growing[6:] = 1 * PS + 5 * PS * 1.2 ** np.arange(10)
+    assert not loopbench.correction_ok(growing, 5)
+
+
+@pytest.mark.parametrize("index", [2, 14])
+def test_correction_needs_a_baseline_and_cycles_after(index):
+    with pytest.raises(ValueError):
+        loopbench.correction_ok(np.zeros(16), index)
+
+
+def test_correction_refuses_a_cycle_without_the_step():
+    with pytest.raises(ValueError):
+        loopbench.correction_ok(np.zeros(16), 5)
+
+
+def output_run(counts, phase=0.3):
+    """Phase 0 edges each period and `counts[k]` output rises spread over cycle k, `phase` of a rise late."""
+    starts = 1e-9 + PERIOD * np.arange(len(counts) + 1)
+    time = np.arange(0, (len(counts) + 2) * PERIOD, 1e-12)
+    phase0 = square(time, starts, PERIOD / 2)
+    rises = np.concatenate([start + (np.arange(count) + phase) * PERIOD / max(count, 1) for start, count
+                            in zip(starts, counts)])
+    return time, phase0, square(time, rises, 0.4 * PERIOD / 18)
+
+
+@pytest.mark.parametrize("phase", [0.3, 0.0, 0.98])
+def test_output_edges_count_nine_a_cycle(phase):
+    assert loopbench.output_edges_ok(*output_run([9] * 6, phase), VDD)
+    assert not loopbench.output_edges_ok(*output_run([9, 9, 8, 9, 9, 9], phase), VDD)
+    assert not loopbench.output_edges_ok(*output_run([9, 18, 18, 18, 18, 18], phase), VDD)
+    assert not loopbench.output_edges_ok(*output_run([9, 9, 9, 9, 10, 9], phase), VDD)
+
+
+def test_output_edges_leave_out_the_first_and_the_skipped_cycles():
+    assert loopbench.output_edges_ok(*output_run([4, 9, 9, 9, 9, 9]), VDD)
+    assert loopbench.output_edges_ok(*output_run([9, 9, 9, 4, 12, 9]), VDD, skip=(3, 4))
+    assert not loopbench.output_edges_ok(*output_run([9, 9, 9, 4, 12, 9]), VDD, skip=(2, 3))
+
+
+def test_output_edges_need_cycles():
+    with pytest.raises(ValueError):
+        loopbench.output_edges_ok(*output_run([9]), VDD)
+    with pytest.raises(ValueError):
+        loopbench.output_edges_ok(*output_run([9, 9, 9]), VDD, skip=(1, 2))
+
+
+def point_run(delays):
+    """A line held at two voltages: edge k takes delays[k]."""
+    starts = loopbench.FIRST_EDGE + PERIOD * np.arange(len(delays))
+    time = np.arange(0, (len(delays) + 2) * PERIOD, 1e-12)
+    return time, line_phases(time, starts, np.asarray(delays), fall=0.3e-9), ()
+
+
+def test_lock_point_lies_between_the_held_voltages():
+    # edge 0 is the line's first edge from the static start, and is not read
+    run = point_run([0.8 * PERIOD, 1.1 * PERIOD, 1.05 * PERIOD, 1.0 * PERIOD, 0.9 * PERIOD, 0.9 * PERIOD])
+    v_lock, delays = loopbench.lock_point(run, VDD, (0.33, 0.35))
+    assert delays == pytest.approx((1.1 * PERIOD, 0.9 * PERIOD), rel=1e-3)
+    assert v_lock == pytest.approx(0.34, abs=1e-4)
+    run = point_run([1.2 * PERIOD] * 4 + [1.1 * PERIOD] * 2)
+    # both points long: the lock point lies beyond the higher voltage, at twice its distance
+    assert loopbench.lock_point(run, VDD, (0.33, 0.35))[0] == pytest.approx(0.37, abs=1e-4)
+
+
+def test_lock_point_refuses_a_delay_that_rises_with_vcntl():
+    with pytest.raises(ValueError):
+        loopbench.lock_point(point_run([0.9 * PERIOD] * 4 + [1.1 * PERIOD] * 2), VDD, (0.33, 0.35))
+
+
+def test_lock_point_needs_the_measured_edges():
+    with pytest.raises(ValueError):
+        loopbench.lock_point(point_run([PERIOD] * 4), VDD, (0.33, 0.35))
+
+
+# the runs together
+
+def fake_runs(monkeypatch, note="", missing=()):
     def run(text, name, folder, stop_time=None):
         folder.mkdir(parents=True, exist_ok=True)
-        if name == "step":
-            write_run(folder / "step.dat")
-        return "sim_end = 1"
+        columns = {"settle": loopbench.SETTLE_COLUMNS, "hold": loopbench.HOLD_COLUMNS,
+                   "point": loopbench.POINT_COLUMNS}[name]
+        if name not in missing:
+            write_run(folder / f"{name}.dat", columns=columns)
+        return note + "sim_end = 1"
     monkeypatch.setattr(loopbench.spice, "run", run)
-    handle = loopbench.start(2, 0.37, VDD, (0.128, 0.572), tmp_path / "h", tmp_path / "n", tmp_path)
+
+
+def start(tmp_path):
+    return loopbench.start(2, 0.37, VDD, (0.128, 0.572), [0.1, 0.6], [4e-9, 1e-9], 1e-9,
+                           tmp_path / "h", tmp_path / "n", tmp_path)
+
+
+def test_finish_fails_when_a_run_leaves_no_data(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, missing=("settle",))
     with pytest.raises(spice.SimulationError):
-        loopbench.finish(handle, None)
+        loopbench.finish(start(tmp_path), None)
+
+
+def test_finish_fails_when_the_lock_point_run_leaves_no_edges(tmp_path, monkeypatch):
+    fake_runs(monkeypatch)
+    with pytest.raises(ValueError):
+        loopbench.finish(start(tmp_path), None)
 
 
 def test_finish_fails_when_the_operating_point_ignored_the_start(tmp_path, monkeypatch):
-    def run(text, name, folder, stop_time=None):
-        folder.mkdir(parents=True, exist_ok=True)
-        write_run(folder / f"{name}.dat")
-        return "Note: Transient op started\nsim_end = 1"
-    monkeypatch.setattr(loopbench.spice, "run", run)
-    handle = loopbench.start(2, 0.37, VDD, (0.128, 0.572), tmp_path / "h", tmp_path / "n", tmp_path)
+    fake_runs(monkeypatch, note="Note: Transient op started\n")
     with pytest.raises(spice.SimulationError):
-        loopbench.finish(handle, None)
+        loopbench.finish(start(tmp_path), None)
+
+
+def hold_run(static=2 * PS, gain=0.25, first=-12 * PS, baseline=(0, 0, 0)):
+    """A hold run: a first edge early by `first`, `baseline` added to the next three, then a
+    first-order loop that takes the step at edge 5."""
+    cycles = loopbench.HOLD_BEFORE + loopbench.HOLD_AFTER + 2
+    starts = loopbench.FIRST_EDGE + PERIOD * np.arange(cycles)
+    starts[loopbench.HOLD_BEFORE:] += loopbench.PHASE_STEP
+    delays = np.full(cycles, PERIOD + static)
+    delays[0] += first
+    delays[1:4] += np.asarray(baseline)
+    after = np.arange(cycles - loopbench.HOLD_BEFORE)
+    delays[loopbench.HOLD_BEFORE:] += gain * loopbench.PHASE_STEP * (1 - gain) ** after
+    time = np.arange(0, starts[-1] + PERIOD / 2, 1e-12)
+    phases = line_phases(time, starts, delays)
+    rises = np.concatenate([start + (np.arange(9) + 0.5) * PERIOD / 9 for start in starts])
+    output = square(time, rises, PERIOD / 20)
+    flat = np.zeros_like(time)
+    return time, phases, (flat + 0.34, flat, flat, flat, flat, flat - 1e-3, output)
+
+
+def test_hold_figures_of_a_known_run(tmp_path):
+    figures = loopbench.hold_figures(hold_run(), VDD, None, tmp_path / "hold.csv")
+    assert figures["hold_first_edge_error_ps"] == pytest.approx(-10, abs=0.2)
+    assert figures["hold_start_error_ps"] == pytest.approx(2, abs=0.2)
+    assert figures["hold_lock_error_ps"] == pytest.approx(2, abs=0.2)
+    assert figures["hold_in_lock"] == 1 and figures["hold_output_edges_ok"] == 1
+    assert figures["hold_correction_ok"] == 1
+    assert figures["power_mw"] == pytest.approx(0.7, rel=1e-6)
+
+
+def test_hold_figures_show_a_start_out_of_lock(tmp_path):
+    figures = loopbench.hold_figures(hold_run(static=30 * PS), VDD, None, tmp_path / "hold.csv")
+    assert figures["hold_in_lock"] == 0 and figures["hold_lock_error_ps"] == pytest.approx(30, abs=0.2)
+
+
+@pytest.mark.parametrize("baseline", [(-3 * PS, 1 * PS, 0.5 * PS), (0.5 * PS, 1 * PS, -3 * PS)])
+def test_hold_lock_error_is_the_worst_in_either_order(tmp_path, baseline):
+    figures = loopbench.hold_figures(hold_run(static=0, baseline=baseline), VDD, None, tmp_path / "hold.csv")
+    assert figures["hold_lock_error_ps"] == pytest.approx(3, abs=0.2)

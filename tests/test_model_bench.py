@@ -33,6 +33,12 @@ def test_loop_mode_starts_the_transistor_loop_in_the_searched_band(monkeypatch):
     assert blk.delay(blocks, band, started["v_lock"]) == pytest.approx(2.5e-9, rel=1e-6)
     assert started["window"] == blocks.window
     assert started["vdd"] == blocks.vdd
+    # the behavioural line follows the model's curve across the window, on a 2 mV grid
+    vcntl, delays = started["line_vcntl"], started["line_delays"]
+    assert vcntl[0] == pytest.approx(blocks.window[0]) and vcntl[-1] == pytest.approx(blocks.window[1])
+    assert max(vcntl[1:] - vcntl[:-1]) <= 0.002 + 1e-9
+    assert delays[10] == pytest.approx(blk.delay(blocks, band, vcntl[10]), rel=1e-9)
+    assert started["line_lag"] == blocks.line_lag
 
 
 def test_loop_mode_fails_without_the_loop_bench(monkeypatch):

@@ -223,20 +223,20 @@ class Loop:
     def metastable_sample(self):
         """Callbacks around a phase 9 edge inside the synchronizer's aperture. Every bit that
         changes with the edge settles at random in the first flop, as a metastable flop would."""
-        watchdog = self.dut.watchdog
+        activity = self.dut.watchdog.phase9_activity
         before = {}
 
         def read():
-            before["count"] = int(watchdog.phase9_gray.value)
+            before["count"] = int(activity.gray.value)
 
         def settle():
-            after = int(watchdog.phase9_gray.value)
+            after = int(activity.gray.value)
             changed = before["count"] ^ after
             value = before["count"]
             for bit in range(3):
                 if changed >> bit & 1 and self.random.random() < 0.5:
                     value ^= 1 << bit
-            watchdog.phase9_first.value = value
+            activity.first.value = value
             self.metastable_samples += 1
 
         return read, settle

@@ -1,0 +1,31 @@
+Loop bench past its CI time
+===========================
+
+The loop bench ran the whole transistor top level twice at each corner: a lock deck of 44 cycles
+from the window bottom and a step deck of 28 cycles started near lock. At about 24 s per ns of
+simulated time these took 32 to 38 minutes (lock) and 28 to 33 minutes (step) of wall time at tt,
+ss and ff, run side by side on this machine, after six minutes of block measurements. The landing
+CI ran for 79 minutes against a limit of 60 and failed its spec check. Only the tail of that run's
+output is kept, so which row it failed is not known.
+
+The step deck also did not start in lock. Its start voltage came from the model's tuning table and
+a preset pull constant measured with the 1 pF filter. The first cycle read 28 ps at tt and 30 ps at
+ss, where the settled control voltage lay 10 mV above the model's.
+
+The bench now uses the specification's two runs. The settling run keeps the transistor samplers,
+decode, detector, pump and filter (circuits/loop_core.sp), and puts a behavioural line in place of
+the reference buffer, line, level shifters and combiner. Each reference edge starts a ramp that
+rises at 1/D(vcntl), with D taken from the model's tuning curve through the line bias's measured
+lag, and a phase switches when the ramp crosses its share of the line. That halves the device
+count, and the run goes at about 8 s per ns. The hold run is ten cycles of the whole top level,
+started at a lock point that a short open-loop run finds on transistors (vcntl held at two
+voltages 16 mV apart, and the delay interpolated to one period). A switch holds vcntl at its start
+voltage until preset is released, so the preset's pull no longer moves the start.
+
+The first hold runs still started 15 to 19 ps out of lock. Two things moved them. The preset switch
+put 0.8 mV on vcntl when it let go together with the start switch, so the start switch now lets go
+0.1 ns later. The first rising edge after the static start also comes through the line 10 to 15 ps
+early, and the pump answered it. The lock-point run now reads edge 1 rather than edge 0, and the hold
+run keeps vcntl held until the detector has answered the first edge. The next two edges still come
+about 5 and 1 ps early at a held vcntl, so ten cycles cannot give a settled static error. It is
+fitted to the settling run's tail instead, where the detector, pump and filter are transistors.

@@ -94,8 +94,17 @@ and the tuning curves of the line bench at tt, ss and ff, drawn by scripts/plot_
 
 ## Running it
 
-The main job runs the transistor loop at tt (after the block measurements of the model at that
-corner), prints its figures and redraws the lock plot:
+The main job runs the loop bench at tt (after the block measurements of the model at that corner),
+prints its figures and redraws the lock plot. The bench follows the specification's two runs, because
+one transistor run long enough to settle takes over 30 minutes a corner. The settling run keeps the
+samplers, decode, detector, pump and filter on transistors (circuits/loop_core.sp) around a
+behavioural line that follows the model's tuning curve and the line bias's lag, and runs 44 cycles
+from the window bottom. The hold run is ten cycles of the whole transistor top level, started at the
+lock point that a short open-loop run finds on transistors, with a 0.05T reference step after three
+cycles in lock. Figures of the settling run start with settle_ and those of the hold run with hold_.
+static_phase_error_ps is fitted to the settling run's tail, power_mw and step_error_pct come from
+the hold run, and locked needs the settling run locked and the hold run in lock, with nine output
+edges in each of its cycles and a correction of the step with the right sign.
 
 ```
 make loop
@@ -123,11 +132,11 @@ signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit a leaf block, and the assemblies delay_line, combiner and shudlx |
+| circuits/ | one SPICE subcircuit a leaf block, and the assemblies delay_line, combiner, loop_core and shudlx |
 | rtl/ | the control logic in SystemVerilog (sequencer, band search, watchdog, registers) |
 | model/ | the phase-domain model and the measurements that feed it |
 | benches/ | command benches (line, decode, pfdcp, cells, model and loop, logic with its cocotb scenarios in benches/logic/), the pump deck and the behavioural loop deck |
-| shudlx/ | the benches' simulation and measurement code, and the transistor loop decks |
+| shudlx/ | the benches' simulation and measurement code, the loop bench's decks and its behavioural line |
 | scripts/ | the lock and tuning plot generators and the bring-up runs |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
 | doc/ | the design review, design notes, failure notes and plots |
