@@ -14,7 +14,7 @@ all: loop
 loop:
 	status=0; signoff sim $(CONFIG) loop --corner tt --out $(LOOP_OUT) || status=$$?; \
 	$(PYTHON) scripts/plot_lock.py $(LOOP_OUT)/spec/loop/tt/settle.csv doc/lock_transient.png \
-		--run "loop bench settling run, tt, transistor core and behavioural line" && exit $$status
+		--run "settling run, tt, transistor core and behavioural line" && exit $$status
 
 line decode model:
 	signoff sim $(CONFIG) $@ --corner tt

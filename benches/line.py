@@ -25,8 +25,6 @@ MAX_STEP = 2e-12
 WINDOW_MARGIN = 0.15
 EDGES = 2
 DISCARD = 2
-STALL_EDGES = 2
-DISCARD = 2
 BOTTOM_CYCLES = 3
 STEP_LEAD = 0.1e-9
 STEP_RAMP = 50e-12
@@ -38,12 +36,11 @@ PROCESSES = 3
 # Rough tt delays at the preset in ns, and the delay at each step over the
 # preset delay. They only set the step lengths, stretched at each corner.
 PRESET_GUESS = {0: 1.85, 1: 2.35, 2: 2.95, 3: 3.45}
-ROLE_SCALE = {"vcntl_vdd": 0.4, "top": 0.5, "preset": 1.0, "stall1": 1.55, "stall2": 1.8,
-              "bottom": 1.95, "vcntl_zero": 2.0}
+ROLE_SCALE = {"vcntl_vdd": 0.4, "top": 0.5, "preset": 1.0, "bottom": 1.95, "vcntl_zero": 2.0}
 CORNER_STRETCH = {"ss": 1.15, "tt": 1.15, "ff": 1.2}
 
-# steps a stalled line may drop edges at, so they enter no figure but the stall ones
-STALL_ROLES = ("stall1", "stall2", "bottom")
+# the step a stalled line may drop edges at, so it enters no figure but the stall ones
+STALL_ROLES = ("bottom",)
 
 
 @dataclass
@@ -85,13 +82,14 @@ def preset_run(vdd):
 
 
 def fast_run(band, period, vdd):
-    """Top, preset and the stall search down to the window bottom, at the fastest rate of the band."""
+    """Top, preset and window bottom at the fastest rate of the band.
+
+    The delay rises monotonically as vcntl falls, so a line that stalls anywhere in the window
+    stalls at its bottom, and the bottom step alone shows whether the band stalls there.
+    """
     bottom, preset, top = window(vdd)
-    third = (preset - bottom) / 3
     steps = [Point(band, top, "top"),
              Point(band, preset, "preset"),
-             Point(band, preset - third, "stall1", STALL_EDGES),
-             Point(band, preset - 2 * third, "stall2", STALL_EDGES),
              Point(band, bottom, "bottom", BOTTOM_CYCLES)]
     if band == 0:
         steps.insert(0, Point(0, vdd, "vcntl_vdd"))

@@ -140,6 +140,8 @@ def main():
     args = parser.parse_args()
     header, netlist, workdir = spice.signoff_env()
     vdd = corner_number("vdd")
+    if args.loop:
+        spice.priority = spice.FOREGROUND
 
     # The transistor decks wait for the blocks, so the loop bench measures them on more processes.
     blocks, lag = measure_blocks(vdd, header, netlist, workdir, LOOP_WORKERS if args.loop else WORKERS)

@@ -264,7 +264,7 @@ def start(band, v_lock, vdd, window, line_vcntl, line_delays, line_lag, header, 
 
 def _run(deck, text, folder, columns):
     began = clock.monotonic()
-    log = spice.run(text, deck.name, folder, stop_time=deck.stop)
+    log = spice.run(text, deck.name, folder, stop_time=deck.stop, niceness=spice.FOREGROUND)
     deck.wall_seconds = clock.monotonic() - began
     if "Transient op started" in log:
         raise spice.SimulationError(f"{deck.name}: the operating point fell back to a transient, which "

@@ -76,13 +76,22 @@ def pwl_source(name, node, points):
     return "\n".join(lines)
 
 
-def run(deck, name, workdir, stop_time=None, timeout=None):
+# CI runs every bench at every corner side by side, and the loop bench is its long pole. The other
+# benches' simulations run at a lower priority, so that the loop keeps its cores on a loaded machine.
+BACKGROUND = 10
+FOREGROUND = 0
+priority = BACKGROUND
+
+
+def run(deck, name, workdir, stop_time=None, timeout=None, niceness=None):
     """Run one deck in workdir and return its log text.
 
     stop_time is the end of the transient. ngspice can abort a transient
     with a small time step and still exit 0, so the run must print
     'sim_end = <time>' from its control block and reach stop_time.
+    niceness raises ngspice's nice value, priority when it is None.
     """
+    niceness = priority if niceness is None else niceness
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     write_spiceinit(workdir)
@@ -91,7 +100,8 @@ def run(deck, name, workdir, stop_time=None, timeout=None):
     log_path = workdir / f"{name}.log"
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log,
-                                stderr=subprocess.STDOUT, timeout=timeout)
+                                stderr=subprocess.STDOUT, timeout=timeout,
+                                preexec_fn=(lambda: os.nice(niceness)) if niceness else None)
     text = log_path.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log_path}")

@@ -342,17 +342,20 @@ def test_bench_fails_the_figures_of_a_stalled_top():
 def test_bench_stall_case_in_both_orders():
     bench = load_bench()
     points = bench_points(bench)
-    point(points, 2, "fast", "stall2").delay = None
     point(points, 2, "fast", "bottom").delay = None
-    point(points, 1, "fast", "bottom").delay = None
     result = bench.figures(points)
     assert result["stalled_points"] == 0
-    assert result["stall_delay_band2_ns"] == pytest.approx(3 * (2.0 - 0.35 + 0.0667), abs=1e-3)
-    assert result["stall_delay_band1_ns"] == pytest.approx(2 * (2.0 - 0.2167), abs=1e-3)
-    assert result["stall_band1"] == 1 and result["stall_band2"] == 1 and result["stall_band0"] == 0
+    # a band that stalls at its bottom prints its preset delay as the bound
+    assert result["stall_delay_band2_ns"] == pytest.approx(3 * (2.0 - 0.35))
+    assert result["stall_band2"] == 1 and result["stall_band1"] == 0 and result["stall_band0"] == 0
+    assert result["stalled_bands"] == 1
+    assert result["stall_delay_ratio_min"] == pytest.approx(1.85 / 2.0)
+    point(points, 1, "fast", "bottom").delay = None
+    result = bench.figures(points)
+    assert result["stall_delay_band1_ns"] == pytest.approx(2 * 1.65)
     assert result["stalled_bands"] == 2
     assert result["stall_delay_ratio_min"] == pytest.approx(1.85 / 2.0)
-    point(points, 0, "fast", "stall1").delay = None
+    point(points, 0, "fast", "bottom").delay = None
     result = bench.figures(points)
     assert result["stall_delay_ratio_min"] == pytest.approx(1.65 / 2.0)
 

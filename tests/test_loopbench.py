@@ -370,7 +370,9 @@ def test_lock_point_needs_the_measured_edges():
 # the runs together
 
 def fake_runs(monkeypatch, note="", missing=()):
-    def run(text, name, folder, stop_time=None):
+    def run(text, name, folder, stop_time=None, niceness=None):
+        # the loop bench is CI's long pole and keeps the normal priority
+        assert niceness == spice.FOREGROUND
         folder.mkdir(parents=True, exist_ok=True)
         columns = {"settle": loopbench.SETTLE_COLUMNS, "hold": loopbench.HOLD_COLUMNS,
                    "point": loopbench.POINT_COLUMNS}[name]

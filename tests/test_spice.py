@@ -1,3 +1,6 @@
+import os
+import re
+
 import numpy as np
 import pytest
 
@@ -97,3 +100,25 @@ def test_pwl_source_levels_through_ngspice(tmp_path):
 def test_pwl_source_rejects_bad_points(points):
     with pytest.raises(ValueError):
         spice.pwl_source("ref", "ref_source", points)
+
+
+NICE_DECK = """* niceness of the simulator, read by a shell that it starts
+V1 a 0 1
+R1 a 0 1k
+.tran 1p 2p
+.control
+run
+let sim_end = time[length(time)-1]
+print sim_end
+shell nice
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("niceness, raised", [(None, spice.BACKGROUND), (spice.FOREGROUND, 0), (3, 3)])
+def test_run_lowers_the_simulator_priority(tmp_path, niceness, raised):
+    own = os.nice(0)
+    text = spice.run(NICE_DECK, "nice", tmp_path, stop_time=2e-12, niceness=niceness)
+    # the shell's nice prints the value alone on its line
+    assert re.findall(r"^(\d+)$", text, re.MULTILINE) == [str(min(own + raised, 19))]

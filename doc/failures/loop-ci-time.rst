@@ -29,3 +29,13 @@ early, and the pump answered it. The lock-point run now reads edge 1 rather than
 run keeps vcntl held until the detector has answered the first edge. The next two edges still come
 about 5 and 1 ps early at a held vcntl, so ten cycles cannot give a settled static error. It is
 fitted to the settling run's tail instead, where the detector, pump and filter are transistors.
+
+The first CI run of the two runs still failed on time. Every bench spawns two to four ngspice
+processes, and signoff starts eight bench runs at once, so the load stood near 18 on 8 cores. The
+line bench was stopped at its 40-minute time-out with two of its nine runs unfinished, the pfdcp
+bench at its 20-minute time-out, and each loop corner took 53 to 55 minutes. The line bench's fast
+runs now step from the preset straight to the window bottom. The delay rises as vcntl falls, so a
+band that stalls in its window stalls at its bottom, and the two steps between them only placed the
+stall, which no band shows. That takes 24% off the line bench's simulated time. The other benches'
+simulations run at nice 10, so the loop keeps its cores, and the time-outs are set for a loaded
+machine.

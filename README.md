@@ -45,18 +45,19 @@ specification's rows that are not met, and the parts not built yet, are listed i
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
-| Closed loop from the window bottom at 400 MHz: lock cycle, cycles with a flag | 15, 11 (band 1) | 18, 14 (band 2) | 20, 12 (band 2) | locks, 1 or more | schematic, loop bench with a 32-cycle lock deck |
-| Static phase error of phase 9, drift of its tail | 0.04 ps, 0.008 ps a cycle | not fitted (drift 0.29 ps a cycle at cycle 32) | not fitted (drift 0.46 ps a cycle; error flat at -0.72 ps over the last 3 cycles) | 10 ps, 0.05 ps a cycle | schematic, loop bench with a 32-cycle lock deck |
-| Model against transistors after a 0.05T phase step | 13.5% (model without the line lag) | 13.0% (model without the line lag) | 4.0% | 20% | schematic and model, loop bench (step deck) |
-| Power at 3.6 GHz, buffers and 30 fF spines included | 1.06 mW | | | 12 mW at tt | schematic, loop bench (lock deck) |
+| Settling run from the window bottom at 400 MHz: lock cycle, cycles with a flag | 16, 11 (band 1) | 15, 13 (band 2) | 20, 13 (band 2) | locks, 1 or more | settling run: transistor loop core, behavioural line |
+| Static phase error of phase 9, drift of the fitted tail | 1.55 ps, 0.012 ps a cycle | 2.09 ps, 0.011 ps a cycle | 0.68 ps, 0.008 ps a cycle | 10 ps, 0.05 ps a cycle | settling run |
+| Hold run from the lock point: worst error of the three cycles in lock, nine output edges every cycle, correction of the right sign | 4.9 ps, yes, yes | 6.2 ps, yes, yes | 3.8 ps, yes, yes | 1% of T, yes, yes | schematic, hold run |
+| Model against transistors after a 0.05T phase step | 5.4% | 5.2% | 3.6% | 20% | schematic and model, hold run |
+| Power at 3.6 GHz, buffers and 30 fF spines included | 1.05 mW | | | 12 mW at tt | schematic, hold run |
 | Loop gain a over 320 to 500 MHz | 0.19 to 0.26 | 0.14 to 0.21 | 0.23 to 0.33 | 0.1 to 0.456 | model, model bench |
 | Lowest bandwidth | 13.2 MHz | 9.1 MHz | 14.6 MHz | 5 MHz or more | model, model bench |
 | Highest bandwidth over Fref | 0.048 | 0.037 | 0.065 | 0.1 or less | model, model bench |
 | Rates from 320 to 500 MHz that do not lock | 0 of 37 | 0 of 37 | 0 of 37 | 0 | model, model bench |
-| Lock from two periods, worst rate | 24 cycles | 30 cycles | 18 cycles | 150 | model, model bench |
-| Lock from the longest delay, worst rate | 24 cycles | 30 cycles | 19 cycles | 150 | model, model bench |
-| Lock with the override off, from the preset | 12 cycles | 17 cycles | 10 cycles | 100 | model, model bench |
-| Relock after four missing pulses (stretch) | 22 cycles | 25 cycles | 16 cycles | 150 | model, model bench |
+| Lock from two periods, worst rate | 21 cycles | 26 cycles | 20 cycles | 150 | model, model bench |
+| Lock from the longest delay, worst rate | 21 cycles | 26 cycles | 20 cycles | 150 | model, model bench |
+| Lock with the override off, from the preset | 11 cycles | 16 cycles | 9 cycles | 100 | model, model bench |
+| Relock after four missing pulses (stretch) | 14 cycles | 23 cycles | 21 cycles | 150 | model, model bench |
 | Override step per cycle, worst each way | 0.002T to 0.15T | 0.008T to 0.10T | 0.001T to 0.21T | 0.03T to 0.12T | model, model bench (pending) |
 | Shortest line delay (band 0, vcntl at vdd - 0.15 V) | 0.79 ns | 0.85 ns | 0.67 ns | 2.0 ns or less | schematic, line bench |
 | Longest line delay (band 3 at 320 MHz, window bottom) | 5.81 ns | 4.97 ns | 5.79 ns | 3.125 ns or more | schematic, line bench |
@@ -71,22 +72,21 @@ specification's rows that are not met, and the parts not built yet, are listed i
 | Pump up/down mismatch over the window, worst band | 0.13% | 0.94% | 0.10% | 5% | schematic, pump deck |
 | Pump current, band 0 to band 3 | 46.4 to 25.8 uA | 53.2 to 30.4 uA | 52.1 to 28.8 uA | | schematic, pump deck |
 | Wrong flag decisions, arming errors | 0 of 71, 0 of 5 | | | 0 | schematic, decode bench |
-| Level shifter duty error | 0.02% of T | | | 0.5% | schematic, cells bench |
-| Reference buffer skew | 1.5 ps | | | 3 ps | schematic, cells bench |
+| Level shifter duty error | -0.02% of T | -0.11% of T | -0.03% of T | 0.5% | schematic, cells bench |
+| Reference buffer skew | 1.39 ps | 1.30 ps | 1.25 ps | 3 ps | schematic, cells bench |
 
-The loop rows come from runs with a lock deck of 32 cycles and the pump's steering switches at m=16.
-At ss and ff the error had not yet settled to a drift below 0.05 ps a cycle by the deck's end, so no
-static error was fitted there, and the bench now runs 44 cycles. The model rows, and the step
-comparisons at tt and ss, come from runs made before the model carried the line bias's lag (0.955 ns
-at tt); the step comparison at ff was made with it, and a model bench run at tt with it gave lock
-cycles of 21, 21, 11 and 14 in place of 24, 24, 12 and 22, with the same gains and bandwidths. The
-pfdcp and pump figures are from runs with the 2.5 pF loop capacitor and the steering switches at
-m=8. The decode and cells figures are from runs at tt on the first landing's circuits; the decode
-bench's blocks have not changed since, while the cells bench's line stage has, and `signoff run` in
-CI judges both at every corner.
+The loop and model rows come from a run of `.ci/run` on a fresh clone of this revision's loop bench,
+before the line bench lost its two stall-search steps (which the loop and model benches do not use).
+The static phase error is fitted to the settling run's tail, where the detector, pump and filter are
+transistors and the line is behavioural. The hold run's first three edges after its static start
+come 15, 5 and 1 ps early at a held vcntl (tt), so its ten cycles give no settled static error; they
+show the error staying inside the lock band. The pfdcp and pump figures are from runs with the 2.5 pF
+loop capacitor and the steering switches at m=8. The cells figures are from `signoff sim` runs of
+this revision's circuits. The decode figures are from runs at tt on the first landing's circuits,
+whose blocks have not changed since, and `signoff run` in CI judges them at every corner.
 
-The lock transient of the loop bench at tt, drawn by scripts/plot_lock.py from the bench's lock.csv,
-and the tuning curves of the line bench at tt, ss and ff, drawn by scripts/plot_tuning.py:
+The lock transient of the loop bench's settling run at tt, drawn by scripts/plot_lock.py from the
+bench's settle.csv, and the tuning curves of the line bench at tt, ss and ff, drawn by scripts/plot_tuning.py:
 
 ![lock transient](doc/lock_transient.png)
 
