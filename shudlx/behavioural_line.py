@@ -1,11 +1,4 @@
-"""Behavioural delay line for the settling run: ten phases from a fitted tuning curve.
-
-Each reference edge starts a ramp that rises at 1 / D(vcntl) per second, so it
-reaches k / 9 when the edge passes phase k. A phase shows the level of the
-youngest edge whose ramp has passed its threshold. Eight ramps take the edges
-in turn, which holds every edge of a line up to 3.5 periods long. The line
-sees vcntl through a first-order lag of the line bias's measured time constant.
-"""
+"""Behavioural delay line for the loop bench's settling run."""
 
 import numpy as np
 
@@ -88,7 +81,12 @@ def delay_table(vcntl, delays):
 def subcircuit(vcntl, delays, lag, vdd, edges):
     """The behavioural_line subcircuit: vcntl in, phase0 to phase9 and the complement of phase 0 out.
 
-    edges holds the reference's (time, level) transitions, which reset the ramps.
+    Each reference edge in edges, (time, level), starts a ramp that rises at
+    1 / D(vcntl) per second, so it reaches k / 9 when the edge passes phase k.
+    A phase shows the level of the youngest edge whose ramp has passed its
+    threshold. Eight ramps take the edges in turn, which holds every edge of a
+    line up to 3.5 periods long. D follows vcntl through a first-order lag of
+    the line bias's measured time constant, log-linear between the table points.
     """
     lag = measure.checked_number("lag", lag, positive=True)
     vdd = measure.checked_number("vdd", vdd, positive=True)

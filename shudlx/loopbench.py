@@ -1,11 +1,4 @@
-"""Closed-loop bench in the two runs of the specification, started at 400 MHz.
-
-The settling run takes the transistor samplers, decode, detector, pump and
-filter around a behavioural line fitted to the model's tuning curve, from the
-window bottom until the error has settled. The hold run is the whole
-transistor top level, started in lock at a control voltage that a short
-open-loop run finds, and takes a reference phase step.
-"""
+"""Loop bench at 400 MHz: the settling run, the lock point and the hold run."""
 
 import sys
 import time as clock
@@ -32,7 +25,7 @@ FIRST_EDGE = REFERENCE_FALL + PERIOD / 2
 PRESET_END = 0.85e-9
 RELEASE = PRESET_END + EDGE
 # The start switch lets go after preset has, so that it also takes the preset switch's charge,
-# which moved vcntl by 0.8 mV (19 ps of error at tt) when both let go together.
+# which moved vcntl by 0.8 mV (about 10 ps of error at tt) when both let go together.
 HOLD_END = PRESET_END + 0.1e-9
 
 # Settling run: at ss the loop locked at cycle 18 after 14 cycles of over, and its error
@@ -40,7 +33,7 @@ HOLD_END = PRESET_END + 0.1e-9
 # below 0.05 ps a cycle near cycle 34, and 44 cycles leave a whole window after it.
 SETTLE_CYCLES = 44
 
-# The first rising edge after the static start comes through the line 10 to 15 ps early.
+# The first rising edge after the static start comes through the line 6 to 16 ps early.
 FIRST_EDGE_CYCLES = 1
 
 # Lock point: vcntl held either side of the model's lock voltage, edge 1 measured at the first
@@ -243,7 +236,14 @@ def point_voltages(v_lock, window):
 
 
 def start(band, v_lock, vdd, window, line_vcntl, line_delays, line_lag, header, netlist, workdir):
-    """Start the settling run, and the lock-point run followed by the hold run, and return at once."""
+    """Start the settling run, and the lock-point run followed by the hold run, and return at once.
+
+    The settling run takes the transistor samplers, decode, detector, pump and
+    filter around the behavioural line on the model's tuning curve, from the
+    window bottom until the error has settled. The hold run is the whole
+    transistor top level, started at the control voltage where the lock-point
+    run puts the line's delay at one period, and takes a reference phase step.
+    """
     workdir = Path(workdir)
     v_start = start_voltage(window)
     if not window[0] <= v_lock <= window[1]:

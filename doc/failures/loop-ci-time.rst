@@ -24,7 +24,7 @@ voltage until preset is released, so the preset's pull no longer moves the start
 
 The first hold runs still started 15 to 19 ps out of lock. Two things moved them. The preset switch
 put 0.8 mV on vcntl when it let go together with the start switch, so the start switch now lets go
-0.1 ns later. The first rising edge after the static start also comes through the line 10 to 15 ps
+0.1 ns later. The first rising edge after the static start also comes through the line 6 to 16 ps
 early, and the pump answered it. The lock-point run now reads edge 1 rather than edge 0, and the hold
 run keeps vcntl held until the detector has answered the first edge. The next two edges still come
 about 5 and 1 ps early at a held vcntl, so ten cycles cannot give a settled static error. It is

@@ -75,8 +75,9 @@ specification's rows that are not met, and the parts not built yet, are listed i
 | Level shifter duty error | -0.02% of T | -0.11% of T | -0.03% of T | 0.5% | schematic, cells bench |
 | Reference buffer skew | 1.39 ps | 1.30 ps | 1.25 ps | 3 ps | schematic, cells bench |
 
-The loop and model rows come from a run of `.ci/run` on a fresh clone of this revision's loop bench,
-before the line bench lost its two stall-search steps (which the loop and model benches do not use).
+The loop and model rows come from `.ci/run` on a fresh clone, which printed the same figures in two
+runs, before and after the line bench lost its two stall-search steps. The line rows are unchanged by
+that, in `signoff sim` runs at tt, ss and ff.
 The static phase error is fitted to the settling run's tail, where the detector, pump and filter are
 transistors and the line is behavioural. The hold run's first three edges after its static start
 come 15, 5 and 1 ps early at a held vcntl (tt), so its ten cycles give no settled static error; they
