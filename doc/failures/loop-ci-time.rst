@@ -39,3 +39,7 @@ band that stalls in its window stalls at its bottom, and the two steps between t
 stall, which no band shows. That takes 24% off the line bench's simulated time. The other benches'
 simulations run at nice 10, so the loop keeps its cores, and the time-outs are set for a loaded
 machine.
+
+With both, the next run of `.ci/run` on a fresh clone finished every bench and passed, in 73 minutes
+(spec check 66, faults 7), with each loop corner done in about 25 minutes. That is still over the
+60-minute limit, which stays open in signoff/pending as ci_time.
