@@ -15,7 +15,8 @@ START = 0.5 * T
 EDGE = 20e-12
 SOURCE_OHMS = 1000
 PUMP_LOAD = 1e-15
-MAX_STEP = 2e-12
+# 4 and 5 ps stopped at ff (time step too small); 3 ps gives the same decisions as 2 ps there
+MAX_STEP = 3e-12
 HOLD = 0.2
 READ = 0.9
 DELTA = 0.02

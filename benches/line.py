@@ -21,7 +21,9 @@ START = 0.2e-9
 EDGE = 20e-12
 SOURCE_OHMS = 500
 TAP_LOAD = 0.5e-15
-MAX_STEP = 2e-12
+# An 8 ps step moves the band delays at the preset by 0.3 ps in 1.7 to 3.5 ns against a 2 ps step
+# (tt, ss and ff) and takes a third of the time; a 16 ps step stopped at the reference input.
+MAX_STEP = 8e-12
 WINDOW_MARGIN = 0.15
 EDGES = 2
 DISCARD = 2

@@ -35,10 +35,7 @@ def corner_number(name):
 
 def simulate(name, title, body, stop, header, netlist, workdir, includes=()):
     deck = spice.deck_text(title, body, header, netlist, includes)
-    started = time.monotonic()
-    text = spice.run(deck, name, workdir, stop_time=stop)
-    print(f"{name}: {time.monotonic() - started:.0f} s", file=sys.stderr)
-    return text
+    return spice.run(deck, name, workdir, stop_time=stop)
 
 
 def measure_blocks(vdd, header, netlist, workdir, workers=WORKERS):
@@ -151,11 +148,15 @@ def main():
     if args.loop:
         band, handle = loop_bench(blocks, header, netlist, workdir)
 
-    result, records = rows.figures(blocks)
-    for record in records:
-        print(f"{record['f_ref'] / 1e6:.0f} MHz: band {record['band']}, a {record['a']}, "
-              f"locks {record['lock_self_correcting']}, {record['lock_two_periods']}, "
-              f"{record['lock_longest']}, {record['lock_preset']}, relock {record['relock']}", file=sys.stderr)
+    # the model's rows over every rate are the model bench's; the loop bench has its own
+    result = {}
+    if not args.loop:
+        result, records = rows.figures(blocks)
+        for record in records:
+            print(f"{record['f_ref'] / 1e6:.0f} MHz: band {record['band']}, a {record['a']}, "
+                  f"locks {record['lock_self_correcting']}, {record['lock_two_periods']}, "
+                  f"{record['lock_longest']}, {record['lock_preset']}, relock {record['relock']}",
+                  file=sys.stderr)
 
     if handle is not None:
         loopbench = importlib.import_module("shudlx.loopbench")

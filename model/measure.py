@@ -20,6 +20,9 @@ CONTROL_OHMS = 1000
 TAP_LOAD = 0.5e-15
 # off the 2 ps grid, so that no edge lands on a step boundary
 MAX_STEP = 1.9e-12
+# The chain's delays, like the line bench's, move by 0.02% between an 8 ps and a 2 ps step,
+# and the chains are the longest decks of the model bench.
+CHAIN_MAX_STEP = 7.9e-12
 CHAIN_LEAD = 0.3e-9
 CHAIN_RAMP = 50e-12
 # vcntl steps once the measured edge has left tap 3 (about 0.45 of a period)
@@ -140,7 +143,7 @@ def chain_deck(band, vdd):
             lines.append(f"C{node} {node} 0 {TAP_LOAD}")
     lines += [
         ".control",
-        f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}",
+        f"tran {CHAIN_MAX_STEP} {stop:.6e} 0 {CHAIN_MAX_STEP}",
         "let in2 = v(o1_p) - v(o1_n)",
         "let out2 = v(o2_p) - v(o2_n)",
         "wrdata chain.dat v(timing1) v(timing2) v(timing3) in2 out2",

@@ -4,6 +4,8 @@ import math
 import os
 import re
 import subprocess
+import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -83,6 +85,21 @@ FOREGROUND = 0
 priority = BACKGROUND
 
 
+def wait_with_usage(process, timeout):
+    """Wait for a child and return its exit code and CPU seconds; kill it after timeout seconds."""
+    deadline = None if timeout is None else time.monotonic() + timeout
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid == process.pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return process.returncode, usage.ru_utime + usage.ru_stime
+        if deadline is not None and time.monotonic() > deadline:
+            process.kill()
+            process.wait()
+            raise subprocess.TimeoutExpired(process.args, timeout)
+        time.sleep(0.2)
+
+
 def run(deck, name, workdir, stop_time=None, timeout=None, niceness=None):
     """Run one deck in workdir and return its log text.
 
@@ -98,13 +115,18 @@ def run(deck, name, workdir, stop_time=None, timeout=None, niceness=None):
     deck_path = workdir / f"{name}.sp"
     deck_path.write_text(deck)
     log_path = workdir / f"{name}.log"
+    started = time.monotonic()
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log,
-                                stderr=subprocess.STDOUT, timeout=timeout,
-                                preexec_fn=(lambda: os.nice(niceness)) if niceness else None)
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log,
+                                   stderr=subprocess.STDOUT,
+                                   preexec_fn=(lambda: os.nice(niceness)) if niceness else None)
+        returncode, cpu = wait_with_usage(process, timeout)
+    # CI time is spent here, so every deck reports its own share on the bench's log
+    print(f"{name} in {workdir.name}: {cpu:.0f} s CPU, {time.monotonic() - started:.0f} s wall",
+          file=sys.stderr)
     text = log_path.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log_path}")
+    if returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit {returncode}, see {log_path}")
     for pattern in (r"^\s*Error", r"simulation\(s\) aborted", r"Timestep too small",
                     r"doAnalyses: .*", r"run simulation\(s\) aborted"):
         found = re.search(pattern, text, re.MULTILINE)

@@ -1,5 +1,7 @@
 import os
 import re
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -122,3 +124,31 @@ def test_run_lowers_the_simulator_priority(tmp_path, niceness, raised):
     text = spice.run(NICE_DECK, "nice", tmp_path, stop_time=2e-12, niceness=niceness)
     # the shell's nice prints the value alone on its line
     assert re.findall(r"^(\d+)$", text, re.MULTILINE) == [str(min(own + raised, 19))]
+
+
+def test_usage_counts_the_child_cpu_time():
+    # a child that spins for about 0.4 s of CPU and then exits with 3
+    spin = "import time\nend = time.process_time() + 0.4\nwhile time.process_time() < end: pass\nraise SystemExit(3)"
+    process = subprocess.Popen([sys.executable, "-c", spin])
+    code, cpu = spice.wait_with_usage(process, timeout=30)
+    assert code == 3
+    assert 0.35 < cpu < 0.8
+
+
+def test_usage_of_an_idle_child_is_small():
+    process = subprocess.Popen(["sleep", "0.5"])
+    code, cpu = spice.wait_with_usage(process, timeout=30)
+    assert code == 0
+    assert cpu < 0.1
+
+
+def test_usage_wait_past_its_timeout_fails():
+    process = subprocess.Popen(["sleep", "30"])
+    with pytest.raises(subprocess.TimeoutExpired):
+        spice.wait_with_usage(process, timeout=0.5)
+    assert process.returncode is not None
+
+
+def test_run_reports_its_cpu_time(tmp_path, capsys):
+    spice.run(DECK.format(stop="2n"), "divider", tmp_path, stop_time=2e-9)
+    assert re.search(r"^divider in \S+: \d+ s CPU, \d+ s wall$", capsys.readouterr().err, re.MULTILINE)

@@ -9,3 +9,7 @@ A 3 fF capacitance on every phase node did not help, while a stiff source (1 Ohm
 phase 0 node) did, so the failure comes from how the phase 0 node and its gate loads are stepped,
 and we found no fault in the circuits. The bench now uses the 2 ps maximum step that every other
 run of the project uses, and each run still checks that the transient reached its stop time.
+
+To bring CI under its time limit the step was raised again, to 3 ps. Both decode decks ran to their
+end at ff with it, with no wrong decision and no arming error, as at 2 ps. The detector gain moved
+from 1.395 to 1.425 and the complement skew from 0.93 to 1.04 ps, which no row judges.

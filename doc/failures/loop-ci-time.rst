@@ -43,3 +43,22 @@ machine.
 With both, the next run of `.ci/run` on a fresh clone finished every bench and passed, in 73 minutes
 (spec check 66, faults 7), with each loop corner done in about 25 minutes. That is still over the
 60-minute limit, which stays open in signoff/pending as ci_time.
+
+The landing CI of that revision took 79 minutes. To see where the time goes we ran each bench alone
+at tt with `signoff sim` and took its CPU time. The benches needed 163 CPU-minutes at tt, so about
+490 over the three corners, which cannot fit in 60 minutes on 8 cores. The loop took 53, the line
+38, pfdcp 30, decode 20, the model 16, the pump deck 4 and the cells 3. Nearly every deck ran with a
+2 ps maximum step, and in a line or a loop some edge is always in flight, so the step stayed at that
+limit for the whole run. `spice.run` now prints the CPU time of every ngspice run on its bench's log.
+
+We raised the step where the figures allow it, and checked each bench at tt, ss and ff against its
+2 ps figures. The line bench and the model's tuning chains go at 8 ps. The band delays move by
+0.3 ps in 1.7 to 3.5 ns, and the bench takes a third of the time (669 s of CPU at tt). At 16 ps the
+transient stopped at the reference input (time step too small). The loop bench goes at 3 ps, which
+moves its static error by 0.16 ps at most and its step error by 0.3 points of the step, and takes
+2234 s of CPU at tt. At 4 ps the settling and lock-point runs stopped at ff on the band input. The
+decode bench goes at 3 ps (note decode-bench-ff-timestep). The pfdcp bench stays at 1.9 ps, because
+at 2.9 ps its offsets moved by up to 0.8 ps at ff, and one seed's by 5 ps. The KLU solver was also
+tried, 10 to 18% faster with the same figures, but the pump deck's sweep did not converge with it
+at ss, so it is not used. The loop bench no longer evaluates the model's rows over every rate,
+which the model bench prints.
