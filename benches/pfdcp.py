@@ -31,7 +31,8 @@ SKIP_CYCLES = 1
 SEEDS = 10
 SEED_BASE = 1000
 MISMATCH_CELLS = ("phase_detector", "charge_pump")
-WORKERS = 2
+# four, so that the seeds use the cores that the other benches leave at the end of CI
+WORKERS = 4
 
 
 class MeasurementError(RuntimeError):

@@ -123,6 +123,8 @@ TRANSIENT = """
 * transient operating point that ignores .ic. 1 GOhm to ground at every node is 0.35 nA at vcntl,
 * about 0.03 ps of static error; 100 GOhm still failed at ff.
 .option rshunt=1e9
+* KLU gives the Sparse solver's phase errors to 0.001 ps here, in three quarters of the time
+.option klu
 .tran {step} {stop}
 .control
 run

@@ -58,7 +58,11 @@ transient stopped at the reference input (time step too small). The loop bench g
 moves its static error by 0.16 ps at most and its step error by 0.3 points of the step, and takes
 2234 s of CPU at tt. At 4 ps the settling and lock-point runs stopped at ff on the band input. The
 decode bench goes at 3 ps (note decode-bench-ff-timestep). The pfdcp bench stays at 1.9 ps, because
-at 2.9 ps its offsets moved by up to 0.8 ps at ff, and one seed's by 5 ps. The KLU solver was also
-tried, 10 to 18% faster with the same figures, but the pump deck's sweep did not converge with it
-at ss, so it is not used. The loop bench no longer evaluates the model's rows over every rate,
-which the model bench prints.
+at 2.9 ps its offsets moved by up to 0.8 ps at ff, and one seed's by 5 ps. The loop bench no longer
+evaluates the model's rows over every rate, which the model bench prints.
+
+With these steps `.ci/run` on a fresh clone took 50 minutes (spec check 44, faults 5), and its last
+ten minutes were the pfdcp bench at ff, which two processes ran alone. The pfdcp bench now runs four
+decks at once. The KLU solver gives the loop bench's three transistor runs the same phase errors as
+the Sparse solver (0.001 ps at tt, ss and ff) in 20 to 25% less time, so those runs use it. It is
+not set for every deck, because the pump deck's operating point did not converge with it at ss.

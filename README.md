@@ -46,20 +46,20 @@ specification's rows that are not met, and the parts not built yet, are listed i
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
 | Settling run from the window bottom at 400 MHz: lock cycle, cycles with a flag | 16, 11 (band 1) | 15, 13 (band 2) | 20, 13 (band 2) | locks, 1 or more | settling run: transistor loop core, behavioural line |
-| Static phase error of phase 9, drift of the fitted tail | 1.55 ps, 0.012 ps a cycle | 2.09 ps, 0.011 ps a cycle | 0.68 ps, 0.008 ps a cycle | 10 ps, 0.05 ps a cycle | settling run |
-| Hold run from the lock point: worst error of the three cycles in lock, nine output edges every cycle, correction of the right sign | 4.9 ps, yes, yes | 6.2 ps, yes, yes | 3.8 ps, yes, yes | 1% of T, yes, yes | schematic, hold run |
-| Model against transistors after a 0.05T phase step | 5.4% | 5.2% | 3.6% | 20% | schematic and model, hold run |
+| Static phase error of phase 9, drift of the fitted tail | 1.71 ps, 0.017 ps a cycle | 2.02 ps, 0.009 ps a cycle | 0.83 ps, 0.007 ps a cycle | 10 ps, 0.05 ps a cycle | settling run |
+| Hold run from the lock point: worst error of the three cycles in lock, nine output edges every cycle, correction of the right sign | 4.8 ps, yes, yes | 6.2 ps, yes, yes | 3.7 ps, yes, yes | 1% of T, yes, yes | schematic, hold run |
+| Model against transistors after a 0.05T phase step | 5.3% | 5.2% | 3.9% | 20% | schematic and model, hold run |
 | Power at 3.6 GHz, buffers and 30 fF spines included | 1.05 mW | | | 12 mW at tt | schematic, hold run |
 | Loop gain a over 320 to 500 MHz | 0.19 to 0.26 | 0.14 to 0.21 | 0.23 to 0.33 | 0.1 to 0.456 | model, model bench |
-| Lowest bandwidth | 13.2 MHz | 9.1 MHz | 14.6 MHz | 5 MHz or more | model, model bench |
+| Lowest bandwidth | 13.2 MHz | 9.0 MHz | 14.6 MHz | 5 MHz or more | model, model bench |
 | Highest bandwidth over Fref | 0.048 | 0.037 | 0.065 | 0.1 or less | model, model bench |
 | Rates from 320 to 500 MHz that do not lock | 0 of 37 | 0 of 37 | 0 of 37 | 0 | model, model bench |
 | Lock from two periods, worst rate | 21 cycles | 26 cycles | 20 cycles | 150 | model, model bench |
 | Lock from the longest delay, worst rate | 21 cycles | 26 cycles | 20 cycles | 150 | model, model bench |
 | Lock with the override off, from the preset | 11 cycles | 16 cycles | 9 cycles | 100 | model, model bench |
 | Relock after four missing pulses (stretch) | 14 cycles | 23 cycles | 21 cycles | 150 | model, model bench |
-| Override step per cycle, worst each way | 0.002T to 0.15T | 0.008T to 0.10T | 0.001T to 0.21T | 0.03T to 0.12T | model, model bench (pending) |
-| Shortest line delay (band 0, vcntl at vdd - 0.15 V) | 0.79 ns | 0.85 ns | 0.67 ns | 2.0 ns or less | schematic, line bench |
+| Override step per cycle, worst each way | 0.001T to 0.15T | 0.008T to 0.10T | 0.001T to 0.21T | 0.03T to 0.12T | model, model bench (pending) |
+| Shortest line delay (band 0, vcntl at vdd - 0.15 V) | 0.80 ns | 0.85 ns | 0.67 ns | 2.0 ns or less | schematic, line bench |
 | Longest line delay (band 3 at 320 MHz, window bottom) | 5.81 ns | 4.97 ns | 5.79 ns | 3.125 ns or more | schematic, line bench |
 | Worst band overlap | 224% | 146% | 267% | 8% or more | schematic, line bench |
 | Band 0 and band 3 at the preset | 1.88, 3.51 ns | 1.66, 3.08 ns | 1.67, 3.17 ns | 2.14 ns or less, 2.95 ns or more | schematic, line bench |
@@ -75,16 +75,12 @@ specification's rows that are not met, and the parts not built yet, are listed i
 | Level shifter duty error | -0.02% of T | -0.11% of T | -0.03% of T | 0.5% | schematic, cells bench |
 | Reference buffer skew | 1.39 ps | 1.30 ps | 1.25 ps | 3 ps | schematic, cells bench |
 
-The loop and model rows come from `.ci/run` on a fresh clone, which printed the same figures in two
-runs, before and after the line bench lost its two stall-search steps. The line rows are unchanged by
-that, in `signoff sim` runs at tt, ss and ff.
+Every figure in the table comes from one `.ci/run` on a fresh clone of commit 9ea5542, whose
+benches run with the longer simulation steps described under Running it.
 The static phase error is fitted to the settling run's tail, where the detector, pump and filter are
 transistors and the line is behavioural. The hold run's first three edges after its static start
 come 15, 5 and 1 ps early at a held vcntl (tt), so its ten cycles give no settled static error; they
-show the error staying inside the lock band. The pfdcp and pump figures are from runs with the 2.5 pF
-loop capacitor and the steering switches at m=8. The cells figures are from `signoff sim` runs of
-this revision's circuits. The decode figures are from runs at tt on the first landing's circuits,
-whose blocks have not changed since, and `signoff run` in CI judges them at every corner.
+show the error staying inside the lock band.
 
 The lock transient of the loop bench's settling run at tt, drawn by scripts/plot_lock.py from the
 bench's settle.csv, and the tuning curves of the line bench at tt, ss and ff, drawn by scripts/plot_tuning.py:
@@ -110,6 +106,11 @@ edges in each of its cycles and a correction of the step with the right sign.
 ```
 make loop
 ```
+
+The simulation steps are as long as each bench's figures allow, because CI runs every bench at three
+corners. The line bench and the model's tuning chains run at 8 ps, the loop and decode benches at 3 ps,
+and the pfdcp bench, whose offsets move at longer steps, at 1.9 ps. Each bench's log gives the CPU
+time of every ngspice run.
 
 The tests, which CI runs (`.ci/run` installs make if needed, checks for the tools and calls this):
 
