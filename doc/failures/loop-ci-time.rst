@@ -66,3 +66,5 @@ ten minutes were the pfdcp bench at ff, which two processes ran alone. The pfdcp
 decks at once. The KLU solver gives the loop bench's three transistor runs the same phase errors as
 the Sparse solver (0.001 ps at tt, ss and ff) in 20 to 25% less time, so those runs use it. It is
 not set for every deck, because the pump deck's operating point did not converge with it at ss.
+With both, `.ci/run` on a fresh clone took 42 minutes (spec check 37, faults 4), with the same
+figures, and each loop corner took 15 to 16 minutes.

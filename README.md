@@ -75,15 +75,16 @@ specification's rows that are not met, and the parts not built yet, are listed i
 | Level shifter duty error | -0.02% of T | -0.11% of T | -0.03% of T | 0.5% | schematic, cells bench |
 | Reference buffer skew | 1.39 ps | 1.30 ps | 1.25 ps | 3 ps | schematic, cells bench |
 
-Every figure in the table comes from one `.ci/run` on a fresh clone of commit 9ea5542, whose
-benches run with the longer simulation steps described under Running it.
+Every figure in the table comes from `.ci/run` on a fresh clone of commit 9cc12bb, whose benches run
+with the longer simulation steps described under Running it. The run of its parent 9ea5542, without
+the KLU solver in the loop bench, printed the same figures to the table's precision.
 The static phase error is fitted to the settling run's tail, where the detector, pump and filter are
 transistors and the line is behavioural. The hold run's first three edges after its static start
 come 15, 5 and 1 ps early at a held vcntl (tt), so its ten cycles give no settled static error; they
 show the error staying inside the lock band.
 
-The lock transient of the loop bench's settling run at tt, drawn by scripts/plot_lock.py from the
-bench's settle.csv, and the tuning curves of the line bench at tt, ss and ff, drawn by scripts/plot_tuning.py:
+The lock transient of the loop bench's settling run at tt in that CI run, drawn by scripts/plot_lock.py
+from the bench's settle.csv, and the tuning curves of the line bench at tt, ss and ff, drawn by scripts/plot_tuning.py:
 
 ![lock transient](doc/lock_transient.png)
 
