@@ -20,8 +20,8 @@ CONTROL_OHMS = 1000
 TAP_LOAD = 0.5e-15
 # off the 2 ps grid, so that no edge lands on a step boundary
 MAX_STEP = 1.9e-12
-# The chain's delays, like the line bench's, move by 0.02% between an 8 ps and a 2 ps step,
-# and the chains are the longest decks of the model bench.
+# The chains are the model bench's longest decks. At 7.9 ps their tuning tables move by 2 ps at
+# most (0.1%) against 1.9 ps (tt), and the bench's loop gain and bandwidth rows by 0.3% at most.
 CHAIN_MAX_STEP = 7.9e-12
 CHAIN_LEAD = 0.3e-9
 CHAIN_RAMP = 50e-12

@@ -12,8 +12,8 @@ from . import behavioural_line, loop, measure, spice
 
 FREQUENCY = 400e6
 PERIOD = 1 / FREQUENCY
-# A 3 ps step takes about two thirds of the time of a 2 ps one. At 4 ps the phase errors moved by
-# 0.2 ps at most (tt and ss), but the settling and lock-point runs stopped at ff (time step too small).
+# A 3 ps step moves the static error by 0.16 ps at most against 2 ps (tt, ss and ff). At 4 ps the
+# settling and lock-point runs stopped at ff (time step too small).
 STEP = 3e-12
 EDGE = 30e-12
 SOURCE_OHMS = 100

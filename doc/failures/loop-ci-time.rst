@@ -52,9 +52,10 @@ at tt with `signoff sim` and took its CPU time. The benches needed 163 CPU-minut
 limit for the whole run. `spice.run` now prints the CPU time of every ngspice run on its bench's log.
 
 We raised the step where the figures allow it, and checked each bench at tt, ss and ff against its
-2 ps figures. The line bench and the model's tuning chains go at 8 ps. The band delays move by
-0.3 ps in 1.7 to 3.5 ns, and the bench takes a third of the time (669 s of CPU at tt). At 16 ps the
-transient stopped at the reference input (time step too small). The loop bench goes at 3 ps, which
+2 ps figures. The line bench and the model's tuning chains go at 8 ps. The line bench's band delays
+move by 0.3 ps in 1.7 to 3.5 ns, and it takes a third of the time (669 s of CPU at tt). At 16 ps the
+transient stopped at the reference input (time step too small). The chains' tuning tables move by
+2 ps at most, and the model's loop gain and bandwidth rows by 0.3% at most (tt). The loop bench goes at 3 ps, which
 moves its static error by 0.16 ps at most and its step error by 0.3 points of the step, and takes
 2234 s of CPU at tt. At 4 ps the settling and lock-point runs stopped at ff on the band input. The
 decode bench goes at 3 ps (note decode-bench-ff-timestep). The pfdcp bench stays at 1.9 ps, because
