@@ -41,15 +41,16 @@ simulations run at nice 10, so the loop keeps its cores, and the time-outs are s
 machine.
 
 With both, the next run of `.ci/run` on a fresh clone finished every bench and passed, in 73 minutes
-(spec check 66, faults 7), with each loop corner done in about 25 minutes. That is still over the
-60-minute limit, which stays open in signoff/pending as ci_time.
+(spec check 66, faults 7), with each loop corner done in about 25 minutes. That was still over the
+60-minute limit, which stayed open in signoff/pending as ci_time until the changes below.
 
-The landing CI of that revision took 79 minutes. To see where the time goes we ran each bench alone
-at tt with `signoff sim` and took its CPU time. The benches needed 163 CPU-minutes at tt, so about
-490 over the three corners, which cannot fit in 60 minutes on 8 cores. The loop took 53, the line
-38, pfdcp 30, decode 20, the model 16, the pump deck 4 and the cells 3. Nearly every deck ran with a
-2 ps maximum step, and in a line or a loop some edge is always in flight, so the step stayed at that
-limit for the whole run. `spice.run` now prints the CPU time of every ngspice run on its bench's log.
+The landing CI of that revision took 79 minutes. To see where the time goes we ran every bench at tt
+with `signoff sim`, side by side, and took the CPU time of each. The benches needed 163 CPU-minutes
+at tt, so about 490 over the three corners, which cannot fit in 60 minutes on 8 cores. The loop took
+53, the line 38, pfdcp 30, decode 20, the model 16, the pump deck 4 and the cells 3. Nearly every
+deck ran with a 2 ps maximum step, and in a line or a loop some edge is always in flight, so the
+step stayed at that limit for the whole run. `spice.run` now prints the CPU time of every ngspice
+run on its bench's log.
 
 We raised the step where the figures allow it, and checked each bench at tt, ss and ff against its
 2 ps figures. The line bench and the model's tuning chains go at 8 ps. The line bench's band delays
