@@ -8,6 +8,7 @@ import pytest
 
 from benches import pfdcp
 from benches.pfdcp import MeasurementError
+from shudlx.mismatch import MismatchError, apply_mismatch
 
 ROOT = Path(__file__).resolve().parent.parent
 PS = 1e-12
@@ -122,7 +123,7 @@ def shifts(text):
 
 
 def test_mismatch_draws_every_device_of_the_named_cells():
-    text, count = pfdcp.apply_mismatch(NETLIST, ["charge_pump"], 0.01, seed=7)
+    text, count = apply_mismatch(NETLIST, ["charge_pump"], 0.01, seed=7)
     assert count == 3
     found = shifts(text)
     assert [m for _, m in found] == ["icp_ref_m", "96", "1"]
@@ -133,10 +134,10 @@ def test_mismatch_draws_every_device_of_the_named_cells():
 
 
 def test_mismatch_is_seeded_and_scaled():
-    first, _ = pfdcp.apply_mismatch(NETLIST, ["charge_pump"], 0.01, seed=7)
-    again, _ = pfdcp.apply_mismatch(NETLIST, ["charge_pump"], 0.01, seed=7)
-    other, _ = pfdcp.apply_mismatch(NETLIST, ["charge_pump"], 0.01, seed=8)
-    double, _ = pfdcp.apply_mismatch(NETLIST, ["charge_pump"], 0.02, seed=7)
+    first, _ = apply_mismatch(NETLIST, ["charge_pump"], 0.01, seed=7)
+    again, _ = apply_mismatch(NETLIST, ["charge_pump"], 0.01, seed=7)
+    other, _ = apply_mismatch(NETLIST, ["charge_pump"], 0.01, seed=8)
+    double, _ = apply_mismatch(NETLIST, ["charge_pump"], 0.02, seed=7)
     assert first == again
     assert first != other
     for (a, _), (b, _) in zip(shifts(first), shifts(double)):
@@ -145,8 +146,8 @@ def test_mismatch_is_seeded_and_scaled():
 
 def test_mismatch_sigma_over_many_draws():
     body = "\n".join(f"N{k} d g s b nmos_lvt nfin=2 l=20n" for k in range(4000))
-    text, _ = pfdcp.apply_mismatch(f".subckt charge_pump d g s b\n{body}\n.ends charge_pump\n",
-                                   ["charge_pump"], 0.01, seed=1)
+    text, _ = apply_mismatch(f".subckt charge_pump d g s b\n{body}\n.ends charge_pump\n",
+                             ["charge_pump"], 0.01, seed=1)
     draws = np.array([float(a) for a, _ in shifts(text)])
     assert draws.std() == pytest.approx(0.01, rel=0.05)
     assert abs(draws.mean()) < 0.001
@@ -161,8 +162,8 @@ def test_mismatch_sigma_over_many_draws():
     (".subckt charge_pump a b\nRone a b 1k\n.ends\n", ["charge_pump"], 0.01),
 ])
 def test_mismatch_of_bad_input_fails(netlist, cells, sigma):
-    with pytest.raises(MeasurementError):
-        pfdcp.apply_mismatch(netlist, cells, sigma, seed=1)
+    with pytest.raises(MismatchError):
+        apply_mismatch(netlist, cells, sigma, seed=1)
 
 
 # deck
