@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/shudlx.toml
 LOOP_OUT := build/loop
 
-.PHONY: all loop line decode model logic tuning behavioural test deps signoff pytest clean
+.PHONY: all loop line decode model logic tuning noise behavioural test deps signoff pytest clean
 
 all: loop
 
@@ -27,6 +27,12 @@ tuning:
 	signoff sim $(CONFIG) line --corner tt,ss,ff --out build/line
 	$(PYTHON) scripts/plot_tuning.py doc/tuning_curves.png --run "line bench, schematic" \
 		$(foreach corner,tt ss ff,--corner $(corner)=build/line/spec/line/$(corner)/tuning.csv)
+
+# phase noise by source at tt, the worst corner of the random jitter estimate
+noise:
+	status=0; signoff sim $(CONFIG) model --corner tt --out build/model || status=$$?; \
+	$(PYTHON) scripts/plot_noise.py build/model/spec/model/tt/noise/phase_noise.csv doc/phase_noise.png \
+		--run "model bench, tt (worst corner), schematic" && exit $$status
 
 behavioural:
 	mkdir -p build/behavioural

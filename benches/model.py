@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from shudlx import spice  # noqa: E402
 from model import blocks as blk  # noqa: E402
-from model import loop, measure, rows  # noqa: E402
+from model import loop, measure, noise, rows  # noqa: E402
 
 WORKERS = 2
 LOOP_WORKERS = 4
@@ -150,7 +150,15 @@ def main():
     # the model's rows over every rate are the model bench's; the loop bench has its own
     result = {}
     if not args.loop:
-        result, records = rows.figures(blocks)
+        # the noise decks run beside the rows, which use no ngspice
+        with ThreadPoolExecutor(max_workers=WORKERS) as decks, ThreadPoolExecutor(max_workers=1) as runner:
+            noise_job = runner.submit(noise.run, blocks, header, netlist, workdir, simulate, decks)
+            result, records = rows.figures(blocks)
+            jitter, details = noise_job.result()
+        print("rj_rms_ps, rj_line_ps, rj_pump_ps and rj_cmos_ps are random jitter estimated from .noise at "
+              "the bias points and the stage ISF, not simulated jitter: " + ", ".join(
+                  f"{name} {value:.4g}" for name, value in details.items()), file=sys.stderr)
+        result.update(jitter)
         for record in records:
             print(f"{record['f_ref'] / 1e6:.0f} MHz: band {record['band']}, a {record['a']}, "
                   f"locks {record['lock_self_correcting']}, {record['lock_two_periods']}, "
