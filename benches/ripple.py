@@ -1,0 +1,134 @@
+"""Ripple bench: deterministic jitter of the x9 output with 10 mV of 50 MHz on the supply, transistors."""
+
+import argparse
+import os
+import resource
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from shudlx import ripple, spice  # noqa: E402
+from model import blocks as blk  # noqa: E402
+from model import loop, measure  # noqa: E402
+
+RATE = 400e6
+
+PRESET_DECK = """Vdd vdd 0 {vdd}
+Von on 0 {vdd}
+Xfilter preset_v on vdd 0 loop_filter
+.control
+op
+print v(preset_v)
+.endc"""
+
+
+@dataclass
+class LineModel:
+    """The part of the model's blocks that the band search reads: line tables, stall ratios and the preset.
+
+    The window is the span of the tables, since the pump decks that give the
+    limiter's window are not run here.
+    """
+    preset_v: float
+    tuning: dict
+    stall_ratio: dict
+    running_in_stall: dict = field(default_factory=lambda: {band: 3 for band in blk.BANDS})
+    curves: dict = field(default_factory=dict)
+
+    @property
+    def window(self):
+        spans = [(vcntl[0], vcntl[-1]) for vcntl, _ in self.tuning.values()]
+        return max(low for low, _ in spans), min(high for _, high in spans)
+
+
+def simulate(name, title, body, stop, header, netlist, folder):
+    return spice.run(spice.deck_text(title, body, header, netlist), name, folder, stop_time=stop)
+
+
+def preset_voltage(vdd, header, netlist, workdir):
+    """vcntl that the filter's preset switch sets, from its operating point."""
+    log = simulate("preset", "ripple bench, preset voltage", PRESET_DECK.format(vdd=vdd), None, header, netlist,
+                   Path(workdir) / "preset")
+    return measure.preset_voltage(log)
+
+
+def line_table(band, vdd, header, netlist, workdir):
+    """The model bench's tuning chain of one band: (vcntl, delay) rising in vcntl, and the stall ratios."""
+    body, points, stop = measure.chain_deck(band, vdd)
+    folder = Path(workdir) / f"chain{band}"
+    simulate("chain", f"ripple bench, line chain, band {band}", body, stop, header, netlist, folder)
+    delays, ratios = measure.chain_results(folder / "chain.dat", points, vdd)
+    vcntl = [point[0] for point in points]
+    return measure.flattened(band, vcntl, delays), dict(zip(vcntl, ratios))
+
+
+def search(preset_v, tables):
+    """The model's band search on the measured tables; a KeyError names a band that it needs and lacks."""
+    tuning = {band: table for band, (table, _) in tables.items()}
+    # the search judges the line at the preset, so the stall ratio is taken there
+    stall = {band: ratios[min(ratios, key=lambda v: abs(v - preset_v))] for band, (_, ratios) in tables.items()}
+    line = LineModel(preset_v, tuning, stall)
+    band, failed = loop.choose_band(line, RATE)
+    if failed:
+        raise measure.MeasurementError(f"the band search fails at {RATE / 1e6:.0f} MHz")
+    v_lock = blk.vcntl_for(line, band, 1 / RATE)
+    if v_lock is None:
+        raise measure.MeasurementError(f"band {band} does not reach {1e9 / RATE:.3f} ns")
+    return band, v_lock, line.window
+
+
+def choose_band(vdd, header, netlist, workdir):
+    """Band and a first lock voltage, each band's chain run only when the search reaches it."""
+    preset_v = preset_voltage(vdd, header, netlist, workdir)
+    tables = {}
+    while True:
+        try:
+            band, v_lock, window = search(preset_v, tables)
+            break
+        except KeyError as missing:
+            needed = missing.args[0]
+            if needed in tables or needed not in blk.BANDS:
+                raise
+            tables[needed] = line_table(needed, vdd, header, netlist, workdir)
+    delays = {b: blk.delay(LineModel(preset_v, {b: tables[b][0]}, {}), b, preset_v) for b in tables}
+    print(f"preset {preset_v:.4f} V, delay there " + ", ".join(f"band {b} {d * 1e9:.3f} ns" for b, d in
+                                                              sorted(delays.items()))
+          + f"; band {band}, chains put D = T at {v_lock:.4f} V", file=sys.stderr)
+    return band, v_lock, window
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--ripple-mv", type=float, default=ripple.RIPPLE_PP * 1e3,
+                        help="peak-to-peak supply ripple in mV (0 gives the quiet floor)")
+    parser.add_argument("--step-ps", type=float, default=ripple.STEP * 1e12,
+                        help="largest time step of the lock-point and ripple runs in ps")
+    args = parser.parse_args()
+    header, netlist, workdir = spice.signoff_env()
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise measure.MeasurementError("SIGNOFF_VDD is unset or not a number") from None
+    step = args.step_ps * 1e-12
+
+    band, v_guess, span = choose_band(vdd, header, netlist, workdir)
+    v_start = ripple.find_lock_point(band, v_guess, vdd, span, header, netlist, workdir, step)
+    _, (time, phases, others) = ripple.ripple_run(band, v_start, header, netlist, workdir, step,
+                                                  args.ripple_mv * 1e-3)
+    result = ripple.figures(time, phases, others, vdd, table=Path(workdir) / "ripple_edges.csv")
+    result["band"] = band
+    result["v_start"] = v_start
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ripple bench: {(cpu.ru_utime + cpu.ru_stime) / 60:.1f} CPU-minutes of ngspice", file=sys.stderr)
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError, ValueError) as error:
+        print(f"ripple bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
