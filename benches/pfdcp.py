@@ -19,16 +19,19 @@ SOURCE_OHMS = 1000
 # With a 2 ps step and edges on round times the transient aborted at a ref edge (time step too
 # small), so the step and the first edge are kept off that grid.
 MAX_STEP = 1.9e-12
-START = 1.0013e-9
+START = 0.3013e-9
 HOLD_CYCLES = 1
 OFFSETS = (-5 * PS, 0.0, 5 * PS)
 SEED_SPAN = 4 * PS
-# With the 2.5 pF loop capacitor a drift is a fraction of a millivolt a cycle, and a two-cycle
-# segment fitted its slope to two samples; at ff one seed then read a falling drift.
-SEGMENT_CYCLES = 4
-SKIP_CYCLES = 1
-# ten seeds keep a corner near 5 minutes on two processes
-SEEDS = 10
+# At the window bottom vcntl carries a ripple with a period of two cycles, and drifts read over
+# one cycle alternated by up to 10 uV at ff, so every fit spans two cycles. The first cycle after
+# fb moves is kept. It reads 1 to 4 uV low, which moves an offset by 0.2 ps at most (ss), where
+# skipping it would lengthen every run by a fifth.
+SEGMENT_CYCLES = 2
+SKIP_CYCLES = 0
+# the run stops just after the last sample
+TAIL = 50 * PS
+SEEDS = 20
 SEED_BASE = 1000
 MISMATCH_CELLS = ("phase_detector", "charge_pump")
 # four, so that the seeds use the cores that the other benches leave at the end of CI
@@ -96,6 +99,19 @@ def zero_offset(offsets, drifts):
     return float(x0 - y0 * (x1 - x0) / (y1 - y0))
 
 
+def limiter_acted(time, dnen, upcut, vdd, start):
+    """Whether the pump's window limiter cut a source at or after start (dnen low or upcut high)."""
+    time, dnen, upcut = (np.asarray(v, dtype=float) for v in (time, dnen, upcut))
+    if not (time.shape == dnen.shape == upcut.shape) or time.ndim != 1:
+        raise MeasurementError("limiter signals of unequal length")
+    window = time >= start
+    if not np.any(window):
+        raise MeasurementError("no limiter samples after the start")
+    if not (np.all(np.isfinite(dnen[window])) and np.all(np.isfinite(upcut[window]))):
+        raise MeasurementError("limiter samples that are not numbers")
+    return bool(np.any(dnen[window] < vdd / 2) or np.any(upcut[window] > vdd / 2))
+
+
 def worst_offset(values):
     """Largest magnitude of a set of offsets, with its sign."""
     values = list(values)
@@ -121,7 +137,7 @@ def clock_points(offsets):
             rise = START + n * PERIOD + shift
             fall = rise + PERIOD / 2
             points += [(rise - EDGE / 2, 0), (rise + EDGE / 2, 1), (fall - EDGE / 2, 1), (fall + EDGE / 2, 0)]
-    return ref, fb, START + len(delays) * PERIOD
+    return ref, fb, sample_times(offsets)[-1] + TAIL
 
 
 def sample_times(offsets):
@@ -158,7 +174,7 @@ def deck_body(point, offsets, data_file):
         "Bhold hold vcntl I = v(release) * 0.1 * (v(hold) - v(vcntl))",
         f".tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}",
         ".control", "run",
-        f"wrdata {data_file} v(vcntl) v(up) v(down)",
+        f"wrdata {data_file} v(vcntl) v(up) v(down) v(xpump.dnen) v(xpump.upcut)",
         "let sim_end = time[length(time)-1]", "print sim_end", ".endc",
     ]
     return "\n".join(lines), stop
@@ -166,7 +182,7 @@ def deck_body(point, offsets, data_file):
 
 def load_run(path, stop):
     try:
-        time, values = spice.read_wrdata(path, 3)
+        time, values = spice.read_wrdata(path, 5)
     except ValueError as error:
         raise MeasurementError(f"{path}: {error}") from None
     if len(time) < 2 or np.any(np.diff(time) < 0) or time[-1] < stop * (1 - 1e-6):
@@ -177,18 +193,24 @@ def load_run(path, stop):
 
 
 def measure_run(name, point, header, netlist, workdir, vdd, offsets):
-    """Zero-drift offset and the overlap at one window point for one netlist."""
+    """Zero-drift offset and the overlap at one window point for one netlist.
+
+    The offset is None where the window limiter acted, because the pump then has no steady drift.
+    """
     data = f"{name}.dat"
     body, stop = deck_body(point, offsets, data)
     deck = spice.deck_text(f"pfdcp bench, {name}", body, header, netlist)
     spice.run(deck, name, workdir, stop_time=stop)
-    time, (vcntl, up, down) = load_run(Path(workdir) / data, stop)
-    samples = np.interp(sample_times(offsets), time, vcntl)
+    time, (vcntl, up, down, dnen, upcut) = load_run(Path(workdir) / data, stop)
+    times = sample_times(offsets)
+    if limiter_acted(time, dnen, upcut, vdd, times[0]):
+        return {"name": name, "offset": None}
+    samples = np.interp(times, time, vcntl)
     drifts = segment_drifts(samples, offsets, SEGMENT_CYCLES, SKIP_CYCLES)
     centre = int(np.argmin(np.abs(offsets)))
     cycle = START + (HOLD_CYCLES + (centre + 1) * SEGMENT_CYCLES - 1) * PERIOD
     overlap = measure.overlap_time(time, up, down, vdd / 2, cycle - PERIOD / 4, cycle + PERIOD / 4)
-    return {"offset": zero_offset(offsets, drifts), "drifts": drifts, "overlap": overlap,
+    return {"name": name, "offset": zero_offset(offsets, drifts), "drifts": drifts, "overlap": overlap,
             "vcntl": float(samples[-1])}
 
 
@@ -232,6 +254,9 @@ def main():
         futures = {where: pool.submit(measure_run, f"{where}_nominal", point, header, netlist, workdir, vdd, OFFSETS)
                    for where, point in points.items()}
         nominal = {where: future.result() for where, future in futures.items()}
+        for where, r in nominal.items():
+            if r["offset"] is None:
+                raise MeasurementError(f"the pump's limiter acted in the nominal run at the window {where}")
 
         # Each seed brackets the nominal zero at its window point, so two offsets do.
         futures = []
@@ -248,11 +273,20 @@ def main():
 
     for index, seed in enumerate(range(SEED_BASE, SEED_BASE + seeds)):
         found = results[index * len(points):(index + 1) * len(points)]
-        print(f"seed {seed}: " + ", ".join(f"{where} {r['offset'] / PS:.3f} ps" for where, r in zip(points, found)))
+        print(f"seed {seed}: " + ", ".join(f"{where} limiter" if r["offset"] is None else
+                                            f"{where} {r['offset'] / PS:.3f} ps" for where, r in zip(points, found)))
 
     for where, r in nominal.items():
         drifts = " ".join(f"{d * 1e6:.2f}" for d in r["drifts"])
         print(f"{where}: offset {r['offset'] / PS:.3f} ps, drift {drifts} uV/cycle, vcntl {r['vcntl']:.4f} V")
+
+    # A seed whose limiter trips inside the window has no offset to report, and passing over it
+    # would hide a window that the loop cannot hold.
+    limited = [r["name"] for r in results if r["offset"] is None]
+    print(f"limiter_runs = {len(limited)}")
+    if limited:
+        raise MeasurementError(f"the pump's limiter acted in {', '.join(limited)}")
+
     offsets = [r["offset"] for r in list(nominal.values()) + results]
     print(f"offset_nominal_mid_ps = {nominal['middle']['offset'] / PS:.3f}")
     print(f"offset_nominal_ps = {abs(worst_offset([r['offset'] for r in nominal.values()])) / PS:.3f}")

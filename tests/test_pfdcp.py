@@ -45,6 +45,13 @@ def test_drifts_of_known_ramps():
     assert drifts == pytest.approx([-2e-4, 0.0, 3e-4], abs=1e-12)
 
 
+def test_drift_over_two_cycles_cancels_a_two_cycle_ripple():
+    steps = np.repeat([-1e-4, 0.5e-4], 2) + 4e-6 * (-1.0) ** np.arange(4)
+    samples = np.concatenate([[0.35], 0.35 + np.cumsum(steps)])
+    drifts = pfdcp.segment_drifts(samples, [0.0, 1 * PS], cycles=2, skip=0)
+    assert drifts == pytest.approx([-1e-4, 0.5e-4], abs=1e-12)
+
+
 def test_drift_skips_the_first_cycle_of_a_segment():
     # the step as fb moves is a transient and must not count
     steps = [5e-4, -1e-4, -1e-4, 9e-4, 2e-4, 2e-4]
@@ -116,6 +123,47 @@ def test_worst_offset_of_bad_input_fails(values):
         pfdcp.worst_offset(values)
 
 
+# window limiter
+
+def limiter_signals(dnen_low_at=None, upcut_high_at=None):
+    time = np.linspace(0.0, 10e-9, 1001)
+    dnen = np.full_like(time, 0.7)
+    upcut = np.zeros_like(time)
+    if dnen_low_at is not None:
+        dnen[np.abs(time - dnen_low_at) < 0.1e-9] = 0.05
+    if upcut_high_at is not None:
+        upcut[np.abs(time - upcut_high_at) < 0.1e-9] = 0.65
+    return time, dnen, upcut
+
+
+def test_idle_limiter():
+    assert not pfdcp.limiter_acted(*limiter_signals(), vdd=0.7, start=1e-9)
+
+
+@pytest.mark.parametrize("dnen_low_at, upcut_high_at", [(6e-9, None), (None, 6e-9), (6e-9, 3e-9)])
+def test_limiter_that_cuts_a_source(dnen_low_at, upcut_high_at):
+    assert pfdcp.limiter_acted(*limiter_signals(dnen_low_at, upcut_high_at), vdd=0.7, start=1e-9)
+
+
+def test_limiter_before_the_start_does_not_count():
+    # the operating point and the held cycle may pass through the limiter
+    assert not pfdcp.limiter_acted(*limiter_signals(0.5e-9, 0.5e-9), vdd=0.7, start=1e-9)
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "late"])
+def test_limiter_of_bad_input_fails(change):
+    time, dnen, upcut = limiter_signals()
+    start = 1e-9
+    if change == "short":
+        dnen = dnen[:-1]
+    elif change == "nan":
+        upcut[500] = np.nan
+    else:
+        start = 20e-9
+    with pytest.raises(MeasurementError):
+        pfdcp.limiter_acted(time, dnen, upcut, vdd=0.7, start=start)
+
+
 # threshold shifts
 
 def shifts(text):
@@ -179,6 +227,18 @@ def test_fb_moves_by_each_offset():
     assert np.all(np.diff([t for t, _ in fb]) > 0)
     assert len(pfdcp.sample_times(offsets)) == len(offsets) * pfdcp.SEGMENT_CYCLES + 1
     assert pfdcp.sample_times(offsets)[-1] < stop
+
+
+def test_samples_half_a_period_after_ref_from_the_held_cycle_on():
+    offsets = [-5 * PS, 0.0, 5 * PS]
+    ref, _, stop = pfdcp.clock_points(offsets)
+    rises = np.array([t for (t, a), (_, b) in zip(ref, ref[1:]) if not a and b]) + pfdcp.EDGE / 2
+    samples = np.array(pfdcp.sample_times(offsets))
+    assert len(rises) == pfdcp.HOLD_CYCLES + len(offsets) * pfdcp.SEGMENT_CYCLES
+    wanted = rises[pfdcp.HOLD_CYCLES - 1:] + pfdcp.PERIOD / 2
+    assert samples == pytest.approx(wanted, abs=1e-18)
+    # the run ends just after the last sample, not a half period later
+    assert samples[-1] < stop < samples[-1] + pfdcp.PERIOD / 10
 
 
 def test_bench_outside_signoff_fails(tmp_path):
