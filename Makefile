@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/shudlx.toml
 LOOP_OUT := build/loop
 
-.PHONY: all loop line decode model logic tuning noise behavioural test deps signoff pytest clean
+.PHONY: all loop line decode model logic tuning noise behavioural expansion crossings wireload test deps signoff pytest clean
 
 all: loop
 
@@ -39,6 +39,46 @@ behavioural:
 	cp benches/loop_behavioural.sp build/behavioural/
 	cd build/behavioural && ngspice -b loop_behavioural.sp > loop_behavioural.log
 	$(PYTHON) scripts/behavioural_lock.py build/behavioural/loop_behavioural.dat
+
+# R8 check outside CI: pump and delay stage with every multiplied device drawn on its own
+expansion:
+	$(PYTHON) scripts/expansion_check.py --out build/expansion --corner tt --seeds 30
+
+# corner crossings of each block's shortest bench, each held against its own corner's run
+CROSSING_BENCHES := pump decode cells line pfdcp
+CROSSING_CASES := cold hot passive_ss passive_ff
+CROSSING_OUT := build/crossings
+crossing_ss := ss
+crossing_ff := ff
+crossing_cold := ss --at temp=-10
+crossing_hot := ff --at temp=110 --at vdd=0.665
+crossing_passive_ss := ss --at rscale=0.8 --at cscale=0.9
+crossing_passive_ff := ff --at rscale=1.2 --at cscale=1.1
+crossing_runs := $(foreach bench,$(CROSSING_BENCHES),$(foreach case,ss ff $(CROSSING_CASES),$(CROSSING_OUT)/$(bench)-$(case)))
+
+# A run that misses a row still leaves its figures, and margins.py judges them all at the end.
+$(CROSSING_OUT)/%: FORCE
+	-signoff sim $(CONFIG) $(word 1,$(subst -, ,$*)) --corner $(crossing_$(word 2,$(subst -, ,$*))) --out $@
+
+crossings: $(crossing_runs)
+	$(PYTHON) scripts/margins.py --out $(CROSSING_OUT)/margins.rst \
+		$(foreach bench,$(CROSSING_BENCHES),$(foreach case,$(CROSSING_CASES),--case $(bench)-$(case) \
+			$(CROSSING_OUT)/$(bench)-$(firstword $(crossing_$(case))) $(CROSSING_OUT)/$(bench)-$(case)))
+
+# wire-load sweep: every bench with wire_cap doubled, against the last full signoff run
+WIRELOAD_BENCHES := line decode pfdcp loop mismatch ripple model cells pump
+WIRELOAD_OUT := build/wireload
+WIRELOAD_BASE ?= build/signoff/shudlx
+wireload_runs := $(foreach bench,$(WIRELOAD_BENCHES),$(foreach corner,tt ss ff,$(WIRELOAD_OUT)/$(bench)-$(corner)))
+
+$(WIRELOAD_OUT)/%: FORCE
+	-signoff sim $(CONFIG) $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --at wire_cap=0.3e-15 --out $@
+
+wireload: $(wireload_runs)
+	$(PYTHON) scripts/margins.py --out $(WIRELOAD_OUT)/margins.rst \
+		$(foreach run,$(wireload_runs),--case $(notdir $(run)) $(WIRELOAD_BASE) $(run))
+
+FORCE:
 
 # what CI runs; the Python packages come first, so a fresh machine needs only make and the tools
 test: deps pytest signoff
