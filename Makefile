@@ -2,9 +2,11 @@
 
 PYTHON ?= python3
 CONFIG := signoff/shudlx.toml
+# the same with the mismatch bench, which runs outside CI
+FULL_CONFIG := benches/mismatch.toml
 LOOP_OUT := build/loop
 
-.PHONY: all loop line decode model logic tuning noise behavioural expansion crossings wireload test deps signoff pytest clean
+.PHONY: all loop line decode model logic tuning noise behavioural expansion crossings wireload mismatch test deps signoff pytest clean
 
 all: loop
 
@@ -40,6 +42,10 @@ behavioural:
 	cd build/behavioural && ngspice -b loop_behavioural.sp > loop_behavioural.log
 	$(PYTHON) scripts/behavioural_lock.py build/behavioural/loop_behavioural.dat
 
+# line, shifter and combiner mismatch at 3.6 GHz, ten seeds a corner, outside CI
+mismatch:
+	signoff sim $(FULL_CONFIG) mismatch --corner tt,ss,ff --out build/mismatch
+
 # R8 check outside CI: pump and delay stage with every multiplied device drawn on its own
 expansion:
 	$(PYTHON) scripts/expansion_check.py --out build/expansion --corner tt --seeds 30
@@ -72,7 +78,7 @@ WIRELOAD_BASE ?= build/signoff/shudlx
 wireload_runs := $(foreach bench,$(WIRELOAD_BENCHES),$(foreach corner,tt ss ff,$(WIRELOAD_OUT)/$(bench)-$(corner)))
 
 $(WIRELOAD_OUT)/%: FORCE
-	-signoff sim $(CONFIG) $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --at wire_cap=0.3e-15 --out $@
+	-signoff sim $(FULL_CONFIG) $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --at wire_cap=0.3e-15 --out $@
 
 wireload: $(wireload_runs)
 	$(PYTHON) scripts/margins.py --out $(WIRELOAD_OUT)/margins.rst \
