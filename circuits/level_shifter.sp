@@ -8,9 +8,7 @@ Nin_a_p mirror_a in_p tail vss nmos_lvt nfin=1 l=20n m=16
 Nin_a_n out_a in_n tail vss nmos_lvt nfin=1 l=20n m=16
 Nin_b_n mirror_b in_n tail vss nmos_lvt nfin=1 l=20n m=16
 Nin_b_p out_b in_p tail vss nmos_lvt nfin=1 l=20n m=16
-* tail in the matched set, sixteen 500 nm fins for about 60 uA
-* Its spread sets the amplifier's slope and so the delay of every edge.
-Ntail tail vdd vss vss nmos_lvt nfin=1 l=500n m=16
+Ntail tail vdd vss vss nmos_lvt nfin=2 l=20n
 
 * mirror loads, matched with the pairs
 Nload_a_diode mirror_a mirror_a vdd vdd pmos_lvt nfin=1 l=20n m=16

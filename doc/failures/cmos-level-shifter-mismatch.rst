@@ -66,11 +66,16 @@ five times the input capacitance that every line stage drives (the delay of the 
 four times), and about ten times the tail current to keep the slope, some 0.5 mW a shifter. The
 other ways are a faster line edge at the shifter input, or a shifter whose offset is cancelled.
 
-The committed shifter keeps the first cut with the tail in the matched set (m = 16), so that every
-device that sets the amplifier's slope follows the matching rule. The output inverters stay single
-devices, since at m = 16 they add load and power and move nothing. In the mismatch bench on the
-whole line (``/work/runs/mismatch/bench4_tt``, ``bench4_ss``, ``bench4b_ff``, 3.5 seeds each) the
-edge error, there ``shifter_edge_rms_ps``, is 4.7 ps at tt, 5.7 ps at ss and 4.1 ps at ff. The
-cell bench still meets its rows (``/work/runs/mismatch/cells_final_<corner>``): duty error 0.011%,
--0.159% and 0.026% of T at tt, ss and ff. The complement skew rose from 2.1, 2.9 and 1.6 ps to 2.8,
-4.1 and 3.0 ps, from the drain capacitance of the longer tail, and the power at ff from 75 to 85 uW.
+The tail was first put in the matched set (sixteen 500 nm fins), so that every device that sets
+the amplifier's slope followed the matching rule. It moved the edge error by nothing the decks can
+resolve, raised the complement skew from 2.1, 2.9 and 1.6 ps to 2.8, 4.1 and 3.0 ps at tt, ss and
+ff (cell bench, ``/work/runs/mismatch/cells_final_<corner>``) and the power at ff from 75 to 85 uW,
+and it stopped the line bench at ff with "Timestep too small" at the first reference edge (note: line
+bench stops at ff with the long shifter tail). The shifter is therefore back at its first cut. The
+output inverters stay single devices, since at m = 16 they add load and power and move nothing.
+
+In the mismatch bench on the whole line (``/work/runs/mismatch/bench4_tt``, ``bench4_ss``,
+``bench4b_ff``, 3.5 seeds each, with the 500 nm tail) the edge error, there ``shifter_edge_rms_ps``,
+is 4.7 ps at tt, 5.7 ps at ss and 4.1 ps at ff, against the 1.5 ps budget. The row stays open until
+the line's own spread is mended (note: line stage delay spread under mismatch), since that sets the
+period deviation first.
