@@ -10,3 +10,9 @@ preset current over the floor. The floor resistor is now 33 kOhm, which puts the
 the preset current. At tt the line then slows by about 15% at the preset, and the band loads were
 resized to match. In the line bench the worst ratio is now 1.60 at ss, 1.65 at tt and 1.83 at ff.
 A smaller floor is limited by band 3 at 320 MHz, whose window bottom must stay below the stall.
+
+The resistor's current followed the supply, because its top node sits one Vsg below vdd, and the
+line's delay then moved by about 3 ps per mV of supply ripple. The floor now comes from a small
+reference inside the line bias, set by one transistor's gate voltage over 20 kOhm and cascoded from
+node sum, at 13.6 uA at tt, 9.8 uA at ss and 18.1 uA at ff (note: line delay follows the supply
+through the bias floor). The bottom ratio is then 1.70 at tt, 1.71 at ss and 1.87 at ff.
