@@ -57,6 +57,7 @@ Cdeg deg vss {wire_cap}
 Csum sum vss {wire_cap}
 Crtail rtail vss {wire_cap}
 Cga ga vss {wire_cap}
+Cgn_wire gn vss {wire_cap}
 Cgb gb vss {wire_cap}
 Cfc fc vss {wire_cap}
 Cms ms vss {wire_cap}
