@@ -145,26 +145,31 @@ Rlim_bot vlo vss {55k*rscale}
 * upper comparator, upcut opens the up rail switch above vhi
 * The gain stage copies the load device at half the tail current, so it trips where the
 * pair balances and the threshold carries no systematic offset.
-Nhi_a hi_d vhi hi_s vss nmos_slvt nfin=2 l=20n m=16
-Nhi_b hi_o vcntl hi_s vss nmos_slvt nfin=2 l=20n m=16
-Nhi_t hi_s vbn vss vss nmos_slvt nfin=2 l=60n m=16
-Nhi_ld hi_d hi_d vdd vdd pmos_slvt nfin=2 l=60n m=8
-Nhi_lo hi_o hi_d vdd vdd pmos_slvt nfin=2 l=60n m=8
-Nhi_cs hi_x hi_o vdd vdd pmos_slvt nfin=2 l=60n m=8
-Nhi_cl hi_x vbn vss vss nmos_slvt nfin=2 l=60n m=8
+* Pair, loads and gain stage at 2x keep the threshold spread to 3 mV (1 sigma) at ff, where vhi
+* lies only 15 mV above the window top. The tail and Nhi_cl load vbn, and 4x there would slow
+* the replica loop.
+Nhi_a hi_d vhi hi_s vss nmos_slvt nfin=2 l=20n m=32
+Nhi_b hi_o vcntl hi_s vss nmos_slvt nfin=2 l=20n m=32
+Nhi_t hi_s vbn vss vss nmos_slvt nfin=2 l=60n m=32
+Nhi_ld hi_d hi_d vdd vdd pmos_slvt nfin=2 l=60n m=16
+Nhi_lo hi_o hi_d vdd vdd pmos_slvt nfin=2 l=60n m=16
+Nhi_cs hi_x hi_o vdd vdd pmos_slvt nfin=2 l=60n m=16
+Nhi_cl hi_x vbn vss vss nmos_slvt nfin=2 l=60n m=16
 Nhi_ip hi_y hi_x vdd vdd pmos_lvt nfin=1 l=20n
 Nhi_in hi_y hi_x vss vss nmos_lvt nfin=1 l=20n
 Nhi_op upcut hi_y vdd vdd pmos_lvt nfin=2 l=20n
 Nhi_on upcut hi_y vss vss nmos_lvt nfin=2 l=20n
 
 * lower comparator, dnen opens the down rail switch below vlo
-Nlo_a lo_d vlo lo_s vdd pmos_slvt nfin=2 l=20n m=16
-Nlo_b lo_o vcntl lo_s vdd pmos_slvt nfin=2 l=20n m=16
-Nlo_t lo_s ibias vdd vdd pmos_slvt nfin=2 l=60n m=16
-Nlo_ld lo_d lo_d vss vss nmos_slvt nfin=2 l=60n m=8
-Nlo_lo lo_o lo_d vss vss nmos_slvt nfin=2 l=60n m=8
-Nlo_cs lo_x lo_o vss vss nmos_slvt nfin=2 l=60n m=8
-Nlo_cl lo_x ibias vdd vdd pmos_slvt nfin=2 l=60n m=8
+* 4x throughout, because the NMOS loads add as much offset as the pair. The threshold spreads by
+* 3.3 mV (1 sigma) at ff, where vlo lies only 15 mV below the window bottom.
+Nlo_a lo_d vlo lo_s vdd pmos_slvt nfin=2 l=20n m=64
+Nlo_b lo_o vcntl lo_s vdd pmos_slvt nfin=2 l=20n m=64
+Nlo_t lo_s ibias vdd vdd pmos_slvt nfin=2 l=60n m=64
+Nlo_ld lo_d lo_d vss vss nmos_slvt nfin=2 l=60n m=32
+Nlo_lo lo_o lo_d vss vss nmos_slvt nfin=2 l=60n m=32
+Nlo_cs lo_x lo_o vss vss nmos_slvt nfin=2 l=60n m=32
+Nlo_cl lo_x ibias vdd vdd pmos_slvt nfin=2 l=60n m=32
 Nlo_ip lo_y lo_x vdd vdd pmos_lvt nfin=1 l=20n
 Nlo_in lo_y lo_x vss vss nmos_lvt nfin=1 l=20n
 Nlo_op dnen lo_y vdd vdd pmos_lvt nfin=2 l=20n

@@ -20,4 +20,10 @@ The bench now records dnen and upcut, counts the runs in which the limiter cut a
 held cycle (limiter_runs), and stops with an error that names them, since the offset is not defined
 there. With 20 seeds it finds that run alone at ff (limiter_runs = 1, run /work/runs/pfdcp/new_ff),
 and none at tt or ss (final_tt, new_ss). The margin between the limiter and the window against
-comparator mismatch is not fixed yet, so the bench fails at ff until it is.
+comparator mismatch was not fixed then, so the bench failed at ff until it was.
+
+The comparators were then enlarged, the lower one to four times and the upper one to twice its
+size, which halves the lower threshold's spread at ff (see the note on limiter comparators too
+small for their margin to the window). With 20 seeds the bench at ff finds no limiter run and a
+worst offset of 4.12 ps, with seed 1009 at -0.23 ps at the window bottom (schematic, working
+tree of 21 December 2026, run /work/runs/limiter/pfdcp_ff).
