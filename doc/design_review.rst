@@ -71,25 +71,30 @@ First review
      - period_deviation, static_phase_error_mismatch
      - Multiplier m of 16 or more on matched devices of the line, shifters and pump; resistor
        degeneration in the pump; overlap at most 30 ps.
-     - pfdcp bench (detector and pump, 10 seeds a corner, window bottom, middle and top). The
-       mismatch bench and the expansion check are not built yet (pending).
+     - pfdcp bench (detector and pump, 20 seeds a corner, window bottom, middle and top). The
+       expansion check (outside CI) finds the m-averaged and the expanded draws in agreement for the
+       pump and the delay stage. The mismatch bench (outside CI, one seed a corner so far) shows
+       the line stages spreading by 5% to 7% rms against 2%, so period_deviation is pending.
    * - R9
      - Phase 0 carries the sampler and detector load, about 8 ps of static error at ss.
      - static_phase_error, period_deviation
      - Two identical taps on every level shifter, phase 0's timing tap through a clock buffer and the
        same dummy buffer on every other timing tap, a dummy latch on phase 0, a dummy stage after
        stage 9.
-     - loop bench static error at tt. Mismatch bench pattern not built yet.
+     - loop bench static error at tt; the mismatch bench's nominal runs give a period pattern of
+       4.1%, 5.2% and 3.4% at tt, ss and ff.
    * - R10
      - A static error e appears as a sawtooth of 8/9 e in the output.
      - deterministic_jitter
      - Nominal static error budget of 2 ps.
-     - loop bench static error; ripple bench not built yet (pending).
+     - loop bench static error; ripple bench, whose grid is tied to the reference, so the sawtooth
+       is in its figure.
    * - R11
      - The ripple budget summed to 23 ps at ss.
      - deterministic_jitter
      - Per-corner sensitivity budget.
-     - Ripple bench, not built yet (pending).
+     - Ripple bench at every corner. The first runs gave 38, 32 and 27 ps, because the line bias's
+       floor resistor followed the supply (3 ps/mV). With a floor that does not, 4.5, 7.3 and 1.9 ps.
    * - R12
      - 40 transistor cycles are too few at low gain, and the phase step had no run.
      - lock_corners, static_phase_error, model_agreement
@@ -149,7 +154,8 @@ for them at the time. Each held for the plan as written.
      - period_deviation
      - Tune each mismatch seed to D = T plus and minus the worst static phase error, and include the
        phase 9 to phase 1 period in the worst deviation.
-     - Mismatch bench, not built yet (pending, with this rule in the row).
+     - Mismatch bench: each seed is tuned to T + 10 ps and T - 10 ps, and all 54 periods of three
+       cycles are judged, phase 9 to the next phase 1 among them.
 
 Review of the first closed loop
 -------------------------------
@@ -188,7 +194,8 @@ named.
      - Level shifter edge error of 5.5 ps rms at m = 16 puts the worst 9x period at the limit.
      - period_deviation
      - Output inverters and the amplifier slope join the matched set.
-     - Not built yet; the mismatch bench and the shifter's matching stand in signoff/pending.
+     - Not met. The error comes from the pairs and mirror loads; a matched tail and matched
+       inverters moved nothing, and m = 64 gives 3.6 ps. Pending (shifter_matching).
    * - L4
      - The loop bench started in band 3, which the search would not choose at 400 MHz, and at ss from
        1.33T, where no flag acts.

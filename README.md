@@ -68,7 +68,10 @@ specification's rows that are not met, and the parts not built yet, are listed i
 | Phases 1 to 3 switch at each band's window bottom at its fastest rate | yes | yes | yes | yes | schematic, line bench |
 | Logic testbench around the model: failed checks, scenarios | 0 of 14 | | | 0, 5 or more | model and RTL, logic bench |
 | Logic outputs unknown after reset | 0 | | | 0 | RTL in Icarus, logic bench |
-| Detector and pump offset, worst of 10 seeds and the window | 4.7 ps | 6.7 ps | 5.0 ps | 10 ps | schematic, pfdcp bench |
+| Detector and pump offset, worst of 20 seeds and the window | 4.8 ps | 7.0 ps | 4.1 ps | 10 ps | schematic, pfdcp bench |
+| 9x edge jitter, peak to peak, with 10 mV peak to peak of 50 MHz on the supply | 4.5 ps | 7.3 ps | 1.9 ps | 15 ps (stretch 8 ps) | schematic, ripple bench |
+| Random jitter from 100 kHz to 200 MHz at 3.6 GHz, an estimate from .noise and the stage ISF | 4.69 ps | 4.13 ps | 3.65 ps | 5 ps | model, model bench |
+| Worst 9x period against the mean under mismatch, one seed | 95% | 145% | 24% | 8% (pending) | schematic, mismatch bench, outside CI |
 | Pump up/down mismatch over the window, worst band | 0.13% | 0.94% | 0.10% | 5% | schematic, pump deck |
 | Pump current, band 0 to band 3 | 46.4 to 25.8 uA | 53.2 to 30.4 uA | 52.1 to 28.8 uA | | schematic, pump deck |
 | Wrong flag decisions, arming errors | 0 of 71, 0 of 5 | | | 0 | schematic, decode bench |
@@ -89,6 +92,12 @@ from the bench's settle.csv, and the tuning curves of the line bench at tt, ss a
 ![lock transient](doc/lock_transient.png)
 
 ![tuning curves](doc/tuning_curves.png)
+
+The phase noise of the 3.6 GHz output by source at tt, the corner with the most random jitter, is an
+estimate from .noise at the stage's bias points and its ISF, not a simulated noise. It is drawn by
+scripts/plot_noise.py from the model bench's phase_noise.csv:
+
+![phase noise by source](doc/phase_noise.png)
 
 ## Running it
 
@@ -123,6 +132,16 @@ It installs its Python packages, runs the pytest suite, then `signoff run signof
 every bench at the tt, ss and ff corners with the planted faults, and prints signoff/pending, the list
 of what is not met or not built yet. `make model`, `make line`, `make decode` and `make logic` run one
 bench at tt, and `make tuning` runs the line bench at all three corners and redraws the tuning curves.
+`make noise` runs the model bench at tt and redraws the phase noise plot.
+
+Longer runs are make targets outside CI, and their results are recorded in doc/. `make mismatch`
+runs the mismatch bench (line, level shifters and combiner at 3.6 GHz, every device of every
+instance drawn on its own, ten seeds a corner, each tuned to D = T + 10 ps and T - 10 ps) through
+benches/mismatch.toml, the CI configuration with that bench added, because it needs about 110
+CPU-minutes a corner. `make expansion` compares the m-averaged mismatch draw with expanded devices
+(doc/expansion_check.rst), `make crossings` runs each block's shortest bench at the corner crossings
+(doc/corner_crossings.rst), and `make wireload` runs every bench with wire_cap doubled. The last two
+write their margin tables with scripts/margins.py.
 
 ## Tools
 
@@ -138,9 +157,9 @@ signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending
 | circuits/ | one SPICE subcircuit a leaf block, and the assemblies delay_line, combiner, loop_core and shudlx |
 | rtl/ | the control logic in SystemVerilog (sequencer, band search, watchdog, registers) |
 | model/ | the phase-domain model and the measurements that feed it |
-| benches/ | command benches (line, decode, pfdcp, cells, model and loop, logic with its cocotb scenarios in benches/logic/), the pump deck and the behavioural loop deck |
+| benches/ | command benches (line, decode, pfdcp, cells, model and loop, ripple, mismatch, logic with its cocotb scenarios in benches/logic/), the pump deck and the behavioural loop deck |
 | shudlx/ | the benches' simulation and measurement code, the loop bench's decks and its behavioural line |
-| scripts/ | the lock and tuning plot generators and the bring-up runs |
+| scripts/ | the lock, tuning and phase noise plot generators, the expansion check, the margin tables and the bring-up runs |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
 | doc/ | the design review, design notes, failure notes and plots |
 | tests/ | pytest tests of the measurement code and the model, test inputs and the planted faults |
