@@ -19,6 +19,9 @@ LOGIC_LOAD = 3e-15
 SPINE_LOAD = 30e-15
 SETTLE = 3
 MEASURED = 3
+# 1 GOhm from every node to ground, as in the loop bench. At ss and -10 C the combiner's nodes
+# between two off devices hold only by leakage, and its operating point failed without it.
+SHUNT_OHMS = 1e9
 
 
 class MeasurementError(ValueError):
@@ -89,6 +92,7 @@ def window(edges):
 def simulate(name, title, body, probes, header, netlist, workdir, includes=()):
     stop = (SETTLE + MEASURED + 0.5) * T
     control = "\n".join([
+        f".option rshunt={SHUNT_OHMS:g}",
         ".control",
         f"tran {MAX_STEP} {stop} 0 {MAX_STEP}",
         f"wrdata {name}.dat {' '.join(probes)}",

@@ -23,6 +23,9 @@ DELTA = 0.02
 RELEASE = 9 / 7
 PS = 1e-12
 PFD_OFFSET = 5 * PS
+# 1 GOhm from every node to ground, as in the loop bench. At ss and -10 C a node between two off
+# devices sees only a few pA of leakage, and without a shunt the operating point never converges.
+SHUNT_OHMS = 1e9
 
 SIGNALS = ["over", "under", "arm", "up", "up_b", "down", "down_b"]
 
@@ -169,7 +172,7 @@ def deck_body(cycles, data_file):
               "Xdetector p0 p9 arm over under up up_b down down_b vdd vss phase_detector"]
     lines += [f"C{name} {name} 0 {PUMP_LOAD}" for name in ("up", "up_b", "down", "down_b")]
     vectors = " ".join(f"v({name})" for name in SIGNALS)
-    lines += ["", f".tran 1p {stop:.5e} 0 {MAX_STEP}", ".control", "run",
+    lines += ["", f".option rshunt={SHUNT_OHMS:g}", f".tran 1p {stop:.5e} 0 {MAX_STEP}", ".control", "run",
               f"wrdata {data_file} {vectors}",
               "let sim_end = time[length(time)-1]", "print sim_end", ".endc"]
     return "\n".join(lines), stop

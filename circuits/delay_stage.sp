@@ -6,15 +6,18 @@ Npair_p out_n in_p tail vss nmos_lvt nfin=1 l=60n m=16
 Npair_n out_p in_n tail vss nmos_lvt nfin=1 l=60n m=16
 
 * tail: copy of the bias diode, 80 nm for flicker noise and output resistance
-Ntail tail vbn vss vss nmos_lvt nfin=2 l=80n m=16
+* The matched devices are built from one-fin units, because every unit draws its own 10 mV
+* threshold offset whatever its fins and only the unit count averages it down. Nbias in line_bias
+* is the same 32 fins as two-fin units and carries the same current.
+Ntail tail vbn vss vss nmos_lvt nfin=1 l=80n m=32
 
 * symmetric load: two equal halves, each with half the tail current at the low level
 * rvt with 80 fins keeps both halves in weak inversion (0.3 V at 16 uA), so the vbp half acts as a
 * current source and the diode as a sharp clamp. Edges then slew and settle within about 2.5 stage delays.
-Ndiode_p out_p out_p vdd vdd pmos_rvt nfin=5 l=60n m=16
-Ndiode_n out_n out_n vdd vdd pmos_rvt nfin=5 l=60n m=16
-Nload_p out_p vbp vdd vdd pmos_rvt nfin=5 l=60n m=16
-Nload_n out_n vbp vdd vdd pmos_rvt nfin=5 l=60n m=16
+Ndiode_p out_p out_p vdd vdd pmos_rvt nfin=1 l=60n m=80
+Ndiode_n out_n out_n vdd vdd pmos_rvt nfin=1 l=60n m=80
+Nload_p out_p vbp vdd vdd pmos_rvt nfin=1 l=60n m=80
+Nload_n out_n vbp vdd vdd pmos_rvt nfin=1 l=60n m=80
 
 * base load: about 15 fF, which sets band 0
 * Half of every load is inverted gate and half is capacitor. The gate part is about 20% lower at ss

@@ -73,8 +73,10 @@ First review
        degeneration in the pump; overlap at most 30 ps.
      - pfdcp bench (detector and pump, 20 seeds a corner, window bottom, middle and top). The
        expansion check (outside CI) finds the m-averaged and the expanded draws in agreement for the
-       pump and the delay stage. The mismatch bench (outside CI, one seed a corner so far) shows
-       the line stages spreading by 5% to 7% rms against 2%, so period_deviation is pending.
+       pump and the delay stage. The mismatch bench (outside CI, one seed a corner so far) showed
+       the line stages spreading by 5% to 7% rms against 2%. With the stage's matched devices
+       built from one-fin units the spread is 4.1% at tt and the worst period 17.9% with one seed
+       (schematic, working tree of 21 December 2026), so period_deviation is still pending.
    * - R9
      - Phase 0 carries the sampler and detector load, about 8 ps of static error at ss.
      - static_phase_error, period_deviation

@@ -23,6 +23,9 @@ MAX_STEP = 1.9e-12
 # The chains are the model bench's longest decks. At 7.9 ps their tuning tables move by 2 ps at
 # most (0.1%) against 1.9 ps (tt), and the bench's loop gain and bandwidth rows by 0.3% at most.
 CHAIN_MAX_STEP = 7.9e-12
+# 1 GOhm from every node to ground, as in the loop bench. The band loads' switch nodes float while
+# their bit is low, and at ff and -10 C the chain's operating point failed without it.
+SHUNT_OHMS = 1e9
 CHAIN_LEAD = 0.3e-9
 CHAIN_RAMP = 50e-12
 # vcntl steps once the measured edge has left tap 3 (about 0.45 of a period)
@@ -142,6 +145,7 @@ def chain_deck(band, vdd):
         for node in (f"tap{k}", f"tap_b{k}", f"timing{k}"):
             lines.append(f"C{node} {node} 0 {TAP_LOAD}")
     lines += [
+        f".option rshunt={SHUNT_OHMS:g}",
         ".control",
         f"tran {CHAIN_MAX_STEP} {stop:.6e} 0 {CHAIN_MAX_STEP}",
         "let in2 = v(o1_p) - v(o1_n)",
@@ -401,6 +405,7 @@ def line_lag_deck(vdd, band=LINE_LAG_BAND, period=LINE_LAG_PERIOD):
         f"Rref_n ref_n in_n {SOURCE_OHMS}",
         "Xbias vcntl vbn vbp vdd_line 0 line_bias",
         f"Xline in_p in_n vbn vbp band0 band1 {outputs} vdd_line 0 delay_line",
+        f".option rshunt={SHUNT_OHMS:g}",
         ".control",
         f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}",
         "let first = v(o0_p) - v(o0_n)",

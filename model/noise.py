@@ -169,6 +169,7 @@ def isf_deck(vdd, band, vcntl, period):
         ]
         lines += _next_stage_load(f"c_{chain}", f"c_p_{chain}", f"c_n_{chain}")
     lines += [
+        f".option rshunt={measure.SHUNT_OHMS:g}",
         ".control",
         f"tran {ISF_MAX_STEP} {stop:.6e} 0 {ISF_MAX_STEP}",
         "let c_plus = v(c_p_plus) - v(c_n_plus)",

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -40,7 +41,12 @@ def write_spiceinit(workdir):
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
     if not osdi.is_file():
         raise SimulationError(f"missing {osdi}")
-    (Path(workdir) / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
+    # Benches start several decks at once in one folder, and an ngspice that read the file half
+    # written loaded no model, so the file is written aside and renamed into place.
+    path = Path(workdir) / ".spiceinit"
+    spare = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    spare.write_text(SPICEINIT.format(osdi=osdi))
+    os.replace(spare, path)
 
 
 def deck_text(title, body, header, netlist, includes=()):

@@ -152,3 +152,19 @@ def test_usage_wait_past_its_timeout_fails():
 def test_run_reports_its_cpu_time(tmp_path, capsys):
     spice.run(DECK.format(stop="2n"), "divider", tmp_path, stop_time=2e-9)
     assert re.search(r"^divider in \S+: \d+ s CPU, \d+ s wall$", capsys.readouterr().err, re.MULTILINE)
+
+
+def test_spiceinit_from_many_threads_is_always_whole(tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+
+    with ThreadPoolExecutor(8) as pool:
+        list(pool.map(lambda _: spice.write_spiceinit(tmp_path), range(64)))
+    text = (tmp_path / ".spiceinit").read_text()
+    assert "bsimcmg.osdi" in text and "num_threads=1" in text
+    assert sorted(path.name for path in tmp_path.iterdir()) == [".spiceinit"]
+
+
+def test_spiceinit_without_the_model_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(spice.SimulationError):
+        spice.write_spiceinit(tmp_path)

@@ -34,5 +34,42 @@ inversion at about 2 uA a fin, where 10 mV / sqrt(16) moves a current by about 7
 halves set the clamp level directly.
 
 Reaching 2% needs the tails and loads at roughly ten times their present m, or in strong inversion
-on longer devices, and the pairs at about twice. The line is not changed here, and the period
-deviation row cannot be met until it is.
+on longer devices, and the pairs at about twice.
+
+Changes tried
+-------------
+
+The specification gives every device 10 mV whatever its fins, and a device of multiplier m is m
+devices, so only the unit count averages the offset down. We therefore rebuilt the matched devices
+of the stage from one-fin units. A scratch bench of twelve stages with their real line_bias, a
+thirteenth stage as load and a level shifter on every output (band 1, vcntl 0.34 V, tt, 400 MHz
+ideal drive, seeds 3001 to 3003 with the same instance names in every variant, only the stage
+devices drawn) gives the spreads below, in ``/work/runs/lineA/spread_<variant>`` (schematic, working
+tree of 21 December 2026).
+
+=========================================================  ==================  =============
+Variant (nfin/l/m)                                         Spread, rms         Stage delay
+=========================================================  ==================  =============
+first cut: pair 1/60n/16, tail 2/80n/16, loads 5/60n/16    17.4 ps, 6.4%       271 ps
+V1: tail 1/80n/32, both load halves 1/60n/80               10.7 ps, 3.9%       271 ps
+V2: pair 1/60n/32, tail 1/500n/64, vbp half 1/240n/290     6.1 ps, 2.3%        271 ps
+V3: V2 with pair m = 64 and tail m = 128                   5.4 ps, 2.0%        271 ps
+V4: V3 with pair m = 128                                   5.5 ps, 1.9%        282 ps
+=========================================================  ==================  =============
+
+V1 has the same fins and lengths as the first cut, so its delays and currents are unchanged, and it
+meets every line bench row at tt, ss and ff (``/work/runs/lineA/line_<corner>``). In the mismatch
+bench with one seed at tt (``/work/runs/lineA/mm_tt``, seed 2000) it gives a worst output period
+of 17.9% against the mean, down from 95%, with 19.4% from the line phases alone, 11.4 ps rms of
+line edge error (4.1% of the stage), 3.7 ps from the shifters and no swallowed toggle. V1 is the
+committed stage. Its band switch nodes left the model's chain deck at ff and -10 C without an
+operating point, and the model's decks with line stages now carry the 1 GOhm shunt of the loop
+bench.
+
+V2 and V3 put the tails in 500 nm units and the current-source half of the load in 240 nm units,
+with the bias diode and the replica of line_bias drawn alike so that the mirror ratios hold. The
+long devices slow the line bias, whose poles fall from 178 MHz to 77 MHz on vbn and from 120 MHz
+to 49 MHz on vbp, so the line bench's held delays had not settled when it measured them. V3 at tt
+(``/work/runs/lineA/line_v3_tt``) read two stalled points (limit 0) and a band_ratio_top of 0, and
+band_ratio_bottom fell to 1.59 against 1.57. V4 shows that more pair units only add input load.
+V3 needs a faster vbp replica, or less capacitance on vbp and vbn, before it can be taken.
