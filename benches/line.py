@@ -34,6 +34,9 @@ LAST_TAP = 0.6e-9
 STOPPED = 999.0
 STALLED = 0.0
 PROCESSES = 3
+# 1 GOhm from every node to ground, as in the loop bench. At ss and -10 C the band and base loads'
+# inner nodes hold only by leakage, and the operating point failed without it.
+SHUNT_OHMS = 1e9
 
 # Rough tt delays at the preset in ns, and the delay at each step over the
 # preset delay. They only set the step lengths, stretched at each corner.
@@ -146,7 +149,7 @@ def deck_body(run, vdd):
     period = run.period
     outputs = " ".join(f"o{k}_p o{k}_n" for k in range(10))
     lines = [
-        ".options method=trap",
+        f".options method=trap rshunt={SHUNT_OHMS:g}",
         f"Vline vdd_line 0 {vdd}",
         f"Vshift vdd 0 {vdd}",
         f"Vcntl vcntl 0 pwl({pwl(run, lambda step: step.vcntl)})",
