@@ -200,7 +200,79 @@ to 6.20 ps. The pfdcp run at ss stopped twice before its first seed with "Unknow
 bsimcmg_va", because the bench's threads rewrote .spiceinit in one folder while another ngspice read
 it. The file is now written aside and renamed into place.
 
-The cells bench stopped at the cold crossing in its combiner deck, which found no operating point
-for the same reason as the decode bench, so neither of its rows was measured in that run. The
-cells bench now carries the same shunt, and its rerun and the line bench's crossings are given
-below.
+The cells bench first stopped at the cold crossing in its combiner deck, which found no operating
+point for the same reason as the decode bench. With the same shunt (commit 99a99ee) it meets both
+rows there (build/crossings/cells-cold against cells-ss): the shifter duty error is 0.21% of T
+(limit 0.5%, -0.12% at ss) and the reference buffer skew 2.46 ps (limit 3 ps, 1.28 ps at ss), the
+smallest margin of any crossing.
+
+Line
+----
+
+The line bench runs on the stage of one-fin units (commit 99a99ee). The runs at ss, ff and the hot
+crossing started before the bench gained its node shunt, and the cold one after it
+(build/crossings/line-<case>, schematic).
+
+At the hot crossing (ff process at 0.665 V and 110 C) every row holds but one. Band 3 at the preset
+gives 2.30 ns against at least 2.95 ns (3.05 ns at ff), so at 320 MHz a loop started in band 3 begins
+short of one period and must rely on under and the detector to climb. The other rows keep their
+margins, the smallest being band_ratio_bottom at 1.89 (limit 1.57) and band_step at 1.45.
+
+At the cold crossing (ss process at 0.665 V and -10 C) the bench stopped in band 2 at the preset
+(0.333 V): edges launched into the line did not reach its last tap within the run, so the line
+stalls at the preset there, and no row was measured. The two findings sit at the two ends of the
+preset delay's spread, fast at ff and hot, slow at ss and cold, and their cause has not been
+analysed yet.
+
+The passive crossings move the line most. With resistors and capacitors low at ss and 110 C, band 3
+at the preset falls to 2.25 ns (limit 2.95 ns). With them high at ff and -10 C, band 0 at the preset
+rises to 2.29 ns (limit 2.14 ns), the line stalls at two points at the window bottom, and the rows
+that need the slow end (range_slow, band_overlap, band_ratio_bottom, line_runs_at_zero) read 0. The
+base and band loads are half capacitor and half gate, so cscale moves every preset directly. Every
+finding is listed in signoff/pending under corner_crossings.
+
+The table below is written by scripts/margins.py from the runs named in its first column, each held
+against the run at its own corner (line-ss, line-ff, cells-ss):
+
+===============  ===================  ========================  ==============================  ========  ======  ======  ==========
+Case             Row                  Where                     Limit                           Baseline  Sweep   Margin  Status
+===============  ===================  ========================  ==============================  ========  ======  ======  ==========
+line-hot         range_fast           ff temp=110.0 vdd=0.665   at most 2 ns                    0.6493    0.6732  1.327   met
+line-hot         range_slow           ff temp=110.0 vdd=0.665   at least 3.125 ns               5.709     4.619   1.494   met
+line-hot         band_overlap         ff temp=110.0 vdd=0.665   at least 8 %                    270.5     184.5   176.5   met
+line-hot         band_ratio_top       ff temp=110.0 vdd=0.665   at least 1.24                   2.483     1.832   0.592   met
+line-hot         band_ratio_bottom    ff temp=110.0 vdd=0.665   at least 1.57                   1.872     1.885   0.315   met
+line-hot         band0_preset         ff temp=110.0 vdd=0.665   at most 2.14 ns                 1.611     1.233   0.907   met
+line-hot         band3_preset         ff temp=110.0 vdd=0.665   at least 2.95 ns                3.047     2.302   -0.648  **missed**
+line-hot         band_step            ff temp=110.0 vdd=0.665   at least 1                      1.954     1.452   0.452   met
+line-hot         stall_reads_over     ff temp=110.0 vdd=0.665   at least 1                      1         1       0       met
+line-hot         line_stalled_points  ff temp=110.0 vdd=0.665   at most 0                       0         0       0       met
+line-hot         line_runs_at_vdd     ff temp=110.0 vdd=0.665   at least 1                      1         1       0       met
+line-hot         line_runs_at_zero    ff temp=110.0 vdd=0.665   at least 1                      1         1       0       met
+line-passive_ss  range_fast           ss cscale=0.9 rscale=0.8  at most 2 ns                    0.9111    0.6868  1.313   met
+line-passive_ss  range_slow           ss cscale=0.9 rscale=0.8  at least 3.125 ns               5.468     3.698   0.573   met
+line-passive_ss  band_overlap         ss cscale=0.9 rscale=0.8  at least 8 %                    159.1     129.6   121.6   met
+line-passive_ss  band_ratio_top       ss cscale=0.9 rscale=0.8  at least 1.24                   1.848     1.785   0.545   met
+line-passive_ss  band_ratio_bottom    ss cscale=0.9 rscale=0.8  at least 1.57                   1.707     1.602   0.032   met
+line-passive_ss  band0_preset         ss cscale=0.9 rscale=0.8  at most 2.14 ns                 1.711     1.229   0.911   met
+line-passive_ss  band3_preset         ss cscale=0.9 rscale=0.8  at least 2.95 ns                3.179     2.254   -0.696  **missed**
+line-passive_ss  band_step            ss cscale=0.9 rscale=0.8  at least 1                      1.483     1.425   0.425   met
+line-passive_ss  stall_reads_over     ss cscale=0.9 rscale=0.8  at least 1                      1         1       0       met
+line-passive_ss  line_stalled_points  ss cscale=0.9 rscale=0.8  at most 0                       0         0       0       met
+line-passive_ss  line_runs_at_vdd     ss cscale=0.9 rscale=0.8  at least 1                      1         1       0       met
+line-passive_ss  line_runs_at_zero    ss cscale=0.9 rscale=0.8  at least 1                      1         1       0       met
+line-passive_ff  range_fast           ff cscale=1.1 rscale=1.2  at most 2 ns                    0.6493    0.9065  1.094   met
+line-passive_ff  range_slow           ff cscale=1.1 rscale=1.2  at least 3.125 ns               5.709     0       -3.125  **missed**
+line-passive_ff  band_overlap         ff cscale=1.1 rscale=1.2  at least 8 %                    270.5     -100    -108    **missed**
+line-passive_ff  band_ratio_top       ff cscale=1.1 rscale=1.2  at least 1.24                   2.483     2.521   1.281   met
+line-passive_ff  band_ratio_bottom    ff cscale=1.1 rscale=1.2  at least 1.57                   1.872     0       -1.57   **missed**
+line-passive_ff  band0_preset         ff cscale=1.1 rscale=1.2  at most 2.14 ns                 1.611     2.287   -0.147  **missed**
+line-passive_ff  band3_preset         ff cscale=1.1 rscale=1.2  at least 2.95 ns                3.047     4.301   1.351   met
+line-passive_ff  band_step            ff cscale=1.1 rscale=1.2  at least 1                      1.954     1.975   0.975   met
+line-passive_ff  stall_reads_over     ff cscale=1.1 rscale=1.2  at least 1                      1         0       -1      **missed**
+line-passive_ff  line_stalled_points  ff cscale=1.1 rscale=1.2  at most 0                       0         2       -2      **missed**
+line-passive_ff  line_runs_at_vdd     ff cscale=1.1 rscale=1.2  at least 1                      1         1       0       met
+line-passive_ff  line_runs_at_zero    ff cscale=1.1 rscale=1.2  at least 1                      1         0       -1      **missed**
+cells-cold       shifter_duty         ss temp=-10.0             at least -0.5 %, at most 0.5 %  -0.1175   0.2096  0.2904  met
+cells-cold       reference_skew       ss temp=-10.0             at most 3 ps                    1.275     2.463   0.537   met
+===============  ===================  ========================  ==============================  ========  ======  ======  ==========

@@ -440,6 +440,7 @@ def cmos_deck(vdd, band, vcntl, period):
     lines += [f"Ctiming timing 0 {measure.TAP_LOAD}", f"Cref_clk ref_clk 0 {measure.TAP_LOAD}",
               f"Cclk9_p clk9_p 0 {OUTPUT_LOAD}", f"Cclk9_n clk9_n 0 {OUTPUT_LOAD}"]
     lines += [
+        f".option rshunt={measure.SHUNT_OHMS:g}",
         ".control",
         f"tran {measure.MAX_STEP} {stop:.6e} 0 {measure.MAX_STEP}",
         "wrdata cmos.dat " + " ".join(f"v({node})" for node in CMOS_NODES),

@@ -45,42 +45,45 @@ specification's rows that are not met, and the parts not built yet, are listed i
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
-| Settling run from the window bottom at 400 MHz: lock cycle, cycles with a flag | 16, 11 (band 1) | 15, 13 (band 2) | 20, 13 (band 2) | locks, 1 or more | settling run: transistor loop core, behavioural line |
-| Static phase error of phase 9, drift of the fitted tail | 1.71 ps, 0.017 ps a cycle | 2.02 ps, 0.009 ps a cycle | 0.83 ps, 0.007 ps a cycle | 10 ps, 0.05 ps a cycle | settling run |
-| Hold run from the lock point: worst error of the three cycles in lock, nine output edges every cycle, correction of the right sign | 4.8 ps, yes, yes | 6.2 ps, yes, yes | 3.7 ps, yes, yes | 1% of T, yes, yes | schematic, hold run |
-| Model against transistors after a 0.05T phase step | 5.3% | 5.2% | 3.9% | 20% | schematic and model, hold run |
-| Power at 3.6 GHz, buffers and 30 fF spines included | 1.05 mW | | | 12 mW at tt | schematic, hold run |
-| Loop gain a over 320 to 500 MHz | 0.19 to 0.26 | 0.14 to 0.21 | 0.23 to 0.33 | 0.1 to 0.456 | model, model bench |
-| Lowest bandwidth | 13.2 MHz | 9.0 MHz | 14.6 MHz | 5 MHz or more | model, model bench |
-| Highest bandwidth over Fref | 0.048 | 0.037 | 0.065 | 0.1 or less | model, model bench |
+| Settling run from the window bottom at 400 MHz: lock cycle, cycles with a flag | 17, 11 (band 1) | 17, 13 (band 2) | 15, 12 (band 2) | locks, 1 or more | settling run: transistor loop core, behavioural line |
+| Static phase error of phase 9, drift of the fitted tail | 1.80 ps, 0.015 ps a cycle | 1.94 ps, -0.027 ps a cycle | 0.74 ps, 0.003 ps a cycle | 10 ps, 0.05 ps a cycle | settling run |
+| Hold run from the lock point: worst error of the three cycles in lock, nine output edges every cycle, correction of the right sign | 5.0 ps, yes, yes | 7.2 ps, yes, yes | 4.0 ps, yes, yes | 1% of T, yes, yes | schematic, hold run |
+| Model against transistors after a 0.05T phase step | 5.5% | 6.0% | 4.1% | 20% | schematic and model, hold run |
+| Power at 3.6 GHz, buffers and 30 fF spines included | 1.11 mW | | | 12 mW at tt | schematic, hold run |
+| Loop gain a over 320 to 500 MHz | 0.19 to 0.26 | 0.16 to 0.25 | 0.22 to 0.33 | 0.1 to 0.456 | model, model bench |
+| Lowest bandwidth | 13.5 MHz | 10.2 MHz | 14.6 MHz | 5 MHz or more | model, model bench |
+| Highest bandwidth over Fref | 0.049 | 0.046 | 0.064 | 0.1 or less | model, model bench |
 | Rates from 320 to 500 MHz that do not lock | 0 of 37 | 0 of 37 | 0 of 37 | 0 | model, model bench |
-| Lock from two periods, worst rate | 21 cycles | 26 cycles | 20 cycles | 150 | model, model bench |
-| Lock from the longest delay, worst rate | 21 cycles | 26 cycles | 20 cycles | 150 | model, model bench |
-| Lock with the override off, from the preset | 11 cycles | 16 cycles | 9 cycles | 100 | model, model bench |
-| Relock after four missing pulses (stretch) | 14 cycles | 23 cycles | 21 cycles | 150 | model, model bench |
-| Override step per cycle, worst each way | 0.001T to 0.15T | 0.008T to 0.10T | 0.001T to 0.21T | 0.03T to 0.12T | model, model bench (pending) |
-| Shortest line delay (band 0, vcntl at vdd - 0.15 V) | 0.80 ns | 0.85 ns | 0.67 ns | 2.0 ns or less | schematic, line bench |
-| Longest line delay (band 3 at 320 MHz, window bottom) | 5.81 ns | 4.97 ns | 5.79 ns | 3.125 ns or more | schematic, line bench |
-| Worst band overlap | 224% | 146% | 267% | 8% or more | schematic, line bench |
-| Band 0 and band 3 at the preset | 1.88, 3.51 ns | 1.66, 3.08 ns | 1.67, 3.17 ns | 2.14 ns or less, 2.95 ns or more | schematic, line bench |
-| D(preset) / D(window top), worst band | 2.36 | 1.91 | 2.49 | 1.24 or more | schematic, line bench |
-| D(window bottom) / D(preset), worst band | 1.65 | 1.60 | 1.83 | 1.57 or more | schematic, line bench |
+| Lock from two periods, worst rate | 21 cycles | 22 cycles | 20 cycles | 150 | model, model bench |
+| Lock from the longest delay, worst rate | 22 cycles | 22 cycles | 21 cycles | 150 | model, model bench |
+| Lock with the override off, from the preset | 11 cycles | 14 cycles | 10 cycles | 100 | model, model bench |
+| Relock after four missing pulses (stretch) | 14 cycles | 15 cycles | 21 cycles | 150 | model, model bench |
+| Override step per cycle, worst each way | 0.002T to 0.15T | 0.005T to 0.13T | 0.001T to 0.21T | 0.03T to 0.12T | model, model bench (pending) |
+| Shortest line delay (band 0, vcntl at vdd - 0.15 V) | 0.77 ns | 0.91 ns | 0.65 ns | 2.0 ns or less | schematic, line bench |
+| Longest line delay (band 3 at 320 MHz, window bottom) | 5.81 ns | 5.47 ns | 5.71 ns | 3.125 ns or more | schematic, line bench |
+| Worst band overlap | 233% | 159% | 271% | 8% or more | schematic, line bench |
+| Band 0 and band 3 at the preset | 1.82, 3.41 ns | 1.71, 3.18 ns | 1.61, 3.05 ns | 2.14 ns or less, 2.95 ns or more | schematic, line bench |
+| D(preset) / D(window top), worst band | 2.36 | 1.85 | 2.48 | 1.24 or more | schematic, line bench |
+| D(window bottom) / D(preset), worst band | 1.70 | 1.71 | 1.87 | 1.57 or more | schematic, line bench |
 | Phases 1 to 3 switch at each band's window bottom at its fastest rate | yes | yes | yes | yes | schematic, line bench |
 | Logic testbench around the model: failed checks, scenarios | 0 of 14 | | | 0, 5 or more | model and RTL, logic bench |
 | Logic outputs unknown after reset | 0 | | | 0 | RTL in Icarus, logic bench |
 | Detector and pump offset, worst of 20 seeds and the window | 4.8 ps | 7.0 ps | 4.1 ps | 10 ps | schematic, pfdcp bench |
-| 9x edge jitter, peak to peak, with 10 mV peak to peak of 50 MHz on the supply | 4.5 ps | 7.3 ps | 1.9 ps | 15 ps (stretch 8 ps) | schematic, ripple bench |
+| 9x edge jitter, peak to peak, with 10 mV peak to peak of 50 MHz on the supply | 4.5 ps | 7.4 ps | 1.9 ps | 15 ps (stretch 8 ps) | schematic, ripple bench |
 | Random jitter from 100 kHz to 200 MHz at 3.6 GHz, an estimate from .noise and the stage ISF | 4.69 ps | 4.13 ps | 3.65 ps | 5 ps | model, model bench |
-| Worst 9x period against the mean under mismatch, one seed | 95% | 145% | 24% | 8% (pending) | schematic, mismatch bench, outside CI |
+| Worst 9x period against the mean under mismatch, one seed | 17.9% | not run | not run | 8% (pending) | schematic, mismatch bench outside CI, one seed on the stage of one-fin units (21 December 2026) |
 | Pump up/down mismatch over the window, worst band | 0.13% | 0.94% | 0.10% | 5% | schematic, pump deck |
 | Pump current, band 0 to band 3 | 46.4 to 25.8 uA | 53.2 to 30.4 uA | 52.1 to 28.8 uA | | schematic, pump deck |
 | Wrong flag decisions, arming errors | 0 of 71, 0 of 5 | | | 0 | schematic, decode bench |
-| Level shifter duty error | -0.02% of T | -0.11% of T | -0.03% of T | 0.5% | schematic, cells bench |
-| Reference buffer skew | 1.39 ps | 1.30 ps | 1.25 ps | 3 ps | schematic, cells bench |
+| Level shifter duty error | -0.01% of T | -0.12% of T | -0.03% of T | 0.5% | schematic, cells bench |
+| Reference buffer skew | 1.41 ps | 1.28 ps | 1.28 ps | 3 ps | schematic, cells bench |
 
-Every figure in the table comes from `.ci/run` on a fresh clone of commit 9cc12bb, whose benches run
-with the longer simulation steps described under Running it. The run of its parent 9ea5542, without
-the KLU solver in the loop bench, printed the same figures to the table's precision.
+Every figure in the table comes from `.ci/run` on a fresh clone of commit 9ccb3de (21 December
+2026), except the model bench's figures at ff and the mismatch row. That run's model bench stopped
+at ff, where the operating point of its noise path deck failed, so the ff figures of the model come
+from `signoff sim signoff/shudlx.toml model --corner ff` on the next commit, which adds the node
+shunt to that deck. The mismatch row comes from one seed of `make mismatch` on the working tree
+that became commit 99a99ee.
 The static phase error is fitted to the settling run's tail, where the detector, pump and filter are
 transistors and the line is behavioural. The hold run's first three edges after its static start
 come 15, 5 and 1 ps early at a held vcntl (tt), so its ten cycles give no settled static error; they
@@ -140,8 +143,8 @@ instance drawn on its own, ten seeds a corner, each tuned to D = T + 10 ps and T
 benches/mismatch.toml, the CI configuration with that bench added, because it needs about 110
 CPU-minutes a corner. `make expansion` compares the m-averaged mismatch draw with expanded devices
 (doc/expansion_check.rst), `make crossings` runs each block's shortest bench at the corner crossings
-(doc/corner_crossings.rst), and `make wireload` runs every bench with wire_cap doubled. The last two
-write their margin tables with scripts/margins.py.
+(doc/corner_crossings.rst), and `make wireload` runs every bench with wire_cap doubled
+(doc/wire_load_sweep.rst). The last two write their margin tables with scripts/margins.py.
 
 ## Tools
 
