@@ -39,7 +39,8 @@ Results
 
 Every row that was compared holds with the wire loads doubled. The margins that move most are the
 pfdcp offset at ss, 6.95 ps to 8.59 ps against 10 ps, and the static phase error at ff, 0.74 ps to
-1.13 ps. The line's rows move by under 1%, because a stage's own capacitance dwarfs its wire loads.
+1.13 ps. The line's delays move by 2% at most, because a stage's own capacitance is far larger than its
+wire loads.
 The table is written by scripts/margins.py from the runs named:
 
 =========  ===========================  =================  ==============================  ========  =========  =======  ============
