@@ -15,9 +15,11 @@ The swept runs are in build/wireload (one folder a run, named bench-corner), sch
 21 December 2026 from the working tree that became commits 99a99ee and 9ccb3de. The baseline is the
 run of `.ci/run` on a fresh clone of commit 9ccb3de, whose model bench stopped at ff, so the model
 at ff is held against ``signoff sim signoff/shudlx.toml model --corner ff`` on the commit after it,
-and the loop at ff against the same command's loop run on the working tree of commit 99a99ee. The decode and pfdcp runs used the circuits of that commit, but
-the decode runs started before its bench gained the node shunt. The line runs at tt and ss started
-before the line bench gained the same shunt, which moves no line figure at the three corners.
+and the loop at ff against the same command's loop run on the working tree of commit 99a99ee.
+The decode and pfdcp runs used the circuits of that commit, but the decode runs started before its
+bench gained the node shunt. The line runs at tt and ss started before the line bench gained the
+same shunt, which moves no line figure by more than 0.1% (the CI run against the line bench's runs
+without it on the same stage, at tt, ss and ff).
 
 Not every bench ran:
 
@@ -40,8 +42,7 @@ Results
 Every row that was compared holds with the wire loads doubled. The margins that move most are the
 pfdcp offset at ss, 6.95 ps to 8.59 ps against 10 ps, and the static phase error at ff, 0.74 ps to
 1.13 ps. The line's delays move by 2% at most, because a stage's own capacitance is far larger than its
-wire loads.
-The table is written by scripts/margins.py from the runs named:
+wire loads. The table is written by scripts/margins.py from the runs named:
 
 =========  ===========================  =================  ==============================  ========  =========  =======  ============
 Case       Row                          Where              Limit                           Baseline  Sweep      Margin   Status
