@@ -29,7 +29,7 @@ Not every bench ran:
 - The mismatch bench runs outside CI at about 110 CPU-minutes a corner and has no baseline at
   0.15 fF beyond one seed at tt, so it was not swept.
 - The ripple bench first ran beside too many other runs and stopped at its 60-minute time-out at
-  tt and ss. Its runs in the table were started again after CI, on commit 2e272a3.
+  tt and ss. Its runs in the table were started again at the end of the CI run, on commit 9ccb3de.
 - The loop at ss and the model at tt and ss have no baseline that margins.py can read. The CI run
   gives lock_typical and power at tt only, and it wrote no model rows, because the model bench
   stopped at ff. Their swept rows all met their limits as printed by ``signoff sim``: at 0.3 fF the
