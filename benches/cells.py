@@ -111,9 +111,11 @@ Vband0 band0 0 {vdd}
 Vband1 band1 0 0
 Vcntl vcntl 0 {vdd / 2}
 Xbias vcntl vbn vbp vdd 0 line_bias
-Xstage0 {input_p} {input_n} o0_p o0_n vbn vbp band0 band1 vdd 0 delay_stage
-Xstage1 o0_p o0_n o1_p o1_n vbn vbp band0 band1 vdd 0 delay_stage
-Xstage2 o1_p o1_n o2_p o2_n vbn vbp band0 band1 vdd 0 delay_stage
+Vduty vduty 0 {{vdd/2}}
+Xduty_bias vduty skew_p skew_n vdd 0 duty_bias
+Xstage0 {input_p} {input_n} o0_p o0_n vbn vbp skew_p skew_n band0 band1 vdd 0 delay_stage
+Xstage1 o0_p o0_n o1_p o1_n vbn vbp skew_p skew_n band0 band1 vdd 0 delay_stage
+Xstage2 o1_p o1_n o2_p o2_n vbn vbp skew_p skew_n band0 band1 vdd 0 delay_stage
 """
 
 

@@ -160,7 +160,9 @@ def deck_body(run, vdd):
         f"Rref_p ref_p in_p {SOURCE_OHMS}",
         f"Rref_n ref_n in_n {SOURCE_OHMS}",
         "Xbias vcntl vbn vbp vdd_line 0 line_bias",
-        f"Xline in_p in_n vbn vbp band0 band1 {outputs} vdd_line 0 delay_line",
+        "Vduty vduty 0 {vdd/2}",
+        "Xduty_bias vduty skew_p skew_n vdd_line 0 duty_bias",
+        f"Xline in_p in_n vbn vbp skew_p skew_n band0 band1 {outputs} vdd_line 0 delay_line",
     ]
     for k in range(10):
         lines.append(f"Xshift{k} o{k}_p o{k}_n tap{k} tap_b{k} timing{k} vdd 0 level_shifter")

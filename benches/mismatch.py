@@ -47,7 +47,7 @@ TARGET_TOLERANCE = 2 * PS
 
 SEEDS = 10
 SEED_BASE = 2000
-MISMATCH_CELLS = ("reference_buffer", "delay_stage", "line_bias", "level_shifter", "xor3", "clock_buffer")
+MISMATCH_CELLS = ("reference_buffer", "delay_stage", "duty_bias", "line_bias", "level_shifter", "xor3", "clock_buffer")
 WORKERS = 4
 
 
@@ -300,10 +300,12 @@ def circuit(band, vcntl):
         f"Rck ck_source ckref {SOURCE_OHMS}",
         "Xref ckref ref_p ref_n ref_clk vdd 0 reference_buffer",
         "Cref_clk ref_clk 0 2f",
-        "Xline ref_p ref_n vbn vbp band0 band1",
+        "Xline ref_p ref_n vbn vbp skew_p skew_n band0 band1",
         "+ o0_p o0_n o1_p o1_n o2_p o2_n o3_p o3_n o4_p o4_n o5_p o5_n o6_p o6_n o7_p o7_n o8_p o8_n o9_p o9_n",
         "+ vdd 0 delay_line",
         "Xbias vcntl vbn vbp vdd 0 line_bias",
+        "Vduty vduty 0 {vdd/2}",
+        "Xduty_bias vduty skew_p skew_n vdd 0 duty_bias",
         "Xtap0 tap0 tap0_b vdd 0 0 vdd tap0_load tap0_load_b vdd 0 xor3",
         "Xcombiner tap1 tap1_b tap2 tap2_b tap3 tap3_b tap4 tap4_b tap5 tap5_b tap6 tap6_b tap7 tap7_b",
         "+ tap8 tap8_b tap9 tap9_b clk9_p clk9_n vdd 0 combiner",

@@ -1,5 +1,5 @@
 * delay_stage: differential stage with replica-biased symmetric load and switched band load
-.subckt delay_stage in_p in_n out_p out_n vbn vbp band0 band1 vdd vss
+.subckt delay_stage in_p in_n out_p out_n vbn vbp skew_p skew_n band0 band1 vdd vss
 
 * input pair: about 2 uA a fin at the preset, weak inversion, so a 0.3 V swing switches it fully
 Npair_p out_n in_p tail vss nmos_lvt nfin=1 l=60n m=16
@@ -44,7 +44,18 @@ Cband1_n out_n sw1_n {6.35f*cscale}
 Nsw1_p sw1_p band1 vss vss nmos_lvt nfin=1 l=20n m=16
 Nsw1_n sw1_n band1 vss vss nmos_lvt nfin=1 l=20n m=16
 
+* duty skew sinks, mirrors of duty_bias's masters at the same size
+* A current pulled from one output lowers both its levels, which moves the stage's rising and
+* falling crossings apart. About 0.75 uA a side at zero skew, 5% of a load half. The 130 kOhm
+* degeneration drops 0.1 V, so a 10 mV unit offset moves the current by under 4% / sqrt(m).
+Nskew_p out_p skew_p skew_src_p vss nmos_lvt nfin=1 l=60n m=4
+Nskew_n out_n skew_n skew_src_n vss nmos_lvt nfin=1 l=60n m=4
+Rskew_p skew_src_p vss {130k*rscale}
+Rskew_n skew_src_n vss {130k*rscale}
+
 Ctail tail vss {wire_cap}
+Cskew_src_p skew_src_p vss {wire_cap}
+Cskew_src_n skew_src_n vss {wire_cap}
 Cout_p out_p vss {wire_cap}
 Cout_n out_n vss {wire_cap}
 Csw0_p sw0_p vss {wire_cap}

@@ -4,10 +4,14 @@
 
 * reference and line
 Xref ckref ref_p ref_n ref_clk vdd vss reference_buffer
-Xline ref_p ref_n vbn vbp band0 band1
+Xline ref_p ref_n vbn vbp skew_p skew_n band0 band1
 + o0_p o0_n o1_p o1_n o2_p o2_n o3_p o3_n o4_p o4_n o5_p o5_n o6_p o6_n o7_p o7_n o8_p o8_n o9_p o9_n
 + vdd vss delay_line
 Xbias vcntl vbn vbp vdd vss line_bias
+Xduty_bias vduty skew_p skew_n vdd vss duty_bias
+* vduty held at the zero-skew level until the duty loop is wired
+Rduty_a vdd vduty {200k*rscale}
+Rduty_b vduty vss {200k*rscale}
 
 * level shifters: combiner tap, its complement and the timing tap of each phase
 Xshift0 o0_p o0_n tap0 tap0_b phase0 vdd vss level_shifter
@@ -38,6 +42,9 @@ Cw_ref_p ref_p vss {wire_cap}
 Cw_ref_n ref_n vss {wire_cap}
 Cw_vbn vbn vss {wire_cap}
 Cw_vbp vbp vss {wire_cap}
+Cw_skew_p skew_p vss {wire_cap}
+Cw_skew_n skew_n vss {wire_cap}
+Cw_vduty vduty vss {wire_cap}
 Cw_tap0_load tap0_load vss {wire_cap}
 Cw_tap0_load_b tap0_load_b vss {wire_cap}
 Cw_o0_p o0_p vss {wire_cap}

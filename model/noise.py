@@ -84,6 +84,8 @@ def _line_supplies(vdd, band, vcntl):
         f"Vband1 band1_source 0 {bits[1] * vdd}",
         f"Rband1 band1_source band1 {measure.CONTROL_OHMS}",
         "Xbias vcntl vbn vbp vdd_line 0 line_bias",
+        "Vduty vduty 0 {vdd/2}",
+        "Xduty_bias vduty skew_p skew_n vdd_line 0 duty_bias",
     ]
 
 
@@ -154,11 +156,11 @@ def isf_deck(vdd, band, vcntl, period):
         lines += [
             f"Rref_p_{chain} ref_p a_in_p_{chain} {measure.SOURCE_OHMS}",
             f"Rref_n_{chain} ref_n a_in_n_{chain} {measure.SOURCE_OHMS}",
-            f"Xa_{chain} a_in_p_{chain} a_in_n_{chain} a_p_{chain} a_n_{chain} vbn vbp band0 band1 vdd_line 0 "
+            f"Xa_{chain} a_in_p_{chain} a_in_n_{chain} a_p_{chain} a_n_{chain} vbn vbp skew_p skew_n band0 band1 vdd_line 0 "
             "delay_stage",
-            f"Xb_{chain} a_p_{chain} a_n_{chain} b_p_{chain} b_n_{chain} vbn vbp band0 band1 vdd_line 0 "
+            f"Xb_{chain} a_p_{chain} a_n_{chain} b_p_{chain} b_n_{chain} vbn vbp skew_p skew_n band0 band1 vdd_line 0 "
             "delay_stage",
-            f"Xc_{chain} b_p_{chain} b_n_{chain} c_p_{chain} c_n_{chain} vbn vbp band0 band1 vdd_line 0 "
+            f"Xc_{chain} b_p_{chain} b_n_{chain} c_p_{chain} c_n_{chain} vbn vbp skew_p skew_n band0 band1 vdd_line 0 "
             "delay_stage",
             f"Xshift_{chain} b_p_{chain} b_n_{chain} tap_{chain} tap_b_{chain} timing_{chain} vdd_line 0 "
             "level_shifter",
@@ -260,7 +262,9 @@ def stage_noise_deck(vdd, band, bias):
         f"Vbp vbp 0 {first[5]:.6f}",
         "Vsense_p out_p held_p 0",
         "Vsense_n out_n held_n 0",
-        "Xstage in_p in_n held_p held_n vbn vbp band0 band1 vdd 0 delay_stage",
+        "Vduty vduty 0 {vdd/2}",
+        "Xduty_bias vduty skew_p skew_n vdd 0 duty_bias",
+        "Xstage in_p in_n held_p held_n vbn vbp skew_p skew_n band0 band1 vdd 0 delay_stage",
         "Hsense sense 0 poly(2) Vsense_p Vsense_n 0 0.5 -0.5",
         ".control",
     ]
@@ -325,6 +329,8 @@ def bias_noise_deck(vdd, vcntl):
         f"Vdd vdd 0 {vdd}",
         f"Vcntl vcntl 0 {vcntl:.5f} ac 1",
         "Xbias vcntl vbn vbp vdd 0 line_bias",
+        "Vduty vduty 0 {vdd/2}",
+        "Xduty_bias vduty skew_p skew_n vdd 0 duty_bias",
         ".control",
         f"noise v(vbn) vcntl {LOOP_NOISE}", "setplot noise1", "wrdata bias_vbn.dat inoise_spectrum",
         "destroy all",
@@ -431,9 +437,9 @@ def cmos_deck(vdd, band, vcntl, period):
     lines = [f"Vdd vdd 0 {vdd}"] + _line_supplies(vdd, band, vcntl) + [
         spice.pwl_source("ck", "ck_source", points),
         f"Rck ck_source ckref {measure.SOURCE_OHMS}",
-        "Xstage0 ref_p ref_n o0_p o0_n vbn vbp band0 band1 vdd_line 0 delay_stage",
-        "Xstage1 o0_p o0_n o1_p o1_n vbn vbp band0 band1 vdd_line 0 delay_stage",
-        "Xstage2 o1_p o1_n o2_p o2_n vbn vbp band0 band1 vdd_line 0 delay_stage",
+        "Xstage0 ref_p ref_n o0_p o0_n vbn vbp skew_p skew_n band0 band1 vdd_line 0 delay_stage",
+        "Xstage1 o0_p o0_n o1_p o1_n vbn vbp skew_p skew_n band0 band1 vdd_line 0 delay_stage",
+        "Xstage2 o1_p o1_n o2_p o2_n vbn vbp skew_p skew_n band0 band1 vdd_line 0 delay_stage",
     ]
     lines += _next_stage_load("o2", "o2_p", "o2_n")
     lines += cmos_gates()

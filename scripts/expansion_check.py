@@ -20,7 +20,7 @@ PS = 1e-12
 SEEDS = 30
 SEED_BASE = 2000
 METHODS = ("multiplier", "expanded")
-CELLS = ["delay_stage", "line_bias", "charge_pump", "ptat_bias"]
+CELLS = ["delay_stage", "duty_bias", "line_bias", "charge_pump", "ptat_bias"]
 
 # pump, band 0 (the largest Icp and the least headroom)
 WINDOW_EDGE = 0.15
@@ -143,10 +143,12 @@ Vband0 band0 0 {vdd}
 Vband1 band1 0 0
 Vcntl vcntl 0 {vdd / 2}
 Xbias vcntl vbn vbp vdd 0 line_bias
-Xstage0 in_p in_n o0_p o0_n vbn vbp band0 band1 vdd 0 delay_stage
-Xstage1 o0_p o0_n o1_p o1_n vbn vbp band0 band1 vdd 0 {DUT}
-Xstage2 o1_p o1_n o2_p o2_n vbn vbp band0 band1 vdd 0 delay_stage
-Xstage3 o2_p o2_n o3_p o3_n vbn vbp band0 band1 vdd 0 delay_stage
+Vduty vduty 0 {{vdd/2}}
+Xduty_bias vduty skew_p skew_n vdd 0 duty_bias
+Xstage0 in_p in_n o0_p o0_n vbn vbp skew_p skew_n band0 band1 vdd 0 delay_stage
+Xstage1 o0_p o0_n o1_p o1_n vbn vbp skew_p skew_n band0 band1 vdd 0 {DUT}
+Xstage2 o1_p o1_n o2_p o2_n vbn vbp skew_p skew_n band0 band1 vdd 0 delay_stage
+Xstage3 o2_p o2_n o3_p o3_n vbn vbp skew_p skew_n band0 band1 vdd 0 delay_stage
 """
 
 
