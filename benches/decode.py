@@ -27,7 +27,18 @@ PFD_OFFSET = 5 * PS
 # devices sees only a few pA of leakage, and without a shunt the operating point never converges.
 SHUNT_OHMS = 1e9
 
-SIGNALS = ["over", "under", "arm", "up", "up_b", "down", "down_b"]
+# Entry delay of the gap sweep, where every phase to q6 still reads low at either skew
+UNDER_ENTRY = 0.65
+# D_fall - D_rise and the extra samples of each gap run. Every run takes the near samples, and
+# the ends of the range and the top of the -60 ps stretch are shared out to keep the runs short.
+GAP_NEAR = [1.5 - 3 * PS / T, 1.5 + 3 * PS / T, 1.51]
+GAP_SWEEPS = {"gap_zero": (0.0, [1.3]), "gap_plus": (60 * PS / T, [2.0]), "gap_minus": (-60 * PS / T, [1.52])}
+# Over may go either way this close to a 1.5T crossing of D_rise or D_fall, which the
+# latch aperture and the clock buffer move by a few ps. Under must clear everywhere.
+OVER_FREE = 0.01
+
+FLAG_SIGNALS = ["over", "under", "arm", "p0", "clk"]
+SIGNALS = FLAG_SIGNALS + ["up", "up_b", "down", "down_b"]
 
 
 class MeasurementError(RuntimeError):
@@ -36,8 +47,9 @@ class MeasurementError(RuntimeError):
 
 @dataclass
 class Cycle:
-    """One reference cycle: line delay in periods and the control inputs."""
+    """One reference cycle: line delay and D_fall - D_rise in periods, and the control inputs."""
     delay: float
+    skew: float = 0.0
     enable: bool = True
     preset: bool = False
     preset_late: bool = False
@@ -49,9 +61,13 @@ class Cycle:
 
 # decode table
 
-def sampled_phases(delay):
-    """q1 to q9 read at the rising edge of phase 0, for a line delay in periods."""
-    return [((k * delay / 9) % 1.0) >= 0.5 for k in range(1, 10)]
+def sampled_phases(delay, skew=0.0):
+    """q1 to q9 read at the rising edge of phase 0.
+
+    Phase k rises k delay / 9 after phase 0 rises and falls k (delay + skew) / 9 after phase 0
+    falls, all in periods, so it is high at the sample when it rose less than 0.5 + k skew / 9 ago.
+    """
+    return [((k * delay / 9) % 1.0) >= 0.5 - k * skew / 9 for k in range(1, 10)]
 
 
 def decode_step(over, under, q, enable=True, preset=False):
@@ -59,10 +75,11 @@ def decode_step(over, under, q, enable=True, preset=False):
     if preset:
         return False, False, False
     long_side = q[0] or q[1] or q[2]
+    over_set = long_side or (q[3] and not q[5])
     under_set = not any(q[:6])
     over_clear = (q[6] and not long_side) or under_set
-    under_clear = (q[5] and not q[6] and not long_side) or long_side
-    over = enable and (long_side or (over and not over_clear))
+    under_clear = (q[5] and not q[6] and not over_set) or over_set
+    over = enable and (over_set or (over and not over_clear))
     under = enable and (under_set or (under and not under_clear))
     return over, under, not (over or under)
 
@@ -72,7 +89,8 @@ def expected_states(cycles):
     over = under = False
     states = []
     for cycle in cycles:
-        over, under, arm = decode_step(over, under, sampled_phases(cycle.delay), cycle.enable, cycle.preset)
+        q = sampled_phases(cycle.delay, cycle.skew)
+        over, under, arm = decode_step(over, under, q, cycle.enable, cycle.preset)
         if cycle.preset_late:
             over = under = arm = False
         states.append((over, under, arm))
@@ -94,12 +112,24 @@ def phase_offsets(cycles, k):
     return offsets
 
 
-def phase_edges(offsets, stop):
+def phase_edges(offsets, stop, fall_offsets=None):
     """Edge times and the level before the first, for a phase whose delay moves between samples.
 
     The delay holds for HOLD periods either side of each sampling edge and ramps in between,
-    at a slope below one, so the phase never doubles back.
+    at a slope below one, so the phase never doubles back. The falling edges follow
+    fall_offsets where given.
     """
+    if fall_offsets is None:
+        return ramp_edges(offsets, stop)
+    _, rising = ramp_edges(offsets, stop)
+    _, falling = ramp_edges(fall_offsets, stop)
+    edges = sorted([e for e in rising if e[1]] + [e for e in falling if not e[1]])
+    if not edges or any(a[1] == b[1] for a, b in zip(edges, edges[1:])):
+        raise ValueError("skewed phase edges do not alternate")
+    return not edges[0][1], edges
+
+
+def ramp_edges(offsets, stop):
     knots = [(0.0, offsets[0])]
     for n, offset in enumerate(offsets):
         knots.append((START + (n - HOLD) * T, offset))
@@ -150,7 +180,12 @@ def control_points(cycles, name):
     return out
 
 
-def deck_body(cycles, data_file):
+def fall_offsets(cycles, k):
+    """Delay of phase k's falling edges behind phase 0's, k (D_rise + skew) / 9 each cycle."""
+    return [offset + k * cycle.skew * T / 9 for offset, cycle in zip(phase_offsets(cycles, k), cycles)]
+
+
+def deck_body(cycles, data_file, detector=True):
     stop = START + len(cycles) * T
     lines = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", ""]
 
@@ -159,19 +194,24 @@ def deck_body(cycles, data_file):
     lines.append(spice.pwl_source("p0b", "s0b", pwl(high, edges, invert=True)))
     lines += [f"Rp0 s0 p0 {SOURCE_OHMS}", f"Rp0b s0b p0b {SOURCE_OHMS}",
               "Xclk p0 clk vdd vss clock_buffer", "Xclkb p0b clk_b vdd vss clock_buffer"]
+    skewed = any(cycle.skew for cycle in cycles)
     for k in range(1, 10):
-        high, edges = phase_edges(phase_offsets(cycles, k), stop)
+        falls = fall_offsets(cycles, k) if skewed else None
+        high, edges = phase_edges(phase_offsets(cycles, k), stop, falls)
         lines.append(spice.pwl_source(f"p{k}", f"s{k}", pwl(high, edges)))
         lines += [f"Rp{k} s{k} p{k} {SOURCE_OHMS}", f"Xlatch{k} p{k} clk q{k} vdd vss sample_latch"]
-    # Phase 9 keeps its dummy clock buffer, so ref and fb see the same load. The other dummies
-    # would move an edge by well under a picosecond and are left out to save run time.
-    lines.append("Xdummy9 p9 dummy9 vdd vss clock_buffer")
     lines.append(spice.pwl_source("preset", "preset", control_points(cycles, "preset")))
     lines.append(spice.pwl_source("enable", "enable", control_points(cycles, "enable")))
-    lines += ["Xdecode q1 q2 q3 q4 q5 q6 q7 q8 clk clk_b enable preset over under arm vdd vss decode",
-              "Xdetector p0 p9 arm over under up up_b down down_b vdd vss phase_detector"]
-    lines += [f"C{name} {name} 0 {PUMP_LOAD}" for name in ("up", "up_b", "down", "down_b")]
-    vectors = " ".join(f"v({name})" for name in SIGNALS)
+    lines.append("Xdecode q1 q2 q3 q4 q5 q6 q7 q8 clk clk_b enable preset over under arm vdd vss decode")
+    signals = FLAG_SIGNALS
+    if detector:
+        # Phase 9 keeps its dummy clock buffer, so ref and fb see the same load. The other dummies
+        # would move an edge by well under a picosecond and are left out to save run time.
+        lines += ["Xdummy9 p9 dummy9 vdd vss clock_buffer",
+                  "Xdetector p0 p9 arm over under up up_b down down_b vdd vss phase_detector"]
+        lines += [f"C{name} {name} 0 {PUMP_LOAD}" for name in ("up", "up_b", "down", "down_b")]
+        signals = SIGNALS
+    vectors = " ".join(f"v({name})" for name in signals)
     lines += ["", f".option rshunt={SHUNT_OHMS:g}", f".tran 1p {stop:.5e} 0 {MAX_STEP}", ".control", "run",
               f"wrdata {data_file} {vectors}",
               "let sim_end = time[length(time)-1]", "print sim_end", ".endc"]
@@ -242,6 +282,50 @@ def first_pulse(time, up, down, arm, vdd, start, stop):
     return min(firsts, key=firsts.get)
 
 
+def clock_buffer_delay(time, p0, clk, vdd):
+    """Worst t_cb: from each rising edge of the phase 0 tap (p0) to the next rising edge of the
+    latches' clock (clk), both at vdd/2."""
+    return max(edge_delays(time, p0, "rise", clk, "rise", vdd))
+
+
+def arming_delay(time, p0, arm, vdd):
+    """Least arming delay: from the falling edge of the phase 0 tap (p0) before each rising edge
+    of arm to that edge, both at vdd/2.
+
+    Released from that edge, the detector must miss a phase 9 edge that comes up to 1.5 t_cb
+    after it, because a late sampling clock still reads D_rise up to 1.5T + 1.5 t_cb as in
+    the window.
+    """
+    arms = measure.crossings(time, arm, vdd / 2, "rise")
+    falls = measure.crossings(time, p0, vdd / 2, "fall")
+    if arms.size == 0:
+        raise MeasurementError("arm never rises")
+    delays = []
+    for t_arm in arms:
+        before = falls[falls < t_arm]
+        if before.size == 0 or t_arm - before[-1] > T / 4:
+            raise MeasurementError(f"arm rises at {t_arm:.4e} s with no phase 0 falling edge just before")
+        delays.append(t_arm - before[-1])
+    return min(delays)
+
+
+def edge_delays(time, source, source_edge, target, target_edge, vdd):
+    """Delay from every source edge to the next target edge, which must follow within T/4."""
+    starts = measure.crossings(time, source, vdd / 2, source_edge)
+    ends = measure.crossings(time, target, vdd / 2, target_edge)
+    # an edge too close to the end of the run has no answer yet
+    starts = starts[starts < time[-1] - T / 4]
+    if starts.size == 0:
+        raise MeasurementError(f"no {source_edge} edge to time")
+    delays = []
+    for start in starts:
+        after = ends[ends > start]
+        if after.size == 0 or after[0] - start > T / 4:
+            raise MeasurementError(f"no {target_edge} edge within T/4 of {start:.4e} s")
+        delays.append(after[0] - start)
+    return delays
+
+
 def complement_skew(time, wave, wave_b, vdd, start, stop):
     """Worst time between an edge and the opposite edge of its complement at vdd/2."""
     worst = 0.0
@@ -304,25 +388,46 @@ def sweep_cycles():
     return cycles
 
 
-def run_part(name, cycles, header, netlist, workdir):
+def gap_cycles(skew, far=()):
+    """Samples of D_rise around 1.5T and at far, each entered with under held, at one skew.
+
+    The falling edges of phase k move by k skew / 9 against its rising edges. At -60 ps the
+    near samples above 1.5T lie where q3 and q6 both read low.
+    """
+    delays = sorted(GAP_NEAR + list(far))
+    cycles = [Cycle(UNDER_ENTRY, skew=skew, preset=True, check=False)]
+    for delay in delays:
+        cycles.append(Cycle(UNDER_ENTRY, skew=skew))
+        cycles.append(Cycle(delay, skew=skew, over_free=over_is_open(delay, skew)))
+    return cycles
+
+
+def over_is_open(delay, skew):
+    """True where the table's over changes within OVER_FREE of a delay."""
+    def over(d):
+        return decode_step(False, True, sampled_phases(d, skew))[0]
+    return len({over(delay - OVER_FREE), over(delay), over(delay + OVER_FREE)}) > 1
+
+
+def run_part(name, cycles, header, netlist, workdir, detector=True):
     data = f"{name}.dat"
-    body, stop = deck_body(cycles, data)
+    body, stop = deck_body(cycles, data, detector)
     deck = spice.deck_text(f"decode bench, {name}", body, header, netlist)
     spice.run(deck, name, workdir, stop_time=stop)
-    return load_waves(Path(workdir) / data, stop)
+    return load_waves(Path(workdir) / data, stop, SIGNALS if detector else FLAG_SIGNALS)
 
 
-def load_waves(path, stop):
-    """Time and the SIGNALS of one run, checked to be finite and to reach stop."""
+def load_waves(path, stop, signals=SIGNALS):
+    """Time and the signals of one run, checked to be finite and to reach stop."""
     try:
-        time, values = spice.read_wrdata(path, len(SIGNALS))
+        time, values = spice.read_wrdata(path, len(signals))
     except ValueError as error:
         raise MeasurementError(f"{path}: {error}") from None
     if len(time) < 2 or np.any(np.diff(time) < 0) or time[-1] < stop * (1 - 1e-6):
         raise MeasurementError(f"{path}: time does not run from 0 to {stop:.4e} s")
     if not all(np.all(np.isfinite(v)) for v in values) or not np.all(np.isfinite(time)):
         raise MeasurementError(f"{path}: values that are not numbers")
-    return time, dict(zip(SIGNALS, values))
+    return time, dict(zip(signals, values))
 
 
 def evaluate(cycles, time, waves, vdd):
@@ -334,7 +439,8 @@ def evaluate(cycles, time, waves, vdd):
                "arming": 0, "arming_cases": 0, "pfd": {}}
     for n, (cycle, s, w) in enumerate(zip(cycles, seen, wanted)):
         if cycle.check and wrong_decision(s, w, cycle.over_free):
-            print(f"  wrong decision: cycle {n}, D = {cycle.delay:.4f} T, read {s}, table {w}")
+            print(f"  wrong decision: cycle {n}, D = {cycle.delay:.4f} T, "
+                  f"skew {cycle.skew * T / PS:+.0f} ps, read {s}, table {w}")
     for n, cycle in enumerate(cycles):
         start = START + n * T
         if cycle.arming:
@@ -358,24 +464,38 @@ def evaluate(cycles, time, waves, vdd):
 def main():
     header, netlist, workdir = spice.signoff_env()
     vdd = header_vdd(header)
-    parts = {"thresholds": threshold_cycles(), "sweep": sweep_cycles()}
+    # The gap runs leave out the detector and the phase 9 dummy, which no flag sees, to save run time
+    parts = {"thresholds": (threshold_cycles(), True), "sweep": (sweep_cycles(), True)}
+    parts.update({name: (gap_cycles(skew, far), False) for name, (skew, far) in GAP_SWEEPS.items()})
     with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(run_part, name, cycles, header, netlist, workdir)
-                   for name, cycles in parts.items()}
+        futures = {name: pool.submit(run_part, name, cycles, header, netlist, workdir, detector)
+                   for name, (cycles, detector) in parts.items()}
         runs = {name: future.result() for name, future in futures.items()}
 
-    wrong = arming = cases = arming_cases = 0
+    wrong = arming = cases = arming_cases = gap_wrong = gap_cases = 0
     pfd = {}
-    for name, cycles in parts.items():
+    buffer_delays, arming_delays = [], []
+    for name, (cycles, detector) in parts.items():
         print(f"{name}:")
-        results = evaluate(cycles, *runs[name], vdd)
-        wrong += results["wrong"]
+        time, waves = runs[name]
+        results = evaluate(cycles, time, waves, vdd)
+        if name in GAP_SWEEPS:
+            gap_wrong += results["wrong"]
+            gap_cases += results["decisions"]
+        else:
+            wrong += results["wrong"]
+            cases += results["decisions"]
         arming += results["arming"]
-        cases += results["decisions"]
         arming_cases += results["arming_cases"]
         pfd.update(results["pfd"])
+        buffer_delays.append(clock_buffer_delay(time, waves["p0"], waves["clk"], vdd))
+        # arm carries its own load only where the detector is in
+        if detector:
+            arming_delays.append(arming_delay(time, waves["p0"], waves["arm"], vdd))
     if arming_cases != 5 or set(pfd) != {"zero", "late", "early"}:
         raise MeasurementError("an arming or detector case was not measured")
+    t_cb = max(buffer_delays)
+    t_arm = min(arming_delays)
 
     gain = (pfd["late"]["net"] - pfd["early"]["net"]) / (2 * PFD_OFFSET)
     skew = max(p["skew"] for p in pfd.values())
@@ -384,6 +504,11 @@ def main():
     print(f"cases = {cases + arming_cases}")
     print(f"wrong_decisions = {wrong}")
     print(f"arming_errors = {arming}")
+    print(f"gap_decisions = {gap_cases}")
+    print(f"gap_wrong_decisions = {gap_wrong}")
+    print(f"t_cb_ps = {t_cb / PS:.2f}")
+    print(f"arming_delay_ps = {t_arm / PS:.2f}")
+    print(f"arming_margin = {t_arm / (1.5 * t_cb):.3f}")
     print(f"overlap_ps = {pfd['zero']['overlap'] / PS:.2f}")
     print(f"pfd_gain = {gain:.3f}")
     print(f"complement_skew_ps = {skew / PS:.2f}")

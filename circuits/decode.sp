@@ -1,7 +1,7 @@
 * decode: over and under flags and the detector arming register
 .subckt decode q1 q2 q3 q4 q5 q6 q7 q8 clk clk_b override_enable preset over under arm vdd vss
 * q8 only completes the lock pattern, which the control logic decodes
-* Gates are 1 fin, since the flags have half a period to settle before clk_b rises.
+* Gates are 1 fin unless noted, since the flags have half a period to settle before clk_b rises.
 
 * any of q1 to q3 high (n low), which sets over
 Nn_p1 n_p1 q1 vdd vdd pmos_lvt nfin=1 l=20n
@@ -10,8 +10,6 @@ Nn_p3 n q3 n_p2 vdd pmos_lvt nfin=1 l=20n
 Nn_n1 n q1 vss vss nmos_lvt nfin=1 l=20n
 Nn_n2 n q2 vss vss nmos_lvt nfin=1 l=20n
 Nn_n3 n q3 vss vss nmos_lvt nfin=1 l=20n
-Nh_p h n vdd vdd pmos_lvt nfin=1 l=20n
-Nh_n h n vss vss nmos_lvt nfin=1 l=20n
 
 * q4 to q6 all low
 Nm_p4 m_p4 q4 vdd vdd pmos_lvt nfin=1 l=20n
@@ -37,6 +35,21 @@ Nenb_n en_b override_enable vss vss nmos_lvt nfin=1 l=20n
 Nprb_p preset_b preset vdd vdd pmos_lvt nfin=1 l=20n
 Nprb_n preset_b preset vss vss nmos_lvt nfin=1 l=20n
 
+* q4 high and q6 low (gap_b low), which also sets over
+* q3 follows phase 3's falling edge and q6 phase 6's rising edge, so where the falling delay is
+* the shorter both read low just above 1.5T. q6 also ends the under release window, so over
+* now starts on the same edge and no delay is left where neither flag acts.
+Ngap_p4 gap_b q4 vdd vdd pmos_lvt nfin=1 l=20n
+Ngap_p6 gap_b q6_b vdd vdd pmos_lvt nfin=1 l=20n
+Ngap_n4 gap_b q4 gap_x vss nmos_lvt nfin=1 l=20n
+Ngap_n6 gap_x q6_b vss vss nmos_lvt nfin=1 l=20n
+
+* over set (n low or gap_b low)
+Nos_pn over_set n vdd vdd pmos_lvt nfin=1 l=20n
+Nos_pg over_set gap_b vdd vdd pmos_lvt nfin=1 l=20n
+Nos_nn over_set n os_x vss nmos_lvt nfin=1 l=20n
+Nos_ng os_x gap_b vss vss nmos_lvt nfin=1 l=20n
+
 * over hold, active low (over held, q7 low and no under set)
 Nk_po k over vdd vdd pmos_lvt nfin=1 l=20n
 Nk_p7 k q7_b vdd vdd pmos_lvt nfin=1 l=20n
@@ -46,11 +59,15 @@ Nk_n7 k_x1 q7_b k_x2 vss nmos_lvt nfin=1 l=20n
 Nk_nu k_x2 us_b vss vss nmos_lvt nfin=1 l=20n
 
 * next over = enable and (set or hold)
+* n and gap_b enter apart, not through over_set, to keep q1 to q3 one gate from over_d. The
+* pull-down stack of three has 2 fins to fall about as fast as a stack of two at 1 fin.
 Nod_pe od_x en_b vdd vdd pmos_lvt nfin=1 l=20n
 Nod_pn over_d n od_x vdd pmos_lvt nfin=1 l=20n
+Nod_pg over_d gap_b od_x vdd pmos_lvt nfin=1 l=20n
 Nod_pk over_d k od_x vdd pmos_lvt nfin=1 l=20n
-Nod_nn over_d n od_y vss nmos_lvt nfin=1 l=20n
-Nod_nk od_y k vss vss nmos_lvt nfin=1 l=20n
+Nod_nn over_d n od_y vss nmos_lvt nfin=2 l=20n
+Nod_ng od_y gap_b od_z vss nmos_lvt nfin=2 l=20n
+Nod_nk od_z k vss vss nmos_lvt nfin=2 l=20n
 Nod_ne over_d en_b vss vss nmos_lvt nfin=1 l=20n
 
 * under set or hold, active low (q4 to q6 low, or under held unless q6 is high and q7 low)
@@ -63,12 +80,12 @@ Nv_nu v under v_z vss nmos_lvt nfin=1 l=20n
 Nv_n6 v_z q6_b vss vss nmos_lvt nfin=1 l=20n
 Nv_n7 v_z q7 vss vss nmos_lvt nfin=1 l=20n
 
-* next under = enable and none of q1 to q3 and (set or hold)
+* next under = enable and no over set and (set or hold)
 Nud_pe ud_x en_b vdd vdd pmos_lvt nfin=1 l=20n
-Nud_ph ud_y h ud_x vdd pmos_lvt nfin=1 l=20n
+Nud_po ud_y over_set ud_x vdd pmos_lvt nfin=1 l=20n
 Nud_pv under_d v ud_y vdd pmos_lvt nfin=1 l=20n
 Nud_ne under_d en_b vss vss nmos_lvt nfin=1 l=20n
-Nud_nh under_d h vss vss nmos_lvt nfin=1 l=20n
+Nud_no under_d over_set vss vss nmos_lvt nfin=1 l=20n
 Nud_nv under_d v vss vss nmos_lvt nfin=1 l=20n
 
 * next arm = no flag and no preset
@@ -140,19 +157,27 @@ Narm_mk_nd arm_mkn arm_b vss vss nmos_lvt nfin=1 l=20n
 Narm_ts_n arm_b clk_b arm_c vss nmos_lvt nfin=1 l=20n
 Narm_ts_p arm_b clk arm_c vdd pmos_lvt nfin=1 l=20n
 Narm_q_pc arm_qp arm_c vdd vdd pmos_lvt nfin=2 l=20n
-Narm_q_pp arm preset arm_qp vdd pmos_lvt nfin=2 l=20n
-Narm_q_nc arm arm_c vss vss nmos_lvt nfin=1 l=20n
-Narm_q_np arm preset vss vss nmos_lvt nfin=1 l=20n
-Narm_sk_pd arm_skp arm vdd vdd pmos_lvt nfin=1 l=20n
+Narm_q_pp arm_q preset arm_qp vdd pmos_lvt nfin=2 l=20n
+Narm_q_nc arm_q arm_c vss vss nmos_lvt nfin=1 l=20n
+Narm_q_np arm_q preset vss vss nmos_lvt nfin=1 l=20n
+Narm_sk_pd arm_skp arm_q vdd vdd pmos_lvt nfin=1 l=20n
 Narm_sk_pc arm_c clk_b arm_skp vdd pmos_lvt nfin=1 l=20n
 Narm_sk_nc arm_c clk arm_skn vss nmos_lvt nfin=1 l=20n
-Narm_sk_nd arm_skn arm vss vss nmos_lvt nfin=1 l=20n
+Narm_sk_nd arm_skn arm_q vss vss nmos_lvt nfin=1 l=20n
+
+* arm output delay
+* A late sampling clock reads D_rise up to 1.5 t_cb above 1.5T as in the window, and arm must
+* then rise after that phase 9 edge. Two inverters hold arm back, 1 fin and then 2 fins for the
+* detectors' reset gates.
+Narm_dl_p arm_dl arm_q vdd vdd pmos_lvt nfin=1 l=20n
+Narm_dl_n arm_dl arm_q vss vss nmos_lvt nfin=1 l=20n
+Narm_o_p arm arm_dl vdd vdd pmos_lvt nfin=2 l=20n
+Narm_o_n arm arm_dl vss vss nmos_lvt nfin=2 l=20n
 
 * local nets
 Cn_p1 n_p1 vss {wire_cap}
 Cn_p2 n_p2 vss {wire_cap}
 Cn n vss {wire_cap}
-Ch h vss {wire_cap}
 Cm_p4 m_p4 vss {wire_cap}
 Cm_p5 m_p5 vss {wire_cap}
 Cm m vss {wire_cap}
@@ -162,11 +187,16 @@ Cq6_b q6_b vss {wire_cap}
 Cq7_b q7_b vss {wire_cap}
 Cen_b en_b vss {wire_cap}
 Cpreset_b preset_b vss {wire_cap}
+Cgap_b gap_b vss {wire_cap}
+Cgap_x gap_x vss {wire_cap}
+Cover_set over_set vss {wire_cap}
+Cos_x os_x vss {wire_cap}
 Ck k vss {wire_cap}
 Ck_x1 k_x1 vss {wire_cap}
 Ck_x2 k_x2 vss {wire_cap}
 Cod_x od_x vss {wire_cap}
 Cod_y od_y vss {wire_cap}
+Cod_z od_z vss {wire_cap}
 Cv_x v_x vss {wire_cap}
 Cv_y v_y vss {wire_cap}
 Cv_z v_z vss {wire_cap}
@@ -202,6 +232,8 @@ Carm_mn arm_mn vss {wire_cap}
 Carm_mkp arm_mkp vss {wire_cap}
 Carm_mkn arm_mkn vss {wire_cap}
 Carm_c arm_c vss {wire_cap}
+Carm_q arm_q vss {wire_cap}
+Carm_dl arm_dl vss {wire_cap}
 Carm_qp arm_qp vss {wire_cap}
 Carm_skp arm_skp vss {wire_cap}
 Carm_skn arm_skn vss {wire_cap}

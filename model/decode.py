@@ -31,6 +31,42 @@ def sampled(ratio, previous=None, running=PHASES):
     return tuple(pattern)
 
 
+def sampled_edges(rise_ratio, fall_ratio, sample_ratio=0.0, lead_ratio=0.0, previous=None, running=PHASES):
+    """Pattern q1 ... q9 of a line whose rising and falling delays differ, all in units of T.
+
+    The sampling clock comes sample_ratio after the phase 0 rising edge, and
+    phase 0 falls lead_ratio later than half a period after it rises. Phase
+    k's last rising edge reached it r periods before the sampling clock and
+    its last falling edge f periods before, each counted from the arrivals of
+    edges launched one period apart, and it reads high when r < f. An edge
+    that arrives exactly at the sampling clock counts as not yet there, as in
+    sampled(). The stalled line holds its later phases as sampled() does.
+    """
+    for name, value in (("rise_ratio", rise_ratio), ("fall_ratio", fall_ratio), ("sample_ratio", sample_ratio),
+                        ("lead_ratio", lead_ratio)):
+        if not math.isfinite(value):
+            raise ValueError(f"{name} must be finite, got {value}")
+    if rise_ratio < 0 or fall_ratio < 0 or not 0 <= sample_ratio < 0.5 or abs(lead_ratio) >= 0.25:
+        raise ValueError(f"ratios out of range: rise {rise_ratio}, fall {fall_ratio}, sample {sample_ratio}, "
+                         f"lead {lead_ratio}")
+    if not 1 <= running <= PHASES:
+        raise ValueError(f"running must be 1 to {PHASES}, got {running}")
+    if previous is None:
+        previous = (0,) * PHASES
+    if len(previous) != PHASES:
+        raise ValueError(f"previous needs {PHASES} values, got {len(previous)}")
+
+    pattern = []
+    for k in range(1, PHASES + 1):
+        if k > running:
+            pattern.append(int(previous[k - 1]))
+            continue
+        since_rise = 1.0 - math.fmod(k * rise_ratio / PHASES - sample_ratio + 2.0, 1.0)
+        since_fall = 1.0 - math.fmod(0.5 + lead_ratio + k * fall_ratio / PHASES - sample_ratio + 2.0, 1.0)
+        pattern.append(int(since_rise < since_fall))
+    return tuple(pattern)
+
+
 def _bits(q):
     if len(q) < 8:
         raise ValueError(f"q needs q1 to q8 at least, got {len(q)} values")
@@ -38,8 +74,9 @@ def _bits(q):
 
 
 def over_set(q):
+    """q4 without q6 ends on the rising-edge threshold of the under release, whatever the skew."""
     q = _bits(q)
-    return q[0] or q[1] or q[2]
+    return q[0] or q[1] or q[2] or (q[3] and not q[5])
 
 
 def under_set(q):

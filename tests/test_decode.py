@@ -27,8 +27,16 @@ def pulses(edges, stop=6 * NS, step=0.5 * PS, ramp=10 * PS):
     return time, wave
 
 
-def flags(over, under, enable=True, preset=False, delay=None):
-    return decode.decode_step(over, under, decode.sampled_phases(delay), enable, preset)
+SKEW = 60 * PS / decode.T
+BELOW, ABOVE = 1.5 - 3 * PS / decode.T, 1.5 + 3 * PS / decode.T
+
+
+def flags(over, under, enable=True, preset=False, delay=None, skew=0.0):
+    return decode.decode_step(over, under, decode.sampled_phases(delay, skew), enable, preset)
+
+
+def bits(q):
+    return "".join("1" if b else "0" for b in q)
 
 
 # decode table
@@ -37,6 +45,36 @@ def test_sampled_phases_known_patterns():
     assert decode.sampled_phases(1.0)[:8] == [False] * 4 + [True] * 4
     assert decode.sampled_phases(2.0)[:8] == [False, False, True, True, False, False, True, True]
     assert decode.sampled_phases(0.7)[:8] == [False] * 6 + [True] * 2
+
+
+def test_skew_moves_only_the_falling_thresholds():
+    # phase 3 falls 3 * 60 ps / 9 late or early, phase 6 rises where it did
+    assert bits(decode.sampled_phases(1.51, -SKEW)[:8]) == "00011000"
+    assert bits(decode.sampled_phases(1.51, SKEW)[:8]) == "00111000"
+    assert bits(decode.sampled_phases(1.49, SKEW)[:8]) == "00111100"
+    assert bits(decode.sampled_phases(1.49, -SKEW)[:8]) == "00011100"
+    assert decode.sampled_phases(1.37, 0.0) == decode.sampled_phases(1.37)
+
+
+def test_gap_pattern_sets_over_and_clears_under():
+    q = decode.sampled_phases(1.51, -SKEW)
+    assert decode.decode_step(False, True, q) == (True, False, False)
+    assert decode.decode_step(False, False, q) == (True, False, False)
+
+
+@pytest.mark.parametrize("skew, below, above", [
+    (0.0, (False, False, True), (True, False, False)),
+    (-SKEW, (False, False, True), (True, False, False)),
+    (SKEW, (True, False, False), (True, False, False)),
+])
+def test_flags_either_side_of_one_and_a_half_periods_from_under(skew, below, above):
+    assert flags(False, True, delay=BELOW, skew=skew) == below
+    assert flags(False, True, delay=ABOVE, skew=skew) == above
+
+
+def test_swapped_skew_sign_changes_the_answer():
+    assert flags(False, True, delay=1.49, skew=SKEW) == (True, False, False)
+    assert flags(False, True, delay=1.49, skew=-SKEW) == (False, False, True)
 
 
 @pytest.mark.parametrize("below, above, flag", [(1.48, 1.52, 0), (0.77, 0.73, 1)])
@@ -87,6 +125,38 @@ def test_phase_sources_sample_as_the_table(k):
         assert (np.interp(at, times, levels) > 0.5) == decode.sampled_phases(cycle.delay)[k - 1]
 
 
+@pytest.mark.parametrize("skew", [SKEW, -SKEW])
+@pytest.mark.parametrize("k", [3, 6, 9])
+def test_skewed_sources_sample_as_the_table(k, skew):
+    cycles = [Cycle(d, skew=skew) for d in (0.65, BELOW, 0.65, ABOVE, 0.65, 1.49, 1.51, 2.0)]
+    stop = decode.START + len(cycles) * decode.T
+    high, edges = decode.phase_edges(decode.phase_offsets(cycles, k), stop, decode.fall_offsets(cycles, k))
+    points = decode.pwl(high, edges)
+    times = np.array([p[0] for p in points])
+    levels = np.array([float(p[1]) for p in points])
+    assert np.all(np.diff(times) > 0)
+    for n, cycle in enumerate(cycles):
+        at = decode.START + n * decode.T
+        assert (np.interp(at, times, levels) > 0.5) == decode.sampled_phases(cycle.delay, skew)[k - 1]
+
+
+@pytest.mark.parametrize("skew", [SKEW, -SKEW])
+def test_skewed_phase_high_time(skew):
+    cycles = [Cycle(1.5, skew=skew)] * 4
+    stop = decode.START + 4 * decode.T
+    high, edges = decode.phase_edges(decode.phase_offsets(cycles, 6), stop, decode.fall_offsets(cycles, 6))
+    widths = [b[0] - a[0] for a, b in zip(edges, edges[1:]) if a[1] and not b[1]]
+    assert len(widths) >= 3
+    assert widths == pytest.approx([decode.T / 2 + 6 * skew * decode.T / 9] * len(widths), abs=0.01 * PS)
+
+
+def test_unskewed_sources_are_unchanged_by_fall_offsets():
+    cycles = [Cycle(d) for d in (1.48, 0.73, 8.02, 1.306)]
+    stop = decode.START + len(cycles) * decode.T
+    offsets = decode.phase_offsets(cycles, 5)
+    assert decode.phase_edges(offsets, stop, decode.fall_offsets(cycles, 5)) == decode.phase_edges(offsets, stop)
+
+
 def test_phase_zero_rises_on_the_sampling_edge():
     cycles = [Cycle(1.0)] * 3
     high, edges = decode.phase_edges(decode.phase_offsets(cycles, 0), decode.START + 3 * decode.T)
@@ -121,6 +191,80 @@ def test_wrong_decisions_count():
     assert decode.wrong_decision((False, True, False), (False, False, True), over_free=True)
     with pytest.raises(MeasurementError):
         decode.count_wrong(cycles[:2], seen, wanted)
+
+
+def test_gap_cycles_enter_with_under_and_must_clear_it():
+    for skew, far in decode.GAP_SWEEPS.values():
+        cycles = decode.gap_cycles(skew, far)
+        states = decode.expected_states(cycles)
+        samples = [(c, s) for c, s in zip(cycles[1:], states[1:]) if c.delay != decode.UNDER_ENTRY]
+        entries = [s for c, s in zip(cycles[1:], states[1:]) if c.delay == decode.UNDER_ENTRY]
+        assert len(samples) == len(entries) == len(decode.GAP_NEAR) + len(far)
+        assert all(s == (False, True, False) for s in entries)
+        assert all(not s[1] for _, s in samples)
+        assert all(c.skew == skew and c.check for c, _ in samples)
+
+
+def test_gap_count_catches_a_held_under():
+    cycles = decode.gap_cycles(-SKEW, [1.7])
+    wanted = decode.expected_states(cycles)
+    assert decode.count_wrong(cycles, wanted, wanted) == 0
+    held = [(False, True, False) if c.delay == 1.51 else w for c, w in zip(cycles, wanted)]
+    assert decode.count_wrong(cycles, held, wanted) == 1
+
+
+def test_over_is_open_only_near_a_threshold():
+    assert decode.over_is_open(BELOW, 0.0)
+    assert decode.over_is_open(1.5 - SKEW + 0.002, SKEW)
+    assert not decode.over_is_open(1.49, SKEW)
+    assert not decode.over_is_open(1.52, -SKEW)
+    assert not decode.over_is_open(1.3, 0.0)
+
+
+def clock_pair(lags, stop=12 * NS):
+    """p0 with a 2.5 ns period from 1 ns and a copy whose nth rising edge lags by lags[n]."""
+    starts = [1 * NS + n * 2.5 * NS for n in range(len(lags))]
+    time, p0 = pulses([(t, t + 1.25 * NS) for t in starts], stop=stop)
+    _, late = pulses([(t + lag, t + 1.25 * NS + 10 * PS) for t, lag in zip(starts, lags)], stop=stop)
+    return time, p0, late
+
+
+@pytest.mark.parametrize("lags", [(12 * PS, 18 * PS, 15 * PS), (18 * PS, 12 * PS, 15 * PS)])
+def test_clock_buffer_delay_takes_the_worst(lags):
+    time, p0, clk = clock_pair(lags)
+    assert decode.clock_buffer_delay(time, p0, clk, VDD) == pytest.approx(18 * PS, abs=0.2 * PS)
+
+
+@pytest.mark.parametrize("lags", [(40 * PS, 55 * PS), (55 * PS, 40 * PS)])
+def test_arming_delay_takes_the_least_from_the_falling_edge(lags):
+    starts = [1 * NS, 3.5 * NS]
+    time, p0 = pulses([(t, t + 1.25 * NS) for t in starts])
+    _, arm = pulses([(t + 1.25 * NS + lag, t + 2.0 * NS) for t, lag in zip(starts, lags)])
+    assert decode.arming_delay(time, p0, arm, VDD) == pytest.approx(40 * PS, abs=0.2 * PS)
+
+
+def test_timing_fails_without_edges():
+    time, p0, clk = clock_pair((15 * PS, 15 * PS))
+    _, quiet = pulses([], stop=12 * NS)
+    with pytest.raises(MeasurementError):
+        decode.clock_buffer_delay(time, p0, quiet, VDD)
+    with pytest.raises(MeasurementError):
+        decode.clock_buffer_delay(time, quiet, clk, VDD)
+    with pytest.raises(MeasurementError):
+        decode.arming_delay(time, p0, quiet, VDD)
+    # an arm edge with no phase 0 falling edge just before it
+    _, arm = pulses([(3.1 * NS, 3.3 * NS)], stop=12 * NS)
+    with pytest.raises(MeasurementError):
+        decode.arming_delay(time, p0, arm, VDD)
+
+
+def test_timing_fails_on_a_garbled_wave():
+    time, p0, clk = clock_pair((15 * PS, 15 * PS))
+    clk[100] = np.nan
+    with pytest.raises(ValueError):
+        decode.clock_buffer_delay(time, p0, clk, VDD)
+    with pytest.raises(ValueError):
+        decode.arming_delay(time, p0, clk[:-1], VDD)
 
 
 def test_first_pulse_up_and_down():
@@ -190,6 +334,11 @@ def test_load_waves_rejects_bad_files(tmp_path):
     write_waves(narrow, time, [time] * 3)
     with pytest.raises(spice.SimulationError):
         decode.load_waves(narrow, 1 * NS)
+    flags_only = tmp_path / "flags.dat"
+    write_waves(flags_only, time, [time] * len(decode.FLAG_SIGNALS))
+    assert set(decode.load_waves(flags_only, 1 * NS, decode.FLAG_SIGNALS)[1]) == set(decode.FLAG_SIGNALS)
+    with pytest.raises(spice.SimulationError):
+        decode.load_waves(flags_only, 1 * NS)
     garbled = tmp_path / "garbled.dat"
     garbled.write_text("0 0.1 x\nnot a number\n")
     with pytest.raises(MeasurementError):
