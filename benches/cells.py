@@ -22,6 +22,8 @@ MEASURED = 3
 # 1 GOhm from every node to ground, as in the loop bench. At ss and -10 C the combiner's nodes
 # between two off devices hold only by leakage, and its operating point failed without it.
 SHUNT_OHMS = 1e9
+# vduty swing either side of vdd / 2 that duty_pump's clamp allows
+DUTY_SPAN = 0.12
 
 
 class MeasurementError(ValueError):
@@ -73,6 +75,24 @@ def shifter_figures(input_rise, input_fall, tap_rise, tap_fall, timing_rise, tim
     }
 
 
+def stage_skew(input_rise, input_fall, output_rise, output_fall):
+    """One stage's falling delay minus its rising delay, from the zero crossings of its input and output."""
+    return float(np.mean(follow(input_fall, output_fall)) - np.mean(follow(input_rise, output_rise)))
+
+
+def knob_range(zero, high, low):
+    """The smaller of the two moves of a stage's skew from the zero level to the clamp ends.
+
+    Each move counts positive in the direction the duty loop needs: vduty at the
+    top of its clamp must lower D_fall - D_rise, at the bottom raise it. A knob
+    that moves the wrong way gives a negative figure.
+    """
+    values = [zero, high, low]
+    if not all(isinstance(value, float) and np.isfinite(value) for value in values):
+        raise MeasurementError(f"stage skews must be finite numbers, got {values}")
+    return min(zero - high, low - zero)
+
+
 def half_period_deviation(edges):
     """Worst |interval - mean| / mean in % over the intervals between successive edges."""
     _, _, worst = measure.periods_stats(_edges("edges", edges))
@@ -104,14 +124,17 @@ def simulate(name, title, body, probes, header, netlist, workdir, includes=()):
     return spice.read_wrdata(Path(workdir) / f"{name}.dat", len(probes))
 
 
-def line_piece(vdd, input_p, input_n):
-    """Bias and three stages, band 1 at the preset, stage 0 driven from input_p and input_n."""
+def line_piece(vdd, input_p, input_n, duty_offset=0.0):
+    """Bias and three stages, band 1 at the preset, stage 0 driven from input_p and input_n.
+
+    vduty sits duty_offset above the zero-skew level vdd / 2.
+    """
     return f"""
 Vband0 band0 0 {vdd}
 Vband1 band1 0 0
 Vcntl vcntl 0 {vdd / 2}
 Xbias vcntl vbn vbp vdd 0 line_bias
-Vduty vduty 0 {{vdd/2}}
+Vduty vduty 0 {{vdd/2+{duty_offset}}}
 Xduty_bias vduty skew_p skew_n vdd 0 duty_bias
 Xstage0 {input_p} {input_n} o0_p o0_n vbn vbp skew_p skew_n band0 band1 vdd 0 delay_stage
 Xstage1 o0_p o0_n o1_p o1_n vbn vbp skew_p skew_n band0 band1 vdd 0 delay_stage
@@ -153,10 +176,33 @@ Xbuffer timing buffered vdd 0 clock_buffer
                              edges(tap_b, vdd / 2, "rise"), edges(tap_b, vdd / 2, "fall"), T)
     stage = follow(edges(stage0, 0, "rise"), edges(stage1, 0, "rise"))
     result["stage_delay_ps"] = float(np.mean(stage)) * 1e12
+    result["stage_skew_zero_ps"] = stage_skew(edges(stage0, 0, "rise"), edges(stage0, 0, "fall"),
+                                              edges(stage1, 0, "rise"), edges(stage1, 0, "fall")) * 1e12
     start = SETTLE * T
     result["shifter_power_uw"] = measure.mean_power(time, -current, vdd, start, start + MEASURED * T,
                                                     period=T) * 1e6
     return result
+
+
+def run_knob(vdd, header, netlist, workdir, zero_ps):
+    """Stage 1's own skew with vduty at the clamp ends, against zero_ps at the zero level."""
+    skews = []
+    for name, offset in (("knob_high", DUTY_SPAN), ("knob_low", -DUTY_SPAN)):
+        body = clock_sources(vdd) + f"""
+Rdrive_p drive_p ref_p {DRIVE_OHMS}
+Rdrive_n drive_n ref_n {DRIVE_OHMS}
+""" + line_piece(vdd, "ref_p", "ref_n", offset) + """
+Xshift o1_p o1_n tap tap_b timing vdd 0 level_shifter
+"""
+        time, (stage0, stage1) = simulate(name, f"cell bench, duty knob at {offset:+} V",
+                                          body, ["v(o0_p,o0_n)", "v(o1_p,o1_n)"], header, netlist, workdir)
+
+        def edges(value, edge):
+            return window(measure.crossings(time, value, 0, edge))
+
+        skews.append(stage_skew(edges(stage0, "rise"), edges(stage0, "fall"),
+                                edges(stage1, "rise"), edges(stage1, "fall")))
+    return {"stage_knob_range_ps": knob_range(zero_ps * 1e-12, *skews) * 1e12}
 
 
 def run_reference(vdd, header, netlist, workdir):
@@ -223,8 +269,9 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError):
         raise MeasurementError("SIGNOFF_VDD is unset or not a number") from None
-    result = {}
-    for run in (run_shifter, run_reference, run_combiner):
+    result = run_shifter(vdd, header, netlist, workdir)
+    result.update(run_knob(vdd, header, netlist, workdir, result["stage_skew_zero_ps"]))
+    for run in (run_reference, run_combiner):
         result.update(run(vdd, header, netlist, workdir))
     for name, value in result.items():
         print(f"{name} = {value:.4g}")

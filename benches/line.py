@@ -33,10 +33,15 @@ STEP_RAMP = 50e-12
 LAST_TAP = 0.6e-9
 STOPPED = 999.0
 STALLED = 0.0
-PROCESSES = 3
+PROCESSES = 2
 # 1 GOhm from every node to ground, as in the loop bench. At ss and -10 C the band and base loads'
 # inner nodes hold only by leakage, and the operating point failed without it.
 SHUNT_OHMS = 1e9
+# At ff those inner nodes, which the shunt does not reach, stop one deck or another in gmin and
+# source stepping, and which one follows small changes anywhere in the line. A deck whose operating
+# point fails runs again with a stronger shunt, then with Newton iteration skipped.
+OP_RETRIES = ((SHUNT_OHMS, ""), (1e8, ""), (SHUNT_OHMS, "noopiter"), (1e8, "noopiter"))
+OP_FAILED = "operating point could not be simulated"
 
 # Rough tt delays at the preset in ns, and the delay at each step over the
 # preset delay. They only set the step lengths, stretched at each corner.
@@ -46,6 +51,26 @@ CORNER_STRETCH = {"ss": 1.15, "tt": 1.15, "ff": 1.2}
 
 # the step a stalled line may drop edges at, so it enters no figure but the stall ones
 STALL_ROLES = ("bottom",)
+
+# duty knob: vduty at the zero level and at the ends of the duty pump's clamp, each from its own
+# operating point, with the line at the lock point D_rise = T of a band at one of its rates
+DUTY_CLAMP = 0.12
+DUTY_STEP = 0.01
+DUTY_OFFSETS = {"guess": 0.0, "zero": 0.0, "high": DUTY_CLAMP, "low": -DUTY_CLAMP,
+                "plus": DUTY_STEP, "minus": -DUTY_STEP}
+# The knob moves D_fall - D_rise by about (sink current / tail current) x delay, so it is weakest
+# where a lock point needs the most tail current for its delay: each band at its fastest rate.
+# With the first cut at tt it moved 134 ps per uA of steer in band 1 and 164 ps in band 2 at their
+# fastest rates (delays 5% below T), 293 ps in band 0 at 500 MHz (12% above T), 220 ps in band 3
+# and 380 to 540 ps at the slowest rates of bands 1 and 2. At ss, each at its lock point, bands 1,
+# 2, 0 and 3 at their fastest rates moved 266, 286, 398 and 409 ps. With the present sizes band 2
+# is the weaker of the two at ff, so both are judged.
+DUTY_POINTS = ((1, "fast"), (2, "fast"))
+DUTY_SLOPE_POINT = 0
+# The third edge after the operating point is judged. At the judged points at tt its D_fall - D_rise
+# came within 2.1 ps of the fifth edge's, and the moves to the clamp ends within 0.4 ps.
+DUTY_DISCARD = 2
+DUTY_EDGES = 1
 
 
 @dataclass
@@ -62,6 +87,9 @@ class Point:
     delay: float = None
     power: float = None
     switching: dict = field(default_factory=dict)
+    vduty: float = 0.0
+    rate: str = ""
+    fall: float = None
 
 
 @dataclass
@@ -140,7 +168,7 @@ def pwl(run, value):
     return " ".join(points)
 
 
-def deck_body(run, vdd):
+def deck_body(run, vdd, retry=OP_RETRIES[0]):
     """Line, bias and shifters, with vcntl and the band bits stepping at the step starts.
 
     The reference starts high, so the first rising edge follows a low half
@@ -149,7 +177,7 @@ def deck_body(run, vdd):
     period = run.period
     outputs = " ".join(f"o{k}_p o{k}_n" for k in range(10))
     lines = [
-        f".options method=trap rshunt={SHUNT_OHMS:g}",
+        f".options method=trap rshunt={retry[0]:g} {retry[1]}".rstrip(),
         f"Vline vdd_line 0 {vdd}",
         f"Vshift vdd 0 {vdd}",
         f"Vcntl vcntl 0 pwl({pwl(run, lambda step: step.vcntl)})",
@@ -160,7 +188,7 @@ def deck_body(run, vdd):
         f"Rref_p ref_p in_p {SOURCE_OHMS}",
         f"Rref_n ref_n in_n {SOURCE_OHMS}",
         "Xbias vcntl vbn vbp vdd_line 0 line_bias",
-        "Vduty vduty 0 {vdd/2}",
+        f"Vduty vduty 0 {{vdd/2{run.steps[0].vduty:+.4f}}}",
         "Xduty_bias vduty skew_p skew_n vdd_line 0 duty_bias",
         f"Xline in_p in_n vbn vbp skew_p skew_n band0 band1 {outputs} vdd_line 0 delay_line",
     ]
@@ -181,10 +209,18 @@ def deck_body(run, vdd):
 
 
 def simulate(run, vdd, header, netlist, workdir):
-    deck = spice.deck_text(f"line bench, {run.name}", deck_body(run, vdd), header, netlist,
-                           includes=["circuits/delay_line.sp"])
-    spice.run(deck, run.name, workdir, stop_time=run.stop)
-    return run
+    for retry in OP_RETRIES:
+        deck = spice.deck_text(f"line bench, {run.name}", deck_body(run, vdd, retry), header,
+                               netlist, includes=["circuits/delay_line.sp"])
+        try:
+            spice.run(deck, run.name, workdir, stop_time=run.stop)
+            return run
+        except spice.SimulationError:
+            log = Path(workdir) / f"{run.name}.log"
+            if retry == OP_RETRIES[-1] or not log.is_file() or OP_FAILED not in log.read_text(
+                    errors="replace"):
+                raise
+        print(f"{run.name}: no operating point, running again", file=sys.stderr)
 
 
 def measure_run(run, vdd, workdir):
@@ -205,6 +241,85 @@ def measure_run(run, vdd, workdir):
         except line.MeasurementError as error:
             print(f"{run.name}, {step.role} at {step.vcntl:.3f} V: {error}", file=sys.stderr)
     return run
+
+
+def duty_run(band, rate, level, period, vcntl, vdd):
+    """One level of vduty at a lock point, started from its own operating point.
+
+    The skew nets settle over several ns behind duty_bias's holding caps, so a step of vduty inside
+    one transient would cost more than a fresh start.
+    """
+    step = Point(band, vcntl, level, DUTY_EDGES, vduty=DUTY_OFFSETS[level], rate=rate)
+    return Run(f"duty_band{band}_{rate}_{level}", "duty", period, [step])
+
+
+def duty_schedule(run, stretch):
+    step = run.steps[0]
+    period = run.period
+    step.kind, step.period, step.start = run.kind, period, 0.0
+    step.first_launch = START + period / 2 + DUTY_DISCARD * period
+    last_fall = step.first_launch + (step.edges - 1) * period + period / 2
+    step.end = last_fall + stretch * period + LAST_TAP
+    run.stop = step.end
+    return run
+
+
+def measure_duty(run, vdd, workdir):
+    """D_rise and D_fall of the line from phase 0 to phase 9, each followed through every tap."""
+    time, columns = spice.read_wrdata(Path(workdir) / f"{run.name}.dat", 11)
+    taps = columns[:10]
+    step = run.steps[0]
+    delays = []
+    for edge in ("rise", "fall"):
+        edges = line.tap_edges(time, taps, vdd / 2, edge)
+        launch, arrival = line.edge_chains(edges, run.period)
+        delays.append(line.step_delay(edges[0], launch, arrival, step.first_launch, step.end,
+                                      step.edges))
+    step.delay, step.fall = (1e9 * delay for delay in delays)
+    return run
+
+
+def lock_table(points, band):
+    """Delay of one band at every vcntl of its fast and slow runs, the fast one's where both ran."""
+    table = {}
+    for kind in ("fast", "slow"):
+        for p in points:
+            if p.band == band and p.kind == kind and p.delay is not None:
+                table.setdefault(p.vcntl, p.delay)
+    return table
+
+
+def guess_runs(points, vdd, stretch):
+    """A first try at the lock point D_rise = T of each judged point, at the zero level."""
+    runs = []
+    for band, rate in DUTY_POINTS:
+        source = [p for p in points if p.band == band and p.kind == rate]
+        if not source:
+            raise line.MeasurementError(f"band {band}: no {rate} run for the duty knob")
+        period = source[0].period
+        table = lock_table(points, band)
+        vcntl = line.vcntl_for_delay(list(table), list(table.values()), period * 1e9)
+        runs.append(duty_schedule(duty_run(band, rate, "guess", period, vcntl, vdd), stretch))
+    return runs
+
+
+def duty_runs(points, guesses, vdd, stretch):
+    """Every level of vduty at the lock point of each judged point, the slope steps at the first.
+
+    The table's steps lie 0.2 V apart, where the tuning curve bends, and the first try landed up
+    to 20% off the period at tt. Interpolated again between it and its table neighbours, the
+    lock point lands within about 1%.
+    """
+    runs = []
+    for index, guess in enumerate(guesses):
+        step = guess.steps[0]
+        table = lock_table(points, step.band)
+        table[step.vcntl] = step.delay
+        vcntl = line.vcntl_for_delay(list(table), list(table.values()), guess.period * 1e9)
+        levels = ("zero", "high", "low") + (("plus", "minus") if index == DUTY_SLOPE_POINT else ())
+        runs += [duty_schedule(duty_run(step.band, step.rate, level, guess.period, vcntl, vdd),
+                               stretch) for level in levels]
+    return runs
 
 
 def later_runs(presets, vdd):
@@ -242,13 +357,21 @@ def run_all(vdd, corner, header, netlist, workdir):
         second.sort(key=lambda run: run.stop, reverse=True)
         futures += [pool.submit(simulate, run, vdd, header, netlist, workdir) for run in second]
         runs = [future.result() for future in futures]
-    for run in runs[1:]:
-        measure_run(run, vdd, workdir)
-    return runs
+        for run in runs[1:]:
+            measure_run(run, vdd, workdir)
+        points = [step for run in runs for step in run.steps]
+        guesses = [measure_duty(future.result(), vdd, workdir) for future in
+                   [pool.submit(simulate, run, vdd, header, netlist, workdir)
+                    for run in guess_runs(points, vdd, stretch)]]
+        duty = [measure_duty(future.result(), vdd, workdir) for future in
+                [pool.submit(simulate, run, vdd, header, netlist, workdir)
+                 for run in duty_runs(points, guesses, vdd, stretch)]]
+    return runs + guesses + duty
 
 
 def figures(points):
     bands = range(4)
+    points = [p for p in points if p.kind != "duty"]
 
     def find(band, kind, role):
         found = [p for p in points if p.band == band and p.kind == kind and p.role == role]
@@ -317,9 +440,37 @@ def figures(points):
     return result
 
 
+def duty_figures(points):
+    """The knob's moves at every judged point, its smallest move, and the zero level and slope."""
+    result, skews = {}, {}
+    for index, (band, rate) in enumerate(DUTY_POINTS):
+        levels = {p.role: p for p in points if p.kind == "duty" and p.band == band and p.rate == rate}
+        skew = {level: 1e3 * (p.fall - p.delay) for level, p in levels.items()
+                if p.delay is not None and p.fall is not None}
+        name = f"band{band}_{rate}"
+        high, low = line.duty_moves(skew)
+        zero = levels["zero"]
+        result.update({f"duty_skew_{name}_ps": skew["zero"],
+                       f"duty_move_high_{name}_ps": high,
+                       f"duty_move_low_{name}_ps": low,
+                       f"duty_rise_{name}_ns": zero.delay,
+                       f"duty_period_{name}_ns": zero.period * 1e9,
+                       f"duty_vcntl_{name}": zero.vcntl})
+        if index == DUTY_SLOPE_POINT:
+            result["duty_skew_zero_ps"] = skew["zero"]
+            result["duty_slope_ps_per_mv"] = line.duty_slope(skew, DUTY_STEP * 1e3)
+        skews[name] = skew
+    move, name, end = line.duty_range(skews)
+    result["duty_range_ps"] = move
+    result["duty_weakest_band"] = int(name[len("band")])
+    result["duty_weakest_end_mv"] = 1e3 * DUTY_OFFSETS[end]
+    return result
+
+
 def write_table(points, path):
     rows = ["band,vcntl,delay_ns,period_ns"]
-    for point in sorted((p for p in points if p.delay is not None and p.kind != "presets"),
+    tuning = (p for p in points if p.delay is not None and p.kind not in ("presets", "duty"))
+    for point in sorted(tuning,
                         key=lambda p: (p.band, p.vcntl, p.period)):
         rows.append(f"{point.band},{point.vcntl:.4f},{point.delay:.4f},{point.period * 1e9:.4f}")
     Path(path).write_text("\n".join(rows) + "\n")
@@ -335,6 +486,7 @@ def main():
     runs = run_all(vdd, corner, header, netlist, workdir)
     points = [step for run in runs for step in run.steps]
     result = figures(points)
+    result.update(duty_figures(points))
     write_table(points, Path(workdir) / "tuning.csv")
     for name, value in result.items():
         print(f"{name} = {value:.4g}")

@@ -44,14 +44,16 @@ Cband1_n out_n sw1_n {6.35f*cscale}
 Nsw1_p sw1_p band1 vss vss nmos_lvt nfin=1 l=20n m=16
 Nsw1_n sw1_n band1 vss vss nmos_lvt nfin=1 l=20n m=16
 
-* duty skew sinks, mirrors of duty_bias's masters at the same size
+* duty skew sinks, mirrors of duty_bias's masters at a quarter of their units
 * A current pulled from one output lowers both its levels, which moves the stage's rising and
-* falling crossings apart. About 0.75 uA a side at zero skew, 5% of a load half. The 130 kOhm
-* degeneration drops 0.1 V, so a 10 mV unit offset moves the current by under 4% / sqrt(m).
-Nskew_p out_p skew_p skew_src_p vss nmos_lvt nfin=1 l=60n m=4
-Nskew_n out_n skew_n skew_src_n vss nmos_lvt nfin=1 l=60n m=4
-Rskew_p skew_src_p vss {130k*rscale}
-Rskew_n skew_src_n vss {130k*rscale}
+* falling crossings apart. About 0.57 uA a side at zero skew (tt), 4% of a load half, and 0.1 V
+* across the degeneration. A 10 mV unit offset over m = 8 moves a sink by 2.6%, 15 nA, so the
+* two sinks spread one stage's D_fall - D_rise by about 0.4 ps rms at band 1's fastest rate,
+* 0.7 ps at 400 MHz (tt) and 1.0 ps at band 2's slowest rate (ss).
+Nskew_p out_p skew_p skew_src_p vss nmos_lvt nfin=1 l=60n m=8
+Nskew_n out_n skew_n skew_src_n vss nmos_lvt nfin=1 l=60n m=8
+Rskew_p skew_src_p vss {180k*rscale}
+Rskew_n skew_src_n vss {180k*rscale}
 
 Ctail tail vss {wire_cap}
 Cskew_src_p skew_src_p vss {wire_cap}

@@ -1,7 +1,8 @@
-* loop_core: samplers, self-correcting decode, detector, pump and filter, driven by the ten phases
+* loop_core: samplers, self-correcting decode, and the detectors, pumps and filters of both loops
 * clk and dummy9 also clock the control logic's Gray counters on phase 0 and phase 9.
 .subckt loop_core phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9 tap0_b
-+ band0 band1 override_enable preset over under q1 q2 q3 q4 q5 q6 q7 q8 q9 vcntl clk dummy9 vdd vss
++ band0 band1 override_enable preset over under q1 q2 q3 q4 q5 q6 q7 q8 q9 vcntl clk dummy9
++ duty_release duty_zero vduty vdd vss
 
 * sampling clock from phase 0, and its complement for the flag registers
 Xclk phase0 clk vdd vss clock_buffer
@@ -36,6 +37,16 @@ Xpump up up_b down down_b ibias band0 band1 vcntl vdd vss charge_pump
 Xptat ibias vdd vss ptat_bias
 Xfilter vcntl preset vdd vss loop_filter
 
+* duty loop on the falling edges of phase 0 and phase 9
+* One inverter on each timing tap, the size of the clock buffer's first stage, so the two taps
+* keep equal and light loads.
+Nduty_ref_p duty_ref phase0 vdd vdd pmos_lvt nfin=3 l=20n
+Nduty_ref_n duty_ref phase0 vss vss nmos_lvt nfin=2 l=20n
+Nduty_fb_p duty_fb phase9 vdd vdd pmos_lvt nfin=3 l=20n
+Nduty_fb_n duty_fb phase9 vss vss nmos_lvt nfin=2 l=20n
+Xduty_detector duty_ref duty_fb arm duty_up duty_up_b duty_down duty_down_b vdd vss duty_detector
+Xduty_pump duty_up duty_up_b duty_down duty_down_b duty_release duty_zero vduty vdd vss duty_pump
+
 * wire load of the core's nets
 Cw_clk clk vss {wire_cap}
 Cw_clk_b clk_b vss {wire_cap}
@@ -55,4 +66,10 @@ Cw_dummy6 dummy6 vss {wire_cap}
 Cw_dummy7 dummy7 vss {wire_cap}
 Cw_dummy8 dummy8 vss {wire_cap}
 Cw_dummy9 dummy9 vss {wire_cap}
+Cw_duty_ref duty_ref vss {wire_cap}
+Cw_duty_fb duty_fb vss {wire_cap}
+Cw_duty_up duty_up vss {wire_cap}
+Cw_duty_up_b duty_up_b vss {wire_cap}
+Cw_duty_down duty_down vss {wire_cap}
+Cw_duty_down_b duty_down_b vss {wire_cap}
 .ends loop_core

@@ -1,6 +1,6 @@
 * shudlx: x9 DLL clock multiplier, transistor top level
 .subckt shudlx ckref band0 band1 override_enable preset clk9_p clk9_n ref_clk over under
-+ q1 q2 q3 q4 q5 q6 q7 q8 q9 vcntl phase0_clock phase9_clock vdd vss
++ q1 q2 q3 q4 q5 q6 q7 q8 q9 vcntl phase0_clock phase9_clock duty_release duty_zero vduty vdd vss
 
 * reference and line
 Xref ckref ref_p ref_n ref_clk vdd vss reference_buffer
@@ -9,9 +9,6 @@ Xline ref_p ref_n vbn vbp skew_p skew_n band0 band1
 + vdd vss delay_line
 Xbias vcntl vbn vbp vdd vss line_bias
 Xduty_bias vduty skew_p skew_n vdd vss duty_bias
-* vduty held at the zero-skew level until the duty loop is wired
-Rduty_a vdd vduty {200k*rscale}
-Rduty_b vduty vss {200k*rscale}
 
 * level shifters: combiner tap, its complement and the timing tap of each phase
 Xshift0 o0_p o0_n tap0 tap0_b phase0 vdd vss level_shifter
@@ -29,10 +26,10 @@ Xshift9 o9_p o9_n tap9 tap9_b phase9 vdd vss level_shifter
 * (an xor3 input held in a state that the combiner uses)
 Xtap0 tap0 tap0_b vdd vss vss vdd tap0_load tap0_load_b vdd vss xor3
 
-* samplers, decode, detector, pump and filter
+* samplers, decode, detectors, pumps and filter
 Xcore phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9 tap0_b
 + band0 band1 override_enable preset over under q1 q2 q3 q4 q5 q6 q7 q8 q9 vcntl phase0_clock phase9_clock
-+ vdd vss loop_core
++ duty_release duty_zero vduty vdd vss loop_core
 
 * x9 combiner and output buffers
 Xcombiner tap1 tap1_b tap2 tap2_b tap3 tap3_b tap4 tap4_b tap5 tap5_b tap6 tap6_b tap7 tap7_b tap8 tap8_b tap9 tap9_b clk9_p clk9_n vdd vss combiner
@@ -44,7 +41,6 @@ Cw_vbn vbn vss {wire_cap}
 Cw_vbp vbp vss {wire_cap}
 Cw_skew_p skew_p vss {wire_cap}
 Cw_skew_n skew_n vss {wire_cap}
-Cw_vduty vduty vss {wire_cap}
 Cw_tap0_load tap0_load vss {wire_cap}
 Cw_tap0_load_b tap0_load_b vss {wire_cap}
 Cw_o0_p o0_p vss {wire_cap}

@@ -9,10 +9,10 @@ class MeasurementError(ValueError):
     pass
 
 
-def tap_edges(time, taps, level):
-    """Rising crossings of every tap at level."""
+def tap_edges(time, taps, level, edge="rise"):
+    """Crossings of every tap at level, rising ("rise") or falling ("fall")."""
     try:
-        return [measure.crossings(time, tap, level, "rise") for tap in taps]
+        return [measure.crossings(time, tap, level, edge) for tap in taps]
     except ValueError as error:
         raise MeasurementError(str(error)) from None
 
@@ -197,3 +197,80 @@ def delay_gain(vcntl, delay, target):
     high = min(index + 1, vcntl.size - 1)
     slope = (delay[high] - delay[low]) / (vcntl[high] - vcntl[low])
     return abs(float(slope)), float(vcntl[index])
+
+
+def vcntl_for_delay(vcntl, delay, target):
+    """Control voltage at which the line delay is target, from a table of one band at one rate.
+
+    log(delay) is interpolated linearly between the two neighbouring table points that bracket
+    target. A target outside the table raises, since the curve bends too much to extrapolate.
+    """
+    vcntl = np.asarray(vcntl, dtype=float)
+    delay = np.asarray(delay, dtype=float)
+    if vcntl.ndim != 1 or vcntl.shape != delay.shape or vcntl.size < 2:
+        raise MeasurementError("the interpolation needs two or more points")
+    if not (np.all(np.isfinite(vcntl)) and np.all(np.isfinite(delay)) and np.all(delay > 0)):
+        raise MeasurementError("table holds a non-finite or non-positive value")
+    if not (np.isfinite(target) and target > 0):
+        raise MeasurementError(f"target delay must be positive, got {target}")
+    order = np.argsort(vcntl)
+    vcntl, delay = vcntl[order], np.log(delay[order])
+    if np.any(np.diff(vcntl) <= 0):
+        raise MeasurementError("repeated vcntl in the table")
+    goal = np.log(target)
+    for k in range(vcntl.size - 1):
+        low, high = sorted((delay[k], delay[k + 1]))
+        if low <= goal <= high and high > low:
+            fraction = (goal - delay[k]) / (delay[k + 1] - delay[k])
+            return float(vcntl[k] + fraction * (vcntl[k + 1] - vcntl[k]))
+    raise MeasurementError(f"no two table points bracket a delay of {target:.4g}")
+
+
+DUTY_LEVELS = ("zero", "high", "low")
+
+
+def _skew_value(skew, level):
+    try:
+        value = float(skew[level])
+    except (KeyError, TypeError, ValueError):
+        raise MeasurementError(f"no D_fall - D_rise at the {level} level") from None
+    if not np.isfinite(value):
+        raise MeasurementError(f"D_fall - D_rise at the {level} level is not finite")
+    return value
+
+
+def duty_moves(skew):
+    """Moves of D_fall - D_rise from the zero level to the two clamp ends, in the duty loop's sense.
+
+    skew maps "zero", "high" and "low" to D_fall - D_rise at vduty = vdd/2 and at the top and
+    bottom of the clamp. Raising vduty must lower D_fall - D_rise, so the moves are zero - high and
+    low - zero, and a knob of the wrong sign gives negative moves. Returns (high, low).
+    """
+    zero, high, low = (_skew_value(skew, level) for level in DUTY_LEVELS)
+    return zero - high, low - zero
+
+
+def duty_range(points):
+    """Smallest move of the knob over the judged points.
+
+    points maps the name of each point to its skews (duty_moves). Returns the move, the name of
+    the point and the clamp end ("high" or "low") where it lies.
+    """
+    if not points:
+        raise MeasurementError("no judged point of the duty knob")
+    moves = []
+    for name, skew in points.items():
+        high, low = duty_moves(skew)
+        moves += [(high, name, "high"), (low, name, "low")]
+    return min(moves, key=lambda move: move[0])
+
+
+def duty_slope(skew, step):
+    """d(D_fall - D_rise) / d(vduty) at the zero level, from skews at vduty = vdd/2 plus and minus step.
+
+    skew maps "plus" and "minus" to D_fall - D_rise there. A knob of the right sign has a negative
+    slope.
+    """
+    if not (np.isfinite(step) and step > 0):
+        raise MeasurementError(f"the slope step must be positive, got {step}")
+    return (_skew_value(skew, "plus") - _skew_value(skew, "minus")) / (2 * step)

@@ -97,3 +97,28 @@ def test_window_keeps_only_settled_edges():
 def test_window_fails_without_edges():
     with pytest.raises(cells.MeasurementError):
         cells.window(np.array([0.1e-9, 0.2e-9]))
+
+
+# duty knob
+
+def test_stage_skew_is_fall_delay_minus_rise_delay():
+    input_rise, input_fall = clock_edges(0.2e-9)
+    output_rise, output_fall = input_rise + 250e-12, input_fall + 262e-12
+    skew = cells.stage_skew(input_rise, input_fall, output_rise, output_fall)
+    assert skew == pytest.approx(12e-12)
+    assert cells.stage_skew(input_fall, input_rise, output_fall, output_rise) == pytest.approx(-12e-12)
+
+
+def test_knob_range_takes_the_smaller_move_in_the_needed_direction():
+    assert cells.knob_range(2e-12, -13e-12, 22e-12) == pytest.approx(15e-12)
+    assert cells.knob_range(2e-12, -18e-12, 17e-12) == pytest.approx(15e-12)
+
+
+def test_knob_moving_the_wrong_way_is_negative():
+    assert cells.knob_range(2e-12, 22e-12, -13e-12) == pytest.approx(-20e-12)
+
+
+@pytest.mark.parametrize("values", [(1e-12, float("nan"), 2e-12), (1e-12, None, 2e-12), (1e-12, "3", 2e-12)])
+def test_knob_range_refuses_garbled_skews(values):
+    with pytest.raises(cells.MeasurementError):
+        cells.knob_range(*values)

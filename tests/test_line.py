@@ -228,6 +228,89 @@ def test_delay_gain_rejects_a_short_table():
         line.delay_gain([0.35], [4.0], 2.5)
 
 
+def test_tap_edges_falling_of_a_sine():
+    time = np.linspace(0, 3 * T, 30001)
+    found = line.tap_edges(time, [np.sin(2 * np.pi * time / T)], 0.5, "fall")
+    assert found[0] == pytest.approx(T * 5 / 12 + T * np.arange(3), abs=1e-13)
+    with pytest.raises(line.MeasurementError):
+        line.tap_edges(time, [np.sin(2 * np.pi * time / T)], 0.5, "down")
+
+
+# lock point of a band
+
+def test_vcntl_for_delay_between_its_neighbours():
+    vcntl = [0.15, 0.35, 0.55]
+    delay = [2.0 * np.exp(-5 * v) for v in vcntl]
+    assert line.vcntl_for_delay(vcntl, delay, 2.0 * np.exp(-5 * 0.4)) == pytest.approx(0.4)
+    assert line.vcntl_for_delay(vcntl[::-1], delay[::-1], 2.0 * np.exp(-5 * 0.2)) == pytest.approx(0.2)
+    assert line.vcntl_for_delay([0.15, 0.55, 0.35], [3.0, 1.0, 2.0], 2.0) == pytest.approx(0.35)
+
+
+@pytest.mark.parametrize("vcntl, delay, target", [
+    ([0.15, 0.35], [3.0, 2.0], 3.5),
+    ([0.15, 0.35], [3.0, 2.0], 1.5),
+    ([0.15], [3.0], 3.0),
+    ([0.15, 0.35], [3.0, float("nan")], 2.5),
+    ([0.15, 0.35], [3.0, 0.0], 2.5),
+    ([0.15, 0.15], [3.0, 2.0], 2.5),
+    ([0.15, 0.35], [3.0, 2.0], -1.0),
+])
+def test_vcntl_for_delay_rejects_garbled_input_and_targets_outside(vcntl, delay, target):
+    with pytest.raises(line.MeasurementError):
+        line.vcntl_for_delay(vcntl, delay, target)
+
+
+# duty knob
+
+def test_duty_moves_known_answer():
+    assert line.duty_moves({"zero": 5.0, "high": -145.0, "low": 160.0}) == pytest.approx((150.0, 155.0))
+
+
+def test_duty_moves_of_a_swapped_knob_are_negative():
+    high, low = line.duty_moves({"zero": 0.0, "high": 150.0, "low": -140.0})
+    assert (high, low) == pytest.approx((-150.0, -140.0))
+    move, name, end = line.duty_range({"band1": {"zero": 0.0, "high": 150.0, "low": -140.0}})
+    assert (move, name, end) == (pytest.approx(-150.0), "band1", "high")
+
+
+def test_duty_range_takes_the_smallest_move_in_both_orders():
+    weak = {"zero": 0.0, "high": -120.0, "low": 300.0}
+    strong = {"zero": 10.0, "high": -190.0, "low": 210.0}
+    assert line.duty_range({"a": weak, "b": strong}) == (pytest.approx(120.0), "a", "high")
+    assert line.duty_range({"b": strong, "a": weak}) == (pytest.approx(120.0), "a", "high")
+    weak = {"zero": 0.0, "high": -300.0, "low": 110.0}
+    assert line.duty_range({"a": weak, "b": strong}) == (pytest.approx(110.0), "a", "low")
+    assert line.duty_range({"b": strong, "a": weak}) == (pytest.approx(110.0), "a", "low")
+
+
+@pytest.mark.parametrize("skew", [
+    {"zero": 0.0, "high": -150.0},
+    {"zero": 0.0, "high": -150.0, "low": float("nan")},
+    {"zero": "abc", "high": -150.0, "low": 150.0},
+    {"zero": None, "high": -150.0, "low": 150.0},
+    None,
+])
+def test_duty_moves_reject_missing_or_garbled_input(skew):
+    with pytest.raises(line.MeasurementError):
+        line.duty_moves(skew)
+    with pytest.raises(line.MeasurementError):
+        line.duty_range({"a": skew})
+
+
+def test_duty_range_needs_a_point():
+    with pytest.raises(line.MeasurementError):
+        line.duty_range({})
+
+
+def test_duty_slope_known_answer_and_sign():
+    assert line.duty_slope({"plus": -20.0, "minus": 22.0}, 10.0) == pytest.approx(-2.1)
+    assert line.duty_slope({"plus": 20.0, "minus": -22.0}, 10.0) == pytest.approx(2.1)
+    with pytest.raises(line.MeasurementError):
+        line.duty_slope({"plus": -20.0}, 10.0)
+    with pytest.raises(line.MeasurementError):
+        line.duty_slope({"plus": -20.0, "minus": 20.0}, 0.0)
+
+
 # bench
 
 def known_delay(band, vcntl):
@@ -396,6 +479,43 @@ def test_bench_deck_runs_each_band_at_its_period(monkeypatch, tmp_path):
     assert seen == {"name": "band2_fast", "stop_time": run.stop}
 
 
+def test_bench_runs_a_deck_again_only_when_its_operating_point_fails(monkeypatch, tmp_path):
+    bench = load_bench()
+    run = bench.schedule(bench.fast_run(1, 2.0e-9, 0.7), 1.0, bench.PRESET_GUESS)
+    decks = []
+
+    def failing_op(passes_at):
+        def run_deck(deck, name, workdir, stop_time=None, timeout=None):
+            decks.append(next(row for row in deck.splitlines() if row.startswith(".options")))
+            (tmp_path / f"{name}.log").write_text("Error: The operating point could not be simulated")
+            if len(decks) < passes_at:
+                raise spice.SimulationError("op")
+            return ""
+        return run_deck
+
+    monkeypatch.setattr(spice, "run", failing_op(3))
+    assert bench.simulate(run, 0.7, "header", "netlist", tmp_path) is run
+    assert decks == [".options method=trap rshunt=1e+09", ".options method=trap rshunt=1e+08",
+                     ".options method=trap rshunt=1e+09 noopiter"]
+
+    decks.clear()
+    monkeypatch.setattr(spice, "run", failing_op(99))
+    with pytest.raises(spice.SimulationError):
+        bench.simulate(run, 0.7, "header", "netlist", tmp_path)
+    assert len(decks) == len(bench.OP_RETRIES)
+
+    def other_error(deck, name, workdir, stop_time=None, timeout=None):
+        decks.append(name)
+        (tmp_path / f"{name}.log").write_text("Error: stopped at 1e-9 s")
+        raise spice.SimulationError("stopped")
+
+    decks.clear()
+    monkeypatch.setattr(spice, "run", other_error)
+    with pytest.raises(spice.SimulationError):
+        bench.simulate(run, 0.7, "header", "netlist", tmp_path)
+    assert decks == [run.name]
+
+
 def test_bench_steps_the_band_bits_in_the_preset_run():
     bench = load_bench()
     run = bench.schedule(bench.preset_run(0.7), 1.0, bench.PRESET_GUESS)
@@ -423,3 +543,160 @@ def test_bench_needs_the_corner_supply(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     with pytest.raises(line.MeasurementError, match="SIGNOFF_VDD"):
         bench.main()
+
+
+# bench: duty knob
+
+def duty_points(bench, skews, rise=2.0):
+    """Duty steps of every judged point with D_fall - D_rise in ps per level."""
+    points = []
+    for band, rate in bench.DUTY_POINTS:
+        for level, skew in skews(band).items():
+            run = bench.duty_schedule(bench.duty_run(band, rate, level, 2.0e-9, 0.37, 0.7), 1.0)
+            step = run.steps[0]
+            step.delay, step.fall = rise, rise + skew / 1e3
+            points.append(step)
+    return points
+
+
+def knob(band):
+    return {"zero": 3.0, "high": 3.0 - 150.0 - 20 * band, "low": 3.0 + 160.0 + 20 * band,
+            "plus": 3.0 - 18.0, "minus": 3.0 + 22.0}
+
+
+def test_bench_duty_figures_from_a_known_knob():
+    bench = load_bench()
+    result = bench.duty_figures(duty_points(bench, knob))
+    weakest = min(band for band, _ in bench.DUTY_POINTS)
+    first = bench.DUTY_POINTS[bench.DUTY_SLOPE_POINT]
+    assert result["duty_range_ps"] == pytest.approx(150.0 + 20 * weakest)
+    assert result["duty_weakest_band"] == weakest
+    assert result["duty_weakest_end_mv"] == pytest.approx(120.0)
+    assert result["duty_skew_zero_ps"] == pytest.approx(3.0)
+    assert result["duty_slope_ps_per_mv"] == pytest.approx(-2.0)
+    name = f"band{first[0]}_{first[1]}"
+    assert result[f"duty_move_low_{name}_ps"] == pytest.approx(160.0 + 20 * first[0])
+    assert result[f"duty_rise_{name}_ns"] == pytest.approx(2.0)
+
+
+def test_bench_duty_range_of_a_swapped_knob_is_negative():
+    bench = load_bench()
+
+    def swapped(band):
+        return {level: 6.0 - skew for level, skew in knob(band).items()}
+
+    result = bench.duty_figures(duty_points(bench, swapped))
+    assert result["duty_range_ps"] < 0
+    assert result["duty_slope_ps_per_mv"] == pytest.approx(2.0)
+
+
+def test_bench_duty_range_picks_the_weakest_point_in_both_orders():
+    bench = load_bench()
+    bands = [band for band, _ in bench.DUTY_POINTS]
+    for weak in (bands[0], bands[-1]):
+        def skews(band):
+            values = knob(0)
+            if band == weak:
+                values["low"] = 3.0 + 105.0
+            return values
+        result = bench.duty_figures(duty_points(bench, skews))
+        assert result["duty_range_ps"] == pytest.approx(105.0)
+        assert result["duty_weakest_band"] == weak
+        assert result["duty_weakest_end_mv"] == pytest.approx(-120.0)
+
+
+def test_bench_duty_figures_fail_on_a_missing_level():
+    bench = load_bench()
+    points = [p for p in duty_points(bench, knob) if not (p.role == "low" and p.band == 1)]
+    with pytest.raises(line.MeasurementError, match="low"):
+        bench.duty_figures(points)
+    points = duty_points(bench, knob)
+    next(p for p in points if p.role == "zero").fall = None
+    with pytest.raises(line.MeasurementError, match="zero"):
+        bench.duty_figures(points)
+
+
+def ramp_wave(time, rises, falls, vdd=0.7, ramp=20e-12):
+    """A tap that crosses vdd/2 rising at rises and falling at falls."""
+    edges = sorted([(t, 1) for t in rises] + [(t, 0) for t in falls])
+    first_low = edges[0][1] == 1
+    knots, levels = [time[0]], [0.0 if first_low else vdd]
+    for t, high in edges:
+        knots += [t - ramp / 2, t + ramp / 2]
+        levels += [vdd * (1 - high), vdd * high]
+    knots.append(time[-1])
+    levels.append(levels[-1])
+    return np.interp(time, knots, levels)
+
+
+def write_taps(path, time, taps):
+    columns = list(taps) + [np.zeros_like(time)]
+    np.savetxt(path, np.column_stack([c for column in columns for c in (time, column)]))
+
+
+@pytest.mark.parametrize("stage_rise, stage_fall", [(0.25e-9, 0.26e-9), (0.26e-9, 0.25e-9)])
+def test_bench_measures_rising_and_falling_delays(tmp_path, stage_rise, stage_fall):
+    bench = load_bench()
+    period = 2.5e-9
+    run = bench.duty_schedule(bench.duty_run(1, "fast", "zero", period, 0.37, 0.7), 1.2)
+    time = np.arange(0, run.stop, 1e-12)
+    cycles = np.arange(8) * period
+    taps = [ramp_wave(time, bench.START + period / 2 + cycles + k * stage_rise,
+                      bench.START + period + cycles + k * stage_fall) for k in range(10)]
+    write_taps(tmp_path / f"{run.name}.dat", time, taps)
+    step = bench.measure_duty(run, 0.7, tmp_path).steps[0]
+    assert step.delay == pytest.approx(9e9 * stage_rise, abs=1e-3)
+    assert step.fall == pytest.approx(9e9 * stage_fall, abs=1e-3)
+
+
+def test_bench_duty_fails_on_a_lost_falling_edge(tmp_path):
+    bench = load_bench()
+    period = 2.5e-9
+    run = bench.duty_schedule(bench.duty_run(1, "fast", "zero", period, 0.37, 0.7), 1.2)
+    time = np.arange(0, run.stop, 1e-12)
+    cycles = np.arange(8) * period
+    taps = [ramp_wave(time, bench.START + period / 2 + cycles + k * 0.25e-9,
+                      bench.START + period + cycles + k * 0.25e-9) for k in range(10)]
+    # the judged rising edge passes phase 4 at 1 ns, the falling one is held there
+    taps[4] = np.where(time > run.steps[0].first_launch + 1.1e-9, 0.7, taps[4])
+    write_taps(tmp_path / f"{run.name}.dat", time, taps)
+    with pytest.raises(line.MeasurementError, match="did not reach"):
+        bench.measure_duty(run, 0.7, tmp_path)
+    other = bench.duty_schedule(bench.duty_run(1, "fast", "high", period, 0.37, 0.7), 1.2)
+    with pytest.raises(spice.SimulationError, match="missing"):
+        bench.measure_duty(other, 0.7, tmp_path)
+
+
+def test_bench_duty_decks_set_vduty_at_each_level():
+    bench = load_bench()
+    levels = (("zero", "+0.0000"), ("high", "+0.1200"), ("low", "-0.1200"), ("plus", "+0.0100"))
+    for level, value in levels:
+        run = bench.duty_schedule(bench.duty_run(2, "fast", level, 2.5e-9, 0.37, 0.7), 1.0)
+        body = bench.deck_body(run, 0.7)
+        assert f"Vduty vduty 0 {{vdd/2{value}}}" in body
+        assert "Vcntl vcntl 0 pwl(0 0.37000)" in body
+    body = bench.deck_body(bench.schedule(bench.preset_run(0.7), 1.0, bench.PRESET_GUESS), 0.7)
+    assert "Vduty vduty 0 {vdd/2+0.0000}" in body
+
+
+def curved_delay(band, vcntl):
+    """Tuning curves whose lock points for bench_points' fast rates sit at 0.45 V."""
+    return (2.0 + 0.25 * band) * np.exp(4 * (0.45 - vcntl) + 3 * (0.45 - vcntl) ** 2)
+
+
+def test_bench_duty_lock_point_is_refined_from_the_first_try():
+    bench = load_bench()
+    points = bench_points(bench, curved_delay)
+    guesses = bench.guess_runs(points, 0.7, 1.0)
+    assert [(run.steps[0].band, run.steps[0].rate) for run in guesses] == list(bench.DUTY_POINTS)
+    for run in guesses:
+        step = run.steps[0]
+        step.delay = curved_delay(step.band, step.vcntl)
+        assert abs(step.delay / (run.period * 1e9) - 1) > 0.01
+    runs = bench.duty_runs(points, guesses, 0.7, 1.0)
+    levels = [run.steps[0].role for run in runs]
+    assert levels.count("zero") == len(bench.DUTY_POINTS)
+    assert levels.count("plus") == 1 and levels.count("minus") == 1
+    for run in runs:
+        step = run.steps[0]
+        assert curved_delay(step.band, step.vcntl) == pytest.approx(run.period * 1e9, rel=0.005)
