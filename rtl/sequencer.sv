@@ -3,6 +3,8 @@
 // band for 8 cycles and classing the sampled pattern as short, in window or long. It then releases
 // the preset, sets locked once the lock pattern has held for 32 cycles, and restarts when lock does
 // not come, or does not come back, within 256 cycles, or when the watchdog reports a line fault.
+// It also releases the duty loop once locked is set, and holds it on a flag, a loss of lock or a
+// restart, so a short upset leaves the duty correction in place.
 module sequencer (
     input  logic       clock,
     input  logic       reset_n,
@@ -10,13 +12,17 @@ module sequencer (
     input  logic       line_fault,
     input  logic       command_restart,
     input  logic       band_forced,
+    input  logic       flag,
+    input  logic       duty_disable,
     output logic       preset,
     output logic [1:0] band,
     output logic       released,
     output logic       locked,
     output logic       loss_of_lock,
     output logic       search_failed,
-    output logic [2:0] state
+    output logic [2:0] state,
+    output logic       duty_release,
+    output logic       duty_zero
 );
 
     localparam logic [2:0] PRESET = 3'd0;
@@ -48,6 +54,10 @@ module sequencer (
     logic       long_class;
     logic       timed_out;
     logic       waiting;
+    logic       lock_held;
+    logic       attempt_failed;
+    logic       losing;
+    logic       duty_hold;
 
     // Decode of the sampled pattern
     assign lock_pattern = (q[4:1] == 4'b0000) && (q[8:5] == 4'b1111);
@@ -57,6 +67,9 @@ module sequencer (
     assign waiting = (state == ACQUIRE) || (state == LOST);
     assign timed_out = waiting && (timer == 8'(TIMEOUT_CYCLES - 1));
     assign released = waiting || (state == LOCKED);
+    assign lock_held = lock_pattern && (lock_run == 6'(LOCK_CYCLES - 1));
+    assign attempt_failed = timed_out || (line_fault && state != FAILED);
+    assign losing = (state == LOCKED) && !lock_pattern && (away == 3'(AWAY_CYCLES - 1));
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
@@ -81,7 +94,7 @@ module sequencer (
             locked <= 1'b0;
             loss_of_lock <= 1'b0;
             search_failed <= 1'b0;
-        end else if (timed_out || (line_fault && state != FAILED)) begin
+        end else if (attempt_failed) begin
             // Failed attempt
             locked <= 1'b0;
             timer <= 8'd0;
@@ -97,7 +110,7 @@ module sequencer (
             end
         end else begin
             timer <= timer + 8'd1;
-            lock_run <= lock_pattern ? lock_run + 6'd1 : 6'd0;
+            lock_run <= !lock_pattern ? 6'd0 : (lock_held ? lock_run : lock_run + 6'd1);
             away <= lock_pattern ? 3'd0 : away + 3'd1;
 
             case (state)
@@ -158,7 +171,7 @@ module sequencer (
                 end
 
                 ACQUIRE, LOST: begin
-                    if (lock_pattern && lock_run == 6'(LOCK_CYCLES - 1)) begin
+                    if (lock_held) begin
                         state <= LOCKED;
                         locked <= 1'b1;
                         restarts <= 2'd0;
@@ -167,7 +180,7 @@ module sequencer (
                 end
 
                 LOCKED: begin
-                    if (!lock_pattern && away == 3'(AWAY_CYCLES - 1)) begin
+                    if (losing) begin
                         state <= LOST;
                         locked <= 1'b0;
                         loss_of_lock <= 1'b1;
@@ -179,6 +192,25 @@ module sequencer (
                 default: begin
                 end
             endcase
+        end
+    end
+
+    // Duty loop controls
+    // flag and duty_disable are the values taken on this edge, so duty_release is low in every
+    // cycle in which the status reports a flag or the register holds duty_disable. After a hold,
+    // the release waits for 32 cycles of the lock pattern again, as at the first lock.
+    assign duty_hold = flag || duty_disable || command_restart || attempt_failed || losing;
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            duty_release <= 1'b0;
+            duty_zero <= 1'b1;
+        end else if (duty_hold) begin
+            duty_release <= 1'b0;
+            duty_zero <= duty_zero || duty_disable;
+        end else if (locked && lock_held) begin
+            duty_release <= 1'b1;
+            duty_zero <= 1'b0;
         end
     end
 

@@ -24,6 +24,7 @@ OVERRIDE_DISABLE = 1 << 0
 BAND_OVERRIDE_ENABLE = 1 << 1
 BAND_OVERRIDE_SHIFT = 2
 RESTART = 1 << 4
+DUTY_DISABLE = 1 << 5
 
 # where things happen within a reference period, as a share of it
 PHASE0_AT = 0.1
@@ -34,6 +35,37 @@ FALLING_AT = 0.5
 FLAGS_AT = 0.65
 PHASE9_WIDTH = 0.05
 APERTURE_PS = 2
+# largest step of vduty allowed in a cycle of hold
+VDUTY_HOLD_V = 1e-6
+
+
+def _vduty(record, index):
+    value = getattr(record, "vduty", None)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"cycle {index}: vduty is {value!r}")
+    return value
+
+
+def vduty_drift(records, start, end):
+    """Cycles from start to end in which the logic holds the duty loop (duty_release and
+    duty_zero low), and the largest step of the model's vduty over one of them. Each cycle's
+    vduty is its value at the cycle's end, so a held cycle is compared with the one before."""
+    if not 0 <= start < end <= len(records):
+        raise ValueError(f"cycles {start} to {end} are not in a record of {len(records)}")
+    held = [i for i in range(max(start, 1), end)
+            if not records[i].duty_release and not records[i].duty_zero]
+    drift = max((abs(_vduty(records[i], i) - _vduty(records[i - 1], i - 1)) for i in held),
+                default=0.0)
+    return len(held), drift
+
+
+def zero_error(records, zero, start, end):
+    """Largest distance of vduty from zero over the cycles from start to end that drive
+    duty_zero, or None when none does."""
+    if not 0 <= start <= end <= len(records):
+        raise ValueError(f"cycles {start} to {end} are not in a record of {len(records)}")
+    errors = [abs(_vduty(records[i], i) - zero) for i in range(start, end) if records[i].duty_zero]
+    return max(errors, default=None)
 
 
 class BenchError(RuntimeError):
@@ -64,19 +96,136 @@ class Record:
     error: float
     phase0_edges: int
     phase9_edges: int
+    duty_release: int
+    duty_zero: int
+    duty_disable: int
+    status_release: int
+    d_fall: float
+    vduty: float
 
     @property
     def ratio(self):
         return self.delay / self.period
 
 
-def control_word(override_disable=False, band_override=None, restart=False):
+def control_word(override_disable=False, band_override=None, restart=False, duty_disable=False):
     word = OVERRIDE_DISABLE if override_disable else 0
     if band_override is not None:
         word |= BAND_OVERRIDE_ENABLE | (band_override << BAND_OVERRIDE_SHIFT)
     if restart:
         word |= RESTART
+    if duty_disable:
+        word |= DUTY_DISABLE
     return word
+
+
+def lock_history(records):
+    """For each cycle with a ref_clk edge, whether the lock pattern filled the last 32 samples of
+    q that the logic acted on at that edge (None where the record does not reach back so far).
+
+    q of cycle j is driven in cycle j + 1, so the edge after that registers it and the edge
+    after that acts on it. With a dropped edge the sample simply waits for the next one.
+    """
+    history = [None] * len(records)
+    samples = []
+    last_edge = None
+    for index, record in enumerate(records):
+        if not record.reference:
+            continue
+        if last_edge is None or last_edge < 2:
+            samples.append(None)
+        else:
+            samples.append(tuple(records[last_edge - 2].q[:8]) == LOCK_PATTERN)
+        last_edge = index
+        window = samples[-LOCK_CYCLES:]
+        if False in window:
+            history[index] = False
+        elif len(window) == LOCK_CYCLES and None not in window:
+            history[index] = True
+    return history
+
+
+DUTY_FIELDS = ("reference", "locked", "state", "status_over", "status_under", "duty_release",
+               "duty_zero", "duty_disable", "status_release")
+
+
+def duty_breaches(records):
+    """Checks of duty_release and duty_zero against the logic's own outputs, every cycle.
+
+    duty_zero is high from reset and while duty_disable is set, and falls only as duty_release
+    rises. duty_release is high only while locked, with no flag and duty_disable clear. It rises
+    one edge after locked is set, once the lock pattern has filled the last 32 samples, and falls
+    on a flag, a loss of lock, a restart or duty_disable. Returns the number of checks and a list
+    of (cycle, text) for every breach. A record that is missing a value or holds one that is not
+    a bit raises ValueError.
+    """
+    if not records:
+        raise ValueError("no cycles to check")
+    for index, record in enumerate(records):
+        for name in DUTY_FIELDS:
+            value = getattr(record, name, None)
+            if name == "state":
+                valid = type(value) is int and PRESET <= value <= FAILED
+            else:
+                valid = type(value) in (bool, int) and value in (0, 1)
+            if not valid:
+                raise ValueError(f"cycle {index}: {name} is {value!r}")
+        q = getattr(record, "q", None)
+        if not isinstance(q, tuple) or len(q) < 8 or any(bit not in (0, 1) for bit in q):
+            raise ValueError(f"cycle {index}: q is {q!r}")
+
+    checks = 0
+    breaches = []
+
+    def rule(index, condition, text):
+        nonlocal checks
+        checks += 1
+        if not condition:
+            breaches.append((index, text))
+
+    history = lock_history(records)
+    first = records[0]
+    rule(0, first.duty_zero and not first.duty_release,
+         "duty_zero high and duty_release low from reset")
+    for index, record in enumerate(records):
+        flag = record.status_over or record.status_under
+        rule(index, record.status_release == record.duty_release, "status reports duty_release")
+        rule(index, not (record.duty_zero and record.duty_release),
+             "duty_zero and duty_release never high together")
+        rule(index, record.duty_zero or not record.duty_disable,
+             "duty_zero high while duty_disable")
+        if record.duty_release:
+            rule(index, record.locked and record.state == LOCKED and not flag
+                 and not record.duty_disable,
+                 "duty_release high only while locked, with no flag and duty_disable clear")
+        if index == 0:
+            continue
+
+        previous = records[index - 1]
+        if not record.reference:
+            rule(index, (record.duty_release, record.duty_zero)
+                 == (previous.duty_release, previous.duty_zero),
+                 "duty_release and duty_zero change only on a ref_clk edge")
+            continue
+
+        # duty_zero
+        if record.duty_zero and not previous.duty_zero:
+            rule(index, record.duty_disable, "duty_zero rises only with duty_disable")
+        if previous.duty_zero and not record.duty_zero:
+            rule(index, record.duty_release, "duty_zero falls only as duty_release rises")
+
+        # duty_release
+        held = history[index]
+        if previous.duty_release and not record.duty_release:
+            rule(index, flag or record.duty_disable or not record.locked,
+                 "duty_release falls only on a flag, a loss of lock, a restart or duty_disable")
+        if record.duty_release and not previous.duty_release:
+            rule(index, previous.locked and held is not False,
+                 "duty_release rises only after locked, with 32 samples of the lock pattern")
+        if (not previous.duty_release and previous.locked and record.locked and not flag
+                and not record.duty_disable and held):
+            rule(index, record.duty_release, "duty_release rises once locked is set")
+    return checks, breaches
 
 
 def pulse_train(count, start, span):
@@ -112,14 +261,15 @@ class Loop:
         self.writing = False
         self.phase9_offsets_ps = []
         self.metastable_samples = 0
+        self.glitches = []
 
     # checks
 
-    def check(self, condition, text):
+    def check(self, condition, text, cycle=None):
         self.checks += 1
         if not condition:
             self.failures += 1
-            where = f"cycle {len(self.records)}"
+            where = f"cycle {len(self.records) if cycle is None else cycle}"
             self.messages.append(f"{where}: {text}")
             self.dut._log.error("%s: check failed at %s: %s", self.name, where, text)
         return bool(condition)
@@ -141,8 +291,22 @@ class Loop:
                 seen = [r.q[:8] == LOCK_PATTERN for r in records[start:i - Q_LATENCY + 1]]
                 self.check(all(value == wanted for value in seen), text)
 
+    def check_duty_controls(self):
+        checks, breaches = duty_breaches(self.records)
+        self.checks += checks - len(breaches)
+        for index, text in breaches:
+            self.check(False, text, cycle=index)
+
+    def check_vduty_held(self, start, end):
+        """The model's vduty stays put in the cycles from start to end that hold the duty loop."""
+        held, drift = vduty_drift(self.records, start, end)
+        self.check(held, f"the duty loop is held between cycles {start} and {end}")
+        self.check(drift <= VDUTY_HOLD_V, f"vduty moves {drift * 1e3:.3f} mV in a cycle of hold")
+        return drift
+
     def finish(self):
         self.check_lock_detector()
+        self.check_duty_controls()
         entry = {
             "scenario": self.name,
             "checks": self.checks,
@@ -177,6 +341,11 @@ class Loop:
 
     # stimulus
 
+    def glitch(self, q, over=0, under=0, cycles=1):
+        """Drive the logic q and flags of its own for the next cycles instead of the model's.
+        The model does not see them, and the record holds what the logic was given."""
+        self.glitches += [(tuple(q), int(over), int(under))] * cycles
+
     def write(self, word):
         """Write the control register on the next ref_clk edge."""
         self.pending_word = word
@@ -193,6 +362,8 @@ class Loop:
         await Timer(100, unit="ps")
         await ReadOnly()
         self.check(str(dut.preset.value) == "1", "reset asserts preset without a clock")
+        self.check(str(dut.duty_zero.value) == "1" and str(dut.duty_release.value) == "0",
+                   "reset asserts duty_zero and clears duty_release without a clock")
         await Timer(100, unit="ps")
 
         for _ in range(reset_cycles):
@@ -202,7 +373,8 @@ class Loop:
 
     def read_outputs(self):
         values = {}
-        for name in ("band", "preset", "override_enable", "control", "status"):
+        for name in ("band", "preset", "override_enable", "duty_release", "duty_zero", "control",
+                     "status"):
             value = getattr(self.dut, name).value
             if not value.is_resolvable:
                 self.check(False, f"{name} is unknown ({value})")
@@ -261,21 +433,28 @@ class Loop:
         try:
             result = self.plant.cycle(out["band"], bool(out["preset"]),
                                       bool(out["override_enable"]), reference=reference,
-                                      period=period)
+                                      period=period, duty_release=bool(out["duty_release"]),
+                                      duty_zero=bool(out["duty_zero"]))
         except Exception as error:
             raise BenchError(f"{self.name}: model cycle failed: {error}") from error
         previous = self.previous
         self.previous = result
         self.reference_next = reference
+        q, over, under = tuple(result.q), int(result.over), int(result.under)
+        if self.glitches:
+            q, over, under = self.glitches.pop(0)
 
         record = Record(
             index=len(self.records), reference=edge, period=period, band=out["band"],
             preset=out["preset"], override_enable=out["override_enable"], control=out["control"],
             locked=status & 1, loss_of_lock=(status >> 1) & 1, search_failed=(status >> 2) & 1,
             status_band=(status >> 3) & 3, status_over=(status >> 5) & 1,
-            status_under=(status >> 6) & 1, state=(status >> 7) & 7, q=tuple(result.q),
-            over=int(result.over), under=int(result.under), delay=result.delay, error=result.error,
-            phase0_edges=int(result.phase0_edges), phase9_edges=int(result.phase9_edges))
+            status_under=(status >> 6) & 1, state=(status >> 7) & 7, q=q,
+            over=over, under=under, delay=result.delay, error=result.error,
+            phase0_edges=int(result.phase0_edges), phase9_edges=int(result.phase9_edges),
+            duty_release=out["duty_release"], duty_zero=out["duty_zero"],
+            duty_disable=(out["control"] >> 5) & 1, status_release=(status >> 10) & 1,
+            d_fall=float(result.d_fall), vduty=float(result.vduty))
         self.records.append(record)
 
         # events of this period, as (share of the period, signal, value)
@@ -285,8 +464,8 @@ class Loop:
         times, width = pulse_train(previous.phase0_edges if previous else 1, PHASE0_AT, PHASE0_SPAN)
         for start in times:
             events += [(start, dut.phase0_clock, 1), (start + width, dut.phase0_clock, 0)]
-        q = previous.q if previous is not None else (0,) * 9
-        events.append((Q_AT, dut.q, sum(bit << k for k, bit in enumerate(q))))
+        driven = self.records[-2].q if len(self.records) > 1 else (0,) * 9
+        events.append((Q_AT, dut.q, sum(bit << k for k, bit in enumerate(driven))))
         events += [(FLAGS_AT, dut.over, record.over), (FLAGS_AT, dut.under, record.under)]
         if self.writing:
             events.append((WRITE_AT, dut.write_enable, 0))
@@ -338,10 +517,17 @@ class Loop:
 
     def change_rate(self, f_ref):
         """A step of the reference rate. The model runs at one rate, so a new Plant takes over
-        from the old one's band and vcntl, and the latches keep what they last sampled."""
+        from the old one's band, vcntl and vduty, and the latches keep what they last sampled."""
         self.f_ref = f_ref
         self.period = 1 / f_ref
-        self.plant = Plant(self.blocks, f_ref, self.last().band, self.previous.vcntl)
+        self.plant = Plant(self.blocks, f_ref, self.last().band, self.previous.vcntl,
+                           vduty=self.previous.vduty)
+
+    def change_line(self, blocks):
+        """A step of the line, as a supply step would give. The model goes on from its own state
+        with the new blocks, so the duty loop keeps its vduty, which a new Plant would not."""
+        self.blocks = blocks
+        self.plant.blocks = blocks
 
     async def run(self, cycles, **options):
         for _ in range(cycles):

@@ -5,7 +5,7 @@ module reset_test;
 
     localparam int PERIOD = 2500;
     localparam int CYCLES = 400;
-    localparam int WIDTH = 18;
+    localparam int WIDTH = 25;
 
     logic       ref_clk = 1'b0;
     logic       reset_n = 1'b1;
@@ -15,12 +15,14 @@ module reset_test;
     logic       over = 1'b0;
     logic       under = 1'b0;
     logic       write_enable = 1'b0;
-    logic [4:0] write_data = 5'd0;
+    logic [5:0] write_data = 6'd0;
     logic [1:0] band;
     logic       preset;
     logic       override_enable;
-    logic [3:0] control;
-    logic [9:0] status;
+    logic       duty_release;
+    logic       duty_zero;
+    logic [5:0] control;
+    logic [10:0] status;
 
     logic [WIDTH-1:0] outputs;
     logic [WIDTH-1:0] unknown = '0;
@@ -30,7 +32,7 @@ module reset_test;
 
     shudlx_logic dut (.*);
 
-    assign outputs = {band, preset, override_enable, control, status};
+    assign outputs = {band, preset, override_enable, duty_release, duty_zero, control, status};
 
     // Clocks, phase 0 a fifth of a period after ref_clk and phase 9 with it
     always #(PERIOD / 2) if (clocks_on) ref_clk = !ref_clk;
@@ -71,7 +73,7 @@ module reset_test;
         // a write and a second reset in mid-run
         @(negedge ref_clk) begin
             write_enable = 1'b1;
-            write_data = 5'b00111;
+            write_data = 6'b100111;
         end
         @(negedge ref_clk) write_enable = 1'b0;
         repeat (40) @(negedge ref_clk) check_outputs();

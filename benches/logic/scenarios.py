@@ -6,7 +6,7 @@ import cocotb
 import numpy as np
 
 from harness import (ACQUIRE, FAILED, LOCK_PATTERN, LOCKED, LOST, PRESET, SEARCH, Loop,
-                     control_word)
+                     control_word, zero_error)
 from model.blocks import delay, nominal, vcntl_for
 from model.loop import choose_band
 
@@ -20,6 +20,20 @@ MAXIMUM_RESTARTS = 3
 
 # search and lock from reset: preset, at most four bands, and the timeout
 START_LIMIT = PRESET_CYCLES + 4 * SETTLE_CYCLES + TIMEOUT_CYCLES + 16
+
+# duty loop: cycles to run released, the settled error it must reach (or not exceed, when it
+# started smaller), and how close and how soon duty_zero must bring vduty to vdd/2
+DUTY_RUN_CYCLES = 400
+DUTY_ERROR_S = 7e-12
+VDUTY_ZERO_V = 1e-3
+ZERO_CYCLES = 16
+# line delay over the period after the step that loses lock: long of the window, short of over
+STEP_RATIO = 1.45
+# q at a line delay of 1.6T, which sets over
+OVER_PATTERN = (0, 0, 1, 1, 1, 0, 0, 0, 0)
+# the line's own duty error as a share of its delay, 50 ps at 400 MHz, so the duty loop has a
+# correction to make and to hold
+LINE_DUTY_ERROR = 0.02
 
 
 # the search is compared with the model's on a line this much faster and slower as well
@@ -390,13 +404,13 @@ async def phase9_on_sampling_edge(dut):
     loop.finish()
 
 
-def stalled_blocks(f_ref):
+def stalled_blocks(f_ref, blocks=None, spread=0.3):
     """Every band stalls above 1.02T, and band 0 cannot get below 1.05T, where q1 to q8 still
-    run and read the lock pattern."""
-    blocks = nominal()
+    run and read the lock pattern. With no spread every band is band 0."""
+    blocks = nominal() if blocks is None else blocks
     period = 1 / f_ref
     vcntl = np.linspace(0.1, 0.6, 6)
-    tuning = {band: (vcntl, period * (1.05 + 0.2 * (0.6 - vcntl)) * (1 + 0.3 * band))
+    tuning = {band: (vcntl, period * (1.05 + 0.2 * (0.6 - vcntl)) * (1 + spread * band))
               for band in blocks.tuning}
     return replace(blocks, tuning=tuning, stall_ratio={band: 1.02 for band in blocks.tuning},
                    running_in_stall={band: 8 for band in blocks.tuning})
@@ -481,4 +495,223 @@ async def loss_without_recovery(dut):
                    f"band {loop.last().band}, expected {sorted(expected)}")
         loop.check(loop.last().loss_of_lock, "loss_of_lock stays set")
         loop.check(len(loop.presets(step)) == 1, "one restart")
+    loop.finish()
+
+
+# duty loop controls
+
+def skewed():
+    """The nominal line with a duty error of its own."""
+    return replace(nominal(), duty_error=LINE_DUTY_ERROR)
+
+
+def duty_error(record):
+    return record.d_fall - record.period
+
+
+async def lock_and_release(loop):
+    """Lock from reset and run the released duty loop; the cycle at which duty_release rose."""
+    release, locked_at = await lock_from_reset(loop)
+    if locked_at is None:
+        return None
+    await loop.run(DUTY_RUN_CYCLES)
+    released = loop.first(lambda r: r.duty_release, locked_at)
+    loop.check(released == locked_at + 1,
+               f"duty_release rises {None if released is None else released - locked_at} cycles "
+               "after locked, one expected")
+    if released is not None:
+        tail = loop.records[released:]
+        loop.check(all(r.duty_release and not r.duty_zero for r in tail),
+                   "the duty loop stays released in lock")
+    return released
+
+
+def check_zero_level(loop, start, end):
+    """vduty at vdd/2 from ZERO_CYCLES after start on, while duty_zero holds up to end."""
+    worst = zero_error(loop.records, loop.blocks.vdd / 2, min(start + ZERO_CYCLES, end), end)
+    loop.check(worst is not None and worst <= VDUTY_ZERO_V,
+               f"vduty within {VDUTY_ZERO_V * 1e3:.0f} mV of vdd/2 while duty_zero holds "
+               f"(worst {'none' if worst is None else f'{worst * 1e3:.3f}'} mV)")
+
+
+async def hold_and_return(loop, upset, limit):
+    """Cycles at which duty_release fell after the upset began and rose again, and the check
+    that vduty is held in between and locked returns without a restart."""
+    fall = loop.first(lambda r: not r.duty_release, upset)
+    if fall is None:
+        fall = await loop.run_until(lambda r: not r.duty_release, limit)
+    loop.check(fall is not None, "duty_release falls after the upset")
+    back = None
+    if fall is not None:
+        back = await loop.run_until(lambda r: r.duty_release, limit)
+        loop.check(back is not None, f"duty_release back within {limit} cycles")
+    if back is not None:
+        loop.check(loop.records[back].locked and loop.records[back - 1].locked,
+                   "duty_release back only after relock")
+        drift = loop.check_vduty_held(fall, back)
+        loop.figures["duty_hold_cycles"] = back - fall
+        loop.figures["vduty_hold_drift_uv"] = round(drift * 1e6, 3)
+        await loop.run(64)
+        loop.check(all(r.duty_release for r in loop.records[back:]), "released after the return")
+    loop.check(not loop.presets(), "no restart")
+    loop.check(not any(r.search_failed for r in loop.records), "search_failed stays clear")
+    return fall, back
+
+
+@cocotb.test()
+async def duty_release_after_lock(dut):
+    """duty_zero from reset to the release, duty_release one edge after locked."""
+    loop = Loop(dut, "duty_release_after_lock", skewed(), 400 * MHZ)
+    released = await lock_and_release(loop)
+    loop.check(released is not None, "the duty loop is released")
+    if released is not None:
+        loop.check(all(r.duty_zero and not r.duty_release for r in loop.records[:released]),
+                   "duty_zero high and duty_release low from reset to the release")
+        check_zero_level(loop, 0, released)
+        start = abs(duty_error(loop.records[released]))
+        end = abs(duty_error(loop.last()))
+        loop.check(end <= max(start, DUTY_ERROR_S),
+                   f"D_fall - T from {start / 1e-12:.1f} ps at the release to {end / 1e-12:.1f} ps")
+        loop.figures["duty_error_release_ps"] = round(duty_error(loop.records[released]) / 1e-12, 2)
+        loop.figures["duty_error_end_ps"] = round(duty_error(loop.last()) / 1e-12, 2)
+        loop.figures["vduty_end_v"] = round(loop.last().vduty, 5)
+    loop.check(not loop.presets(), "no restart")
+    loop.finish()
+
+
+@cocotb.test()
+async def duty_hold_loss_of_lock(dut):
+    """A step of the line delay loses lock with no flag: the duty loop is held from the loss
+    to the relock and released again, with no restart."""
+    blocks = skewed()
+    loop = Loop(dut, "duty_hold_loss_of_lock", blocks, 400 * MHZ)
+    released = await lock_and_release(loop)
+    if released is not None:
+        before = loop.last()
+        slow = scaled(blocks, STEP_RATIO * loop.period / before.delay)
+        loop.check(vcntl_for(slow, before.band, loop.period) is not None,
+                   f"band {before.band} of the slower line still reaches T (scenario)")
+        step = len(loop.records)
+        loop.change_line(slow)
+        lost = await loop.run_until(lambda r: r.loss_of_lock, 2 * LOCK_CYCLES)
+        loop.check(lost is not None, "loss_of_lock after the step")
+        loop.check(not any(r.status_over or r.status_under for r in loop.records[step:]),
+                   "no flag up to the loss (scenario)")
+        if lost is not None:
+            loop.check(loop.records[lost - 1].duty_release and not loop.records[lost].duty_release,
+                       "duty_release falls with the loss of lock")
+            fall, back = await hold_and_return(loop, lost, TIMEOUT_CYCLES)
+            step_v = loop.records[lost].vduty - before.vduty
+            loop.figures["vduty_step_mv"] = round(step_v * 1e3, 3)
+    loop.finish()
+
+
+@cocotb.test()
+async def duty_hold_missing_pulses(dut):
+    """Four missing reference pulses in lock: the duty loop is held from the upset to the
+    relock and released again, with no restart."""
+    loop = Loop(dut, "duty_hold_missing_pulses", skewed(), 400 * MHZ)
+    released = await lock_and_release(loop)
+    if released is not None:
+        before = loop.last()
+        gap = len(loop.records)
+        await loop.run(4, reference=False)
+        fall, back = await hold_and_return(loop, gap, TIMEOUT_CYCLES)
+        loop.figures["loss_of_lock"] = bool(loop.last().loss_of_lock)
+        if fall is not None:
+            loop.check(fall - gap <= 8, f"duty_release falls {fall - gap} cycles after the gap")
+            loop.figures["vduty_gap_mv"] = round((loop.records[fall].vduty - before.vduty) * 1e3, 3)
+    loop.finish()
+
+
+@cocotb.test()
+async def duty_hold_line_fault(dut):
+    """The line stalls in lock with q still at the lock pattern: duty_release falls with the
+    restart that the watchdog's line fault starts, and vduty is held through the restarts."""
+    blocks = skewed()
+    loop = Loop(dut, "duty_hold_line_fault", blocks, 400 * MHZ)
+    released = await lock_and_release(loop)
+    if released is not None:
+        before = loop.last()
+        stalled = stalled_blocks(loop.f_ref, blocks, spread=0)
+        loop.change_line(stalled)
+        stall = len(loop.records)
+        restart = await loop.run_until(lambda r: r.preset, 3 * 16 + 4)
+        loop.check(restart is not None, "the stalled line restarts the sequence")
+        if restart is not None:
+            loop.check(all(r.locked and r.duty_release for r in loop.records[stall:restart]),
+                       "locked and released up to the restart (scenario)")
+            record = loop.records[restart]
+            loop.check(record.state == PRESET and not record.locked and not record.duty_release,
+                       "duty_release falls with the restart")
+            await loop.run(TIMEOUT_CYCLES)
+            loop.check(not any(r.duty_release or r.duty_zero for r in loop.records[restart:]),
+                       "held, not zeroed, through the restarts")
+            drift = loop.check_vduty_held(restart, len(loop.records))
+            loop.figures["restart_cycles_after_stall"] = restart - stall
+            loop.figures["vduty_hold_drift_uv"] = round(drift * 1e6, 3)
+            loop.figures["vduty_offset_mv"] = round((before.vduty - blocks.vdd / 2) * 1e3, 3)
+    loop.finish()
+
+
+@cocotb.test()
+async def duty_hold_flag_in_lock(dut):
+    """A flag and two samples away from the lock pattern, too short to lose lock: the duty loop
+    is held from the flag until the lock pattern has filled 32 samples again."""
+    loop = Loop(dut, "duty_hold_flag_in_lock", skewed(), 400 * MHZ)
+    released = await lock_and_release(loop)
+    if released is not None:
+        upset = len(loop.records)
+        loop.glitch(OVER_PATTERN, over=1, cycles=2)
+        fall, back = await hold_and_return(loop, upset, 2 * LOCK_CYCLES)
+        tail = loop.records[released:]
+        loop.check(all(r.locked and not r.loss_of_lock and r.state == LOCKED for r in tail),
+                   "locked throughout, no loss of lock")
+        if fall is not None:
+            loop.check(fall == upset + 1, f"duty_release falls {fall - upset} cycles after the "
+                       "flag is driven, one expected")
+            loop.check(loop.records[fall].status_over, "over reported as duty_release falls")
+        if fall is not None and back is not None:
+            loop.check(back - fall > LOCK_CYCLES,
+                       f"held {back - fall} cycles, more than the 32 of the lock pattern")
+    loop.finish()
+
+
+@cocotb.test()
+async def duty_disable_while_locked(dut):
+    """duty_disable set in lock returns the duty loop to zero skew, and clearing it releases the
+    loop again, neither with a restart."""
+    loop = Loop(dut, "duty_disable_while_locked", skewed(), 400 * MHZ)
+    released = await lock_and_release(loop)
+    if released is not None:
+        state = loop.last().state
+        loop.figures["vduty_before_v"] = round(loop.last().vduty, 5)
+        loop.write(control_word(duty_disable=True))
+        await loop.run(2)
+        written = loop.first(lambda r: r.duty_disable, released)
+        loop.check(written is not None, "control reads back duty_disable")
+        await loop.run(4 * ZERO_CYCLES)
+        if written is not None:
+            record, previous = loop.records[written], loop.records[written - 1]
+            loop.check(previous.duty_release and not record.duty_release and record.duty_zero,
+                       "duty_release falls and duty_zero rises on the write")
+            loop.check(all(r.duty_disable and r.duty_zero and not r.duty_release
+                           for r in loop.records[written:]), "held at zero while disabled")
+            check_zero_level(loop, written, len(loop.records))
+
+        loop.write(control_word())
+        await loop.run(2)
+        cleared = loop.first(lambda r: not r.duty_disable, written or released)
+        loop.check(cleared is not None, "control reads back duty_disable clear")
+        await loop.run(64)
+        if cleared is not None:
+            record = loop.records[cleared]
+            loop.check(record.duty_release and not record.duty_zero,
+                       "duty_release rises and duty_zero falls on the write that clears it")
+            loop.check(all(r.duty_release for r in loop.records[cleared:]), "released again")
+        tail = loop.records[released:]
+        loop.check(all(r.locked and not r.loss_of_lock for r in tail), "locked throughout")
+        loop.check(all(r.state == state for r in tail), "the sequencer state never changes")
+        loop.check(all(not r.preset for r in tail), "no preset")
+    loop.check(not loop.presets(), "no restart")
     loop.finish()

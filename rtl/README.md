@@ -20,6 +20,20 @@ far from lock pumps the wrong way. A write that sets restart does the same, and 
 loss_of_lock and search_failed. While band_override_enable is set the search is skipped, or cut
 short, since it has no band to choose.
 
+The logic also drives the two controls of the duty pump. duty_zero sets vduty to its zero-skew
+level, duty_release lets the duty pump run, and with both low vduty is held. Reset asserts duty_zero
+without a clock, and it stays high until the duty loop is first released. duty_release rises on the
+edge after locked is set. It falls on the edge that samples a flag, on the loss of lock and on every
+restart (a commanded one, a write of override_disable, a timeout or a line fault), so a short upset
+holds the duty correction rather than losing it. After a hold, duty_release waits until the lock
+pattern has filled 32 samples again, as locked did, and rises without a restart. For example, four
+missing reference pulses set under a few cycles later, which drops duty_release. The loop then loses
+lock, and duty_release comes back the cycle after locked rises again, with vduty where the hold
+found it. Setting duty_disable drops duty_release and raises duty_zero on the edge of the write.
+Clearing it hands duty_zero back to the release, which comes on the edge of that write if the loop
+is locked and the lock pattern holds. A write that changes only duty_disable is not a restart,
+because the main loop does not depend on the duty loop.
+
 The watchdog never reads q, because a stopped line leaves the latches holding the lock pattern.
 Phase 0 and phase 9 each clock a 3-bit Gray counter, and both counts are brought into ref_clk
 through two flops on its falling edge, half a cycle away from phase 0 in lock. A Gray count read
@@ -33,7 +47,7 @@ stall is a normal step of the search.
 | Module | Contents |
 |---|---|
 | shudlx_logic | top level: input registers for q, over and under, the control register, the status bus |
-| sequencer | preset, band search, lock and loss of lock, timeouts and restarts |
+| sequencer | preset, band search, lock and loss of lock, timeouts and restarts, duty_release and duty_zero |
 | watchdog | Gray counters on phase 0 and phase 9, synchronizers, the 16-cycle window |
 | gray_counter | 3-bit Gray counter |
 | reset_synchronizer | reset for the ref_clk domain, asserted at once and released on a clock edge |
@@ -49,12 +63,14 @@ stall is a normal step of the search.
 | q | in | 9 (q[9:1]) | sample latches, q9 is not decoded |
 | over, under | in | 1 each | flags of the analog decode |
 | write_enable | in | 1 | writes write_data to the control register on the rising edge of ref_clk |
-| write_data | in | 5 | control register bits below |
+| write_data | in | 6 | control register bits below |
 | band | out | 2 | band[0] to band0, band[1] to band1 of the line and the pump |
 | preset | out | 1 | preset of the loop filter and the decode, asserted by reset without a clock |
 | override_enable | out | 1 | override_enable of the decode, the inverse of override_disable |
-| control | out | 4 | read back of control bits 3 to 0 |
-| status | out | 10 | status bits below |
+| duty_release | out | 1 | duty_release of the duty pump, low holds vduty |
+| duty_zero | out | 1 | duty_zero of the duty pump, asserted by reset without a clock |
+| control | out | 6 | read back of the control register, bit 4 (restart) reads 0 |
+| status | out | 11 | status bits below |
 
 The Gray counters are clocked from the clock buffer of phase 0 and the dummy buffer of phase 9
 rather than from the timing taps, so phase 0 and phase 9 keep equal loads.
@@ -67,6 +83,7 @@ rather than from the timing taps, so phase 0 and phase 9 keep equal loads.
 | control | 1 | band_override_enable | 1 drives band_override to the line instead of the search's band |
 | control | 3:2 | band_override | band used while band_override_enable is set |
 | control | 4 | restart | write 1 to restart the sequence; it reads as 0 and is not stored |
+| control | 5 | duty_disable | 1 holds the duty loop at zero skew; a change is not a restart |
 | status | 0 | locked | lock pattern held for 32 cycles |
 | status | 1 | loss_of_lock | lock was lost since the last reset or commanded restart |
 | status | 2 | search_failed | the search ended out of reach, or three restarts failed |
@@ -74,16 +91,21 @@ rather than from the timing taps, so phase 0 and phase 9 keep equal loads.
 | status | 5 | over | over flag, as sampled |
 | status | 6 | under | under flag, as sampled |
 | status | 9:7 | state | 0 preset, 1 search, 2 acquire, 3 locked, 4 lost, 5 failed |
+| status | 10 | duty_release | the duty loop is released |
 
 ## Verification
 
 The logic bench (benches/logic.py) runs the cocotb scenarios in benches/logic/ with Icarus, closed
 around the phase-domain model one reference cycle at a time. Each cycle the bench gives the model
-the band, preset and override_enable that the logic drives, then drives q (one cycle later, after
-the phase 0 edge that sampled it), over, under and the number of phase 0 and phase 9 edges that the
-model passed. A missing reference pulse also drops that ref_clk edge. Scenarios that need a line
-the nominal blocks cannot give build their own blocks from them. Every scenario also checks that
-locked rose only after 32 cycles of the lock pattern and loss_of_lock only after four away from it.
+the band, preset, override_enable, duty_release and duty_zero that the logic drives, then drives q
+(one cycle later, after the phase 0 edge that sampled it), over, under and the number of phase 0 and
+phase 9 edges that the model passed. The model runs the duty loop together with the main loop. A
+missing reference pulse also drops that ref_clk edge. Scenarios that need a line the nominal blocks
+cannot give build their own blocks from them, and the duty scenarios give the line a duty error of
+2% of its delay (50 ps at 400 MHz), so that vduty has a correction to make and to hold. Every
+scenario also checks that locked rose only after 32 cycles of the lock pattern and loss_of_lock only
+after four away from it. It checks duty_release and duty_zero against the rules above in every cycle
+as well, from the logic's own outputs and the q it acted on.
 
 | Scenario | What it must do |
 |---|---|
@@ -99,6 +121,12 @@ locked rose only after 32 cycles of the lock pattern and loss_of_lock only after
 | phase9_on_sampling_edge | 488 MHz, phase 9 within 3 ps of the synchronizers' edge with seeded jitter and random settling of the changing bits: no restart (L6) |
 | stalled_line | a line that passes one phase 9 edge in five while q1 to q8 read the lock pattern: a line fault within 36 cycles of every release, never locked (L2, W1) |
 | loss_without_recovery | the reference steps from 500 to 350 MHz, out of the band's reach: loss_of_lock, a restart 256 cycles later, lock in the new band (L8) |
+| duty_release_after_lock | duty_zero and vduty at its zero level from reset, duty_release one cycle after locked, D_fall brought to T |
+| duty_hold_loss_of_lock | the line delay steps to 1.45T, long of the window and short of over: duty_release falls with the loss of lock, vduty is held until the relock, then released again with no restart (M11) |
+| duty_hold_missing_pulses | four missing reference pulses after the duty loop has settled: duty_release falls on the flag, vduty is held, released again after the relock with no restart (M9, M11) |
+| duty_hold_line_fault | the line stalls in lock with q still at the lock pattern: duty_release falls with the watchdog's restart, and vduty is held, not zeroed, through the restarts that follow |
+| duty_hold_flag_in_lock | the bench drives over and two samples away from the lock pattern, too short to lose lock: duty_release is held until the lock pattern fills 32 samples again |
+| duty_disable_while_locked | duty_disable set in lock: duty_zero rises and duty_release falls on the edge of the write, vduty returns to its zero level, and locked and the sequencer state stay unchanged. Cleared again: released on the edge of the write with no restart |
 
 The reset test (benches/logic/reset_test.sv) asserts reset with the clocks stopped, then runs the
 clocks with every input at a defined value, and counts every output bit that is X or Z at any
