@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from shudlx import spice  # noqa: E402
+from shudlx import behavioural_line, spice  # noqa: E402
 from model import blocks as blk  # noqa: E402
 from model import loop, measure, noise, rows  # noqa: E402
 
@@ -67,6 +67,20 @@ def measure_blocks(vdd, header, netlist, workdir, workers=WORKERS):
             folder = Path(workdir) / f"override{band}"
             jobs[f"override{band}"] = (pool.submit(simulate, "override", f"model bench, override, band {band}",
                                                    body, stop, header, netlist, folder), None, folder)
+        for band in reversed(blk.BANDS):
+            for offset in measure.SKEW_OFFSETS:
+                body, launch, period, stop = measure.skew_deck(band, vdd, offset)
+                folder = Path(workdir) / f"skew{band}_{offset * 1e3:+.0f}mV"
+                jobs[folder.name] = (pool.submit(simulate, "skew", f"model bench, line skew, band {band}, "
+                                                 f"vduty {offset * 1e3:+.0f} mV", body, stop, header, netlist,
+                                                 folder), (offset, launch, period), folder)
+        folder = Path(workdir) / "duty_pump"
+        jobs["duty_pump"] = (pool.submit(simulate, "duty_pump", "model bench, duty pump currents",
+                                         measure.duty_pump_deck(vdd), None, header, netlist, folder), None, folder)
+        body, stop = measure.duty_cells_deck(vdd)
+        folder = Path(workdir) / "duty_cells"
+        jobs["duty_cells"] = (pool.submit(simulate, "duty_cells", "model bench, duty detector limit and sampling "
+                                          "clock", body, stop, header, netlist, folder), None, folder)
         logs = {name: future.result() for name, (future, _, _) in jobs.items()}
 
     tuning, stalls = {}, {}
@@ -91,7 +105,26 @@ def measure_blocks(vdd, header, netlist, workdir, workers=WORKERS):
     line_lag, change, rms = measure.line_lag_results(jobs["line_lag"][2] / "line_lag.dat", step_at)
     print(f"line lag after a {measure.LINE_LAG_STEP * 1e3:.0f} mV step: {line_lag * 1e9:.3f} ns, delay "
           f"{change * 1e12:.1f} ps, fit rms {rms * 1e12:.2f} ps", file=sys.stderr)
-    blocks = measure.build(vdd, c_loop, preset_v, pump, tuning, stalls, override, line_lag)
+    skew = {band: {} for band in blk.BANDS}
+    for band in blk.BANDS:
+        for offset in measure.SKEW_OFFSETS:
+            _, (level, launch, period), folder = jobs[f"skew{band}_{offset * 1e3:+.0f}mV"]
+            skew[band][level] = measure.skew_results(folder / "skew.dat", vdd, launch, period)
+    for band in blk.BANDS:
+        print(f"band {band} at vcntl {vdd / 2:.3f} V: D_rise, D_fall (ns) at vduty offsets " + ", ".join(
+            f"{offset * 1e3:+.0f} mV {rise * 1e9:.4f} {fall * 1e9:.4f}"
+            for offset, (rise, fall) in sorted(skew[band].items())), file=sys.stderr)
+    duty_pump = measure.duty_pump_results(jobs["duty_pump"][2] / "duty_pump.dat", vdd)
+    c_duty = measure.port_capacitance(Path(netlist).read_text(), params, "duty_pump", 6)
+    limit, sample_delay = measure.duty_cells_results(jobs["duty_cells"][2] / "duty_cells.dat", vdd)
+    points, up, down, idle = duty_pump
+    middle = int(np.argmin(np.abs(points)))
+    print(f"duty pump {up[middle] * 1e6:.3f} uA up, {down[middle] * 1e6:.3f} uA down at the zero level, "
+          f"idle at most {np.max(np.abs(idle)) * 1e9:.2f} nA, capacitor {c_duty * 1e15:.1f} fF; "
+          f"duty detector pulse limit {limit * 1e12:.1f} ps; sampling clock delay {sample_delay * 1e12:.1f} ps",
+          file=sys.stderr)
+    duty = measure.duty_blocks(vdd, skew, duty_pump, c_duty, limit, sample_delay)
+    blocks = measure.build(vdd, c_loop, preset_v, pump, tuning, stalls, override, line_lag, duty)
     return blocks, lag
 
 
@@ -125,6 +158,7 @@ def loop_bench(blocks, header, netlist, workdir):
     line_delays = blk.delay(blocks, band, line_vcntl)
     handle = loopbench.start(band=band, v_lock=v_lock, vdd=blocks.vdd, window=blocks.window,
                              line_vcntl=line_vcntl, line_delays=line_delays, line_lag=blocks.line_lag,
+                             skew=behavioural_line.Skew.from_blocks(blocks, band),
                              header=header, netlist=netlist, workdir=workdir)
     return band, handle
 
@@ -160,10 +194,16 @@ def main():
                   f"{name} {value:.4g}" for name, value in details.items()), file=sys.stderr)
         result.update(jitter)
         for record in records:
+            missing = record.get("duty_missing")
             print(f"{record['f_ref'] / 1e6:.0f} MHz: band {record['band']}, a {record['a']}, "
                   f"locks {record['lock_self_correcting']}, {record['lock_two_periods']}, "
-                  f"{record['lock_longest']}, {record['lock_preset']}, relock {record['relock']}",
-                  file=sys.stderr)
+                  f"{record['lock_longest']}, {record['lock_preset']}, relock {record['relock']}, "
+                  f"a_d {record.get('a_d')}, coupled bandwidth {record['bandwidth']} to "
+                  f"{record.get('bandwidth_high')} Hz, knob reach {record.get('duty_reach')} s, "
+                  f"duty settle {record.get('duty_settle')}, missing pulses (D_fall move, final error) "
+                  f"{missing}", file=sys.stderr)
+        print(f"the bandwidth rows hold up to {result['duty_scale_limit']:.3g} times the duty pump's "
+              f"current (a_d up to {result['duty_scale_limit'] * result['a_d_max']:.4g})", file=sys.stderr)
 
     if handle is not None:
         loopbench = importlib.import_module("shudlx.loopbench")

@@ -25,6 +25,20 @@ class Blocks:
     override_scale_down: float = None
     # time constant with which the line's delay follows vcntl (the line bias decoupling)
     line_lag: float = 0.0
+    # duty loop: the skew tables are shares of the zero-skew delay against vduty - vdd / 2, and the
+    # line's own duty error is (D_fall - D_rise) / D at zero skew
+    duty_error: float = 0.0
+    skew_offset: tuple = (-0.12, 0.0, 0.12)
+    skew_rise: tuple = (-0.03, 0.0, 0.03)
+    skew_fall: tuple = (0.03, 0.0, -0.03)
+    # duty pump currents against vduty - vdd / 2, its capacitor and clamp
+    duty_pump: tuple = ((-0.12, 0.12), (8e-6, 8e-6), (8e-6, 8e-6))
+    c_duty: float = 0.2e-12
+    duty_clamp: float = 0.12
+    # each duty detector pulse ends this long after it starts
+    duty_limit: float = 250e-12
+    # phase 0's timing tap to the sampling clock (the clock buffer)
+    sample_delay: float = 0.0
     curves: dict = field(default=None, init=False, repr=False, compare=False)
 
     def __post_init__(self):
@@ -38,6 +52,7 @@ class Blocks:
         if isinstance(lag, bool) or not isinstance(lag, (int, float)) or not math.isfinite(lag) or lag < 0:
             raise ValueError(f"line_lag must be a finite time of 0 or more, got {lag!r}")
         self.line_lag = float(lag)
+        self._check_duty()
         if self.override_fraction > 1:
             raise ValueError(f"override_fraction is a share of T, got {self.override_fraction}")
         low, high = (float(v) for v in self.window)
@@ -62,6 +77,56 @@ class Blocks:
             if int(running) != running or not 3 <= running <= 9:
                 raise ValueError(f"band {band}: running_in_stall must be 3 to 9, got {running}")
         self.curves = {}
+
+
+def _check_duty(self):
+    for name in ("c_duty", "duty_clamp", "duty_limit"):
+        value = getattr(self, name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} must be a positive number, got {value!r}")
+    for name in ("duty_error", "sample_delay"):
+        value = getattr(self, name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{name} must be a finite number, got {value!r}")
+    if self.sample_delay < 0 or abs(self.duty_error) >= 0.5:
+        raise ValueError(f"sample_delay {self.sample_delay} or duty_error {self.duty_error} out of range")
+
+    offsets = _array("skew offsets", self.skew_offset, 2)
+    # one skew table for every band, or one a band
+    rises = self.skew_rise if isinstance(self.skew_rise, dict) else {band: self.skew_rise for band in BANDS}
+    falls = self.skew_fall if isinstance(self.skew_fall, dict) else {band: self.skew_fall for band in BANDS}
+    if set(rises) != set(BANDS) or set(falls) != set(BANDS):
+        raise ValueError(f"skew tables need bands {BANDS}")
+    if np.any(np.diff(offsets) <= 0):
+        raise ValueError("skew offsets must rise strictly")
+    for band in BANDS:
+        rise = _array(f"band {band} rising skew", rises[band], 2)
+        fall = _array(f"band {band} falling skew", falls[band], 2)
+        if not offsets.size == rise.size == fall.size:
+            raise ValueError("skew arrays differ in length")
+        # raising vduty lowers D_fall - D_rise, which is how the detector's up is wired
+        if np.any(np.diff(fall - rise) >= 0):
+            raise ValueError("D_fall - D_rise must fall as vduty rises")
+        if np.any(np.abs(rise) >= 0.5) or np.any(np.abs(fall) >= 0.5):
+            raise ValueError("skew of half the delay or more")
+        rises[band], falls[band] = rise, fall
+    self.skew_offset, self.skew_rise, self.skew_fall = offsets, dict(rises), dict(falls)
+
+    if len(self.duty_pump) != 3:
+        raise ValueError("duty_pump needs offsets, up and down currents")
+    points = _array("duty pump offsets", self.duty_pump[0], 2)
+    up = _array("duty pump up current", self.duty_pump[1], 2)
+    down = _array("duty pump down current", self.duty_pump[2], 2)
+    if not points.size == up.size == down.size:
+        raise ValueError("duty pump arrays differ in length")
+    if np.any(np.diff(points) <= 0):
+        raise ValueError("duty pump offsets must rise strictly")
+    if np.any(up < 0) or np.any(down < 0) or max(np.max(up), np.max(down)) <= 0:
+        raise ValueError("duty pump currents must be positive")
+    self.duty_pump = (points, up, down)
+
+
+Blocks._check_duty = _check_duty
 
 
 def _array(name, values, minimum):
@@ -210,6 +275,77 @@ def gain(blocks, band, vcntl):
     return icp(blocks, band, vcntl) * kd(blocks, band, vcntl) / blocks.c_loop
 
 
+def skew(blocks, vduty, band=1):
+    """Shares by which D_rise and D_fall move from their zero-skew values at vduty, flat past the ends."""
+    offset = vduty - blocks.vdd / 2
+    return (float(np.interp(offset, blocks.skew_offset, blocks.skew_rise[band])),
+            float(np.interp(offset, blocks.skew_offset, blocks.skew_fall[band])))
+
+
+def skew_slopes(blocks, vduty, band=1):
+    """d(share)/d(vduty) of D_rise and D_fall at vduty, from the table segment that holds it."""
+    offsets = blocks.skew_offset
+    offset = min(max(vduty - blocks.vdd / 2, offsets[0]), offsets[-1])
+    k = int(np.clip(np.searchsorted(offsets, offset, side="right") - 1, 0, offsets.size - 2))
+    width = offsets[k + 1] - offsets[k]
+    rise, fall = blocks.skew_rise[band], blocks.skew_fall[band]
+    return (rise[k + 1] - rise[k]) / width, (fall[k + 1] - fall[k]) / width
+
+
+def rise_delay(blocks, band, vcntl, vduty):
+    share, _ = skew(blocks, vduty, band)
+    return delay(blocks, band, vcntl) * (1 + share)
+
+
+def fall_delay(blocks, band, vcntl, vduty, duty_error=None):
+    own = blocks.duty_error if duty_error is None else duty_error
+    _, share = skew(blocks, vduty, band)
+    return delay(blocks, band, vcntl) * (1 + own + share)
+
+
+def duty_currents(blocks, vduty):
+    """Duty pump up and down currents at vduty, linear between the table points."""
+    points, up, down = blocks.duty_pump
+    offset = vduty - blocks.vdd / 2
+    return float(np.interp(offset, points, up)), float(np.interp(offset, points, down))
+
+
+def duty_lock(blocks, band, duty_error=None):
+    """vduty at which D_fall equals D_rise, held at the clamp when the knob cannot reach it."""
+    own = blocks.duty_error if duty_error is None else duty_error
+    low, high = blocks.vdd / 2 - blocks.duty_clamp, blocks.vdd / 2 + blocks.duty_clamp
+
+    def gap(v):
+        rise, fall = skew(blocks, v, band)
+        return own + fall - rise
+
+    if gap(low) <= 0:
+        return low
+    if gap(high) >= 0:
+        return high
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if gap(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def duty_gains(blocks, band, vcntl, vduty):
+    """Per-cycle moves of D_rise and D_fall for a unit D_fall error at the duty detector.
+
+    The pump runs for the error, so vduty moves by I_d e / C_duty and each
+    delay by its slope against vduty. The falling one is negative, and its
+    size is the duty loop gain a_d.
+    """
+    up, down = duty_currents(blocks, vduty)
+    rise, fall = skew_slopes(blocks, vduty, band)
+    volts = 0.5 * (up + down) / blocks.c_duty
+    line = delay(blocks, band, vcntl)
+    return line * rise * volts, line * fall * volts
+
+
 def nominal():
     """Blocks at tt, typed in from the model bench at tt (schematic, run build/lag/model_tt), for
     benches that run no ngspice."""
@@ -218,7 +354,11 @@ def nominal():
                   stall_ratio=dict(NOMINAL_STALL), running_in_stall={band: 3 for band in BANDS},
                   pump={band: (PUMP_VCNTL, up, NOMINAL_DOWN[band]) for band, up in NOMINAL_UP.items()},
                   override_fraction=NOMINAL_OVERRIDE[0], override_scale=NOMINAL_OVERRIDE[1],
-                  override_scale_down=NOMINAL_OVERRIDE[2], line_lag=NOMINAL_LINE_LAG)
+                  override_scale_down=NOMINAL_OVERRIDE[2], line_lag=NOMINAL_LINE_LAG,
+                  duty_error=NOMINAL_DUTY_ERROR, skew_offset=NOMINAL_SKEW_OFFSET,
+                  skew_rise=dict(NOMINAL_SKEW_RISE), skew_fall=dict(NOMINAL_SKEW_FALL),
+                  duty_pump=NOMINAL_DUTY_PUMP, c_duty=NOMINAL_C_DUTY, duty_clamp=NOMINAL_DUTY_CLAMP,
+                  duty_limit=NOMINAL_DUTY_LIMIT, sample_delay=NOMINAL_SAMPLE_DELAY)
 
 
 # nominal figures, see nominal()
@@ -253,3 +393,17 @@ NOMINAL_DOWN = {band: [value * 1e-6 for value in values] for band, values in NOM
 NOMINAL_OVERRIDE = (0.499, 0.980, 1.058)
 # line lag of the model bench at tt (run build/lag/model_tt, 10 mV step at 0.35 V in band 1)
 NOMINAL_LINE_LAG = 0.955e-9
+# duty loop at tt from the same bench (schematic, signoff sim signoff/shudlx.toml model --corner tt):
+# skew shares of the zero-skew D_rise at vcntl = vdd / 2, the duty pump at its zero level flat over
+# the clamp window, which the table ends at
+NOMINAL_DUTY_ERROR = -0.0021
+NOMINAL_SKEW_OFFSET = (-0.12, 0.0, 0.12)
+NOMINAL_SKEW_RISE = {0: (-0.0589, 0.0, 0.0640), 1: (-0.0572, 0.0, 0.0657), 2: (-0.0600, 0.0, 0.0668),
+                     3: (-0.0596, 0.0, 0.0662)}
+NOMINAL_SKEW_FALL = {0: (0.0633, 0.0, -0.0597), 1: (0.0633, 0.0, -0.0602), 2: (0.0643, 0.0, -0.0635),
+                     3: (0.0638, 0.0, -0.0618)}
+NOMINAL_DUTY_PUMP = ((-0.15, 0.15), (10.03e-6, 10.03e-6), (9.84e-6, 9.84e-6))
+NOMINAL_C_DUTY = 400e-15
+NOMINAL_DUTY_CLAMP = 0.15
+NOMINAL_DUTY_LIMIT = 260.3e-12
+NOMINAL_SAMPLE_DELAY = 16.3e-12

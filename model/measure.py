@@ -680,7 +680,26 @@ def flattened(band, vcntl, delays):
     return vcntl, delays
 
 
-def build(vdd, c_loop, preset_v, pump, tuning, stalls, override, line_lag=0.0):
+def duty_blocks(vdd, skew_levels, duty_pump, c_duty, limit, sample_delay):
+    """Blocks keywords of the duty loop from its measurements.
+
+    skew_levels is {band: {offset: (D_rise, D_fall)}}. The line's own duty
+    error is the mean over the bands at zero skew.
+    """
+    offsets, rises, falls, owns = None, {}, {}, []
+    for band in blk.BANDS:
+        found, rise, fall, own = skew_table(skew_levels[band], vdd)
+        if offsets is not None and found != offsets:
+            raise MeasurementError("skew offsets differ between bands")
+        offsets, rises[band], falls[band] = found, rise, fall
+        owns.append(own)
+    points, up, down, _ = duty_pump
+    return dict(duty_error=float(np.mean(owns)), skew_offset=offsets, skew_rise=rises, skew_fall=falls,
+                duty_pump=(points, up, down), c_duty=c_duty, duty_clamp=float(np.max(np.abs(points))),
+                duty_limit=limit, sample_delay=sample_delay)
+
+
+def build(vdd, c_loop, preset_v, pump, tuning, stalls, override, line_lag=0.0, duty=None):
     """Blocks from the measured tables, with the stall ratio taken at the window bottom."""
     window = limiter_window(pump, vdd)
     stall_ratio = {}
@@ -698,4 +717,258 @@ def build(vdd, c_loop, preset_v, pump, tuning, stalls, override, line_lag=0.0):
                       stall_ratio=stall_ratio, running_in_stall={band: 3 for band in blk.BANDS},
                       pump=pump, override_fraction=float(np.mean(fractions)),
                       override_scale=float(np.mean(up)), override_scale_down=float(np.mean(down)),
-                      line_lag=float(line_lag))
+                      line_lag=float(line_lag), **(duty or {}))
+
+
+# duty loop
+
+# vduty offsets from its zero-skew level at which the skew is measured, the clamp window
+SKEW_OFFSETS = (-0.12, 0.0, 0.12)
+# a settling period and the measured one, each edge of the second taken
+SKEW_PERIODS = 2
+DUTY_PUMP_SPAN = 0.15
+DUTY_PUMP_STEP = 0.005
+DUTY_PERIOD = 2.5e-9
+DUTY_START = 1.0e-9
+# fb this far after (or before) ref, well past the pulse limit
+DUTY_LATE = 0.8e-9
+DUTY_CYCLES = 3
+SAMPLERS = 10
+
+
+def skew_deck(band, vdd, offset):
+    """The line chain at vcntl = vdd / 2 with vduty held offset from its zero-skew level.
+
+    One deck a level, because vduty reaches the stages through duty_bias's
+    3 ns filter, and its own operating point needs no settling time.
+    """
+    vcntl = vdd / 2
+    period = chain_period(band, vcntl, vdd)
+    rises = [CHAIN_LEAD + k * period for k in range(SKEW_PERIODS)]
+    # the measured falling edge leaves half a period late and crosses four stages and a shifter
+    stop = rises[-1] + 1.5 * period
+    body, _, _ = chain_deck(band, vdd)
+    statements = []
+    for line in body.splitlines():
+        if line.startswith("+") and statements:
+            statements[-1] += "\n" + line
+        else:
+            statements.append(line)
+    lines = []
+    for line in statements:
+        name = line.split()[0] if line.split() else ""
+        if name == "Vcntl":
+            line = f"Vcntl vcntl_source 0 {vcntl:.5f}"
+        elif name in ("Vref_p", "Vref_n"):
+            line = reference_source(name[1:], name[1:], rises, [period] * len(rises), name == "Vref_n")
+        elif name == "Vduty":
+            line = f"Vduty vduty 0 {vdd / 2 + offset:.5f}"
+        elif line.startswith("tran "):
+            line = f"tran {CHAIN_MAX_STEP} {stop:.6e} 0 {CHAIN_MAX_STEP}"
+        elif line.startswith("wrdata "):
+            line = "wrdata skew.dat v(timing1) v(timing3)"
+        lines.append(line)
+    return "\n".join(lines), rises[-1], period, stop
+
+
+def skew_results(path, vdd, launch, period):
+    """(D_rise, D_fall) of the line from the edges launched at launch and half a period later."""
+    time, columns = distinct(*spice.read_wrdata(path, 2))
+    _check_waveform(time, columns)
+    first, last = columns
+    found = []
+    for sense, start in (("rise", launch), ("fall", launch + period / 2)):
+        leave = shared.crossings(time, first, vdd / 2, sense)
+        leave = leave[leave > start]
+        if leave.size == 0:
+            raise MeasurementError(f"no {sense} edge at tap 1 after {start:.4g} s")
+        arrive = shared.crossings(time, last, vdd / 2, sense)
+        arrive = arrive[arrive > leave[0]]
+        if arrive.size == 0 or arrive[0] - leave[0] > period / 2:
+            raise MeasurementError(f"no {sense} edge at tap 3 within half a period of tap 1")
+        found.append(LINE_STAGES / CHAIN_STAGES * (arrive[0] - leave[0]))
+    return tuple(found)
+
+
+def skew_table(levels, vdd):
+    """Skew shares against vduty - vdd / 2 from {offset: (D_rise, D_fall)}, and the own duty error.
+
+    Every share is of the zero-skew D_rise, so the tuning table stays the
+    line's rising delay at zero skew.
+    """
+    offsets = sorted(levels)
+    if 0.0 not in levels or len(offsets) < 2:
+        raise MeasurementError(f"skew needs the zero level and one more, got {offsets}")
+    rise0, fall0 = levels[0.0]
+    if not 0 < rise0 and 0 < fall0:
+        raise MeasurementError("zero-skew delays must be positive")
+    rise = [levels[o][0] / rise0 - 1 for o in offsets]
+    fall = [levels[o][1] / rise0 - 1 - (fall0 / rise0 - 1) for o in offsets]
+    gap = [levels[o][1] - levels[o][0] for o in offsets]
+    # raising vduty must lower D_fall - D_rise, or the loop runs the wrong way
+    if any(b >= a for a, b in zip(gap, gap[1:])):
+        raise MeasurementError(f"D_fall - D_rise does not fall as vduty rises: {[g * 1e12 for g in gap]} ps")
+    return tuple(offsets), tuple(rise), tuple(fall), fall0 / rise0 - 1
+
+
+def duty_pump_deck(vdd):
+    """Up and down currents of duty_pump against a held vduty, released and not zeroed."""
+    low, high = vdd / 2 - DUTY_PUMP_SPAN, vdd / 2 + DUTY_PUMP_SPAN
+    lines = [
+        f"Vdd vdd 0 {vdd}", f"Von on 0 {vdd}", f"Vc vc 0 {vdd / 2}",
+        "Xpump_up on 0 0 on on 0 cu vdd 0 duty_pump",
+        "Vmu vc cu 0",
+        "Xpump_dn 0 on on 0 on 0 cd vdd 0 duty_pump",
+        "Vmd vc cd 0",
+        "Xpump_off 0 on 0 on on 0 co vdd 0 duty_pump",
+        "Vmo vc co 0",
+        ".control",
+        "option itl1=500 itl2=500",
+        f"dc vc {low:.4f} {high:.4f} {DUTY_PUMP_STEP}",
+        "let up = -i(vmu)",
+        "let down = i(vmd)",
+        "let idle = -i(vmo)",
+        "wrdata duty_pump.dat up down idle",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def duty_pump_results(path, vdd):
+    """(offsets, up, down, idle) of the pump's currents against vduty - vdd / 2.
+
+    idle is the current out of a released pump with neither input on, which
+    the model leaves out.
+    """
+    vduty, (up, down, idle) = spice.read_wrdata(path, 3)
+    expected = int(round(2 * DUTY_PUMP_SPAN / DUTY_PUMP_STEP)) + 1
+    if vduty.size < expected - 1 or np.any(np.diff(vduty) <= 0):
+        raise MeasurementError(f"duty pump sweep has {vduty.size} points, {expected} expected")
+    if not all(np.all(np.isfinite(column)) for column in (up, down, idle)):
+        raise MeasurementError("duty pump sweep holds a non-finite current")
+    offsets = vduty - vdd / 2
+    middle = int(np.argmin(np.abs(offsets)))
+    if up[middle] <= 0 or down[middle] <= 0:
+        raise MeasurementError(f"no duty pump current at the zero level: up {up[middle]:.3g} A, "
+                               f"down {down[middle]:.3g} A")
+    return offsets, np.clip(up, 0, None), np.clip(down, 0, None), idle
+
+
+def duty_cells_deck(vdd):
+    """The duty detector's pulse limit either way, and the sampling clock's delay.
+
+    One detector sees fb DUTY_LATE after ref and the other DUTY_LATE before
+    it, both armed from the start. The clock buffer drives the ten
+    samplers' clocks, as phase 0's does in the loop.
+    """
+    period = DUTY_PERIOD
+    stop = DUTY_START + (DUTY_CYCLES + 0.5) * period
+    rises = [DUTY_START + k * period for k in range(DUTY_CYCLES + 1)]
+
+    def source(name, node, shift):
+        points = [(0.0, False)]
+        for rise in rises:
+            points += [(rise + shift, False), (rise + shift + EDGE, True), (rise + shift + period / 2, True),
+                       (rise + shift + period / 2 + EDGE, False)]
+        return spice.pwl_source(name, node, points)
+
+    # arm rises inside the first ref pulse, so the detectors release on its falling edge and the early
+    # fb is the first edge that the second detector sees
+    arm_at = DUTY_START + period / 4
+    lines = [f"Vdd vdd 0 {vdd}", spice.pwl_source("arm", "arm", [(0.0, False), (arm_at, False),
+                                                                (arm_at + EDGE, True)]),
+             source("ref", "ref_source", 0.0), f"Rref ref_source ref {SOURCE_OHMS}",
+             source("late", "late_source", DUTY_LATE), f"Rlate late_source late {SOURCE_OHMS}",
+             source("early", "early_source", period - DUTY_LATE), f"Rearly early_source early {SOURCE_OHMS}",
+             "Xlate ref late arm up_l up_b_l down_l down_b_l vdd 0 duty_detector",
+             "Xearly ref early arm up_e up_b_e down_e down_b_e vdd 0 duty_detector",
+             source("phase", "phase_source", 0.0), f"Rphase phase_source phase0 {SOURCE_OHMS}",
+             "Xclk phase0 clk vdd 0 clock_buffer"]
+    for k in range(SAMPLERS):
+        lines.append(f"Xlatch{k} 0 clk q{k} vdd 0 sample_latch")
+    lines += [
+        ".control",
+        f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}",
+        "wrdata duty_cells.dat v(ref) v(up_l) v(down_l) v(up_e) v(down_e) v(phase0) v(clk)",
+        "let sim_end = time[length(time)-1]",
+        "print sim_end",
+        ".endc",
+    ]
+    return "\n".join(lines), stop
+
+
+def duty_cells_results(path, vdd):
+    """(pulse limit, sampling delay): the mean width of the limited pulses, and phase 0 to clk.
+
+    The detectors take arm on the first falling edge of ref, so the pulses of
+    the second cycle on are measured. Each must be limited, and the partner
+    edge must leave at most a reset overlap behind it.
+    """
+    time, columns = distinct(*spice.read_wrdata(path, 7))
+    _check_waveform(time, columns)
+    ref, up_late, down_late, up_early, down_early, phase0, clk = columns
+    edges = shared.crossings(time, ref, vdd / 2, "rise")
+    if edges.size < DUTY_CYCLES:
+        raise MeasurementError(f"{edges.size} ref edges in the duty cells run")
+    widths = []
+    for start, stop in zip(edges[1:DUTY_CYCLES], edges[2:DUTY_CYCLES + 1]):
+        for limited, partner in ((up_late, down_late), (down_early, up_early)):
+            width = shared.high_time(time, limited, vdd / 2, start - DUTY_LATE / 2, stop - DUTY_LATE / 2)
+            other = shared.high_time(time, partner, vdd / 2, start - DUTY_LATE / 2, stop - DUTY_LATE / 2)
+            if not 0 < width < DUTY_LATE * 0.75:
+                raise MeasurementError(f"duty detector pulse of {width * 1e12:.0f} ps is not limited")
+            if other > 0.5 * width:
+                raise MeasurementError(f"a limited pulse left {other * 1e12:.0f} ps of the other sign")
+            widths.append(width)
+    launch = shared.crossings(time, phase0, vdd / 2, "rise")
+    sampled = shared.crossings(time, clk, vdd / 2, "rise")
+    delays = []
+    for edge in launch[1:]:
+        after = sampled[sampled > edge]
+        if after.size == 0 or after[0] - edge > DUTY_PERIOD / 4:
+            raise MeasurementError(f"no sampling clock edge after phase 0 at {edge:.4g} s")
+        delays.append(after[0] - edge)
+    if not delays:
+        raise MeasurementError("no phase 0 edge in the duty cells run")
+    return float(np.mean(widths)), float(np.mean(delays))
+
+
+def port_capacitance(text, params, cell, port_index):
+    """Capacitance from a subcircuit's port (by position) to any node, with the corner's parameters."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    inside = False
+    port = None
+    names = {key.lower(): float(value) for key, value in params.items()}
+    total = 0.0
+    found = 0
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 2 + port_index and words[1].lower() == cell
+            if inside:
+                port = words[2 + port_index].lower()
+        elif keyword == ".ends":
+            if inside:
+                break
+        elif inside and keyword == ".param":
+            for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[len(".param"):]):
+                names[name.lower()] = evaluate(value, names)
+        elif inside and keyword.startswith("c") and len(words) >= 4:
+            if port in (words[1].lower(), words[2].lower()):
+                value = words[3]
+                if value.startswith("{"):
+                    value = line[line.index("{"):line.index("}") + 1]
+                total += evaluate(value, names)
+                found += 1
+    if port is None:
+        raise MeasurementError(f"no {cell} subcircuit in the netlist")
+    if not found or total <= 0:
+        raise MeasurementError(f"no capacitor on {cell}'s port {port}")
+    return total

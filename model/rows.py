@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from . import blocks as blk
-from . import loop
+from . import decode, loop
 
 RATES = tuple(320e6 + 5e6 * k for k in range(37))
 MAX_CYCLES = 1000
@@ -16,6 +16,20 @@ MISSING = 4
 # printed for a run that has not locked within MAX_CYCLES
 NOT_LOCKED = MAX_CYCLES + 1
 STEP_POINTS = 40
+# The duty loop settles from the line's own duty error at the nulling range that the architecture
+# asks of the knob (four sigma of the line's duty error), either sign.
+DUTY_START = 100e-12
+DUTY_TOLERANCE = 0.01
+# the duty loop's own static error limit, which the falling wrap must be back within after a relock
+DUTY_STATIC = 7e-12
+# the control logic's lock and loss counts, emulated where the model runs without it
+LOCK_HOLD = 32
+LOSS_COUNT = 4
+# cycles of both loops before the missing pulses
+DUTY_SETTLE = 300
+# bandwidth rows that the duty pump's current is held against
+BANDWIDTH_LOW = 5e6
+BANDWIDTH_RATIO = 0.1
 
 
 def locks_after(plant, band, enable, cycles=MAX_CYCLES, tail=TAIL):
@@ -44,6 +58,95 @@ def relock_after_missing(blocks, f_ref, band):
         plant.cycle(band, False, True, reference=False)
     lock = locks_after(plant, band, True)
     return None if lock is None else lock + 1
+
+
+def duty_settle(blocks, f_ref, band, duty_error, cycles=MAX_CYCLES, tail=TAIL):
+    """Cycles from duty_release to the duty loop's settling, or None when it does not settle.
+
+    The main loop first locks with the duty loop held at zero skew and the
+    line's own D_fall - D_rise at duty_error seconds. duty_zero then falls
+    and duty_release rises together, as the logic drives them, at cycle 0.
+    Settling is the first cycle from which the falling edges' error
+    |D_fall - T| at the duty detector stays within 1% of T for tail cycles
+    and to the end of the run. Returns (cycles, records).
+    """
+    period = 1.0 / f_ref
+    start = blk.vcntl_for(blocks, band, period)
+    if start is None:
+        return None, []
+    plant = loop.Plant(blocks, f_ref, band, start, duty_error=duty_error / period)
+    loop.run(plant, SETTLE, band, False, True)
+    records = []
+    while len(records) < cycles + tail:
+        records += [plant.cycle(band, False, True, duty_release=True, duty_zero=False) for _ in range(CHUNK)]
+        settled = loop.lock_cycle([r.fall_error for r in records], period, DUTY_TOLERANCE)
+        if settled is not None and len(records) - settled >= tail:
+            return (settled if settled <= cycles else None), records
+    return None, records
+
+
+class Logic:
+    """locked and duty_release of the control logic, as far as the model's own runs need them.
+
+    locked sets after LOCK_HOLD cycles of the lock pattern and clears after
+    LOSS_COUNT cycles away from it. duty_release is high while locked with no
+    flag. The logic runs on the reference, so a missing pulse leaves it as it is.
+    """
+
+    def __init__(self, locked=True):
+        self.locked = locked
+        self.flag = False
+        self.run = LOCK_HOLD if locked else 0
+        self.away = 0
+
+    def release(self):
+        return self.locked and not self.flag
+
+    def update(self, record):
+        if not record.phase0_edges:
+            return
+        if decode.lock_pattern(record.q):
+            self.run, self.away = self.run + 1, 0
+        else:
+            self.run, self.away = 0, self.away + 1
+        if self.run >= LOCK_HOLD:
+            self.locked = True
+        elif self.away >= LOSS_COUNT:
+            self.locked = False
+        self.flag = bool(record.over or record.under)
+
+
+def duty_missing(blocks, f_ref, band, settle=DUTY_SETTLE, tail=TAIL, cycles=MAX_CYCLES):
+    """Both loops locked, four missing reference pulses, then the relock with the logic's duty_release.
+
+    Returns (largest move of D_fall from the skew alone, at the lock vcntl,
+    in seconds; |D_fall - T| at the duty detector at the end of the run,
+    which goes on until the main loop has locked and tail cycles more, as
+    the relock row's run), or None when the band does not reach T.
+    """
+    period = 1.0 / f_ref
+    start = blk.vcntl_for(blocks, band, period)
+    if start is None:
+        return None
+    plant = loop.Plant(blocks, f_ref, band, start)
+    loop.run(plant, SETTLE, band, False, True)
+    for _ in range(settle):
+        plant.cycle(band, False, True, duty_release=True, duty_zero=False)
+    line = blk.delay(blocks, band, start)
+    before = blk.skew(blocks, plant.vduty, band)[1]
+
+    logic = Logic(locked=True)
+    records = []
+    for index in range(MISSING + cycles + tail):
+        record = plant.cycle(band, False, True, reference=index >= MISSING, duty_release=logic.release(),
+                             duty_zero=False)
+        records.append(record)
+        logic.update(record)
+        lock = loop.lock_cycle([r.error if r.phase0_edges else math.inf for r in records], period)
+        if lock is not None and len(records) - lock >= tail and logic.locked:
+            break
+    moves = [abs(blk.skew(blocks, r.vduty, band)[1] - before) * line for r in records]
+    return max(moves), abs(records[-1].fall_error)
 
 
 def override_steps(blocks, f_ref, band, points=STEP_POINTS):
@@ -83,12 +186,21 @@ def rate_figures(blocks, f_ref):
 
     lock_point = blk.vcntl_for(blocks, band, period)
     if lock_point is None:
-        found["a"] = None
-        found["bandwidth"] = None
+        found.update(a=None, a_d=None, bandwidth=None, bandwidth_high=None, duty_rise=None, vduty=None,
+                     duty_reach=None, duty_settle=None, duty_missing=None)
     else:
         a = blk.gain(blocks, band, lock_point)
-        found["a"] = a
-        found["bandwidth"] = loop.bandwidth(min(a, 1.0), f_ref)
+        vduty = blk.duty_lock(blocks, band)
+        rise, fall = blk.duty_gains(blocks, band, lock_point, vduty)
+        found.update(a=a, a_d=-fall, duty_rise=rise, vduty=vduty)
+        # The combiner takes both edges of phase 9, so both transfers are held to both bandwidth rows.
+        edges = loop.coupled_bandwidth(min(a, 1.0), rise, fall, f_ref, _fall_ratio(blocks, band, vduty))
+        found["bandwidth"], found["bandwidth_high"] = min(edges), max(edges)
+        reach = blk.delay(blocks, band, lock_point) * abs(_duty_range(blocks, band))
+        found["duty_reach"] = reach
+        settles = [duty_settle(blocks, f_ref, band, sign * min(DUTY_START, reach))[0] for sign in (1, -1)]
+        found["duty_settle"] = None if None in settles else max(settles)
+        found["duty_missing"] = duty_missing(blocks, f_ref, band)
 
     low, _ = blocks.window
     two_periods = blk.vcntl_for(blocks, band, 2 * period)
@@ -102,6 +214,48 @@ def rate_figures(blocks, f_ref):
     found["relock"] = relock_after_missing(blocks, f_ref, band)
     found["steps"] = override_steps(blocks, f_ref, band)
     return found
+
+
+def _fall_ratio(blocks, band, vduty):
+    """D_fall over D_rise, the share of a vcntl move that the falling edges see."""
+    rise, fall = blk.skew(blocks, vduty, band)
+    return (1 + blocks.duty_error + fall) / (1 + rise)
+
+
+def _duty_range(blocks, band):
+    """Smallest reach of the knob either way, in shares of D: the line's own error it can null."""
+    rise, fall = blocks.skew_rise[band], blocks.skew_fall[band]
+    gap = fall - rise
+    return min(gap[0] + blocks.duty_error, -(gap[-1] + blocks.duty_error))
+
+
+def duty_scale_limit(blocks, records, low=BANDWIDTH_LOW, ratio=BANDWIDTH_RATIO, top=20.0):
+    """Largest factor on the duty pump's current with which every rate still meets both bandwidth rows.
+
+    The lower row falls and the upper one rises as the duty loop gain grows.
+    Returns 0 when the rows are missed without the duty loop, top when even
+    top times the current meets them.
+    """
+    def meets(scale):
+        for record in records:
+            if record["a"] is None:
+                continue
+            f_ref = record["f_ref"]
+            edges = loop.coupled_bandwidth(min(record["a"], 1.0), scale * record["duty_rise"],
+                                           -scale * record["a_d"], f_ref)
+            if min(edges) < low or max(edges) > ratio * f_ref:
+                return False
+        return True
+
+    if not meets(0.0):
+        return 0.0
+    if meets(top):
+        return top
+    bottom, ceiling = 0.0, top
+    for _ in range(40):
+        middle = 0.5 * (bottom + ceiling)
+        bottom, ceiling = (middle, ceiling) if meets(middle) else (bottom, middle)
+    return bottom
 
 
 def worst(values, pick=max):
@@ -121,7 +275,8 @@ def figures(blocks, rates=RATES):
     unlocked = sum(1 for r in records if r["search_failed"] or r["lock_self_correcting"] is None)
     gains = [r["a"] for r in records]
     bandwidths = [r["bandwidth"] for r in records]
-    ratios = [None if b is None else b / r["f_ref"] for b, r in zip(bandwidths, records)]
+    ratios = [None if b is None else b / r["f_ref"] for b, r in
+              zip((r["bandwidth_high"] for r in records), records)]
 
     def cycles(name):
         value = worst(r[name] for r in records)
@@ -138,6 +293,14 @@ def figures(blocks, rates=RATES):
         "a_min": _scaled(worst(gains, min), 1.0, 0.0),
         "a_max": _scaled(worst(gains, max), 1.0, math.inf),
     }
+    duty_gains = [r["a_d"] for r in records]
+    result["a_d_min"] = _scaled(worst(duty_gains, min), 1.0, 0.0)
+    result["a_d_max"] = _scaled(worst(duty_gains, max), 1.0, math.inf)
+    result["duty_settle_cycles"] = cycles("duty_settle")
+    missing = [r.get("duty_missing") for r in records]
+    result["duty_missing_move_ps"] = _scaled(worst(m and m[0] for m in missing), 1e12, math.inf)
+    result["duty_relock_error_ps"] = _scaled(worst(m and m[1] for m in missing), 1e12, math.inf)
+    result["duty_scale_limit"] = duty_scale_limit(blocks, records)
     for side in ("over", "under"):
         spans = [r["steps"][side] for r in records if r["steps"][side] is not None]
         result[f"{side}_step_min"] = worst((s[0] for s in spans), min) if spans else 0.0

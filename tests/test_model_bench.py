@@ -7,7 +7,7 @@ import pytest
 
 from model import blocks as blk
 from model import loop
-from shudlx import spice
+from shudlx import behavioural_line, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -39,6 +39,8 @@ def test_loop_mode_starts_the_transistor_loop_in_the_searched_band(monkeypatch):
     assert max(vcntl[1:] - vcntl[:-1]) <= 0.002 + 1e-9
     assert delays[10] == pytest.approx(blk.delay(blocks, band, vcntl[10]), rel=1e-9)
     assert started["line_lag"] == blocks.line_lag
+    # the falling edges follow the model's skew tables of that band
+    assert started["skew"] == behavioural_line.Skew.from_blocks(blocks, band)
 
 
 def test_loop_mode_fails_without_the_loop_bench(monkeypatch):

@@ -271,3 +271,99 @@ def test_line_lag_deck_steps_vcntl_up_before_a_rising_edge(band, bits):
     assert 0 < rise - step_at < 0.1 * measure.LINE_LAG_PERIOD
     assert stop > rise + (measure.LINE_LAG_AFTER + 1) * measure.LINE_LAG_PERIOD - 1e-15
     assert "delay_line" in body and "line_bias" in body
+
+
+# duty loop measurements
+
+def write_columns(path, time, columns):
+    data = np.column_stack([value for column in columns for value in (time, column)])
+    np.savetxt(path, data)
+    return path
+
+
+def pulse_wave(time, edges, vdd=0.7, ramp=5e-12):
+    wave = np.zeros_like(time)
+    for start, end in edges:
+        wave += vdd * (np.clip((time - start) / ramp + 0.5, 0, 1) - np.clip((time - end) / ramp + 0.5, 0, 1))
+    return wave
+
+
+def duty_cells_waves(limit=250e-12, partner=12e-12, t_cb=16e-12):
+    period = measure.DUTY_PERIOD
+    time = np.arange(0, measure.DUTY_START + (measure.DUTY_CYCLES + 0.5) * period, 0.5e-12)
+    rises = [measure.DUTY_START + k * period for k in range(measure.DUTY_CYCLES + 1)]
+    ref = pulse_wave(time, [(r, r + period / 2) for r in rises])
+    late = [(r, r + limit) for r in rises[1:]]
+    late_partner = [(r + measure.DUTY_LATE, r + measure.DUTY_LATE + partner) for r in rises[1:]]
+    early = [(r - measure.DUTY_LATE, r - measure.DUTY_LATE + limit) for r in rises[1:]]
+    early_partner = [(r, r + partner) for r in rises[1:]]
+    clk = pulse_wave(time, [(r + t_cb, r + t_cb + period / 2) for r in rises])
+    return time, [ref, pulse_wave(time, late), pulse_wave(time, late_partner), pulse_wave(time, early_partner),
+                  pulse_wave(time, early), ref, clk]
+
+
+def test_duty_cells_known_answer(tmp_path):
+    path = write_columns(tmp_path / "duty_cells.dat", *duty_cells_waves(limit=250e-12, t_cb=16e-12))
+    limit, t_cb = measure.duty_cells_results(path, 0.7)
+    assert limit == pytest.approx(250e-12, abs=1e-12)
+    assert t_cb == pytest.approx(16e-12, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("changes", [{"limit": 700e-12}, {"partner": 200e-12}])
+def test_duty_cells_unlimited_or_doubled_pulse_fails(tmp_path, changes):
+    path = write_columns(tmp_path / "duty_cells.dat", *duty_cells_waves(**changes))
+    with pytest.raises(measure.MeasurementError):
+        measure.duty_cells_results(path, 0.7)
+
+
+def test_duty_cells_garbled_fails(tmp_path):
+    time, columns = duty_cells_waves()
+    columns[1][100] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.duty_cells_results(write_columns(tmp_path / "duty_cells.dat", time, columns), 0.7)
+    with pytest.raises(Exception):
+        measure.duty_cells_results(tmp_path / "missing.dat", 0.7)
+
+
+def test_skew_table_known_answer_and_wrong_sign():
+    levels = {-0.12: (1.9e-9, 2.1e-9), 0.0: (2.0e-9, 2.01e-9), 0.12: (2.1e-9, 1.9e-9)}
+    offsets, rise, fall, own = measure.skew_table(levels, 0.7)
+    assert offsets == (-0.12, 0.0, 0.12)
+    assert own == pytest.approx(0.005)
+    assert rise == pytest.approx((-0.05, 0.0, 0.05))
+    assert fall == pytest.approx((0.045, 0.0, -0.055))
+    swapped = {offset: (fall_delay, rise_delay) for offset, (rise_delay, fall_delay) in levels.items()}
+    with pytest.raises(measure.MeasurementError):
+        measure.skew_table(swapped, 0.7)
+    with pytest.raises(measure.MeasurementError):
+        measure.skew_table({0.12: levels[0.12], -0.12: levels[-0.12]}, 0.7)
+
+
+def test_duty_pump_currents_known_answer_and_garbled(tmp_path):
+    vduty = np.arange(0.35 - measure.DUTY_PUMP_SPAN, 0.35 + measure.DUTY_PUMP_SPAN + 1e-9, measure.DUTY_PUMP_STEP)
+    up = np.where(vduty < 0.49, 10e-6, 0.0)
+    down = np.where(vduty > 0.21, 9e-6, 0.0)
+    idle = np.full_like(vduty, 1e-9)
+    path = write_columns(tmp_path / "duty_pump.dat", vduty, [up, down, idle])
+    offsets, found_up, found_down, found_idle = measure.duty_pump_results(path, 0.7)
+    middle = int(np.argmin(np.abs(offsets)))
+    assert found_up[middle] == pytest.approx(10e-6) and found_down[middle] == pytest.approx(9e-6)
+    assert found_up[-1] == 0 and found_down[0] == 0
+    path = write_columns(tmp_path / "short.dat", vduty[:10], [up[:10], down[:10], idle[:10]])
+    with pytest.raises(measure.MeasurementError):
+        measure.duty_pump_results(path, 0.7)
+    path = write_columns(tmp_path / "none.dat", vduty, [up * 0, down, idle])
+    with pytest.raises(measure.MeasurementError):
+        measure.duty_pump_results(path, 0.7)
+
+
+def test_duty_capacitor_from_the_netlist():
+    text = "\n".join([".subckt duty_pump up up_b down down_b duty_release duty_zero vduty vdd vss",
+                      ".param cduty=400f", "Cduty vduty vss {cduty*cscale}", "Cdump dump vss {wire_cap}",
+                      ".ends duty_pump"])
+    params = {"rscale": 1.0, "cscale": 1.1, "wire_cap": 1e-16}
+    assert measure.port_capacitance(text, params, "duty_pump", 6) == pytest.approx(440e-15)
+    with pytest.raises(measure.MeasurementError):
+        measure.port_capacitance(text.replace("Cduty vduty", "Cduty other"), params, "duty_pump", 6)
+    with pytest.raises(measure.MeasurementError):
+        measure.port_capacitance(text, params, "duty_bias", 0)

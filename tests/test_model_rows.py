@@ -42,8 +42,14 @@ def test_figures_over_two_rates():
     a = [blk.gain(blocks, r["band"], blk.vcntl_for(blocks, r["band"], 1 / r["f_ref"])) for r in records]
     assert result["a_min"] == pytest.approx(min(a))
     assert result["a_max"] == pytest.approx(max(a))
-    assert result["bw_min_mhz"] == pytest.approx(
-        min(loop.bandwidth(x, r["f_ref"]) for x, r in zip(a, records)) / 1e6)
+    # the coupled loops, each rate's slower phase 9 edge
+    coupled = [loop.coupled_bandwidth(x, r["duty_rise"], -r["a_d"], r["f_ref"],
+                                      rows._fall_ratio(blocks, r["band"], r["vduty"])) for x, r in zip(a, records)]
+    assert result["bw_min_mhz"] == pytest.approx(min(min(edges) for edges in coupled) / 1e6)
+    assert result["bw_ratio_max"] == pytest.approx(max(max(edges) / r["f_ref"] for edges, r in zip(coupled, records)))
+    assert result["bw_min_mhz"] < min(loop.bandwidth(x, r["f_ref"]) for x, r in zip(a, records)) / 1e6
+    assert 0 < result["a_d_min"] <= result["a_d_max"]
+    assert 0 < result["duty_settle_cycles"] < 200
     for name in ("lock_cycles_two_periods", "lock_cycles_longest", "lock_cycles_preset", "relock_cycles"):
         assert 0 < result[name] < 150, name
     assert result["lock_cycles_preset"] == max(r["lock_preset"] for r in records)
@@ -60,3 +66,22 @@ def test_lock_needs_a_tail_after_it():
     blocks = make_blocks()
     plant = loop.Plant(blocks, 400e6, 1, blocks.preset_v, override_enable=False)
     assert rows.locks_after(plant, 1, False, cycles=5, tail=100) is None
+
+
+def test_duty_rows_without_a_duty_pump_current_fail():
+    vcntl = (-0.12, 0.12)
+    blocks = make_blocks(duty_pump=(vcntl, (1e-12, 1e-12), (1e-12, 1e-12)))
+    result, _ = rows.figures(blocks, rates=(400e6,))
+    assert result["duty_settle_cycles"] == rows.NOT_LOCKED
+
+
+def test_duty_scale_limit_meets_both_rows():
+    blocks = make_blocks()
+    result, records = rows.figures(blocks, rates=(400e6,))
+    scale = result["duty_scale_limit"]
+    record = records[0]
+    assert 0 < scale < 20
+    for factor, meets in ((0.99, True), (1.01, False)):
+        edges = loop.coupled_bandwidth(record["a"], factor * scale * record["duty_rise"],
+                                       -factor * scale * record["a_d"], 400e6)
+        assert (min(edges) >= rows.BANDWIDTH_LOW and max(edges) <= rows.BANDWIDTH_RATIO * 400e6) == meets
