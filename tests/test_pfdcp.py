@@ -260,3 +260,223 @@ def test_bench_with_garbled_sigma_fails(tmp_path, monkeypatch):
         pfdcp.corner_number("SIGNOFF_SIGMA_VT", header, "sigma_vt")
     header.write_text(".param vdd=0.7\n.param sigma_vt=0.01\n")
     assert pfdcp.corner_number("SIGNOFF_SIGMA_VT", header, "sigma_vt") == 0.01
+
+
+# duty loop: zero-charge skew
+
+def duty_samples(skews, zero, gain_early, gain_late, cycles=1, capacitance=400e-15):
+    """vduty read once a cycle from a net charge per cycle that crosses zero at a known skew."""
+    charge = drift_line(skews, zero, gain_early, gain_late) * capacitance
+    steps = np.repeat(charge / capacitance, cycles)
+    return np.concatenate([[0.35], 0.35 + np.cumsum(steps)])
+
+
+@pytest.mark.parametrize("zero", [-2.7 * PS, -0.3 * PS, 0.0, 1.1 * PS, 3.6 * PS])
+@pytest.mark.parametrize("cycles", [1, 2])
+def test_duty_zero_skew_of_a_known_charge(zero, cycles):
+    skews = [-5 * PS, 0.0, 5 * PS]
+    samples = duty_samples(skews, zero, 36e6, 42e6, cycles)
+    assert pfdcp.duty_zero_skew(samples, skews, cycles) == pytest.approx(zero, abs=1e-16)
+
+
+def test_duty_zero_skew_of_two_skews():
+    # 30 uV a cycle per ps, zero at -1.5 ps: half the gain or a swapped sign would miss it
+    samples = duty_samples([-5.5 * PS, 2.5 * PS], -1.5 * PS, 30e6, 30e6)
+    assert pfdcp.duty_zero_skew(samples, [-5.5 * PS, 2.5 * PS], 1) == pytest.approx(-1.5 * PS, abs=1e-16)
+
+
+def test_duty_skew_sign_changes_the_answer():
+    skews = np.array([-4 * PS, 4 * PS])
+    samples = duty_samples(skews, 1.2 * PS, 30e6, 30e6)
+    assert pfdcp.duty_zero_skew(samples, skews, 1) == pytest.approx(1.2 * PS, abs=1e-16)
+    # the same charges read as if phase 9 fell early instead of late
+    with pytest.raises(MeasurementError, match="does not rise"):
+        pfdcp.duty_zero_skew(samples, -skews, 1)
+    mirrored = duty_samples(skews, -1.2 * PS, 30e6, 30e6)
+    assert pfdcp.duty_zero_skew(mirrored, skews, 1) == pytest.approx(-1.2 * PS, abs=1e-16)
+
+
+def test_duty_swapped_up_and_down_fails():
+    # up lowering vduty makes the charge fall with the skew
+    skews = [-4 * PS, 4 * PS]
+    samples = duty_samples(skews, 0.5 * PS, 30e6, 30e6)
+    swapped = 2 * samples[0] - samples
+    with pytest.raises(MeasurementError, match="does not rise"):
+        pfdcp.duty_zero_skew(swapped, skews, 1)
+
+
+@pytest.mark.parametrize("samples", [[0.35, 0.3501], [0.35, 0.3501, 0.3502, 0.3503],
+                                     [0.35, np.nan, 0.3502], [[0.35, 0.3501, 0.3502]], []])
+def test_duty_zero_skew_of_missing_or_garbled_samples_fails(samples):
+    with pytest.raises(MeasurementError):
+        pfdcp.duty_zero_skew(samples, [-4 * PS, 4 * PS], 1)
+
+
+def test_worst_duty_offset_in_both_orders():
+    assert pfdcp.worst_offset([-0.5 * PS, 2.2 * PS, -3.1 * PS, 3.0 * PS]) == -3.1 * PS
+    assert pfdcp.worst_offset([3.0 * PS, -3.1 * PS, 2.2 * PS, -0.5 * PS]) == -3.1 * PS
+
+
+def test_seeds_are_centred_on_the_nominal_zero():
+    assert pfdcp.centred(1.234 * PS, 4 * PS) == pytest.approx((-2.8 * PS, 5.2 * PS), abs=1e-18)
+    assert pfdcp.centred(-0.66 * PS, 4 * PS) == pytest.approx((-4.7 * PS, 3.3 * PS), abs=1e-18)
+
+
+# duty loop: deck
+
+def edges(points, rising):
+    """Times of the midpoints of the rising or falling edges of PWL points."""
+    return np.array([(t0 + t1) / 2 for (t0, a), (t1, b) in zip(points, points[1:]) if a != b and bool(b) == rising])
+
+
+def test_duty_clock_moves_only_the_fall_of_phase_9():
+    skews = [-4 * PS, 3 * PS]
+    phase0, phase9, stop = pfdcp.duty_clock_points(skews)
+    wanted = [skews[0]] * pfdcp.DUTY_HOLD_CYCLES + [s for s in skews for _ in range(pfdcp.DUTY_SEGMENT_CYCLES)]
+    assert edges(phase9, True) - edges(phase0, True) == pytest.approx(np.zeros(len(wanted)), abs=1e-18)
+    # positive skew: phase 9 falls later, so fb rises after ref and the detector gives up
+    assert edges(phase9, False) - edges(phase0, False) == pytest.approx(wanted, abs=1e-18)
+    assert np.all(np.diff([t for t, _ in phase9]) > 0)
+    assert phase0[0] == (0.0, 0) and phase9[0] == (0.0, 0)
+    assert pfdcp.duty_sample_times(skews)[-1] < stop
+
+
+def test_duty_samples_fall_between_the_compared_edges():
+    skews = [-4 * PS, 4 * PS]
+    phase0, _, _ = pfdcp.duty_clock_points(skews)
+    falls = edges(phase0, False)
+    rises = edges(phase0, True)
+    samples = np.array(pfdcp.duty_sample_times(skews))
+    compared = len(skews) * pfdcp.DUTY_SEGMENT_CYCLES
+    assert len(samples) == compared + 1
+    assert len(falls) == compared + pfdcp.DUTY_HOLD_CYCLES
+    # one compared fall between samples, each sample 3/8 of a period after it, clear of the 250 ps limit
+    assert samples[1:] - falls[-compared:] == pytest.approx(np.full(compared, 3 * pfdcp.PERIOD / 8), abs=1e-18)
+    assert samples[0] < falls[-compared] - pfdcp.PERIOD / 8
+    # the first sample follows the rising edge that arms the detector
+    assert samples[0] > rises[0] + pfdcp.PERIOD / 8
+
+
+def pwl_edges(body, name, rising):
+    block = re.search(rf"^V{name} \S+ 0 PWL\((.*?)\+ \)", body, re.MULTILINE | re.DOTALL).group(1)
+    words = " ".join(line.strip()[1:] for line in block.splitlines() if line.strip().startswith("+")).split()
+    points = [(float(t), level != "0") for t, level in zip(words[::2], words[1::2])]
+    return edges(points, rising)
+
+
+CORE = """* core
+Xdetector phase0 phase9 arm over under up up_b down down_b vdd vss phase_detector
+Nduty_ref_p duty_ref phase0 vdd vdd pmos_lvt nfin=3 l=20n
+Nduty_ref_n duty_ref phase0 vss vss nmos_lvt nfin=2 l=20n
+Nduty_fb_p duty_fb phase9 vdd vdd pmos_lvt nfin=3 l=20n
+Nduty_fb_n duty_fb phase9 vss vss nmos_lvt nfin=2 l=20n
+Cw_duty_ref duty_ref vss {wire_cap}
+Cw_duty_fb duty_fb vss {wire_cap}
+Cw_up up vss {wire_cap}
+"""
+
+
+def test_duty_deck_compares_the_falling_edges_through_inverters():
+    skews = [-4 * PS, 3 * PS]
+    body, _ = pfdcp.duty_deck_body(0.35, skews, "x.dat")
+    wanted = [skews[0]] * pfdcp.DUTY_HOLD_CYCLES + [s for s in skews for _ in range(pfdcp.DUTY_SEGMENT_CYCLES)]
+    skew = pwl_edges(body, "phase9", False) - pwl_edges(body, "phase0", False)
+    assert skew == pytest.approx(wanted, abs=1e-12 * PS)
+    rise = pwl_edges(body, "phase9", True) - pwl_edges(body, "phase0", True)
+    assert rise == pytest.approx(np.zeros(len(wanted)), abs=1e-12 * PS)
+    assert "Xinputs phase0 phase9 ref fb vdd vss duty_inputs" in body
+    assert "Xdetector ref fb arm up up_b down down_b vdd vss duty_detector" in body
+    assert "Xpump up up_b down down_b duty_release duty_zero vduty vdd vss duty_pump" in body
+    assert re.search(r"^Vduty_zero duty_zero 0 0$", body, re.MULTILINE)
+
+
+def test_duty_inputs_are_the_core_inverters():
+    text = pfdcp.duty_inputs(CORE)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt duty_inputs phase0 phase9 duty_ref duty_fb vdd vss"
+    # each output is the inverse of its phase: PMOS to vdd and NMOS to vss, gates on the phase
+    for out, phase in (("duty_ref", "phase0"), ("duty_fb", "phase9")):
+        devices = [line.split() for line in lines if line.startswith("N") and line.split()[1] == out]
+        assert sorted((d[2], d[3], d[5][:4]) for d in devices) == [(phase, "vdd", "pmos"), (phase, "vss", "nmos")]
+    assert "Xdetector" not in text and "Cw_up" not in text
+
+
+@pytest.mark.parametrize("core", [CORE.replace("Nduty_fb_n", "Nother_n"), CORE.replace("Cw_duty_ref", "Cw_ref"),
+                                  CORE.replace("Nduty_ref_p duty_ref", "Nduty_ref_p other"), ""])
+def test_duty_inputs_missing_from_the_core_fail(core):
+    with pytest.raises(MeasurementError):
+        pfdcp.duty_inputs(core)
+
+
+DUTY_CELLS = """.subckt duty_detector ref fb arm up up_b down down_b vdd vss
+Nu ref fb vdd vdd pmos_lvt nfin=2 l=20n
+.ends duty_detector
+.subckt duty_pump up up_b down down_b duty_release duty_zero vduty vdd vss
+Nsrc up vduty vss vss nmos_slvt nfin=2 l=60n m=16
+.ends duty_pump
+"""
+
+
+def test_duty_inverters_draw_their_own_mismatch():
+    text = pfdcp.duty_netlist(NETLIST + DUTY_CELLS, CORE, 0.01, 1003)
+    draws = dict(re.findall(r"^(Nduty_\w+) .* delvtrand=\{(\S+)/sqrt\(1\)\}$", text, re.MULTILINE))
+    assert sorted(draws) == ["Nduty_fb_n", "Nduty_fb_p", "Nduty_ref_n", "Nduty_ref_p"]
+    assert len(set(draws.values())) == 4
+    assert "Nu ref fb vdd vdd pmos_lvt nfin=2 l=20n delvtrand=" in text
+    # the main deck's cells keep no draw
+    assert "Nout_p out in vdd vdd pmos_lvt nfin=12 l=20n\n" in text
+    assert "Nsw b a vss vss nmos_lvt nfin=2 l=20n\n" in text
+    assert pfdcp.duty_netlist(NETLIST + DUTY_CELLS, CORE, 0.01, None).count("delvtrand") == 0
+    assert pfdcp.duty_netlist(NETLIST + DUTY_CELLS, CORE, 0.01, 1004) != text
+
+
+def test_duty_netlist_without_its_cells_fails():
+    with pytest.raises(MismatchError):
+        pfdcp.duty_netlist(NETLIST, CORE, 0.01, 1000)
+
+
+def test_garbled_duty_run_fails(tmp_path):
+    data = tmp_path / "duty.dat"
+    data.write_text("0 0.35 0 0.1 0 0 0 0.7 0 0\n1e-9 0.35 1e-9 0.1 1e-9 0 1e-9 0.7 1e-9 0\n")
+    with pytest.raises(MeasurementError, match="does not run"):
+        pfdcp.load_run(data, 5e-9)
+    data.write_text("0 0.35 0 0.1\n")
+    with pytest.raises(MeasurementError):
+        pfdcp.load_run(data, 5e-9)
+    with pytest.raises(MeasurementError):
+        pfdcp.load_run(tmp_path / "missing.dat", 5e-9)
+
+
+@pytest.mark.parametrize("value", ["two", "-1", "1.5"])
+def test_garbled_counts_fail(monkeypatch, value):
+    monkeypatch.setenv("PFDCP_WORKERS", value)
+    with pytest.raises(MeasurementError, match="PFDCP_WORKERS"):
+        pfdcp.whole_number("PFDCP_WORKERS", 4, 1)
+
+
+# seed points
+
+def nominal_runs(**offsets):
+    return {where: {"offset": value} for where, value in offsets.items()}
+
+
+def test_seeds_run_at_the_highest_and_lowest_nominal_offset():
+    found = pfdcp.extreme_points(nominal_runs(low=-0.03 * PS, zero=-0.51 * PS, high=0.87 * PS))
+    assert found == ["zero", "high"]
+    found = pfdcp.extreme_points(nominal_runs(low=0.87 * PS, zero=-0.51 * PS, high=-0.03 * PS))
+    assert found == ["low", "zero"]
+    found = pfdcp.extreme_points(nominal_runs(bottom=0.75 * PS, middle=0.57 * PS, top=0.28 * PS))
+    assert found == ["bottom", "top"]
+    found = pfdcp.extreme_points(nominal_runs(bottom=0.28 * PS, middle=0.57 * PS, top=0.75 * PS))
+    assert found == ["bottom", "top"]
+
+
+def test_seed_points_of_equal_offsets_are_still_two():
+    assert len(pfdcp.extreme_points(nominal_runs(low=0.1 * PS, zero=0.1 * PS, high=0.1 * PS))) == 2
+
+
+@pytest.mark.parametrize("runs", [nominal_runs(low=0.1 * PS), nominal_runs(low=0.1 * PS, high=float("nan")),
+                                  nominal_runs(low=0.1 * PS, high=None), {}])
+def test_seed_points_of_bad_input_fail(runs):
+    with pytest.raises(MeasurementError):
+        pfdcp.extreme_points(runs)
