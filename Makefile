@@ -6,7 +6,7 @@ CONFIG := signoff/shudlx.toml
 FULL_CONFIG := benches/mismatch.toml
 LOOP_OUT := build/loop
 
-.PHONY: all loop line decode model logic tuning noise behavioural expansion crossings wireload mismatch test deps signoff pytest clean
+.PHONY: all loop line decode model logic tuning noise behavioural expansion crossings wireload mismatch mismatch_check test deps signoff pytest clean
 
 all: loop
 
@@ -42,9 +42,14 @@ behavioural:
 	cd build/behavioural && ngspice -b loop_behavioural.sp > loop_behavioural.log
 	$(PYTHON) scripts/behavioural_lock.py build/behavioural/loop_behavioural.dat
 
-# line, shifter and combiner mismatch at 3.6 GHz, ten seeds a corner, outside CI
+# line, shifter and combiner mismatch at 3.6 GHz, vcntl and vduty searched for every seed, 30 seeds a
+# corner, outside CI (CI runs the placed form, bench mismatch)
 mismatch:
-	signoff sim $(FULL_CONFIG) mismatch --corner tt,ss,ff --out build/mismatch
+	signoff sim $(FULL_CONFIG) mismatch_search --corner tt,ss,ff --out build/mismatch
+
+# the placed form against the full search on three seeds at tt
+mismatch_check:
+	signoff sim $(FULL_CONFIG) mismatch_compare --corner tt --out build/mismatch_check
 
 # R8 check outside CI: pump and delay stage with every multiplied device drawn on its own
 expansion:

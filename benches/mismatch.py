@@ -1,7 +1,9 @@
-"""Mismatch bench: 9x period deviation over seeded threshold draws, line tuned to T plus and minus 10 ps."""
+"""Mismatch bench: 9x period deviation over seeded threshold draws, both wraps at the judged line delays."""
 
+import argparse
 import math
 import os
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -18,37 +20,41 @@ EDGE = 30e-12
 SOURCE_OHMS = 100
 REFERENCE_FALL = 20e-12
 FIRST_EDGE = REFERENCE_FALL + PERIOD / 2
-STEP = 2e-12
 SPINE_LOAD = 30e-15
+SENSES = ("rise", "fall")
 
 # the bands that the search chooses at 400 MHz (loop bench)
 BANDS = {"tt": 1, "ss": 2, "ff": 2}
 
-# line delay targets, the limit on the static phase error either side of T
-OFFSETS = (10 * PS, -10 * PS)
+# judged line delays (rising, falling): the static phase error limits of the main and the duty loop
+CONDITIONS = ((10 * PS, 7 * PS), (-10 * PS, -7 * PS))
 
-# From the operating point the first three rising edges come through the line about 13, 3.5 and
-# 1 ps early at tt, so two cycles are skipped and the third is judged with the others.
-SETTLE_CYCLES = 2
-JUDGED_CYCLES = 3
+# Placed runs judge the second reference cycle. Its stage delays sit 0.3 ps a stage off the settled
+# ones at tt, the same in every stage, and the placement scales every stage to the judged delay
+# anyway. A 4 ps step moves no stage or shifter edge by more than 0.06 ps against 1 ps.
+PLACED_SETTLE = 1
+PLACED_STEP = 4e-12
+# Probes only choose where a seed runs, but a 6 ps step lost the transient at tt on node band0.
+PROBE_STEP = 4e-12
 
-# The short runs measure the line delay of one of the first rising edges, which come through early
-# after the operating point. The first is early by about 13 ps at tt, and mismatch moves that by
-# 2 ps, the second by about 3.5 ps, moved by 0.4 ps. The seeds read the second, and the nominal
-# runs' difference between it and the settled delay corrects each seed.
-PROBE_EDGE = 1
-# Mismatch moved one seed's delay by 9% at tt, where the tuning curve bends and the nominal slope
-# alone missed a target by 16 ps, so every seed is measured at two points.
-SEARCH_SPAN = 0.001
+# Searched runs skip two cycles, whose line delay is still 13 and 3.5 ps early at tt, and judge three.
+SEARCH_SETTLE = 2
+SEARCH_CYCLES = 3
+SEARCH_STEP = 2e-12
+SEARCH_TOLERANCE = 0.5 * PS
+SEARCH_ROUNDS = 4
+
+# lock point: the line's delay either side of the preset
 COARSE_POINTS = (-0.02, 0.02)
-NEAR_SPAN = 0.01
-NOMINAL_TOLERANCE = 0.5 * PS
-TARGET_TOLERANCE = 2 * PS
+# knob steps of the searched runs' slope matrix
+VCNTL_STEP = 0.01
+VDUTY_STEP = 0.04
+VDUTY_SPAN = 0.12
 
-SEEDS = 10
 SEED_BASE = 2000
+SEEDS = {"placed": 10, "search": 30, "compare": 3}
 MISMATCH_CELLS = ("reference_buffer", "delay_stage", "duty_bias", "line_bias", "level_shifter", "xor3", "clock_buffer")
-WORKERS = 4
+WORKERS = 2
 
 
 class MeasurementError(RuntimeError):
@@ -115,19 +121,6 @@ def worst(values):
     return max(values, key=abs)
 
 
-def rms_error(runs, nominal):
-    """rms over runs of each delay against the nominal run's delay with the same key."""
-    errors = []
-    for run in runs:
-        if set(run) != set(nominal):
-            raise MeasurementError("a run with other edges than the nominal run")
-        errors += [run[key] - nominal[key] for key in nominal]
-    errors = np.asarray(errors, dtype=float)
-    if errors.size == 0 or not np.all(np.isfinite(errors)):
-        raise MeasurementError("no edge errors, or errors that are not numbers")
-    return float(np.sqrt(np.mean(errors ** 2)))
-
-
 def interpolate_voltage(voltages, delays, target):
     """Control voltage at which the line delay is target, from two held points."""
     (v_low, v_high), (d_low, d_high) = voltages, delays
@@ -136,6 +129,102 @@ def interpolate_voltage(voltages, delays, target):
     if not (v_low < v_high and d_low > d_high):
         raise MeasurementError(f"the delay does not fall from {v_low:.4f} V to {v_high:.4f} V")
     return v_low + (target - d_low) * (v_high - v_low) / (d_high - d_low)
+
+
+# placement at the judged line delays
+#
+# edges[sense] holds one reference edge's path, in seconds: "reference" (its absolute time), "line"
+# (the ten line outputs from the reference edge), "tap" and "tap_b" (phases 1 to 9 from their line
+# outputs), "timing" (phases 0 and 9 from theirs) and "combiner" (each output toggle from the midpoint
+# of its tap and tap_b).
+
+EDGE_SIZES = {"line": 10, "tap": 9, "tap_b": 9, "timing": 2, "combiner": 9}
+
+
+def checked_edges(edges):
+    try:
+        checked = {}
+        for sense in SENSES:
+            path = edges[sense]
+            entry = {"reference": float(path["reference"])}
+            for name, size in EDGE_SIZES.items():
+                values = np.asarray(path[name], dtype=float)
+                if values.shape != (size,):
+                    raise MeasurementError(f"{sense} {name}: {values.size} edges, not {size}")
+                entry[name] = values
+            if not all(np.all(np.isfinite(value)) for value in entry.values()):
+                raise MeasurementError(f"{sense}: an edge that is not a number")
+            if np.any(np.diff(entry["line"]) <= 0):
+                raise MeasurementError(f"{sense}: line outputs out of order")
+            checked[sense] = entry
+    except (KeyError, TypeError, ValueError) as error:
+        if isinstance(error, MeasurementError):
+            raise
+        raise MeasurementError(f"incomplete or garbled edge set: {error!r}") from None
+    return checked
+
+
+def line_delay(edges, sense):
+    """Phase 9 against phase 0 at the timing taps, as the detectors see them."""
+    path = checked_edges(edges)[sense]
+    return float(path["line"][9] + path["timing"][1] - path["line"][0] - path["timing"][0])
+
+
+def stage_delays(edges, sense):
+    """Delays of stages 1 to 9."""
+    return np.diff(checked_edges(edges)[sense]["line"])
+
+
+def place(edges, rise, fall):
+    """The edge set with the line delays moved to rise and fall.
+
+    vcntl scales every stage, and the duty skew moves every stage's rising and falling delays
+    apart, so each sense's stages 1 to 9 are scaled together until its delay meets the target.
+    The shifters and the combiner keep their measured edges.
+    """
+    edges = checked_edges(edges)
+    placed = {}
+    for sense, target in zip(SENSES, (rise, fall)):
+        path = dict(edges[sense])
+        stages = np.diff(path["line"])
+        fixed = line_delay(edges, sense) - np.sum(stages)
+        scale = (target - fixed) / np.sum(stages)
+        if not 0.5 < scale < 2:
+            raise MeasurementError(f"{sense}: a delay of {target / PS:.1f} ps is {scale:.2f} times the run's")
+        path["line"] = path["line"][0] + np.concatenate([[0], np.cumsum(stages * scale)])
+        placed[sense] = path
+    return placed
+
+
+def arrivals(edges, sense):
+    """Output toggles of phases 1 to 9 from their reference edge."""
+    path = checked_edges(edges)[sense]
+    return path["line"][1:] + (path["tap"] + path["tap_b"]) / 2 + path["combiner"]
+
+
+def labelled_periods(edges):
+    """Each 9x period by sense and phase: phase k to phase k + 1, and phase 9 to the next phase 1."""
+    periods = {}
+    for sense in SENSES:
+        times = arrivals(edges, sense)
+        for k in range(1, 9):
+            periods[(sense, k)] = float(times[k] - times[k - 1])
+        periods[(sense, 9)] = float(PERIOD + times[0] - times[8])
+    return periods
+
+
+def output_toggles(edges, cycles=2):
+    """The placed output toggles of both senses in time order, from the first rising phase 1 on."""
+    edges = checked_edges(edges)
+    toggles = np.sort(np.concatenate([edges[sense]["reference"] + n * PERIOD + arrivals(edges, sense)
+                                      for sense in SENSES for n in range(-1, cycles + 1)]))
+    start = edges["rise"]["reference"] + arrivals(edges, "rise")[0]
+    return toggles[toggles >= start][:18 * cycles + 2]
+
+
+def placed_deviation(edges):
+    """Worst period against the mean in %, signed, as the output gives it, over one cycle."""
+    return period_deviation(output_toggles(edges, 1))
 
 
 # edges of one run
@@ -209,16 +298,20 @@ def pair_toggles(launches, toggles, spread=10 * PS):
     return toggles[index]
 
 
-def run_figures(waves):
-    """Line delay, period deviation and per-edge delays of the judged cycles of one run."""
+def run_figures(waves, settle, cycles):
+    """Line delays, the output's period deviation and the block edges of the judged cycles of one run.
+
+    The judged cycles start at rising reference edge `settle`, each with the falling edge half a
+    period before it. The edges are averaged over the judged cycles.
+    """
+    first = FIRST_EDGE + settle * PERIOD - PERIOD / 4
     rises = waves.cross(waves.reference, 0, "rise")
     falls = waves.cross(waves.reference, 0, "fall")
-    first = FIRST_EDGE + SETTLE_CYCLES * PERIOD - PERIOD / 4
-    rises = rises[rises > first][:JUDGED_CYCLES]
-    falls = falls[falls > first][:JUDGED_CYCLES]
-    if rises.size < JUDGED_CYCLES or falls.size < JUDGED_CYCLES:
+    rises = rises[rises > first][:cycles]
+    falls = falls[falls > first - PERIOD / 2][:cycles]
+    if rises.size < cycles or falls.size < cycles:
         raise MeasurementError("the run ended before the judged cycles")
-    paths = {"rise": chain(waves, "rise", rises), "fall": chain(waves, "fall", falls)}
+    paths = {sense: chain(waves, sense, starts) for sense, starts in (("rise", rises), ("fall", falls))}
 
     # output toggle of every tap edge, launched halfway between tap and tap_b
     toggles = np.sort(np.concatenate([waves.cross(waves.output, 0, "rise"), waves.cross(waves.output, 0, "fall")]))
@@ -228,72 +321,64 @@ def run_figures(waves):
     paired = pair_toggles(np.concatenate([launches[key] for key in keys]), toggles)
 
     # 18 periods a cycle from the first judged phase 1 on, both senses
-    start = paths["rise"]["tap1"][0] if paired is None else paired[keys.index(("rise", 1)) * JUDGED_CYCLES]
-    judged, missing = window_toggles(toggles, start, JUDGED_CYCLES)
-
-    delay = paths["rise"]["timing9"] - paths["rise"]["timing0"]
-    figures = {"delay": float(np.mean(delay)), "delay_spread": float(np.ptp(delay)),
-               "first": first_delay(waves, PROBE_EDGE), "deviation": period_deviation(judged),
-               "missing": missing}
-
-    # the same periods from the line phases and from the taps, before the combiner
-    for name, values, level, start in (("line", waves.line[1:], 0, paths["rise"]["line1"][0]),
-                                       ("taps", waves.taps, waves.vdd / 2, paths["rise"]["tap1"][0])):
-        edges = np.sort(np.concatenate([waves.cross(value, level, sense) for value in values
-                                        for sense in ("rise", "fall")]))
-        phases, _ = window_toggles(edges, start, JUDGED_CYCLES)
-        figures[f"{name}_deviation"] = period_deviation(phases)
-
-    # block delays, averaged over the judged cycles
-    line, shifter, combiner = {}, {}, {}
+    start = paths["rise"]["tap1"][0] if paired is None else paired[keys.index(("rise", 1)) * cycles]
+    judged, missing = window_toggles(toggles, start, cycles)
+    figures = {"deviation": period_deviation(judged), "missing": missing}
     for sense, found in paths.items():
-        previous = found["reference"]
-        for k in range(10):
-            line[(sense, k)] = float(np.mean(found[f"line{k}"] - previous))
-            previous = found[f"line{k}"]
-        for k in range(1, 10):
-            for name in (f"tap{k}", f"tap{k}_b"):
-                shifter[(sense, name)] = float(np.mean(found[name] - found[f"line{k}"]))
-            if paired is not None:
-                index = keys.index((sense, k)) * JUDGED_CYCLES
-                combiner[(sense, k)] = float(np.mean(paired[index:index + JUDGED_CYCLES] - launches[(sense, k)]))
-        for k in (0, 9):
-            shifter[(sense, f"timing{k}")] = float(np.mean(found[f"timing{k}"] - found[f"line{k}"]))
-    # a run that lost a toggle gives no combiner figure
+        delay = found["timing9"] - found["timing0"]
+        figures[f"delay_{sense}"] = float(np.mean(delay))
+        figures[f"spread_{sense}"] = float(np.ptp(delay))
+
+    # the same periods from the line phases, before the shifters and the combiner
+    edges = np.sort(np.concatenate([waves.cross(value, 0, sense) for value in waves.line[1:] for sense in SENSES]))
+    phases, _ = window_toggles(edges, paths["rise"]["line1"][0], cycles)
+    figures["line_deviation"] = period_deviation(phases)
+
+    # block edges, averaged over the judged cycles; a run that lost a toggle has no combiner edges
     if missing or paired is None:
-        combiner = None
-    figures.update(line=line, shifter=shifter, combiner=combiner)
+        figures["edges"] = None
+        return figures
+    edges = {}
+    for sense, found in paths.items():
+        reference = found["reference"]
+        edges[sense] = {
+            "reference": float(reference[0]),
+            "line": np.array([np.mean(found[f"line{k}"] - reference) for k in range(10)]),
+            "tap": np.array([np.mean(found[f"tap{k}"] - found[f"line{k}"]) for k in range(1, 10)]),
+            "tap_b": np.array([np.mean(found[f"tap{k}_b"] - found[f"line{k}"]) for k in range(1, 10)]),
+            "timing": np.array([np.mean(found[f"timing{k}"] - found[f"line{k}"]) for k in (0, 9)]),
+            "combiner": np.array([np.mean(paired[keys.index((sense, k)) * cycles:][:cycles] - launches[(sense, k)])
+                                  for k in range(1, 10)]),
+        }
+    figures["edges"] = checked_edges(edges)
     return figures
 
 
-def first_delay(waves, edge=0):
-    """Line delay of one of the reference's first rising edges (0 the first), at the timing taps.
-
-    Rising edges, because the falling ones move by the line's duty error, which mismatch
-    changes by tens of ps.
-    """
-    rises = waves.cross(waves.reference, 0, "rise")[edge:edge + 1]
-    if rises.size == 0:
-        raise MeasurementError(f"no rising reference edge {edge}")
-    previous = rises
+def first_delay(waves, edge=0, sense="rise"):
+    """Line delay of one of the reference's first edges of a sense (0 the first), at the timing taps."""
+    starts = waves.cross(waves.reference, 0, sense)[edge:edge + 1]
+    if starts.size == 0:
+        raise MeasurementError(f"no {sense} reference edge {edge}")
+    previous = starts
     found = {}
     for k in range(10):
-        previous = first_after(f"line {k}", waves.cross(waves.line[k], 0, "rise"), previous)
+        previous = first_after(f"line {k}", waves.cross(waves.line[k], 0, sense), previous)
         found[k] = previous
-    timing = [first_after(f"timing {k}", waves.cross(value, waves.vdd / 2, "rise"), found[k])
+    timing = [first_after(f"timing {k}", waves.cross(value, waves.vdd / 2, sense), found[k])
               for k, value in zip((0, 9), waves.timing)]
     return float(timing[1][0] - timing[0][0])
 
 
 # decks
 
-def circuit(band, vcntl):
-    """Reference buffer, line, bias, shifters, timing loads and the combiner into its spines."""
+def circuit(band, vcntl, vduty=None):
+    """Reference buffer, line, bias, duty skew, shifters, timing loads and the combiner into its spines."""
     lines = [
         "Vdd vdd 0 {vdd}",
         f"Rband0 {'vdd' if band & 1 else '0'} band0 1k",
         f"Rband1 {'vdd' if band & 2 else '0'} band1 1k",
         f"Vcntl vcntl 0 {vcntl:.6f}",
+        "Vduty vduty 0 {vdd/2}" if vduty is None else f"Vduty vduty 0 {vduty:.6f}",
         "* reference through its source resistance, real edges",
         f"Vck ck_source 0 pulse({{vdd}} 0 {REFERENCE_FALL:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.6e} "
         f"{PERIOD:.6e})",
@@ -304,7 +389,6 @@ def circuit(band, vcntl):
         "+ o0_p o0_n o1_p o1_n o2_p o2_n o3_p o3_n o4_p o4_n o5_p o5_n o6_p o6_n o7_p o7_n o8_p o8_n o9_p o9_n",
         "+ vdd 0 delay_line",
         "Xbias vcntl vbn vbp vdd 0 line_bias",
-        "Vduty vduty 0 {vdd/2}",
         "Xduty_bias vduty skew_p skew_n vdd 0 duty_bias",
         "Xtap0 tap0 tap0_b vdd 0 0 vdd tap0_load tap0_load_b vdd 0 xor3",
         "Xcombiner tap1 tap1_b tap2 tap2_b tap3 tap3_b tap4 tap4_b tap5 tap5_b tap6 tap6_b tap7 tap7_b",
@@ -318,7 +402,7 @@ def circuit(band, vcntl):
     # timing loads of the top level
     # Every timing tap drives a clock buffer (phase 0 the sampling clock, the others a dummy) and the
     # input inverter of its sample latch. Phase 0 and phase 9 also drive a detector input, here the
-    # input inverter of a latch as well; sample_latch and phase_detector are not cells of this bench.
+    # input inverter of a latch as well; sample_latch and the detectors are not cells of this bench.
     for k in range(10):
         lines += [f"Xclock{k} phase{k} clock{k} vdd 0 clock_buffer",
                   f"Nlatch{k}_p latch{k} phase{k} vdd vdd pmos_lvt nfin=2 l=20n",
@@ -330,57 +414,128 @@ def circuit(band, vcntl):
                   f"Cdetector{k} detector{k} 0 {{wire_cap}}"]
 
     # wire load of the top-level nets
-    nets = ["ref_p", "ref_n", "vbn", "vbp", "tap0_load", "tap0_load_b"]
+    nets = ["ref_p", "ref_n", "vbn", "vbp", "skew_p", "skew_n", "tap0_load", "tap0_load_b"]
     nets += [f"o{k}_{side}" for k in range(10) for side in "pn"]
     nets += [f"{name}{k}" for name in ("tap", "phase") for k in range(10)] + [f"tap{k}_b" for k in range(10)]
     lines += [f"Cw_{net} {net} 0 {{wire_cap}}" for net in nets]
     return "\n".join(lines)
 
 
-def control(name, stop, step):
+def control(name, stop, step, solver="klu"):
     # 1 GOhm at every node, as in the loop bench, so that the floating band capacitors leave no
     # singular operating point
     return "\n".join([
-        ".option klu rshunt=1e9",
+        f".option {solver} rshunt=1e9",
         f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
         ".control", "run",
         f"wrdata {name}.dat {' '.join(PROBES)}",
         "let sim_end = time[length(time)-1]", "print sim_end", ".endc"])
 
 
-def judged_stop():
-    return FIRST_EDGE + (SETTLE_CYCLES + JUDGED_CYCLES) * PERIOD + 0.9 * PERIOD
-
-
-def probe_stop(cycles=1.5):
-    return FIRST_EDGE + cycles * PERIOD
+def run_stop(settle, cycles):
+    """End of a run whose judged window closes after settle + cycles reference cycles."""
+    return FIRST_EDGE + (settle + cycles + 0.5) * PERIOD
 
 
 class Bench:
-    def __init__(self, header, netlist, workdir, vdd, sigma, band, step):
+    def __init__(self, header, netlist, workdir, vdd, sigma, band):
         self.header, self.workdir, self.vdd, self.sigma, self.band = header, Path(workdir), vdd, sigma, band
-        self.step = step
         self.cells = (Path(netlist).read_text() + "\n"
                       + (spice.ROOT / "circuits/delay_line.sp").read_text() + "\n"
                       + (spice.ROOT / "circuits/combiner.sp").read_text())
 
-    def simulate(self, name, seed, vcntl, stop):
+    def simulate(self, name, seed, vcntl, vduty, stop, step):
         """One run; seed None is the nominal circuit, with the same private copies and no draw."""
         sigma = 0.0 if seed is None else self.sigma
-        text, _ = draw_per_instance(self.cells + "\n" + circuit(self.band, vcntl), MISMATCH_CELLS, sigma,
+        text, _ = draw_per_instance(self.cells + "\n" + circuit(self.band, vcntl, vduty), MISMATCH_CELLS, sigma,
                                     0 if seed is None else seed)
         path = self.workdir / f"{name}.spice"
         path.write_text(text)
-        deck = spice.deck_text(f"mismatch bench, {name}", control(name, stop, self.step), self.header, path)
-        spice.run(deck, name, self.workdir, stop_time=stop)
+        deck = spice.deck_text(f"mismatch bench, {name}", control(name, stop, step), self.header, path)
+        try:
+            spice.run(deck, name, self.workdir, stop_time=stop)
+        except spice.SimulationError:
+            # KLU lost the operating point of the nominal deck at vcntl = 0.330 V exactly (tt), where
+            # the sparse solver, 35% slower, finds it. Such a deck runs once more with that solver.
+            if "Timestep too small" not in (self.workdir / f"{name}.log").read_text(errors="replace"):
+                raise
+            deck = spice.deck_text(f"mismatch bench, {name}", control(name, stop, step, "sparse"), self.header, path)
+            spice.run(deck, name, self.workdir, stop_time=stop)
         time, columns = spice.read_wrdata(self.workdir / f"{name}.dat", len(PROBES))
         return Waves(time, columns, self.vdd)
 
-    def probe(self, name, seed, vcntl, cycles=1.5, edge=0):
-        return first_delay(self.simulate(name, seed, vcntl, probe_stop(cycles)), edge)
+    def placed_run(self, name, seed, vcntl, vduty=None):
+        waves = self.simulate(name, seed, vcntl, vduty, run_stop(PLACED_SETTLE, 1), PLACED_STEP)
+        return dict(run_figures(waves, PLACED_SETTLE, 1), vcntl=vcntl,
+                    vduty=self.vdd / 2 if vduty is None else vduty)
 
-    def judge(self, name, seed, vcntl):
-        return run_figures(self.simulate(name, seed, vcntl, judged_stop()))
+    def searched_run(self, name, seed, vcntl, vduty):
+        waves = self.simulate(name, seed, vcntl, vduty, run_stop(SEARCH_SETTLE, SEARCH_CYCLES), SEARCH_STEP)
+        return run_figures(waves, SEARCH_SETTLE, SEARCH_CYCLES)
+
+    def probe(self, name, seed, vcntl, vduty=None):
+        """Delays of the first rising edge and the second falling one (the first leaves the operating point)."""
+        waves = self.simulate(name, seed, vcntl, vduty, FIRST_EDGE + 2.1 * PERIOD, PROBE_STEP)
+        return np.array([first_delay(waves, 0, "rise"), first_delay(waves, 1, "fall")])
+
+
+# judged figures of one seed
+
+def placed_figures(run):
+    """Deviation and labelled periods of a placed run at each judged condition."""
+    if run["edges"] is None:
+        raise MeasurementError("the run lost an output toggle, so its edges cannot be placed")
+    result = {}
+    for rise, fall in CONDITIONS:
+        edges = place(run["edges"], PERIOD + rise, PERIOD + fall)
+        result[(rise, fall)] = {"deviation": placed_deviation(edges), "periods": labelled_periods(edges),
+                                "edges": edges}
+    return result
+
+
+def searched_figures(run):
+    """The same from a run already at its judged condition, with no placement."""
+    if run["edges"] is None:
+        return {"deviation": run["deviation"], "periods": None, "edges": None}
+    return {"deviation": run["deviation"], "periods": labelled_periods(run["edges"]), "edges": run["edges"]}
+
+
+def duty_error(run):
+    return run["delay_fall"] - run["delay_rise"]
+
+
+def block_errors(seeds, nominal):
+    """rms edge errors of the stages (placed), shifters and combiner against the nominal circuit.
+
+    seeds and nominal map each condition to a judged edge set.
+    """
+    errors = {"stage": [], "shifter": [], "combiner": []}
+    for condition, reference in nominal.items():
+        reference = checked_edges(reference)
+        for edges in seeds:
+            edges = checked_edges(edges[condition])
+            for sense in SENSES:
+                errors["stage"] += list(stage_delays(edges, sense) - stage_delays(reference, sense))
+                for name in ("tap", "tap_b", "timing"):
+                    errors["shifter"] += list(edges[sense][name] - reference[sense][name])
+                errors["combiner"] += list(edges[sense]["combiner"] - reference[sense]["combiner"])
+    result = {}
+    for name, values in errors.items():
+        values = np.asarray(values, dtype=float)
+        if values.size == 0 or not np.all(np.isfinite(values)):
+            raise MeasurementError(f"no {name} edge errors")
+        result[name] = float(np.sqrt(np.mean(values ** 2)))
+    return result
+
+
+def period_kinds(periods):
+    """Worst deviation in % of the rising wrap, the falling wrap and the other periods."""
+    mean = PERIOD / 9
+    kinds = {"rise_wrap": [], "fall_wrap": [], "other": []}
+    for (sense, k), period in periods.items():
+        name = f"{sense}_wrap" if k == 9 else "other"
+        kinds[name].append((period - mean) / mean * 100)
+    return {name: worst(values) for name, values in kinds.items()}
 
 
 # signoff
@@ -404,21 +559,160 @@ def corner_number(name, header, param):
     return number
 
 
-def setting(name, default, kind):
-    """A development override from the environment, else the bench's own value."""
-    text = os.environ.get(name)
-    if text is None:
-        return default
-    try:
-        value = kind(text)
-    except ValueError:
-        raise MeasurementError(f"{name} = {text} is not a {kind.__name__}") from None
-    if not value > 0:
-        raise MeasurementError(f"{name} must be positive")
-    return value
+def solve(matrix, error):
+    """Knob move (vcntl, vduty) that takes the delays (rise, fall) by error."""
+    matrix = np.asarray(matrix, dtype=float)
+    if not np.all(np.isfinite(matrix)) or abs(np.linalg.det(matrix)) < 1e-30:
+        raise MeasurementError("the knobs do not move the two delays independently")
+    return np.linalg.solve(matrix, np.asarray(error, dtype=float))
+
+
+class Corner:
+    """The nominal lock point and what every mode shares at one corner."""
+
+    def __init__(self, pool, bench, vdd):
+        self.pool, self.bench, self.vdd = pool, bench, vdd
+        self.low, self.high = 0.15, vdd - 0.15
+
+        # Nominal lock point, from the line's first rising edge either side of the preset. That edge
+        # comes through about 13 ps early at tt, which leaves the runs as near the lock point as needed.
+        coarse = [vdd / 2 + step for step in COARSE_POINTS]
+        delays = [delay[0] for delay in pool.map(lambda item: bench.probe(f"coarse{item[0]}", None, item[1]),
+                                                 enumerate(coarse))]
+        self.coarse = (coarse, delays)
+        self.vcntl = interpolate_voltage(coarse, delays, PERIOD)
+        if not self.low <= self.vcntl <= self.high:
+            raise MeasurementError(f"the nominal lock point {self.vcntl:.4f} V is outside the window")
+        print("lock point: " + ", ".join(f"{v:.4f} V {d * 1e9:.4f} ns" for v, d in zip(coarse, delays))
+              + f", so {self.vcntl:.4f} V")
+
+        # the duty knob there, nominal
+        points = (vdd / 2, vdd / 2 + VDUTY_STEP)
+        self.first, skewed = pool.map(lambda item: bench.probe(f"knob{item[0]}", None, self.vcntl, item[1]),
+                                      enumerate(points))
+        self.knob = (skewed - self.first) / VDUTY_STEP
+        self.slope = (delays[1] - delays[0]) / (coarse[1] - coarse[0])
+        if not (self.knob[1] - self.knob[0] < 0 and self.slope < 0):
+            raise MeasurementError("the knobs move the line delays the wrong way")
+        print(f"duty knob: D_rise {self.knob[0] / PS * 1e-3:+.3f} ps/mV, D_fall {self.knob[1] / PS * 1e-3:+.3f} ps/mV; "
+              f"first edges D_fall - D_rise {(self.first[1] - self.first[0]) / PS:+.2f} ps")
+
+    def lock_point(self, seed):
+        """A seed's own lock point of both loops, from its first edges at the nominal one.
+
+        Mismatch in the line bias moves every stage alike, by up to 8% at tt, so the seed's
+        tuning curve is taken as the nominal one scaled by the ratio of the two first rising edges.
+        Its duty error, up to 115 ps at tt, is taken out with the nominal knob, because at zero skew
+        the falling wrap can come within a few ps of its neighbour and the combiner swallows it.
+        """
+        if seed is None:
+            return self.vcntl, None, 0.0
+        delays = self.bench.probe(f"probe{seed}", seed, self.vcntl)
+        skew = (delays[1] - delays[0]) - (self.first[1] - self.first[0])
+        vduty = self.vdd / 2 - skew / (self.knob[1] - self.knob[0])
+        vduty = float(np.clip(vduty, self.vdd / 2 - VDUTY_SPAN, self.vdd / 2 + VDUTY_SPAN))
+        rise = delays[0] + self.knob[0] * (vduty - self.vdd / 2)
+        vcntl = interpolate_voltage(*self.coarse, PERIOD * PERIOD / rise)
+        if not self.low <= vcntl <= self.high:
+            raise MeasurementError(f"seed {seed} locks at {vcntl:.4f} V, outside the window")
+        print(f"seed {seed}: first edges {delays[0] * 1e9:.4f} ns rising, {delays[1] * 1e9:.4f} ns falling at the "
+              f"nominal lock point, so {vcntl:.4f} V, vduty {vduty:.4f} V")
+        return vcntl, vduty, skew
+
+    def placed_at_lock(self, seed):
+        """A placed run at the lock point, with the seed's duty error against nominal at zero skew."""
+        vcntl, vduty, skew = self.lock_point(seed)
+        run = self.bench.placed_run("nominal" if seed is None else f"seed{seed}", seed, vcntl, vduty)
+        return dict(run, vduty=self.vdd / 2 if vduty is None else vduty, skew=skew)
+
+    def placed(self, seeds):
+        """Nominal and seeds, each once at its own lock point, placed at both conditions."""
+        names = [None] + list(seeds)
+        return dict(zip(names, self.pool.map(self.placed_at_lock, names)))
+
+    def slopes(self):
+        """Delays (rise, fall) against (vcntl, vduty), nominal, from two placed runs beside the lock point."""
+        points = [(self.vcntl, None), (self.vcntl + VCNTL_STEP, None), (self.vcntl, self.vdd / 2 + VDUTY_STEP)]
+        runs = list(self.pool.map(lambda item: self.bench.placed_run(f"slope{item[0]}", None, *item[1]),
+                                  enumerate(points)))
+        delays = np.array([[run["delay_rise"], run["delay_fall"]] for run in runs])
+        matrix = np.column_stack([(delays[1] - delays[0]) / VCNTL_STEP, (delays[2] - delays[0]) / VDUTY_STEP])
+        print(f"slopes: rise {matrix[0, 0] / PS * 1e-3:+.1f} ps/mV {matrix[0, 1] / PS * 1e-3:+.2f} ps/mV of vduty, "
+              f"fall {matrix[1, 0] / PS * 1e-3:+.1f} ps/mV {matrix[1, 1] / PS * 1e-3:+.2f} ps/mV of vduty")
+        return matrix, dict(runs[0], skew=0.0)
+
+    def search(self, name, seed, start, matrix, targets):
+        """Searched runs until both delays land within tolerance of targets (rise, fall).
+
+        start is a placed run of the seed at the lock point with zero skew; the nominal early
+        error of its second cycle is not known, so the first searched run usually misses by a few
+        ps and the next lands.
+        """
+        knobs = np.array([start["vcntl"], start["vduty"]])
+        delays = np.array([start["delay_rise"], start["delay_fall"]])
+        for attempt in range(SEARCH_ROUNDS):
+            knobs = knobs + solve(matrix, np.asarray(targets) - delays)
+            if not (self.low <= knobs[0] <= self.high and abs(knobs[1] - self.vdd / 2) <= VDUTY_SPAN):
+                raise MeasurementError(f"{name} needs vcntl {knobs[0]:.4f} V and vduty {knobs[1]:.4f} V, "
+                                       "outside the knobs' range")
+            run = self.bench.searched_run(f"{name}_{attempt}", seed, *knobs)
+            delays = np.array([run["delay_rise"], run["delay_fall"]])
+            miss = delays - np.asarray(targets)
+            print(f"{name} round {attempt}: vcntl {knobs[0]:.4f} V, vduty {knobs[1]:.4f} V, "
+                  f"misses {miss[0] / PS:+.2f} ps rising, {miss[1] / PS:+.2f} ps falling")
+            if np.all(np.abs(miss) <= SEARCH_TOLERANCE):
+                return run, knobs
+        raise MeasurementError(f"{name} did not land within {SEARCH_TOLERANCE / PS:.1f} ps")
+
+    def searched(self, seeds, matrix, start_runs):
+        """Each seed searched to both conditions, two seeds' searches at a time."""
+        jobs = {}
+        for seed in [None] + list(seeds):
+            for rise, fall in CONDITIONS:
+                name = f"{'nominal' if seed is None else f'seed{seed}'}_{'plus' if rise > 0 else 'minus'}"
+                jobs[(seed, (rise, fall))] = self.pool.submit(self.search, name, seed, start_runs[seed], matrix,
+                                                              (PERIOD + rise, PERIOD + fall))
+        return {key: future.result()[0] for key, future in jobs.items()}
+
+
+def report(nominal, seeds, duty, tag=""):
+    """Figures of one mode. nominal and seeds map condition to figures; seeds is a list of those."""
+    deviations = [figures[condition]["deviation"] for figures in seeds for condition in figures]
+    print(f"period_deviation_nominal{tag}_pct = {abs(worst(f['deviation'] for f in nominal.values())):.3f}")
+    print(f"period_deviation{tag}_pct = {abs(worst(deviations)):.3f}")
+    print(f"period_deviation_signed{tag}_pct = {worst(deviations):.3f}")
+    kinds = [period_kinds(figures[condition]["periods"]) for figures in seeds for condition in figures
+             if figures[condition]["periods"] is not None]
+    for kind in ("rise_wrap", "fall_wrap", "other"):
+        if kinds:
+            print(f"{kind}_deviation{tag}_pct = {worst(k[kind] for k in kinds):.3f}")
+    print(f"duty_error{tag}_ps = {worst(duty) / PS:.2f}")
+    usable = [figures for figures in seeds if all(f["edges"] is not None for f in figures.values())]
+    if len(usable) != len(seeds):
+        print(f"seeds that lost an output toggle{tag}: {len(seeds) - len(usable)}")
+    if usable:
+        errors = block_errors([{c: f["edges"] for c, f in figures.items()} for figures in usable],
+                              {c: f["edges"] for c, f in nominal.items()})
+        print(f"stage_edge_rms{tag}_ps = {errors['stage'] / PS:.3f}")
+        print(f"stage_sigma{tag}_pct = {errors['stage'] / (PERIOD / 9) * 100:.3f}")
+        print(f"shifter_edge_rms{tag}_ps = {errors['shifter'] / PS:.3f}")
+        print(f"combiner_edge_rms{tag}_ps = {errors['combiner'] / PS:.3f}")
 
 
 def main():
+    parser = argparse.ArgumentParser(description="9x period deviation under mismatch")
+    parser.add_argument("--mode", choices=sorted(SEEDS), default="placed",
+                        help="placed: one run a seed, wraps placed at the judged delays (CI); search: vcntl and "
+                             "vduty searched a seed and condition; compare: both on the same seeds")
+    parser.add_argument("--seeds", type=int)
+    # decks run side by side; MISMATCH_WORKERS lowers it on a shared machine
+    parser.add_argument("--workers", type=int, default=int(os.environ.get("MISMATCH_WORKERS", WORKERS)))
+    arguments = parser.parse_args()
+    count = SEEDS[arguments.mode] if arguments.seeds is None else arguments.seeds
+    if count < 1 or arguments.workers < 1:
+        raise MeasurementError("seeds and workers must be positive")
+    seeds = list(range(SEED_BASE, SEED_BASE + count))
+
     header, netlist, workdir = spice.signoff_env()
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -427,109 +721,80 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if corner not in BANDS:
         raise MeasurementError(f"no band for corner {corner!r}")
-    bench = Bench(header, netlist, workdir, vdd, sigma, BANDS[corner], setting("MISMATCH_STEP", STEP, float))
-    low, high = 0.15, vdd - 0.15
-    count = setting("MISMATCH_SEEDS", SEEDS, int)
-    seeds = list(range(SEED_BASE, SEED_BASE + count))
+    bench = Bench(header, netlist, workdir, vdd, sigma, BANDS[corner])
 
-    with ThreadPoolExecutor(max_workers=setting("MISMATCH_WORKERS", WORKERS, int)) as pool:
-        def probes(name, voltages, cycles):
-            return list(pool.map(lambda item: bench.probe(f"{name}{item[0]}", None, item[1], cycles),
-                                 enumerate(voltages)))
+    with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
+        corner_runs = Corner(pool, bench, vdd)
+        placed = corner_runs.placed(seeds) if arguments.mode in ("placed", "compare") else None
+        if arguments.mode in ("search", "compare"):
+            matrix, nominal_start = corner_runs.slopes()
+            starts = placed if placed is not None else {None: nominal_start}
+            if placed is None:
+                starts.update(zip(seeds, pool.map(corner_runs.placed_at_lock, seeds)))
+            searched = corner_runs.searched(seeds, matrix, starts)
+        else:
+            starts = placed
 
-        def judged(name, voltages):
-            futures = {offset: pool.submit(bench.judge, f"{name}{'plus' if offset > 0 else 'minus'}", None, v)
-                       for offset, v in voltages.items()}
-            return {offset: future.result() for offset, future in futures.items()}
+    # duty error before the correction: the seed's first edges against nominal, plus nominal's own
+    duty = [starts[seed]["skew"] + duty_error(starts[None]) for seed in seeds]
+    for seed, error in zip(seeds, duty):
+        run = starts[seed]
+        print(f"seed {seed} at {run['vcntl']:.4f} V, vduty {run['vduty']:.4f} V: D_rise - T "
+              f"{(run['delay_rise'] - PERIOD) / PS:+.2f} ps, D_fall - T {(run['delay_fall'] - PERIOD) / PS:+.2f} ps, "
+              f"D_fall - D_rise at zero skew {error / PS:+.2f} ps, run's own deviation {run['deviation']:+.2f} %")
 
-        # nominal lock point: the line's first edge either side of the preset, then close either side
-        # The coarse runs are longer, for a slow line at the lower point.
-        coarse = [vdd / 2 + step for step in COARSE_POINTS]
-        guess = interpolate_voltage(coarse, probes("coarse", coarse, 2), PERIOD)
-        near = (guess - NEAR_SPAN, guess + NEAR_SPAN)
-        firsts = probes("near", near, 1.5)
-        slope = (firsts[1] - firsts[0]) / (near[1] - near[0])
-        print("first edge: " + ", ".join(f"{v:.4f} V {d * 1e9:.4f} ns" for v, d in zip(near, firsts)))
+    if placed is not None:
+        nominal = placed_figures(placed[None])
+        figures = []
+        for seed in seeds:
+            if placed[seed]["edges"] is None:
+                # A swallowed toggle at the lock point cannot be placed, and the run's own deviation,
+                # which reads it as a period half as long again, stands for both conditions.
+                print(f"seed {seed}: an output toggle lost at the lock point")
+                figures.append({condition: searched_figures(placed[seed]) for condition in CONDITIONS})
+            else:
+                figures.append(placed_figures(placed[seed]))
+        # the placement's bookkeeping: placed at its own delays, a run gives its own output back
+        # magnitudes, because two periods equally long and short either way can swap the signed worst
+        own = [abs(placed_deviation(place(run["edges"], run["delay_rise"], run["delay_fall"]))) - abs(run["deviation"])
+               for run in placed.values() if run["edges"] is not None]
+        for seed, result in zip(seeds, figures):
+            print(f"seed {seed} placed: " + ", ".join(f"{'plus' if c[0] > 0 else 'minus'} {f['deviation']:+.2f} %"
+                                                     for c, f in result.items()))
+        print(f"placement_self_check_pct = {abs(worst(own)):.3f}")
+        report(nominal, figures, duty)
 
-        # nominal runs at the targets, once more where the first edge's early error moved them
-        targets = {offset: interpolate_voltage(near, firsts, PERIOD + offset) for offset in OFFSETS}
-        nominal = judged("nominal", targets)
-        if any(abs(r["delay"] - PERIOD - offset) > NOMINAL_TOLERANCE for offset, r in nominal.items()):
-            targets = {offset: v + (PERIOD + offset - nominal[offset]["delay"]) / slope
-                       for offset, v in targets.items()}
-            nominal = judged("nominal_again", targets)
-        if any(abs(r["delay"] - PERIOD - offset) > TARGET_TOLERANCE for offset, r in nominal.items()):
-            raise MeasurementError("the nominal line delay missed its targets")
-        early = float(np.mean([r["delay"] - r["first"] for r in nominal.values()]))
-        for offset, r in nominal.items():
-            print(f"nominal at {targets[offset]:.4f} V: D - T {(r['delay'] - PERIOD) / PS:+.2f} ps (spread "
-                  f"{r['delay_spread'] / PS:.2f}), first edge {(r['first'] - r['delay']) / PS:+.2f} ps from it, "
-                  f"deviation {r['deviation']:+.2f} %")
+    if arguments.mode in ("search", "compare"):
+        nominal_searched = {c: searched_figures(searched[(None, c)]) for c in CONDITIONS}
+        figures_searched = [{c: searched_figures(searched[(seed, c)]) for c in CONDITIONS} for seed in seeds]
+        for seed, result in zip(seeds, figures_searched):
+            print(f"seed {seed} searched: " + ", ".join(
+                f"{'plus' if c[0] > 0 else 'minus'} {f['deviation']:+.2f} %" for c, f in result.items()))
+        report(nominal_searched, figures_searched, duty, "_searched" if arguments.mode == "compare" else "")
 
-        # each seed finds its own control voltages from two held points: the nominal lock point, and
-        # where the nominal slope puts its delay at T; its targets lie between or close beside them
-        centre = float(np.mean(list(targets.values())))
+    if arguments.mode == "compare":
+        # The placement is judged at the delays that each searched run reached, so that the search's
+        # own landing error, up to its 0.5 ps tolerance, does not enter the gap.
+        worst_gap, worst_period = [], []
+        for seed, full in zip(seeds, figures_searched):
+            if placed[seed]["edges"] is None:
+                raise MeasurementError(f"seed {seed}: the placed run lost a toggle, nothing to compare")
+            for condition in CONDITIONS:
+                run = searched[(seed, condition)]
+                if full[condition]["periods"] is None:
+                    raise MeasurementError(f"seed {seed}: the searched run lost a toggle, no periods to compare")
+                edges = place(placed[seed]["edges"], run["delay_rise"], run["delay_fall"])
+                mine, periods = placed_deviation(edges), labelled_periods(edges)
+                gaps = [(periods[key] - full[condition]["periods"][key]) / (PERIOD / 9) * 100 for key in periods]
+                worst_gap.append(mine - full[condition]["deviation"])
+                worst_period.append(worst(gaps))
+                print(f"seed {seed} {'plus' if condition[0] > 0 else 'minus'}: worst period placed {mine:+.3f} %, "
+                      f"searched {full[condition]['deviation']:+.3f} %, largest period gap {worst(gaps):+.3f} %")
+        print(f"compare_worst_gap_pct = {abs(worst(worst_gap)):.3f}")
+        print(f"compare_period_gap_pct = {abs(worst(worst_period)):.3f}")
 
-        def search(seed):
-            points = [centre]
-            settled = [bench.probe(f"probe{seed}a", seed, centre, PROBE_EDGE + 1.5, PROBE_EDGE) + early]
-            points.append(centre + (PERIOD - settled[0]) / slope)
-            if not low <= points[1] <= high:
-                raise MeasurementError(f"seed {seed} needs {points[1]:.4f} V, outside the window")
-            settled.append(bench.probe(f"probe{seed}b", seed, points[1], PROBE_EDGE + 1.5, PROBE_EDGE) + early)
-            sys.stdout.write(f"seed {seed}: {points[0]:.4f} V {settled[0] * 1e9:.4f} ns, "
-                             f"{points[1]:.4f} V {settled[1] * 1e9:.4f} ns\n")
-            if abs(points[1] - points[0]) < SEARCH_SPAN:
-                return {offset: points[1] + (PERIOD + offset - settled[1]) / slope for offset in OFFSETS}
-            order = np.argsort(points)
-            pair = [points[i] for i in order], [settled[i] for i in order]
-            return {offset: interpolate_voltage(*pair, PERIOD + offset) for offset in OFFSETS}
-
-        jobs = {}
-        for seed, voltages in zip(seeds, pool.map(search, seeds)):
-            for offset, vcntl in voltages.items():
-                if not low <= vcntl <= high:
-                    raise MeasurementError(f"seed {seed} needs {vcntl:.4f} V, outside the window")
-                name = f"seed{seed}{'plus' if offset > 0 else 'minus'}"
-                jobs[(seed, offset)] = (vcntl, pool.submit(bench.judge, name, seed, vcntl))
-        results = {key: (vcntl, future.result()) for key, (vcntl, future) in jobs.items()}
-
-    # figures
-    misses = []
-    for (seed, offset), (vcntl, figures) in results.items():
-        miss = figures["delay"] - PERIOD - offset
-        misses.append(miss)
-        print(f"seed {seed} {offset / PS:+.0f} ps: vcntl {vcntl:.4f} V, D - T {(figures['delay'] - PERIOD) / PS:+.2f} ps, "
-              f"deviation {figures['deviation']:+.2f} %")
-    if abs(worst(misses)) > TARGET_TOLERANCE:
-        raise MeasurementError(f"a seed's line delay missed its target by {worst(misses) / PS:+.2f} ps")
-
-    blocks = {}
-    for block in ("line", "shifter", "combiner"):
-        squares = []
-        for target in OFFSETS:
-            if nominal[target][block] is None:
-                raise MeasurementError("the nominal run lost an output toggle")
-            runs = [figures[block] for (seed, offset), (_, figures) in results.items()
-                    if offset == target and figures[block] is not None]
-            if runs:
-                squares.append(rms_error(runs, nominal[target][block]) ** 2)
-        blocks[block] = math.sqrt(np.mean(squares)) if squares else None
-    combined = sum(figures["combiner"] is not None for _, figures in results.values())
-    stage = np.mean(list(nominal[OFFSETS[0]]["line"].values()))
-    print(f"period_deviation_nominal_pct = {abs(worst(r['deviation'] for r in nominal.values())):.3f}")
-    print(f"period_deviation_pct = {abs(worst(f['deviation'] for _, f in results.values())):.3f}")
-    print(f"period_deviation_signed_pct = {worst(f['deviation'] for _, f in results.values()):.3f}")
-    for name in ("line", "taps"):
-        print(f"{name}_phase_deviation_pct = {abs(worst(f[name + '_deviation'] for _, f in results.values())):.3f}")
-    print(f"line_edge_rms_ps = {blocks['line'] / PS:.3f}")
-    print(f"line_stage_sigma_pct = {blocks['line'] / stage * 100:.3f}")
-    print(f"shifter_edge_rms_ps = {blocks['shifter'] / PS:.3f}")
-    if blocks["combiner"] is not None:
-        print(f"combiner_edge_rms_ps = {blocks['combiner'] / PS:.3f}")
-    print(f"combiner_runs = {combined}")
-    print(f"output_missing_toggles = {max(figures['missing'] for _, figures in results.values())}")
-    print(f"delay_miss_ps = {abs(worst(misses)) / PS:.3f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"simulation_cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.1f}")
     print(f"seeds = {count}")
 
 

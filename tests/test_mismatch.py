@@ -144,6 +144,8 @@ def test_first_delay_reads_the_edge_asked_for():
     assert mismatch.first_delay(waves, 1) == pytest.approx(2.48e-9, abs=0.2 * PS)
     with pytest.raises(MeasurementError):
         mismatch.first_delay(waves, 2)
+    # each phase falls half a period after it rises, so the falling edges carry the same delays
+    assert mismatch.first_delay(waves, 1, "fall") == pytest.approx(2.48e-9, abs=0.2 * PS)
 
 
 # combiner pairing
@@ -167,17 +169,7 @@ def test_pairing_fails_when_two_launches_share_a_toggle():
     assert mismatch.pair_toggles(launches, toggles) is None
 
 
-# block errors and the lock point
-
-def test_rms_error_against_nominal():
-    nominal = {("rise", 1): 40 * PS, ("fall", 1): 42 * PS}
-    runs = [{("rise", 1): 43 * PS, ("fall", 1): 38 * PS}, {("rise", 1): 40 * PS, ("fall", 1): 42 * PS}]
-    assert mismatch.rms_error(runs, nominal) == pytest.approx(np.sqrt((9 + 16) / 4) * PS)
-    with pytest.raises(MeasurementError):
-        mismatch.rms_error([{("rise", 1): 40 * PS}], nominal)
-    with pytest.raises(MeasurementError):
-        mismatch.rms_error([], nominal)
-
+# the lock point
 
 def test_interpolate_voltage():
     assert mismatch.interpolate_voltage((0.3, 0.4), (2.6e-9, 2.4e-9), 2.51e-9) == pytest.approx(0.345)
@@ -201,6 +193,218 @@ def test_first_after_fails_on_a_missing_edge():
         mismatch.first_after("x", [1.0, 2.0], [2.5])
     with pytest.raises(MeasurementError):
         mismatch.first_after("x", [2.0, 1.0], [0.5])
+
+
+# placement at the judged line delays
+
+T = 2.5e-9
+STAGE = T / 9
+
+
+def edge_set(rise_stages, fall_stages, rise_combiner=None, fall_timing=(40 * PS, 40 * PS)):
+    """Both senses' paths: stage 0 of 100 ps, shifters of 45 ps, combiner of 100 ps unless given."""
+    edges = {}
+    for sense, stages, reference in (("rise", rise_stages, 3.8e-9), ("fall", fall_stages, 3.8e-9 - T / 2)):
+        edges[sense] = {"reference": reference,
+                        "line": 100 * PS + np.concatenate([[0], np.cumsum(stages)]),
+                        "tap": np.full(9, 44 * PS), "tap_b": np.full(9, 46 * PS),
+                        "timing": np.array([40 * PS, 40 * PS]), "combiner": np.full(9, 100 * PS)}
+    if rise_combiner is not None:
+        edges["rise"]["combiner"] = np.asarray(rise_combiner, dtype=float)
+    edges["fall"]["timing"] = np.asarray(fall_timing, dtype=float)
+    return edges
+
+
+def deviation_pct(period):
+    return (period - STAGE) / STAGE * 100
+
+
+def test_placed_wraps_by_hand():
+    # Rising stages equal, so at D_rise = T + 10 ps each is (T + 10 ps) / 9 and the wrap
+    # T - D_rise + d1 is T/9 - 8 * 10 ps / 9. The falling line is measured 30 ps long with the
+    # timing taps 3 ps apart, so its stages take T + 7 ps - 3 ps between them.
+    edges = edge_set(np.full(9, STAGE + 2 * PS), np.full(9, STAGE + 30 * PS / 9),
+                     fall_timing=(40 * PS, 43 * PS))
+    placed = mismatch.place(edges, T + 10 * PS, T + 7 * PS)
+    assert mismatch.line_delay(placed, "rise") == pytest.approx(T + 10 * PS)
+    assert mismatch.line_delay(placed, "fall") == pytest.approx(T + 7 * PS)
+    periods = mismatch.labelled_periods(placed)
+    assert periods[("rise", 9)] == pytest.approx(STAGE - 80 * PS / 9)
+    assert periods[("rise", 4)] == pytest.approx(STAGE + 10 * PS / 9)
+    assert periods[("fall", 9)] == pytest.approx(T - (T + 4 * PS) * 8 / 9)
+    assert periods[("fall", 2)] == pytest.approx((T + 4 * PS) / 9)
+    assert sum(periods.values()) == pytest.approx(2 * T)
+    assert mismatch.placed_deviation(placed) == pytest.approx(deviation_pct(STAGE - 80 * PS / 9), abs=1e-6)
+
+    # the other condition turns both wraps long
+    placed = mismatch.place(edges, T - 10 * PS, T - 7 * PS)
+    periods = mismatch.labelled_periods(placed)
+    assert periods[("rise", 9)] == pytest.approx(STAGE + 80 * PS / 9)
+    assert periods[("fall", 9)] == pytest.approx(T - (T - 10 * PS) * 8 / 9)
+    assert mismatch.placed_deviation(placed) == pytest.approx(deviation_pct(STAGE + 80 * PS / 9), abs=1e-6)
+
+
+def test_placement_scales_a_long_stage_with_the_rest():
+    stages = np.full(9, STAGE)
+    stages[3] *= 1.1
+    edges = edge_set(stages, np.full(9, STAGE))
+    placed = mismatch.place(edges, T + 10 * PS, T + 7 * PS)
+    unit = (T + 10 * PS) / 9.1
+    periods = mismatch.labelled_periods(placed)
+    assert periods[("rise", 3)] == pytest.approx(1.1 * unit)
+    assert periods[("rise", 9)] == pytest.approx(T - (T + 10 * PS) + unit)
+    assert mismatch.placed_deviation(placed) == pytest.approx(deviation_pct(1.1 * unit), abs=1e-6)
+
+
+def test_combiner_and_shifter_edges_enter_their_periods():
+    combiner = np.full(9, 100 * PS)
+    combiner[8] += 6 * PS
+    edges = edge_set(np.full(9, STAGE), np.full(9, STAGE), rise_combiner=combiner)
+    edges["rise"]["tap"][0] -= 4 * PS
+    periods = mismatch.labelled_periods(mismatch.place(edges, T, T))
+    assert periods[("rise", 8)] == pytest.approx(STAGE + 6 * PS)
+    assert periods[("rise", 9)] == pytest.approx(STAGE - 6 * PS - 2 * PS)
+    assert periods[("rise", 1)] == pytest.approx(STAGE + 2 * PS)
+    assert periods[("fall", 9)] == pytest.approx(STAGE)
+
+
+def test_swapped_senses_or_signs_change_the_answer():
+    rise = np.full(9, STAGE)
+    rise[2] += 5 * PS
+    edges = edge_set(rise, np.full(9, STAGE - 3 * PS))
+    plus = mismatch.placed_deviation(mismatch.place(edges, T + 10 * PS, T + 7 * PS))
+    minus = mismatch.placed_deviation(mismatch.place(edges, T - 10 * PS, T - 7 * PS))
+    assert plus < 0 < minus
+    swapped = {"rise": edges["fall"], "fall": edges["rise"]}
+    assert mismatch.placed_deviation(mismatch.place(swapped, T + 10 * PS, T + 7 * PS)) != pytest.approx(plus)
+    assert mismatch.placed_deviation(mismatch.place(edges, T + 7 * PS, T + 10 * PS)) != pytest.approx(plus)
+    periods = mismatch.labelled_periods(mismatch.place(edges, T + 10 * PS, T + 7 * PS))
+    assert periods[("rise", 9)] < periods[("fall", 9)] < STAGE
+
+
+def test_placed_at_its_own_delays_is_unchanged():
+    rise = STAGE + np.linspace(-3, 4, 9) * PS
+    edges = edge_set(rise, np.full(9, STAGE + 2 * PS), fall_timing=(41 * PS, 38 * PS))
+    placed = mismatch.place(edges, mismatch.line_delay(edges, "rise"), mismatch.line_delay(edges, "fall"))
+    for sense in mismatch.SENSES:
+        assert placed[sense]["line"] == pytest.approx(edges[sense]["line"], abs=1e-18)
+
+
+def test_output_toggles_alternate_and_close_one_cycle():
+    edges = mismatch.place(edge_set(np.full(9, STAGE + 1 * PS), np.full(9, STAGE - 1 * PS)), T + 10 * PS, T + 7 * PS)
+    toggles = mismatch.output_toggles(edges, 1)
+    assert toggles.size == 20
+    assert toggles[0] == pytest.approx(edges["rise"]["reference"] + mismatch.arrivals(edges, "rise")[0])
+    assert toggles[18] == pytest.approx(toggles[0] + T)
+    assert np.all(np.diff(toggles) > 0.4 * STAGE)
+
+
+def test_period_kinds_take_the_worst_either_order():
+    periods = {(sense, k): STAGE for sense in mismatch.SENSES for k in range(1, 10)}
+    periods[("rise", 2)] = STAGE + 3 * PS
+    periods[("rise", 6)] = STAGE - 5 * PS
+    periods[("fall", 9)] = STAGE + 1 * PS
+    kinds = mismatch.period_kinds(periods)
+    assert kinds["other"] == pytest.approx(deviation_pct(STAGE - 5 * PS))
+    assert kinds["fall_wrap"] == pytest.approx(deviation_pct(STAGE + 1 * PS))
+    assert kinds["rise_wrap"] == pytest.approx(0)
+    periods[("rise", 2)], periods[("rise", 6)] = periods[("rise", 6)], periods[("rise", 2)]
+    assert mismatch.period_kinds(periods)["other"] == pytest.approx(deviation_pct(STAGE - 5 * PS))
+    periods[("rise", 2)] = STAGE + 8 * PS
+    assert mismatch.period_kinds(periods)["other"] == pytest.approx(deviation_pct(STAGE + 8 * PS))
+
+
+def test_block_errors_by_block():
+    nominal = edge_set(np.full(9, STAGE), np.full(9, STAGE))
+    seed = edge_set(np.full(9, STAGE), np.full(9, STAGE))
+    seed["rise"]["line"][5:] += 6 * PS
+    seed["fall"]["combiner"][2] -= 3 * PS
+    seed["rise"]["timing"][1] += 4 * PS
+    errors = mismatch.block_errors([{"c": seed}], {"c": nominal})
+    assert errors["stage"] == pytest.approx(np.sqrt(36 / 18) * PS)
+    assert errors["combiner"] == pytest.approx(np.sqrt(9 / 18) * PS)
+    assert errors["shifter"] == pytest.approx(np.sqrt(16 / 40) * PS)
+
+
+def test_bad_edge_sets_fail():
+    good = edge_set(np.full(9, STAGE), np.full(9, STAGE))
+    missing_sense = {"rise": good["rise"]}
+    short = edge_set(np.full(9, STAGE), np.full(9, STAGE))
+    short["fall"]["combiner"] = short["fall"]["combiner"][:8]
+    garbled = edge_set(np.full(9, STAGE), np.full(9, STAGE))
+    garbled["rise"]["tap"] = ["a"] * 9
+    unknown = edge_set(np.full(9, STAGE), np.full(9, STAGE))
+    unknown["rise"]["tap_b"][4] = np.nan
+    no_key = edge_set(np.full(9, STAGE), np.full(9, STAGE))
+    del no_key["fall"]["timing"]
+    backwards = edge_set(np.full(9, STAGE), np.full(9, STAGE))
+    backwards["rise"]["line"] = backwards["rise"]["line"][::-1]
+    for edges in (missing_sense, short, garbled, unknown, no_key, backwards, None, {}):
+        with pytest.raises(MeasurementError):
+            mismatch.place(edges, T, T)
+    with pytest.raises(MeasurementError):
+        mismatch.place(good, 3 * T, T)
+    with pytest.raises(MeasurementError):
+        mismatch.placed_figures({"edges": None})
+
+
+def test_knob_solve():
+    matrix = [[-20 * PS / 1e-3, 1 * PS / 1e-3], [-20 * PS / 1e-3, -1.5 * PS / 1e-3]]
+    move = mismatch.solve(matrix, [10 * PS, -15 * PS])
+    assert np.asarray(matrix) @ move == pytest.approx([10 * PS, -15 * PS])
+    with pytest.raises(MeasurementError):
+        mismatch.solve([[1, 2], [2, 4]], [1, 1])
+
+
+# whole runs
+
+def wave(time, rises, falls, low=-1.0, high=1.0):
+    """A wave between low and high with 10 ps ramps centred on the given edge times."""
+    edges = sorted([(t, 1) for t in rises] + [(t, -1) for t in falls])
+    value = np.full_like(time, high if edges[0][1] < 0 else low)
+    for at, direction in edges:
+        ramp = np.clip((time - at) / 10e-12 + 0.5, 0, 1)
+        value = value + direction * ramp * (high - low)
+    return value
+
+
+def synthetic_run(rise_stages, fall_stages, cycles=4):
+    """Waves of a run with given stage delays, 45 ps shifters, 40 ps timing taps and 100 ps combiner."""
+    time = np.arange(0, 1.27e-9 + (cycles + 1.2) * T, 1e-12)
+    rises = 1.27e-9 + T * np.arange(cycles + 2)
+    falls = rises - T / 2
+    line_r = 100 * PS + np.concatenate([[0], np.cumsum(rise_stages)])
+    line_f = 100 * PS + np.concatenate([[0], np.cumsum(fall_stages)])
+    columns = [wave(time, rises, falls)]
+    columns += [wave(time, rises + line_r[k], falls + line_f[k]) for k in range(10)]
+    vdd = 0.7
+    taps = [wave(time, rises + line_r[k] + 44 * PS, falls + line_f[k] + 44 * PS, 0, vdd) for k in range(1, 10)]
+    taps_b = [wave(time, falls + line_f[k] + 46 * PS, rises + line_r[k] + 46 * PS, 0, vdd) for k in range(1, 10)]
+    timing = [wave(time, rises + line_r[k] + 40 * PS, falls + line_f[k] + 40 * PS, 0, vdd) for k in (0, 9)]
+    toggles = np.sort(np.concatenate([rises[:, None] + line_r[1:] + 145 * PS,
+                                      falls[:, None] + line_f[1:] + 145 * PS]).ravel())
+    toggles = toggles[toggles < time[-1] - 20 * PS]
+    output = wave(time, toggles[::2], toggles[1::2])
+    return mismatch.Waves(time, columns + taps + taps_b + timing + [output], vdd)
+
+
+def test_run_figures_recover_the_edges():
+    rise = np.full(9, STAGE)
+    rise[4] += 6 * PS
+    fall = np.full(9, STAGE + 2 * PS)
+    run = mismatch.run_figures(synthetic_run(rise, fall), 1, 1)
+    assert run["missing"] == 0
+    assert run["delay_rise"] == pytest.approx(np.sum(rise), abs=0.2 * PS)
+    assert run["delay_fall"] == pytest.approx(np.sum(fall), abs=0.2 * PS)
+    edges = run["edges"]
+    assert mismatch.stage_delays(edges, "rise") == pytest.approx(rise, abs=0.2 * PS)
+    assert mismatch.stage_delays(edges, "fall") == pytest.approx(fall, abs=0.2 * PS)
+    assert edges["rise"]["combiner"] == pytest.approx(np.full(9, 100 * PS), abs=0.2 * PS)
+    assert edges["fall"]["tap_b"] == pytest.approx(np.full(9, 46 * PS), abs=0.2 * PS)
+    # placed at its own delays, the edges give back the output's own deviation
+    own = mismatch.place(edges, run["delay_rise"], run["delay_fall"])
+    assert mismatch.placed_deviation(own) == pytest.approx(run["deviation"], abs=0.05)
+    assert mismatch.duty_error(run) == pytest.approx(np.sum(fall) - np.sum(rise), abs=0.3 * PS)
 
 
 # per-instance draws

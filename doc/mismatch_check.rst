@@ -1,0 +1,121 @@
+Mismatch bench: placed form and full search
+===========================================
+
+The 9x period under mismatch is judged with both loops at the edge of their static error limits,
+because the benches share no results. Each seed is judged at (D_rise, D_fall) = (T + 10 ps,
+T + 7 ps) and at (T - 10 ps, T - 7 ps), where D_rise and D_fall are the delays from phase 0 to
+phase 9 at the timing taps, as the main detector and the duty detector see them. Every period runs
+from one output toggle to the next but one, so the rising and falling periods alternate, and the
+two wraps (phase 9 to the next phase 1, rising and falling) are among them. The figure is the worst
+period against the mean, T/9, over the seeds and both conditions. Every device of the listed cells
+gets its own threshold draw of 10 mV / sqrt(m) from a fixed seed.
+
+Two forms of the bench run the same decks with different ways of reaching the judged delays. The
+placed form is the CI bench (``mismatch``), ten seeds a corner. The full search is ``make
+mismatch``, 30 seeds a corner, outside CI.
+
+Placed form
+-----------
+
+Each seed runs once near its own lock point, and the judged conditions are reached by moving the
+line's edges in arithmetic rather than by searching the knobs.
+
+1. Two short probes of the nominal circuit either side of vdd/2 find the nominal lock point, and
+   two more there, at zero skew and with vduty 40 mV up, give the duty knob's effect on D_rise and
+   D_fall.
+2. A probe of the seed at the nominal lock point (2.1 reference cycles) gives its first rising and
+   falling line delays. Its vcntl comes from the nominal tuning curve scaled by the ratio of the
+   seed's rising delay to the nominal one, and its vduty from the nominal knob, so that the run
+   lands within a few tens of ps of T on both edges. At zero skew some seeds' wraps come close
+   enough to a neighbour for the combiner to swallow a toggle (note: placed mismatch runs that lost
+   output toggles).
+3. One run of the seed there (4 ps step, 2.5 reference cycles) measures, for the second rising
+   reference edge and the falling edge before it, every line output, both shifter taps and the
+   timing taps of each phase, and the output toggle of each tap edge.
+4. For each condition, the stages 1 to 9 of each sense are scaled together until the sense's
+   delay meets its target. The shifter and combiner edges keep their measured values. The placed
+   toggles of both senses, in time order, give the 18 periods of one cycle.
+
+The scaling stands in for both knobs. vcntl scales every stage, and the duty skew reaches every
+stage through its own sinks, so the correction spreads over the nine stages, as it does on
+silicon. What the scaling cannot follow is a stage whose response to the knobs differs from the
+others', and a shifter or combiner edge that moves with the stage output's common mode. The
+comparison below measures both.
+
+The bench also places each run at its own measured delays, where it must give back the run's own
+output deviation (``placement_self_check_pct``), which checks the bookkeeping of the edges.
+
+Full search
+-----------
+
+The full search finds, for every seed and condition, the vcntl and vduty at which the measured
+D_rise and D_fall land within 0.5 ps of their targets, and judges the output of that run as it
+comes. The knobs are moved by Newton steps with the nominal slopes of both delays against both
+knobs (from three placed runs beside the lock point), starting from the seed's placed run. Each
+searched run skips two reference cycles and judges three, at a 2 ps step. The first step lands a
+few ps off, because the start run's second cycle is still a few ps early, and the second lands.
+
+Comparison
+----------
+
+The comparison ran at tt on seeds 2000 to 2002 (schematic, working tree of 21 December 2026 on
+commit ada2b0c). ``MISMATCH_WORKERS=1 signoff sim benches/mismatch.toml mismatch_compare --corner
+tt`` ran the placed form, the slopes and the search of the nominal circuit and of seed 2000 at the
+plus condition, and was then stopped for time. The other five searched runs were made by a scratch
+script outside the project, which is not committed. It built the same decks with the bench's own
+functions and made one Newton step for each seed and condition from the seed's placed run, with the
+nominal slopes and with the nominal first-step miss taken out. Those runs landed within 2.7 ps of
+their targets. The placement is therefore judged at the delays that each searched run reached
+rather than at the targets, which is also how the bench's compare mode now reports it, so the
+search's landing error does not enter the gap.
+
+========  =========  ====================  ============  ============  ===================
+Seed      Condition  Searched run reached  Worst period  Worst period  Largest gap of any
+                     D_rise - T, D_fall-T  placed        searched      of the 18 periods
+========  =========  ====================  ============  ============  ===================
+2000      plus       +9.53, +7.54 ps       -9.95%        -10.10%       0.24%
+2000      minus      -11.11, -6.02 ps      -10.45%       -10.36%       0.29%
+2001      plus       +10.97, +8.76 ps      +10.67%       +10.80%       0.19%
+2001      minus      -11.11, -6.71 ps      +9.72%        +9.79%        0.05%
+2002      plus       +12.39, +4.31 ps      -6.38%        -6.58%        0.30%
+2002      minus      -9.30, -9.14 ps       +7.51%        +7.56%        0.39%
+========  =========  ====================  ============  ============  ===================
+
+The searched run of seed 2000 at the plus condition before the last Newton step (D_rise - T =
++13.66 ps, D_fall - T = +4.66 ps) gives a gap of 0.28% as well. Over these runs the worst periods
+agree within 0.20% and every single period within 0.39% of the 277.8 ps period, against the 0.5%
+that the architecture allows. The wraps agree within 0.25% (seed 2000, rising wrap at the minus
+condition, -3.24% placed against -2.99% searched).
+
+Figures at tt
+-------------
+
+``MISMATCH_WORKERS=1 signoff sim benches/mismatch.toml mismatch --corner tt`` (placed form, ten
+seeds, schematic, working tree of 21 December 2026 on commit ada2b0c) gives:
+
+=====================================================  ============  ===========
+Figure                                                 tt            Budget
+=====================================================  ============  ===========
+Worst period against the mean (period_deviation_pct)   15.1%         8%
+Same, nominal circuit                                  3.4%
+Worst rising wrap                                      -10.0%        7.5%
+Worst falling wrap                                     -8.4%         6.4%
+Worst other period                                     15.1%         5.8%
+D_fall - D_rise before the duty loop, worst            -87.4 ps
+Stage edge error, rms                                  9.66 ps       4.4 ps
+Same, share of T/9                                     3.48%         1.6%
+Level shifter edge error, rms                          4.92 ps       2 ps
+Combiner path error, rms                               2.57 ps       1 ps
+=====================================================  ============  ===========
+
+The worst period is a stage's own delay (seed 2009), not a wrap. At 3.5% of stage spread and
+4.9 ps per shifter edge a period spreads by about 12 ps rms, so the worst of 360 periods lands
+near 15%. With the duty loop holding D_fall, the rising and falling wraps exceed their budgets by
+2.5% and 2.0%, and that excess is the same stage and shifter spread. The row needs the stage at
+1.6% and the shifters at 2 ps rms (the architecture, sections Mismatch and Budgets), which the
+stage and shifter notes put at roughly ten times the present device counts and the current to
+keep their edges.
+
+The run used 26.8 CPU-minutes (``simulation_cpu_minutes``) with the machine's eight cores all
+busy, 65 s a deck on average. In the first minutes of an earlier attempt, on a lighter machine, the
+same decks took 37 s each, about 15 CPU-minutes for the corner.
