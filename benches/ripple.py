@@ -28,13 +28,22 @@ class LineModel:
     """The part of the model's blocks that the band search reads: line tables, stall ratios and the preset.
 
     The window is the span of the tables, since the pump decks that give the
-    limiter's window are not run here.
+    limiter's window are not run here. The search reads the line with the duty
+    loop at zero skew, and this bench measures neither the line's own duty
+    error nor the sampling delay, so both are zero, as the search was before
+    it read falling edges.
     """
     preset_v: float
     tuning: dict
     stall_ratio: dict
+    vdd: float
     running_in_stall: dict = field(default_factory=lambda: {band: 3 for band in blk.BANDS})
     curves: dict = field(default_factory=dict)
+    duty_error: float = 0.0
+    sample_delay: float = 0.0
+    skew_offset: tuple = (-1.0, 1.0)
+    skew_rise: dict = field(default_factory=lambda: {band: (0.0, 0.0) for band in blk.BANDS})
+    skew_fall: dict = field(default_factory=lambda: {band: (0.0, 0.0) for band in blk.BANDS})
 
     @property
     def window(self):
@@ -63,12 +72,12 @@ def line_table(band, vdd, header, netlist, workdir):
     return measure.flattened(band, vcntl, delays), dict(zip(vcntl, ratios))
 
 
-def search(preset_v, tables):
+def search(preset_v, tables, vdd):
     """The model's band search on the measured tables; a KeyError names a band that it needs and lacks."""
     tuning = {band: table for band, (table, _) in tables.items()}
     # the search judges the line at the preset, so the stall ratio is taken there
     stall = {band: ratios[min(ratios, key=lambda v: abs(v - preset_v))] for band, (_, ratios) in tables.items()}
-    line = LineModel(preset_v, tuning, stall)
+    line = LineModel(preset_v, tuning, stall, vdd)
     band, failed = loop.choose_band(line, RATE)
     if failed:
         raise measure.MeasurementError(f"the band search fails at {RATE / 1e6:.0f} MHz")
@@ -84,14 +93,14 @@ def choose_band(vdd, header, netlist, workdir):
     tables = {}
     while True:
         try:
-            band, v_lock, window = search(preset_v, tables)
+            band, v_lock, window = search(preset_v, tables, vdd)
             break
         except KeyError as missing:
             needed = missing.args[0]
             if needed in tables or needed not in blk.BANDS:
                 raise
             tables[needed] = line_table(needed, vdd, header, netlist, workdir)
-    delays = {b: blk.delay(LineModel(preset_v, {b: tables[b][0]}, {}), b, preset_v) for b in tables}
+    delays = {b: blk.delay(LineModel(preset_v, {b: tables[b][0]}, {}, vdd), b, preset_v) for b in tables}
     print(f"preset {preset_v:.4f} V, delay there " + ", ".join(f"band {b} {d * 1e9:.3f} ns" for b, d in
                                                               sorted(delays.items()))
           + f"; band {band}, chains put D = T at {v_lock:.4f} V", file=sys.stderr)

@@ -38,12 +38,23 @@ SETTLE_CYCLES = 44
 # The first rising edge after the static start comes through the line 6 to 16 ps early.
 FIRST_EDGE_CYCLES = 1
 
-# Lock point: vcntl held either side of the model's lock voltage, edge 1 measured at the first
-# value and edge 4 at the second, launched two periods after the change so the bias has settled.
+# Lock point of vcntl alone (the ripple bench's): vcntl held either side of the model's lock
+# voltage, edge 1 measured at the first value and edge 4 at the second, launched two periods
+# after the change so the bias has settled.
 POINT_OFFSET = 0.008
 POINT_CHANGE = FIRST_EDGE + 2.1 * PERIOD
 POINT_EDGES = (1, 4)
 POINT_SPAN = 1.2 * PERIOD
+
+# Lock point of both loops: vcntl held at the model's lock point and vduty either side of it, the
+# rising and falling edges 1 measured at the first vduty and edges 6 at the second. Falling edge k
+# leaves half a period after rising edge k. The change waits for falling edge 1 to leave the line.
+# duty_bias filters vduty with a pole near 4 ns, and in a chain of eleven stages at tt the skew
+# took about 9 ns to reach 95% of an 8 mV step, so the second edges leave 8 to 9.4 ns after the
+# change. vcntl is not moved as well, because D_fall / D_rise also depends on it.
+DUTY_POINT_OFFSET = 0.004
+DUTY_POINT_CHANGE = FIRST_EDGE + 2.75 * PERIOD
+DUTY_POINT_EDGES = (1, 6)
 
 # Hold run: vcntl held through the detector's answer to the first edge, then three cycles in lock,
 # the one that takes the phase step and six after it. The line's first three edges come through
@@ -61,9 +72,11 @@ OUTPUT_EDGES = 9
 DRIFT_LIMIT = 0.05e-12
 DRIFT_WINDOW = 8
 
-SETTLE_COLUMNS = 16
+SETTLE_COLUMNS = 17
 HOLD_COLUMNS = 17
 POINT_COLUMNS = 11
+# the hold and lock-point runs of the loop bench also probe vduty
+DUTY_PROBE = " v(vduty)"
 
 CONTROLS = """
 Vdd vdd 0 {{vdd}}
@@ -73,6 +86,7 @@ Vdrive drive 0 {{vdd}}
 Rband0 {band0} band0 1k
 Rband1 {band1} band1 1k
 Roverride drive override_enable 1k
+{duty_controls}
 
 * preset only until phase 0 has fallen
 Vpreset preset_source 0 pwl(0 {{vdd}} {preset_end} {{vdd}} {preset_fall} 0)
@@ -93,9 +107,9 @@ SETTLE_BODY = """
 .include {root}/circuits/loop_core.sp
 {line}
 {controls}
-Xline vcntl {phases} tap0_b behavioural_line
+Xline vcntl vduty {phases} tap0_b behavioural_line
 Xcore {phases} tap0_b band0 band1 override_enable preset over under
-+ q1 q2 q3 q4 q5 q6 q7 q8 q9 vcntl phase0_clock phase9_clock vdd 0 loop_core
++ q1 q2 q3 q4 q5 q6 q7 q8 q9 vcntl phase0_clock phase9_clock duty_release duty_zero vduty vdd 0 loop_core
 {logic_clocks}
 {transient}"""
 
@@ -110,7 +124,7 @@ TOP_BODY = """
 Rck ck_source ckref {source_ohms}
 
 Xdut ckref band0 band1 override_enable preset clk9_p clk9_n ref_clk over under
-+ q1 q2 q3 q4 q5 q6 q7 q8 q9 vcntl phase0_clock phase9_clock vdd 0 shudlx
++ q1 q2 q3 q4 q5 q6 q7 q8 q9 vcntl phase0_clock phase9_clock duty_release duty_zero vduty vdd 0 shudlx
 Cspine_p clk9_p 0 30f
 Cspine_n clk9_n 0 30f
 Cref_clk ref_clk 0 2f
@@ -153,6 +167,8 @@ class Handle:
     workdir: Path
     settle: Deck
     executor: ThreadPoolExecutor
+    skew: behavioural_line.Skew
+    line: tuple
     futures: dict = field(default_factory=dict)
     hold: Deck = None
     point: dict = None
@@ -181,14 +197,44 @@ def reference_source(edges):
     return spice.pwl_source("ck", "ck_source", points)
 
 
-def controls(band, start_points, hold_end):
-    """Band code, preset and the start hold; start_points are the (time, volts) of the held voltage."""
+# The logic raises duty_release 32 cycles after lock, past the settling run's 44 cycles, and keeps
+# duty_zero high until then, so the duty pump holds vduty at its zero level through the run.
+ZERO_SKEW_CONTROLS = """* duty loop held at zero skew, as the logic holds it before its first release
+Rduty_release 0 duty_release 1k
+Rduty_zero drive duty_zero 1k"""
+
+# duty_zero stays low, so that the zero switch does not fight the start switch
+HELD_DUTY_CONTROLS = """* duty pump released at {release}, vduty held at its start until then
+Vduty_release duty_release_source 0 pwl({release_points})
+Rduty_release duty_release_source duty_release 1k
+Rduty_zero 0 duty_zero 1k
+Vduty_start vduty_start 0 pwl({duty_points})
+Sduty vduty vduty_start hold 0 start_switch"""
+
+
+def points_text(points):
+    return " ".join(f"{time:.6e} {volts:.5f}" for time, volts in points)
+
+
+def controls(band, start_points, hold_end, duty_points=None):
+    """Band code, preset, the duty loop's controls and the start hold.
+
+    start_points are the (time, volts) of the held vcntl. With duty_points,
+    vduty is held through them by the same switch and the duty pump is
+    released when it lets go; without, the duty loop stays at zero skew.
+    """
     if band not in (0, 1, 2, 3):
         raise ValueError(f"band must be 0 to 3, got {band!r}")
-    start = " ".join(f"{time:.6e} {volts:.5f}" for time, volts in start_points)
+    if duty_points is None:
+        duty = ZERO_SKEW_CONTROLS
+    else:
+        release = [(0.0, False), (hold_end, False), (hold_end + EDGE, True)]
+        duty = HELD_DUTY_CONTROLS.format(
+            release=f"{hold_end:.6e}", duty_points=points_text(duty_points),
+            release_points=" ".join(f"{time:.6e} {'{vdd}' if level else 0}" for time, level in release))
     return CONTROLS.format(band0="drive" if band & 1 else "0", band1="drive" if band & 2 else "0",
-                           preset_end=PRESET_END, preset_fall=PRESET_END + EDGE,
-                           start_source=f"Vstart vstart 0 pwl({start})",
+                           duty_controls=duty, preset_end=PRESET_END, preset_fall=PRESET_END + EDGE,
+                           start_source=f"Vstart vstart 0 pwl({points_text(start_points)})",
                            hold_end=f"{hold_end:.6e}", hold_fall=f"{hold_end + EDGE:.6e}")
 
 
@@ -196,12 +242,12 @@ def phase_probes(prefix):
     return " ".join(f"v({prefix}phase{k})" for k in range(10))
 
 
-def settle_body(deck, band, vdd, line_vcntl, line_delays, line_lag):
+def settle_body(deck, band, vdd, line_vcntl, line_delays, line_lag, skew):
     """The settling run: loop core on transistors around the behavioural line."""
     transitions = reference_transitions(deck.edges)
-    line = behavioural_line.subcircuit(line_vcntl, line_delays, line_lag, vdd, transitions)
+    line = behavioural_line.subcircuit(line_vcntl, line_delays, line_lag, vdd, transitions, skew)
     phases = " ".join(f"phase{k}" for k in range(10))
-    probes = f"{phase_probes('')} v(vcntl) v(over) v(under) v(xcore.up) v(xcore.down) i(vdd)"
+    probes = f"{phase_probes('')} v(vcntl) v(over) v(under) v(xcore.up) v(xcore.down) i(vdd) v(vduty)"
     start = behavioural_line.initial_conditions("xline", deck.v_start).removeprefix(".ic ")
     return SETTLE_BODY.format(root=spice.ROOT, line=line, controls=controls(band, [(0.0, deck.v_start)], HOLD_END),
                               phases=phases, logic_clocks=LOGIC_CLOCKS,
@@ -213,11 +259,12 @@ def transient(deck, v_start, probes, more_start=""):
                             name=deck.name, probes=probes)
 
 
-def top_body(deck, band, start_points, hold_end, probes):
-    """The transistor top level, vcntl held through start_points until hold_end."""
-    return TOP_BODY.format(root=spice.ROOT, controls=controls(band, start_points, hold_end),
+def top_body(deck, band, start_points, hold_end, probes, duty_points):
+    """The transistor top level, vcntl and vduty held through their points until hold_end."""
+    return TOP_BODY.format(root=spice.ROOT, controls=controls(band, start_points, hold_end, duty_points),
                            logic_clocks=LOGIC_CLOCKS, reference=reference_source(deck.edges), source_ohms=SOURCE_OHMS,
-                           transient=transient(deck, start_points[0][1], probes))
+                           transient=transient(deck, start_points[0][1], probes,
+                                               f"v(vduty)={duty_points[0][1]:.5f}"))
 
 
 def hold_probes():
@@ -234,19 +281,43 @@ def start_voltage(window):
 
 
 def point_voltages(v_lock, window):
-    """The two held voltages of the lock-point run, inside the window."""
+    """The two held voltages of the vcntl lock-point run, inside the window."""
     low, high = window
     return max(low, v_lock - POINT_OFFSET), min(high, v_lock + POINT_OFFSET)
 
 
-def start(band, v_lock, vdd, window, line_vcntl, line_delays, line_lag, header, netlist, workdir):
+def log_slope(line_vcntl, line_delays, vcntl):
+    """d ln D / d vcntl of the line's table at vcntl, from the segment that holds it."""
+    points = measure.checked_vector("line vcntl", line_vcntl, 2)
+    logs = np.log(measure.checked_vector("line delays", line_delays, 2))
+    if points.size != logs.size or np.any(np.diff(points) <= 0) or np.any(np.diff(logs) >= 0):
+        raise ValueError("the line table must give a delay that falls as vcntl rises")
+    index = int(np.clip(np.searchsorted(points, vcntl) - 1, 0, points.size - 2))
+    return float((logs[index + 1] - logs[index]) / (points[index + 1] - points[index]))
+
+
+def model_point(v_lock, vdd, skew, line_vcntl, line_delays):
+    """The model's lock point (vcntl, vduty): D_fall = D_rise at vduty, and D_rise = T at vcntl.
+
+    v_lock puts the zero-skew delay at T. The rising share at the duty lock
+    point moves it along the line's table, log-linear between its points.
+    """
+    offset = skew.lock()
+    if offset is None:
+        raise ValueError("the model's skew cannot bring D_fall to D_rise")
+    rise, _ = skew.shares(offset)
+    return float(v_lock - np.log1p(rise) / log_slope(line_vcntl, line_delays, v_lock)), vdd / 2 + offset
+
+
+def start(band, v_lock, vdd, window, line_vcntl, line_delays, line_lag, skew, header, netlist, workdir):
     """Start the settling run, and the lock-point run followed by the hold run, and return at once.
 
-    The settling run takes the transistor samplers, decode, detector, pump and
-    filter around the behavioural line on the model's tuning curve, from the
-    window bottom until the error has settled. The hold run is the whole
-    transistor top level, started at the control voltage where the lock-point
-    run puts the line's delay at one period, and takes a reference phase step.
+    The settling run takes the transistor samplers, decode, detectors, pumps
+    and filter around the behavioural line on the model's tuning curve and
+    skew (a behavioural_line.Skew), from the window bottom until the error has
+    settled. The hold run is the whole transistor top level, started at the
+    vcntl and vduty where the lock-point run puts the line's rising and
+    falling delays at one period, and takes a reference phase step.
     """
     workdir = Path(workdir)
     v_start = start_voltage(window)
@@ -257,10 +328,12 @@ def start(band, v_lock, vdd, window, line_vcntl, line_delays, line_lag, header, 
     edges = reference_edges(SETTLE_CYCLES + 3)
     settle = Deck("settle", edges, edges[-1] + PERIOD / 2, v_start)
     settle_text = spice.deck_text("shudlx settling run, behavioural line",
-                                  settle_body(settle, band, vdd, line_vcntl, line_delays, line_lag), header, netlist)
+                                  settle_body(settle, band, vdd, line_vcntl, line_delays, line_lag, skew),
+                                  header, netlist)
 
     executor = ThreadPoolExecutor(max_workers=2)
-    handle = Handle(band, float(v_lock), float(vdd), tuple(window), workdir, settle, executor)
+    handle = Handle(band, float(v_lock), float(vdd), tuple(window), workdir, settle, executor, skew,
+                    (line_vcntl, line_delays))
     handle.futures["settle"] = executor.submit(_run, settle, settle_text, workdir / "settle", SETTLE_COLUMNS)
     handle.futures["hold"] = executor.submit(_hold, handle, header, netlist)
     return handle
@@ -278,28 +351,34 @@ def _run(deck, text, folder, columns):
 
 def _hold(handle, header, netlist):
     """Find the transistor lock point open loop, then run the hold deck from it."""
-    low, high = point_voltages(handle.v_lock, handle.window)
-    edges = reference_edges(POINT_EDGES[1] + 2)
-    point = Deck("point", edges, edges[POINT_EDGES[1]] + POINT_SPAN + EDGE, low)
-    held = [(0.0, low), (POINT_CHANGE, low), (POINT_CHANGE + EDGE, high)]
-    text = spice.deck_text("shudlx lock point, vcntl held", top_body(point, handle.band, held, 2 * point.stop,
-                                                                     f"{phase_probes('xdut.')} v(vcntl)"),
-                           header, netlist)
-    run = _run(point, text, handle.workdir / "point", POINT_COLUMNS)
-    v_hold, delays = lock_point(run, handle.vdd, (low, high))
-    handle.point = {"v_low": low, "v_high": high, "delay_low_ns": delays[0] * 1e9,
-                    "delay_high_ns": delays[1] * 1e9, "v_hold": v_hold, "wall_seconds": point.wall_seconds}
-    print(f"lock point: {low:.4f} V {delays[0] * 1e9:.4f} ns, {high:.4f} V {delays[1] * 1e9:.4f} ns, "
-          f"hold run from {v_hold:.4f} V (model {handle.v_lock:.4f} V)", file=sys.stderr)
+    v_model, u_model = model_point(handle.v_lock, handle.vdd, handle.skew, *handle.line)
+    if not handle.window[0] <= v_model <= handle.window[1]:
+        raise ValueError(f"the model's lock point {v_model:.4f} V lies outside the window {handle.window}")
+    duties = (u_model - DUTY_POINT_OFFSET, u_model + DUTY_POINT_OFFSET)
+    edges = reference_edges(DUTY_POINT_EDGES[1] + 2)
+    point = Deck("point", edges, edges[DUTY_POINT_EDGES[1]] + PERIOD / 2 + POINT_SPAN + EDGE, v_model)
+    duty_held = [(0.0, duties[0]), (DUTY_POINT_CHANGE, duties[0]), (DUTY_POINT_CHANGE + EDGE, duties[1])]
+    text = spice.deck_text("shudlx lock point, vcntl and vduty held",
+                           top_body(point, handle.band, [(0.0, v_model)], 2 * point.stop,
+                                    f"{phase_probes('xdut.')} v(vcntl)" + DUTY_PROBE, duty_held), header, netlist)
+    run = _run(point, text, handle.workdir / "point", POINT_COLUMNS + 1)
+    slope = log_slope(*handle.line, v_model)
+    v_hold, u_hold, delays = duty_lock_point(run, handle.vdd, v_model, duties, slope)
+    handle.point = {"v_hold": v_hold, "vduty_hold": u_hold, "wall_seconds": point.wall_seconds}
+    print(f"lock point at {v_model:.4f} V: rising, falling {delays[0] * 1e9:.4f}, {delays[1] * 1e9:.4f} ns at "
+          f"vduty {duties[0]:.4f} V, {delays[2] * 1e9:.4f}, {delays[3] * 1e9:.4f} ns at {duties[1]:.4f} V; "
+          f"hold run from {v_hold:.4f} V, vduty {u_hold:.4f} V (model vduty {u_model:.4f} V)", file=sys.stderr)
     if not handle.window[0] <= v_hold <= handle.window[1]:
         raise ValueError(f"the lock point {v_hold:.4f} V lies outside the window {handle.window}")
+    if not handle.skew.offsets[0] <= u_hold - handle.vdd / 2 <= handle.skew.offsets[-1]:
+        raise ValueError(f"the duty lock point {u_hold:.4f} V lies beyond the skew table")
 
     edges = reference_edges(HOLD_BEFORE + HOLD_AFTER + 2, PHASE_STEP, HOLD_BEFORE)
     handle.hold = Deck("hold", edges, edges[-1] + PERIOD / 2, v_hold)
     text = spice.deck_text("shudlx hold run, transistors from lock",
-                           top_body(handle.hold, handle.band, [(0.0, v_hold)], HOLD_RELEASE, hold_probes()),
-                           header, netlist)
-    return _run(handle.hold, text, handle.workdir / "hold", HOLD_COLUMNS)
+                           top_body(handle.hold, handle.band, [(0.0, v_hold)], HOLD_RELEASE,
+                                    hold_probes() + DUTY_PROBE, [(0.0, u_hold)]), header, netlist)
+    return _run(handle.hold, text, handle.workdir / "hold", HOLD_COLUMNS + 1)
 
 
 def lock_point(run, vdd, voltages):
@@ -318,6 +397,50 @@ def lock_point(run, vdd, voltages):
                          f"({low * 1e9:.4f} ns to {high * 1e9:.4f} ns)")
     v_low, v_high = voltages
     return float(v_low + (PERIOD - low) * (v_high - v_low) / (high - low)), (float(low), float(high))
+
+
+def point_delays(time, phases, vdd, sense):
+    """Line delays of edges DUTY_POINT_EDGES in one sense, each checked against its reference edge."""
+    edges = [measure.crossings(time, phase, vdd / 2, sense) for phase in phases]
+    edges[0] = edges[0][edges[0] >= RELEASE]
+    starts, delays = measure.chained_delays(edges)
+    first, second = DUTY_POINT_EDGES
+    if starts.size <= second:
+        raise ValueError(f"{starts.size} {sense} edges came through the line, {second + 1} needed")
+    lead = 0.0 if sense == "rise" else PERIOD / 2
+    for k in DUTY_POINT_EDGES:
+        if abs(starts[k] - FIRST_EDGE - lead - k * PERIOD) > PERIOD / 4:
+            raise ValueError(f"the lock point's {sense} edge {k} does not line up with the reference")
+    return delays[first], delays[second]
+
+
+def duty_lock_point(run, vdd, vcntl, duties, slope):
+    """vcntl and vduty at which the line's rising and falling delays are one period.
+
+    The run holds vcntl and vduty at duties[0], then at duties[1]. Both
+    delays are taken as linear in vduty, so the duty lock point is where
+    D_fall / D_rise - 1 crosses zero, and D_rise there is interpolated the
+    same way. slope is d ln D / d vcntl of the model's tuning curve, which
+    moves vcntl from the held value to D_rise = T. Returns (vcntl, vduty, the
+    rising and falling delays at the first vduty, then at the second).
+    """
+    time, phases, _ = run
+    rise_low, rise_high = point_delays(time, phases, vdd, "rise")
+    fall_low, fall_high = point_delays(time, phases, vdd, "fall")
+    u_low, u_high = duties
+    if not u_low < u_high:
+        raise ValueError(f"held vduty {duties} V must rise")
+    if not slope < 0:
+        raise ValueError(f"the delay must fall as vcntl rises, got a slope of {slope} per V")
+
+    gaps = fall_low / rise_low - 1, fall_high / rise_high - 1
+    if not gaps[1] < gaps[0]:
+        raise ValueError(f"D_fall / D_rise did not fall as vduty rose ({gaps[0]:.5f} to {gaps[1]:.5f})")
+    share = gaps[0] / (gaps[0] - gaps[1])
+    u_lock = u_low + share * (u_high - u_low)
+    rise = rise_low + share * (rise_high - rise_low)
+    v_lock = vcntl + np.log(PERIOD / rise) / slope
+    return float(v_lock), float(u_lock), tuple(float(d) for d in (rise_low, fall_low, rise_high, fall_high))
 
 
 def read_run(path, columns):
@@ -346,6 +469,7 @@ def finish(handle, predict):
     figures.update(hold_figures(handle.futures["hold"].result(), handle.vdd, predict,
                                 handle.workdir / "hold.csv"))
     figures["hold_v_start"] = handle.point["v_hold"]
+    figures["hold_vduty_start"] = handle.point["vduty_hold"]
     figures["band"] = handle.band
     figures["locked"] = int(figures["settle_locked"] == 1 and figures["hold_in_lock"] == 1
                             and figures["hold_output_edges_ok"] == 1 and figures["hold_correction_ok"] == 1)
@@ -353,10 +477,13 @@ def finish(handle, predict):
 
 
 def settle_figures(run, vdd, table):
-    time, phases, (vcntl, over, under, up, down, _) = run
+    time, phases, (vcntl, over, under, up, down, _, vduty) = run
     released(time, phases[0], vdd)
     rows, errors = loop.cycles(time, phases, vcntl, over, under, up, down, vdd, PERIOD, start=RELEASE)
     loop.write_table(rows, table)
+    _, falls, _ = wrap_errors(time, phases, vdd, "fall")
+    print(f"settle run: vduty {np.min(vduty):.4f} to {np.max(vduty):.4f} V, falling wrap error of the last "
+          f"cycle {falls[-1] * 1e12:.2f} ps", file=sys.stderr)
 
     locked, cycle = measure.lock_cycle(errors, PERIOD)
     figures = {"settle_locked": int(locked), "settle_lock_cycles": cycle, "settle_v_start": rows[0][2],
@@ -370,18 +497,22 @@ def settle_figures(run, vdd, table):
 
 def hold_figures(run, vdd, predict, table):
     """Lock held from the start, nine output edges a cycle, the correction of the step, and power."""
-    time, phases, (vcntl, over, under, up, down, supply, output) = run
+    time, phases, (vcntl, over, under, up, down, supply, output, vduty) = run
     errors, index = step_errors(time, phases, vdd, PHASE_STEP)
     if index < FIRST_EDGE_CYCLES + BASELINE_CYCLES:
         raise ValueError(f"the step came at cycle {index}, before {BASELINE_CYCLES} cycles in lock")
     rows, _ = loop.cycles(time, phases, vcntl, over, under, up, down, vdd, PERIOD, start=RELEASE)
     loop.write_table(rows, table)
+    falls = fall_errors(time, phases, vdd, index)
+    print("hold run: falling wrap errors (ps) " + " ".join(f"{error * 1e12:.2f}" for error in falls)
+          + f", vduty {vduty[0]:.4f} V at the start and {vduty[-1]:.4f} V at the end", file=sys.stderr)
 
     before = errors[FIRST_EDGE_CYCLES:index]
     figures = {"hold_first_edge_error_ps": errors[0] * 1e12,
                "hold_start_error_ps": before[0] * 1e12,
                "hold_lock_error_ps": np.max(np.abs(before)) * 1e12,
                "hold_in_lock": int(np.all(np.abs(before) <= measure.LOCK_TOLERANCE * PERIOD)),
+               "hold_duty_error_ps": np.max(np.abs(falls[FIRST_EDGE_CYCLES:index])) * 1e12,
                "hold_output_edges_ok": int(output_edges_ok(time, phases[0], output, vdd, (index, index + 1))),
                "hold_correction_ok": int(correction_ok(errors, index))}
     figures["power_mw"] = measure.mean_power(time, -supply, vdd, time[-1] - POWER_CYCLES * PERIOD, time[-1],
@@ -438,6 +569,25 @@ def settled_tail(errors, start=0, limit=DRIFT_LIMIT, window=DRIFT_WINDOW):
     return tail, float(np.polyfit(steps, errors[tail:], 1)[0])
 
 
+def wrap_errors(time, phases, vdd, sense):
+    """Phase 0 edges of one sense after preset, the error of phase 9 against the next one, and their periods."""
+    released(time, phases[0], vdd)
+    edges = [measure.crossings(time, phase, vdd / 2, sense) for phase in phases]
+    edges[0] = edges[0][edges[0] >= PRESET_END + EDGE]
+    starts, delays = measure.chained_delays(edges)
+    if starts.size < 3:
+        raise ValueError(f"{starts.size} {sense} cycles came through the line")
+    periods = np.diff(starts)
+    return starts, measure.phase_errors(delays[:-1], periods), periods
+
+
+def stretched_cycle(periods, step):
+    stretched = np.flatnonzero(periods > PERIOD + step / 2)
+    if stretched.size != 1:
+        raise ValueError(f"{stretched.size} reference periods carry the step, 1 expected")
+    return int(stretched[0])
+
+
 def step_errors(time, phases, vdd, step):
     """Phase error of every cycle of the step deck, and the index of the cycle that takes the step.
 
@@ -445,19 +595,24 @@ def step_errors(time, phases, vdd, step):
     reference period is stretched by the step reads about -step.
     """
     step = measure.checked_number("step", step, positive=True)
-    released(time, phases[0], vdd)
-    edges = [measure.crossings(time, phase, vdd / 2, "rise") for phase in phases]
-    edges[0] = edges[0][edges[0] >= PRESET_END + EDGE]
-    starts, delays = measure.chained_delays(edges)
-    if starts.size < 3:
-        raise ValueError(f"{starts.size} cycles came through the line")
-    periods = np.diff(starts)
-    errors = measure.phase_errors(delays[:-1], periods)
+    _, errors, periods = wrap_errors(time, phases, vdd, "rise")
+    return errors, stretched_cycle(periods, step)
 
-    stretched = np.flatnonzero(periods > PERIOD + step / 2)
-    if stretched.size != 1:
-        raise ValueError(f"{stretched.size} reference periods carry the step, 1 expected")
-    return errors, int(stretched[0])
+
+def fall_errors(time, phases, vdd, index):
+    """Falling wrap error of every cycle of the step deck: phase 9 falling against the next phase 0 falling.
+
+    Cycle k's falling edge leaves half a period after its rising edge, so the
+    falling periods must take the step at the rising one's cycle index.
+    """
+    rises = measure.crossings(time, phases[0], vdd / 2, "rise")
+    rises = rises[rises >= PRESET_END + EDGE]
+    starts, errors, periods = wrap_errors(time, phases, vdd, "fall")
+    if rises.size == 0 or abs(starts[0] - rises[0] - PERIOD / 2) > PERIOD / 4:
+        raise ValueError("the first falling edge of phase 0 is not half a period after its rising edge")
+    if stretched_cycle(periods, PHASE_STEP) != index:
+        raise ValueError(f"the falling edges take the step at another cycle than {index}")
+    return errors
 
 
 def step_error_pct(measured, predicted, step, measured_settled, predicted_settled):

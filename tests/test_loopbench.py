@@ -1,17 +1,30 @@
 import numpy as np
 import pytest
 
-from shudlx import loopbench, measure, spice
+from shudlx import behavioural_line, loopbench, measure, spice
 from tests.waveforms import VDD, square
 
 PERIOD = loopbench.PERIOD
 PS = 1e-12
+# rising share 10 x (vduty - vdd/2), falling share -10 x (vduty - vdd/2)
+SKEW = behavioural_line.Skew((-0.01, 0.01), (-0.1, 0.1), (0.1, -0.1))
+FLAT = behavioural_line.Skew((-0.01, 0.01), (0.0, 0.0), (1e-6, -1e-6))
 
 
-def line_phases(time, starts, delays, fall=0.3e-9):
-    """Phases of a line that starts high and falls at `fall`, as the decks start."""
-    return [np.maximum(square(time, starts + k * delays / 9, 0.3 * PERIOD), square(time, [-1e-9], 1e-9 + fall))
-            for k in range(10)]
+def line_phases(time, starts, delays, fall=0.3e-9, fall_delays=None):
+    """Phases of a line that starts high and falls at `fall`, as the decks start.
+
+    Each pulse lasts 0.3 of a period at phase 0, and its falling edge takes
+    fall_delays (delays when None) through the line.
+    """
+    fall_delays = delays if fall_delays is None else fall_delays
+    phases = []
+    for k in range(10):
+        rises = starts + k * delays / 9
+        widths = 0.3 * PERIOD + k * (fall_delays - delays) / 9
+        pulses = np.max([square(time, [rise], width) for rise, width in zip(rises, widths)], axis=0)
+        phases.append(np.maximum(pulses, square(time, [-1e-9], 1e-9 + fall)))
+    return phases
 
 
 # settling tail and static error
@@ -80,7 +93,7 @@ def test_flag_cycles_of_a_lock_run(tmp_path):
     over = square(time, [starts[k] - 0.5e-9 for k in range(3)], 1.0e-9)
     flat = np.zeros_like(time)
     supply = np.full_like(time, -1e-3)
-    run = (time, line_phases(time, starts, delays), (flat + 0.3, over, flat, flat, flat, supply))
+    run = (time, line_phases(time, starts, delays), (flat + 0.3, over, flat, flat, flat, supply, flat + 0.35))
     figures = loopbench.settle_figures(run, VDD, tmp_path / "settle.csv")
     assert figures["settle_flag_cycles"] == 3
     assert figures["settle_locked"] == 1 and figures["settle_lock_cycles"] == 3
@@ -94,7 +107,7 @@ def test_a_late_first_fall_of_phase_0_fails(tmp_path):
     time = np.arange(0, 19 * PERIOD, 2e-12)
     flat = np.zeros_like(time)
     run = (time, line_phases(time, starts, np.full(16, PERIOD), fall=1.0e-9),
-           (flat + 0.3, flat, flat, flat, flat, flat - 1e-3))
+           (flat + 0.3, flat, flat, flat, flat, flat - 1e-3, flat + 0.35))
     with pytest.raises(ValueError):
         loopbench.settle_figures(run, VDD, tmp_path / "settle.csv")
 
@@ -191,10 +204,10 @@ def write_run(path, rows=20, garble=None, columns=loopbench.SETTLE_COLUMNS):
 
 def test_run_file_is_read_by_column(tmp_path):
     time, phases, rest = loopbench.read_run(write_run(tmp_path / "settle.dat"), loopbench.SETTLE_COLUMNS)
-    assert time.size == 20 and len(phases) == 10 and len(rest) == 6
+    assert time.size == 20 and len(phases) == 10 and len(rest) == 7
     assert phases[3][0] == pytest.approx(0.3) and rest[5][0] == pytest.approx(1.5)
-    path = write_run(tmp_path / "hold.dat", columns=loopbench.HOLD_COLUMNS)
-    assert len(loopbench.read_run(path, loopbench.HOLD_COLUMNS)[2]) == 7
+    path = write_run(tmp_path / "hold.dat", columns=loopbench.HOLD_COLUMNS + 1)
+    assert len(loopbench.read_run(path, loopbench.HOLD_COLUMNS + 1)[2]) == 8
     with pytest.raises(spice.SimulationError):
         loopbench.read_run(path, loopbench.SETTLE_COLUMNS)
 
@@ -223,17 +236,35 @@ def test_reference_edges_move_once_by_the_step():
                                                 (3, "drive", "drive")])
 def test_decks_hold_the_band_code_and_the_start(band, band0, band1):
     deck = loopbench.Deck("hold", loopbench.reference_edges(3), 10e-9, 0.34)
-    text = loopbench.top_body(deck, band, [(0.0, 0.34)], loopbench.HOLD_END, "v(vcntl)")
+    text = loopbench.top_body(deck, band, [(0.0, 0.34)], loopbench.HOLD_END, "v(vcntl)", [(0.0, 0.352)])
     assert f"Rband0 {band0} band0 1k" in text and f"Rband1 {band1} band1 1k" in text
-    assert "Vstart vstart 0 pwl(0.000000e+00 0.34000)" in text and ".ic v(vcntl)=0.34000" in text
+    assert "Vstart vstart 0 pwl(0.000000e+00 0.34000)" in text and ".ic v(vcntl)=0.34000 v(vduty)=0.35200" in text
     assert f"Vhold hold 0 pwl(0 1 {loopbench.HOLD_END:.6e} 1" in text
     settle = loopbench.Deck("settle", loopbench.reference_edges(3), 10e-9, 0.13)
-    text = loopbench.settle_body(settle, band, VDD, [0.1, 0.6], [4e-9, 1e-9], 1e-9)
+    text = loopbench.settle_body(settle, band, VDD, [0.1, 0.6], [4e-9, 1e-9], 1e-9, SKEW)
     assert f"Rband0 {band0} band0 1k" in text and "v(xline.vline)=0.13" in text
 
 
+def test_settling_deck_keeps_the_duty_loop_at_zero_skew():
+    settle = loopbench.Deck("settle", loopbench.reference_edges(3), 10e-9, 0.13)
+    text = loopbench.settle_body(settle, 1, VDD, [0.1, 0.6], [4e-9, 1e-9], 1e-9, SKEW)
+    assert "Rduty_release 0 duty_release 1k" in text and "Rduty_zero drive duty_zero 1k" in text
+    assert "Xline vcntl vduty phase0" in text and "Sduty" not in text and "v(vduty)" in text
+
+
+def test_hold_deck_releases_the_duty_pump_with_vcntl():
+    deck = loopbench.Deck("hold", loopbench.reference_edges(3), 10e-9, 0.34)
+    text = loopbench.top_body(deck, 1, [(0.0, 0.34)], loopbench.HOLD_RELEASE, "v(vcntl)", [(0.0, 0.352)])
+    release = loopbench.HOLD_RELEASE
+    assert (f"Vduty_release duty_release_source 0 pwl(0.000000e+00 0 {release:.6e} 0 "
+            f"{release + loopbench.EDGE:.6e} {{vdd}})") in text
+    assert "Rduty_zero 0 duty_zero 1k" in text and "Vduty_start vduty_start 0 pwl(0.000000e+00 0.35200)" in text
+    assert "Sduty vduty vduty_start hold 0 start_switch" in text
+    assert f"Vhold hold 0 pwl(0 1 {release:.6e} 1" in text
+
+
 def test_start_refuses_a_lock_voltage_outside_the_window(tmp_path):
-    arguments = dict(line_vcntl=[0.1, 0.6], line_delays=[4e-9, 1e-9], line_lag=1e-9,
+    arguments = dict(line_vcntl=[0.1, 0.6], line_delays=[4e-9, 1e-9], line_lag=1e-9, skew=SKEW,
                      header=tmp_path / "h", netlist=tmp_path / "n", workdir=tmp_path)
     with pytest.raises(ValueError):
         loopbench.start(1, 0.6, VDD, (0.128, 0.572), **arguments)
@@ -339,32 +370,149 @@ def test_output_edges_need_cycles():
         loopbench.output_edges_ok(*output_run([9, 9, 9]), VDD, skip=(1, 2))
 
 
-def point_run(delays):
+def vcntl_point_run(delays):
     """A line held at two voltages: edge k takes delays[k]."""
     starts = loopbench.FIRST_EDGE + PERIOD * np.arange(len(delays))
     time = np.arange(0, (len(delays) + 2) * PERIOD, 1e-12)
     return time, line_phases(time, starts, np.asarray(delays), fall=0.3e-9), ()
 
 
-def test_lock_point_lies_between_the_held_voltages():
+def test_vcntl_lock_point_lies_between_the_held_voltages():
     # edge 0 is the line's first edge from the static start, and is not read
-    run = point_run([0.8 * PERIOD, 1.1 * PERIOD, 1.05 * PERIOD, 1.0 * PERIOD, 0.9 * PERIOD, 0.9 * PERIOD])
+    run = vcntl_point_run([0.8 * PERIOD, 1.1 * PERIOD, 1.05 * PERIOD, 1.0 * PERIOD, 0.9 * PERIOD, 0.9 * PERIOD])
     v_lock, delays = loopbench.lock_point(run, VDD, (0.33, 0.35))
     assert delays == pytest.approx((1.1 * PERIOD, 0.9 * PERIOD), rel=1e-3)
     assert v_lock == pytest.approx(0.34, abs=1e-4)
-    run = point_run([1.2 * PERIOD] * 4 + [1.1 * PERIOD] * 2)
+    run = vcntl_point_run([1.2 * PERIOD] * 4 + [1.1 * PERIOD] * 2)
     # both points long: the lock point lies beyond the higher voltage, at twice its distance
     assert loopbench.lock_point(run, VDD, (0.33, 0.35))[0] == pytest.approx(0.37, abs=1e-4)
 
 
+def test_vcntl_lock_point_refuses_a_delay_that_rises_with_vcntl():
+    with pytest.raises(ValueError):
+        loopbench.lock_point(vcntl_point_run([0.9 * PERIOD] * 4 + [1.1 * PERIOD] * 2), VDD, (0.33, 0.35))
+
+
+def test_vcntl_lock_point_needs_the_measured_edges():
+    with pytest.raises(ValueError):
+        loopbench.lock_point(vcntl_point_run([PERIOD] * 4), VDD, (0.33, 0.35))
+
+
+def point_run(delays, fall_delays=None):
+    """A line held at two points: edge k takes delays[k] rising and fall_delays[k] falling."""
+    delays = np.asarray(delays)
+    starts = loopbench.FIRST_EDGE + PERIOD * np.arange(len(delays))
+    time = np.arange(0, (len(delays) + 2) * PERIOD, 1e-12)
+    falls = None if fall_delays is None else np.asarray(fall_delays)
+    return time, line_phases(time, starts, delays, fall=0.3e-9, fall_delays=falls), ()
+
+
+def held(first, second, falls=None):
+    """Edges 0 to 7 in periods, edge 0 from the static start and out of line, edges 1 and 2 at the first vduty."""
+    rises = np.array([0.8, first, first, 1.0, 1.0, 1.0, second, second]) * PERIOD
+    return point_run(rises, None if falls is None else np.array(falls) * PERIOD)
+
+
+DUTIES = (0.346, 0.354)
+VCNTL = 0.34
+# d ln D / d vcntl, D falling by 1% every mV
+SLOPE = -10.0
+
+
+def gapped(first, second, gaps=(0.01, -0.01)):
+    """Falling delays that are a share gaps[0] above the rising ones at the first vduty, gaps[1] at the second."""
+    return [0.8, (1 + gaps[0]) * first, (1 + gaps[0]) * first, 1.0, 1.0, 1.0, (1 + gaps[1]) * second,
+            (1 + gaps[1]) * second]
+
+
+def test_lock_point_of_a_known_line():
+    run = held(1.02, 0.98, gapped(1.02, 0.98))
+    v_lock, u_lock, delays = loopbench.duty_lock_point(run, VDD, VCNTL, DUTIES, SLOPE)
+    assert delays == pytest.approx((1.02 * PERIOD, 1.0302 * PERIOD, 0.98 * PERIOD, 0.9702 * PERIOD), rel=1e-4)
+    assert u_lock == pytest.approx(0.350, abs=2e-6)
+    assert v_lock == pytest.approx(VCNTL, abs=2e-6)
+
+
+def test_lock_point_moves_vcntl_along_the_model_slope():
+    """D_rise 5% long at the duty lock point: vcntl rises by ln 1.05 / 10 per V, half as far at twice the slope."""
+    run = held(1.05, 1.05, gapped(1.05, 1.05))
+    assert loopbench.duty_lock_point(run, VDD, VCNTL, DUTIES, SLOPE)[0] == pytest.approx(VCNTL + np.log(1.05) / 10,
+                                                                                  abs=2e-6)
+    assert loopbench.duty_lock_point(run, VDD, VCNTL, DUTIES, 2 * SLOPE)[0] == pytest.approx(VCNTL + np.log(1.05) / 20,
+                                                                                      abs=2e-6)
+    run = held(0.95, 0.95, gapped(0.95, 0.95))
+    assert loopbench.duty_lock_point(run, VDD, VCNTL, DUTIES, SLOPE)[0] == pytest.approx(VCNTL + np.log(0.95) / 10,
+                                                                                  abs=2e-6)
+
+
+def test_duty_lock_point_beyond_the_held_vduty():
+    """Gaps of +3% and +1%: the duty lock lies beyond the second vduty, at half the distance between them."""
+    run = held(1.0, 1.0, gapped(1.0, 1.0, (0.03, 0.01)))
+    _, u_lock, _ = loopbench.duty_lock_point(run, VDD, VCNTL, DUTIES, SLOPE)
+    assert u_lock == pytest.approx(0.358, abs=2e-6)
+    run = held(1.0, 1.0, gapped(1.0, 1.0, (-0.01, -0.03)))
+    assert loopbench.duty_lock_point(run, VDD, VCNTL, DUTIES, SLOPE)[1] == pytest.approx(0.342, abs=2e-6)
+
+
+def test_lock_point_follows_d_rise_to_the_duty_lock():
+    """D_rise moves with vduty, and its value at the duty lock sets vcntl."""
+    run = held(1.0, 1.04, gapped(1.0, 1.04, (0.03, 0.01)))
+    v_lock, u_lock, _ = loopbench.duty_lock_point(run, VDD, VCNTL, DUTIES, SLOPE)
+    assert u_lock == pytest.approx(0.358, abs=2e-6)
+    assert v_lock == pytest.approx(VCNTL + np.log(1.06) / 10, abs=1e-5)
+
+
+def test_lock_point_refuses_a_duty_knob_of_the_wrong_sense():
+    with pytest.raises(ValueError):
+        loopbench.duty_lock_point(held(1.0, 1.0, gapped(1.0, 1.0, (-0.01, 0.01))), VDD, VCNTL, DUTIES, SLOPE)
+    with pytest.raises(ValueError):
+        loopbench.duty_lock_point(held(1.0, 1.0, gapped(1.0, 1.0)), VDD, VCNTL, DUTIES[::-1], SLOPE)
+
+
 def test_lock_point_refuses_a_delay_that_rises_with_vcntl():
     with pytest.raises(ValueError):
-        loopbench.lock_point(point_run([0.9 * PERIOD] * 4 + [1.1 * PERIOD] * 2), VDD, (0.33, 0.35))
+        loopbench.duty_lock_point(held(1.0, 1.0, gapped(1.0, 1.0)), VDD, VCNTL, DUTIES, -SLOPE)
 
 
 def test_lock_point_needs_the_measured_edges():
     with pytest.raises(ValueError):
-        loopbench.lock_point(point_run([PERIOD] * 4), VDD, (0.33, 0.35))
+        loopbench.duty_lock_point(point_run([PERIOD] * 6), VDD, VCNTL, DUTIES, SLOPE)
+
+
+def test_lock_point_needs_the_falling_edges():
+    time, phases, _ = held(1.0, 1.0, gapped(1.0, 1.0))
+    phases[9] = np.where(time > 12e-9, VDD, phases[9])
+    with pytest.raises(ValueError):
+        loopbench.duty_lock_point((time, phases, ()), VDD, VCNTL, DUTIES, SLOPE)
+
+
+def test_log_slope_of_a_known_line():
+    vcntl = [0.1, 0.3, 0.5]
+    delays = np.exp(np.array([-1.0, -3.0, -4.0])) * 1e-8
+    assert loopbench.log_slope(vcntl, delays, 0.2) == pytest.approx(-10)
+    assert loopbench.log_slope(vcntl, delays, 0.4) == pytest.approx(-5)
+    with pytest.raises(ValueError):
+        loopbench.log_slope(vcntl, delays[::-1], 0.2)
+    with pytest.raises(ValueError):
+        loopbench.log_slope(vcntl, [1e-9, np.nan, 2e-9], 0.2)
+
+
+def test_model_point_of_a_known_line():
+    """The duty lock 10 mV above vdd/2 puts D_rise 2% above the zero-skew delay, and vcntl makes up for it."""
+    skew = behavioural_line.Skew((-0.1, 0.1), (-0.2, 0.2), (0.2, -0.2), 0.04)
+    # the gap 0.04 - 4 x offset closes at 0.01 V, where D_rise is 1.02 D
+    vcntl = np.array([0.1, 0.5])
+    delays = np.exp(-10 * vcntl) * 1e-8
+    v_lock = 0.3
+    v_model, u_model = loopbench.model_point(v_lock, VDD, skew, vcntl, delays)
+    assert u_model == pytest.approx(VDD / 2 + 0.01)
+    assert v_model == pytest.approx(v_lock + np.log(1.02) / 10, abs=1e-9)
+
+
+def test_model_point_refuses_a_knob_that_cannot_reach():
+    skew = behavioural_line.Skew((-0.1, 0.1), (-0.01, 0.01), (0.01, -0.01), 0.1)
+    with pytest.raises(ValueError):
+        loopbench.model_point(0.3, VDD, skew, [0.1, 0.5], [4e-9, 1e-9])
 
 
 # the runs together
@@ -374,8 +522,8 @@ def fake_runs(monkeypatch, note="", missing=()):
         # the loop bench is CI's long pole and keeps the normal priority
         assert niceness == spice.FOREGROUND
         folder.mkdir(parents=True, exist_ok=True)
-        columns = {"settle": loopbench.SETTLE_COLUMNS, "hold": loopbench.HOLD_COLUMNS,
-                   "point": loopbench.POINT_COLUMNS}[name]
+        columns = {"settle": loopbench.SETTLE_COLUMNS, "hold": loopbench.HOLD_COLUMNS + 1,
+                   "point": loopbench.POINT_COLUMNS + 1}[name]
         if name not in missing:
             write_run(folder / f"{name}.dat", columns=columns)
         return note + "sim_end = 1"
@@ -383,7 +531,7 @@ def fake_runs(monkeypatch, note="", missing=()):
 
 
 def start(tmp_path):
-    return loopbench.start(2, 0.37, VDD, (0.128, 0.572), [0.1, 0.6], [4e-9, 1e-9], 1e-9,
+    return loopbench.start(2, 0.37, VDD, (0.128, 0.572), [0.1, 0.6], [4e-9, 1e-9], 1e-9, SKEW,
                            tmp_path / "h", tmp_path / "n", tmp_path)
 
 
@@ -405,9 +553,9 @@ def test_finish_fails_when_the_operating_point_ignored_the_start(tmp_path, monke
         loopbench.finish(start(tmp_path), None)
 
 
-def hold_run(static=2 * PS, gain=0.25, first=-12 * PS, baseline=(0, 0, 0)):
+def hold_run(static=2 * PS, gain=0.25, first=-12 * PS, baseline=(0, 0, 0), duty=None):
     """A hold run: a first edge early by `first`, `baseline` added to the next three, then a
-    first-order loop that takes the step at edge 5."""
+    first-order loop that takes the step at edge 5. duty is D_fall - D_rise of each edge."""
     cycles = loopbench.HOLD_BEFORE + loopbench.HOLD_AFTER + 2
     starts = loopbench.FIRST_EDGE + PERIOD * np.arange(cycles)
     starts[loopbench.HOLD_BEFORE:] += loopbench.PHASE_STEP
@@ -417,11 +565,12 @@ def hold_run(static=2 * PS, gain=0.25, first=-12 * PS, baseline=(0, 0, 0)):
     after = np.arange(cycles - loopbench.HOLD_BEFORE)
     delays[loopbench.HOLD_BEFORE:] += gain * loopbench.PHASE_STEP * (1 - gain) ** after
     time = np.arange(0, starts[-1] + PERIOD / 2, 1e-12)
-    phases = line_phases(time, starts, delays)
+    falls = delays + (np.zeros(cycles) if duty is None else np.asarray(duty))
+    phases = line_phases(time, starts, delays, fall_delays=falls)
     rises = np.concatenate([start + (np.arange(9) + 0.5) * PERIOD / 9 for start in starts])
     output = square(time, rises, PERIOD / 20)
     flat = np.zeros_like(time)
-    return time, phases, (flat + 0.34, flat, flat, flat, flat, flat - 1e-3, output)
+    return time, phases, (flat + 0.34, flat, flat, flat, flat, flat - 1e-3, output, flat + 0.35)
 
 
 def test_hold_figures_of_a_known_run(tmp_path):
@@ -443,3 +592,51 @@ def test_hold_figures_show_a_start_out_of_lock(tmp_path):
 def test_hold_lock_error_is_the_worst_in_either_order(tmp_path, baseline):
     figures = loopbench.hold_figures(hold_run(static=0, baseline=baseline), VDD, None, tmp_path / "hold.csv")
     assert figures["hold_lock_error_ps"] == pytest.approx(3, abs=0.2)
+
+
+def duty_steps(*errors):
+    """D_fall - D_rise of every hold run edge, errors for edges 1 to 3 and none elsewhere."""
+    values = np.zeros(loopbench.HOLD_BEFORE + loopbench.HOLD_AFTER + 2)
+    values[1:1 + len(errors)] = errors
+    return values
+
+
+def test_hold_duty_error_of_a_known_run(tmp_path):
+    # edge 0 is out of the lock cycles, and 40 ps there is not read
+    duty = duty_steps(3 * PS, 4 * PS, 5 * PS)
+    duty[0] = 40 * PS
+    figures = loopbench.hold_figures(hold_run(static=0, duty=duty), VDD, None, tmp_path / "hold.csv")
+    assert figures["hold_duty_error_ps"] == pytest.approx(5, abs=0.2)
+    assert figures["hold_lock_error_ps"] == pytest.approx(0, abs=0.2)
+
+
+@pytest.mark.parametrize("duty", [(-6 * PS, 1 * PS, 2 * PS), (2 * PS, 1 * PS, -6 * PS)])
+def test_hold_duty_error_is_the_worst_in_either_order(tmp_path, duty):
+    figures = loopbench.hold_figures(hold_run(static=1 * PS, duty=duty_steps(*duty)), VDD, None,
+                                     tmp_path / "hold.csv")
+    # the falling error adds the rising one
+    assert figures["hold_duty_error_ps"] == pytest.approx(5, abs=0.2)
+
+
+def test_falling_errors_are_those_of_the_falling_edges():
+    """A line whose D_fall is 10 ps longer reads 10 ps late on the falling wrap, and not on the rising one."""
+    time, phases, _ = hold_run(static=0, duty=np.full(loopbench.HOLD_BEFORE + loopbench.HOLD_AFTER + 2, 10 * PS))
+    errors, index = loopbench.step_errors(time, phases, VDD, loopbench.PHASE_STEP)
+    falls = loopbench.fall_errors(time, phases, VDD, index)
+    assert falls[1:index] == pytest.approx([10 * PS] * (index - 1), abs=0.2 * PS)
+    assert errors[1:index] == pytest.approx([0] * (index - 1), abs=0.2 * PS)
+    assert falls[index] == pytest.approx(10 * PS - loopbench.PHASE_STEP, abs=0.2 * PS)
+
+
+def test_falling_errors_need_the_step_in_the_same_cycle():
+    time, phases, _ = hold_run(static=0)
+    errors, index = loopbench.step_errors(time, phases, VDD, loopbench.PHASE_STEP)
+    with pytest.raises(ValueError):
+        loopbench.fall_errors(time, phases, VDD, index + 1)
+
+
+def test_falling_errors_need_falling_edges():
+    time, phases, _ = hold_run(static=0)
+    phases[0] = np.where(time > 2e-9, VDD, phases[0])
+    with pytest.raises(ValueError):
+        loopbench.fall_errors(time, phases, VDD, 4)

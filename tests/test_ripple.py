@@ -213,7 +213,7 @@ def nominal_tables(bands):
 def test_search_on_the_nominal_line_picks_the_model_band():
     bench = load_bench()
     blocks = blk.nominal()
-    band, v_lock, _ = bench.search(blocks.preset_v, nominal_tables(blk.BANDS))
+    band, v_lock, _ = bench.search(blocks.preset_v, nominal_tables(blk.BANDS), blocks.vdd)
     assert band == 1
     assert v_lock == pytest.approx(blk.vcntl_for(blocks, 1, PERIOD), abs=1e-4)
 
@@ -222,9 +222,9 @@ def test_search_asks_for_a_band_not_measured():
     bench = load_bench()
     blocks = blk.nominal()
     with pytest.raises(KeyError) as missing:
-        bench.search(blocks.preset_v, nominal_tables((0,)))
+        bench.search(blocks.preset_v, nominal_tables((0,)), blocks.vdd)
     assert missing.value.args[0] == 1
-    assert bench.search(blocks.preset_v, nominal_tables((0, 1)))[0] == 1
+    assert bench.search(blocks.preset_v, nominal_tables((0, 1)), blocks.vdd)[0] == 1
 
 
 def test_chains_run_only_for_the_bands_that_the_search_reaches(monkeypatch):
