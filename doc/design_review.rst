@@ -249,3 +249,84 @@ named.
        dump node over about 5 ns. The static error is fitted only on a tail whose drift is below
        0.05 ps a cycle, and that slope is printed.
      - pump deck down_settle_ns; model bench pump_lag_pct; loop bench settle_slope_ps_per_cycle.
+
+Review of the corners
+---------------------
+
+The landing of the logic, the model and the corner benches was read again as a designer would read
+it, and one of its cases (M1) added a second loop, so the revised plan had a fresh reading of its
+own. The cases below are the ones built here. M2 and M4 to M7 (matching bought with current,
+presets and floor that track the line, the model's loose ends and runs named by command) are not
+built yet and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The combiner toggles on both edges, so every reference cycle holds two periods that span the
+       end of the line. Phase 9 rising to the next phase 1 rising is held by the loop, but phase 9
+       falling to the next phase 1 falling is T - D_fall + d1', and D_fall - D_rise is the duty
+       error of nine stages summed (about 48 ps rms at the first stage's spread, 17% of the 278 ps
+       period).
+     - period_deviation
+     - A duty loop: duty_detector on the falling edges of phase 0 and phase 9 through matched
+       inverting buffers, duty_pump into its own capacitor (vduty), and duty_bias steering a small
+       current between two sinks on every stage's outputs, so D_fall is held at T as well.
+     - cells bench row duty_knob_stage and the planted fault duty_bias_swapped; line bench
+       duty_range_ps; pfdcp bench row duty_offset; model rows duty_settle and duty_relock; loop
+       bench hold run (hold_duty_error_ps); mismatch bench with both wraps.
+   * - M3
+     - The mismatch bench ran outside CI at about 110 CPU-minutes a corner, so period_deviation had
+       no CI figure.
+     - period_deviation unjudged
+     - Ten seeds a corner in CI, each run once near lock, with the wraps placed at
+       (T + 10 ps, T + 7 ps) and (T - 10 ps, T - 7 ps) from the seed's measured edges. The full
+       per-seed search stays a make target.
+     - mismatch bench in signoff/shudlx.toml; the comparison with the full search in the mismatch
+       check note.
+   * - M8
+     - q3 rises at 1.5T on phase 3's falling edge and q6 falls at 1.5T on phase 6's rising edge, so
+       with D_fall below D_rise the samplers read 00011000 just past 1.5T, over does not set and
+       under neither sets nor clears. A loop whose window bottom lies there hangs with under held
+       until a restart.
+     - Hang after missing pulses
+     - Over also sets on q4 and not q6 (a NAND in the decode), and the model computes every sampled
+       bit from D_rise, D_fall and the sampling delay. The arm register gained two inverters, so
+       arm rises more than 1.5 t_cb after the falling edge of phase 0.
+     - decode bench rows decode_gap (sweep from 1.3T to 2T with D_fall - D_rise of 0 and plus and
+       minus 60 ps, entered with under held) and decode_arming_margin; model lock rows.
+   * - M9
+     - A missing reference pulse leaves a phase 9 falling edge with no phase 0 falling edge to pair,
+       and an unlimited duty detector would drive vduty for some 3.5T, past the knob's range.
+     - Falling wrap after relock
+     - Each duty detector pulse ends about 250 ps after it starts (a local RC and gate), while the
+       flip-flop stays set until its partner edge or arm clears it, so no pulse of the other sign
+       follows.
+     - model row duty_relock (falling wrap within 7 ps of T at the end of the relock run) and the
+       largest move of D_fall printed by the model bench; logic bench scenario
+       duty_hold_missing_pulses.
+   * - M10
+     - The skew moves the rising crossings too, so the two integrators form one coupled loop, and at
+       a = 0.1 and 320 MHz a_d = a/5 takes the bandwidth from 5.37 to 4.85 MHz.
+     - bandwidth_low
+     - The model computes the bandwidth rows from the coupled transfer of both loops, the lower -3 dB
+       point of the two phase 9 edges for bw_min_mhz and the higher for bw_ratio_max, and prints
+       a_d beside a.
+     - model rows bandwidth_low and bandwidth_high, model tests of the coupled transfer.
+   * - M11
+     - With one control, duty_release, a four-cycle loss of lock would either reset a 60 ps
+       correction to zero or leave the correction in place when the loop is turned off.
+     - Falling wrap after an upset
+     - duty_pump has duty_zero (set by reset and by duty_disable) and duty_release (low holds). The
+       logic raises duty_release once locked is set (after a hold, once the lock pattern has held
+       32 cycles again) and drops it on a flag, a loss of lock or a restart. A write of
+       duty_disable is not a restart.
+     - logic bench scenarios duty_release_after_lock, duty_hold_loss_of_lock,
+       duty_hold_missing_pulses, duty_hold_line_fault, duty_hold_flag_in_lock and
+       duty_disable_while_locked.
