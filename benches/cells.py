@@ -19,6 +19,11 @@ LOGIC_LOAD = 3e-15
 SPINE_LOAD = 30e-15
 SETTLE = 3
 MEASURED = 3
+# The knob's decks start from their own operating point with vduty held, so only the line's first
+# edges settle. One period measured after two gave a knob range at tt 0.13 ps from that of three
+# periods after three (22.58 against 22.71 ps), in 40% of the CPU time.
+KNOB_SETTLE = 2
+KNOB_MEASURED = 1
 # 1 GOhm from every node to ground, as in the loop bench. At ss and -10 C the combiner's nodes
 # between two off devices hold only by leakage, and its operating point failed without it.
 SHUNT_OHMS = 1e9
@@ -101,16 +106,16 @@ def half_period_deviation(edges):
 
 # decks
 
-def window(edges):
-    start = SETTLE * T
-    found = edges[(edges > start) & (edges <= start + MEASURED * T)]
+def window(edges, settle=SETTLE, measured=MEASURED):
+    start = settle * T
+    found = edges[(edges > start) & (edges <= start + measured * T)]
     if found.size == 0:
         raise MeasurementError("no edges in the measured window")
     return found
 
 
-def simulate(name, title, body, probes, header, netlist, workdir, includes=()):
-    stop = (SETTLE + MEASURED + 0.5) * T
+def simulate(name, title, body, probes, header, netlist, workdir, includes=(), periods=SETTLE + MEASURED):
+    stop = (periods + 0.5) * T
     control = "\n".join([
         f".option rshunt={SHUNT_OHMS:g}",
         ".control",
@@ -195,10 +200,11 @@ Rdrive_n drive_n ref_n {DRIVE_OHMS}
 Xshift o1_p o1_n tap tap_b timing vdd 0 level_shifter
 """
         time, (stage0, stage1) = simulate(name, f"cell bench, duty knob at {offset:+} V",
-                                          body, ["v(o0_p,o0_n)", "v(o1_p,o1_n)"], header, netlist, workdir)
+                                          body, ["v(o0_p,o0_n)", "v(o1_p,o1_n)"], header, netlist, workdir,
+                                          periods=KNOB_SETTLE + KNOB_MEASURED)
 
         def edges(value, edge):
-            return window(measure.crossings(time, value, 0, edge))
+            return window(measure.crossings(time, value, 0, edge), KNOB_SETTLE, KNOB_MEASURED)
 
         skews.append(stage_skew(edges(stage0, "rise"), edges(stage0, "fall"),
                                 edges(stage1, "rise"), edges(stage1, "fall")))
