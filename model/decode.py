@@ -5,6 +5,17 @@ import math
 PHASES = 9
 
 
+def _held(previous, running):
+    """The pattern that a stalled line's later phases hold, all low when none is given."""
+    if not 1 <= running <= PHASES:
+        raise ValueError(f"running must be 1 to {PHASES}, got {running}")
+    if previous is None:
+        return (0,) * PHASES
+    if len(previous) != PHASES:
+        raise ValueError(f"previous needs {PHASES} values, got {len(previous)}")
+    return previous
+
+
 def sampled(ratio, previous=None, running=PHASES):
     """Pattern q1 ... q9 latched on the phase 0 edge of a line of delay ratio * T.
 
@@ -14,12 +25,7 @@ def sampled(ratio, previous=None, running=PHASES):
     """
     if not math.isfinite(ratio) or ratio < 0:
         raise ValueError(f"ratio must be finite and not negative, got {ratio}")
-    if not 1 <= running <= PHASES:
-        raise ValueError(f"running must be 1 to {PHASES}, got {running}")
-    if previous is None:
-        previous = (0,) * PHASES
-    if len(previous) != PHASES:
-        raise ValueError(f"previous needs {PHASES} values, got {len(previous)}")
+    previous = _held(previous, running)
 
     pattern = []
     for k in range(1, PHASES + 1):
@@ -49,12 +55,7 @@ def sampled_edges(rise_ratio, fall_ratio, sample_ratio=0.0, lead_ratio=0.0, prev
     if rise_ratio < 0 or fall_ratio < 0 or not 0 <= sample_ratio < 0.5 or abs(lead_ratio) >= 0.25:
         raise ValueError(f"ratios out of range: rise {rise_ratio}, fall {fall_ratio}, sample {sample_ratio}, "
                          f"lead {lead_ratio}")
-    if not 1 <= running <= PHASES:
-        raise ValueError(f"running must be 1 to {PHASES}, got {running}")
-    if previous is None:
-        previous = (0,) * PHASES
-    if len(previous) != PHASES:
-        raise ValueError(f"previous needs {PHASES} values, got {len(previous)}")
+    previous = _held(previous, running)
 
     pattern = []
     for k in range(1, PHASES + 1):

@@ -619,43 +619,7 @@ def evaluate(expression, names):
 
 def loop_capacitance(text, params):
     """Capacitance from the loop filter's vcntl port to any node, with the corner's parameters."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
-    inside = False
-    port = None
-    names = {key.lower(): float(value) for key, value in params.items()}
-    total = 0.0
-    found = 0
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 2 and words[1].lower() == "loop_filter"
-            if inside:
-                port = words[2].lower()
-        elif keyword == ".ends":
-            if inside:
-                break
-        elif inside and keyword == ".param":
-            for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[len(".param"):]):
-                names[name.lower()] = evaluate(value, names)
-        elif inside and keyword.startswith("c") and len(words) >= 4:
-            if port in (words[1].lower(), words[2].lower()):
-                value = words[3]
-                if value.startswith("{"):
-                    value = line[line.index("{"):line.index("}") + 1]
-                total += evaluate(value, names)
-                found += 1
-    if port is None:
-        raise MeasurementError("no loop_filter subcircuit in the netlist")
-    if not found or total <= 0:
-        raise MeasurementError("no capacitor on the loop filter's vcntl port")
-    return total
+    return port_capacitance(text, params, "loop_filter", 0)
 
 
 # assembly
