@@ -432,6 +432,16 @@ def control(name, stop, step, solver="klu"):
         "let sim_end = time[length(time)-1]", "print sim_end", ".endc"])
 
 
+def attempts(step):
+    """(solver, step) of each try of a deck that stops with its time step too small.
+
+    KLU lost the operating point of the nominal deck at vcntl = 0.330 V exactly (tt), where the
+    sparse solver, 35% slower, finds it. At ff one seed's placed run stopped on node band0 at 4 ps
+    with both solvers, so the last try halves the step.
+    """
+    return (("klu", step), ("sparse", step), ("sparse", step / 2))
+
+
 def run_stop(settle, cycles):
     """End of a run whose judged window closes after settle + cycles reference cycles."""
     return FIRST_EDGE + (settle + cycles + 0.5) * PERIOD
@@ -451,16 +461,18 @@ class Bench:
                                     0 if seed is None else seed)
         path = self.workdir / f"{name}.spice"
         path.write_text(text)
-        deck = spice.deck_text(f"mismatch bench, {name}", control(name, stop, step), self.header, path)
-        try:
-            spice.run(deck, name, self.workdir, stop_time=stop)
-        except spice.SimulationError:
-            # KLU lost the operating point of the nominal deck at vcntl = 0.330 V exactly (tt), where
-            # the sparse solver, 35% slower, finds it. Such a deck runs once more with that solver.
-            if "Timestep too small" not in (self.workdir / f"{name}.log").read_text(errors="replace"):
-                raise
-            deck = spice.deck_text(f"mismatch bench, {name}", control(name, stop, step, "sparse"), self.header, path)
-            spice.run(deck, name, self.workdir, stop_time=stop)
+        for attempt, (solver, attempt_step) in enumerate(attempts(step)):
+            deck = spice.deck_text(f"mismatch bench, {name}", control(name, stop, attempt_step, solver),
+                                   self.header, path)
+            try:
+                spice.run(deck, name, self.workdir, stop_time=stop)
+                break
+            except spice.SimulationError:
+                log = (self.workdir / f"{name}.log").read_text(errors="replace")
+                if attempt == len(attempts(step)) - 1 or "Timestep too small" not in log:
+                    raise
+                print(f"{name}: time step too small with {solver} at {attempt_step * 1e12:.1f} ps, "
+                      "running again", file=sys.stderr)
         time, columns = spice.read_wrdata(self.workdir / f"{name}.dat", len(PROBES))
         return Waves(time, columns, self.vdd)
 

@@ -466,3 +466,48 @@ def test_bad_inputs_fail():
         draw_per_instance(NETLIST + "Xline2 a e vdd 0 line\n", ["stage"], 0.01, 1)
     with pytest.raises(MismatchError):
         draw_per_instance(NETLIST.replace("m=16\n", "m=16 delvtrand=0.01\n", 1), ["stage"], 0.01, 1)
+
+
+class _Runs:
+    """spice.run stand-in that fails the first `failures` tries, writing `message` to the log."""
+
+    def __init__(self, workdir, failures, message):
+        self.workdir, self.failures, self.message, self.decks = workdir, failures, message, []
+
+    def __call__(self, deck, name, workdir, stop_time=None):
+        self.decks.append(deck)
+        if len(self.decks) <= self.failures:
+            (self.workdir / f"{name}.log").write_text(self.message)
+            raise mismatch.spice.SimulationError(f"{name}: ngspice exit 1")
+        return ""
+
+
+def _retry_bench(tmp_path, monkeypatch, failures, message):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    runs = _Runs(tmp_path, failures, message)
+    monkeypatch.setattr(mismatch.spice, "run", runs)
+    monkeypatch.setattr(mismatch.spice, "deck_text", lambda title, body, header, path: body)
+    monkeypatch.setattr(mismatch.spice, "read_wrdata",
+                        lambda path, count: (np.zeros(3), [np.zeros(3)] * count))
+    monkeypatch.setattr(mismatch, "draw_per_instance", lambda text, cells, sigma, seed: (text, {}))
+    bench = mismatch.Bench("", netlist, tmp_path, 0.7, 0.01, 1)
+    return bench, runs
+
+
+def test_a_deck_whose_step_fails_runs_with_sparse_then_half_the_step(tmp_path, monkeypatch):
+    bench, runs = _retry_bench(tmp_path, monkeypatch, 2, "Timestep too small; trouble with node band0")
+    bench.simulate("seed2000", 2000, 0.35, None, 3e-9, 4e-12)
+    assert [re.search(r"\.option (\w+)", deck).group(1) for deck in runs.decks] == ["klu", "sparse", "sparse"]
+    assert [re.search(r"\.tran (\S+)", deck).group(1) for deck in runs.decks] == ["4.0000e-12"] * 2 + ["2.0000e-12"]
+
+
+def test_a_deck_that_fails_otherwise_or_three_times_fails(tmp_path, monkeypatch):
+    bench, runs = _retry_bench(tmp_path, monkeypatch, 1, "singular matrix")
+    with pytest.raises(mismatch.spice.SimulationError):
+        bench.simulate("seed2000", 2000, 0.35, None, 3e-9, 4e-12)
+    assert len(runs.decks) == 1
+    bench, runs = _retry_bench(tmp_path, monkeypatch, 3, "Timestep too small")
+    with pytest.raises(mismatch.spice.SimulationError):
+        bench.simulate("seed2000", 2000, 0.35, None, 3e-9, 4e-12)
+    assert len(runs.decks) == 3
