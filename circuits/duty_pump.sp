@@ -3,9 +3,10 @@
 
 * duty capacitor, cduty is the knob
 * a_d = I K / C, with I about 10 uA and K the change of D_fall - D_rise per volt of vduty, which is
-* what D_fall moves once the main loop has restored D_rise. The line at tt (400 MHz, band 1) gives
-* K near 4.6 ns/V at zero skew and 2.9 ns/V averaged over 0.12 V either side, so 1 pF puts a_d
-* between 0.03 and 0.05. A larger C also keeps the hold drift small.
+* what D_fall moves once the main loop has restored D_rise. The line at tt (band 1 at 493 MHz)
+* gives K near 2.9 ns/V at zero skew and 1.4 ns/V averaged over 0.12 V either side. With 1 pF the
+* model gives a_d of 0.007 to 0.016 over rates and corners, and the duty loop settles in 78 to 126
+* cycles against 200. A larger C also keeps the hold drift small.
 .param cduty=1p
 Cduty vduty vss {cduty*cscale}
 
@@ -76,18 +77,22 @@ Rdiv_c zmid vlo {50k*rscale}
 Rdiv_d vlo vss {50k*rscale}
 
 * zero divider, switched on at both ends with duty_zero
-* 10k halves and the rvt pass pair at m=8 settle the duty capacitor to 1 mV within about 40 ns.
 * The weaker PMOS end switch at m=22 against the NMOS at m=16 puts the level within 1 mV of
 * vdd/2 at tt. Outside zero the chain above holds zmid at vdd/2, so the off pass pair leaks
 * little into a held vduty.
+* 47k to the duty capacitor filters the supply's share of the zero level, as duty_bias's 1 pF
+* filters its own zero reference. Without it vduty followed 50 MHz ripple on vdd and duty_bias's
+* reference did not, and the difference moved the skew. vduty now settles within 1 mV of the
+* level in about 250 ns from 0.12 V away.
 Nzinv_p zero_b duty_zero vdd vdd pmos_lvt nfin=1 l=20n
 Nzinv_n zero_b duty_zero vss vss nmos_lvt nfin=1 l=20n
 Nztop ztop zero_b vdd vdd pmos_rvt nfin=2 l=20n m=22
 Rztop ztop zmid {10k*rscale}
 Rzbot zmid zbot {10k*rscale}
 Nzbot zbot duty_zero vss vss nmos_rvt nfin=2 l=20n m=16
-Nzpass_n vduty duty_zero zmid vss nmos_rvt nfin=2 l=20n m=8
-Nzpass_p vduty zero_b zmid vdd pmos_rvt nfin=2 l=20n m=8
+Nzpass_n zpass duty_zero zmid vss nmos_rvt nfin=2 l=20n m=8
+Nzpass_p zpass zero_b zmid vdd pmos_rvt nfin=2 l=20n m=8
+Rzfilter zpass vduty {47k*rscale}
 
 * enable, release and not zero, so the zero divider never fights the pump
 Nen_pr en_b duty_release vdd vdd pmos_lvt nfin=1 l=20n
@@ -159,6 +164,7 @@ Cdap_d dap_d vss {wire_cap}
 Cdap_s dap_s vss {wire_cap}
 Cvhi vhi vss {wire_cap}
 Czmid zmid vss {wire_cap}
+Czpass zpass vss {wire_cap}
 Cztop ztop vss {wire_cap}
 Czbot zbot vss {wire_cap}
 Cvlo vlo vss {wire_cap}
