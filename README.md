@@ -31,9 +31,38 @@ ckref -> reference_buffer -+-> ref_clk (logic clock)
    phase 1..9 timing -> sample_latch -> q<9:1> -> decode -> over, under, arm
    phase 0, phase 9 -> phase_detector (override gates) -> charge_pump (band<1:0>) <- ptat_bias
    charge_pump -> loop_filter (C, preset) -> vcntl -> line_bias -> vbn, vbp
+   phase 0, phase 9 timing -> inverters -> duty_detector -> duty_pump (release, zero) -> vduty
+   vduty -> duty_bias -> skew_p, skew_n -> every delay_stage
    combiner taps 1..9 -> xor3 x3 (1/4/7, 2/5/8, 3/6/9) -> xor3 -> clock_buffer x2 -> clk9_p, clk9_n
-   q<9:1>, over, under, phase 0 and phase 9 clocks -> control logic (rtl/) -> band<1:0>, preset, override_enable
+   q<9:1>, over, under, phase 0 and phase 9 clocks -> control logic (rtl/) -> band<1:0>, preset, override_enable,
+                                                                           duty_release, duty_zero
 ```
+
+## Duty loop
+
+The combiner toggles on both edges of every phase, so each reference cycle holds two 9x periods
+that span the end of the line. The main loop holds the rising one, T - D_rise + d1. The falling one,
+T - D_fall + d1', depends on D_fall - D_rise, which is the duty error of the nine stages summed, and
+under mismatch that alone took the worst period to about 18% of T. A second loop holds D_fall at T.
+
+duty_detector is a sequential detector like the main one, without override gates. It compares the
+falling edges of phase 0 and phase 9, taken from their timing taps through two matched inverters,
+and it arms with the main detector. Each output pulse ends about 250 ps after it starts, while the
+flip-flop stays set until its partner edge, so a missing reference pulse moves vduty by one limited
+pulse and leaves no pulse of the other sign. duty_pump steers about 10 uA into its own 1 pF (vduty)
+and clamps vduty to vdd/2 +- vdd/4. duty_bias steers a small current between skew_p and skew_n,
+which sink a little current from the two outputs of every stage, so the correction is spread over
+the nine stages and no single period carries it. A rising vduty lowers D_fall - D_rise, and the main
+loop then restores D_rise with vcntl. The two integrators are coupled through the line, so the model
+computes the bandwidth rows from the transfer of both loops.
+
+The logic drives the pump's two controls. duty_zero holds vduty at its zero-skew level from reset and
+while the control bit duty_disable is set. duty_release lets the pump run once locked is set, and it
+falls on a flag, a loss of lock or a restart, which holds vduty where it was. A write of duty_disable
+is not a restart. The duty detector is armed by the main loop's arm and compares from then on, and
+duty_release gates only the pump. This differs from the architecture, which arms the duty detector on
+a phase 0 edge after duty_release, and it leaves the pump to act only on the comparisons that follow
+the release.
 
 ## Results
 
@@ -110,8 +139,9 @@ one transistor run long enough to settle takes over 30 minutes a corner. The set
 samplers, decode, detector, pump and filter on transistors (circuits/loop_core.sp) around a
 behavioural line that follows the model's tuning curve and the line bias's lag, and runs 44 cycles
 from the window bottom. The hold run is ten cycles of the whole transistor top level, started at the
-lock point that a short open-loop run finds on transistors, with a 0.05T reference step after three
-cycles in lock. Figures of the settling run start with settle_ and those of the hold run with hold_.
+lock point of both loops that short open-loop runs find on transistors (vcntl for D_rise = T, then
+vduty for D_fall = T), with the duty loop released and a 0.05T reference step after three cycles in
+lock. Figures of the settling run start with settle_ and those of the hold run with hold_.
 static_phase_error_ps is fitted to the settling run's tail, power_mw and step_error_pct come from
 the hold run, and locked needs the settling run locked and the hold run in lock, with nine output
 edges in each of its cycles and a correction of the step with the right sign.
@@ -133,17 +163,20 @@ make test
 
 It installs its Python packages, runs the pytest suite, then `signoff run signoff/shudlx.toml` over
 every bench at the tt, ss and ff corners with the planted faults, and prints signoff/pending, the list
-of what is not met or not built yet. `make model`, `make line`, `make decode` and `make logic` run one
+of what is not met or not built yet. `.ci/run` ends with the CPU time of the whole run, because a
+later machine may have only two cores. `make model`, `make line`, `make decode` and `make logic` run one
 bench at tt, and `make tuning` runs the line bench at all three corners and redraws the tuning curves.
 `make noise` runs the model bench at tt and redraws the phase noise plot.
 
-Longer runs are make targets outside CI, and their results are recorded in doc/. `make mismatch`
-runs the mismatch bench (line, level shifters and combiner at 3.6 GHz, every device of every
-instance drawn on its own, ten seeds a corner, each tuned to D = T + 10 ps and T - 10 ps) through
-benches/mismatch.toml, the CI configuration with that bench added, because it needs about 110
-CPU-minutes a corner. `make expansion` compares the m-averaged mismatch draw with expanded devices
-(doc/expansion_check.rst), `make crossings` runs each block's shortest bench at the corner crossings
-(doc/corner_crossings.rst), and `make wireload` runs every bench with wire_cap doubled
+The mismatch bench runs in CI in its placed form: ten fixed seeds a corner, the devices of every
+instance of the line, level shifters and combiner drawn on their own, each seed run once near lock
+with vcntl and vduty placed from its own measured edges at (D_rise, D_fall) = (T + 10 ps, T + 7 ps)
+and (T - 10 ps, T - 7 ps). Longer runs are make targets outside CI, and their results are recorded
+in doc/. `make mismatch` runs the full search, with vcntl and vduty searched for every seed, at 30
+seeds a corner, and `make mismatch_check` compares the placed form with the search on three seeds
+(doc/mismatch_check.rst). `make expansion` compares the m-averaged mismatch draw with expanded
+devices (doc/expansion_check.rst), `make crossings` runs each block's shortest bench at the corner
+crossings (doc/corner_crossings.rst), and `make wireload` runs every bench with wire_cap doubled
 (doc/wire_load_sweep.rst). The last two write their margin tables with scripts/margins.py.
 
 ## Tools
