@@ -87,28 +87,34 @@ agree within 0.20% and every single period within 0.39% of the 277.8 ps period, 
 that the architecture allows. The wraps agree within 0.25% (seed 2000, rising wrap at the minus
 condition, -3.24% placed against -2.99% searched).
 
-Figures at tt
--------------
+Figures at three corners
+------------------------
 
-``MISMATCH_WORKERS=1 signoff sim benches/mismatch.toml mismatch --corner tt`` (placed form, ten
-seeds, schematic, working tree of 21 December 2026 on commit ada2b0c) gives:
+The bench ``mismatch`` of signoff/shudlx.toml (placed form, ten seeds a corner, schematic), in
+``.ci/run`` on a fresh clone of commit 9e66c54, gives:
 
-=====================================================  ============  ===========
-Figure                                                 tt            Budget
-=====================================================  ============  ===========
-Worst period against the mean (period_deviation_pct)   15.1%         8%
-Same, nominal circuit                                  3.4%
-Worst rising wrap                                      -10.0%        7.5%
-Worst falling wrap                                     -8.4%         6.4%
-Worst other period                                     15.1%         5.8%
-D_fall - D_rise before the duty loop, worst            -87.4 ps
-Stage edge error, rms                                  9.66 ps       4.4 ps
-Same, share of T/9                                     3.48%         1.6%
-Level shifter edge error, rms                          4.92 ps       2 ps
-Combiner path error, rms                               2.57 ps       1 ps
-=====================================================  ============  ===========
+=====================================================  ========  ========  ========  ========
+Figure                                                 tt        ss        ff        Budget
+=====================================================  ========  ========  ========  ========
+Worst period against the mean (period_deviation_pct)   15.1%     79.5%     15.2%     8%
+Same, nominal circuit                                  3.4%      3.7%      3.4%
+Worst rising wrap                                      -10.0%    -11.8%    -9.9%     7.5%
+Worst falling wrap                                     -8.4%     8.2%      -8.5%     6.4%
+Worst other period                                     15.1%     25.6%     15.2%     5.8%
+D_fall - D_rise before the duty loop, worst            -87.4 ps  -67.4 ps  -102 ps
+Stage edge error, rms                                  9.66 ps   7.71 ps   10.1 ps   4.4 ps
+Same, share of T/9                                     3.48%     2.78%     3.62%     1.6%
+Level shifter edge error, rms                          4.92 ps   5.92 ps   4.42 ps   2 ps
+Combiner path error, rms                               2.57 ps   7.01 ps   1.85 ps   1 ps
+Simulation CPU-minutes                                 20.0      21.5      25.5
+=====================================================  ========  ========  ========  ========
 
-The worst period is a stage's own delay (seed 2009), not a wrap. At 3.5% of stage spread and
+At ss seed 2009 loses a 9x output toggle at its lock point, because two phase edges of the seed
+come too close for the combiner to pass both, and its worst period then reads as a whole missing
+half period (79.5%). Seed 2004 reaches 25.6% in a period inside the line, and without these two
+the worst at ss is 13.4%.
+
+At tt the worst period is a stage's own delay (seed 2009), not a wrap. At 3.5% of stage spread and
 4.9 ps per shifter edge a period spreads by about 12 ps rms, so the worst of 360 periods lands
 near 15%. With the duty loop holding D_fall, the rising and falling wraps exceed their budgets by
 2.5% and 2.0%, and that excess is the same stage and shifter spread. The row needs the stage at
@@ -116,6 +122,8 @@ near 15%. With the duty loop holding D_fall, the rising and falling wraps exceed
 stage and shifter notes put at roughly ten times the present device counts and the current to
 keep their edges.
 
-The run used 26.8 CPU-minutes (``simulation_cpu_minutes``) with the machine's eight cores all
-busy, 65 s a deck on average. In the first minutes of an earlier attempt, on a lighter machine, the
+The first run of the placed form at tt (``MISMATCH_WORKERS=1 signoff sim benches/mismatch.toml
+mismatch --corner tt``, working tree of 21 December 2026 on commit ada2b0c) gave the same tt figures
+and used 26.8 CPU-minutes (``simulation_cpu_minutes``) with the machine's eight cores all busy, 65 s
+a deck on average. In the first minutes of an earlier attempt, on a lighter machine, the
 same decks took 37 s each, about 15 CPU-minutes for the corner.

@@ -2,7 +2,8 @@ Supply ripple through the duty pump's zero level
 ================================================
 
 With the duty loop added, the ripple bench's 9x edge jitter at tt rose from 4.5 ps to 7.16 ps
-peak to peak (`signoff sim signoff/shudlx.toml ripple --corner tt`, schematic, commit d6676e1).
+peak to peak on its rising output edges (`signoff sim signoff/shudlx.toml ripple --corner tt`,
+schematic, commit 796b202).
 The bench runs the top level with duty_zero held, as the logic holds it before the duty loop's
 first release and while duty_disable is set. The zero switch then tied vduty to the pump's 10k/10k
 divider of vdd, so vduty followed the 50 MHz ripple, while duty_bias compares vduty with its own
@@ -20,3 +21,9 @@ duty_bias filters its reference. The same deck gives 0.15 mV peak to peak (33k g
 than 27 ns. The logic holds duty_zero for at least 56 reference cycles after reset (112 ns at 500
 MHz), so a vduty that starts far from the zero level is released a few mV off it, which the duty
 loop corrects like any other duty error.
+
+The ripple bench at tt on these circuits (`signoff sim signoff/shudlx.toml ripple --corner tt`,
+schematic, commit 0c89dd6) gives 4.67 ps peak to peak on the rising output edges, which the row
+judges, against 7.16 ps before and 4.5 ps before the duty loop. The falling output edges, which
+the bench prints beside them, went from 4.04 ps to 5.64 ps, so the worst of the two edges fell from
+7.16 ps to 5.64 ps.

@@ -74,52 +74,63 @@ specification's rows that are not met, and the parts not built yet, are listed i
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
-| Settling run from the window bottom at 400 MHz: lock cycle, cycles with a flag | 17, 11 (band 1) | 17, 13 (band 2) | 15, 12 (band 2) | locks, 1 or more | settling run: transistor loop core, behavioural line |
-| Static phase error of phase 9, drift of the fitted tail | 1.80 ps, 0.015 ps a cycle | 1.94 ps, -0.027 ps a cycle | 0.74 ps, 0.003 ps a cycle | 10 ps, 0.05 ps a cycle | settling run |
-| Hold run from the lock point: worst error of the three cycles in lock, nine output edges every cycle, correction of the right sign | 5.0 ps, yes, yes | 7.2 ps, yes, yes | 4.0 ps, yes, yes | 1% of T, yes, yes | schematic, hold run |
-| Model against transistors after a 0.05T phase step | 5.5% | 6.0% | 4.1% | 20% | schematic and model, hold run |
-| Power at 3.6 GHz, buffers and 30 fF spines included | 1.11 mW | | | 12 mW at tt | schematic, hold run |
-| Loop gain a over 320 to 500 MHz | 0.19 to 0.26 | 0.16 to 0.25 | 0.22 to 0.33 | 0.1 to 0.456 | model, model bench |
-| Lowest bandwidth | 13.5 MHz | 10.2 MHz | 14.6 MHz | 5 MHz or more | model, model bench |
-| Highest bandwidth over Fref | 0.049 | 0.046 | 0.064 | 0.1 or less | model, model bench |
+| Settling run from the window bottom at 400 MHz: lock cycle, cycles with a flag | 17, 11 (band 1) | 17, 13 (band 2) | 16, 12 (band 2) | locks, 1 or more | settling run: transistor loop core, behavioural line |
+| Static phase error of phase 9, drift of the fitted tail | 1.77 ps, 0.017 ps a cycle | 1.90 ps, -0.029 ps a cycle | 0.75 ps, 0.003 ps a cycle | 10 ps, 0.05 ps a cycle | settling run |
+| Hold run from the lock point of both loops: worst error of the three cycles in lock, nine output edges every cycle, correction of the right sign | 2.9 ps, yes, yes | 4.7 ps, yes, yes | 0.8 ps, yes, yes | 1% of T, yes, yes | schematic, hold run |
+| Hold run: falling wrap error D_fall - T with the duty loop released | 0.52 ps | 4.99 ps | 0.12 ps | | schematic, hold run |
+| Model against transistors after a 0.05T phase step | 2.6% | 4.1% | 3.2% | 20% | schematic and model, hold run |
+| Power at 3.6 GHz, buffers and 30 fF spines included | 1.18 mW | 0.94 mW | 1.68 mW | 12 mW at tt | schematic, hold run |
+| Loop gain a over 320 to 500 MHz | 0.19 to 0.26 | 0.15 to 0.25 | 0.21 to 0.32 | 0.1 to 0.456 | model, model bench |
+| Duty loop gain a_d over 320 to 500 MHz | 0.008 to 0.012 | 0.007 to 0.010 | 0.011 to 0.016 | | model, model bench |
+| Lowest bandwidth, coupled loops | 12.8 MHz | 9.6 MHz | 13.8 MHz | 5 MHz or more | model, model bench |
+| Highest bandwidth over Fref, coupled loops | 0.054 | 0.051 | 0.070 | 0.1 or less | model, model bench |
 | Rates from 320 to 500 MHz that do not lock | 0 of 37 | 0 of 37 | 0 of 37 | 0 | model, model bench |
-| Lock from two periods, worst rate | 21 cycles | 22 cycles | 20 cycles | 150 | model, model bench |
-| Lock from the longest delay, worst rate | 22 cycles | 22 cycles | 21 cycles | 150 | model, model bench |
-| Lock with the override off, from the preset | 11 cycles | 14 cycles | 10 cycles | 100 | model, model bench |
+| Lock from two periods, worst rate | 20 cycles | 21 cycles | 20 cycles | 150 | model, model bench |
+| Lock from the longest delay, worst rate | 22 cycles | 23 cycles | 20 cycles | 150 | model, model bench |
+| Lock with the override off, from the preset | 12 cycles | 15 cycles | 11 cycles | 100 | model, model bench |
 | Relock after four missing pulses (stretch) | 14 cycles | 15 cycles | 21 cycles | 150 | model, model bench |
+| Duty loop settling after release, from 100 ps of line duty error, worst rate | 107 cycles | 126 cycles | 78 cycles | 200 | model, model bench |
+| Falling wrap error after the relock run, worst rate | 1.37 ps | 1.78 ps | 0.92 ps | 7 ps | model, model bench |
 | Override step per cycle, worst each way | 0.002T to 0.15T | 0.005T to 0.13T | 0.001T to 0.21T | 0.03T to 0.12T | model, model bench (pending) |
-| Shortest line delay (band 0, vcntl at vdd - 0.15 V) | 0.77 ns | 0.91 ns | 0.65 ns | 2.0 ns or less | schematic, line bench |
-| Longest line delay (band 3 at 320 MHz, window bottom) | 5.81 ns | 5.47 ns | 5.71 ns | 3.125 ns or more | schematic, line bench |
-| Worst band overlap | 233% | 159% | 271% | 8% or more | schematic, line bench |
-| Band 0 and band 3 at the preset | 1.82, 3.41 ns | 1.71, 3.18 ns | 1.61, 3.05 ns | 2.14 ns or less, 2.95 ns or more | schematic, line bench |
+| Shortest line delay (band 0, vcntl at vdd - 0.15 V) | 0.77 ns | 0.92 ns | 0.65 ns | 2.0 ns or less | schematic, line bench |
+| Longest line delay (band 3 at 320 MHz, window bottom) | 5.70 ns | 5.42 ns | 5.59 ns | 3.125 ns or more | schematic, line bench |
+| Worst band overlap | 230% | 160% | 266% | 8% or more | schematic, line bench |
+| Band 0 and band 3 at the preset | 1.83, 3.41 ns | 1.72, 3.19 ns | 1.62, 3.06 ns | 2.14 ns or less, 2.95 ns or more | schematic, line bench |
 | D(preset) / D(window top), worst band | 2.36 | 1.85 | 2.48 | 1.24 or more | schematic, line bench |
-| D(window bottom) / D(preset), worst band | 1.70 | 1.71 | 1.87 | 1.57 or more | schematic, line bench |
+| D(window bottom) / D(preset), worst band | 1.66 | 1.69 | 1.83 | 1.57 or more | schematic, line bench |
 | Phases 1 to 3 switch at each band's window bottom at its fastest rate | yes | yes | yes | yes | schematic, line bench |
-| Logic testbench around the model: failed checks, scenarios | 0 of 14 | | | 0, 5 or more | model and RTL, logic bench |
+| D_fall - D_rise that the duty knob moves to either clamp end, weakest band and end | 163 ps | 200 ps | 164 ps | 100 ps or more | schematic, line bench |
+| The same for one stage (band 1 at the preset) | 22.6 ps | 23.2 ps | 18.7 ps | 11.2 ps or more | schematic, cells bench |
+| Logic testbench around the model: failed checks, scenarios | 0 of 20 | | | 0, 5 or more | model and RTL, logic bench |
 | Logic outputs unknown after reset | 0 | | | 0 | RTL in Icarus, logic bench |
-| Detector and pump offset, worst of 20 seeds and the window | 4.8 ps | 7.0 ps | 4.1 ps | 10 ps | schematic, pfdcp bench |
-| 9x edge jitter, peak to peak, with 10 mV peak to peak of 50 MHz on the supply | 4.5 ps | 7.4 ps | 1.9 ps | 15 ps (stretch 8 ps) | schematic, ripple bench |
-| Random jitter from 100 kHz to 200 MHz at 3.6 GHz, an estimate from .noise and the stage ISF | 4.69 ps | 4.13 ps | 3.65 ps | 5 ps | model, model bench |
-| Worst 9x period against the mean under mismatch, one seed | 17.9% | not run | not run | 8% (pending) | schematic, mismatch bench outside CI, one seed on the stage of one-fin units (21 December 2026) |
+| Detector and pump offset, worst of 20 seeds and the window | 4.8 ps | 7.0 ps | 4.2 ps | 10 ps | schematic, pfdcp bench |
+| Duty detector and duty pump offset, worst of 20 seeds and the knob's range | 3.2 ps | 4.5 ps | 3.8 ps | 7 ps | schematic, pfdcp bench |
+| 9x rising edge jitter, peak to peak, with 10 mV peak to peak of 50 MHz on the supply and the duty loop at zero | 4.7 ps | 7.5 ps | 1.8 ps | 15 ps (stretch 8 ps) | schematic, ripple bench |
+| The same on the falling edges, which the row does not judge | 5.6 ps | 9.8 ps | 1.7 ps | | schematic, ripple bench |
+| Random jitter from 100 kHz to 200 MHz at 3.6 GHz, an estimate from .noise and the stage ISF | 4.70 ps | 4.13 ps | 3.64 ps | 5 ps | model, model bench |
+| Worst 9x period against the mean under mismatch, ten seeds, both wraps held | 15.1% | 79.5% (one seed loses a toggle) | 15.2% | 8% (pending) | schematic, mismatch bench |
 | Pump up/down mismatch over the window, worst band | 0.13% | 0.94% | 0.10% | 5% | schematic, pump deck |
 | Pump current, band 0 to band 3 | 46.4 to 25.8 uA | 53.2 to 30.4 uA | 52.1 to 28.8 uA | | schematic, pump deck |
-| Wrong flag decisions, arming errors | 0 of 71, 0 of 5 | | | 0 | schematic, decode bench |
-| Level shifter duty error | -0.01% of T | -0.12% of T | -0.03% of T | 0.5% | schematic, cells bench |
-| Reference buffer skew | 1.41 ps | 1.28 ps | 1.28 ps | 3 ps | schematic, cells bench |
+| Wrong flag decisions, arming errors | 0 of 71, 0 of 5 | 0 of 71, 0 of 5 | 0 of 71, 0 of 5 | 0 | schematic, decode bench |
+| Decode gap from 1.3T to 2T with D_fall - D_rise of 0 and +-60 ps, arming delay over 1.5 t_cb | 0 of 24, 1.53 | 0 of 24, 1.62 | 0 of 24, 1.43 | 0, 1 or more | schematic, decode bench |
+| Level shifter duty error | -0.003% of T | -0.10% of T | -0.02% of T | 0.5% | schematic, cells bench |
+| Reference buffer skew | 1.42 ps | 1.29 ps | 1.29 ps | 3 ps | schematic, cells bench |
 
-Every figure in the table comes from `.ci/run` on a fresh clone of commit 9ccb3de (21 December
-2026), except the model bench's figures at ff and the mismatch row. That run's model bench stopped
-at ff, where the operating point of its noise path deck failed, so the ff figures of the model come
-from `signoff sim signoff/shudlx.toml model --corner ff` on the next commit, which adds the node
-shunt to that deck. The mismatch row comes from one seed of `make mismatch` on the working tree
-that became commit 99a99ee.
+Every figure in the table comes from `.ci/run` on a fresh clone of commit 9e66c54 (21 December
+2026), which ended SIGNOFF OPEN with only the rows of signoff/pending failing. The mismatch bench
+places each seed from its own measured edges at the judged line delays (doc/mismatch_check.rst). At
+ss seed 2009 loses a 9x output toggle at its lock point, and without it and seed 2004 (25.6%) the
+worst period there is 13.4%. The ripple bench holds the duty loop at zero skew, as the logic does
+before its first release (doc/failures/ripple-duty-zero.rst).
+
 The static phase error is fitted to the settling run's tail, where the detector, pump and filter are
 transistors and the line is behavioural. The hold run's first three edges after its static start
 come 15, 5 and 1 ps early at a held vcntl (tt), so its ten cycles give no settled static error; they
 show the error staying inside the lock band.
 
 The lock transient of the loop bench's settling run at tt in that CI run, drawn by scripts/plot_lock.py
-from the bench's settle.csv, and the tuning curves of the line bench at tt, ss and ff, drawn by scripts/plot_tuning.py:
+from the bench's settle.csv, and the tuning curves of the line bench at tt, ss and ff in the same run,
+drawn by scripts/plot_tuning.py:
 
 ![lock transient](doc/lock_transient.png)
 
@@ -127,7 +138,7 @@ from the bench's settle.csv, and the tuning curves of the line bench at tt, ss a
 
 The phase noise of the 3.6 GHz output by source at tt, the corner with the most random jitter, is an
 estimate from .noise at the stage's bias points and its ISF, not a simulated noise. It is drawn by
-scripts/plot_noise.py from the model bench's phase_noise.csv:
+scripts/plot_noise.py from the model bench's phase_noise.csv of the same run:
 
 ![phase noise by source](doc/phase_noise.png)
 
@@ -164,7 +175,9 @@ make test
 It installs its Python packages, runs the pytest suite, then `signoff run signoff/shudlx.toml` over
 every bench at the tt, ss and ff corners with the planted faults, and prints signoff/pending, the list
 of what is not met or not built yet. `.ci/run` ends with the CPU time of the whole run, because a
-later machine may have only two cores. `make model`, `make line`, `make decode` and `make logic` run one
+later machine may have only two cores. On a fresh clone of commit 9e66c54 it took 76 minutes and
+528.9 CPU-minutes on eight cores, against the 300 that a two-core machine allows, and
+signoff/pending lists that as ci_cpu_time. `make model`, `make line`, `make decode` and `make logic` run one
 bench at tt, and `make tuning` runs the line bench at all three corners and redraws the tuning curves.
 `make noise` runs the model bench at tt and redraws the phase noise plot.
 
