@@ -77,7 +77,7 @@ specification's rows that are not met, and the parts not built yet, are listed i
 | Settling run from the window bottom at 400 MHz: lock cycle, cycles with a flag | 17, 11 (band 1) | 17, 13 (band 2) | 16, 12 (band 2) | locks, 1 or more | settling run: transistor loop core, behavioural line |
 | Static phase error of phase 9, drift of the fitted tail | 1.77 ps, 0.017 ps a cycle | 1.90 ps, -0.029 ps a cycle | 0.75 ps, 0.003 ps a cycle | 10 ps, 0.05 ps a cycle | settling run |
 | Hold run from the lock point of both loops: worst error of the three cycles in lock, nine output edges every cycle, correction of the right sign | 2.9 ps, yes, yes | 4.7 ps, yes, yes | 0.8 ps, yes, yes | 1% of T, yes, yes | schematic, hold run |
-| Hold run: falling wrap error D_fall - T with the duty loop released | 0.52 ps | 4.99 ps | 0.12 ps | | schematic, hold run |
+| Hold run: worst D_fall - T of the same three cycles, duty loop released | 0.52 ps | 4.99 ps | 0.12 ps | | schematic, hold run |
 | Model against transistors after a 0.05T phase step | 2.6% | 4.1% | 3.2% | 20% | schematic and model, hold run |
 | Power at 3.6 GHz, buffers and 30 fF spines included | 1.18 mW | 0.94 mW | 1.68 mW | 12 mW at tt | schematic, hold run |
 | Loop gain a over 320 to 500 MHz | 0.19 to 0.26 | 0.15 to 0.25 | 0.21 to 0.32 | 0.1 to 0.456 | model, model bench |
