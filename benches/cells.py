@@ -27,7 +27,7 @@ KNOB_MEASURED = 1
 # 1 GOhm from every node to ground, as in the loop bench. At ss and -10 C the combiner's nodes
 # between two off devices hold only by leakage, and its operating point failed without it.
 SHUNT_OHMS = 1e9
-# vduty swing either side of vdd / 2 that duty_pump's clamp allows
+# vduty swing either side of vdd / 2 that the knob must cover, inside duty_pump's clamp at vdd / 4
 DUTY_SPAN = 0.12
 
 

@@ -52,8 +52,9 @@ CORNER_STRETCH = {"ss": 1.15, "tt": 1.15, "ff": 1.2}
 # the step a stalled line may drop edges at, so it enters no figure but the stall ones
 STALL_ROLES = ("bottom",)
 
-# duty knob: vduty at the zero level and at the ends of the duty pump's clamp, each from its own
-# operating point, with the line at the lock point D_rise = T of a band at one of its rates
+# duty knob: vduty at the zero level and 0.12 V either side, the knob's range inside the duty pump's
+# clamp at vdd/4, each from its own operating point, with the line at the lock point D_rise = T of a
+# band at one of its rates
 DUTY_CLAMP = 0.12
 DUTY_STEP = 0.01
 DUTY_OFFSETS = {"guess": 0.0, "zero": 0.0, "high": DUTY_CLAMP, "low": -DUTY_CLAMP,

@@ -10,7 +10,7 @@ Czero vzero vss {1p*cscale}
 
 * tail, 4.6 uA at tt (3.9 uA at ss, 6.1 uA at ff) from a 1:4 mirror
 * Each master then moves by 2.2 uA either way and each stage sink by a quarter of that, which
-* moves D_fall - D_rise of the line by at least 160 ps either way at the vduty clamp.
+* moves D_fall - D_rise of the line by at least 160 ps either way at 0.12 V from the zero level.
 Rtail vdd tail_bias {410k*rscale}
 Ntail_diode tail_bias tail_bias vss vss nmos_lvt nfin=1 l=60n m=4
 Ntail tail tail_bias vss vss nmos_lvt nfin=1 l=60n m=16

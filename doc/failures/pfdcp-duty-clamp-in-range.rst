@@ -19,3 +19,9 @@ tt and ff runs meet the row with 2.59 ps and 3.78 ps and no clamp run. The fix b
 duty_pump: either more margin between the clamp and 0.12 V at ss, within the range where duty_bias
 still steers, or comparators whose offset is small against 13 mV, as was done for the main pump's
 limiter.
+
+The clamp references now lie at vdd/4 either side of the zero level, from a 50k/50k/50k/50k
+divider, which is 0.166 V at ss and leaves 46 mV past the knob's end. Past 0.12 V duty_bias steers
+its whole tail, so the wider span only lets a few cycles of full pulses wind up. The pfdcp bench in
+`.ci/run` on a fresh clone of commit 9e66c54 (schematic) gives worst duty offsets of 3.21, 4.51 and
+3.79 ps at tt, ss and ff, with no clamp run at any corner.
