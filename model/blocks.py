@@ -1,5 +1,6 @@
 """Block parameters of the loop model and the curves built on them."""
 
+import bisect
 import math
 from dataclasses import dataclass, field
 
@@ -193,6 +194,28 @@ def _end_slope(h0, h1, s0, s1):
     return slope
 
 
+def _pchip_point(x, y, slopes, at):
+    """_pchip at one point, in plain floats: the loop model asks for one point at a time, and
+    numpy's call overhead was half of the model bench's Python time."""
+    at = min(max(float(at), x[0]), x[-1])
+    index = min(max(bisect.bisect_right(x, at) - 1, 0), len(x) - 2)
+    x0, x1, y0, y1 = x[index], x[index + 1], y[index], y[index + 1]
+    m0, m1 = slopes[index], slopes[index + 1]
+    h = x1 - x0
+    s = (at - x0) / h
+    h00 = (1 + 2 * s) * (1 - s) ** 2
+    h10 = s * (1 - s) ** 2
+    h01 = s ** 2 * (3 - 2 * s)
+    h11 = s ** 2 * (s - 1)
+    value = h00 * y0 + h10 * h * m0 + h01 * y1 + h11 * h * m1
+    d00 = 6 * s ** 2 - 6 * s
+    d10 = 3 * s ** 2 - 4 * s + 1
+    d01 = -d00
+    d11 = 3 * s ** 2 - 2 * s
+    slope = d00 * y0 / h + d10 * m0 + d01 * y1 / h + d11 * m1
+    return value, slope
+
+
 def _pchip(x, y, slopes, at):
     at = np.clip(np.asarray(at, dtype=float), x[0], x[-1])
     index = np.clip(np.searchsorted(x, at, side="right") - 1, 0, len(x) - 2)
@@ -222,19 +245,31 @@ def _log_delay(blocks, band):
     return blocks.curves[key]
 
 
+def _log_delay_points(blocks, band):
+    key = ("log_delay_points", band)
+    if key not in blocks.curves:
+        blocks.curves[key] = tuple(values.tolist() for values in _log_delay(blocks, band))
+    return blocks.curves[key]
+
+
 def delay(blocks, band, vcntl):
     """Line delay, monotonic cubic in log D between the table points, held flat past its ends."""
+    if isinstance(vcntl, float) or np.ndim(vcntl) == 0:
+        value, _ = _pchip_point(*_log_delay_points(blocks, band), vcntl)
+        return math.exp(value)
     x, y, slopes = _log_delay(blocks, band)
     value, _ = _pchip(x, y, slopes, vcntl)
-    return float(np.exp(value)) if np.ndim(value) == 0 else np.exp(value)
+    return np.exp(value)
 
 
 def kd(blocks, band, vcntl):
     """|dD/dvcntl| in s/V."""
+    if isinstance(vcntl, float) or np.ndim(vcntl) == 0:
+        value, slope = _pchip_point(*_log_delay_points(blocks, band), vcntl)
+        return abs(math.exp(value) * slope)
     x, y, slopes = _log_delay(blocks, band)
     value, slope = _pchip(x, y, slopes, vcntl)
-    gain = np.abs(np.exp(value) * slope)
-    return float(gain) if np.ndim(gain) == 0 else gain
+    return np.abs(np.exp(value) * slope)
 
 
 def reach(blocks, band):

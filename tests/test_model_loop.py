@@ -396,3 +396,16 @@ def test_line_closes_its_gap_by_the_lag_of_each_period(period):
 def test_bad_line_lag_is_refused(lag):
     with pytest.raises(ValueError, match="line_lag"):
         make_blocks(line_lag=lag)
+
+
+def test_one_point_of_the_curve_equals_the_curve_at_that_point():
+    blocks = make_blocks()
+    points = np.array([0.0, 0.13, 0.2, 0.3517, 0.5, 0.57, 0.9])
+    delays = blk.delay(blocks, 2, points)
+    gains = blk.kd(blocks, 2, points)
+    for point, delay, gain in zip(points, delays, gains):
+        assert blk.delay(blocks, 2, float(point)) == pytest.approx(delay, rel=1e-12)
+        assert blk.kd(blocks, 2, point) == pytest.approx(gain, rel=1e-12)
+    # held flat past the table's ends, and falling inside it
+    assert blk.delay(blocks, 2, -1.0) == blk.delay(blocks, 2, 0.0)
+    assert blk.delay(blocks, 2, 0.3) > blk.delay(blocks, 2, 0.31)
