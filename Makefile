@@ -56,7 +56,7 @@ expansion:
 	$(PYTHON) scripts/expansion_check.py --out build/expansion --corner tt --seeds 30
 
 # corner crossings of each block's shortest bench, each held against its own corner's run
-CROSSING_BENCHES := pump decode cells line pfdcp
+CROSSING_BENCHES := pump decode cells refbuf knob line pfdcp
 CROSSING_CASES := cold hot passive_ss passive_ff
 CROSSING_OUT := build/crossings
 crossing_ss := ss
@@ -77,7 +77,7 @@ crossings: $(crossing_runs)
 			$(CROSSING_OUT)/$(bench)-$(firstword $(crossing_$(case))) $(CROSSING_OUT)/$(bench)-$(case)))
 
 # wire-load sweep: every bench with wire_cap doubled, against the last full signoff run
-WIRELOAD_BENCHES := line decode pfdcp loop mismatch ripple model cells pump
+WIRELOAD_BENCHES := line decode pfdcp loop mismatch ripple model cells refbuf knob pump
 WIRELOAD_OUT := build/wireload
 WIRELOAD_BASE ?= build/signoff/shudlx
 wireload_runs := $(foreach bench,$(WIRELOAD_BENCHES),$(foreach corner,tt ss ff,$(WIRELOAD_OUT)/$(bench)-$(corner)))

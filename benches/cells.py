@@ -1,5 +1,6 @@
-"""Cell bench: level shifter on a line stage, reference buffer skew and the x9 combiner."""
+"""Cell benches: level shifter and combiner, reference buffer skew, and one stage's duty knob."""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -20,8 +21,8 @@ SPINE_LOAD = 30e-15
 SETTLE = 3
 MEASURED = 3
 # The knob's decks start from their own operating point with vduty held, so only the line's first
-# edges settle. One period measured after two gave a knob range at tt 0.13 ps from that of three
-# periods after three (22.58 against 22.71 ps), in 40% of the CPU time.
+# edges settle. One period measured after two, the zero level from a third deck of the same form,
+# gave a knob range at tt of 22.72 ps against 22.71 ps from three periods after three.
 KNOB_SETTLE = 2
 KNOB_MEASURED = 1
 # 1 GOhm from every node to ground, as in the loop bench. At ss and -10 C the combiner's nodes
@@ -189,10 +190,10 @@ Xbuffer timing buffered vdd 0 clock_buffer
     return result
 
 
-def run_knob(vdd, header, netlist, workdir, zero_ps):
-    """Stage 1's own skew with vduty at the clamp ends, against zero_ps at the zero level."""
-    skews = []
-    for name, offset in (("knob_high", DUTY_SPAN), ("knob_low", -DUTY_SPAN)):
+def run_knob(vdd, header, netlist, workdir):
+    """Stage 1's own skew with vduty at its zero level and at the clamp ends, one deck each."""
+    skews = {}
+    for name, offset in (("knob_zero", 0.0), ("knob_high", DUTY_SPAN), ("knob_low", -DUTY_SPAN)):
         body = clock_sources(vdd) + f"""
 Rdrive_p drive_p ref_p {DRIVE_OHMS}
 Rdrive_n drive_n ref_n {DRIVE_OHMS}
@@ -206,9 +207,10 @@ Xshift o1_p o1_n tap tap_b timing vdd 0 level_shifter
         def edges(value, edge):
             return window(measure.crossings(time, value, 0, edge), KNOB_SETTLE, KNOB_MEASURED)
 
-        skews.append(stage_skew(edges(stage0, "rise"), edges(stage0, "fall"),
-                                edges(stage1, "rise"), edges(stage1, "fall")))
-    return {"stage_knob_range_ps": knob_range(zero_ps * 1e-12, *skews) * 1e12}
+        skews[name] = stage_skew(edges(stage0, "rise"), edges(stage0, "fall"),
+                                 edges(stage1, "rise"), edges(stage1, "fall"))
+    return {"stage_knob_zero_ps": skews["knob_zero"] * 1e12,
+            "stage_knob_range_ps": knob_range(skews["knob_zero"], skews["knob_high"], skews["knob_low"]) * 1e12}
 
 
 def run_reference(vdd, header, netlist, workdir):
@@ -269,15 +271,25 @@ def run_combiner(vdd, header, netlist, workdir):
     }
 
 
+PARTS = {
+    "shifter": (run_shifter, run_combiner),
+    "reference": (run_reference,),
+    "knob": (run_knob,),
+}
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--part", choices=sorted(PARTS), required=True,
+                        help="shifter: level shifter and combiner; reference: reference buffer; knob: duty knob")
+    args = parser.parse_args()
     header, netlist, workdir = spice.signoff_env()
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError):
         raise MeasurementError("SIGNOFF_VDD is unset or not a number") from None
-    result = run_shifter(vdd, header, netlist, workdir)
-    result.update(run_knob(vdd, header, netlist, workdir, result["stage_skew_zero_ps"]))
-    for run in (run_reference, run_combiner):
+    result = {}
+    for run in PARTS[args.part]:
         result.update(run(vdd, header, netlist, workdir))
     for name, value in result.items():
         print(f"{name} = {value:.4g}")

@@ -278,7 +278,7 @@ built yet and stand in signoff/pending.
      - A duty loop: duty_detector on the falling edges of phase 0 and phase 9 through matched
        inverting buffers, duty_pump into its own capacitor (vduty), and duty_bias steering a small
        current between two sinks on every stage's outputs, so D_fall is held at T as well.
-     - cells bench row duty_knob_stage and the planted fault duty_bias_swapped; line bench
+     - knob bench row duty_knob_stage and the planted fault duty_bias_swapped; line bench
        duty_range_ps; pfdcp bench row duty_offset; model rows duty_settle and duty_relock; loop
        bench hold run (hold_duty_error_ps); mismatch bench with both wraps.
    * - M3

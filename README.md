@@ -100,7 +100,7 @@ specification's rows that are not met, and the parts not built yet, are listed i
 | D(window bottom) / D(preset), worst band | 1.66 | 1.69 | 1.83 | 1.57 or more | schematic, line bench |
 | Phases 1 to 3 switch at each band's window bottom at its fastest rate | yes | yes | yes | yes | schematic, line bench |
 | D_fall - D_rise that the duty knob moves to either clamp end, weakest band and end | 163 ps | 200 ps | 164 ps | 100 ps or more | schematic, line bench |
-| The same for one stage (band 1 at the preset) | 22.6 ps | 23.2 ps | 18.7 ps | 11.2 ps or more | schematic, cells bench |
+| The same for one stage (band 1 at the preset) | 22.6 ps | 23.2 ps | 18.7 ps | 11.2 ps or more | schematic, knob bench |
 | Logic testbench around the model: failed checks, scenarios | 0 of 20 | | | 0, 5 or more | model and RTL, logic bench |
 | Logic outputs unknown after reset | 0 | | | 0 | RTL in Icarus, logic bench |
 | Detector and pump offset, worst of 20 seeds and the window | 4.8 ps | 7.0 ps | 4.2 ps | 10 ps | schematic, pfdcp bench |
@@ -114,7 +114,7 @@ specification's rows that are not met, and the parts not built yet, are listed i
 | Wrong flag decisions, arming errors | 0 of 71, 0 of 5 | 0 of 71, 0 of 5 | 0 of 71, 0 of 5 | 0 | schematic, decode bench |
 | Decode gap from 1.3T to 2T with D_fall - D_rise of 0 and +-60 ps, arming delay over 1.5 t_cb | 0 of 24, 1.53 | 0 of 24, 1.62 | 0 of 24, 1.43 | 0, 1 or more | schematic, decode bench |
 | Level shifter duty error | -0.003% of T | -0.10% of T | -0.02% of T | 0.5% | schematic, cells bench |
-| Reference buffer skew | 1.42 ps | 1.29 ps | 1.29 ps | 3 ps | schematic, cells bench |
+| Reference buffer skew | 1.42 ps | 1.29 ps | 1.29 ps | 3 ps | schematic, refbuf bench |
 
 Every figure in the table comes from `.ci/run` on a fresh clone of commit 9e66c54 (21 December
 2026), which ended SIGNOFF OPEN with only the rows of signoff/pending failing. The mismatch bench
