@@ -30,7 +30,10 @@ xfilter vcntl preset vddt 0 loop_filter
 
 .control
 set num_threads=1
-option method=trap itl1=500 itl2=500
+* Every op and the first point of each sweep start from nothing, and dynamic gmin stepping took
+* about 4000 iterations for each. Source stepping alone finds the same point in less than half,
+* and the figures agree to 0.001% of Icp at tt, ss and ff.
+option method=trap itl1=500 itl2=500 gminsteps=0
 
 * window ends from the corner supply
 op
