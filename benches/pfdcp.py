@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,11 +17,27 @@ PS = 1e-12
 PERIOD = 2.5e-9
 EDGE = 20e-12
 SOURCE_OHMS = 1000
-# With a 2 ps step and edges on round times the transient aborted at a ref edge (time step too
-# small), so the step and the first edge are kept off that grid. A 3 ps step moved the nominal
-# offsets by up to 0.34 ps at tt and 5 ps by 0.8 ps.
-MAX_STEP = 1.9e-12
+# With a 2 ps step and edges on round times a transient once aborted at a ref edge (time step
+# too small), so the first edge is kept off round times.
 START = 0.3013e-9
+
+# time step
+# Fine steps are needed only where the flip-flops switch and the pumps deliver their charge. A
+# source held at zero has a corner every GRID_SPACING through a window around each clock edge,
+# and ngspice starts every interval between breakpoints at a tenth of its length, so the step
+# there stays under 1 ps. Between the windows it grows to QUIET_STEP.
+# At tt this reads every offset within 0.15 ps of a run at a fixed 1 ps step (PFDCP_FIXED_STEP=1),
+# where the fixed 1.9 ps step used before was up to 0.6 ps off. Without the grid, a 10 or 20 ps
+# largest step ended in a time step too small at a clock edge, or, with tolerances tight enough
+# for the offsets, cost as much as the fixed step. A 3 ps spacing moved one offset by 0.17 ps
+# when the windows opened 5 ps earlier.
+GRID_SPACING = 2e-12
+QUIET_STEP = 40e-12
+PRINT_STEP = 1.9e-12
+# compared edges up to the end of the pump's pulses, other edges until they are through
+WINDOW_BEFORE = 20e-12
+WINDOW_AFTER = 60e-12
+PASSED_AFTER = 20e-12
 HOLD_CYCLES = 1
 OFFSETS = (-5 * PS, 0.0, 5 * PS)
 SEED_SPAN = 4 * PS
@@ -171,6 +188,96 @@ def worst_offset(values):
     return max(values, key=abs)
 
 
+# time step
+
+def level_changes(points, rising):
+    """Start and end of every rising or every falling edge of PWL points."""
+    return [(t0, t1) for (t0, a), (t1, b) in zip(points, points[1:]) if a != b and bool(b) == rising]
+
+
+def edge_windows(compared, passed):
+    """Spans around the compared edges and the other clock edges, merged where they meet."""
+    spans = [(t0 - WINDOW_BEFORE, t1 + WINDOW_AFTER) for t0, t1 in compared]
+    spans += [(t0 - WINDOW_BEFORE, t1 + PASSED_AFTER) for t0, t1 in passed]
+    merged = []
+    for start, stop in sorted((max(start, 0.0), stop) for start, stop in spans):
+        if merged and start <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], stop))
+        else:
+            merged.append((start, stop))
+    return merged
+
+
+def grid_points(windows, spacing=None):
+    """PWL points of a source held at 0 with a corner every spacing across each window."""
+    spacing = GRID_SPACING if spacing is None else spacing
+    if spacing <= 0:
+        raise MeasurementError("grid spacing must be positive")
+    times = [0.0]
+    for start, stop in windows:
+        count = int(math.ceil((stop - start) / spacing - 1e-9))
+        times += [t for t in (start + k * spacing for k in range(count + 1)) if t > times[-1] + spacing / 10]
+    return [(t, 0) for t in times]
+
+
+def fixed_step():
+    """PFDCP_FIXED_STEP in ps as seconds, or None when it is unset."""
+    value = os.environ.get("PFDCP_FIXED_STEP")
+    if value is None:
+        return None
+    try:
+        step = float(value) * PS
+    except ValueError:
+        raise MeasurementError("PFDCP_FIXED_STEP is not a number") from None
+    if not (math.isfinite(step) and step > 0):
+        raise MeasurementError("PFDCP_FIXED_STEP must be above zero")
+    return step
+
+
+def transient_lines(compared, passed, stop):
+    """The step grid and the .tran line for fine steps around the given edges.
+
+    PFDCP_FIXED_STEP instead runs the whole deck at that step without a grid, as a reference.
+    """
+    step = fixed_step()
+    if step is not None:
+        return [f".tran {step:.4e} {stop:.6e} 0 {step:.4e}"]
+    grid = spice.pwl_source("grid", "step_grid", grid_points(edge_windows(compared, passed)))
+    return [grid, f".tran {PRINT_STEP} {stop:.6e} 0 {QUIET_STEP}"]
+
+
+# operating point
+# A seed deck is given its nominal deck's operating point as a nodeset. On its own it reached
+# the operating point through gmin stepping in some 750 Newton iterations, a seventh of the run.
+
+def operating_point(log):
+    """Node voltages of the initial transient solution in an ngspice log."""
+    if "Initial Transient Solution" not in log:
+        raise MeasurementError("no initial transient solution in the log")
+    table = log.split("Initial Transient Solution", 1)[1].split("No. of Data Rows", 1)[0]
+    voltages = {}
+    for name, value in re.findall(r"^(\S+)[ \t]+(\S+)[ \t]*$", table, re.MULTILINE):
+        if "#" in name:
+            continue
+        try:
+            voltages[name] = float(value)
+        except ValueError:
+            continue
+    if not voltages:
+        raise MeasurementError("an initial transient solution without node voltages")
+    if not all(math.isfinite(v) for v in voltages.values()):
+        raise MeasurementError("node voltages that are not numbers")
+    return voltages
+
+
+def nodeset_lines(voltages):
+    return [f".nodeset v({name})={value:.6g}" for name, value in (voltages or {}).items()]
+
+
+def arm_points():
+    return [(0.0, 0), (START / 2, 0), (START / 2 + EDGE, 1)]
+
+
 # deck
 # vcntl is held at the window point through the first cycle, then left on the loop capacitor while
 # fb steps through the offsets. The offset at which vcntl stops drifting is the static offset.
@@ -196,7 +303,7 @@ def sample_times(offsets, cycles=SEGMENT_CYCLES):
     return [START + (first + k) * PERIOD + PERIOD / 2 for k in range(count)]
 
 
-def deck_body(point, offsets, data_file, cycles=SEGMENT_CYCLES):
+def deck_body(point, offsets, data_file, cycles=SEGMENT_CYCLES, nodeset=None):
     ref, fb, stop = clock_points(offsets, cycles)
     release = START + (HOLD_CYCLES - 1) * PERIOD + PERIOD / 4
     lines = [
@@ -221,7 +328,10 @@ def deck_body(point, offsets, data_file, cycles=SEGMENT_CYCLES):
         f"Vrelease release 0 PWL(0 1 {release:.6e} 1 {release + 10 * PS:.6e} 0)",
         "* a 10 ohm hold, exactly zero once released",
         "Bhold hold vcntl I = v(release) * 0.1 * (v(hold) - v(vcntl))",
-        f".tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}",
+        *nodeset_lines(nodeset),
+        *transient_lines(level_changes(ref, True) + level_changes(fb, True),
+                         level_changes(ref, False) + level_changes(fb, False) + level_changes(arm_points(), True),
+                         stop),
         ".control", "run",
         f"wrdata {data_file} v(vcntl) v(up) v(down) v(xpump.dnen) v(xpump.upcut)",
         "let sim_end = time[length(time)-1]", "print sim_end", ".endc",
@@ -241,15 +351,15 @@ def load_run(path, stop):
     return time, values
 
 
-def measure_run(name, point, header, netlist, workdir, vdd, offsets, cycles=SEGMENT_CYCLES):
+def measure_run(name, point, header, netlist, workdir, vdd, offsets, cycles=SEGMENT_CYCLES, nodeset=None):
     """Zero-drift offset and the overlap at one window point for one netlist.
 
     The offset is None where the window limiter acted, because the pump then has no steady drift.
     """
     data = f"{name}.dat"
-    body, stop = deck_body(point, offsets, data, cycles)
+    body, stop = deck_body(point, offsets, data, cycles, nodeset)
     deck = spice.deck_text(f"pfdcp bench, {name}", body, header, netlist)
-    spice.run(deck, name, workdir, stop_time=stop)
+    log = spice.run(deck, name, workdir, stop_time=stop)
     time, (vcntl, up, down, dnen, upcut) = load_run(Path(workdir) / data, stop)
     times = sample_times(offsets, cycles)
     if limiter_acted(time, dnen, upcut, vdd, times[0]):
@@ -260,7 +370,7 @@ def measure_run(name, point, header, netlist, workdir, vdd, offsets, cycles=SEGM
     cycle = START + (HOLD_CYCLES + (centre + 1) * cycles - 1) * PERIOD
     overlap = measure.overlap_time(time, up, down, vdd / 2, cycle - PERIOD / 4, cycle + PERIOD / 4)
     return {"name": name, "offset": zero_offset(offsets, drifts), "drifts": drifts, "overlap": overlap,
-            "vcntl": float(samples[-1])}
+            "vcntl": float(samples[-1]), "operating_point": operating_point(log)}
 
 
 # duty deck
@@ -313,7 +423,7 @@ def duty_inputs(core_text):
                       ".ends duty_inputs", ""])
 
 
-def duty_deck_body(point, skews, data_file):
+def duty_deck_body(point, skews, data_file, nodeset=None):
     phase0, phase9, stop = duty_clock_points(skews)
     release = duty_sample_times(skews)[0] - PERIOD / 8
     lines = [
@@ -330,7 +440,10 @@ def duty_deck_body(point, skews, data_file):
         f"Vhold hold 0 {point:.6f}",
         f"Vrelease release 0 PWL(0 1 {release:.6e} 1 {release + 10 * PS:.6e} 0)",
         "Bhold hold vduty I = v(release) * 0.1 * (v(hold) - v(vduty))",
-        f".tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}",
+        *nodeset_lines(nodeset),
+        *transient_lines(level_changes(phase0, False) + level_changes(phase9, False),
+                         level_changes(phase0, True) + level_changes(phase9, True) + level_changes(arm_points(), True),
+                         stop),
         ".control", "run",
         f"wrdata {data_file} v(vduty) v(up) v(down) v(xpump.dnen) v(xpump.upcut)",
         "let sim_end = time[length(time)-1]", "print sim_end", ".endc",
@@ -338,22 +451,23 @@ def duty_deck_body(point, skews, data_file):
     return "\n".join(lines), stop
 
 
-def measure_duty_run(name, point, header, netlist, workdir, vdd, skews):
+def measure_duty_run(name, point, header, netlist, workdir, vdd, skews, nodeset=None):
     """Zero-charge skew of the duty detector and pump at one point of the knob.
 
     The skew is None where the duty pump's clamp cut a source.
     """
     data = f"{name}.dat"
-    body, stop = duty_deck_body(point, skews, data)
+    body, stop = duty_deck_body(point, skews, data, nodeset)
     deck = spice.deck_text(f"pfdcp bench, duty loop, {name}", body, header, netlist)
-    spice.run(deck, name, workdir, stop_time=stop)
+    log = spice.run(deck, name, workdir, stop_time=stop)
     time, (vduty, _, _, dnen, upcut) = load_run(Path(workdir) / data, stop)
     times = duty_sample_times(skews)
     if limiter_acted(time, dnen, upcut, vdd, times[0]):
         return {"name": name, "offset": None}
     samples = np.interp(times, time, vduty)
     return {"name": name, "offset": duty_zero_skew(samples, skews),
-            "drifts": segment_drifts(samples, skews, DUTY_SEGMENT_CYCLES, 0), "vduty": float(samples[-1])}
+            "drifts": segment_drifts(samples, skews, DUTY_SEGMENT_CYCLES, 0), "vduty": float(samples[-1]),
+            "operating_point": operating_point(log)}
 
 
 def duty_netlist(text, core_text, sigma, seed):
@@ -418,6 +532,7 @@ def main():
     seeds = range(SEED_BASE, SEED_BASE + whole_number("PFDCP_SEEDS", SEEDS, 0))
     workers = whole_number("PFDCP_WORKERS", WORKERS, 1)
     full = whole_number("PFDCP_FULL", 0, 0) > 0
+    fixed_step()
     points = window_points(vdd)
     knob = duty_points(vdd)
     text = netlist.read_text()
@@ -449,12 +564,14 @@ def main():
             path.write_text(rewritten)
             for where in seed_points:
                 futures.append(pool.submit(measure_run, f"{where}_seed{seed}", points[where], header, path, workdir,
-                                           vdd, centred(nominal[where]["offset"], SEED_SPAN), SEED_SEGMENT_CYCLES))
+                                           vdd, centred(nominal[where]["offset"], SEED_SPAN), SEED_SEGMENT_CYCLES,
+                                           nominal[where]["operating_point"]))
             path = workdir / f"cells_duty_seed{seed}.spice"
             path.write_text(duty_netlist(text, core_text, sigma, seed))
             for where in duty_seed_points:
                 duty_futures.append(pool.submit(measure_duty_run, f"duty_{where}_seed{seed}", knob[where], header,
-                                                path, workdir, vdd, centred(duty_nominal[where]["offset"], SEED_SPAN)))
+                                                path, workdir, vdd, centred(duty_nominal[where]["offset"], SEED_SPAN),
+                                                duty_nominal[where]["operating_point"]))
         results = [future.result() for future in futures]
         duty_results = [future.result() for future in duty_futures]
 

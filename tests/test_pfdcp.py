@@ -262,6 +262,117 @@ def test_bench_with_garbled_sigma_fails(tmp_path, monkeypatch):
     assert pfdcp.corner_number("SIGNOFF_SIGMA_VT", header, "sigma_vt") == 0.01
 
 
+# time step
+
+def grid_times(body):
+    block = re.search(r"^Vgrid step_grid 0 PWL\((.*?)\+ \)", body, re.MULTILINE | re.DOTALL).group(1)
+    words = " ".join(line.strip()[1:] for line in block.splitlines() if line.strip().startswith("+")).split()
+    assert set(words[1::2]) == {"0"}
+    return np.array([float(t) for t in words[::2]])
+
+
+def assert_fine_across(times, start, stop):
+    inside = times[(times >= start - 1e-18) & (times <= stop + 1e-18)]
+    spacing = pfdcp.GRID_SPACING * (1 + 1e-6)
+    assert len(inside) >= 2
+    assert inside[0] - start < spacing and stop - inside[-1] < spacing
+    assert np.max(np.diff(inside)) <= spacing
+
+
+def test_grid_windows_of_known_edges():
+    compared = [(1.0e-9, 1.02e-9), (3.5e-9, 3.52e-9)]
+    passed = [(1.05e-9, 1.07e-9), (0.15e-9, 0.17e-9)]
+    windows = pfdcp.edge_windows(compared, passed)
+    before, after, passed_after = pfdcp.WINDOW_BEFORE, pfdcp.WINDOW_AFTER, pfdcp.PASSED_AFTER
+    wanted = [(0.15e-9 - before, 0.17e-9 + passed_after),
+              (1.0e-9 - before, max(1.02e-9 + after, 1.07e-9 + passed_after)),
+              (3.5e-9 - before, 3.52e-9 + after)]
+    assert np.array(windows) == pytest.approx(np.array(wanted), abs=1e-18)
+    points = pfdcp.grid_points([(1e-9, 1.01e-9)], spacing=2e-12)
+    assert [t for t, _ in points] == pytest.approx([0.0, 1e-9, 1.002e-9, 1.004e-9, 1.006e-9, 1.008e-9, 1.01e-9],
+                                                   abs=1e-18)
+    assert {level for _, level in points} == {0}
+
+
+def test_grid_is_fine_around_the_clock_edges_and_absent_between():
+    offsets = [-5 * PS, 5 * PS]
+    body, stop = pfdcp.deck_body(0.15, offsets, "x.dat", 1)
+    times = grid_times(body)
+    half = pfdcp.EDGE / 2
+    for name in ("ref", "fb"):
+        for rise in pwl_edges(body, name, True):
+            assert_fine_across(times, rise - half - pfdcp.WINDOW_BEFORE, rise + half + pfdcp.WINDOW_AFTER)
+        for fall in pwl_edges(body, name, False):
+            assert_fine_across(times, fall - half - pfdcp.WINDOW_BEFORE, fall + half + pfdcp.PASSED_AFTER)
+    rises = pwl_edges(body, "ref", True)
+    assert not np.any((times > rises[1] + pfdcp.PERIOD / 8) & (times < rises[1] + 3 * pfdcp.PERIOD / 8))
+    assert np.all(np.diff(times) > 0) and times[-1] < stop
+    assert f".tran {pfdcp.PRINT_STEP} {stop:.6e} 0 {pfdcp.QUIET_STEP}" in body
+
+
+def test_duty_grid_follows_the_compared_falls():
+    body, _ = pfdcp.duty_deck_body(0.35, [-4 * PS, 3 * PS], "x.dat")
+    times = grid_times(body)
+    half = pfdcp.EDGE / 2
+    for fall in pwl_edges(body, "phase9", False):
+        assert_fine_across(times, fall - half - pfdcp.WINDOW_BEFORE, fall + half + pfdcp.WINDOW_AFTER)
+    for rise in pwl_edges(body, "phase0", True):
+        assert_fine_across(times, rise - half - pfdcp.WINDOW_BEFORE, rise + half + pfdcp.PASSED_AFTER)
+
+
+def test_fixed_step_replaces_the_grid(monkeypatch):
+    monkeypatch.setenv("PFDCP_FIXED_STEP", "1.0")
+    body, stop = pfdcp.deck_body(0.15, [-5 * PS, 5 * PS], "x.dat", 1)
+    assert f".tran 1.0000e-12 {stop:.6e} 0 1.0000e-12" in body
+    assert "Vgrid" not in body
+
+
+@pytest.mark.parametrize("value", ["one", "0", "-1", "nan"])
+def test_garbled_fixed_step_fails(monkeypatch, value):
+    monkeypatch.setenv("PFDCP_FIXED_STEP", value)
+    with pytest.raises(MeasurementError, match="PFDCP_FIXED_STEP"):
+        pfdcp.fixed_step()
+
+
+# operating point
+
+LOG = """Circuit: * pfdcp bench, bottom_nominal
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+xpump.kick                           0.0261129
+vcntl                                     0.15
+vhold#branch                       1.83564e-11
+vdd#branch                        -0.000212526
+
+
+No. of Data Rows : 3572
+sim_end = 6.6013000000e-09
+"""
+
+
+def test_operating_point_of_a_log():
+    voltages = pfdcp.operating_point(LOG)
+    assert voltages == {"vdd": 0.7, "xpump.kick": 0.0261129, "vcntl": 0.15}
+    body, _ = pfdcp.deck_body(0.15, [-5 * PS, 5 * PS], "x.dat", 1, voltages)
+    assert re.search(r"^\.nodeset v\(xpump\.kick\)=0\.0261129$", body, re.MULTILINE)
+    assert body.index(".nodeset") < body.index(".tran")
+    duty, _ = pfdcp.duty_deck_body(0.35, [-4 * PS, 3 * PS], "x.dat", {"vduty": 0.35})
+    assert ".nodeset v(vduty)=0.35" in duty
+    assert ".nodeset" not in pfdcp.deck_body(0.15, [-5 * PS, 5 * PS], "x.dat", 1)[0]
+
+
+@pytest.mark.parametrize("log", ["", LOG.split("Node ")[0] + "\nNo. of Data Rows : 1\n",
+                                 LOG.replace("0.15\n", "nan\n")])
+def test_operating_point_of_a_garbled_log_fails(log):
+    with pytest.raises(MeasurementError):
+        pfdcp.operating_point(log)
+
+
 # duty loop: zero-charge skew
 
 def duty_samples(skews, zero, gain_early, gain_late, cycles=1, capacitance=400e-15):
