@@ -409,6 +409,18 @@ def over_is_open(delay, skew):
     return len({over(delay - OVER_FREE), over(delay), over(delay + OVER_FREE)}) > 1
 
 
+def gap_run():
+    """The three gap sweeps one after another in one run.
+
+    Every sample has its own under entry, so only the first sweep keeps its preset cycle.
+    """
+    cycles = []
+    for skew, far in GAP_SWEEPS.values():
+        sweep = gap_cycles(skew, far)
+        cycles += sweep[1:] if cycles else sweep
+    return cycles
+
+
 def run_part(name, cycles, header, netlist, workdir, detector=True):
     data = f"{name}.dat"
     body, stop = deck_body(cycles, data, detector)
@@ -464,9 +476,8 @@ def evaluate(cycles, time, waves, vdd):
 def main():
     header, netlist, workdir = spice.signoff_env()
     vdd = header_vdd(header)
-    # The gap runs leave out the detector and the phase 9 dummy, which no flag sees, to save run time
-    parts = {"thresholds": (threshold_cycles(), True), "sweep": (sweep_cycles(), True)}
-    parts.update({name: (gap_cycles(skew, far), False) for name, (skew, far) in GAP_SWEEPS.items()})
+    # The gap run leaves out the detector and the phase 9 dummy, which no flag sees, to save run time
+    parts = {"thresholds": (threshold_cycles(), True), "sweep": (sweep_cycles(), True), "gaps": (gap_run(), False)}
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(run_part, name, cycles, header, netlist, workdir, detector)
                    for name, (cycles, detector) in parts.items()}
@@ -479,7 +490,7 @@ def main():
         print(f"{name}:")
         time, waves = runs[name]
         results = evaluate(cycles, time, waves, vdd)
-        if name in GAP_SWEEPS:
+        if name == "gaps":
             gap_wrong += results["wrong"]
             gap_cases += results["decisions"]
         else:

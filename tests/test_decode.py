@@ -213,6 +213,43 @@ def test_gap_count_catches_a_held_under():
     assert decode.count_wrong(cycles, held, wanted) == 1
 
 
+def test_runs_keep_every_case():
+    cycles = decode.threshold_cycles() + decode.sweep_cycles()
+    assert sum(c.check for c in cycles) == 71
+    assert sum(bool(c.arming) for c in cycles) == 5
+    assert [c.pfd for c in cycles if c.pfd] == ["zero", "late", "early"]
+    assert sum(c.check for c in decode.gap_run()) == 24
+
+
+def test_gap_run_enters_every_sample_with_under_at_its_own_skew():
+    cycles = decode.gap_run()
+    states = decode.expected_states(cycles)
+    assert cycles[0].preset and not cycles[0].check
+    assert not any(c.preset for c in cycles[1:])
+    pairs = list(zip(cycles[1::2], cycles[2::2], states[1::2], states[2::2]))
+    assert len(pairs) == 12
+    for entry, sample, entered, decided in pairs:
+        assert entry.delay == decode.UNDER_ENTRY and sample.delay != decode.UNDER_ENTRY
+        assert entry.skew == sample.skew
+        assert entered == (False, True, False)
+        assert not decided[1]
+    assert sorted({round(c.skew * decode.T / PS) for c in cycles}) == [-60, 0, 60]
+
+
+@pytest.mark.parametrize("k", [3, 6, 9])
+def test_gap_run_sources_sample_as_the_table(k):
+    cycles = decode.gap_run()
+    stop = decode.START + len(cycles) * decode.T
+    high, edges = decode.phase_edges(decode.phase_offsets(cycles, k), stop, decode.fall_offsets(cycles, k))
+    points = decode.pwl(high, edges)
+    times = np.array([p[0] for p in points])
+    levels = np.array([float(p[1]) for p in points])
+    assert np.all(np.diff(times) > 0)
+    for n, cycle in enumerate(cycles):
+        at = decode.START + n * decode.T
+        assert (np.interp(at, times, levels) > 0.5) == decode.sampled_phases(cycle.delay, cycle.skew)[k - 1]
+
+
 def test_over_is_open_only_near_a_threshold():
     assert decode.over_is_open(BELOW, 0.0)
     assert decode.over_is_open(1.5 - SKEW + 0.002, SKEW)
