@@ -88,12 +88,12 @@ def search(preset_v, tables, vdd):
 
 
 def choose_band(vdd, header, netlist, workdir):
-    """Band and a first lock voltage, each band's chain run only when the search reaches it."""
+    """Band, a first lock voltage and d ln D / d vcntl there, each band's chain run only when the search reaches it."""
     preset_v = preset_voltage(vdd, header, netlist, workdir)
     tables = {}
     while True:
         try:
-            band, v_lock, window = search(preset_v, tables, vdd)
+            band, v_lock, _ = search(preset_v, tables, vdd)
             break
         except KeyError as missing:
             needed = missing.args[0]
@@ -104,7 +104,9 @@ def choose_band(vdd, header, netlist, workdir):
     print(f"preset {preset_v:.4f} V, delay there " + ", ".join(f"band {b} {d * 1e9:.3f} ns" for b, d in
                                                               sorted(delays.items()))
           + f"; band {band}, chains put D = T at {v_lock:.4f} V", file=sys.stderr)
-    return band, v_lock, window
+    line = LineModel(preset_v, {band: tables[band][0]}, {}, vdd)
+    slope = -blk.kd(line, band, v_lock) / blk.delay(line, band, v_lock)
+    return band, v_lock, slope
 
 
 def main():
@@ -121,8 +123,8 @@ def main():
         raise measure.MeasurementError("SIGNOFF_VDD is unset or not a number") from None
     step = args.step_ps * 1e-12
 
-    band, v_guess, span = choose_band(vdd, header, netlist, workdir)
-    v_start = ripple.find_lock_point(band, v_guess, vdd, span, header, netlist, workdir, step)
+    band, v_guess, slope = choose_band(vdd, header, netlist, workdir)
+    v_start = ripple.find_lock_point(band, v_guess, slope, vdd, header, netlist, workdir, step)
     _, (time, phases, others) = ripple.ripple_run(band, v_start, header, netlist, workdir, step,
                                                   args.ripple_mv * 1e-3)
     result = ripple.figures(time, phases, others, vdd, table=Path(workdir) / "ripple_edges.csv")

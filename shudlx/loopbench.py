@@ -38,12 +38,7 @@ SETTLE_CYCLES = 44
 # The first rising edge after the static start comes through the line 6 to 16 ps early.
 FIRST_EDGE_CYCLES = 1
 
-# Lock point of vcntl alone (the ripple bench's): vcntl held either side of the model's lock
-# voltage, edge 1 measured at the first value and edge 4 at the second, launched two periods
-# after the change so the bias has settled.
-POINT_OFFSET = 0.008
-POINT_CHANGE = FIRST_EDGE + 2.1 * PERIOD
-POINT_EDGES = (1, 4)
+# time that a lock-point run goes on past the edge it reads, so that the edge is through the line
 POINT_SPAN = 1.2 * PERIOD
 
 # Lock point of both loops: vcntl held at the model's lock point and vduty either side of it, the
@@ -280,12 +275,6 @@ def start_voltage(window):
     return low
 
 
-def point_voltages(v_lock, window):
-    """The two held voltages of the vcntl lock-point run, inside the window."""
-    low, high = window
-    return max(low, v_lock - POINT_OFFSET), min(high, v_lock + POINT_OFFSET)
-
-
 def log_slope(line_vcntl, line_delays, vcntl):
     """d ln D / d vcntl of the line's table at vcntl, from the segment that holds it."""
     points = measure.checked_vector("line vcntl", line_vcntl, 2)
@@ -379,24 +368,6 @@ def _hold(handle, header, netlist):
                            top_body(handle.hold, handle.band, [(0.0, v_hold)], HOLD_RELEASE,
                                     hold_probes() + DUTY_PROBE, [(0.0, u_hold)]), header, netlist)
     return _run(handle.hold, text, handle.workdir / "hold", HOLD_COLUMNS + 1)
-
-
-def lock_point(run, vdd, voltages):
-    """vcntl at which the line's delay is one period, between the two held points of the run."""
-    time, phases, _ = run
-    edges = [measure.crossings(time, phase, vdd / 2, "rise") for phase in phases]
-    edges[0] = edges[0][edges[0] >= RELEASE]
-    starts, delays = measure.chained_delays(edges)
-    if starts.size <= POINT_EDGES[1]:
-        raise ValueError(f"{starts.size} edges came through the line, {POINT_EDGES[1] + 1} needed")
-    if abs(starts[POINT_EDGES[1]] - FIRST_EDGE - POINT_EDGES[1] * PERIOD) > PERIOD / 4:
-        raise ValueError("the lock point's edges do not line up with the reference")
-    low, high = delays[POINT_EDGES[0]], delays[POINT_EDGES[1]]
-    if not low > high:
-        raise ValueError(f"the delay did not fall from {voltages[0]} V to {voltages[1]} V "
-                         f"({low * 1e9:.4f} ns to {high * 1e9:.4f} ns)")
-    v_low, v_high = voltages
-    return float(v_low + (PERIOD - low) * (v_high - v_low) / (high - low)), (float(low), float(high))
 
 
 def point_delays(time, phases, vdd, sense):

@@ -1,10 +1,11 @@
 """Ripple bench: the transistor loop near lock with 50 MHz on the supply, and the x9 edges against the reference.
 
-The run starts at the transistor line's lock point, found open loop as in the
-loop bench, with the sine on the IP's supply from time zero. Once the start
-error has died away, every rising edge of clk9_p over two whole ripple
-periods is compared with a T/9 grid tied to the reference edges, with one
-constant offset fitted, so the static error's 8/9 sawtooth is included.
+The run starts at the transistor line's lock point, found open loop from one
+held vcntl and the slope of the band's chain table, with the sine on the IP's
+supply from time zero. Once the start error has died away, every rising edge
+of clk9_p over two whole ripple periods is compared with a T/9 grid tied to
+the reference edges, with one constant offset fitted, so the static error's
+8/9 sawtooth is included.
 """
 
 import sys
@@ -27,8 +28,19 @@ STEP = loopbench.STEP
 RIPPLE_CYCLES = 8
 RIPPLE_PERIODS = 2
 JUDGED_CYCLES = RIPPLE_CYCLES * RIPPLE_PERIODS
-SETTLE_CYCLES = 8
-SPARE_CYCLES = 2
+# Judged from cycle 7, 8 or 9, the runs at tt, ss and ff gave the same dj_pp_ps, and from cycle 6 it
+# rose by 0.6 ps at tt.
+SETTLE_CYCLES = 7
+
+# The last judged edge reaches phase 9 about 0.4 ns after the next reference edge, so the run stops
+# a third of a period after that edge.
+RUN_TAIL = PERIOD / 3
+
+# Lock point: vcntl held at the chains' lock voltage and the delay read on one edge. The first edges
+# after the static start come through 15, 5 and 1 ps early (tt), so edge 2 is the one read. At tt the
+# chain table's slope is 4% steeper than the top level's, and the start came out 0.19 mV below the
+# one from two held values, which the settling cycles take out.
+POINT_EDGE = 2
 
 # The two judged ripple periods' mean errors may differ by this much, about three times the
 # shift seen at tt, ss and ff. More means that the loop was still settling from its start.
@@ -91,25 +103,44 @@ def simulate(run, text, folder, columns):
     return loopbench.read_run(Path(folder) / f"{run.name}.dat", columns)
 
 
-def find_lock_point(band, v_guess, vdd, span, header, netlist, workdir, step=STEP):
-    """vcntl where the transistor line's delay is one period, from two held values either side of v_guess."""
-    low, high = loopbench.point_voltages(v_guess, span)
-    edges = loopbench.reference_edges(loopbench.POINT_EDGES[1] + 2)
-    run = Run("point", edges, edges[loopbench.POINT_EDGES[1]] + loopbench.POINT_SPAN + loopbench.EDGE, low)
-    held = [(0.0, low), (loopbench.POINT_CHANGE, low), (loopbench.POINT_CHANGE + loopbench.EDGE, high)]
-    text = top_deck(run, band, held, 2 * run.stop, f"{loopbench.phase_probes('xdut.')} v(vcntl)", step, 0,
-                    header, netlist, "shudlx lock point, vcntl held, quiet supply")
-    result = simulate(run, text, Path(workdir) / "point", loopbench.POINT_COLUMNS)
-    v_lock, delays = loopbench.lock_point(result, vdd, (low, high))
-    print(f"lock point: {low:.4f} V {delays[0] * 1e9:.4f} ns, {high:.4f} V {delays[1] * 1e9:.4f} ns, "
-          f"ripple run from {v_lock:.4f} V (chains {v_guess:.4f} V)", file=sys.stderr)
+def point_delay(time, phases, vdd, edge=POINT_EDGE):
+    """Line delay of rising edge `edge` after release, checked against its reference edge."""
+    edges = [measure.crossings(time, phase, vdd / 2, "rise") for phase in phases]
+    edges[0] = edges[0][edges[0] >= loopbench.RELEASE]
+    starts, delays = measure.chained_delays(edges)
+    if starts.size <= edge:
+        raise ValueError(f"{starts.size} edges came through the line, {edge + 1} needed")
+    if abs(starts[edge] - loopbench.FIRST_EDGE - edge * PERIOD) > PERIOD / 4:
+        raise ValueError("the lock point's edge does not line up with the reference")
+    return float(delays[edge])
+
+
+def lock_voltage(v_held, delay, slope):
+    """vcntl at which the delay is one period, from the delay at v_held and d ln D / d vcntl."""
+    delay = measure.checked_number("delay", delay, positive=True)
+    if not slope < 0:
+        raise ValueError(f"the delay must fall as vcntl rises, got a slope of {slope} per V")
+    return float(v_held + np.log(PERIOD / delay) / slope)
+
+
+def find_lock_point(band, v_guess, slope, vdd, header, netlist, workdir, step=STEP):
+    """vcntl where the transistor line's delay is one period, from the line held at v_guess."""
+    edges = loopbench.reference_edges(POINT_EDGE + 2)
+    run = Run("point", edges, edges[POINT_EDGE] + loopbench.POINT_SPAN + loopbench.EDGE, v_guess)
+    text = top_deck(run, band, [(0.0, v_guess)], 2 * run.stop, f"{loopbench.phase_probes('xdut.')} v(vcntl)", step,
+                    0, header, netlist, "shudlx lock point, vcntl held, quiet supply")
+    time, phases, _ = simulate(run, text, Path(workdir) / "point", loopbench.POINT_COLUMNS)
+    delay = point_delay(time, phases, vdd)
+    v_lock = lock_voltage(v_guess, delay, slope)
+    print(f"lock point: {v_guess:.4f} V {delay * 1e9:.4f} ns, slope {slope:.3f} per V, "
+          f"ripple run from {v_lock:.4f} V", file=sys.stderr)
     return v_lock
 
 
 def ripple_run(band, v_start, header, netlist, workdir, step=STEP, ripple_pp=RIPPLE_PP):
     """The closed loop from v_start, vcntl held as in the hold run, with the ripple on from time zero."""
-    edges = loopbench.reference_edges(SETTLE_CYCLES + JUDGED_CYCLES + SPARE_CYCLES)
-    run = Run("ripple", edges, edges[-1] + PERIOD / 2, v_start)
+    edges = loopbench.reference_edges(SETTLE_CYCLES + JUDGED_CYCLES + 1)
+    run = Run("ripple", edges, edges[-1] + RUN_TAIL, v_start)
     text = top_deck(run, band, [(0.0, v_start)], loopbench.HOLD_RELEASE, loopbench.hold_probes(), step,
                     ripple_pp, header, netlist, "shudlx closed loop with supply ripple")
     return run, simulate(run, text, Path(workdir) / "ripple", COLUMNS)

@@ -370,34 +370,6 @@ def test_output_edges_need_cycles():
         loopbench.output_edges_ok(*output_run([9, 9, 9]), VDD, skip=(1, 2))
 
 
-def vcntl_point_run(delays):
-    """A line held at two voltages: edge k takes delays[k]."""
-    starts = loopbench.FIRST_EDGE + PERIOD * np.arange(len(delays))
-    time = np.arange(0, (len(delays) + 2) * PERIOD, 1e-12)
-    return time, line_phases(time, starts, np.asarray(delays), fall=0.3e-9), ()
-
-
-def test_vcntl_lock_point_lies_between_the_held_voltages():
-    # edge 0 is the line's first edge from the static start, and is not read
-    run = vcntl_point_run([0.8 * PERIOD, 1.1 * PERIOD, 1.05 * PERIOD, 1.0 * PERIOD, 0.9 * PERIOD, 0.9 * PERIOD])
-    v_lock, delays = loopbench.lock_point(run, VDD, (0.33, 0.35))
-    assert delays == pytest.approx((1.1 * PERIOD, 0.9 * PERIOD), rel=1e-3)
-    assert v_lock == pytest.approx(0.34, abs=1e-4)
-    run = vcntl_point_run([1.2 * PERIOD] * 4 + [1.1 * PERIOD] * 2)
-    # both points long: the lock point lies beyond the higher voltage, at twice its distance
-    assert loopbench.lock_point(run, VDD, (0.33, 0.35))[0] == pytest.approx(0.37, abs=1e-4)
-
-
-def test_vcntl_lock_point_refuses_a_delay_that_rises_with_vcntl():
-    with pytest.raises(ValueError):
-        loopbench.lock_point(vcntl_point_run([0.9 * PERIOD] * 4 + [1.1 * PERIOD] * 2), VDD, (0.33, 0.35))
-
-
-def test_vcntl_lock_point_needs_the_measured_edges():
-    with pytest.raises(ValueError):
-        loopbench.lock_point(vcntl_point_run([PERIOD] * 4), VDD, (0.33, 0.35))
-
-
 def point_run(delays, fall_delays=None):
     """A line held at two points: edge k takes delays[k] rising and fall_delays[k] falling."""
     delays = np.asarray(delays)

@@ -12,7 +12,7 @@ PERIOD = ripple.PERIOD
 GRID = ripple.GRID
 PS = 1e-12
 ROOT = Path(__file__).resolve().parent.parent
-CYCLES = ripple.SETTLE_CYCLES + ripple.JUDGED_CYCLES + ripple.SPARE_CYCLES
+CYCLES = ripple.SETTLE_CYCLES + ripple.JUDGED_CYCLES + 1
 LAG = 40e-12
 
 
@@ -102,9 +102,9 @@ def test_falling_edges_are_judged_apart_from_rising_ones():
 def test_drift_over_the_span_shows_between_the_ripple_periods():
     rising = ripple.figures(*run(output_edges(drift=2 * PS)), VDD)
     falling = ripple.figures(*run(output_edges(drift=-2 * PS)), VDD)
-    # 2 ps over 26 cycles, and the two judged periods' centres lie 8 cycles apart
-    assert rising["period_mean_shift_ps"] == pytest.approx(2 * 8 / 26, abs=0.05)
-    assert falling["period_mean_shift_ps"] == pytest.approx(-2 * 8 / 26, abs=0.05)
+    # 2 ps over the run, and the two judged periods' centres lie 8 cycles apart
+    assert rising["period_mean_shift_ps"] == pytest.approx(2 * 8 / CYCLES, abs=0.05)
+    assert falling["period_mean_shift_ps"] == pytest.approx(-2 * 8 / CYCLES, abs=0.05)
 
 
 @pytest.mark.parametrize("drift", [5 * PS, -5 * PS])
@@ -162,6 +162,14 @@ def test_short_run_fails():
         ripple.figures(time[keep], [phase[keep] for phase in phases], tuple(o[keep] for o in others), VDD)
 
 
+def test_run_cut_at_its_stop_gives_the_same_figures():
+    time, phases, others = run(output_edges(static=3 * PS, ripple_amplitude=2 * PS), static=3 * PS)
+    keep = time <= loopbench.reference_edges(CYCLES)[-1] + ripple.RUN_TAIL
+    whole = ripple.figures(time, phases, others, VDD)
+    cut = ripple.figures(time[keep], [phase[keep] for phase in phases], tuple(o[keep] for o in others), VDD)
+    assert cut == pytest.approx(whole, abs=1e-9)
+
+
 def test_slot_errors_of_known_edges():
     slots = 1e-9 + GRID * np.arange(18)
     shifts = 2 * PS * np.cos(np.arange(18))
@@ -171,6 +179,47 @@ def test_slot_errors_of_known_edges():
         ripple.slot_errors(np.delete(slots, 5), 1e-9, 18)
     with pytest.raises(ValueError):
         ripple.slot_errors(slots[::-1], 1e-9, 18)
+
+
+# lock point
+
+def line_phases(delays, step=1e-12):
+    """(time, phases) of a line that passes reference edge k with delays[k], phase 0 20 ps after the edge."""
+    reference = loopbench.reference_edges(len(delays))
+    time = np.arange(0, reference[-1] + 1.3 * PERIOD, step)
+    starts = reference + 20e-12
+    phases = [square(time, [start + k * delay / 9 for start, delay in zip(starts, delays)], 0.3 * PERIOD)
+              for k in range(10)]
+    return time, phases
+
+
+def test_point_delay_reads_edge_two():
+    delays = [PERIOD - 15 * PS, PERIOD - 5 * PS, PERIOD + 40 * PS, PERIOD + 41 * PS]
+    time, phases = line_phases(delays)
+    assert ripple.point_delay(time, phases, VDD) == pytest.approx(PERIOD + 40 * PS, abs=0.05 * PS)
+
+
+def test_point_delay_of_a_short_or_shifted_run_fails():
+    time, phases = line_phases([PERIOD] * 4)
+    keep = time < loopbench.reference_edges(3)[2] + 0.5 * PERIOD
+    with pytest.raises(ValueError):
+        ripple.point_delay(time[keep], [phase[keep] for phase in phases], VDD)
+    shifted = [np.roll(phase, int(0.4 * PERIOD / 1e-12)) for phase in phases]
+    with pytest.raises(ValueError):
+        ripple.point_delay(time, shifted, VDD)
+
+
+def test_lock_voltage_moves_against_the_delay_error():
+    slow = PERIOD * np.exp(0.012)
+    assert ripple.lock_voltage(0.34, slow, -6.0) == pytest.approx(0.342, abs=1e-9)
+    assert ripple.lock_voltage(0.34, PERIOD / np.exp(0.012), -6.0) == pytest.approx(0.338, abs=1e-9)
+    assert ripple.lock_voltage(0.34, PERIOD, -6.0) == pytest.approx(0.34, abs=1e-12)
+    for slope in (0.0, 6.0, np.nan):
+        with pytest.raises(ValueError):
+            ripple.lock_voltage(0.34, slow, slope)
+    for delay in (0.0, -PERIOD, np.nan):
+        with pytest.raises(ValueError):
+            ripple.lock_voltage(0.34, delay, -6.0)
 
 
 # decks
@@ -237,3 +286,16 @@ def test_chains_run_only_for_the_bands_that_the_search_reaches(monkeypatch):
     band, v_lock, _ = bench.choose_band(0.7, "header", "netlist", "work")
     assert (band, measured) == (1, [0, 1])
     assert v_lock == pytest.approx(blk.vcntl_for(blocks, 1, PERIOD), abs=1e-4)
+
+
+def test_search_slope_is_that_of_the_band_table(monkeypatch):
+    bench = load_bench()
+    blocks = blk.nominal()
+    monkeypatch.setattr(bench, "preset_voltage", lambda *arguments: blocks.preset_v)
+    monkeypatch.setattr(bench, "line_table", lambda band, *arguments: nominal_tables((band,))[band])
+    band, v_lock, slope = bench.choose_band(0.7, "header", "netlist", "work")
+    step = 1e-4
+    expected = (np.log(blk.delay(blocks, band, v_lock + step) / blk.delay(blocks, band, v_lock - step))
+                / (2 * step))
+    assert slope < 0
+    assert slope == pytest.approx(expected, rel=0.02)
