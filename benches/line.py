@@ -22,11 +22,18 @@ EDGE = 20e-12
 SOURCE_OHMS = 500
 TAP_LOAD = 0.5e-15
 # An 8 ps step moves the band delays at the preset by 0.3 ps in 1.7 to 3.5 ns against a 2 ps step
-# (tt, ss and ff) and takes a third of the time; a 16 ps step stopped at the reference input.
+# (tt, ss and ff) and takes a third of the time. Longer steps stopped at the reference input with
+# too small a time step (16 ps, 12 ps at tt and ff, 10 ps in the fast runs at ff), and 10 ps moved
+# D_fall - D_rise in the duty decks by 0.5 ps, where 8 and 4 ps agreed within 0.01 ps.
 MAX_STEP = 8e-12
 WINDOW_MARGIN = 0.15
 EDGES = 2
 DISCARD = 2
+# A slow run's preset and vcntl = 0 are judged on one edge, because the next edge agreed within
+# 0.2% at tt, ss and ff. The presets and the fast runs keep two. The rates come from the presets,
+# and band 2's window bottom at its fastest rate sits near a stall at ss and ff: a 0.03% faster
+# rate and a shorter window top before it spread its three edges by 7% at ss, which reads as a stall.
+SETTLED_EDGES = 1
 BOTTOM_CYCLES = 3
 STEP_LEAD = 0.1e-9
 STEP_RAMP = 50e-12
@@ -133,9 +140,9 @@ def fast_run(band, period, vdd):
 def slow_run(band, period, vdd):
     """Preset and window bottom at the slowest rate of the band."""
     bottom, preset, _ = window(vdd)
-    steps = [Point(band, preset, "preset"), Point(band, bottom, "bottom")]
+    steps = [Point(band, preset, "preset", SETTLED_EDGES), Point(band, bottom, "bottom")]
     if band == 3:
-        steps.append(Point(3, 0.0, "vcntl_zero"))
+        steps.append(Point(3, 0.0, "vcntl_zero", SETTLED_EDGES))
     return Run(f"band{band}_slow", "slow", period, steps)
 
 
@@ -144,7 +151,8 @@ def schedule(run, stretch, presets):
 
     Near the window bottom the bias settles over two or three periods (the
     500 fF on vbn and vbp against the floor current), and a single dropped
-    edge left the two measured ones apart by up to 8% at ss.
+    edge left the two measured ones apart by up to 8% at ss. The last step
+    ends when its last edge is due at the last tap, off the period grid.
     """
     period = run.period
     launch = START + period / 2
@@ -154,9 +162,10 @@ def schedule(run, stretch, presets):
         step.start = 0.0 if step is run.steps[0] else launch - STEP_LEAD
         step.first_launch = launch + DISCARD * period
         last_launch = step.first_launch + (step.edges - 1) * period
-        end = last_launch + stretch * expected + LAST_TAP
-        launch += math.ceil((end + STEP_LEAD - launch) / period) * period
-        step.end = launch - STEP_LEAD
+        step.end = last_launch + stretch * expected + LAST_TAP
+        if step is not run.steps[-1]:
+            launch += math.ceil((step.end + STEP_LEAD - launch) / period) * period
+            step.end = launch - STEP_LEAD
     run.stop = run.steps[-1].end
     return run
 

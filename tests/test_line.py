@@ -516,6 +516,37 @@ def test_bench_runs_a_deck_again_only_when_its_operating_point_fails(monkeypatch
     assert decks == [run.name]
 
 
+def dropped_edges(bench, run):
+    launch = bench.START + run.period / 2
+    starts = [launch] + [step.start + bench.STEP_LEAD for step in run.steps[1:]]
+    return [round((step.first_launch - start) / run.period) for step, start in zip(run.steps, starts)]
+
+
+def test_bench_judges_a_slow_preset_and_vcntl_zero_on_one_edge():
+    bench = load_bench()
+    slow = bench.schedule(bench.slow_run(3, 3.125e-9, 0.7), 1.0, bench.PRESET_GUESS)
+    assert [step.role for step in slow.steps] == ["preset", "bottom", "vcntl_zero"]
+    assert [step.edges for step in slow.steps] == [1, 2, 1]
+    assert dropped_edges(bench, slow) == [2, 2, 2]
+    fast = bench.schedule(bench.fast_run(0, 2.0e-9, 0.7), 1.0, bench.PRESET_GUESS)
+    assert [step.edges for step in fast.steps] == [2, 2, 2, 3]
+    assert dropped_edges(bench, fast) == [2, 2, 2, 2]
+    presets = bench.schedule(bench.preset_run(0.7), 1.0, bench.PRESET_GUESS)
+    assert [step.edges for step in presets.steps] == [2, 2, 2, 2]
+
+
+def test_bench_run_stops_when_its_last_edge_is_due():
+    bench = load_bench()
+    period = 2.0e-9
+    run = bench.schedule(bench.fast_run(0, period, 0.7), 1.0, bench.PRESET_GUESS)
+    bottom = run.steps[-1]
+    due = bottom.first_launch + 2 * period + 1.95 * 1.85e-9 + bench.LAST_TAP
+    assert run.stop == pytest.approx(due) and bottom.end == run.stop
+    for step in run.steps[:-1]:
+        cycles = (step.end + bench.STEP_LEAD - bench.START - period / 2) / period
+        assert cycles == pytest.approx(round(cycles))
+
+
 def test_bench_steps_the_band_bits_in_the_preset_run():
     bench = load_bench()
     run = bench.schedule(bench.preset_run(0.7), 1.0, bench.PRESET_GUESS)
