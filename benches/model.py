@@ -37,86 +37,113 @@ def simulate(name, title, body, stop, header, netlist, workdir, includes=()):
     return spice.run(deck, name, workdir, stop_time=stop)
 
 
-def measure_blocks(vdd, header, netlist, workdir, workers=WORKERS):
-    """Every block measurement, slowest decks first."""
+def measure_blocks(vdd, header, netlist, workdir, workers=WORKERS, loop_only=False):
+    """Every block measurement, slowest decks first, and the pump lag.
+
+    loop_only measures what the transistor loop and the model's step beside it read, and no pump lag.
+    """
     params = {name: corner_number(name) for name in ("rscale", "cscale", "wire_cap")}
     c_loop = measure.loop_capacitance(Path(netlist).read_text(), params)
+    workdir = Path(workdir)
 
-    jobs = {}
+    jobs, logs, skews = {}, {}, {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        for band in reversed(blk.BANDS):
-            body, points, stop = measure.chain_deck(band, vdd)
-            folder = Path(workdir) / f"chain{band}"
-            jobs[f"chain{band}"] = (pool.submit(simulate, "chain", f"model bench, line chain, band {band}", body,
-                                                stop, header, netlist, folder), points, folder)
-        body, stop, step_at = measure.line_lag_deck(vdd)
-        folder = Path(workdir) / "line_lag"
-        jobs["line_lag"] = (pool.submit(simulate, "line_lag", "model bench, line lag after a small vcntl step",
-                                        body, stop, header, netlist, folder, ["circuits/delay_line.sp"]),
-                            None, folder)
-        body, stop = measure.lag_deck(vdd)
-        jobs["lag"] = (pool.submit(simulate, "lag", "model bench, pump lag after a vcntl step", body, stop,
-                                   header, netlist, Path(workdir) / "lag"), None, Path(workdir) / "lag")
-        for band in blk.BANDS:
-            folder = Path(workdir) / f"pump{band}"
-            jobs[f"pump{band}"] = (pool.submit(simulate, "pump", f"model bench, pump currents, band {band}",
-                                               measure.pump_deck(vdd, band), None, header, netlist, folder),
-                                   None, folder)
-        for band in blk.BANDS:
-            body, stop = measure.override_deck(band, vdd)
-            folder = Path(workdir) / f"override{band}"
-            jobs[f"override{band}"] = (pool.submit(simulate, "override", f"model bench, override, band {band}",
-                                                   body, stop, header, netlist, folder), None, folder)
-        for band in reversed(blk.BANDS):
-            for offset in measure.SKEW_OFFSETS:
-                body, launch, period, stop = measure.skew_deck(band, vdd, offset)
-                folder = Path(workdir) / f"skew{band}_{offset * 1e3:+.0f}mV"
-                jobs[folder.name] = (pool.submit(simulate, "skew", f"model bench, line skew, band {band}, "
-                                                 f"vduty {offset * 1e3:+.0f} mV", body, stop, header, netlist,
-                                                 folder), (offset, launch, period), folder)
-        folder = Path(workdir) / "duty_pump"
-        jobs["duty_pump"] = (pool.submit(simulate, "duty_pump", "model bench, duty pump currents",
-                                         measure.duty_pump_deck(vdd), None, header, netlist, folder), None, folder)
-        body, stop = measure.duty_cells_deck(vdd)
-        folder = Path(workdir) / "duty_cells"
-        jobs["duty_cells"] = (pool.submit(simulate, "duty_cells", "model bench, duty detector limit and sampling "
-                                          "clock", body, stop, header, netlist, folder), None, folder)
-        logs = {name: future.result() for name, (future, _, _) in jobs.items()}
+        def submit(name, folder, title, body, stop=None, includes=()):
+            jobs[folder] = pool.submit(simulate, name, f"model bench, {title}", body, stop, header, netlist,
+                                       workdir / folder, includes)
 
-    tuning, stalls = {}, {}
-    for band in blk.BANDS:
-        _, points, folder = jobs[f"chain{band}"]
-        delays, ratios = measure.chain_results(folder / "chain.dat", points, vdd)
-        vcntl = [point[0] for point in points]
-        tuning[band] = (vcntl, delays)
-        stalls[band] = (vcntl, ratios)
-    pump = {band: measure.pump_results(jobs[f"pump{band}"][2] / "pump.dat", vdd) for band in blk.BANDS}
-    presets = [measure.preset_voltage(logs[f"pump{band}"]) for band in blk.BANDS]
-    preset_v = presets[0]
-    override = {}
-    for band in blk.BANDS:
-        found = measure.override_results(jobs[f"override{band}"][2] / "override.dat", vdd, c_loop, pump, band)
-        for side, values in found.items():
-            override[f"{side}{band}"] = values
-    lag = measure.lag_results(jobs["lag"][2] / "lag.dat", 1.0 / LOOP_RATE)
-    print("pump lag after a {:.0f} mV step, share of the settled current at 1, 2, 4, 8 cycles: {}".format(
-        measure.LAG_STEP * 1e3, {side: [f"{100 * share:.2f}%" for share in shares]
-                                 for side, shares in lag.items()}), file=sys.stderr)
-    line_lag, change, rms = measure.line_lag_results(jobs["line_lag"][2] / "line_lag.dat", step_at)
+        def submit_pump(band, side):
+            folder = f"pump{band}_{side}"
+            jobs[folder] = pool.submit(pump_sweep, vdd, band, side, header, netlist, workdir / folder)
+
+        def submit_skew(band, offset):
+            body, launch, period, stop = measure.skew_deck(band, vdd, offset)
+            folder = f"skew{band}_{offset * 1e3:+.0f}mV"
+            submit("skew", folder, f"line skew, band {band}, vduty {offset * 1e3:+.0f} mV", body, stop)
+            skews[band, offset] = (folder, launch, period)
+
+        def collect():
+            logs.update({folder: future.result() for folder, future in jobs.items()})
+            jobs.clear()
+
+        chain_points = {}
+        for band in reversed(blk.BANDS):
+            body, chain_points[band], stop = measure.chain_deck(band, vdd)
+            submit("chain", f"chain{band}", f"line chain, band {band}", body, stop)
+        body, stop, step_at = measure.line_lag_deck(vdd)
+        submit("line_lag", "line_lag", "line lag after a small vcntl step", body, stop, ["circuits/delay_line.sp"])
+        if not loop_only:
+            submit("lag", "lag", "pump lag after a vcntl step", *measure.lag_deck(vdd))
+        for band in blk.BANDS:
+            for side in ("up", "down"):
+                submit_pump(band, side)
+        if not loop_only:
+            for band in blk.BANDS:
+                submit("override", f"override{band}", f"override, band {band}", *measure.override_deck(band, vdd))
+        # the band search reads every band at zero skew, and the loop the other levels of its own band
+        for band in reversed(blk.BANDS):
+            for offset in (0.0,) if loop_only else measure.SKEW_OFFSETS:
+                submit_skew(band, offset)
+        if not loop_only:
+            submit("duty_pump", "duty_pump", "duty pump currents", measure.duty_pump_deck(vdd))
+            submit("duty_detector", "duty_detector", "duty detector pulse limit", *measure.duty_detector_deck(vdd))
+        submit("sampling_clock", "sampling_clock", "sampling clock", *measure.sampling_clock_deck(vdd))
+        collect()
+
+        tuning, stalls = {}, {}
+        for band in blk.BANDS:
+            delays, ratios = measure.chain_results(workdir / f"chain{band}" / "chain.dat", chain_points[band], vdd)
+            vcntl = [point[0] for point in chain_points[band]]
+            tuning[band] = (vcntl, delays)
+            stalls[band] = (vcntl, ratios)
+        pump = {band: measure.pump_results(workdir / f"pump{band}_up" / "pump_up.dat",
+                                           workdir / f"pump{band}_down" / "pump_down.dat", vdd)
+                for band in blk.BANDS}
+        presets = [measure.preset_voltage(logs[f"pump{band}_up"]) for band in blk.BANDS]
+        preset_v = presets[0]
+        line_lag, change, rms = measure.line_lag_results(workdir / "line_lag" / "line_lag.dat", step_at)
+        sample_delay = measure.sample_delay_results(workdir / "sampling_clock" / "sampling_clock.dat", vdd)
+
+        if loop_only:
+            zero = {band: skew_levels(workdir, vdd, *skews[band, 0.0]) for band in blk.BANDS}
+            search = measure.build(vdd, c_loop, preset_v, pump, tuning, stalls, None, line_lag,
+                                   measure.loop_duty_blocks(vdd, zero, sample_delay))
+            loop_band, failed = loop.choose_band(search, LOOP_RATE)
+            if failed:
+                raise measure.MeasurementError(f"the search fails at {LOOP_RATE / 1e6:.0f} MHz")
+            for offset in measure.SKEW_OFFSETS:
+                if offset:
+                    submit_skew(loop_band, offset)
+            collect()
+
+    skew = {band: {} for band in blk.BANDS}
+    for (band, offset), job in skews.items():
+        skew[band][offset] = skew_levels(workdir, vdd, *job)
+
     print(f"line lag after a {measure.LINE_LAG_STEP * 1e3:.0f} mV step: {line_lag * 1e9:.3f} ns, delay "
           f"{change * 1e12:.1f} ps, fit rms {rms * 1e12:.2f} ps", file=sys.stderr)
-    skew = {band: {} for band in blk.BANDS}
-    for band in blk.BANDS:
-        for offset in measure.SKEW_OFFSETS:
-            _, (level, launch, period), folder = jobs[f"skew{band}_{offset * 1e3:+.0f}mV"]
-            skew[band][level] = measure.skew_results(folder / "skew.dat", vdd, launch, period)
     for band in blk.BANDS:
         print(f"band {band} at vcntl {vdd / 2:.3f} V: D_rise, D_fall (ns) at vduty offsets " + ", ".join(
             f"{offset * 1e3:+.0f} mV {rise * 1e9:.4f} {fall * 1e9:.4f}"
             for offset, (rise, fall) in sorted(skew[band].items())), file=sys.stderr)
-    duty_pump = measure.duty_pump_results(jobs["duty_pump"][2] / "duty_pump.dat", vdd)
+    if loop_only:
+        print(f"sampling clock delay {sample_delay * 1e12:.1f} ps", file=sys.stderr)
+        duty = measure.loop_duty_blocks(vdd, {band: skew[band][0.0] for band in blk.BANDS}, sample_delay,
+                                        skew[loop_band])
+        return measure.build(vdd, c_loop, preset_v, pump, tuning, stalls, None, line_lag, duty), None
+
+    override = {}
+    for band in blk.BANDS:
+        found = measure.override_results(workdir / f"override{band}" / "override.dat", vdd, c_loop, pump, band)
+        for side, values in found.items():
+            override[f"{side}{band}"] = values
+    lag = measure.lag_results(workdir / "lag" / "lag.dat", 1.0 / LOOP_RATE)
+    print("pump lag after a {:.0f} mV step, share of the settled current at 1, 2, 4, 8 cycles: {}".format(
+        measure.LAG_STEP * 1e3, {side: [f"{100 * share:.2f}%" for share in shares]
+                                 for side, shares in lag.items()}), file=sys.stderr)
+    duty_pump = measure.duty_pump_results(workdir / "duty_pump" / "duty_pump.dat", vdd)
     c_duty = measure.port_capacitance(Path(netlist).read_text(), params, "duty_pump", 6)
-    limit, sample_delay = measure.duty_cells_results(jobs["duty_cells"][2] / "duty_cells.dat", vdd)
+    limit = measure.duty_limit_results(workdir / "duty_detector" / "duty_detector.dat", vdd)
     points, up, down, idle = duty_pump
     middle = int(np.argmin(np.abs(points)))
     print(f"duty pump {up[middle] * 1e6:.3f} uA up, {down[middle] * 1e6:.3f} uA down at the zero level, "
@@ -124,16 +151,35 @@ def measure_blocks(vdd, header, netlist, workdir, workers=WORKERS):
           f"duty detector pulse limit {limit * 1e12:.1f} ps; sampling clock delay {sample_delay * 1e12:.1f} ps",
           file=sys.stderr)
     duty = measure.duty_blocks(vdd, skew, duty_pump, c_duty, limit, sample_delay)
-    blocks = measure.build(vdd, c_loop, preset_v, pump, tuning, stalls, override, line_lag, duty)
-    return blocks, lag
+    return measure.build(vdd, c_loop, preset_v, pump, tuning, stalls, override, line_lag, duty), lag
 
 
-def describe(blocks):
+def pump_sweep(vdd, band, side, header, netlist, folder):
+    """One pump sweep, run again with the usual op ladder where source stepping alone fails.
+
+    Source stepping lost the bias's operating point in the lag deck at tt, though every sweep tried
+    found its points.
+    """
+    title = f"model bench, pump {side} current, band {band}"
+    try:
+        return simulate("pump", title, measure.pump_deck(vdd, band, side), None, header, netlist, folder)
+    except spice.SimulationError as error:
+        print(f"pump sweep {side}, band {band}: {error}; again with gmin stepping", file=sys.stderr)
+        return simulate("pump", title, measure.pump_deck(vdd, band, side, ladder=True), None, header, netlist,
+                        folder)
+
+
+def skew_levels(workdir, vdd, folder, launch, period):
+    return measure.skew_results(Path(workdir) / folder / "skew.dat", vdd, launch, period)
+
+
+def describe(blocks, loop_only=False):
     """The measured blocks, on stderr, so the run log shows what the model was given."""
+    override = "" if loop_only else (f"override {blocks.override_fraction:.3f} T at {blocks.override_scale:.3f} "
+                                     f"Icp up, {blocks.override_scale_down:.3f} Icp down, ")
     lines = [f"loop capacitor {blocks.c_loop * 1e12:.4f} pF, preset {blocks.preset_v:.4f} V, "
              f"window {blocks.window[0]:.4f} to {blocks.window[1]:.4f} V, "
-             f"override {blocks.override_fraction:.3f} T at {blocks.override_scale:.3f} Icp up, "
-             f"{blocks.override_scale_down:.3f} Icp down, line lag {blocks.line_lag * 1e9:.3f} ns"]
+             f"{override}line lag {blocks.line_lag * 1e9:.3f} ns"]
     for band in blk.BANDS:
         vcntl, delays = blocks.tuning[band]
         table = " ".join(f"{v:.3f}:{d * 1e9:.3f}" for v, d in zip(vcntl, delays))
@@ -174,8 +220,8 @@ def main():
         spice.priority = spice.FOREGROUND
 
     # The transistor decks wait for the blocks, so the loop bench measures them on more processes.
-    blocks, lag = measure_blocks(vdd, header, netlist, workdir, LOOP_WORKERS if args.loop else WORKERS)
-    describe(blocks)
+    blocks, lag = measure_blocks(vdd, header, netlist, workdir, LOOP_WORKERS if args.loop else WORKERS, args.loop)
+    describe(blocks, args.loop)
 
     handle = None
     if args.loop:
@@ -211,7 +257,8 @@ def main():
             blocks, LOOP_RATE, band, step, cycles))
         result.update(figures)
 
-    result["pump_lag_pct"] = 100 * max(max(shares) for shares in lag.values())
+    if lag is not None:
+        result["pump_lag_pct"] = 100 * max(max(shares) for shares in lag.values())
     result["line_lag_ns"] = blocks.line_lag * 1e9
     for name, value in result.items():
         if value is None:

@@ -247,40 +247,48 @@ def chain_results(path, points, vdd):
 
 # pump
 
-def pump_deck(vdd, band):
-    """Up and down currents of one band code against a held vcntl, and the preset voltage.
+def pump_deck(vdd, band, side, ladder=False):
+    """The up or down current of one band code against a held vcntl, the up deck with the preset voltage.
 
-    One band a deck, because the DC sweep of all four in one deck ran several times slower
-    than four decks of one.
+    A DC point takes as many Newton steps as its slowest circuit needs, and the pump takes about
+    a hundred a point, more near its limiter. Circuits swept together therefore cost more than
+    apart, so each deck holds one band and one side (the two sides apart take a third less).
+    Without ladder, a point that Newton misses goes straight to source stepping, which takes
+    half the steps of the usual gmin stepping at tt and a third at ff.
     """
     bits = ["on" if (band >> bit) & 1 else "0" for bit in (0, 1)]
+    drive = "on 0 0 on" if side == "up" else "0 on on 0"
     lines = [
         f"Vdd vdd 0 {vdd}", f"Von on 0 {vdd}", f"Vc vc 0 {vdd / 2}",
-        "Xbias_up ibias_up vdd 0 ptat_bias",
-        f"Xpump_up on 0 0 on ibias_up {bits[0]} {bits[1]} cu vdd 0 charge_pump",
-        "Vmu vc cu 0",
-        "Xbias_dn ibias_dn vdd 0 ptat_bias",
-        f"Xpump_dn 0 on on 0 ibias_dn {bits[0]} {bits[1]} cd vdd 0 charge_pump",
-        "Vmd vc cd 0",
-        "Xfilter preset_v on vdd 0 loop_filter",
-        ".control",
-        "option itl1=500 itl2=500",
-        "op",
-        "print v(preset_v)",
-        f"dc vc {PUMP_MARGIN} {vdd - PUMP_MARGIN:.4f} {PUMP_STEP}",
-        "let up = -i(vmu)",
-        "let down = i(vmd)",
-        "wrdata pump.dat up down",
-        ".endc",
+        "Xbias ibias vdd 0 ptat_bias",
+        f"Xpump {drive} ibias {bits[0]} {bits[1]} out vdd 0 charge_pump",
+        "Vmeter vc out 0",
     ]
+    if side == "up":
+        lines.append("Xfilter preset_v on vdd 0 loop_filter")
+    lines += [
+        ".control",
+        "option itl1=500 itl2=500" + ("" if ladder else " noopiter gminsteps=0"),
+        f"dc vc {PUMP_MARGIN} {vdd - PUMP_MARGIN:.4f} {PUMP_STEP}",
+        f"let {side} = {'-' if side == 'up' else ''}i(vmeter)",
+        f"wrdata pump_{side}.dat {side}",
+    ]
+    # the filter's divider does not see vc, so the sweep's first point gives the preset without an op
+    if side == "up":
+        lines.append("print v(preset_v)[0]")
+    lines.append(".endc")
     return "\n".join(lines)
 
 
-def pump_results(path, vdd):
-    vcntl, (up, down) = spice.read_wrdata(path, 2)
+def pump_results(up_path, down_path, vdd):
+    """(vcntl, up, down) of one band from its two sweeps."""
+    vcntl, (up,) = spice.read_wrdata(up_path, 1)
+    down_vcntl, (down,) = spice.read_wrdata(down_path, 1)
     expected = int(round((vdd - 2 * PUMP_MARGIN) / PUMP_STEP)) + 1
     if vcntl.size < expected - 1 or np.any(np.diff(vcntl) <= 0):
         raise MeasurementError(f"pump sweep has {vcntl.size} points, {expected} expected")
+    if down_vcntl.shape != vcntl.shape or np.any(np.abs(down_vcntl - vcntl) > 1e-9):
+        raise MeasurementError("the up and down sweeps differ in their vcntl points")
     if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
         raise MeasurementError("pump sweep holds a non-finite current")
     return vcntl, up, down
@@ -307,7 +315,7 @@ def limiter_window(pump, vdd):
 
 
 def preset_voltage(text):
-    found = re.findall(r"^\s*v\(preset_v\)\s*=\s*(\S+)", text, re.MULTILINE | re.IGNORECASE)
+    found = re.findall(r"^\s*v\(preset_v\)(?:\[0\])?\s*=\s*(\S+)", text, re.MULTILINE | re.IGNORECASE)
     if not found:
         raise MeasurementError("no preset voltage in the pump log")
     return float(found[-1])
@@ -319,7 +327,9 @@ LAG_STEP = 0.13
 LAG_START = 1e-9
 LAG_RAMP = 0.1e-9
 LAG_SPAN = 40e-9
-LAG_MAX_STEP = 10e-12
+# The deck has no latch and its currents settle over nanoseconds. Against 10 ps the shares move
+# by 0.3% at most (tt), the largest by 0.01%.
+LAG_MAX_STEP = 40e-12
 
 
 def lag_deck(vdd, band=0):
@@ -374,6 +384,9 @@ LINE_LAG_BAND = 1
 LINE_LAG_BEFORE = 3
 LINE_LAG_AFTER = 5
 LINE_LAG_START = 0.2e-9
+# The deck holds the line and its bias alone, so it runs at the chains' step. Against 1.9 ps
+# the lag moves by 0.03% (tt) with a quarter of the time points.
+LINE_LAG_MAX_STEP = CHAIN_MAX_STEP
 # time constants tried by the fit, in periods
 LINE_LAG_SHORTEST = 0.02
 LINE_LAG_LONGEST = 20.0
@@ -411,7 +424,7 @@ def line_lag_deck(vdd, band=LINE_LAG_BAND, period=LINE_LAG_PERIOD):
         f"Xline in_p in_n vbn vbp skew_p skew_n band0 band1 {outputs} vdd_line 0 delay_line",
         f".option rshunt={SHUNT_OHMS:g}",
         ".control",
-        f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}",
+        f"tran {LINE_LAG_MAX_STEP} {stop:.6e} 0 {LINE_LAG_MAX_STEP}",
         "let first = v(o0_p) - v(o0_n)",
         "let last = v(o9_p) - v(o9_n)",
         "wrdata line_lag.dat first last",
@@ -503,7 +516,8 @@ def line_lag(edges, step_at, period):
 def override_deck(band, vdd):
     """Detector held in reset with over (or under) asserted, pumping the real loop filter."""
     period = OVERRIDE_PERIOD
-    stop = OVERRIDE_START + (OVERRIDE_CYCLES + 0.5) * period
+    # the run ends an eighth of a period after the reference edge that closes the last cycle
+    stop = OVERRIDE_START + (OVERRIDE_CYCLES + 0.125) * period
     bits = [(band >> bit) & 1 for bit in (0, 1)]
     lines = [
         f"Vdd vdd 0 {vdd}",
@@ -663,8 +677,29 @@ def duty_blocks(vdd, skew_levels, duty_pump, c_duty, limit, sample_delay):
                 duty_limit=limit, sample_delay=sample_delay)
 
 
-def build(vdd, c_loop, preset_v, pump, tuning, stalls, override, line_lag=0.0, duty=None):
-    """Blocks from the measured tables, with the stall ratio taken at the window bottom."""
+def loop_duty_blocks(vdd, zero_levels, sample_delay, levels=None):
+    """Blocks keywords of the duty loop as far as the loop bench reads them.
+
+    zero_levels is {band: (D_rise, D_fall)} at zero skew, which gives the
+    line's own duty error as in duty_blocks. levels is {offset: (D_rise,
+    D_fall)} of the band the loop runs in, whose skew table then stands for
+    every band. Without it the Blocks defaults stand, which are zero at zero
+    skew as every measured table is. The duty pump and detector keep the
+    defaults too, as the loop bench never releases the model's duty loop.
+    """
+    owns = [fall / rise - 1 for rise, fall in zero_levels.values()]
+    found = dict(duty_error=float(np.mean(owns)), sample_delay=sample_delay)
+    if levels is not None:
+        offsets, rise, fall, _ = skew_table(levels, vdd)
+        found.update(skew_offset=offsets, skew_rise=rise, skew_fall=fall)
+    return found
+
+
+def build(vdd, c_loop, preset_v, pump, tuning, stalls, override=None, line_lag=0.0, duty=None):
+    """Blocks from the measured tables, with the stall ratio taken at the window bottom.
+
+    Without override the Blocks defaults stand for it.
+    """
     window = limiter_window(pump, vdd)
     stall_ratio = {}
     for band in blk.BANDS:
@@ -672,16 +707,18 @@ def build(vdd, c_loop, preset_v, pump, tuning, stalls, override, line_lag=0.0, d
         nearest = int(np.argmin(np.abs(np.asarray(vcntl) - window[0])))
         stall_ratio[band] = float(ratios[nearest])
     tables = {band: flattened(band, *tuning[band]) for band in blk.BANDS}
-    fractions = [values[0] for values in override.values()]
-    up = [values[1] for name, values in override.items() if name.startswith("over")]
-    down = [values[1] for name, values in override.items() if name.startswith("under")]
-    if not up or not down:
-        raise MeasurementError("the override needs both flags measured")
+    scales = {}
+    if override is not None:
+        fractions = [values[0] for values in override.values()]
+        up = [values[1] for name, values in override.items() if name.startswith("over")]
+        down = [values[1] for name, values in override.items() if name.startswith("under")]
+        if not up or not down:
+            raise MeasurementError("the override needs both flags measured")
+        scales = dict(override_fraction=float(np.mean(fractions)), override_scale=float(np.mean(up)),
+                      override_scale_down=float(np.mean(down)))
     return blk.Blocks(vdd=vdd, c_loop=c_loop, preset_v=preset_v, window=window, tuning=tables,
                       stall_ratio=stall_ratio, running_in_stall={band: 3 for band in blk.BANDS},
-                      pump=pump, override_fraction=float(np.mean(fractions)),
-                      override_scale=float(np.mean(up)), override_scale_down=float(np.mean(down)),
-                      line_lag=float(line_lag), **(duty or {}))
+                      pump=pump, line_lag=float(line_lag), **scales, **(duty or {}))
 
 
 # duty loop
@@ -709,8 +746,8 @@ def skew_deck(band, vdd, offset):
     vcntl = vdd / 2
     period = chain_period(band, vcntl, vdd)
     rises = [CHAIN_LEAD + k * period for k in range(SKEW_PERIODS)]
-    # the measured falling edge leaves half a period late and crosses four stages and a shifter
-    stop = rises[-1] + 1.5 * period
+    # the measured falling edge leaves half a period late and reaches tap 3 about a period after the launch
+    stop = rises[-1] + 1.25 * period
     body, _, _ = chain_deck(band, vdd)
     statements = []
     for line in body.splitlines():
@@ -818,42 +855,63 @@ def duty_pump_results(path, vdd):
     return offsets, np.clip(up, 0, None), np.clip(down, 0, None), idle
 
 
-def duty_cells_deck(vdd):
-    """The duty detector's pulse limit either way, and the sampling clock's delay.
+def duty_clock_source(name, node, rises, shift=0.0, period=DUTY_PERIOD):
+    """PWL source of a square wave that rises shift after each of rises."""
+    points = [(0.0, False)]
+    for rise in rises:
+        points += [(rise + shift, False), (rise + shift + EDGE, True), (rise + shift + period / 2, True),
+                   (rise + shift + period / 2 + EDGE, False)]
+    return spice.pwl_source(name, node, points)
+
+
+def duty_detector_deck(vdd):
+    """The duty detector's pulse limit either way.
 
     One detector sees fb DUTY_LATE after ref and the other DUTY_LATE before
-    it, both armed from the start. The clock buffer drives the ten
-    samplers' clocks, as phase 0's does in the loop.
+    it, both armed from the start.
     """
     period = DUTY_PERIOD
     stop = DUTY_START + (DUTY_CYCLES + 0.5) * period
     rises = [DUTY_START + k * period for k in range(DUTY_CYCLES + 1)]
-
-    def source(name, node, shift):
-        points = [(0.0, False)]
-        for rise in rises:
-            points += [(rise + shift, False), (rise + shift + EDGE, True), (rise + shift + period / 2, True),
-                       (rise + shift + period / 2 + EDGE, False)]
-        return spice.pwl_source(name, node, points)
 
     # arm rises inside the first ref pulse, so the detectors release on its falling edge and the early
     # fb is the first edge that the second detector sees
     arm_at = DUTY_START + period / 4
     lines = [f"Vdd vdd 0 {vdd}", spice.pwl_source("arm", "arm", [(0.0, False), (arm_at, False),
                                                                 (arm_at + EDGE, True)]),
-             source("ref", "ref_source", 0.0), f"Rref ref_source ref {SOURCE_OHMS}",
-             source("late", "late_source", DUTY_LATE), f"Rlate late_source late {SOURCE_OHMS}",
-             source("early", "early_source", period - DUTY_LATE), f"Rearly early_source early {SOURCE_OHMS}",
+             duty_clock_source("ref", "ref_source", rises), f"Rref ref_source ref {SOURCE_OHMS}",
+             duty_clock_source("late", "late_source", rises, DUTY_LATE), f"Rlate late_source late {SOURCE_OHMS}",
+             duty_clock_source("early", "early_source", rises, period - DUTY_LATE),
+             f"Rearly early_source early {SOURCE_OHMS}",
              "Xlate ref late arm up_l up_b_l down_l down_b_l vdd 0 duty_detector",
              "Xearly ref early arm up_e up_b_e down_e down_b_e vdd 0 duty_detector",
-             source("phase", "phase_source", 0.0), f"Rphase phase_source phase0 {SOURCE_OHMS}",
-             "Xclk phase0 clk vdd 0 clock_buffer"]
+             ".control",
+             f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}",
+             "wrdata duty_detector.dat v(ref) v(up_l) v(down_l) v(up_e) v(down_e)",
+             "let sim_end = time[length(time)-1]",
+             "print sim_end",
+             ".endc"]
+    return "\n".join(lines), stop
+
+
+def sampling_clock_deck(vdd):
+    """phase 0 through the clock buffer into the ten samplers' clocks, as in the loop.
+
+    The first edge leaves the operating point and comes 0.2 ps early, so
+    the second is measured, and the run ends a quarter period after it.
+    Later edges agree with the second to 0.001 ps.
+    """
+    period = DUTY_PERIOD
+    rises = [DUTY_START, DUTY_START + period]
+    stop = rises[-1] + period / 4
+    lines = [f"Vdd vdd 0 {vdd}", duty_clock_source("phase", "phase_source", rises),
+             f"Rphase phase_source phase0 {SOURCE_OHMS}", "Xclk phase0 clk vdd 0 clock_buffer"]
     for k in range(SAMPLERS):
         lines.append(f"Xlatch{k} 0 clk q{k} vdd 0 sample_latch")
     lines += [
         ".control",
         f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}",
-        "wrdata duty_cells.dat v(ref) v(up_l) v(down_l) v(up_e) v(down_e) v(phase0) v(clk)",
+        "wrdata sampling_clock.dat v(phase0) v(clk)",
         "let sim_end = time[length(time)-1]",
         "print sim_end",
         ".endc",
@@ -861,19 +919,19 @@ def duty_cells_deck(vdd):
     return "\n".join(lines), stop
 
 
-def duty_cells_results(path, vdd):
-    """(pulse limit, sampling delay): the mean width of the limited pulses, and phase 0 to clk.
+def duty_limit_results(path, vdd):
+    """The mean width of the limited pulses of both detectors.
 
     The detectors take arm on the first falling edge of ref, so the pulses of
     the second cycle on are measured. Each must be limited, and the partner
     edge must leave at most a reset overlap behind it.
     """
-    time, columns = distinct(*spice.read_wrdata(path, 7))
+    time, columns = distinct(*spice.read_wrdata(path, 5))
     _check_waveform(time, columns)
-    ref, up_late, down_late, up_early, down_early, phase0, clk = columns
+    ref, up_late, down_late, up_early, down_early = columns
     edges = shared.crossings(time, ref, vdd / 2, "rise")
     if edges.size < DUTY_CYCLES:
-        raise MeasurementError(f"{edges.size} ref edges in the duty cells run")
+        raise MeasurementError(f"{edges.size} ref edges in the duty detector run")
     widths = []
     for start, stop in zip(edges[1:DUTY_CYCLES], edges[2:DUTY_CYCLES + 1]):
         for limited, partner in ((up_late, down_late), (down_early, up_early)):
@@ -884,6 +942,14 @@ def duty_cells_results(path, vdd):
             if other > 0.5 * width:
                 raise MeasurementError(f"a limited pulse left {other * 1e12:.0f} ps of the other sign")
             widths.append(width)
+    return float(np.mean(widths))
+
+
+def sample_delay_results(path, vdd):
+    """Mean delay from phase 0 to the sampling clock, from the second phase 0 edge on."""
+    time, columns = distinct(*spice.read_wrdata(path, 2))
+    _check_waveform(time, columns)
+    phase0, clk = columns
     launch = shared.crossings(time, phase0, vdd / 2, "rise")
     sampled = shared.crossings(time, clk, vdd / 2, "rise")
     delays = []
@@ -893,8 +959,8 @@ def duty_cells_results(path, vdd):
             raise MeasurementError(f"no sampling clock edge after phase 0 at {edge:.4g} s")
         delays.append(after[0] - edge)
     if not delays:
-        raise MeasurementError("no phase 0 edge in the duty cells run")
-    return float(np.mean(widths)), float(np.mean(delays))
+        raise MeasurementError("no second phase 0 edge in the sampling clock run")
+    return float(np.mean(delays))
 
 
 def port_capacitance(text, params, cell, port_index):

@@ -43,8 +43,10 @@ KICKS_PER_EDGE = 18
 KICK_FIRST = -3.0
 KICK_LAST = 1.3
 SETTLE_CYCLES = 2
-# At 3.9 ps the stage's edge jitter moves by 0.1% against 0.95 ps (tt), at a third of the CPU.
-ISF_MAX_STEP = 3.9e-12
+# The kicks' corners set the steps near each edge, so the largest step only spans the quiet parts.
+# At the line decks' 7.9 ps the stage's edge jitter moves by 0.005% against 3.9 ps (tt). At 15.9 ps
+# the run stopped at ff with a step too small.
+ISF_MAX_STEP = 7.9e-12
 # the first and last kicks must find h below this share of its peak, or the window misses some of it
 EDGE_SHARE = 0.05
 
@@ -408,6 +410,9 @@ REFERENCE_PATH = ["xref.ck_b", "xref.pass", "ref_p"]
 TAP_PATH = ["xshift.out_b", "tap", "x", "y", "xbuf_p.mid", "clk9_p"]
 TIMING_PATH = ["xshift.out_b", "timing"]
 CMOS_CYCLES = 3
+# The path has no latch, so it runs at twice the block decks' step. Against 1.9 ps the reference
+# buffer's edge jitter moves by 4% and rj_cmos_ps by 0.3% (tt).
+CMOS_MAX_STEP = 3.9e-12
 
 
 def cmos_gates():
@@ -448,7 +453,7 @@ def cmos_deck(vdd, band, vcntl, period):
     lines += [
         f".option rshunt={measure.SHUNT_OHMS:g}",
         ".control",
-        f"tran {measure.MAX_STEP} {stop:.6e} 0 {measure.MAX_STEP}",
+        f"tran {CMOS_MAX_STEP} {stop:.6e} 0 {CMOS_MAX_STEP}",
         "wrdata cmos.dat " + " ".join(f"v({node})" for node in CMOS_NODES),
         "let sim_end = time[length(time)-1]",
         "print sim_end",
@@ -510,6 +515,9 @@ def cmos_noise_deck(vdd, points):
     # operating point needed source stepping. 1 TOhm from each node settles them and adds
     # noise eight orders below the gates' own.
     lines += [".option rshunt=1e12", ".control"]
+    # Each op goes straight to source stepping, which finds every held point. With gmin stepping
+    # tried first, the deck took ten times as long at ff.
+    lines.append("option noopiter gminsteps=0")
     for run, key in enumerate(keys):
         name, _ = key
         for index, value in enumerate(points[key][2]):

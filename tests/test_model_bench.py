@@ -69,3 +69,25 @@ def test_missing_corner_parameter_fails(monkeypatch):
         bench.corner_number("cscale")
     monkeypatch.setenv("SIGNOFF_CSCALE", "1.1")
     assert bench.corner_number("cscale") == pytest.approx(1.1)
+
+
+def test_pump_sweep_falls_back_to_the_usual_op_ladder(monkeypatch):
+    bench = load_bench()
+    decks = []
+
+    def simulate(name, title, body, stop, header, netlist, folder, includes=()):
+        decks.append(body)
+        if len(decks) == 1:
+            raise spice.SimulationError("pump: 'doAnalyses: iteration limit reached' in pump.log")
+        return "v(preset_v)[0] = 3.47e-01"
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    assert bench.pump_sweep(0.7, 1, "up", "header", "netlist", "folder") == "v(preset_v)[0] = 3.47e-01"
+    assert len(decks) == 2 and "gminsteps=0" in decks[0] and "gminsteps" not in decks[1]
+
+    def failing(*arguments):
+        raise spice.SimulationError("pump: no convergence")
+
+    monkeypatch.setattr(bench, "simulate", failing)
+    with pytest.raises(spice.SimulationError):
+        bench.pump_sweep(0.7, 1, "down", "header", "netlist", "folder")

@@ -66,18 +66,42 @@ def test_wrdata_with_the_wrong_columns_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         measure.chain_results(path, [(0.35, PERIOD, 1e-9)], VDD)
     with pytest.raises(spice.SimulationError):
-        measure.pump_results(tmp_path / "missing.dat", VDD)
+        measure.pump_results(tmp_path / "missing.dat", tmp_path / "missing.dat", VDD)
 
 
 def test_pump_sweep_reads_and_a_short_one_fails(tmp_path):
-    path = tmp_path / "pump.dat"
+    up_path, down_path = tmp_path / "pump_up.dat", tmp_path / "pump_down.dat"
     vcntl = np.arange(0.05, 0.6501, 0.005)
-    np.savetxt(path, np.column_stack([vcntl, np.full(vcntl.size, 1e-5), vcntl, np.full(vcntl.size, 2e-5)]))
-    found, up, down = measure.pump_results(path, VDD)
+    np.savetxt(up_path, np.column_stack([vcntl, np.full(vcntl.size, 1e-5)]))
+    np.savetxt(down_path, np.column_stack([vcntl, np.full(vcntl.size, 2e-5)]))
+    found, up, down = measure.pump_results(up_path, down_path, VDD)
     assert found == pytest.approx(vcntl) and up[0] == 1e-5 and down[-1] == 2e-5
-    np.savetxt(path, np.column_stack([vcntl[:20], np.full(20, 1e-5), vcntl[:20], np.full(20, 1e-5)]))
+    np.savetxt(down_path, np.column_stack([vcntl + 0.001, np.full(vcntl.size, 2e-5)]))
     with pytest.raises(measure.MeasurementError):
-        measure.pump_results(path, VDD)
+        measure.pump_results(up_path, down_path, VDD)
+    np.savetxt(up_path, np.column_stack([vcntl[:20], np.full(20, 1e-5)]))
+    np.savetxt(down_path, np.column_stack([vcntl[:20], np.full(20, 1e-5)]))
+    with pytest.raises(measure.MeasurementError):
+        measure.pump_results(up_path, down_path, VDD)
+
+
+@pytest.mark.parametrize("side, drive, current",
+                         [("up", "on 0 0 on", "-i(vmeter)"), ("down", "0 on on 0", "i(vmeter)")])
+def test_pump_deck_drives_one_side(side, drive, current):
+    body = measure.pump_deck(VDD, 2, side)
+    assert f"Xpump {drive} ibias 0 on out vdd 0 charge_pump" in body
+    assert f"let {side} = {current}" in body and f"wrdata pump_{side}.dat {side}" in body
+    assert ("loop_filter" in body) == ("preset_v" in body) == (side == "up")
+
+
+def test_preset_from_the_pump_sweep_or_an_operating_point():
+    body = measure.pump_deck(VDD, 2, "up")
+    assert "\nop\n" not in body
+    assert body.index("dc vc") < body.index("print v(preset_v)[0]")
+    assert measure.preset_voltage("No. of Data Rows : 121\nv(preset_v)[0] = 3.4711453906e-01\n") == 0.34711453906
+    assert measure.preset_voltage("v(preset_v) = 3.47e-01\n") == 0.347
+    with pytest.raises(measure.MeasurementError):
+        measure.preset_voltage("v(preset_b)[0] = 3.47e-01\n")
 
 
 def synthetic_pump(low=0.13, high=0.57, icp=(10e-6, 14e-6, 18e-6, 22e-6)):
@@ -302,27 +326,57 @@ def duty_cells_waves(limit=250e-12, partner=12e-12, t_cb=16e-12):
                   pulse_wave(time, early), ref, clk]
 
 
+def write_duty_cells(folder, time, columns):
+    return (write_columns(folder / "duty_detector.dat", time, columns[:5]),
+            write_columns(folder / "sampling_clock.dat", time, columns[5:]))
+
+
 def test_duty_cells_known_answer(tmp_path):
-    path = write_columns(tmp_path / "duty_cells.dat", *duty_cells_waves(limit=250e-12, t_cb=16e-12))
-    limit, t_cb = measure.duty_cells_results(path, 0.7)
-    assert limit == pytest.approx(250e-12, abs=1e-12)
-    assert t_cb == pytest.approx(16e-12, abs=0.5e-12)
+    detector, clock = write_duty_cells(tmp_path, *duty_cells_waves(limit=250e-12, t_cb=16e-12))
+    assert measure.duty_limit_results(detector, 0.7) == pytest.approx(250e-12, abs=1e-12)
+    assert measure.sample_delay_results(clock, 0.7) == pytest.approx(16e-12, abs=0.5e-12)
 
 
 @pytest.mark.parametrize("changes", [{"limit": 700e-12}, {"partner": 200e-12}])
 def test_duty_cells_unlimited_or_doubled_pulse_fails(tmp_path, changes):
-    path = write_columns(tmp_path / "duty_cells.dat", *duty_cells_waves(**changes))
+    detector, _ = write_duty_cells(tmp_path, *duty_cells_waves(**changes))
     with pytest.raises(measure.MeasurementError):
-        measure.duty_cells_results(path, 0.7)
+        measure.duty_limit_results(detector, 0.7)
+
+
+def test_sampling_clock_late_or_missing_edge_fails(tmp_path):
+    _, clock = write_duty_cells(tmp_path, *duty_cells_waves(t_cb=measure.DUTY_PERIOD / 3))
+    with pytest.raises(measure.MeasurementError):
+        measure.sample_delay_results(clock, 0.7)
+    time, columns = duty_cells_waves()
+    keep = time < measure.DUTY_START + measure.DUTY_PERIOD / 2
+    _, clock = write_duty_cells(tmp_path, time[keep], [column[keep] for column in columns])
+    with pytest.raises(measure.MeasurementError):
+        measure.sample_delay_results(clock, 0.7)
 
 
 def test_duty_cells_garbled_fails(tmp_path):
     time, columns = duty_cells_waves()
     columns[1][100] = np.nan
+    columns[6][100] = np.nan
+    detector, clock = write_duty_cells(tmp_path, time, columns)
     with pytest.raises(measure.MeasurementError):
-        measure.duty_cells_results(write_columns(tmp_path / "duty_cells.dat", time, columns), 0.7)
+        measure.duty_limit_results(detector, 0.7)
+    with pytest.raises(measure.MeasurementError):
+        measure.sample_delay_results(clock, 0.7)
     with pytest.raises(Exception):
-        measure.duty_cells_results(tmp_path / "missing.dat", 0.7)
+        measure.duty_limit_results(tmp_path / "missing.dat", 0.7)
+    with pytest.raises(Exception):
+        measure.sample_delay_results(tmp_path / "missing.dat", 0.7)
+
+
+def test_sampling_clock_deck_ends_after_its_second_edge():
+    body, stop = measure.sampling_clock_deck(0.7)
+    cells = [line.split()[-1] for line in body.splitlines() if line.startswith("X")]
+    assert cells == ["clock_buffer"] + ["sample_latch"] * measure.SAMPLERS
+    assert measure.DUTY_START + measure.DUTY_PERIOD < stop < measure.DUTY_START + 1.5 * measure.DUTY_PERIOD
+    body, stop = measure.duty_detector_deck(0.7)
+    assert [line.split()[-1] for line in body.splitlines() if line.startswith("X")] == ["duty_detector"] * 2
 
 
 def test_skew_table_known_answer_and_wrong_sign():
@@ -337,6 +391,32 @@ def test_skew_table_known_answer_and_wrong_sign():
         measure.skew_table(swapped, 0.7)
     with pytest.raises(measure.MeasurementError):
         measure.skew_table({0.12: levels[0.12], -0.12: levels[-0.12]}, 0.7)
+
+
+def test_loop_duty_keywords_match_the_full_ones_for_the_band_read():
+    levels = {band: {-0.12: (1.9e-9 + band * 1e-11, 2.1e-9), 0.0: (2.0e-9, 2.0e-9 - band * 4e-12),
+                     0.12: (2.1e-9, 1.9e-9)} for band in blk.BANDS}
+    points = np.array([-0.15, 0.0, 0.15])
+    full = measure.duty_blocks(0.7, levels, (points, np.full(3, 1e-5), np.full(3, 1e-5), np.zeros(3)),
+                               1e-12, 250e-12, 16e-12)
+    zero = {band: levels[band][0.0] for band in blk.BANDS}
+    found = measure.loop_duty_blocks(0.7, zero, 16e-12, levels[2])
+    assert found["duty_error"] == full["duty_error"] == pytest.approx(-0.003)
+    assert found["sample_delay"] == full["sample_delay"]
+    assert found["skew_rise"] == full["skew_rise"][2] != full["skew_rise"][0]
+    assert found["skew_fall"] == full["skew_fall"][2]
+    search = measure.loop_duty_blocks(0.7, zero, 16e-12)
+    assert set(search) == {"duty_error", "sample_delay"}
+
+
+def test_blocks_without_the_override_keep_the_defaults():
+    nominal = blk.nominal()
+    stalls = {band: (nominal.tuning[band][0], [nominal.stall_ratio[band]] * nominal.tuning[band][0].size)
+              for band in blk.BANDS}
+    built = measure.build(0.7, 2.5e-12, 0.35, synthetic_pump(), nominal.tuning, stalls, None, 1e-9)
+    assert (built.override_fraction, built.override_scale, built.override_scale_down) == (0.5, 1.0, 1.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.build(0.7, 2.5e-12, 0.35, synthetic_pump(), nominal.tuning, stalls, {"over0": (0.5, 1.0)})
 
 
 def test_duty_pump_currents_known_answer_and_garbled(tmp_path):

@@ -260,6 +260,14 @@ def test_a_garbled_noise_output_fails(tmp_path):
         noise.read_spectrum(path)
 
 
+def test_cmos_noise_ops_start_with_source_stepping():
+    voltages = [0.35] * len(noise.CMOS_NODES)
+    body, keys = noise.cmos_noise_deck(0.7, {("tap", 0): (1e-9, 2e-11, voltages), ("x", 1): (2e-9, 2e-11, voltages)})
+    lines = body.splitlines()
+    assert keys == [("tap", 0), ("x", 1)]
+    assert lines.index("option noopiter gminsteps=0") < lines.index("op") and lines.count("op") == 2
+
+
 def test_missing_net_current_fails():
     with pytest.raises(noise.NoiseError):
         noise.net_currents("net_0 = 1.5e-05\n", 2)
