@@ -34,8 +34,11 @@ CONDITIONS = ((10 * PS, 7 * PS), (-10 * PS, -7 * PS))
 # anyway. A 4 ps step moves no stage or shifter edge by more than 0.06 ps against 1 ps.
 PLACED_SETTLE = 1
 PLACED_STEP = 4e-12
-# Probes only choose where a seed runs, but a 6 ps step lost the transient at tt on node band0.
+# Probes only choose where a seed runs, but a 6 ps step lost the transient on node xref.ck_b at ff.
 PROBE_STEP = 4e-12
+# A probe ends 1.5 periods after the last reference edge it reads. The slowest line, at the low
+# coarse point at ss, reaches its phase 9 timing tap 1.4 periods after that edge.
+PROBE_REACH = 1.5
 
 # Searched runs skip two cycles, whose line delay is still 13 and 3.5 ps early at tt, and judge three.
 SEARCH_SETTLE = 2
@@ -234,17 +237,23 @@ class Waves:
         self.time = time
         self.vdd = vdd
         self.reference, self.line = columns[0], columns[1:11]
-        self.taps, self.taps_b = columns[11:20], columns[20:29]
-        self.timing = (columns[29], columns[30])
-        self.output = columns[31]
+        if len(columns) == len(FIRST_EDGE_PROBES):
+            self.taps = self.taps_b = self.output = None
+            self.timing = (columns[11], columns[12])
+        else:
+            self.taps, self.taps_b = columns[11:20], columns[20:29]
+            self.timing = (columns[29], columns[30])
+            self.output = columns[31]
 
     def cross(self, value, level, sense):
         return measure.crossings(self.time, value, level, sense)
 
 
-PROBES = (["v(ref_p,ref_n)"] + [f"v(o{k}_p,o{k}_n)" for k in range(10)]
-          + [f"v(tap{k})" for k in range(1, 10)] + [f"v(tap{k}_b)" for k in range(1, 10)]
-          + ["v(phase0)", "v(phase9)", "v(clk9_p,clk9_n)"])
+LINE_PROBES = ["v(ref_p,ref_n)"] + [f"v(o{k}_p,o{k}_n)" for k in range(10)]
+TIMING_PROBES = ["v(phase0)", "v(phase9)"]
+PROBES = (LINE_PROBES + [f"v(tap{k})" for k in range(1, 10)] + [f"v(tap{k}_b)" for k in range(1, 10)]
+          + TIMING_PROBES + ["v(clk9_p,clk9_n)"])
+FIRST_EDGE_PROBES = LINE_PROBES + TIMING_PROBES
 
 
 def opposite(sense):
@@ -371,12 +380,18 @@ def first_delay(waves, edge=0, sense="rise"):
 
 # decks
 
-def circuit(band, vcntl, vduty=None):
-    """Reference buffer, line, bias, duty skew, shifters, timing loads and the combiner into its spines."""
+def circuit(band, vcntl, vduty=None, combiner=True):
+    """Reference buffer, line, bias, duty skew, shifters, timing loads and the combiner into its spines.
+
+    Without the combiner, the deck keeps the line's loads and those of the timing taps, phases 0
+    and 9, and drops the combiner, the xor3 load on tap 0 and the loads of phases 1 to 8.
+    """
+    # The band inputs are sources. Tied through 1 kOhm, node band0 stopped a placed run at ff with
+    # its time step too small, while its ripple stayed below 0.2 mV.
     lines = [
         "Vdd vdd 0 {vdd}",
-        f"Rband0 {'vdd' if band & 1 else '0'} band0 1k",
-        f"Rband1 {'vdd' if band & 2 else '0'} band1 1k",
+        f"Vband0 band0 0 {'{vdd}' if band & 1 else '0'}",
+        f"Vband1 band1 0 {'{vdd}' if band & 2 else '0'}",
         f"Vcntl vcntl 0 {vcntl:.6f}",
         "Vduty vduty 0 {vdd/2}" if vduty is None else f"Vduty vduty 0 {vduty:.6f}",
         "* reference through its source resistance, real edges",
@@ -390,12 +405,15 @@ def circuit(band, vcntl, vduty=None):
         "+ vdd 0 delay_line",
         "Xbias vcntl vbn vbp vdd 0 line_bias",
         "Xduty_bias vduty skew_p skew_n vdd 0 duty_bias",
-        "Xtap0 tap0 tap0_b vdd 0 0 vdd tap0_load tap0_load_b vdd 0 xor3",
-        "Xcombiner tap1 tap1_b tap2 tap2_b tap3 tap3_b tap4 tap4_b tap5 tap5_b tap6 tap6_b tap7 tap7_b",
-        "+ tap8 tap8_b tap9 tap9_b clk9_p clk9_n vdd 0 combiner",
-        f"Cspine_p clk9_p 0 {{{SPINE_LOAD}*cscale}}",
-        f"Cspine_n clk9_n 0 {{{SPINE_LOAD}*cscale}}",
     ]
+    if combiner:
+        lines += [
+            "Xtap0 tap0 tap0_b vdd 0 0 vdd tap0_load tap0_load_b vdd 0 xor3",
+            "Xcombiner tap1 tap1_b tap2 tap2_b tap3 tap3_b tap4 tap4_b tap5 tap5_b tap6 tap6_b tap7 tap7_b",
+            "+ tap8 tap8_b tap9 tap9_b clk9_p clk9_n vdd 0 combiner",
+            f"Cspine_p clk9_p 0 {{{SPINE_LOAD}*cscale}}",
+            f"Cspine_n clk9_n 0 {{{SPINE_LOAD}*cscale}}",
+        ]
     for k in range(10):
         lines.append(f"Xshift{k} o{k}_p o{k}_n tap{k} tap{k}_b phase{k} vdd 0 level_shifter")
 
@@ -403,7 +421,7 @@ def circuit(band, vcntl, vduty=None):
     # Every timing tap drives a clock buffer (phase 0 the sampling clock, the others a dummy) and the
     # input inverter of its sample latch. Phase 0 and phase 9 also drive a detector input, here the
     # input inverter of a latch as well; sample_latch and the detectors are not cells of this bench.
-    for k in range(10):
+    for k in range(10) if combiner else (0, 9):
         lines += [f"Xclock{k} phase{k} clock{k} vdd 0 clock_buffer",
                   f"Nlatch{k}_p latch{k} phase{k} vdd vdd pmos_lvt nfin=2 l=20n",
                   f"Nlatch{k}_n latch{k} phase{k} 0 0 nmos_lvt nfin=2 l=20n",
@@ -414,32 +432,37 @@ def circuit(band, vcntl, vduty=None):
                   f"Cdetector{k} detector{k} 0 {{wire_cap}}"]
 
     # wire load of the top-level nets
-    nets = ["ref_p", "ref_n", "vbn", "vbp", "skew_p", "skew_n", "tap0_load", "tap0_load_b"]
+    nets = ["ref_p", "ref_n", "vbn", "vbp", "skew_p", "skew_n"] + (["tap0_load", "tap0_load_b"] if combiner else [])
     nets += [f"o{k}_{side}" for k in range(10) for side in "pn"]
     nets += [f"{name}{k}" for name in ("tap", "phase") for k in range(10)] + [f"tap{k}_b" for k in range(10)]
     lines += [f"Cw_{net} {net} 0 {{wire_cap}}" for net in nets]
     return "\n".join(lines)
 
 
-def control(name, stop, step, solver="klu"):
+def control(name, stop, step, solver="klu", probes=PROBES):
     # 1 GOhm at every node, as in the loop bench, so that the floating band capacitors leave no
     # singular operating point
     return "\n".join([
         f".option {solver} rshunt=1e9",
         f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
         ".control", "run",
-        f"wrdata {name}.dat {' '.join(PROBES)}",
+        f"wrdata {name}.dat {' '.join(probes)}",
         "let sim_end = time[length(time)-1]", "print sim_end", ".endc"])
 
 
 def attempts(step):
-    """(solver, step) of each try of a deck that stops with its time step too small.
+    """(solver, step) of each try of a deck that stops in its transient with its time step too small.
 
-    KLU lost the operating point of the nominal deck at vcntl = 0.330 V exactly (tt), where the
-    sparse solver, 35% slower, finds it. At ff one seed's placed run stopped on node band0 at 4 ps
-    with both solvers, so the last try halves the step.
+    At ff such decks stopped on node ckref just after a reference edge, and the sparse solver at the
+    same step stopped as well, so the next try halves the step and the last changes the solver too.
     """
-    return (("klu", step), ("sparse", step), ("sparse", step / 2))
+    return (("klu", step), ("klu", step / 2), ("sparse", step / 2))
+
+
+# A deck whose operating point is not found runs again with vduty this much higher, then with the
+# sparse solver. At ss, seed 2007's placed deck found none with either solver, while 0.1 mV higher
+# KLU found it. KLU also lost the nominal deck at vcntl = 0.330 V exactly (tt), where sparse found it.
+OPERATING_POINT_SHIFT = 1e-4
 
 
 def run_stop(settle, cycles):
@@ -454,26 +477,45 @@ class Bench:
                       + (spice.ROOT / "circuits/delay_line.sp").read_text() + "\n"
                       + (spice.ROOT / "circuits/combiner.sp").read_text())
 
-    def simulate(self, name, seed, vcntl, vduty, stop, step):
+    def simulate(self, name, seed, vcntl, vduty, stop, step, combiner=True):
         """One run; seed None is the nominal circuit, with the same private copies and no draw."""
         sigma = 0.0 if seed is None else self.sigma
-        text, _ = draw_per_instance(self.cells + "\n" + circuit(self.band, vcntl, vduty), MISMATCH_CELLS, sigma,
-                                    0 if seed is None else seed)
+        probes = PROBES if combiner else FIRST_EDGE_PROBES
         path = self.workdir / f"{name}.spice"
-        path.write_text(text)
-        for attempt, (solver, attempt_step) in enumerate(attempts(step)):
-            deck = spice.deck_text(f"mismatch bench, {name}", control(name, stop, attempt_step, solver),
+        tries = list(attempts(step))
+        solver, attempt_step = tries.pop(0)
+        shift = 0.0
+        while True:
+            knob = vduty if not shift else (self.vdd / 2 if vduty is None else vduty) + shift
+            text, _ = draw_per_instance(self.cells + "\n" + circuit(self.band, vcntl, knob, combiner),
+                                        MISMATCH_CELLS, sigma, 0 if seed is None else seed)
+            path.write_text(text)
+            deck = spice.deck_text(f"mismatch bench, {name}", control(name, stop, attempt_step, solver, probes),
                                    self.header, path)
             try:
                 spice.run(deck, name, self.workdir, stop_time=stop)
                 break
             except spice.SimulationError:
                 log = (self.workdir / f"{name}.log").read_text(errors="replace")
-                if attempt == len(attempts(step)) - 1 or "Timestep too small" not in log:
+                if "Timestep too small" not in log:
+                    raise
+                if "initial timepoint" in log:
+                    if not shift:
+                        shift = OPERATING_POINT_SHIFT
+                        print(f"{name}: no operating point with {solver}, running again with vduty "
+                              f"{shift * 1e3:.1f} mV higher", file=sys.stderr)
+                        continue
+                    if solver == "sparse":
+                        raise
+                    print(f"{name}: no operating point with {solver}, running again with sparse", file=sys.stderr)
+                    solver = "sparse"
+                    continue
+                if not tries:
                     raise
                 print(f"{name}: time step too small with {solver} at {attempt_step * 1e12:.1f} ps, "
                       "running again", file=sys.stderr)
-        time, columns = spice.read_wrdata(self.workdir / f"{name}.dat", len(PROBES))
+                solver, attempt_step = tries.pop(0)
+        time, columns = spice.read_wrdata(self.workdir / f"{name}.dat", len(probes))
         return Waves(time, columns, self.vdd)
 
     def placed_run(self, name, seed, vcntl, vduty=None):
@@ -485,10 +527,17 @@ class Bench:
         waves = self.simulate(name, seed, vcntl, vduty, run_stop(SEARCH_SETTLE, SEARCH_CYCLES), SEARCH_STEP)
         return run_figures(waves, SEARCH_SETTLE, SEARCH_CYCLES)
 
-    def probe(self, name, seed, vcntl, vduty=None):
-        """Delays of the first rising edge and the second falling one (the first leaves the operating point)."""
-        waves = self.simulate(name, seed, vcntl, vduty, FIRST_EDGE + 2.1 * PERIOD, PROBE_STEP)
-        return np.array([first_delay(waves, 0, "rise"), first_delay(waves, 1, "fall")])
+    def probe(self, name, seed, vcntl, vduty=None, fall=True):
+        """Delays of the first rising edge and the second falling one (the first leaves the operating point).
+
+        Without fall, the run ends after the rising edge and returns its delay alone. Probes carry no
+        combiner, which halves their time. Against the full circuit their first edges moved by up to
+        1.1 ps at tt and ss, and the seeds' lock points by up to 0.1 mV of vcntl and 0.6 mV of vduty.
+        """
+        last = FIRST_EDGE + PERIOD / 2 if fall else FIRST_EDGE
+        waves = self.simulate(name, seed, vcntl, vduty, last + PROBE_REACH * PERIOD, PROBE_STEP, combiner=False)
+        rise = first_delay(waves, 0, "rise")
+        return np.array([rise, first_delay(waves, 1, "fall")]) if fall else np.array([rise])
 
 
 # judged figures of one seed
@@ -589,8 +638,8 @@ class Corner:
         # Nominal lock point, from the line's first rising edge either side of the preset. That edge
         # comes through about 13 ps early at tt, which leaves the runs as near the lock point as needed.
         coarse = [vdd / 2 + step for step in COARSE_POINTS]
-        delays = [delay[0] for delay in pool.map(lambda item: bench.probe(f"coarse{item[0]}", None, item[1]),
-                                                 enumerate(coarse))]
+        delays = [delay[0] for delay in pool.map(lambda item: bench.probe(f"coarse{item[0]}", None, item[1],
+                                                                          fall=False), enumerate(coarse))]
         self.coarse = (coarse, delays)
         self.vcntl = interpolate_voltage(coarse, delays, PERIOD)
         if not self.low <= self.vcntl <= self.high:

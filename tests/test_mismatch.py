@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -146,6 +147,49 @@ def test_first_delay_reads_the_edge_asked_for():
         mismatch.first_delay(waves, 2)
     # each phase falls half a period after it rises, so the falling edges carry the same delays
     assert mismatch.first_delay(waves, 1, "fall") == pytest.approx(2.48e-9, abs=0.2 * PS)
+
+
+def test_first_delay_from_a_probe_deck_with_its_own_columns():
+    full = line_waves([2.40e-9, 2.48e-9])
+    columns = [full.reference] + list(full.line) + list(full.timing)
+    assert len(columns) == len(mismatch.FIRST_EDGE_PROBES)
+    waves = mismatch.Waves(full.time, columns, full.vdd)
+    assert waves.taps is None and waves.output is None
+    assert mismatch.first_delay(waves, 0) == pytest.approx(2.40e-9, abs=0.2 * PS)
+    assert mismatch.first_delay(waves, 1, "fall") == pytest.approx(2.48e-9, abs=0.2 * PS)
+    # phases 0 and 9 swapped lose the line delay
+    swapped = mismatch.Waves(full.time, columns[:11] + columns[11:][::-1], full.vdd)
+    assert abs(mismatch.first_delay(swapped, 0) - 2.40e-9) > 1e-9
+
+
+def test_probe_deck_keeps_the_line_loads_and_drops_the_combiner():
+    full = mismatch.circuit(1, 0.35)
+    probe = mismatch.circuit(1, 0.35, combiner=False)
+    names = {deck: {line.split()[0] for line in text.splitlines() if line and line[0] != "+"}
+             for deck, text in (("full", full), ("probe", probe))}
+    dropped = {"Xcombiner", "Xtap0", "Cspine_p", "Cspine_n", "Cw_tap0_load", "Cw_tap0_load_b"}
+    dropped |= {f"{name}{k}{end}" for k in range(1, 9)
+                for name, end in (("Xclock", ""), ("Nlatch", "_p"), ("Nlatch", "_n"), ("Clatch", ""), ("Cclock", ""))}
+    assert names["full"] - names["probe"] == dropped
+    assert names["probe"] <= names["full"]
+    assert {f"Xshift{k}" for k in range(10)} | {"Xclock0", "Xclock9", "Ndetector0_p", "Ndetector9_n"} <= names["probe"]
+    assert "Vband0 band0 0 {vdd}" in full and "Vband1 band1 0 0" in full
+    assert "Vband0 band0 0 0" in mismatch.circuit(2, 0.35) and "Vband1 band1 0 {vdd}" in mismatch.circuit(2, 0.35)
+
+
+def test_probes_end_after_the_edges_they_read(monkeypatch):
+    bench = mismatch.Bench.__new__(mismatch.Bench)
+    calls = []
+
+    def simulate(name, seed, vcntl, vduty, stop, step, combiner=True):
+        calls.append((stop, step, combiner))
+        return line_waves([2.40e-9, 2.48e-9])
+
+    monkeypatch.setattr(bench, "simulate", simulate, raising=False)
+    assert bench.probe("probe2000", 2000, 0.35) == pytest.approx([2.40e-9, 2.48e-9], abs=0.2 * PS)
+    assert bench.probe("coarse0", None, 0.33, fall=False) == pytest.approx([2.40e-9], abs=0.2 * PS)
+    assert calls == [(pytest.approx(mismatch.FIRST_EDGE + 2.0 * T), 4e-12, False),
+                     (pytest.approx(mismatch.FIRST_EDGE + 1.5 * T), 4e-12, False)]
 
 
 # combiner pairing
@@ -495,11 +539,37 @@ def _retry_bench(tmp_path, monkeypatch, failures, message):
     return bench, runs
 
 
-def test_a_deck_whose_step_fails_runs_with_sparse_then_half_the_step(tmp_path, monkeypatch):
-    bench, runs = _retry_bench(tmp_path, monkeypatch, 2, "Timestep too small; trouble with node band0")
+def test_a_deck_whose_step_fails_runs_with_half_the_step_then_sparse(tmp_path, monkeypatch):
+    message = "Timestep too small; time = 6.284e-09: trouble with node ckref"
+    bench, runs = _retry_bench(tmp_path, monkeypatch, 2, message)
+    bench.simulate("seed2008", 2008, 0.35, None, 3e-9, 4e-12)
+    assert [re.search(r"\.option (\w+)", deck).group(1) for deck in runs.decks] == ["klu", "klu", "sparse"]
+    assert [re.search(r"\.tran (\S+)", deck).group(1) for deck in runs.decks] == ["4.0000e-12"] + ["2.0000e-12"] * 2
+
+
+def test_a_probe_deck_writes_the_first_edge_columns(tmp_path, monkeypatch):
+    bench, runs = _retry_bench(tmp_path, monkeypatch, 0, "")
+    waves = bench.simulate("probe2000", 2000, 0.35, None, 3e-9, 4e-12, combiner=False)
+    written = re.search(r"wrdata probe2000\.dat (.*)", runs.decks[0]).group(1).split()
+    assert written == mismatch.FIRST_EDGE_PROBES
+    assert "Xcombiner" not in runs.decks[0] and waves.output is None
     bench.simulate("seed2000", 2000, 0.35, None, 3e-9, 4e-12)
-    assert [re.search(r"\.option (\w+)", deck).group(1) for deck in runs.decks] == ["klu", "sparse", "sparse"]
-    assert [re.search(r"\.tran (\S+)", deck).group(1) for deck in runs.decks] == ["4.0000e-12"] * 2 + ["2.0000e-12"]
+    assert re.search(r"wrdata seed2000\.dat (.*)", runs.decks[1]).group(1).split() == mismatch.PROBES
+
+
+def test_a_deck_without_an_operating_point_runs_with_vduty_shifted_then_sparse(tmp_path, monkeypatch):
+    message = "Timestep too small; initial timepoint: trouble with node ckref"
+    bench, runs = _retry_bench(tmp_path, monkeypatch, 2, message)
+    monkeypatch.setattr(mismatch.spice, "deck_text", lambda title, body, header, path: Path(path).read_text() + body)
+    bench.simulate("seed2007", 2007, 0.35, None, 3e-9, 4e-12)
+    assert [re.search(r"\.option (\w+)", deck).group(1) for deck in runs.decks] == ["klu", "klu", "sparse"]
+    assert [re.search(r"^Vduty vduty 0 (\S+)", deck, re.M).group(1) for deck in runs.decks] == \
+        ["{vdd/2}", "0.350100", "0.350100"]
+    assert [re.search(r"\.tran (\S+)", deck).group(1) for deck in runs.decks] == ["4.0000e-12"] * 3
+    bench, runs = _retry_bench(tmp_path, monkeypatch, 4, "Timestep too small; initial timepoint")
+    with pytest.raises(mismatch.spice.SimulationError):
+        bench.simulate("seed2007", 2007, 0.35, 0.33, 3e-9, 4e-12)
+    assert len(runs.decks) == 3
 
 
 def test_a_deck_that_fails_otherwise_or_three_times_fails(tmp_path, monkeypatch):
