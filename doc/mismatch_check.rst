@@ -23,8 +23,9 @@ line's edges in arithmetic rather than by searching the knobs.
 1. Two short probes of the nominal circuit either side of vdd/2 find the nominal lock point, and
    two more there, at zero skew and with vduty 40 mV up, give the duty knob's effect on D_rise and
    D_fall.
-2. A probe of the seed at the nominal lock point (2.1 reference cycles) gives its first rising and
-   falling line delays. Its vcntl comes from the nominal tuning curve scaled by the ratio of the
+2. A probe of the seed at the nominal lock point gives its first rising and falling line delays.
+   The probes carry the line with every shifter and the loads of the timing taps, but no combiner,
+   and end 1.5 periods after the last reference edge they read. Its vcntl comes from the nominal tuning curve scaled by the ratio of the
    seed's rising delay to the nominal one, and its vduty from the nominal knob, so that the run
    lands within a few tens of ps of T on both edges. At zero skew some seeds' wraps come close
    enough to a neighbour for the combiner to swallow a toggle (note: placed mismatch runs that lost

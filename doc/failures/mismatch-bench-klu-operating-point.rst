@@ -15,3 +15,15 @@ A probe with a 6 ps step stopped the same way later in its transient, at 5.4 ns 
 probes stay at 4 ps. The bench now runs a deck once more with ``.option sparse`` when its log shows
 "Timestep too small", and fails as before on any other error. The sparse solver costs about 35% more
 CPU time for the same transient, so only the decks that need it pay.
+
+To bring CI under its CPU limit the retries were sorted by how a deck fails. At ff the placed run of
+seed 2000 stopped at 2.72 ns on node band0 with KLU at 4 ps, and ran with the band inputs driven by
+voltage sources rather than tied through 1 kOhm (the ripple on band0 had been under 0.2 mV), so
+every deck of the bench now drives them that way. A deck that finds no operating point runs again
+with the same solver and vduty 0.1 mV higher, then with the sparse solver. At ss the placed run of
+seed 2007 found none with KLU or sparse at either step, while vduty 0.1 mV higher did, so the
+failure depends on the exact knob values rather than on the seed. A deck that stops in its transient
+runs again with KLU at half the step, then with the sparse solver at half the step. At ff seed
+2008's run stopped on node ckref at 4 ps with both solvers, and KLU at 2 ps gave the same period
+deviation as sparse at 2 ps (11.21946 against 11.21941%). The placement scales every edge to the
+judged delays, so a seed run 0.1 mV off in vduty is judged at the same conditions.
