@@ -92,28 +92,28 @@ Figures at three corners
 ------------------------
 
 The bench ``mismatch`` of signoff/shudlx.toml (placed form, ten seeds a corner, schematic), in
-``.ci/run`` on a fresh clone of commit 9e66c54, gives:
+``.ci/run`` on a fresh clone of commit cbd01f6, gives:
 
 =====================================================  ========  ========  ========  ========
 Figure                                                 tt        ss        ff        Budget
 =====================================================  ========  ========  ========  ========
-Worst period against the mean (period_deviation_pct)   15.1%     79.5%     15.2%     8%
+Worst period against the mean (period_deviation_pct)   15.2%     79.6%     15.2%     8%
 Same, nominal circuit                                  3.4%      3.7%      3.4%
-Worst rising wrap                                      -10.0%    -11.8%    -9.9%     7.5%
+Worst rising wrap                                      -10.0%    -11.9%    -9.9%     7.5%
 Worst falling wrap                                     -8.4%     8.2%      -8.5%     6.4%
-Worst other period                                     15.1%     25.6%     15.2%     5.8%
-D_fall - D_rise before the duty loop, worst            -87.4 ps  -67.4 ps  -102 ps
+Worst other period                                     15.2%     25.4%     15.2%     5.8%
+D_fall - D_rise before the duty loop, worst            -86.9 ps  -66.7 ps  -102 ps
 Stage edge error, rms                                  9.66 ps   7.71 ps   10.1 ps   4.4 ps
 Same, share of T/9                                     3.48%     2.78%     3.62%     1.6%
 Level shifter edge error, rms                          4.92 ps   5.92 ps   4.42 ps   2 ps
-Combiner path error, rms                               2.57 ps   7.01 ps   1.85 ps   1 ps
-Simulation CPU-minutes                                 20.0      21.5      25.5
+Combiner path error, rms                               2.58 ps   7.01 ps   1.86 ps   1 ps
+Simulation CPU-minutes                                 16.3      16.4      19.2
 =====================================================  ========  ========  ========  ========
 
 At ss seed 2009 loses a 9x output toggle at its lock point, because two phase edges of the seed
 come too close for the combiner to pass both, and its worst period then reads as a whole missing
-half period (79.5%). Seed 2004 reaches 25.6% in a period inside the line, and without these two
-the worst at ss is 13.4%.
+half period (79.6%). Seed 2004 reaches 25.4% in a period inside the line, and without these two
+the worst at ss is 13.6%.
 
 At tt the worst period is a stage's own delay (seed 2009), not a wrap. At 3.5% of stage spread and
 4.9 ps per shifter edge a period spreads by about 12 ps rms, so the worst of 360 periods lands

@@ -70,3 +70,57 @@ the Sparse solver (0.001 ps at tt, ss and ff) in 20 to 25% less time, so those r
 not set for every deck, because the pump deck's operating point did not converge with it at ss.
 With both, `.ci/run` on a fresh clone took 42 minutes (spec check 37, faults 4), with the same
 figures, and each loop corner took 15 to 16 minutes.
+
+CI past 300 CPU-minutes
+-----------------------
+
+With the duty loop and the mismatch bench in CI, `.ci/run` on a fresh clone of commit 9e66c54 used
+528.9 CPU-minutes (76 minutes on 8 cores). A machine with two cores has 240 CPU-minutes in CI's
+120-minute limit, so CI is held to 300 and aims at 200. A profile of one pfdcp seed deck under
+`perf` put 82% of ngspice's time in the BSIM-CMG model's evaluation and in the maths library it
+calls, so a deck costs about its device instances times its time points, and the solver hardly
+matters (KLU saved 0 to 13% on the decks tried).
+
+The largest step is what sets the time points, and it could not be raised in any deck with the
+sample latches. The loop bench's hold deck at 4, 5, 6 and 12 ps stopped with "Timestep too small"
+in its first few nanoseconds, with the trapezoidal rule and with gear (also first order), with KLU
+and Sparse, with tighter or looser tolerances, a stronger shunt, a larger gmin and the control
+inputs driven by 1 Ohm. A decode deck of one sample latch and the clock buffer stopped at 12 ps,
+while the clock buffer alone ran. Tying the band switches' floating nodes to ground through 1 MOhm
+moved the hold deck's first stop at 6 ps from 1.5 to 3.2 ns, so giving those nodes a DC path (M4)
+may allow a longer step later. The latch decks stay at 3 ps.
+
+The cuts made instead, each checked against the CI run of commit 9e66c54 at tt, ss and ff:
+
+- pfdcp bench: a zero-valued source with a corner every 2 ps around each clock edge keeps the steps
+  under 1 ps where the flip-flops switch and the pump delivers its charge, and lets them grow to
+  40 ps between edges. Each seed deck starts from its nominal deck's operating point. The offsets
+  lie within 0.15 ps of a run at a fixed 1 ps step at tt, where the old 1.9 ps step was up to
+  0.6 ps off, and the bench takes about 9 CPU-minutes a corner instead of 17 to 19.
+- Pump deck and the model bench's pump sweeps: each operating point started from nothing and took
+  about 4000 Newton iterations of dynamic gmin stepping. Source stepping finds the same point in
+  less than half. The model bench sweeps the up and down sides in decks of their own, because a
+  DC point costs as much as its slowest circuit.
+- Model bench: the line lag and ISF decks have no latch and run at 7.9 ps, the CMOS noise deck at
+  3.9 ps, the override and skew decks stop once their last edge is read, and the duty detector and
+  the sampling clock are two decks. The loop bench measures only the blocks it reads.
+- Mismatch bench: the probes leave out the combiner and end once their edges are through, and a
+  deck that fails is run again in the order its log calls for (note: mismatch bench decks that KLU
+  could not start).
+- Ripple bench: seven settling cycles rather than eight, no spare cycles, and the lock point from
+  one held vcntl and the chain's slope.
+- Line and decode benches: small cuts of unread time and one run for the three gap sweeps.
+- The cell bench is three benches (level shifter and combiner, reference buffer, duty knob), so the
+  two planted cell faults rerun only their own decks, and the model's line curve is read in plain
+  floats at single points, which halves the model bench's Python time.
+
+With these, `.ci/run` on a fresh clone of commit cbd01f6 took 439.1 CPU-minutes (63 minutes on 8
+cores), with every figure where it was and the same four rows failing, all on signoff/pending. By
+the ngspice CPU that each bench logs, the spec check took 399 CPU-minutes over tt, ss and ff, of
+which the loop took 104, the ripple 64, decode 58, mismatch 52, the line 50, pfdcp 29, the model 26
+and the three cell benches 16, and the faults took 25 (745 s of wall time before, 399 s now). The
+load stood near 20 on 8 cores, and decks that had not changed took 5 to 15% more CPU than in the
+run on commit 9e66c54, which ate part of the cuts. The loop and ripple benches' transistor runs
+(about 145 CPU-minutes), the decode decks and the mismatch seeds are what is left, and all of them
+stop at a longer step. The limit of 300 stays open as ci_cpu_time.
+

@@ -100,15 +100,15 @@ specification's rows that are not met, and the parts not built yet, are listed i
 | D(window bottom) / D(preset), worst band | 1.66 | 1.69 | 1.83 | 1.57 or more | schematic, line bench |
 | Phases 1 to 3 switch at each band's window bottom at its fastest rate | yes | yes | yes | yes | schematic, line bench |
 | D_fall - D_rise that the duty knob moves to either clamp end, weakest band and end | 163 ps | 200 ps | 164 ps | 100 ps or more | schematic, line bench |
-| The same for one stage (band 1 at the preset) | 22.6 ps | 23.2 ps | 18.7 ps | 11.2 ps or more | schematic, knob bench |
+| The same for one stage (band 1 at the preset) | 22.7 ps | 23.5 ps | 18.8 ps | 11.2 ps or more | schematic, knob bench |
 | Logic testbench around the model: failed checks, scenarios | 0 of 20 | | | 0, 5 or more | model and RTL, logic bench |
 | Logic outputs unknown after reset | 0 | | | 0 | RTL in Icarus, logic bench |
-| Detector and pump offset, worst of 20 seeds and the window | 4.8 ps | 7.0 ps | 4.2 ps | 10 ps | schematic, pfdcp bench |
-| Duty detector and duty pump offset, worst of 20 seeds and the knob's range | 3.2 ps | 4.5 ps | 3.8 ps | 7 ps | schematic, pfdcp bench |
+| Detector and pump offset, worst of 20 seeds and the window | 4.9 ps | 7.0 ps | 4.2 ps | 10 ps | schematic, pfdcp bench |
+| Duty detector and duty pump offset, worst of 20 seeds and the knob's range | 4.1 ps | 4.4 ps | 3.8 ps | 7 ps | schematic, pfdcp bench |
 | 9x rising edge jitter, peak to peak, with 10 mV peak to peak of 50 MHz on the supply and the duty loop at zero | 4.7 ps | 7.5 ps | 1.8 ps | 15 ps (stretch 8 ps) | schematic, ripple bench |
 | The same on the falling edges, which the row does not judge | 5.6 ps | 9.8 ps | 1.7 ps | | schematic, ripple bench |
 | Random jitter from 100 kHz to 200 MHz at 3.6 GHz, an estimate from .noise and the stage ISF | 4.70 ps | 4.13 ps | 3.64 ps | 5 ps | model, model bench |
-| Worst 9x period against the mean under mismatch, ten seeds, both wraps held | 15.1% | 79.5% (one seed loses a toggle) | 15.2% | 8% (pending) | schematic, mismatch bench |
+| Worst 9x period against the mean under mismatch, ten seeds, both wraps held | 15.2% | 79.6% (one seed loses a toggle) | 15.2% | 8% (pending) | schematic, mismatch bench |
 | Pump up/down mismatch over the window, worst band | 0.13% | 0.94% | 0.10% | 5% | schematic, pump deck |
 | Pump current, band 0 to band 3 | 46.4 to 25.8 uA | 53.2 to 30.4 uA | 52.1 to 28.8 uA | | schematic, pump deck |
 | Wrong flag decisions, arming errors | 0 of 71, 0 of 5 | 0 of 71, 0 of 5 | 0 of 71, 0 of 5 | 0 | schematic, decode bench |
@@ -116,11 +116,11 @@ specification's rows that are not met, and the parts not built yet, are listed i
 | Level shifter duty error | -0.003% of T | -0.10% of T | -0.02% of T | 0.5% | schematic, cells bench |
 | Reference buffer skew | 1.42 ps | 1.29 ps | 1.29 ps | 3 ps | schematic, refbuf bench |
 
-Every figure in the table comes from `.ci/run` on a fresh clone of commit 9e66c54 (21 December
+Every figure in the table comes from `.ci/run` on a fresh clone of commit cbd01f6 (22 December
 2026), which ended SIGNOFF OPEN with only the rows of signoff/pending failing. The mismatch bench
 places each seed from its own measured edges at the judged line delays (doc/mismatch_check.rst). At
-ss seed 2009 loses a 9x output toggle at its lock point, and without it and seed 2004 (25.6%) the
-worst period there is 13.4%. The ripple bench holds the duty loop at zero skew, as the logic does
+ss seed 2009 loses a 9x output toggle at its lock point, and without it and seed 2004 (25.4%) the
+worst period there is 13.6%. The ripple bench holds the duty loop at zero skew, as the logic does
 before its first release (doc/failures/ripple-duty-zero.rst).
 
 The static phase error is fitted to the settling run's tail, where the detector, pump and filter are
@@ -175,9 +175,9 @@ make test
 It installs its Python packages, runs the pytest suite, then `signoff run signoff/shudlx.toml` over
 every bench at the tt, ss and ff corners with the planted faults, and prints signoff/pending, the list
 of what is not met or not built yet. `.ci/run` ends with the CPU time of the whole run, because a
-later machine may have only two cores. On a fresh clone of commit 9e66c54 it took 76 minutes and
-528.9 CPU-minutes on eight cores, against the 300 that a two-core machine allows, and
-signoff/pending lists that as ci_cpu_time. `make model`, `make line`, `make decode` and `make logic` run one
+later machine may have only two cores. On a fresh clone of commit cbd01f6 it took 63 minutes and
+439.1 CPU-minutes on eight cores, against the 300 that a two-core machine allows, and
+signoff/pending lists that as ci_cpu_time (doc/failures/loop-ci-time.rst). `make model`, `make line`, `make decode` and `make logic` run one
 bench at tt, and `make tuning` runs the line bench at all three corners and redraws the tuning curves.
 `make noise` runs the model bench at tt and redraws the phase noise plot.
 
