@@ -125,10 +125,7 @@ def test_phase_sources_sample_as_the_table(k):
         assert (np.interp(at, times, levels) > 0.5) == decode.sampled_phases(cycle.delay)[k - 1]
 
 
-@pytest.mark.parametrize("skew", [SKEW, -SKEW])
-@pytest.mark.parametrize("k", [3, 6, 9])
-def test_skewed_sources_sample_as_the_table(k, skew):
-    cycles = [Cycle(d, skew=skew) for d in (0.65, BELOW, 0.65, ABOVE, 0.65, 1.49, 1.51, 2.0)]
+def assert_skewed_sources_sample_as_the_table(cycles, k):
     stop = decode.START + len(cycles) * decode.T
     high, edges = decode.phase_edges(decode.phase_offsets(cycles, k), stop, decode.fall_offsets(cycles, k))
     points = decode.pwl(high, edges)
@@ -137,7 +134,14 @@ def test_skewed_sources_sample_as_the_table(k, skew):
     assert np.all(np.diff(times) > 0)
     for n, cycle in enumerate(cycles):
         at = decode.START + n * decode.T
-        assert (np.interp(at, times, levels) > 0.5) == decode.sampled_phases(cycle.delay, skew)[k - 1]
+        assert (np.interp(at, times, levels) > 0.5) == decode.sampled_phases(cycle.delay, cycle.skew)[k - 1]
+
+
+@pytest.mark.parametrize("skew", [SKEW, -SKEW])
+@pytest.mark.parametrize("k", [3, 6, 9])
+def test_skewed_sources_sample_as_the_table(k, skew):
+    assert_skewed_sources_sample_as_the_table(
+        [Cycle(d, skew=skew) for d in (0.65, BELOW, 0.65, ABOVE, 0.65, 1.49, 1.51, 2.0)], k)
 
 
 @pytest.mark.parametrize("skew", [SKEW, -SKEW])
@@ -238,16 +242,7 @@ def test_gap_run_enters_every_sample_with_under_at_its_own_skew():
 
 @pytest.mark.parametrize("k", [3, 6, 9])
 def test_gap_run_sources_sample_as_the_table(k):
-    cycles = decode.gap_run()
-    stop = decode.START + len(cycles) * decode.T
-    high, edges = decode.phase_edges(decode.phase_offsets(cycles, k), stop, decode.fall_offsets(cycles, k))
-    points = decode.pwl(high, edges)
-    times = np.array([p[0] for p in points])
-    levels = np.array([float(p[1]) for p in points])
-    assert np.all(np.diff(times) > 0)
-    for n, cycle in enumerate(cycles):
-        at = decode.START + n * decode.T
-        assert (np.interp(at, times, levels) > 0.5) == decode.sampled_phases(cycle.delay, cycle.skew)[k - 1]
+    assert_skewed_sources_sample_as_the_table(decode.gap_run(), k)
 
 
 def test_over_is_open_only_near_a_threshold():
