@@ -102,8 +102,15 @@ deps:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# signoff runs this many benches at once, all the machine's cores up to four, and each bench runs
+# one deck at a time on the core that signoff gives it. On the 8-core machine that CI runs on,
+# four copies of one deck each took 5% more CPU time than one alone, and six or eight took 45 to
+# 50% more, so running more at once would shorten CI a little and cost far more CPU time (failure
+# note on the loop bench's CI time, section "Simulations side by side").
+SIGNOFF_CORES ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+
 signoff:
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(SIGNOFF_CORES)
 
 clean:
 	rm -rf build

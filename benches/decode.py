@@ -478,7 +478,7 @@ def main():
     vdd = header_vdd(header)
     # The gap run leaves out the detector and the phase 9 dummy, which no flag sees, to save run time
     parts = {"thresholds": (threshold_cycles(), True), "sweep": (sweep_cycles(), True), "gaps": (gap_run(), False)}
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=spice.workers(2)) as pool:
         futures = {name: pool.submit(run_part, name, cycles, header, netlist, workdir, detector)
                    for name, (cycles, detector) in parts.items()}
         runs = {name: future.result() for name, future in futures.items()}

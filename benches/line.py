@@ -357,7 +357,7 @@ def run_all(vdd, corner, header, netlist, workdir):
     first = [schedule(preset_run(vdd), stretch, PRESET_GUESS),
              schedule(fast_run(0, FASTEST_PERIOD, vdd), stretch, PRESET_GUESS),
              schedule(slow_run(3, SLOWEST_PERIOD, vdd), stretch, PRESET_GUESS)]
-    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+    with ThreadPoolExecutor(max_workers=spice.workers(PROCESSES)) as pool:
         futures = [pool.submit(simulate, run, vdd, header, netlist, workdir) for run in first]
         presets = measure_run(futures[0].result(), vdd, workdir)
         measured = {step.band: step.delay for step in presets.steps}

@@ -766,8 +766,8 @@ def main():
                         help="placed: one run a seed, wraps placed at the judged delays (CI); search: vcntl and "
                              "vduty searched a seed and condition; compare: both on the same seeds")
     parser.add_argument("--seeds", type=int)
-    # decks run side by side; MISMATCH_WORKERS lowers it on a shared machine
-    parser.add_argument("--workers", type=int, default=int(os.environ.get("MISMATCH_WORKERS", WORKERS)))
+    # decks run side by side, as many as signoff gives the bench cores; MISMATCH_WORKERS sets it by hand
+    parser.add_argument("--workers", type=int, default=int(os.environ.get("MISMATCH_WORKERS", spice.workers(WORKERS))))
     arguments = parser.parse_args()
     count = SEEDS[arguments.mode] if arguments.seeds is None else arguments.seeds
     if count < 1 or arguments.workers < 1:

@@ -220,7 +220,8 @@ def main():
         spice.priority = spice.FOREGROUND
 
     # The transistor decks wait for the blocks, so the loop bench measures them on more processes.
-    blocks, lag = measure_blocks(vdd, header, netlist, workdir, LOOP_WORKERS if args.loop else WORKERS, args.loop)
+    blocks, lag = measure_blocks(vdd, header, netlist, workdir,
+                                 spice.workers(LOOP_WORKERS if args.loop else WORKERS), args.loop)
     describe(blocks, args.loop)
 
     handle = None
@@ -231,7 +232,7 @@ def main():
     result = {}
     if not args.loop:
         # the noise decks run beside the rows, which use no ngspice
-        with ThreadPoolExecutor(max_workers=WORKERS) as decks, ThreadPoolExecutor(max_workers=1) as runner:
+        with ThreadPoolExecutor(max_workers=spice.workers(WORKERS)) as decks, ThreadPoolExecutor(max_workers=1) as runner:
             noise_job = runner.submit(noise.run, blocks, header, netlist, workdir, simulate, decks)
             result, records = rows.figures(blocks)
             jitter, details = noise_job.result()

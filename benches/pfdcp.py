@@ -530,7 +530,7 @@ def main():
     vdd = corner_number("SIGNOFF_VDD", header, "vdd")
     sigma = corner_number("SIGNOFF_SIGMA_VT", header, "sigma_vt")
     seeds = range(SEED_BASE, SEED_BASE + whole_number("PFDCP_SEEDS", SEEDS, 0))
-    workers = whole_number("PFDCP_WORKERS", WORKERS, 1)
+    workers = whole_number("PFDCP_WORKERS", spice.workers(WORKERS), 1)
     full = whole_number("PFDCP_FULL", 0, 0) > 0
     fixed_step()
     points = window_points(vdd)

@@ -320,7 +320,7 @@ def start(band, v_lock, vdd, window, line_vcntl, line_delays, line_lag, skew, he
                                   settle_body(settle, band, vdd, line_vcntl, line_delays, line_lag, skew),
                                   header, netlist)
 
-    executor = ThreadPoolExecutor(max_workers=2)
+    executor = ThreadPoolExecutor(max_workers=spice.workers(2))
     handle = Handle(band, float(v_lock), float(vdd), tuple(window), workdir, settle, executor, skew,
                     (line_vcntl, line_delays))
     handle.futures["settle"] = executor.submit(_run, settle, settle_text, workdir / "settle", SETTLE_COLUMNS)

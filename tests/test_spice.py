@@ -168,3 +168,19 @@ def test_spiceinit_without_the_model_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(spice.SimulationError):
         spice.write_spiceinit(tmp_path)
+
+
+@pytest.mark.parametrize("given, default, expected", [(None, 3, 3), ("1", 3, 1), ("2", 1, 2), ("4", 2, 4)])
+def test_workers_are_the_cores_signoff_gives(monkeypatch, given, default, expected):
+    if given is None:
+        monkeypatch.delenv("OMP_NUM_THREADS", raising=False)
+    else:
+        monkeypatch.setenv("OMP_NUM_THREADS", given)
+    assert spice.workers(default) == expected
+
+
+@pytest.mark.parametrize("given", ["", "two", "1.5", "0", "-1"])
+def test_workers_from_a_garbled_count_fail(monkeypatch, given):
+    monkeypatch.setenv("OMP_NUM_THREADS", given)
+    with pytest.raises(spice.SimulationError):
+        spice.workers(2)

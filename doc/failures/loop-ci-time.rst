@@ -124,3 +124,22 @@ run on commit 9e66c54, which ate part of the cuts. The loop and ripple benches' 
 (about 145 CPU-minutes), the decode decks and the mismatch seeds are what is left, and all of them
 stop at a longer step. The limit of 300 stays open as ci_cpu_time.
 
+
+Simulations side by side
+------------------------
+
+signoff hands every bench run one core, yet the benches started two to four ngspice runs each, so
+the CI run on commit cbd01f6 had about 20 simulations going on eight cores. Run again alone, decks
+of that run took far less CPU time than they had logged there: the band 0 tuning chain at tt 30 s
+against 45 s, the hold deck 388 s against 505 s. Copies of the tuning chain started together each
+took 25.6 s with two at once, 26.5 to 27.4 s with four, 38.4 to 41.5 s with six and 40.3 to 45.2 s
+with eight, so past four at once the same work costs 45 to 50% more CPU time on this machine, and
+CI's figure counted the crowding as much as the work.
+
+Each bench now runs as many decks at once as signoff gives it cores (one), and `make test` has
+signoff run four benches at once (all the cores up to four, `SIGNOFF_CORES`). With the decode,
+mismatch, loop and ripple benches run side by side at tt by `signoff sim`, four simulations at
+once, decode took 11.7 CPU-minutes against 19.1 in that CI run and mismatch 10.7 against 16.3, with
+the same figures (period deviation 15.152% in both). CI takes longer on eight cores, since four
+runs at once get through about three quarters of the work that eight do. Whether a whole CI run
+stays under 300 CPU-minutes is not yet measured.
