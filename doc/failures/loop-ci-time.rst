@@ -140,6 +140,52 @@ Each bench now runs as many decks at once as signoff gives it cores (one), and `
 signoff run four benches at once (all the cores up to four, `SIGNOFF_CORES`). With the decode,
 mismatch, loop and ripple benches run side by side at tt by `signoff sim`, four simulations at
 once, decode took 11.7 CPU-minutes against 19.1 in that CI run and mismatch 10.7 against 16.3, with
-the same figures (period deviation 15.152% in both). CI takes longer on eight cores, since four
-runs at once get through about three quarters of the work that eight do. Whether a whole CI run
-stays under 300 CPU-minutes is not yet measured.
+the same figures (period deviation 15.152% in both).
+
+With this, `.ci/run` on a fresh clone of commit 2a65d39 with an empty HOME took 192.6 CPU-minutes
+and 57 minutes on 8 cores, with every figure where it was in the run on commit cbd01f6 and the same
+four rows failing, all on signoff/pending. By the ngspice CPU that each bench logs over tt, ss and
+ff (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Commit cbd01f6 (about 20 at once)
+     - Commit 2a65d39 (four at once)
+   * - loop
+     - 104.4
+     - 45.9
+   * - ripple
+     - 63.7
+     - 31.1
+   * - decode
+     - 58.4
+     - 24.9
+   * - mismatch
+     - 51.9
+     - 21.1
+   * - line
+     - 50.2
+     - 17.9
+   * - pfdcp
+     - 28.7
+     - 12.1
+   * - model
+     - 25.6
+     - 11.7
+   * - cells, knob and refbuf
+     - 15.8
+     - 6.4
+   * - faults
+     - 24.8
+     - 14.6
+   * - pytest, pump deck and Python
+     - about 16
+     - about 7
+
+The loop bench fell by more than the crowding alone explains, because it had run up to four decks
+at once in its own slot (the model's block measurements four at a time, then its settling and hold
+decks two at a time). On a
+two-core machine the same work would take about 100 minutes with two benches at once, inside CI's
+120-minute limit.

@@ -175,13 +175,11 @@ make test
 It installs its Python packages, runs the pytest suite, then `signoff run signoff/shudlx.toml` over
 every bench at the tt, ss and ff corners with the planted faults, and prints signoff/pending, the list
 of what is not met or not built yet. `.ci/run` ends with the CPU time of the whole run, because a
-later machine may have only two cores. On a fresh clone of commit cbd01f6 it took 63 minutes and
-439.1 CPU-minutes on eight cores, against the 300 that a two-core machine allows, with about 20
-simulations going at once. Each bench now runs one deck at a time on the core that signoff gives
-it, and signoff runs four benches at once (`make test SIGNOFF_CORES=N` sets another count), because
-past four simulations at once each takes 45 to 50% more CPU time on this machine. signoff/pending
-keeps ci_cpu_time open until a CI run measures the new total (failure note on the loop bench's CI
-time). `make model`, `make line`, `make decode` and `make logic` run one
+later machine may have only two cores. On a fresh clone of commit 2a65d39 it took 57 minutes and
+192.6 CPU-minutes on eight cores, against at most 300. Each bench runs one deck at a time on the
+core that signoff gives it, and signoff runs four benches at once (`make test SIGNOFF_CORES=N` sets
+another count), because past four simulations at once each takes 45 to 50% more CPU time on this
+machine (failure note on the loop bench's CI time, section "Simulations side by side"). `make model`, `make line`, `make decode` and `make logic` run one
 bench at tt, and `make tuning` runs the line bench at all three corners and redraws the tuning curves.
 `make noise` runs the model bench at tt and redraws the phase noise plot.
 
