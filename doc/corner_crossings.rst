@@ -58,8 +58,9 @@ wire_cap doubled to 0.3 fF, against the last full signoff run.
 Pump and decode
 ---------------
 
-The runs below are in /work/runs/sweeps (one folder a run, named bench-case, for example
-pump-hot), on commit 23c1f0f, schematic. The pump_match row holds at both crossings that ran.
+The runs below are the pump runs of ``make crossings`` (one run a bench and case, for example
+pump-hot), made on commit 23c1f0f with the crossing rules that came in with commit 26d010d,
+schematic. The pump_match row holds at both crossings that ran.
 
 .. list-table::
    :header-rows: 1
@@ -102,10 +103,11 @@ The decode bench now runs at the cold crossing too, and the runs below complete 
 Decode, cells and pfdcp
 -----------------------
 
-The runs below are in build/crossings (one folder a run, named bench-case), made with the
-Makefile's own rules on commit 8413624 with the decode bench's node shunt, schematic. Every row
-that was measured holds at every crossing. The decode bench gives exactly its corner figures at the
-passive crossings, because none of its cells or loads follow rscale or cscale.
+The runs below are those of ``make crossings`` (one run a bench and case, for example
+decode-cold), made on commit 8413624 with the decode bench's node shunt, which landed in commit
+99a99ee, schematic. Every row that was measured holds at every crossing. The decode bench gives
+exactly its corner figures at the passive crossings, because none of its cells or loads follow
+rscale or cscale.
 
 .. list-table::
    :header-rows: 1
@@ -202,7 +204,7 @@ it. The file is now written aside and renamed into place.
 
 The cells bench first stopped at the cold crossing in its combiner deck, which found no operating
 point for the same reason as the decode bench. With the same shunt (commit 99a99ee) it meets both
-rows there (build/crossings/cells-cold against cells-ss): the shifter duty error is 0.21% of T
+rows there (cells-cold of ``make crossings`` against cells-ss): the shifter duty error is 0.21% of T
 (limit 0.5%, -0.12% at ss) and the reference buffer skew 2.46 ps (limit 3 ps, 1.28 ps at ss), the
 smallest margin of any crossing.
 
@@ -210,8 +212,8 @@ Line
 ----
 
 The line bench runs on the stage of one-fin units (commit 99a99ee). The runs at ss, ff and the hot
-crossing started before the bench gained its node shunt, and the cold one after it
-(build/crossings/line-<case>, schematic).
+crossing started before the bench gained its node shunt (commit 9ccb3de), and the cold one after
+it (the line runs of ``make crossings``, schematic).
 
 At the hot crossing (ff process at 0.665 V and 110 C) every row holds but one. Band 3 at the preset
 gives 2.30 ns against at least 2.95 ns (3.05 ns at ff), so at 320 MHz a loop started in band 3 begins

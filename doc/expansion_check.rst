@@ -32,11 +32,11 @@ at 95%.
 Results
 -------
 
-The run is /work/runs/sweeps/expansion_tt at tt, schematic, on commit 23c1f0f with the check
-script of the working tree of 2026-12-21. That commit's stage still had five-fin load halves at m = 16 and a
-two-fin tail. The committed stage builds them from one-fin units (m = 80 and 32), and the check has
-not run on it. Sigma and mean are over 30 seeds of each method, and the
-ratio is expanded over multiplier.
+The run is ``make expansion`` at tt, schematic, on commit 23c1f0f with the check script and make
+target that came in with commit 26d010d. The stage of commit 23c1f0f still had five-fin load halves
+at m = 16 and a two-fin tail. The committed stage builds them from one-fin units (m = 80 and 32),
+and the check has not run on it. Sigma and mean are over 30 seeds of each method, and the ratio is
+expanded over multiplier.
 
 .. list-table::
    :header-rows: 1

@@ -59,16 +59,16 @@ few ps off, because the start run's second cycle is still a few ps early, and th
 Comparison
 ----------
 
-The comparison ran at tt on seeds 2000 to 2002 (schematic, working tree of 21 December 2026 on
-commit ada2b0c). ``MISMATCH_WORKERS=1 signoff sim benches/mismatch.toml mismatch_compare --corner
-tt`` ran the placed form, the slopes and the search of the nominal circuit and of seed 2000 at the
-plus condition, and was then stopped for time. The other five searched runs were made by a scratch
-script outside the project, which is not committed. It built the same decks with the bench's own
-functions and made one Newton step for each seed and condition from the seed's placed run, with the
-nominal slopes and with the nominal first-step miss taken out. Those runs landed within 2.7 ps of
-their targets. The placement is therefore judged at the delays that each searched run reached
-rather than at the targets, which is also how the bench's compare mode now reports it, so the
-search's landing error does not enter the gap.
+The comparison ran at tt on seeds 2000 to 2002 (schematic, on commit ada2b0c with the compare mode
+that landed in commit ec36cc1). ``MISMATCH_WORKERS=1 signoff sim benches/mismatch.toml
+mismatch_compare --corner tt`` ran the placed form, the slopes and the search of the nominal circuit
+and of seed 2000 at the plus condition, and was then stopped for time. The other five searched runs
+were made by a script written for this comparison and not kept in the project. It built the same
+decks with the bench's own functions and made one Newton step for each seed and condition from the
+seed's placed run, with the nominal slopes and with the nominal first-step miss taken out. Those
+runs landed within 2.7 ps of their targets. The placement is therefore judged at the delays that
+each searched run reached rather than at the targets, which is also how the bench's compare mode now
+reports it, so the search's landing error does not enter the gap.
 
 ========  =========  ====================  ============  ============  ===================
 Seed      Condition  Searched run reached  Worst period  Worst period  Largest gap of any

@@ -6,11 +6,11 @@ committed circuit (pairs and mirror loads at m = 16, a two-fin tail and single-d
 inverters) misses it by more than three times, and none of the changes tried below reaches it at a
 sensible input load and power.
 
-All figures are at tt, schematic, from scratch decks in ``/work/runs/mismatch/exp`` (working tree
-of 21 December 2026). Every device of every shifter gets its own draw of 10 mV / sqrt(m), with the
-private copies of ``shudlx.mismatch.draw_per_instance``. The edge error is the rms, over shifters
-and over the rising and falling edges of tap and tap_b, of each edge's delay from the zero crossing
-of its input against the nominal delay.
+All figures are at tt, schematic, from decks written for this note and not kept, on the line and
+shifter of commit 26d010d. Every device of every shifter gets its own draw of 10 mV / sqrt(m), with
+the private copies of ``shudlx.mismatch.draw_per_instance``. The edge error is the rms, over
+shifters and over the rising and falling edges of tap and tap_b, of each edge's delay from the zero
+crossing of its input against the nominal delay.
 
 First cut
 ---------
@@ -18,14 +18,14 @@ First cut
 Ten shifters on a twelve-stage line (band 1, vcntl at vdd/2, stage delay about 280 ps), each tap
 loaded by an xor3 input and each timing tap by a clock buffer and a latch input:
 
-========================================  ========  ====================
-Devices drawn                             Edge rms  Run
-========================================  ========  ====================
-all                                       5.2 ps    ``first_tt``
-input pairs only                          3.8 ps    ``pair_tt``
-tail, output inverters and dummy only     1.4 ps    ``inv_tt``
+========================================  ========
+Devices drawn                             Edge rms
+========================================  ========
+all                                       5.2 ps
+input pairs only                          3.8 ps
+tail, output inverters and dummy only     1.4 ps
 mirror loads (by difference)              3.3 ps
-========================================  ========  ====================
+========================================  ========
 
 The error is set by the input pairs and the mirror loads, not by the output inverters. The line
 edge crosses zero at under 1 mV/ps, and each amplifier has about 3.5 mV rms of pair offset at
@@ -41,7 +41,7 @@ have the same names in every variant, so each device gets the same normal draw. 
 reads 4.8 ps there.
 
 =========================================================  ========  ===========  ===========  =====================
-Variant (run ``fast_c<name>_tt``)                          Edge rms  Tap rise     Tap fall     Power
+Variant                                                    Edge rms  Tap rise     Tap fall     Power
 =========================================================  ========  ===========  ===========  =====================
 first cut                                                  4.81 ps   68.9 ps      67.5 ps      50.8 uW
 tail at m = 16 (x1, now committed)                         4.77 ps   67.9 ps      67.4 ps      53.4 uW
@@ -66,16 +66,18 @@ five times the input capacitance that every line stage drives (the delay of the 
 four times), and about ten times the tail current to keep the slope, some 0.5 mW a shifter. The
 other ways are a faster line edge at the shifter input, or a shifter whose offset is cancelled.
 
-The tail was first put in the matched set (sixteen 500 nm fins), so that every device that sets
-the amplifier's slope followed the matching rule. It moved the edge error by nothing the decks can
-resolve, raised the complement skew from 2.1, 2.9 and 1.6 ps to 2.8, 4.1 and 3.0 ps at tt, ss and
-ff (cell bench, ``/work/runs/mismatch/cells_final_<corner>``) and the power at ff from 75 to 85 uW,
-and it stopped the line bench at ff with "Timestep too small" at the first reference edge (note: line
-bench stops at ff with the long shifter tail). The shifter is therefore back at its first cut. The
-output inverters stay single devices, since at m = 16 they add load and power and move nothing.
+The tail was first put in the matched set (sixteen 500 nm fins), so that every device that sets the
+amplifier's slope followed the matching rule. It moved the edge error by nothing the decks can
+resolve, raised the complement skew from 2.1, 2.9 and 1.6 ps to 2.8, 4.1 and 3.0 ps at tt, ss and ff
+(``signoff sim signoff/shudlx.toml cells --corner CORNER`` on commit 880859c) and the power at ff
+from 75 to 85 uW, and it stopped the line bench at ff with "Timestep too small" at the first
+reference edge (note: line bench stops at ff with the long shifter tail). The shifter is therefore
+back at its first cut. The output inverters stay single devices, since at m = 16 they add load and
+power and move nothing.
 
-In the mismatch bench on the whole line (``/work/runs/mismatch/bench4_tt``, ``bench4_ss``,
-``bench4b_ff``, 3.5 seeds each, with the 500 nm tail) the edge error, there ``shifter_edge_rms_ps``,
-is 4.7 ps at tt, 5.7 ps at ss and 4.1 ps at ff, against the 1.5 ps budget. The row stays open until
-the line's own spread is mended (note: line stage delay spread under mismatch), since that sets the
-period deviation first.
+In the mismatch bench on the whole line (``signoff sim signoff/shudlx.toml mismatch --corner
+CORNER`` on the working tree that became commit 880859c, with an earlier form of the bench that was
+never committed, 3.5 seeds each, with the 500 nm tail) the edge error, there
+``shifter_edge_rms_ps``, is 4.7 ps at tt, 5.7 ps at ss and 4.1 ps at ff, against the 1.5 ps budget.
+The row stays open until the line's own spread is mended (note: line stage delay spread under
+mismatch), since that sets the period deviation first.

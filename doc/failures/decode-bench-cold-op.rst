@@ -17,9 +17,9 @@ on them and a .nodeset on every net at its ss value did not help, because the la
 driven and the loose nodes are elsewhere.
 
 The bench now places 1 GOhm from every node to ground (.option rshunt=1e9), as the loop bench does,
-and the operating point converges in a few seconds. 10 GOhm also converged and 100 GOhm did not.
-The shunt draws at most 0.7 nA from a node. At tt the decisions are unchanged (no wrong decision in
-71 cases, no arming error in 5), the overlap moves from 19.00 to 19.05 ps and the detector gain
-from 1.370 to 1.365 (``/work/runs/crossB/decode_tt`` against ``decode_tt_before``). The combiner
-deck of the cells bench and the model's chain deck failed the same way at cold corners and carry
-the same shunt.
+and the operating point converges in a few seconds. 10 GOhm also converged and 100 GOhm did not. The
+shunt draws at most 0.7 nA from a node. At tt the decisions are unchanged (no wrong decision in 71
+cases, no arming error in 5), the overlap moves from 19.00 to 19.05 ps and the detector gain from
+1.370 to 1.365 (``signoff sim signoff/shudlx.toml decode --corner tt`` on commit 8413624 with the
+shunt, which landed in commit 99a99ee, against the same run without it). The combiner deck of the
+cells bench and the model's chain deck failed the same way at cold corners and carry the same shunt.

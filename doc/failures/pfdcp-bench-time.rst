@@ -1,11 +1,12 @@
 pfdcp bench: longer steps stopped, one-cycle drifts read a ripple
 =================================================================
 
-Ten seeds a corner took the pfdcp bench 26 to 27 CPU-minutes at tt, ss and ff (bench of 21 December
-2026 before this change, schematic, runs /work/runs/pfdcp/old_tt, old_ss and old_ff). Nearly all of
-it is device evaluation at the 1.9 ps maximum step. A seed run of 23.5 ns took 12,600 time points,
-every one at the limit, with 2.5 Newton iterations each, and 88% of its time went to loading the
-159 devices (ngspice `rusage`, tt). The matrix work was 6%, so KLU could not save much here.
+Ten seeds a corner took the pfdcp bench 26 to 27 CPU-minutes at tt, ss and ff (``signoff sim
+signoff/shudlx.toml pfdcp --corner CORNER`` before this change, on commit 019a0cb, schematic).
+Nearly all of it is device evaluation at the 1.9 ps maximum step. A seed run of 23.5 ns took 12,600
+time points, every one at the limit, with 2.5 Newton iterations each, and 88% of its time went to
+loading the 159 devices (ngspice `rusage`, tt). The matrix work was 6%, so KLU could not save much
+here.
 
 The pulses take about 100 ps of each 2.5 ns period, so a longer step between them would have helped
 most. ngspice has one maximum step for a whole transient, and with it raised to 8 ps or 20 ps the
@@ -25,8 +26,8 @@ cycle still opens the run, the first edge comes 0.3 ns after the operating point
 and the run stops just after its last sample. A seed run is then 11.6 ns instead of 23.5 ns, and a
 nominal run 16.6 ns instead of 33.5 ns.
 
-Twenty seeds a corner then took 25 to 28 CPU-minutes at tt, ss and ff (working tree of 21 December
-2026, schematic, runs /work/runs/pfdcp/new_tt, new_ss and new_ff, on a machine loaded with other
-runs), about what ten seeds took before. On the ten seeds that both versions run, the offsets moved
-by 0.15 ps at most at tt, 0.22 ps at ss and 0.11 ps at ff, nearly all of it upwards, from the kept
-first cycle. The nominal offsets moved by 0.04, 0.11 and 0.04 ps.
+Twenty seeds a corner then took 25 to 28 CPU-minutes at tt, ss and ff (the same command after the
+change, on commit 0030a8a, schematic, on a machine loaded with other runs), about what ten seeds
+took before. On the ten seeds that both versions run, the offsets moved by 0.15 ps at most at tt,
+0.22 ps at ss and 0.11 ps at ff, nearly all of it upwards, from the kept first cycle. The nominal
+offsets moved by 0.04, 0.11 and 0.04 ps.

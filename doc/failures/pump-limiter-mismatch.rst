@@ -10,9 +10,9 @@ window bottom (see the note on the pump limiter tripping at the window bottom at
 
 We measured the thresholds in a DC sweep of vcntl on the pump alone (band 3, both sources steered
 to dump), with the same seeded draws that the pfdcp bench gives the pump (seeds 1000 to 1029,
-10 mV / sqrt(m) per device). The threshold is where dnen or upcut crosses vdd/2. The runs are in
-``/work/runs/limiter/dc_before_ff`` and ``dc_after_ff`` (schematic, ff, working tree of
-21 December 2026).
+10 mV / sqrt(m) per device). The threshold is where dnen or upcut crosses vdd/2. The sweeps were
+decks written for this note and not kept (schematic, ff), on the pump of commit 4eddefd before the
+change and of commit 8ca8f5c after it.
 
 ==========================================  ===========  ===========
 Figure at ff                                before       after
@@ -34,25 +34,26 @@ four times their gate load there would have slowed the replica loop, so that sid
 With its NMOS pair the upper comparator had the smaller spread to begin with.
 
 A 20 mV step of vcntl across each threshold, fed through 1 kOhm with a 0.2 ns edge, shows the
-comparators as fast as before at ff (``/work/runs/limiter/delay_before_ff`` and
-``delay_after_ff``). The lower one cuts in 0.24 ns (was 0.22 ns) and the upper one in 0.22 ns.
-Releases take 0.24 ns and 0.32 ns. The same deck with a 0.1 ns edge and a 5 ps step stopped with
-a time step too small at the return edge, so we kept the slower edge and a 2 ps step.
+comparators as fast as before at ff (decks written for this note and not kept, on the same two
+pumps). The lower one cuts in 0.24 ns (was 0.22 ns) and the upper one in 0.22 ns. Releases take
+0.24 ns and 0.32 ns. The same deck with a 0.1 ns edge and a 5 ps step stopped with a time step too
+small at the return edge, so we kept the slower edge and a 2 ps step.
 
-The pump deck (``/work/runs/limiter/pump_tt``, ``pump_ss`` and ``pump_ff``) gives the same
-window as before at every corner (half-current points 125 mV and vdd - 125 mV at tt, 135 mV and
-vdd - 130 mV at ff), the same worst current mismatch (0.13%, 0.94% and 0.10%) and the same down
-settling time. The block's supply current in band 3 rises by 22 uA at tt (189 uA to 211 uA),
-29 uA at ss and 25 uA at ff, which is about 15 uW at tt. The runs before the change are
-``build/fix2/pump_tt``, ``build/fix/pump_ss`` and ``build/fix/pump_ff`` of 20 December 2026, on
-the same pump, bias and filter netlists but for the comparators.
+The pump deck (``signoff sim signoff/shudlx.toml pump --corner CORNER`` at tt, ss and ff on commit
+8ca8f5c) gives the same window as before at every corner (half-current points 125 mV and
+vdd - 125 mV at tt, 135 mV and vdd - 130 mV at ff), the same worst current mismatch (0.13%, 0.94%
+and 0.10%) and the same down settling time. The block's supply current in band 3 rises by 22 uA at
+tt (189 uA to 211 uA), 29 uA at ss and 25 uA at ff, which is about 15 uW at tt. The runs before the
+change are the same command of 20 December 2026 on the pump of commit 4eddefd, whose pump, bias and
+filter netlists are those above but for the comparators.
 
 The pulse steps of the same deck differ a little more than before (0.58% at tt, was 0.41%, and
 4.35% at ff, was 4.10%). The pfdcp bench below reads the static offset that results.
 
-With 20 seeds, the pfdcp bench finds no run in which the limiter acts, at any corner. Every
-seed's offset lies within 0.12 ps of the runs before the change (``/work/runs/pfdcp/final_tt``,
-``new_ss`` and ``new_ff``), and seed 1009 at the window bottom at ff now reads -0.23 ps.
+With 20 seeds, the pfdcp bench finds no run in which the limiter acts, at any corner. Every seed's
+offset lies within 0.12 ps of the runs before the change (``signoff sim signoff/shudlx.toml
+pfdcp --corner CORNER`` on commit 0030a8a), and seed 1009 at the window bottom at ff now
+reads -0.23 ps.
 
 ==========================  ===========  ===========  ===========
 pfdcp bench, 20 seeds       tt           ss           ff
@@ -61,5 +62,5 @@ limiter_runs                0            0            0
 offset_ps (at most 10)      4.75         6.95         4.12
 ==========================  ===========  ===========  ===========
 
-The runs are ``/work/runs/limiter/pfdcp_tt``, ``pfdcp_ss`` and ``pfdcp_ff`` (schematic, working
-tree of 21 December 2026).
+The runs are ``signoff sim signoff/shudlx.toml pfdcp --corner CORNER`` at tt, ss and ff on commit
+8ca8f5c (schematic).

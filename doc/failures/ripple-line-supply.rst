@@ -4,17 +4,19 @@ Line delay follows the supply through the bias floor
 The first runs of the ripple bench put 10 mV peak to peak of 50 MHz on the whole supply of the
 transistor loop, locked at 400 MHz, and judged the rising edges of clk9_p over two ripple periods
 against a T/9 grid tied to the reference. The figure came to 37.8 ps at tt, 31.6 ps at ss and
-27.4 ps at ff, against a limit of 15 ps (schematic, working tree of 2026-12-21 on commit 23c1f0f,
-runs /work/runs/ripple/tt1, ss1 and ff1). The same run at tt with a quiet supply gives 2.3 ps, most
-of it the 8/9 sawtooth of the 1.7 ps static error (run tt_floor).
+27.4 ps at ff, against a limit of 15 ps (schematic, ``signoff sim signoff/shudlx.toml
+ripple --corner CORNER`` on commit 23c1f0f with the ripple bench that landed in commit 019a0cb). The
+same run at tt with a quiet supply (the bench's ``--ripple-mv 0``) gives 2.3 ps, most of it the 8/9
+sawtooth of the 1.7 ps static error.
 
 Phase 9 against the next reference edge swings by 31.5 ps at tt, so the line's delay moves by about
 3 ps per mV of supply, where the budget allows 0.8. The loop corrects about a quarter of an error
 each cycle and cannot follow a ripple that lasts eight reference cycles, so nearly all of it reaches
 the output. With the ripple on the delay line and its bias alone, and the rest of the IP on a quiet
-supply, the output gives 33.7 ps (run tt_lineonly). The difference between the two runs, edge by
-edge, is 4.1 ps peak to peak, which is the share of the reference buffer, level shifters, combiner,
-output buffers and loop core, about 0.4 ps per mV against the 0.3 budgeted.
+supply, the output gives 33.7 ps (a variant of the bench's deck made for this note and not kept).
+The difference between the two runs, edge by edge, is 4.1 ps peak to peak, which is the share of the
+reference buffer, level shifters, combiner, output buffers and loop core, about 0.4 ps per mV
+against the 0.3 budgeted.
 
 An operating point of the line bias at the tt lock voltage (0.342 V) shows the cause. The tail
 current rises by 1.4% for 10 mV more supply, and about 85% of that comes through the floor resistor.
@@ -24,8 +26,8 @@ follows it almost one for one. Since the stage delay goes as one over the tail c
 (vbp follows the supply to within 6%), so the swing is not the problem.
 
 Note that the bias and the stages can't be judged apart this way. With the ripple on the bias alone
-the output moved by 113 ps (run tt_biasonly), because vbp then moves against load devices whose
-sources sit on the quiet supply, which the replica is built to avoid.
+the output moved by 113 ps (again a variant made for this note and not kept), because vbp then moves
+against load devices whose sources sit on the quiet supply, which the replica is built to avoid.
 
 No fix is in place yet. The floor needs a current that does not follow the supply, for example a
 device held from a voltage referenced to ground in place of the resistor. The rest of the tail
@@ -70,24 +72,25 @@ ff     0.382      1.25%      0.27%        +0.02%
 The swing column is the change of vdd - vbp with the reference in place, against +0.12% to +0.17%
 with the resistor. What remains of the current's rise is mostly the tail devices in the stages.
 
-Every row of the line bench is met at the three corners (schematic, runs /work/runs/linebias/line_tt1,
-line_ss1 and line_ff2). The bottom ratio is now 1.70 at tt, 1.71 at ss and 1.87 at ff, against
-1.65, 1.60 and 1.83 before. The band 0 preset is 1.82, 1.71 and 1.61 ns and the band 3 preset
-3.41, 3.18 and 3.05 ns (at ff 3% above its limit of 2.95 ns). Band 3 still passes edges at
-vcntl = 0 at every corner. The ff run was made with the level shifter of commit 019a0cb, because
-the shifter then in the working tree stops the band 0 fast run at ff with the old bias as well as
-the new one (see Line bench stops at ff with the long shifter tail).
+Every row of the line bench is met at the three corners (schematic, ``signoff sim
+signoff/shudlx.toml line --corner CORNER`` on commit 019a0cb with the new bias, which landed in
+commit 442a1ba). The bottom ratio is now 1.70 at tt, 1.71 at ss and 1.87 at ff, against 1.65, 1.60
+and 1.83 before. The band 0 preset is 1.82, 1.71 and 1.61 ns and the band 3 preset 3.41, 3.18 and
+3.05 ns (at ff 3% above its limit of 2.95 ns). Band 3 still passes edges at vcntl = 0 at every
+corner. The ff run was made with the level shifter of commit 019a0cb, because the shifter then in
+the working tree stops the band 0 fast run at ff with the old bias as well as the new one (see Line
+bench stops at ff with the long shifter tail).
 
-The ripple bench then gives 4.5 ps at tt, 7.3 ps at ss and 1.9 ps at ff, against the limit of
-15 ps and the stretch of 8 ps (schematic, working tree of 2026-12-21 on commit 019a0cb with the
-level shifter of that commit, runs /work/runs/linebias/ripple_tt1, ripple_ss1 and ripple_ff1).
-Phase 9 against the next reference edge now swings by 1.6, 3.2 and 1.6 ps. The bias's noise,
-referred to vcntl at tt, rises from 22.1 to 24.4 nV per root hertz at 30 MHz and to 23.3 at
-100 MHz, nearly all of it the floor device's own noise (.noise on vbn, working tree as above).
-The model bench's random jitter, an estimate from .noise and the stage ISF, moves from 4.41 to
-4.69 ps at tt, from 4.03 to 4.13 ps at ss and from 3.49 to 3.65 ps at ff, against 5 ps, and every
-other model row is still met (schematic, runs /work/runs/linebias/model_tt1, model_ss1 and
-model_ff1). Degenerating Ndiode, Ncopy and Nfloor (lvt, 7.5 kOhm each) brought the bias noise
-back to 22.4 nV per root hertz at 30 MHz in a DC and .noise deck with the same supply dependence,
-but it leaves Nfol with about 40 mV across it at tt and has not been run on the benches.
+The ripple bench then gives 4.5 ps at tt, 7.3 ps at ss and 1.9 ps at ff, against the limit of 15 ps
+and the stretch of 8 ps (schematic, ``signoff sim signoff/shudlx.toml ripple --corner CORNER`` on
+commit 019a0cb with the new bias and the level shifter of that commit). Phase 9 against the next
+reference edge now swings by 1.6, 3.2 and 1.6 ps. The bias's noise, referred to vcntl at tt, rises
+from 22.1 to 24.4 nV per root hertz at 30 MHz and to 23.3 at 100 MHz, nearly all of it the floor
+device's own noise (.noise on vbn, working tree as above). The model bench's random jitter, an
+estimate from .noise and the stage ISF, moves from 4.41 to 4.69 ps at tt, from 4.03 to 4.13 ps at ss
+and from 3.49 to 3.65 ps at ff, against 5 ps, and every other model row is still met (schematic,
+``signoff sim signoff/shudlx.toml model --corner CORNER`` on the same tree). Degenerating Ndiode,
+Ncopy and Nfloor (lvt, 7.5 kOhm each) brought the bias noise back to 22.4 nV per root hertz at
+30 MHz in a DC and .noise deck with the same supply dependence, but it leaves Nfol with about 40 mV
+across it at tt and has not been run on the benches.
 
