@@ -32,31 +32,65 @@ BANDWIDTH_LOW = 5e6
 BANDWIDTH_RATIO = 0.1
 
 
-def locks_after(plant, band, enable, cycles=MAX_CYCLES, tail=TAIL):
+def locks_after(plant, band, enable, cycles=MAX_CYCLES, tail=TAIL, records=None):
     """Cycles to lock of a plant left to run, or None when it has not locked within cycles.
 
     The run goes on until lock is followed by tail cycles in tolerance, so a
-    pass through the band on the way does not count.
+    pass through the band on the way does not count. Every cycle is appended
+    to records when a list is given.
     """
-    errors = []
-    while len(errors) < cycles + tail:
-        errors += [plant.cycle(band, False, enable).error for _ in range(CHUNK)]
-        lock = loop.lock_cycle(errors, plant.period)
-        if lock is not None and len(errors) - lock >= tail:
-            return lock if lock <= cycles else None
-    return None
+    run = []
+    while len(run) < cycles + tail:
+        run += [plant.cycle(band, False, enable) for _ in range(CHUNK)]
+        lock = loop.lock_cycle([r.error for r in run], plant.period)
+        if lock is not None and len(run) - lock >= tail:
+            break
+    else:
+        lock = None
+    if records is not None:
+        records.extend(run)
+    return lock if lock is not None and lock <= cycles else None
 
 
-def relock_after_missing(blocks, f_ref, band):
-    """Lock, four missing reference pulses, then cycles from the last missing one to lock."""
+def flag_reversals(records):
+    """Flag reversals of one run: (over then under, under then over), counted in cycles.
+
+    A reversal is a cycle in which one flag is set while the other was the
+    last one held, with no cycle of the lock pattern between them (M5). The
+    flags are exclusive, so a reversal is an override step that carried the
+    line past the other flag's threshold instead of into the band where the
+    detector takes over.
+    """
+    last = None
+    over_under = under_over = 0
+    for record in records:
+        if record.over and record.under:
+            raise ValueError("over and under are both set in one cycle")
+        if record.over:
+            under_over += last == "under"
+            last = "over"
+        elif record.under:
+            over_under += last == "over"
+            last = "under"
+        elif record.phase0_edges and decode.lock_pattern(record.q):
+            last = None
+    return over_under, under_over
+
+
+def relock_after_missing(blocks, f_ref, band, records=None):
+    """Lock, four missing reference pulses, then cycles from the last missing one to lock.
+
+    The cycles from the first missing pulse on are appended to records when a list is given.
+    """
+    records = [] if records is None else records
     start = blk.vcntl_for(blocks, band, 1.0 / f_ref)
     if start is None:
         return None
     plant = loop.Plant(blocks, f_ref, band, start)
     loop.run(plant, SETTLE, band, False, True)
     for _ in range(MISSING):
-        plant.cycle(band, False, True, reference=False)
-    lock = locks_after(plant, band, True)
+        records.append(plant.cycle(band, False, True, reference=False))
+    lock = locks_after(plant, band, True, records=records)
     return None if lock is None else lock + 1
 
 
@@ -208,10 +242,16 @@ def rate_figures(blocks, f_ref):
               "lock_two_periods": (low if two_periods is None else two_periods, True),
               "lock_longest": (low, True),
               "lock_preset": (blocks.preset_v, False)}
+    reversals = {}
     for name, (vcntl, enable) in starts.items():
         plant = loop.Plant(blocks, f_ref, band, vcntl, override_enable=enable)
-        found[name] = locks_after(plant, band, enable)
-    found["relock"] = relock_after_missing(blocks, f_ref, band)
+        run = []
+        found[name] = locks_after(plant, band, enable, records=run)
+        reversals[name] = flag_reversals(run)
+    run = []
+    found["relock"] = relock_after_missing(blocks, f_ref, band, records=run)
+    reversals["relock"] = flag_reversals(run)
+    found["reversals"] = reversals
     found["steps"] = override_steps(blocks, f_ref, band)
     return found
 
@@ -301,6 +341,11 @@ def figures(blocks, rates=RATES):
     result["duty_missing_move_ps"] = _scaled(worst(m and m[0] for m in missing), 1e12, math.inf)
     result["duty_relock_error_ps"] = _scaled(worst(m and m[1] for m in missing), 1e12, math.inf)
     result["duty_scale_limit"] = duty_scale_limit(blocks, records)
+    # runs, over every rate and start, in which under set after over with no lock between (M5),
+    # and those in which over set after under
+    runs = [counts for r in records for counts in r["reversals"].values()]
+    result["flag_reversal_runs"] = sum(1 for over_under, _ in runs if over_under)
+    result["flag_jump_runs"] = sum(1 for _, under_over in runs if under_over)
     for side in ("over", "under"):
         spans = [r["steps"][side] for r in records if r["steps"][side] is not None]
         result[f"{side}_step_min"] = worst((s[0] for s in spans), min) if spans else 0.0

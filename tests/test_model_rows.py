@@ -1,3 +1,5 @@
+import dataclasses
+
 import pytest
 
 from model import blocks as blk
@@ -85,3 +87,51 @@ def test_duty_scale_limit_meets_both_rows():
         edges = loop.coupled_bandwidth(record["a"], factor * scale * record["duty_rise"],
                                        -factor * scale * record["a_d"], 400e6)
         assert (min(edges) >= rows.BANDWIDTH_LOW and max(edges) <= rows.BANDWIDTH_RATIO * 400e6) == meets
+
+
+def _flags(*states):
+    """Cycles with the given flags; 'lock' is a cycle of the lock pattern with both flags clear."""
+    locked = (0, 0, 0, 0, 1, 1, 1, 1, 1)
+    early = (1, 1, 1, 1, 1, 1, 1, 1, 1)
+    return [loop.Cycle(q=locked if state == "lock" else early, over=int(state == "over"),
+                       under=int(state == "under"), delay=T, error=0.0, vcntl=0.35, phase0_edges=1,
+                       phase9_edges=1, up_s=0.0, down_s=0.0) for state in states]
+
+
+@pytest.mark.parametrize("states, counts", [
+    (("over", "over", "none", "under"), (1, 0)),
+    (("under", "none", "over", "over"), (0, 1)),
+    (("over", "under", "over", "under"), (2, 1)),
+    (("over", "none", "lock", "none", "under"), (0, 0)),
+    (("under", "lock", "over"), (0, 0)),
+    (("over", "over", "none", "none"), (0, 0)),
+])
+def test_flag_reversals_known_answers(states, counts):
+    assert rows.flag_reversals(_flags(*states)) == counts
+
+
+def test_flag_reversals_lock_pattern_needs_the_flags_clear():
+    records = _flags("over", "lock", "under")
+    records[1] = dataclasses.replace(records[1], over=1)
+    assert rows.flag_reversals(records) == (1, 0)
+
+
+def test_flag_reversals_refuse_both_flags():
+    records = [dataclasses.replace(_flags("over")[0], under=1)]
+    with pytest.raises(ValueError):
+        rows.flag_reversals(records)
+
+
+def test_figures_count_runs_with_a_reversal(monkeypatch):
+    blocks = make_blocks()
+    result, records = rows.figures(blocks, rates=(400e6,))
+    assert set(records[0]["reversals"]) == {"lock_self_correcting", "lock_two_periods", "lock_longest",
+                                            "lock_preset", "relock"}
+    assert result["flag_reversal_runs"] == 0
+    # a run is counted once however often it reverses, and the two orders apart
+    reversed_runs = {"lock_longest": (3, 0), "relock": (0, 1), "lock_preset": (1, 0), "lock_two_periods": (2, 0)}
+    fake = dict(records[0], reversals=dict(records[0]["reversals"], **reversed_runs))
+    monkeypatch.setattr(rows, "rate_figures", lambda blocks, f_ref: fake)
+    result, _ = rows.figures(blocks, rates=(400e6, 410e6))
+    assert result["flag_reversal_runs"] == 6
+    assert result["flag_jump_runs"] == 2
