@@ -56,7 +56,7 @@ expansion:
 	$(PYTHON) scripts/expansion_check.py --out build/expansion --corner tt --seeds 30
 
 # corner crossings of each block's shortest bench, each held against its own corner's run
-CROSSING_BENCHES := pump decode cells refbuf knob line pfdcp
+CROSSING_BENCHES := pump decode cells refbuf knob line pfdcp model
 CROSSING_CASES := cold hot passive_ss passive_ff
 CROSSING_OUT := build/crossings
 crossing_ss := ss

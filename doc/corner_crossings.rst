@@ -46,7 +46,7 @@ figures are held against the same bench at the corner that the crossing starts f
      - 1.1
      - ff
 
-The benches are pump (the pump deck), decode, cells, line and pfdcp. ``make crossings`` runs every
+The benches are pump (the pump deck), decode, cells, line, pfdcp and model. ``make crossings`` runs every
 bench at ss, at ff and at the four crossings, each with its own ``signoff sim`` call (for example
 ``signoff sim signoff/shudlx.toml pump --corner ff --at temp=110 --at vdd=0.665``), and
 scripts/margins.py then writes build/crossings/margins.rst. That table gives for every row its limit,
@@ -278,3 +278,51 @@ line-passive_ff  line_runs_at_zero    ff cscale=1.1 rscale=1.2  at least 1      
 cells-cold       shifter_duty         ss temp=-10.0             at least -0.5 %, at most 0.5 %  -0.1175   0.2096  0.2904  met
 cells-cold       reference_skew       ss temp=-10.0             at most 3 ps                    1.275     2.463   0.537   met
 ===============  ===================  ========================  ==============================  ========  ======  ======  ==========
+
+Model
+-----
+
+The model bench measures its blocks at the crossing and runs the loop model over every rate from
+320 to 500 MHz in the band that the search chooses. The runs below are ``signoff sim
+signoff/shudlx.toml model --corner ss --at temp=-10`` and the like for each crossing (the model runs
+of ``make crossings``), on commit ad183dc, where the stage's band loads keep a DC path with their
+switch off. At ss and ff on that commit every model row holds, with no flag reversal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Rates not locked or search failed
+     - Lock from two periods, longest, preset (cycles)
+     - Relock (cycles)
+     - Flag reversals
+   * - hot
+     - 14, all with the search failed; every rate still locks from every start
+     - 16, 18, 7
+     - 20
+     - 0
+   * - passive_ss
+     - 15; 320 and 325 MHz do not lock from the preset, 400 MHz not from two periods or the
+       longest delay, and 320 to 340 and 400 MHz not after the missing pulses
+     - not locked, not locked, 11
+     - not locked
+     - 0
+   * - cold
+     - not measured: the band 3 skew deck at vduty - vdd/2 = -120 mV finds no operating point
+     -
+     -
+     -
+   * - passive_ff
+     - not measured: the duty detector deck stops at 3.5 ns with a time step too small on the
+       reference input
+     -
+     -
+     -
+
+At the hot crossing the loop gains stay inside their rows (0.238 to 0.382) and both bandwidth rows
+hold. The search fails there because band 3 at the preset is short of 0.9T at the slow rates, as
+the line bench found, and the loop reaches lock through under and the detector instead. With
+resistors and capacitors low at ss the same short preset leaves two rates unlocked, so the M4 mend
+(a preset and floor that track the line) is what these rows wait for. The cold deck fails on
+internal nodes of the stage's gate loads (``nbase`` and ``ncap``) during gmin stepping, which is
+not the band switch nodes that the DC path fixed.

@@ -33,8 +33,9 @@ First review
      - bandwidth_high, technique
      - a from 0.1 to 0.456, centre 0.25; the override step must stay between 0.03T and 0.12T.
      - Model bench a_min, a_max and the bandwidth rows. The override still forces the pump for T/2 a
-       cycle, and the model's worst steps (0.002T to 0.14T at tt) miss the 0.03T to 0.12T window,
-       so the override window stays pending.
+       cycle, and the model's worst steps (0.002T to 0.14T at tt) miss the 0.03T to 0.12T window.
+       The review of the corners found that the window stood in for lock time and flag reversals,
+       which the model now judges instead (M5).
    * - R3
      - After four missing pulses both flags hold, the detector stays in reset and only the pump
        mismatch moves vcntl.
@@ -255,9 +256,10 @@ Review of the corners
 
 The landing of the logic, the model and the corner benches was read again as a designer would read
 it, and one of its cases (M1) added a second loop, so the revised plan had a fresh reading of its
-own. The cases below are the ones built here. M2 and M4 to M7 (matching bought with current,
-presets and floor that track the line, the model's loose ends and runs named by command) are not
-built yet and stand in signoff/pending.
+own. The cases below are the ones built here. M2 (matching bought with current), M4 (presets and
+floor that track the line) and M7 (the pump's lag and the measured stall) are not built yet and
+stand in signoff/pending, except that the stage's band loads now keep a DC path when their switch
+is off (M4).
 
 .. list-table::
    :header-rows: 1
@@ -290,6 +292,25 @@ built yet and stand in signoff/pending.
        per-seed search stays a make target.
      - mismatch bench in signoff/shudlx.toml; the comparison with the full search in the mismatch
        check note.
+   * - M5
+     - R2's window for the override step (0.03T to 0.12T) is missed at every corner, yet the model
+       locks from the longest delay within about 22 cycles everywhere. The window stood in for two
+       failures. A step that overshoots the under release sets over, which clears under, so the
+       flags reverse only for a step past about 0.54T. The small steps lie on the floor's flat
+       stretch, which vcntl crosses at its normal rate.
+     - Lock time, hang
+     - The model counts, in every lock run of every rate and in the relock run, the runs in which
+       under sets after over held with no cycle of the lock pattern between, and prints the override
+       step range and the runs in which over follows under beside the lock rows, which measure the
+       escape.
+     - model row flag_reversals (at most 0 runs) and the lock rows; model tests of the count.
+   * - M6
+     - Figures in doc/ named their runs by folders of a design machine, which no reader can find or
+       repeat.
+     - Traceability
+     - Every run is named by its command and commit, and a deck written for one note and not kept
+       is named as such.
+     - docs.
    * - M8
      - q3 rises at 1.5T on phase 3's falling edge and q6 falls at 1.5T on phase 6's rising edge, so
        with D_fall below D_rise the samplers read 00011000 just past 1.5T, over does not set and
