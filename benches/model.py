@@ -19,6 +19,7 @@ WORKERS = 2
 LOOP_WORKERS = 4
 LOOP_RATE = 400e6
 LINE_GRID = 0.002
+LAG_BAND = 0
 
 
 def corner_number(name):
@@ -73,7 +74,7 @@ def measure_blocks(vdd, header, netlist, workdir, workers=WORKERS, loop_only=Fal
         body, stop, step_at = measure.line_lag_deck(vdd)
         submit("line_lag", "line_lag", "line lag after a small vcntl step", body, stop, ["circuits/delay_line.sp"])
         if not loop_only:
-            submit("lag", "lag", "pump lag after a vcntl step", *measure.lag_deck(vdd))
+            submit("lag", "lag", "pump lag after a vcntl step", *measure.lag_deck(vdd, LAG_BAND))
         for band in blk.BANDS:
             for side in ("up", "down"):
                 submit_pump(band, side)
@@ -138,6 +139,7 @@ def measure_blocks(vdd, header, netlist, workdir, workers=WORKERS, loop_only=Fal
         for side, values in found.items():
             override[f"{side}{band}"] = values
     lag = measure.lag_results(workdir / "lag" / "lag.dat", 1.0 / LOOP_RATE)
+    down_lag = measure.lag_response(workdir / "lag" / "lag.dat")
     print("pump lag after a {:.0f} mV step, share of the settled current at 1, 2, 4, 8 cycles: {}".format(
         measure.LAG_STEP * 1e3, {side: [f"{100 * share:.2f}%" for share in shares]
                                  for side, shares in lag.items()}), file=sys.stderr)
@@ -151,7 +153,8 @@ def measure_blocks(vdd, header, netlist, workdir, workers=WORKERS, loop_only=Fal
           f"duty detector pulse limit {limit * 1e12:.1f} ps; sampling clock delay {sample_delay * 1e12:.1f} ps",
           file=sys.stderr)
     duty = measure.duty_blocks(vdd, skew, duty_pump, c_duty, limit, sample_delay)
-    return measure.build(vdd, c_loop, preset_v, pump, tuning, stalls, override, line_lag, duty), lag
+    return measure.build(vdd, c_loop, preset_v, pump, tuning, stalls, override, line_lag, duty,
+                         down_lag=down_lag), lag
 
 
 def pump_sweep(vdd, band, side, header, netlist, folder):
@@ -171,6 +174,27 @@ def pump_sweep(vdd, band, side, header, netlist, folder):
 
 def skew_levels(workdir, vdd, folder, launch, period):
     return measure.skew_results(Path(workdir) / folder / "skew.dat", vdd, launch, period)
+
+
+def model_lag(blocks, deck):
+    """The model's down current after the lag deck's step, printed beside the deck's."""
+    vdd = blocks.vdd
+    delays = [n / LOOP_RATE for n in measure.LAG_CYCLES]
+    shares = loop.down_lag_shares(blocks, LOOP_RATE, LAG_BAND, vdd / 2 - measure.LAG_STEP / 2, measure.LAG_STEP,
+                                  measure.LAG_RAMP, delays)
+    print("down current after the {:.0f} mV step, off its settled value at {} cycles: deck {}, model {}".format(
+        measure.LAG_STEP * 1e3, ", ".join(str(n) for n in measure.LAG_CYCLES),
+        " ".join(f"{100 * share:.2f}%" for share in deck["down"]),
+        " ".join(f"{100 * share:.2f}%" for share in shares)), file=sys.stderr)
+    return largest_share(shares)
+
+
+def largest_share(shares):
+    """The largest of the shares, in percent."""
+    values = np.asarray(shares, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise measure.MeasurementError(f"lag shares {shares!r} are missing or not finite")
+    return 100 * float(np.max(values))
 
 
 def describe(blocks, loop_only=False):
@@ -223,6 +247,7 @@ def main():
     blocks, lag = measure_blocks(vdd, header, netlist, workdir,
                                  spice.workers(LOOP_WORKERS if args.loop else WORKERS), args.loop)
     describe(blocks, args.loop)
+    model_lag_pct = None if lag is None else model_lag(blocks, lag)
 
     handle = None
     if args.loop:
@@ -261,6 +286,7 @@ def main():
 
     if lag is not None:
         result["pump_lag_pct"] = 100 * max(max(shares) for shares in lag.values())
+        result["pump_lag_model_pct"] = model_lag_pct
     result["line_lag_ns"] = blocks.line_lag * 1e9
     for name, value in result.items():
         if value is None:

@@ -40,6 +40,9 @@ class Blocks:
     duty_limit: float = 250e-12
     # phase 0's timing tap to the sampling clock (the clock buffer)
     sample_delay: float = 0.0
+    # down current's response to a vcntl step: (time since the step, share of the settled current
+    # off its settled value per volt of step), held at 0 past the table (None: no lag)
+    down_lag: tuple = None
     curves: dict = field(default=None, init=False, repr=False, compare=False)
 
     def __post_init__(self):
@@ -53,6 +56,7 @@ class Blocks:
         if isinstance(lag, bool) or not isinstance(lag, (int, float)) or not math.isfinite(lag) or lag < 0:
             raise ValueError(f"line_lag must be a finite time of 0 or more, got {lag!r}")
         self.line_lag = float(lag)
+        self.down_lag = _down_lag_table(self.down_lag)
         self._check_duty()
         if self.override_fraction > 1:
             raise ValueError(f"override_fraction is a share of T, got {self.override_fraction}")
@@ -140,6 +144,22 @@ def _array(name, values, minimum):
     if not np.all(np.isfinite(array)):
         raise ValueError(f"{name} holds a non-finite value")
     return array
+
+
+def _down_lag_table(table):
+    if table is None or (isinstance(table, (tuple, list)) and len(table) == 0):
+        return None
+    try:
+        times, shares = table
+    except (TypeError, ValueError):
+        raise ValueError("down_lag needs times and shares") from None
+    times = _array("down lag times", times, 2)
+    shares = _array("down lag shares", shares, 2)
+    if times.size != shares.size:
+        raise ValueError(f"down lag: {times.size} times for {shares.size} shares")
+    if times[0] < 0 or np.any(np.diff(times) <= 0):
+        raise ValueError("down lag times must start at 0 or later and rise strictly")
+    return times, shares
 
 
 def _tuning_table(band, vcntl, delay):

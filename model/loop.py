@@ -1,6 +1,7 @@
 """The loop one reference cycle at a time: line, detector, decode, override, pump and C."""
 
 import math
+from collections import deque
 from dataclasses import dataclass
 
 import numpy as np
@@ -63,6 +64,10 @@ class Plant:
     blocks.line_lag, solved exactly for the piecewise linear vcntl of each
     step, so a cycle of length P with vcntl held closes all but
     exp(-P / line_lag) of the gap. The skew follows vduty at once.
+
+    With blocks.down_lag the down current is its settled value at vcntl
+    times one plus the sum, over the moves of vcntl inside the table's span,
+    of each move times the table's share at its age.
     """
 
     def __init__(self, blocks, f_ref, band, vcntl, override_enable=True, vduty=None, duty_error=None):
@@ -74,6 +79,7 @@ class Plant:
         self.override_enable = bool(override_enable)
         self.vcntl = float(vcntl)
         self.line_vcntl = self.vcntl
+        self.moves = deque()
         self.zero = blocks.vdd / 2
         self._shares_at = None
         self._line_at = None
@@ -192,9 +198,31 @@ class Plant:
 
     # pump
 
-    def _current(self, vcntl, up, down):
+    def _current(self, vcntl, up, down, moment):
         i_up, i_down = blk.currents(self.blocks, self.band, vcntl)
+        if down and self.blocks.down_lag is not None:
+            i_down *= 1 + self._down_share(moment)
         return up * i_up - down * i_down
+
+    def _move(self, moment, change):
+        """A move of vcntl at moment, for the down current's lag."""
+        if self.blocks.down_lag is None or change == 0:
+            return
+        self.moves.append((moment, change))
+        self._forget(moment)
+
+    def _forget(self, moment):
+        horizon = moment - self.blocks.down_lag[0][-1]
+        while self.moves and self.moves[0][0] < horizon:
+            self.moves.popleft()
+
+    def _down_share(self, moment):
+        """Share by which the down current is off its settled value at moment."""
+        if not self.moves:
+            return 0.0
+        times, shares = self.blocks.down_lag
+        moments, changes = np.array(self.moves).T
+        return float(np.dot(np.interp(moment - moments, times, shares, right=0.0), changes))
 
     def _drive(self, force_window):
         """Up and down drive: 1 from the detector, override_scale from a flag in its window."""
@@ -283,9 +311,9 @@ class Plant:
 
             # midpoint steps, with the currents at the middle of the step
             if pumping:
-                slope = self._current(self.vcntl, up, down) / c_loop
+                slope = self._current(self.vcntl, up, down, self.time) / c_loop
                 middle = self.vcntl + 0.5 * span * slope
-                slope = self._current(middle, up, down) / c_loop
+                slope = self._current(middle, up, down, self.time + 0.5 * span) / c_loop
             else:
                 slope = 0.0
                 middle = self.vcntl
@@ -314,6 +342,9 @@ class Plant:
                 reached = True
 
             self.line_vcntl = self._line_after(slope, span)
+            # The down current takes each step's move as one step at its middle, so it sees the
+            # move from the next step on, a period / STEPS_PER_PERIOD at most later.
+            self._move(self.time + 0.5 * span, slope * span)
             self.vcntl += slope * span
             self.vduty = self._clamped(self.vduty + duty_slope * span)
             self.progress += rate * span if not reached else arrival - self.progress
@@ -395,6 +426,7 @@ class Plant:
 
         # preset pulls vcntl to the divider and holds flags and detector clear
         if preset:
+            self._move(self.time, self.blocks.preset_v - self.vcntl)
             self.vcntl = self.blocks.preset_v
             if self.blocks.line_lag == 0:
                 self.line_vcntl = self.vcntl
@@ -578,6 +610,29 @@ def choose_band(blocks, f_ref, start=0):
             return max(band, following), False
         band = following
     return band, True
+
+
+def down_lag_shares(blocks, f_ref, band, start, step, ramp, delays):
+    """Share of the down current off its settled value at delays after a vcntl ramp ends.
+
+    vcntl ramps by step volts from start over ramp seconds, in moves as the
+    plant takes them while a pump runs, and the down source is on throughout,
+    as in the pump lag deck.
+    """
+    if blocks.down_lag is None:
+        raise ValueError("the blocks carry no down lag")
+    plant = Plant(blocks, f_ref, band, start)
+    count = max(1, math.ceil(ramp / (plant.period / STEPS_PER_PERIOD)))
+    for k in range(count):
+        plant._move((k + 0.5) * ramp / count, step / count)
+    plant.vcntl = start + step
+    settled = blk.currents(blocks, band, plant.vcntl)[1]
+    if not settled > 0:
+        raise ValueError(f"band {band}: no down current at {plant.vcntl:.4f} V")
+    shares = [abs(-plant._current(plant.vcntl, 0.0, 1.0, ramp + delay) - settled) / settled for delay in delays]
+    if not all(math.isfinite(share) for share in shares):
+        raise ValueError("down lag share is not finite")
+    return shares
 
 
 def run(plant, cycles, band=None, preset=False, override_enable=None):

@@ -330,6 +330,10 @@ LAG_SPAN = 40e-9
 # The deck has no latch and its currents settle over nanoseconds. Against 10 ps the shares move
 # by 0.3% at most (tt), the largest by 0.01%.
 LAG_MAX_STEP = 40e-12
+# the settled currents are the means over the deck's last 2 ns
+LAG_SETTLED = 2e-9
+# reference periods after the ramp at which the shares are read
+LAG_CYCLES = (1, 2, 4, 8)
 
 
 def lag_deck(vdd, band=0):
@@ -365,15 +369,37 @@ def lag_results(path, period):
     """
     time, (up, down) = distinct(*spice.read_wrdata(path, 2))
     _check_waveform(time, [up, down])
-    settled_from = time[-1] - 2e-9
+    settled_from = time[-1] - LAG_SETTLED
     found = {}
     for side, current in (("up", up), ("down", down)):
         final = float(np.mean(current[time >= settled_from]))
         if final <= 0:
             raise MeasurementError(f"no {side} current after the step")
         found[side] = [abs(float(np.interp(LAG_START + LAG_RAMP + n * period, time, current)) - final) / final
-                       for n in (1, 2, 4, 8)]
+                       for n in LAG_CYCLES]
     return found
+
+
+def lag_response(path):
+    """The down current's step response for the model's down_lag table.
+
+    Times run from the middle of the ramp and the shares are the current's
+    distance from its settled value over the settled value and the step,
+    so a move of dv volts at the model's vcntl adds dv times the share.
+    """
+    time, (up, down) = distinct(*spice.read_wrdata(path, 2))
+    _check_waveform(time, [up, down])
+    stop = LAG_START + LAG_SPAN
+    if time[0] > 0 or time[-1] < stop * (1 - 1e-6):
+        raise MeasurementError(f"lag waveform spans {time[0]:.4g} to {time[-1]:.4g} s, not 0 to {stop:.4g} s")
+    settled = float(np.mean(down[time >= time[-1] - LAG_SETTLED]))
+    if settled <= 0:
+        raise MeasurementError("no down current after the step")
+    origin = LAG_START + LAG_RAMP / 2
+    after = time > origin
+    times = np.concatenate(([0.0], time[after] - origin))
+    shares = (np.concatenate(([np.interp(origin, time, down)], down[after])) - settled) / (settled * LAG_STEP)
+    return times, shares
 
 
 # line lag after a small vcntl step
@@ -695,10 +721,10 @@ def loop_duty_blocks(vdd, zero_levels, sample_delay, levels=None):
     return found
 
 
-def build(vdd, c_loop, preset_v, pump, tuning, stalls, override=None, line_lag=0.0, duty=None):
+def build(vdd, c_loop, preset_v, pump, tuning, stalls, override=None, line_lag=0.0, duty=None, down_lag=None):
     """Blocks from the measured tables, with the stall ratio taken at the window bottom.
 
-    Without override the Blocks defaults stand for it.
+    Without override the Blocks defaults stand for it, and without down_lag the down current has no lag.
     """
     window = limiter_window(pump, vdd)
     stall_ratio = {}
@@ -718,7 +744,7 @@ def build(vdd, c_loop, preset_v, pump, tuning, stalls, override=None, line_lag=0
                       override_scale_down=float(np.mean(down)))
     return blk.Blocks(vdd=vdd, c_loop=c_loop, preset_v=preset_v, window=window, tuning=tables,
                       stall_ratio=stall_ratio, running_in_stall={band: 3 for band in blk.BANDS},
-                      pump=pump, line_lag=float(line_lag), **scales, **(duty or {}))
+                      pump=pump, line_lag=float(line_lag), down_lag=down_lag, **scales, **(duty or {}))
 
 
 # duty loop

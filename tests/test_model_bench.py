@@ -1,8 +1,11 @@
+import dataclasses
 import importlib.util
+import math
 import sys
 import types
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from model import blocks as blk
@@ -91,3 +94,27 @@ def test_pump_sweep_falls_back_to_the_usual_op_ladder(monkeypatch):
     monkeypatch.setattr(bench, "simulate", failing)
     with pytest.raises(spice.SimulationError):
         bench.pump_sweep(0.7, 1, "down", "header", "netlist", "folder")
+
+
+@pytest.mark.parametrize("shares", [[0.05, 0.14, 0.06, 0.01], [0.01, 0.06, 0.14, 0.05]])
+def test_largest_lag_share_in_either_order(shares):
+    assert load_bench().largest_share(shares) == pytest.approx(14.0)
+
+
+@pytest.mark.parametrize("shares", [[], [0.05, math.nan], None, "0.05"])
+def test_missing_or_garbled_lag_shares_fail(shares):
+    with pytest.raises(ValueError):
+        load_bench().largest_share(shares)
+
+
+def test_model_lag_reads_the_deck_step_in_the_deck_band(capsys):
+    bench = load_bench()
+    times = np.linspace(0, 40e-9, 4001)
+    blocks = dataclasses.replace(blk.nominal(), down_lag=(times, 2.0 * np.exp(-times / 4e-9)))
+    deck = {"up": [0.01, 0.0, 0.0, 0.0], "down": [0.055, 0.137, 0.061, 0.012]}
+    found = bench.model_lag(blocks, deck)
+    shares = loop.down_lag_shares(blocks, 400e6, 0, 0.285, 0.13, 0.1e-9, [n * 2.5e-9 for n in (1, 2, 4, 8)])
+    assert found == pytest.approx(100 * shares[0]) and shares[0] > shares[1]
+    assert "deck 5.50% 13.70% 6.10% 1.20%" in capsys.readouterr().err
+    with pytest.raises(ValueError):
+        bench.model_lag(blk.nominal(), deck)

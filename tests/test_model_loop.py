@@ -409,3 +409,78 @@ def test_one_point_of_the_curve_equals_the_curve_at_that_point():
     # held flat past the table's ends, and falling inside it
     assert blk.delay(blocks, 2, -1.0) == blk.delay(blocks, 2, 0.0)
     assert blk.delay(blocks, 2, 0.3) > blk.delay(blocks, 2, 0.31)
+
+
+# down current lag
+
+def decaying(amplitude, tau=4e-9, span=40e-9):
+    times = np.linspace(0, span, 4001)
+    return times, amplitude * np.exp(-times / tau)
+
+
+@pytest.mark.parametrize("table", [None, (), ([0.0, 40e-9], [0.0, 0.0])])
+def test_down_lag_without_shares_leaves_the_loop_unchanged(table):
+    step = 0.002 * T
+    plain = loop.step_response(make_blocks(), F_REF, 1, step, 12, settle=30)
+    assert np.array_equal(plain, loop.step_response(make_blocks(down_lag=table), F_REF, 1, step, 12, settle=30))
+    start = make_blocks().window[1]
+    records = [loop.run(loop.Plant(make_blocks(**changes), F_REF, 1, start), 40, 1, False, True)
+               for changes in ({}, {"down_lag": table})]
+    assert [r.vcntl for r in records[0]] == [r.vcntl for r in records[1]]
+
+
+def test_down_lag_shares_known_answer():
+    tau = 4e-9
+    blocks = make_blocks(down_lag=decaying(2.0, tau))
+    ramp = 0.1e-9
+    delays = [n * T for n in (1, 2, 4, 8)]
+    shares = loop.down_lag_shares(blocks, F_REF, 1, 0.285, 0.13, ramp, delays)
+    # two moves of half the step at a quarter and three quarters of the ramp
+    expected = [0.065 * 2.0 * (math.exp(-(0.75 * ramp + d) / tau) + math.exp(-(0.25 * ramp + d) / tau))
+                for d in delays]
+    assert shares == pytest.approx(expected, rel=1e-3)
+    doubled = loop.down_lag_shares(make_blocks(down_lag=decaying(4.0, tau)), F_REF, 1, 0.285, 0.13, ramp, delays)
+    assert doubled == pytest.approx([2 * share for share in shares], rel=1e-9)
+    with pytest.raises(ValueError):
+        loop.down_lag_shares(make_blocks(), F_REF, 1, 0.285, 0.13, ramp, delays)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_down_current_follows_a_move_by_the_table(sign):
+    blocks = make_blocks(down_lag=decaying(2.0))
+    plant = loop.Plant(blocks, F_REF, 1, 0.35)
+    settled = blk.currents(blocks, 1, 0.35)[1]
+    plant._move(1e-9, sign * 0.01)
+    assert plant._current(0.35, 0.0, 1.0, 3e-9) == pytest.approx(-settled * (1 + sign * 0.02 * math.exp(-0.5)))
+    assert plant._current(0.35, 1.0, 0.0, 3e-9) == pytest.approx(blk.currents(blocks, 1, 0.35)[0])
+    # past the table the move is forgotten
+    assert plant._current(0.35, 0.0, 1.0, 60e-9) == pytest.approx(-settled)
+
+
+def test_plant_records_every_move_of_vcntl():
+    # shares of 0 over a span longer than the run, so the moves leave the loop as it is
+    blocks = make_blocks(down_lag=([0.0, 1e-6], [0.0, 0.0]))
+    start = blocks.window[1]
+    plant = loop.Plant(blocks, F_REF, 1, start)
+    records = loop.run(plant, 40, 1, False, True)
+    moments = [moment for moment, _ in plant.moves]
+    assert len(moments) > 40 and moments == sorted(moments) and 0 < moments[-1] < plant.time
+    assert sum(change for _, change in plant.moves) == pytest.approx(records[-1].vcntl - start, abs=1e-12)
+    plant.cycle(1, True, True)
+    assert plant.moves[-1][1] == pytest.approx(blocks.preset_v - records[-1].vcntl, abs=1e-12)
+
+
+@pytest.mark.parametrize("table", [
+    ([0.0, 1e-9], [1.0]),
+    ([0.0, math.nan], [1.0, 0.5]),
+    ([0.0, 1e-9], [1.0, math.inf]),
+    ([1e-9, 0.0], [1.0, 0.5]),
+    ([-1e-9, 1e-9], [1.0, 0.5]),
+    ([0.0], [1.0]),
+    (["a", "b"], [1.0, 0.5]),
+    ([0.0, 1e-9, 2e-9],),
+    5.0,
+])
+def test_bad_down_lag_is_refused(table):
+    with pytest.raises(ValueError, match="down"):
+        make_blocks(down_lag=table)

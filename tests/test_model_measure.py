@@ -447,3 +447,68 @@ def test_duty_capacitor_from_the_netlist():
         measure.port_capacitance(text.replace("Cduty vduty", "Cduty other"), params, "duty_pump", 6)
     with pytest.raises(measure.MeasurementError):
         measure.port_capacitance(text, params, "duty_bias", 0)
+
+
+
+# pump lag
+
+LAG_ORIGIN = measure.LAG_START + measure.LAG_RAMP / 2
+
+
+def ringing(age, amplitude, tau=3e-9, period=9e-9):
+    return amplitude * np.exp(-age / tau) * np.cos(2 * np.pi * age / period)
+
+
+def lag_waves(amplitude=2.5, up_amplitude=-0.4, settled=40e-6, up_settled=45e-6, stop=None):
+    """Both currents ringing from the ramp's middle by a known share per volt, the up one smaller and opposite."""
+    stop = measure.LAG_START + measure.LAG_SPAN if stop is None else stop
+    time = np.arange(0, stop + 1e-15, 10e-12)
+    age = np.clip(time - LAG_ORIGIN, 0, None)
+    stepped = time > LAG_ORIGIN
+    up = up_settled * (1 + np.where(stepped, measure.LAG_STEP * ringing(age, up_amplitude), 0.0))
+    down = settled * (1 + np.where(stepped, measure.LAG_STEP * ringing(age, amplitude), 0.0))
+    return time, [up, down]
+
+
+def test_down_lag_response_known_answer(tmp_path):
+    # a doubled or negated share, or the up column, misses by 0.3 per volt or more
+    times, shares = measure.lag_response(write_columns(tmp_path / "lag.dat", *lag_waves()))
+    assert times[0] == 0 and np.all(np.diff(times) > 0)
+    for age in (0.5e-9, 2.5e-9, 5e-9, 10e-9):
+        assert np.interp(age, times, shares) == pytest.approx(ringing(age, 2.5), abs=2e-3)
+
+
+def test_down_lag_response_carries_the_deck_shares(tmp_path):
+    path = write_columns(tmp_path / "lag.dat", *lag_waves())
+    deck = measure.lag_results(path, PERIOD)["down"]
+    times, shares = measure.lag_response(path)
+    ages = [measure.LAG_RAMP / 2 + n * PERIOD for n in measure.LAG_CYCLES]
+    assert np.abs(np.interp(ages, times, shares)) * measure.LAG_STEP == pytest.approx(deck, abs=1e-4)
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "no_current", "columns", "missing"])
+def test_down_lag_response_fails_on_a_bad_waveform(tmp_path, change):
+    time, (up, down) = lag_waves()
+    path = tmp_path / "lag.dat"
+    if change == "short":
+        write_columns(path, *lag_waves(stop=20e-9))
+    elif change == "nan":
+        down[500] = math.nan
+        write_columns(path, time, [up, down])
+    elif change == "no_current":
+        write_columns(path, time, [up, 0 * down])
+    elif change == "columns":
+        write_columns(path, time, [up])
+    with pytest.raises((measure.MeasurementError, spice.SimulationError)):
+        measure.lag_response(path)
+
+
+def test_blocks_take_the_down_lag_only_when_given():
+    nominal = blk.nominal()
+    stalls = {band: (nominal.tuning[band][0], [nominal.stall_ratio[band]] * nominal.tuning[band][0].size)
+              for band in blk.BANDS}
+    plain = measure.build(0.7, 2.5e-12, 0.35, synthetic_pump(), nominal.tuning, stalls, None, 1e-9)
+    assert plain.down_lag is None
+    built = measure.build(0.7, 2.5e-12, 0.35, synthetic_pump(), nominal.tuning, stalls, None, 1e-9,
+                          down_lag=([0.0, 1e-9], [2.0, 0.5]))
+    assert list(built.down_lag[0]) == [0.0, 1e-9] and list(built.down_lag[1]) == [2.0, 0.5]
