@@ -29,10 +29,8 @@ Cbase_p out_p vss {7.4f*cscale}
 Cbase_n out_n vss {7.4f*cscale}
 
 * band loads grounded through a switch on the band bit (bit 0 about 5.5 fF, bit 1 about 12.7 fF)
+* With the bit low the load floats in series with the small switch parasitics.
 * The 16-fin switches are about 0.5 kOhm, under 10 ps against their load.
-* With the bit low a one-fin pmos shorts the load to its output, so the load carries no charge and
-* its node keeps a DC path at every corner (M4). It sees only the switch's drain, a few tens of
-* kOhm against about 1 fF. With the bit high its gate sits at or above its source and it is off.
 Ncap0_p sw0_p out_p sw0_p vss nmos_lvt nfin=1 l=80n m=16
 Ncap0_n sw0_n out_n sw0_n vss nmos_lvt nfin=1 l=80n m=16
 Cband0_p out_p sw0_p {2.75f*cscale}
@@ -45,10 +43,6 @@ Cband1_p out_p sw1_p {6.35f*cscale}
 Cband1_n out_n sw1_n {6.35f*cscale}
 Nsw1_p sw1_p band1 vss vss nmos_lvt nfin=1 l=20n m=16
 Nsw1_n sw1_n band1 vss vss nmos_lvt nfin=1 l=20n m=16
-Nshort0_p sw0_p band0 out_p vdd pmos_rvt nfin=1 l=20n
-Nshort0_n sw0_n band0 out_n vdd pmos_rvt nfin=1 l=20n
-Nshort1_p sw1_p band1 out_p vdd pmos_rvt nfin=1 l=20n
-Nshort1_n sw1_n band1 out_n vdd pmos_rvt nfin=1 l=20n
 
 * duty skew sinks, mirrors of duty_bias's masters at a quarter of their units
 * A current pulled from one output lowers both its levels, which moves the stage's rising and
