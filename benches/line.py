@@ -59,6 +59,18 @@ CORNER_STRETCH = {"ss": 1.15, "tt": 1.15, "ff": 1.2}
 # the step a stalled line may drop edges at, so it enters no figure but the stall ones
 STALL_ROLES = ("bottom",)
 
+# stall run: each band at a period a third of its slowest rate's window-bottom delay, where the
+# stall (about 2T) falls inside the window, with vcntl stepping down from the preset one step a
+# period and the bottom held for BOTTOM_CYCLES
+# Every edge is judged on its own delay, so the bias need not settle between steps. At tt the
+# 10 mV steps moved D/T by 4 to 5% next to the stall, so the ratio is resolved to about 5%, not 2%.
+# A 5 mV step halves that and doubles the run, because every run goes on to the bottom after its
+# stall. The stage delay flattens out near T/4.5 before the stall, and with a 5 mV ramp at tt the
+# last edges before the first lost one read up to 8% longer, as their pulse shrinks along the line.
+STALL_BOTTOM_RATIO = 3.0
+STALL_STEP = 0.01
+STALL_TAIL = 3
+
 # duty knob: vduty at the zero level and 0.12 V either side, the knob's range inside the duty pump's
 # clamp at vdd/4, each from its own operating point, with the line at the lock point D_rise = T of a
 # band at one of its rates
@@ -144,6 +156,42 @@ def slow_run(band, period, vdd):
     if band == 3:
         steps.append(Point(3, 0.0, "vcntl_zero", SETTLED_EDGES))
     return Run(f"band{band}_slow", "slow", period, steps)
+
+
+def stall_run(band, bottom_delay, vdd):
+    """vcntl from the preset to the window bottom at a period of bottom_delay / STALL_BOTTOM_RATIO."""
+    bottom, preset, _ = window(vdd)
+    levels = [preset - STALL_STEP * k for k in range(int((preset - bottom) / STALL_STEP + 1e-6) + 1)]
+    if levels[-1] > bottom + 1e-6:
+        levels.append(bottom)
+    levels += [bottom] * (BOTTOM_CYCLES - 1)
+    steps = [Point(band, level, "stall", 1) for level in levels]
+    return Run(f"band{band}_stall", "stall", bottom_delay * 1e-9 / STALL_BOTTOM_RATIO, steps)
+
+
+def stall_schedule(run):
+    """One step a period after DISCARD edges at the preset, each judged on the edge it launches."""
+    period = run.period
+    first = START + period / 2 + DISCARD * period
+    for index, step in enumerate(run.steps):
+        step.kind, step.period = run.kind, period
+        step.first_launch = first + index * period
+        step.start = 0.0 if index == 0 else step.first_launch - STEP_LEAD
+    run.stop = run.steps[-1].first_launch + STALL_TAIL * period + LAST_TAP
+    for step in run.steps:
+        step.end = run.stop
+    return run
+
+
+def stall_runs(points, vdd):
+    """A stall run for every band, placed from the window-bottom delay at its slowest rate."""
+    runs = []
+    for band in range(4):
+        found = [p for p in points if p.band == band and p.kind == "slow" and p.role == "bottom"]
+        if len(found) != 1 or found[0].delay is None:
+            raise line.MeasurementError(f"band {band}: no window-bottom delay to place the stall run")
+        runs.append(stall_schedule(stall_run(band, found[0].delay, vdd)))
+    return runs
 
 
 def schedule(run, stretch, presets):
@@ -238,6 +286,7 @@ def measure_run(run, vdd, workdir):
     taps, current = columns[:10], columns[10]
     edges = line.tap_edges(time, taps, vdd / 2)
     launch, arrival = line.edge_chains(edges, run.period)
+    reported = False
     for step in run.steps:
         if step.kind == "fast" and step.role == "bottom":
             step.switching = {k: line.switches_every_cycle(edges[k], step.first_launch, step.edges,
@@ -249,7 +298,10 @@ def measure_run(run, vdd, workdir):
             step.delay = 1e9 * line.step_delay(edges[0], launch, arrival, step.first_launch,
                                                step.end, step.edges)
         except line.MeasurementError as error:
-            print(f"{run.name}, {step.role} at {step.vcntl:.3f} V: {error}", file=sys.stderr)
+            # a stall run loses edges at every step after its stall, so only the first is told
+            if step.kind != "stall" or not reported:
+                print(f"{run.name}, {step.role} at {step.vcntl:.3f} V: {error}", file=sys.stderr)
+            reported = True
     return run
 
 
@@ -370,18 +422,21 @@ def run_all(vdd, corner, header, netlist, workdir):
         for run in runs[1:]:
             measure_run(run, vdd, workdir)
         points = [step for run in runs for step in run.steps]
+        stall = [pool.submit(simulate, run, vdd, header, netlist, workdir)
+                 for run in stall_runs(points, vdd)]
         guesses = [measure_duty(future.result(), vdd, workdir) for future in
                    [pool.submit(simulate, run, vdd, header, netlist, workdir)
                     for run in guess_runs(points, vdd, stretch)]]
         duty = [measure_duty(future.result(), vdd, workdir) for future in
                 [pool.submit(simulate, run, vdd, header, netlist, workdir)
                  for run in duty_runs(points, guesses, vdd, stretch)]]
-    return runs + guesses + duty
+        stall = [measure_run(future.result(), vdd, workdir) for future in stall]
+    return runs + guesses + duty + stall
 
 
 def figures(points):
     bands = range(4)
-    points = [p for p in points if p.kind != "duty"]
+    points = [p for p in points if p.kind not in ("duty", "stall")]
 
     def find(band, kind, role):
         found = [p for p in points if p.band == band and p.kind == kind and p.role == role]
@@ -450,6 +505,29 @@ def figures(points):
     return result
 
 
+def stall_figures(points):
+    """Stall ratio of each band in its stall run, and the period and vcntl it was found at."""
+    result = {}
+    for band in range(4):
+        steps = sorted((p for p in points if p.band == band and p.kind == "stall"),
+                       key=lambda p: p.first_launch)
+        if not steps:
+            raise line.MeasurementError(f"band {band}: no stall run")
+        period = steps[0].period * 1e9
+        ratio, found = line.stall_ratio([p.delay for p in steps], period)
+        passed = []
+        for step in steps:
+            if step.delay is None:
+                break
+            passed.append(step)
+        result[f"stall_ratio_band{band}"] = ratio
+        result[f"stall_found_band{band}"] = int(found)
+        result[f"stall_period_band{band}_ns"] = period
+        result[f"stall_vcntl_band{band}"] = (max(passed, key=lambda p: p.delay).vcntl if passed
+                                             else STOPPED)
+    return result
+
+
 def duty_figures(points):
     """The knob's moves at every judged point, its smallest move, and the zero level and slope."""
     result, skews = {}, {}
@@ -479,10 +557,18 @@ def duty_figures(points):
 
 def write_table(points, path):
     rows = ["band,vcntl,delay_ns,period_ns"]
-    tuning = (p for p in points if p.delay is not None and p.kind not in ("presets", "duty"))
+    tuning = (p for p in points if p.delay is not None and p.kind not in ("presets", "duty", "stall"))
     for point in sorted(tuning,
                         key=lambda p: (p.band, p.vcntl, p.period)):
         rows.append(f"{point.band},{point.vcntl:.4f},{point.delay:.4f},{point.period * 1e9:.4f}")
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def write_stall_table(points, path):
+    rows = ["band,vcntl,delay_ns,period_ns"]
+    for point in (p for p in points if p.kind == "stall"):
+        delay = "" if point.delay is None else f"{point.delay:.4f}"
+        rows.append(f"{point.band},{point.vcntl:.4f},{delay},{point.period * 1e9:.4f}")
     Path(path).write_text("\n".join(rows) + "\n")
 
 
@@ -497,7 +583,9 @@ def main():
     points = [step for run in runs for step in run.steps]
     result = figures(points)
     result.update(duty_figures(points))
+    result.update(stall_figures(points))
     write_table(points, Path(workdir) / "tuning.csv")
+    write_stall_table(points, Path(workdir) / "stall.csv")
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
 

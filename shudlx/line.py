@@ -133,6 +133,17 @@ def stall_delay(delays):
     return largest, False
 
 
+def stall_ratio(delays, period):
+    """Largest delay before the first stalled step over the period, and whether a stall was found.
+
+    delays are in step order from the preset, None for a step that lost an edge, and share the
+    period's unit. The stall is found only when the first step passed and a later one stalled.
+    """
+    period = _period(period)
+    delay, stalled = stall_delay(delays)
+    return delay / period, stalled and delays[0] is not None
+
+
 def _check_bands(*columns):
     """A stalled line enters as a delay of 0, and any ratio built on it is 0."""
     if len(columns[0]) < 2:

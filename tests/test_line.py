@@ -167,6 +167,26 @@ def test_stall_delay_rejects_garbled_input(delays):
         line.stall_delay(delays)
 
 
+def test_stall_ratio_takes_the_largest_delay_before_the_first_stall():
+    assert line.stall_ratio([3.2, 3.6, 4.0, 4.2, None, 4.6], 2.0) == (pytest.approx(2.1), True)
+    assert line.stall_ratio([3.2, 4.2, 4.0, None], 2.0) == (pytest.approx(2.1), True)
+    assert line.stall_ratio([3.2, 4.0, 4.2, None], 2.0) == (pytest.approx(2.1), True)
+    assert line.stall_ratio([3.2, 4.0, None, 4.2], 2.0) == (pytest.approx(2.0), True)
+
+
+def test_stall_ratio_is_a_bound_when_no_stall_is_bracketed():
+    assert line.stall_ratio([3.2, 3.6, 4.0], 2.0) == (pytest.approx(2.0), False)
+    assert line.stall_ratio([None, 3.6], 2.0) == (0.0, False)
+
+
+@pytest.mark.parametrize("delays, period", [([], 2.0), ([3.2, float("nan"), None], 2.0),
+                                            ([3.2, -1.0], 2.0), ([3.2, None], 0.0),
+                                            ([3.2, None], float("nan"))])
+def test_stall_ratio_rejects_garbled_input(delays, period):
+    with pytest.raises(line.MeasurementError):
+        line.stall_ratio(delays, period)
+
+
 # band figures
 
 def test_overlap_takes_the_worst_pair_in_both_orders():
@@ -731,3 +751,79 @@ def test_bench_duty_lock_point_is_refined_from_the_first_try():
     for run in runs:
         step = run.steps[0]
         assert curved_delay(step.band, step.vcntl) == pytest.approx(run.period * 1e9, rel=0.005)
+
+
+def stall_points(bench, delay):
+    """Stall runs placed from bench_points' slow bottoms, each step's delay from delay(band, vcntl)."""
+    points = []
+    for run in bench.stall_runs(bench_points(bench), 0.7):
+        for step in run.steps:
+            step.delay = delay(step.band, step.vcntl)
+            points.append(step)
+    return points
+
+
+def test_bench_stall_run_steps_from_the_preset_to_the_bottom():
+    bench = load_bench()
+    runs = bench.stall_runs(bench_points(bench), 0.7)
+    assert [run.name for run in runs] == [f"band{band}_stall" for band in range(4)]
+    run = runs[2]
+    # slow bottom of band 2 is 3 * (2.0 - 0.15) ns
+    assert run.period == pytest.approx(3 * 1.85e-9 / bench.STALL_BOTTOM_RATIO)
+    levels = [step.vcntl for step in run.steps]
+    assert levels[0] == pytest.approx(0.35)
+    assert levels[1] == pytest.approx(0.34)
+    assert levels[-bench.BOTTOM_CYCLES:] == pytest.approx([0.15] * bench.BOTTOM_CYCLES)
+    assert len(levels) == 20 + bench.BOTTOM_CYCLES
+    launches = np.diff([step.first_launch for step in run.steps])
+    assert launches == pytest.approx(run.period)
+    assert run.stop > run.steps[-1].first_launch + 2 * run.period
+    assert all(step.end == run.stop for step in run.steps)
+
+
+def test_bench_stall_figures_from_a_known_stall():
+    bench = load_bench()
+
+    # delay rises 0.1 ns a step; band k loses its edges below 0.30 - 0.02 k
+    def delay(band, vcntl):
+        if vcntl < 0.30 - 0.02 * band - 1e-6:
+            return None
+        return 3.0 + 10 * (0.35 - vcntl)
+
+    result = bench.stall_figures(stall_points(bench, delay))
+    for band in range(4):
+        period = (1 + band) * 1.85 / bench.STALL_BOTTOM_RATIO
+        last = 0.30 - 0.02 * band
+        assert result[f"stall_found_band{band}"] == 1
+        assert result[f"stall_vcntl_band{band}"] == pytest.approx(last)
+        assert result[f"stall_period_band{band}_ns"] == pytest.approx(period)
+        assert result[f"stall_ratio_band{band}"] == pytest.approx((3.0 + 10 * (0.35 - last)) / period)
+
+
+def test_bench_stall_figures_report_a_bound_without_a_stall():
+    bench = load_bench()
+    result = bench.stall_figures(stall_points(bench, lambda band, vcntl: 3.0 + 10 * (0.35 - vcntl)))
+    assert result["stall_found_band1"] == 0
+    assert result["stall_vcntl_band1"] == pytest.approx(0.15)
+    assert result["stall_ratio_band1"] == pytest.approx(5.0 / (2 * 1.85 / bench.STALL_BOTTOM_RATIO))
+    result = bench.stall_figures(stall_points(bench, lambda band, vcntl: None))
+    assert result["stall_found_band0"] == 0
+    assert result["stall_ratio_band0"] == 0
+    assert result["stall_vcntl_band0"] == bench.STOPPED
+
+
+def test_bench_stall_steps_enter_no_other_figure():
+    bench = load_bench()
+    points = bench_points(bench) + stall_points(bench, lambda band, vcntl: None)
+    assert bench.figures(points) == bench.figures(bench_points(bench))
+
+
+def test_bench_stall_fails_on_a_missing_run_or_bottom():
+    bench = load_bench()
+    points = [p for p in stall_points(bench, lambda band, vcntl: 3.0) if p.band != 3]
+    with pytest.raises(line.MeasurementError, match="band 3"):
+        bench.stall_figures(points)
+    points = bench_points(bench)
+    point(points, 1, "slow", "bottom").delay = None
+    with pytest.raises(line.MeasurementError, match="band 1"):
+        bench.stall_runs(points, 0.7)
