@@ -285,8 +285,7 @@ Model
 The model bench measures its blocks at the crossing and runs the loop model over every rate from
 320 to 500 MHz in the band that the search chooses. The runs below are ``signoff sim
 signoff/shudlx.toml model --corner ss --at temp=-10`` and the like for each crossing (the model runs
-of ``make crossings``), on commit ad183dc, where the stage's band loads keep a DC path with their
-switch off. At ss and ff on that commit every model row holds, with no flag reversal.
+of ``make crossings``), on commit bbb8079, schematic.
 
 .. list-table::
    :header-rows: 1
@@ -297,18 +296,19 @@ switch off. At ss and ff on that commit every model row holds, with no flag reve
      - Relock (cycles)
      - Flag reversals
    * - hot
-     - 14, all with the search failed; every rate still locks from every start
+     - 15, all with the search failed; every rate still locks from every start
      - 16, 18, 7
-     - 20
+     - 22
      - 0
    * - passive_ss
-     - 15; 320 and 325 MHz do not lock from the preset, 400 MHz not from two periods or the
-       longest delay, and 320 to 340 and 400 MHz not after the missing pulses
+     - 15; 320 and 325 MHz do not lock from the preset with the override on, 400 and 465 MHz not
+       from two periods or the longest delay
      - not locked, not locked, 11
-     - not locked
+     - not locked at 320 to 340, 400 and 465 MHz
      - 0
    * - cold
-     - not measured: the band 3 skew deck at vduty - vdd/2 = -120 mV finds no operating point
+     - not measured: a skew deck of the line reads no falling edge at tap 3 within half a period of
+       tap 1
      -
      -
      -
@@ -322,7 +322,6 @@ switch off. At ss and ff on that commit every model row holds, with no flag reve
 At the hot crossing the loop gains stay inside their rows (0.238 to 0.382) and both bandwidth rows
 hold. The search fails there because band 3 at the preset is short of 0.9T at the slow rates, as
 the line bench found, and the loop reaches lock through under and the detector instead. With
-resistors and capacitors low at ss the same short preset leaves two rates unlocked, so the M4 mend
-(a preset and floor that track the line) is what these rows wait for. The cold deck fails on
-internal nodes of the stage's gate loads (``nbase`` and ``ncap``) during gmin stepping, which is
-not the band switch nodes that the DC path fixed.
+resistors and capacitors low at ss the same short preset leaves rates unlocked, so these rows wait
+for the preset and floor that track the line (M4). A first try at the other part of M4, a DC path
+for the band loads' nodes, is in the failure note on band load shorts.

@@ -257,9 +257,8 @@ Review of the corners
 The landing of the logic, the model and the corner benches was read again as a designer would read
 it, and one of its cases (M1) added a second loop, so the revised plan had a fresh reading of its
 own. The cases below are the ones built here. M2 (matching bought with current), M4 (presets and
-floor that track the line) and M7 (the pump's lag and the measured stall) are not built yet and
-stand in signoff/pending, except that the stage's band loads now keep a DC path when their switch
-is off (M4).
+floor that track the line, and a DC path for every node of the stage) and M7 (the pump's lag and
+the measured stall) are not built yet and stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
