@@ -59,15 +59,13 @@ CORNER_STRETCH = {"ss": 1.15, "tt": 1.15, "ff": 1.2}
 # the step a stalled line may drop edges at, so it enters no figure but the stall ones
 STALL_ROLES = ("bottom",)
 
-# stall run: each band at a period a third of its slowest rate's window-bottom delay, where the
-# stall (about 2T) falls inside the window, with vcntl stepping down from the preset one step a
-# period and the bottom held for BOTTOM_CYCLES
-# Every edge is judged on its own delay, so the bias need not settle between steps. At tt the
-# 10 mV steps moved D/T by 4 to 5% next to the stall, so the ratio is resolved to about 5%, not 2%.
-# A 5 mV step halves that and doubles the run, because every run goes on to the bottom after its
-# stall. The stage delay flattens out near T/4.5 before the stall, and with a 5 mV ramp at tt the
-# last edges before the first lost one read up to 8% longer, as their pulse shrinks along the line.
-STALL_BOTTOM_RATIO = 3.0
+# stall run: each band at a period of its slowest rate's window-bottom delay over 2.6, so the
+# preset starts near 1.5T (D(bottom) / D(preset) is 1.66 to 1.83) and the stall, about 2T, falls
+# inside the window; at a third, bands 0 and 1 at ss had lost edges at the preset already
+# vcntl steps down from the preset one step a period, and the bottom is held for BOTTOM_CYCLES.
+# Every edge is judged on its own delay, so the bias need not settle between steps. The 10 mV
+# steps move D/T by 4 to 5% next to the stall, which is the ratio's resolution.
+STALL_BOTTOM_RATIO = 2.6
 STALL_STEP = 0.01
 STALL_TAIL = 3
 
