@@ -256,9 +256,9 @@ Review of the corners
 
 The landing of the logic, the model and the corner benches was read again as a designer would read
 it, and one of its cases (M1) added a second loop, so the revised plan had a fresh reading of its
-own. The cases below are the ones built here. M2 (matching bought with current), M4 (presets and
-floor that track the line, and a DC path for every node of the stage) and M7 (the pump's lag and
-the measured stall) are not built yet and stand in signoff/pending.
+own. The cases below are the ones built here. M2 (matching bought with current) and M4 (presets and
+floor that track the line, and a DC path for every node of the stage) are not built yet and stand
+in signoff/pending, and so does the gap that M7's measured stall leaves against the model.
 
 .. list-table::
    :header-rows: 1
@@ -310,6 +310,19 @@ the measured stall) are not built yet and stand in signoff/pending.
      - Every run is named by its command and commit, and a deck written for one note and not kept
        is named as such.
      - docs.
+   * - M7
+     - After a 130 mV step of vcntl the down current is still 11% to 15% off its settled value for 1
+       to 4 cycles, and the model left it out. The model's stall ratio (2.2T to 2.3T) is derived from
+       the stage's settling, and the line bench gave only bounds, because no band stalls inside its
+       window at its own rates at tt and ss.
+     - Lock time, model fidelity
+     - The model carries the down current's measured step response, each move of vcntl weighted by
+       the pump deck's share per volt at its age, and prints its own lag beside the deck's (within
+       0.01 points at 1, 2, 4 and 8 cycles at tt, ss and ff). The line bench runs every band at its
+       slowest rate's window-bottom delay over 2.6, where the stall falls inside the window, and
+       prints the last delay that passes every edge (1.66T to 2.08T over the corners, against the
+       model's 2.20T to 2.28T, which stays open).
+     - model bench pump_lag_pct and pump_lag_model_pct; line bench stall_ratio_band0 to 3.
    * - M8
      - q3 rises at 1.5T on phase 3's falling edge and q6 falls at 1.5T on phase 6's rising edge, so
        with D_fall below D_rise the samplers read 00011000 just past 1.5T, over does not set and

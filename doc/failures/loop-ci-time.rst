@@ -188,4 +188,5 @@ The loop bench fell by more than the crowding alone explains, because it had run
 at once in its own slot (the model's block measurements four at a time, then its settling and hold
 decks two at a time). On a
 two-core machine the same work would take about 100 minutes with two benches at once, inside CI's
-120-minute limit.
+120-minute limit. The line bench's stall runs then added about 10 CPU-minutes over the three
+corners, and `.ci/run` on a fresh clone of commit 42f42f8 took 201.2 CPU-minutes (59 minutes).

@@ -175,8 +175,8 @@ make test
 It installs its Python packages, runs the pytest suite, then `signoff run signoff/shudlx.toml` over
 every bench at the tt, ss and ff corners with the planted faults, and prints signoff/pending, the list
 of what is not met or not built yet. `.ci/run` ends with the CPU time of the whole run, because a
-later machine may have only two cores. On a fresh clone of commit 2a65d39 it took 57 minutes and
-192.6 CPU-minutes on eight cores, against at most 300. Each bench runs one deck at a time on the
+later machine may have only two cores. On a fresh clone of commit 42f42f8 it took 59 minutes and
+201.2 CPU-minutes on eight cores, against at most 300. Each bench runs one deck at a time on the
 core that signoff gives it, and signoff runs four benches at once (`make test SIGNOFF_CORES=N` sets
 another count), because past four simulations at once each takes 45 to 50% more CPU time on this
 machine (failure note on the loop bench's CI time, section "Simulations side by side"). `make model`, `make line`, `make decode` and `make logic` run one
