@@ -6,7 +6,7 @@ CONFIG := signoff/shudlx.toml
 FULL_CONFIG := benches/mismatch.toml
 LOOP_OUT := build/loop
 
-.PHONY: all loop line decode model logic tuning noise behavioural expansion crossings wireload mismatch mismatch_check test deps signoff pytest clean
+.PHONY: all loop line decode model logic flow port_timing tuning noise behavioural expansion crossings wireload mismatch mismatch_check test deps signoff pytest clean
 
 all: loop
 
@@ -23,6 +23,14 @@ line decode model:
 
 logic:
 	signoff sim $(CONFIG) logic
+
+# the control logic through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	signoff sim $(CONFIG) flow
+
+# input delays of the logic's q, over and under at tt, ss and ff, from the transistor top level
+port_timing:
+	$(PYTHON) scripts/port_timing.py --out build/port_timing --corner tt,ss,ff
 
 # tuning curves of the four bands at every corner, from the line bench
 tuning:

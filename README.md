@@ -66,7 +66,7 @@ the release.
 
 ## Results
 
-Figures marked schematic are from the transistor netlists (no layout is drawn), simulated in ngspice
+Figures marked schematic are from the transistor netlists (no analog layout is drawn), simulated in ngspice
 with the ASAP7 BSIM-CMG models and 0.15 fF on every local net. Figures marked model come from the
 phase-domain model with parameters that its bench measured on the schematic at the same corner. Each
 names the run that made it. tt is 0.7 V and 25 C, ss 0.665 V and 110 C, ff 0.735 V and -10 C. The
@@ -173,14 +173,15 @@ make test
 ```
 
 It installs its Python packages, runs the pytest suite, then `signoff run signoff/shudlx.toml` over
-every bench at the tt, ss and ff corners with the planted faults, and prints signoff/pending, the list
+every bench at the tt, ss and ff corners and the flow bench once, with the planted faults, and prints signoff/pending, the list
 of what is not met or not built yet. `.ci/run` ends with the CPU time of the whole run, because a
 later machine may have only two cores. On a fresh clone of commit 42f42f8 it took 59 minutes and
 201.2 CPU-minutes on eight cores, against at most 300. Each bench runs one deck at a time on the
 core that signoff gives it, and signoff runs four benches at once (`make test SIGNOFF_CORES=N` sets
 another count), because past four simulations at once each takes 45 to 50% more CPU time on this
-machine (failure note on the loop bench's CI time, section "Simulations side by side"). `make model`, `make line`, `make decode` and `make logic` run one
-bench at tt, and `make tuning` runs the line bench at all three corners and redraws the tuning curves.
+machine (failure note on the loop bench's CI time, section "Simulations side by side"). `make model`,
+`make line`, `make decode` and `make logic` run one bench at tt, `make flow` takes the logic through
+the stock OpenROAD flow and times the routed layout (rtl/README.md, section Timing constraints), and `make tuning` runs the line bench at all three corners and redraws the tuning curves.
 `make noise` runs the model bench at tt and redraws the phase noise plot.
 
 The mismatch bench runs in CI in its placed form: ten fixed seeds a corner, the devices of every
@@ -197,7 +198,8 @@ crossings (doc/corner_crossings.rst), and `make wireload` runs every bench with 
 ## Tools
 
 The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, the ASAP7 kit under `$PDK_ROOT`,
-Icarus Verilog 13, Python 3 with numpy, matplotlib, pytest and cocotb, and `signoff`, the sign-off
+Icarus Verilog 13, Python 3 with numpy, matplotlib, pytest and cocotb, OpenROAD-flow-scripts under
+`$FLOW_HOME` with OpenROAD, Yosys (read_slang built in) and KLayout, and `signoff`, the sign-off
 command installed on the design machines. Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
@@ -207,8 +209,9 @@ signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending
 |---|---|
 | circuits/ | one SPICE subcircuit a leaf block, and the assemblies delay_line, combiner, loop_core and shudlx |
 | rtl/ | the control logic in SystemVerilog (sequencer, band search, watchdog, registers) |
+| flow/ | the logic's flow configuration, timing constraints, post-CTS hook and corner timing script |
 | model/ | the phase-domain model and the measurements that feed it |
-| benches/ | command benches (line, decode, pfdcp, cells, model and loop, ripple, mismatch, logic with its cocotb scenarios in benches/logic/), the pump deck and the behavioural loop deck |
+| benches/ | command benches (line, decode, pfdcp, cells, model and loop, ripple, mismatch, flow, logic with its cocotb scenarios in benches/logic/), the pump deck and the behavioural loop deck |
 | shudlx/ | the benches' simulation and measurement code, the loop bench's decks and its behavioural line |
 | scripts/ | the lock, tuning and phase noise plot generators, the expansion check, the margin tables and the bring-up runs |
 | signoff/ | the signoff configuration, the locked limits and the pending list |

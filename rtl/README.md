@@ -93,6 +93,45 @@ rather than from the timing taps, so phase 0 and phase 9 keep equal loads.
 | status | 9:7 | state | 0 preset, 1 search, 2 acquire, 3 locked, 4 lost, 5 failed |
 | status | 10 | duty_release | the duty loop is released |
 
+## Timing constraints
+
+The logic goes through the stock ASAP7 flow of OpenROAD-flow-scripts (flow/config.mk, read by
+`make flow`), synthesised at the slow corner and repaired at the slow and fast corners. Its
+constraints are flow/shudlx_logic.sdc, in ps and fF as the ASAP7 Liberty takes them. Port delays
+count from the mean clock arrival at the registers once the tree is built (at_mean_arrival of the
+sign-off tool's SDC helper), so the budgets below are those of the analog blocks and the host, and
+the logic's own tree is not charged to them. The flow reads the constraints again after clock tree
+synthesis (flow/post_cts.tcl) and repairs timing against them there.
+
+| Constraint | Value | Reason |
+|---|---|---|
+| ref_clk, phase0_clock, phase9_clock | 2000 ps | the fastest reference, 500 MHz; phase 0 and phase 9 run at the reference rate and clock only the Gray counters |
+| Clock uncertainty | 20 ps | jitter of the reference and the line, which is a few ps |
+| q<9:1>, input delay | 1200 ps max, 50 ps min | the sample latches load q on the rising edge of phase 0's clock, at most 723 ps after ref_clk (band 3 at its window bottom), with room for a latch that resolves slowly; the earliest q edge, 132 ps after ref_clk (band 0 at ff), less the logic's clock tree |
+| over, under, input delay | 1800 ps max, 50 ps min | the decode's flag registers load on the falling edge of phase 0's clock, at most 752 ps after half a period with the reference at 50% duty |
+| write_enable, write_data, input delay | 1000 ps max, 50 ps min | a host register interface on ref_clk gets half a cycle |
+| band, preset, override_enable, duty_release, duty_zero, output delay | 1000 ps max, 0 min | settled half a cycle after the registers' clock, ahead of the falling edge of phase 0's clock on which the detectors arm, which comes at least 139 ps after half a period (more than the logic's clock tree takes) |
+| control, status, output delay | 1000 ps max, 0 min | the host reads them with half a cycle to spare |
+| Output loads | 50 fF on band, 20 fF on preset, 10 fF on duty_zero, 5 fF on the rest | 358 transistor fins on each band bit, 145 on preset and 50 on duty_zero in the top level, at about 0.1 fF a fin (the library's INVx1), with the wire along the line |
+| Input drive | BUFx2 | |
+| reset_n | set_max_delay 1000 ps, no hold check | it clears every register at once and is released with no regard to any clock; the bound keeps the release within half a cycle of every register |
+| Gray count crossings (phase0_clock and phase9_clock to ref_clk) | set_max_delay 500 ps with -ignore_clock_latency, no hold check | a Gray count read while it changes gives the old or the new count as long as its bits arrive within one count (2 ns) of each other, and a quarter cycle keeps them well inside that |
+
+The analog delays above were measured on the transistor top level at tt, ss and ff, at the longest
+and the shortest stage delay (note "Logic port timing", `make port_timing`).
+
+The watchdog's synchronizers run on the falling edge of ref_clk, so the paths from them into the
+rising-edge registers have half a cycle and are timed as they are. They set the logic's setup slack
+at the slow corner.
+
+The flow bench (benches/flow.py) runs the whole flow to the routed layout and its extracted
+parasitics, then times it in one OpenROAD session for each corner (flow/judge.tcl), with only that
+corner's Liberty loaded, the constraints above read afresh and a derate of 0.95 early and 1.05 late
+on cells and nets. It prints the route violations, the worst setup and hold slack of the two
+corners (and each corner's own), the check_setup lines, the slew, capacitance and fanout violations
+and the cell count. A flow stage that fails, a missing report, an unread line or any check_setup
+warning makes the bench fail.
+
 ## Verification
 
 The logic bench (benches/logic.py) runs the cocotb scenarios in benches/logic/ with Icarus, closed
