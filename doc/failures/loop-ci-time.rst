@@ -190,3 +190,8 @@ decks two at a time). On a
 two-core machine the same work would take about 100 minutes with two benches at once, inside CI's
 120-minute limit. The line bench's stall runs then added about 10 CPU-minutes over the three
 corners, and `.ci/run` on a fresh clone of commit 42f42f8 took 201.2 CPU-minutes (59 minutes).
+
+The flow bench takes the control logic through the stock OpenROAD flow on one core and times the
+routed layout at the slow and fast corners. In `.ci/run` on a fresh clone of commit 549218f it took
+3.1 CPU-minutes, and its planted fault (a crossing bound written in ns) 3.5 more. That run took
+197.6 CPU-minutes and 57 minutes on 8 cores in all, within the spread of the run on commit 42f42f8.

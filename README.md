@@ -103,6 +103,8 @@ specification's rows that are not met, and the parts not built yet, are listed i
 | The same for one stage (band 1 at the preset) | 22.7 ps | 23.5 ps | 18.8 ps | 11.2 ps or more | schematic, knob bench |
 | Logic testbench around the model: failed checks, scenarios | 0 of 20 | | | 0, 5 or more | model and RTL, logic bench |
 | Logic outputs unknown after reset | 0 | | | 0 | RTL in Icarus, logic bench |
+| Routed logic: violations after detailed routing | 0 | | | 0 | routed layout of the logic, flow bench |
+| Routed logic: worst setup and hold slack over the slow and fast Liberty corners with a 5% derate | 0.040 ns (slow), 0.015 ns (slow) | | | 0 or more | routed layout of the logic, flow bench |
 | Detector and pump offset, worst of 20 seeds and the window | 4.9 ps | 7.0 ps | 4.2 ps | 10 ps | schematic, pfdcp bench |
 | Duty detector and duty pump offset, worst of 20 seeds and the knob's range | 4.1 ps | 4.4 ps | 3.8 ps | 7 ps | schematic, pfdcp bench |
 | 9x rising edge jitter, peak to peak, with 10 mV peak to peak of 50 MHz on the supply and the duty loop at zero | 4.7 ps | 7.5 ps | 1.8 ps | 15 ps (stretch 8 ps) | schematic, ripple bench |
@@ -117,7 +119,10 @@ specification's rows that are not met, and the parts not built yet, are listed i
 | Reference buffer skew | 1.42 ps | 1.29 ps | 1.29 ps | 3 ps | schematic, refbuf bench |
 
 Every figure in the table comes from `.ci/run` on a fresh clone of commit cbd01f6 (22 December
-2026), which ended SIGNOFF OPEN with only the rows of signoff/pending failing. The mismatch bench
+2026), which ended SIGNOFF OPEN with only the rows of signoff/pending failing. The two rows of the
+routed logic come from `.ci/run` on a fresh clone of commit 549218f, which ended the same way; the
+flow bench is run once, and its slow and fast figures are the Liberty corners of the stock flow
+(rtl/README.md, section Timing constraints). The mismatch bench
 places each seed from its own measured edges at the judged line delays (doc/mismatch_check.rst). At
 ss seed 2009 loses a 9x output toggle at its lock point, and without it and seed 2004 (25.4%) the
 worst period there is 13.6%. The ripple bench holds the duty loop at zero skew, as the logic does
@@ -175,8 +180,8 @@ make test
 It installs its Python packages, runs the pytest suite, then `signoff run signoff/shudlx.toml` over
 every bench at the tt, ss and ff corners and the flow bench once, with the planted faults, and prints signoff/pending, the list
 of what is not met or not built yet. `.ci/run` ends with the CPU time of the whole run, because a
-later machine may have only two cores. On a fresh clone of commit 42f42f8 it took 59 minutes and
-201.2 CPU-minutes on eight cores, against at most 300. Each bench runs one deck at a time on the
+later machine may have only two cores. On a fresh clone of commit 549218f it took 57 minutes and
+197.6 CPU-minutes on eight cores, against at most 240. Each bench runs one deck at a time on the
 core that signoff gives it, and signoff runs four benches at once (`make test SIGNOFF_CORES=N` sets
 another count), because past four simulations at once each takes 45 to 50% more CPU time on this
 machine (failure note on the loop bench's CI time, section "Simulations side by side"). `make model`,
