@@ -121,8 +121,9 @@ The analog delays above were measured on the transistor top level at tt, ss and 
 and the shortest stage delay (note "Logic port timing", `make port_timing`).
 
 The watchdog's synchronizers run on the falling edge of ref_clk, so the paths from them into the
-rising-edge registers have half a cycle and are timed as they are. They set the logic's setup slack
-at the slow corner.
+rising-edge registers have half a cycle and are timed as they are. The logic's setup slack at the
+slow corner is set instead by over and under, which duty_release and duty_zero take in the cycle
+they arrive, so that the duty pump is held on the edge that samples a flag.
 
 The flow bench (benches/flow.py) runs the whole flow to the routed layout and its extracted
 parasitics, then times it in one OpenROAD session for each corner (flow/judge.tcl), with only that
