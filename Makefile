@@ -6,7 +6,7 @@ CONFIG := signoff/shudlx.toml
 FULL_CONFIG := benches/mismatch.toml
 LOOP_OUT := build/loop
 
-.PHONY: all loop line decode model logic flow port_timing tuning noise behavioural expansion crossings wireload mismatch mismatch_check test deps signoff pytest clean
+.PHONY: all loop line decode model logic flow port_timing relock tuning noise behavioural expansion crossings wireload mismatch mismatch_check test deps signoff pytest clean
 
 all: loop
 
@@ -31,6 +31,10 @@ flow:
 # input delays of the logic's q, over and under at tt, ss and ff, from the transistor top level
 port_timing:
 	$(PYTHON) scripts/port_timing.py --out build/port_timing --corner tt,ss,ff
+
+# the transistor top level at tt through four missing reference pulses, with the logic's RTL in the loop
+relock:
+	$(PYTHON) scripts/relock.py --out build/relock --corner tt
 
 # tuning curves of the four bands at every corner, from the line bench
 tuning:

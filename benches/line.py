@@ -90,6 +90,10 @@ DUTY_SLOPE_POINT = 0
 DUTY_DISCARD = 2
 DUTY_EDGES = 1
 
+# written columns: the timing taps, the line's supply current and the outputs of stages 1 to 9
+STAGE_OUTPUTS = range(1, 10)
+COLUMNS = 11 + len(STAGE_OUTPUTS)
+
 
 @dataclass
 class Point:
@@ -108,6 +112,7 @@ class Point:
     vduty: float = 0.0
     rate: str = ""
     fall: float = None
+    slope: float = None
 
 
 @dataclass
@@ -253,10 +258,11 @@ def deck_body(run, vdd, retry=OP_RETRIES[0]):
         for node in (f"tap{k}", f"tap_b{k}", f"timing{k}"):
             lines.append(f"C{node} {node} 0 {TAP_LOAD}")
     taps = " ".join(f"v(timing{k})" for k in range(10))
+    outputs = " ".join(f"v(o{k}_p,o{k}_n)" for k in STAGE_OUTPUTS)
     lines += [
         ".control",
         f"tran {MAX_STEP} {run.stop:.9e} 0 {MAX_STEP}",
-        f"wrdata {run.name}.dat {taps} i(vline)",
+        f"wrdata {run.name}.dat {taps} i(vline) {outputs}",
         "let sim_end = time[length(time)-1]",
         "print sim_end",
         ".endc",
@@ -279,9 +285,14 @@ def simulate(run, vdd, header, netlist, workdir):
         print(f"{run.name}: no operating point, running again", file=sys.stderr)
 
 
+def step_slope(time, outputs, step):
+    """Crossing slope of the stage outputs along a step's first judged edge, both senses, in mV/ps."""
+    return 1e-9 * float(np.mean(line.crossing_slope(time, outputs, step.first_launch, step.period)))
+
+
 def measure_run(run, vdd, workdir):
-    time, columns = spice.read_wrdata(Path(workdir) / f"{run.name}.dat", 11)
-    taps, current = columns[:10], columns[10]
+    time, columns = spice.read_wrdata(Path(workdir) / f"{run.name}.dat", COLUMNS)
+    taps, current, outputs = columns[:10], columns[10], columns[11:]
     edges = line.tap_edges(time, taps, vdd / 2)
     launch, arrival = line.edge_chains(edges, run.period)
     reported = False
@@ -300,6 +311,8 @@ def measure_run(run, vdd, workdir):
             if step.kind != "stall" or not reported:
                 print(f"{run.name}, {step.role} at {step.vcntl:.3f} V: {error}", file=sys.stderr)
             reported = True
+        if step.kind == "fast" and step.delay is not None:
+            step.slope = step_slope(time, outputs, step)
     return run
 
 
@@ -326,8 +339,8 @@ def duty_schedule(run, stretch):
 
 def measure_duty(run, vdd, workdir):
     """D_rise and D_fall of the line from phase 0 to phase 9, each followed through every tap."""
-    time, columns = spice.read_wrdata(Path(workdir) / f"{run.name}.dat", 11)
-    taps = columns[:10]
+    time, columns = spice.read_wrdata(Path(workdir) / f"{run.name}.dat", COLUMNS)
+    taps, outputs = columns[:10], columns[11:]
     step = run.steps[0]
     delays = []
     for edge in ("rise", "fall"):
@@ -336,6 +349,8 @@ def measure_duty(run, vdd, workdir):
         delays.append(line.step_delay(edges[0], launch, arrival, step.first_launch, step.end,
                                       step.edges))
     step.delay, step.fall = (1e9 * delay for delay in delays)
+    if step.role == "zero":
+        step.slope = step_slope(time, outputs, step)
     return run
 
 
@@ -553,6 +568,43 @@ def duty_figures(points):
     return result
 
 
+def slope_figures(points):
+    """Slope of the line's differential crossing at each band's lock point at its fastest rate, in mV/ps.
+
+    A band with a duty lock point takes the slope from that deck. The others interpolate it between
+    the steps of their fast run either side of the lock point, and the duty points give the error
+    of that interpolation.
+    """
+    locked = {p.band: p for p in points if p.kind == "duty" and p.role == "zero" and p.rate == "fast"}
+    result, gaps = {}, []
+    for band in range(4):
+        steps = [p for p in points if p.band == band and p.kind == "fast" and p.slope is not None]
+        if not steps:
+            raise line.MeasurementError(f"band {band}: no crossing slope in the fast run")
+        period = steps[0].period * 1e9
+        try:
+            interpolated = line.slope_at_delay([p.delay for p in steps], [p.slope for p in steps], period)
+        except line.MeasurementError as error:
+            raise line.MeasurementError(f"band {band}: {error}") from None
+        if band in locked:
+            direct = locked[band].slope
+            if direct is None or not (math.isfinite(direct) and direct > 0):
+                raise line.MeasurementError(f"band {band}: no crossing slope at the duty lock point")
+            gaps.append(100 * (interpolated - direct) / direct)
+            result[f"crossing_slope_band{band}_mv_per_ps"] = direct
+        else:
+            result[f"crossing_slope_band{band}_mv_per_ps"] = interpolated
+        where = (f"at the duty lock point, {interpolated:.3f} mV/ps between the fast run's steps" if band in locked
+                 else "between the fast run's steps")
+        print(f"band {band} at {period:.3f} ns: crossing slope "
+              f"{result[f'crossing_slope_band{band}_mv_per_ps']:.3f} mV/ps {where}")
+    if not gaps:
+        raise line.MeasurementError("no duty lock point to check the interpolated slopes against")
+    result["crossing_slope_min_mv_per_ps"] = min(result[f"crossing_slope_band{band}_mv_per_ps"] for band in range(4))
+    result["crossing_slope_interpolation_pct"] = max(gaps, key=abs)
+    return result
+
+
 def write_table(points, path):
     rows = ["band,vcntl,delay_ns,period_ns"]
     tuning = (p for p in points if p.delay is not None and p.kind not in ("presets", "duty", "stall"))
@@ -582,6 +634,7 @@ def main():
     result = figures(points)
     result.update(duty_figures(points))
     result.update(stall_figures(points))
+    result.update(slope_figures(points))
     write_table(points, Path(workdir) / "tuning.csv")
     write_stall_table(points, Path(workdir) / "stall.csv")
     for name, value in result.items():

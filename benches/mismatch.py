@@ -54,6 +54,23 @@ VCNTL_STEP = 0.01
 VDUTY_STEP = 0.04
 VDUTY_SPAN = 0.12
 
+# Each wrap's mismatch budget (rms at the worst corner), and the example split of the architecture,
+# section Budgets: stage delay in % of T/9, the other blocks per edge. The split gives 3.6 ps rms
+# to a period inside the line.
+WRAP_BUDGET = 4.2 * PS
+STAGE_BUDGET_PCT = 1.1
+EDGE_BUDGETS = {"amplifier": 1.2 * PS, "inverter": 0.5 * PS, "combiner": 0.7 * PS}
+INSIDE_EXAMPLE = 3.6 * PS
+
+# A seed whose probe at the nominal lock point lands farther than this from T on either edge is
+# probed again at its corrected point, and placed from that second probe.
+LANDING_LIMIT = 20 * PS
+
+# The shifter's amplifier edge is read where its output crosses 0.45 V at 0.7 V, near the middle of
+# its swing (0.28 to 0.70 V at tt) and where the output inverters trip, so that an inverter's own
+# offset stays in the inverter's part.
+AMPLIFIER_LEVEL = 0.45 / 0.7
+
 SEED_BASE = 2000
 SEEDS = {"placed": 10, "search": 30, "compare": 3}
 MISMATCH_CELLS = ("reference_buffer", "delay_stage", "duty_bias", "line_bias", "level_shifter", "xor3", "clock_buffer")
@@ -76,6 +93,21 @@ def edge_list(name, edges):
     if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
         raise MeasurementError(f"{name} is not a sorted list of edge times")
     return edges
+
+
+def nearest(name, edges, times, reach=PERIOD / 4):
+    """The edge nearest to each of times, which must lie within reach of it."""
+    edges = edge_list(name, edges)
+    times = np.asarray(times, dtype=float)
+    if edges.size == 0:
+        raise MeasurementError(f"{name}: no edges")
+    index = np.searchsorted(edges, times)
+    before = edges[np.maximum(index - 1, 0)]
+    after = edges[np.minimum(index, edges.size - 1)]
+    found = np.where(np.abs(times - before) <= np.abs(after - times), before, after)
+    if np.any(np.abs(found - times) > reach):
+        raise MeasurementError(f"{name}: no edge within {reach / PS:.0f} ps of {float(np.max(times)):.4e} s")
+    return found
 
 
 def first_after(name, edges, times):
@@ -138,10 +170,11 @@ def interpolate_voltage(voltages, delays, target):
 #
 # edges[sense] holds one reference edge's path, in seconds: "reference" (its absolute time), "line"
 # (the ten line outputs from the reference edge), "tap" and "tap_b" (phases 1 to 9 from their line
-# outputs), "timing" (phases 0 and 9 from theirs) and "combiner" (each output toggle from the midpoint
-# of its tap and tap_b).
+# outputs), "timing" (phases 0 and 9 from theirs), "amplifier" (the amplifier output behind tap and
+# timing of shifters 0 to 9, from their line outputs), "amplifier_b" (the one behind tap_b of shifters
+# 1 to 9) and "combiner" (each output toggle from the midpoint of its tap and tap_b).
 
-EDGE_SIZES = {"line": 10, "tap": 9, "tap_b": 9, "timing": 2, "combiner": 9}
+EDGE_SIZES = {"line": 10, "tap": 9, "tap_b": 9, "timing": 2, "amplifier": 10, "amplifier_b": 9, "combiner": 9}
 
 
 def checked_edges(edges):
@@ -238,12 +271,15 @@ class Waves:
         self.vdd = vdd
         self.reference, self.line = columns[0], columns[1:11]
         if len(columns) == len(FIRST_EDGE_PROBES):
-            self.taps = self.taps_b = self.output = None
+            self.taps = self.taps_b = self.output = self.amplifiers = self.amplifiers_b = None
             self.timing = (columns[11], columns[12])
-        else:
+        elif len(columns) == len(PROBES):
             self.taps, self.taps_b = columns[11:20], columns[20:29]
             self.timing = (columns[29], columns[30])
             self.output = columns[31]
+            self.amplifiers, self.amplifiers_b = columns[32:42], columns[42:51]
+        else:
+            raise MeasurementError(f"{len(columns)} columns, neither a probe's nor a run's")
 
     def cross(self, value, level, sense):
         return measure.crossings(self.time, value, level, sense)
@@ -251,8 +287,10 @@ class Waves:
 
 LINE_PROBES = ["v(ref_p,ref_n)"] + [f"v(o{k}_p,o{k}_n)" for k in range(10)]
 TIMING_PROBES = ["v(phase0)", "v(phase9)"]
+# amplifier outputs: out_b drives tap and timing, out_a drives tap_b
+AMPLIFIER_PROBES = [f"v(xshift{k}.out_b)" for k in range(10)] + [f"v(xshift{k}.out_a)" for k in range(1, 10)]
 PROBES = (LINE_PROBES + [f"v(tap{k})" for k in range(1, 10)] + [f"v(tap{k}_b)" for k in range(1, 10)]
-          + TIMING_PROBES + ["v(clk9_p,clk9_n)"])
+          + TIMING_PROBES + ["v(clk9_p,clk9_n)"] + AMPLIFIER_PROBES)
 FIRST_EDGE_PROBES = LINE_PROBES + TIMING_PROBES
 
 
@@ -264,7 +302,9 @@ def chain(waves, sense, starts):
     """Edge times of every block along the path of each reference edge in starts.
 
     Returns a dict of arrays, one entry per reference edge: the line outputs, the
-    taps and their complements, and the two timing taps.
+    taps and their complements, the two timing taps and the amplifier outputs behind them.
+    An amplifier edge is the one of its sense nearest to its line output's, because at its trip
+    level it can come before the line's zero crossing as well as after it.
     """
     half = waves.vdd / 2
     found = {"reference": np.asarray(starts, dtype=float)}
@@ -278,6 +318,13 @@ def chain(waves, sense, starts):
                                                                              opposite(sense)), found[f"line{k}"])
     for k, value in zip((0, 9), waves.timing):
         found[f"timing{k}"] = first_after(f"timing {k}", waves.cross(value, half, sense), found[f"line{k}"])
+    level = waves.vdd * AMPLIFIER_LEVEL
+    for k in range(10):
+        found[f"amplifier{k}"] = nearest(f"amplifier {k}", waves.cross(waves.amplifiers[k], level, opposite(sense)),
+                                         found[f"line{k}"])
+    for k in range(1, 10):
+        found[f"amplifier{k}_b"] = nearest(f"amplifier {k} complement",
+                                           waves.cross(waves.amplifiers_b[k - 1], level, sense), found[f"line{k}"])
     return found
 
 
@@ -356,6 +403,8 @@ def run_figures(waves, settle, cycles):
             "tap": np.array([np.mean(found[f"tap{k}"] - found[f"line{k}"]) for k in range(1, 10)]),
             "tap_b": np.array([np.mean(found[f"tap{k}_b"] - found[f"line{k}"]) for k in range(1, 10)]),
             "timing": np.array([np.mean(found[f"timing{k}"] - found[f"line{k}"]) for k in (0, 9)]),
+            "amplifier": np.array([np.mean(found[f"amplifier{k}"] - found[f"line{k}"]) for k in range(10)]),
+            "amplifier_b": np.array([np.mean(found[f"amplifier{k}_b"] - found[f"line{k}"]) for k in range(1, 10)]),
             "combiner": np.array([np.mean(paired[keys.index((sense, k)) * cycles:][:cycles] - launches[(sense, k)])
                                   for k in range(1, 10)]),
         }
@@ -439,10 +488,9 @@ def circuit(band, vcntl, vduty=None, combiner=True):
     return "\n".join(lines)
 
 
-def control(name, stop, step, solver="klu", probes=PROBES):
-    # 1 GOhm at every node, as in the loop bench, so that the floating band capacitors leave no
-    # singular operating point
-    return "\n".join([
+def control(name, stop, step, solver="klu", probes=PROBES, nodeset=""):
+    # 1 GOhm at every node, as in the loop bench
+    return "\n".join(([nodeset] if nodeset else []) + [
         f".option {solver} rshunt=1e9",
         f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
         ".control", "run",
@@ -460,9 +508,37 @@ def attempts(step):
 
 
 # A deck whose operating point is not found runs again with vduty this much higher, then with the
-# sparse solver. At ss, seed 2007's placed deck found none with either solver, while 0.1 mV higher
-# KLU found it. KLU also lost the nominal deck at vcntl = 0.330 V exactly (tt), where sparse found it.
+# sparse solver, and last with the sparse solver started from the nominal circuit's operating point.
+# At ss, seed 2007's placed deck found none with either solver, while 0.1 mV higher KLU found it.
+# KLU also lost the nominal deck at vcntl = 0.330 V exactly (tt), where sparse found it.
 OPERATING_POINT_SHIFT = 1e-4
+
+
+def nodeset(text):
+    """A .nodeset card of the external nodes in an ngspice 'print all' listing of an operating point.
+
+    Device-internal nodes (with '#') and branch currents are left to the solver.
+    """
+    values = []
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 3 or words[1] != "=":
+            raise MeasurementError(f"operating point listing: unparsed line {line.strip()!r}")
+        node, value = words[0], words[2]
+        try:
+            number = float(value)
+        except ValueError:
+            raise MeasurementError(f"operating point listing: {node} = {value!r}") from None
+        if not math.isfinite(number):
+            raise MeasurementError(f"operating point listing: {node} = {value}")
+        if "#" in node or "(" in node:
+            continue
+        values.append(f"+ v({node})={number:.6e}")
+    if not values:
+        raise MeasurementError("operating point listing without a node voltage")
+    return "\n".join([".nodeset"] + values)
 
 
 def run_stop(settle, cycles):
@@ -485,13 +561,14 @@ class Bench:
         tries = list(attempts(step))
         solver, attempt_step = tries.pop(0)
         shift = 0.0
+        start = ""
         while True:
             knob = vduty if not shift else (self.vdd / 2 if vduty is None else vduty) + shift
             text, _ = draw_per_instance(self.cells + "\n" + circuit(self.band, vcntl, knob, combiner),
                                         MISMATCH_CELLS, sigma, 0 if seed is None else seed)
             path.write_text(text)
-            deck = spice.deck_text(f"mismatch bench, {name}", control(name, stop, attempt_step, solver, probes),
-                                   self.header, path)
+            deck = spice.deck_text(f"mismatch bench, {name}",
+                                   control(name, stop, attempt_step, solver, probes, start), self.header, path)
             try:
                 spice.run(deck, name, self.workdir, stop_time=stop)
                 break
@@ -506,7 +583,12 @@ class Bench:
                               f"{shift * 1e3:.1f} mV higher", file=sys.stderr)
                         continue
                     if solver == "sparse":
-                        raise
+                        if start:
+                            raise
+                        print(f"{name}: no operating point with sparse, running again from the nominal "
+                              "circuit's operating point", file=sys.stderr)
+                        start = self.nominal_point(name, vcntl, knob, combiner)
+                        continue
                     print(f"{name}: no operating point with {solver}, running again with sparse", file=sys.stderr)
                     solver = "sparse"
                     continue
@@ -517,6 +599,22 @@ class Bench:
                 solver, attempt_step = tries.pop(0)
         time, columns = spice.read_wrdata(self.workdir / f"{name}.dat", len(probes))
         return Waves(time, columns, self.vdd)
+
+    def nominal_point(self, name, vcntl, vduty, combiner):
+        """The .nodeset card of the nominal circuit's operating point at the same knobs."""
+        path = self.workdir / f"{name}_nominal.spice"
+        text, _ = draw_per_instance(self.cells + "\n" + circuit(self.band, vcntl, vduty, combiner),
+                                    MISMATCH_CELLS, 0.0, 0)
+        path.write_text(text)
+        listing = self.workdir / f"{name}_nominal.txt"
+        listing.unlink(missing_ok=True)
+        body = "\n".join([".option sparse rshunt=1e9", ".op", ".control", "run", "set width=400",
+                          f"print all > {listing.name}", ".endc"])
+        spice.run(spice.deck_text(f"mismatch bench, {name} nominal operating point", body, self.header, path),
+                  f"{name}_nominal", self.workdir)
+        if not listing.is_file():
+            raise MeasurementError(f"{name}: the nominal operating point wrote no {listing.name}")
+        return nodeset(listing.read_text())
 
     def placed_run(self, name, seed, vcntl, vduty=None):
         waves = self.simulate(name, seed, vcntl, vduty, run_stop(PLACED_SETTLE, 1), PLACED_STEP)
@@ -565,12 +663,22 @@ def duty_error(run):
     return run["delay_fall"] - run["delay_rise"]
 
 
+def amplifier_edges(path, name):
+    """The amplifier edges behind one kind of shifter output (tap, tap_b or timing) of a path."""
+    if name == "tap":
+        return path["amplifier"][1:]
+    if name == "timing":
+        return path["amplifier"][[0, 9]]
+    return path["amplifier_b"]
+
+
 def block_errors(seeds, nominal):
     """rms edge errors of the stages (placed), shifters and combiner against the nominal circuit.
 
-    seeds and nominal map each condition to a judged edge set.
+    seeds and nominal map each condition to a judged edge set. Each shifter edge is split into its
+    amplifier edge and the output inverter after it, and the two parts add up to it edge by edge.
     """
-    errors = {"stage": [], "shifter": [], "combiner": []}
+    errors = {"stage": [], "shifter": [], "amplifier": [], "inverter": [], "combiner": []}
     for condition, reference in nominal.items():
         reference = checked_edges(reference)
         for edges in seeds:
@@ -578,13 +686,43 @@ def block_errors(seeds, nominal):
             for sense in SENSES:
                 errors["stage"] += list(stage_delays(edges, sense) - stage_delays(reference, sense))
                 for name in ("tap", "tap_b", "timing"):
-                    errors["shifter"] += list(edges[sense][name] - reference[sense][name])
+                    total = edges[sense][name] - reference[sense][name]
+                    amplifier = amplifier_edges(edges[sense], name) - amplifier_edges(reference[sense], name)
+                    errors["shifter"] += list(total)
+                    errors["amplifier"] += list(amplifier)
+                    errors["inverter"] += list(total - amplifier)
                 errors["combiner"] += list(edges[sense]["combiner"] - reference[sense]["combiner"])
     result = {}
     for name, values in errors.items():
         values = np.asarray(values, dtype=float)
         if values.size == 0 or not np.all(np.isfinite(values)):
             raise MeasurementError(f"no {name} edge errors")
+        result[name] = float(np.sqrt(np.mean(values ** 2)))
+    return result
+
+
+def period_spread(seeds, nominal):
+    """rms of the rising wraps, the falling wraps and the periods inside the line against nominal.
+
+    seeds is a list of maps from condition to labelled periods, nominal one such map. Each period
+    is taken against the nominal circuit's same period at the same condition, so the static part
+    that the judged delays put on a wrap stays out.
+    """
+    spread = {"rise_wrap": [], "fall_wrap": [], "inside": []}
+    try:
+        for periods in seeds:
+            for condition, reference in nominal.items():
+                for sense in SENSES:
+                    for k in range(1, 10):
+                        error = float(periods[condition][(sense, k)]) - float(reference[(sense, k)])
+                        spread[f"{sense}_wrap" if k == 9 else "inside"].append(error)
+    except (KeyError, TypeError, ValueError) as error:
+        raise MeasurementError(f"incomplete or garbled periods: {error!r}") from None
+    result = {}
+    for name, values in spread.items():
+        values = np.asarray(values, dtype=float)
+        if values.size == 0 or not np.all(np.isfinite(values)):
+            raise MeasurementError(f"no {name} periods")
         result[name] = float(np.sqrt(np.mean(values ** 2)))
     return result
 
@@ -618,6 +756,35 @@ def corner_number(name, header, param):
     if not math.isfinite(number) or number < 0:
         raise MeasurementError(f"{name} = {value} is not usable")
     return number
+
+
+def needs_second_probe(delays):
+    """Whether a probe's first edges (rising, falling) land farther than the limit from T."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.shape != (2,) or not np.all(np.isfinite(delays)):
+        raise MeasurementError(f"a probe gave {delays!r}, not a rising and a falling delay")
+    return bool(np.any(np.abs(delays - PERIOD) > LANDING_LIMIT))
+
+
+def corrected_point(coarse, first, knob, vdd, vcntl, vduty, delays):
+    """vcntl and vduty at which a seed's first edges meet the nominal ones at its lock point.
+
+    delays are the seed's first edges (rising, falling) probed at (vcntl, vduty). coarse holds the
+    nominal tuning points, first the nominal first edges at the lock point with zero skew, and knob
+    their moves per volt of vduty. vduty takes out the seed's D_fall - D_rise against the nominal,
+    and the seed's tuning curve is the nominal one scaled by its rising delay over the nominal's
+    at the probed vcntl, with the rising move of the new vduty taken in.
+    """
+    delays = np.asarray(delays, dtype=float)
+    if delays.shape != (2,) or not np.all(np.isfinite(delays)) or not math.isfinite(vduty):
+        raise MeasurementError("a probe without a rising and a falling delay")
+    (v_low, v_high), (d_low, d_high) = coarse
+    skew = (delays[1] - delays[0]) - (first[1] - first[0])
+    target = vduty - skew / (knob[1] - knob[0])
+    target = float(np.clip(target, vdd / 2 - VDUTY_SPAN, vdd / 2 + VDUTY_SPAN))
+    rise = delays[0] + knob[0] * (target - vduty)
+    nominal = d_low + (vcntl - v_low) * (d_high - d_low) / (v_high - v_low)
+    return interpolate_voltage(*coarse, PERIOD * nominal / rise), target
 
 
 def solve(matrix, error):
@@ -658,6 +825,13 @@ class Corner:
         print(f"duty knob: D_rise {self.knob[0] / PS * 1e-3:+.3f} ps/mV, D_fall {self.knob[1] / PS * 1e-3:+.3f} ps/mV; "
               f"first edges D_fall - D_rise {(self.first[1] - self.first[0]) / PS:+.2f} ps")
 
+    def corrected(self, seed, vcntl, vduty, delays):
+        """The point at which a seed's first edges meet the nominal ones, from its probe at (vcntl, vduty)."""
+        vcntl, vduty = corrected_point(self.coarse, self.first, self.knob, self.vdd, vcntl, vduty, delays)
+        if not self.low <= vcntl <= self.high:
+            raise MeasurementError(f"seed {seed} locks at {vcntl:.4f} V, outside the window")
+        return vcntl, vduty
+
     def lock_point(self, seed):
         """A seed's own lock point of both loops, from its first edges at the nominal one.
 
@@ -665,26 +839,32 @@ class Corner:
         tuning curve is taken as the nominal one scaled by the ratio of the two first rising edges.
         Its duty error, up to 115 ps at tt, is taken out with the nominal knob, because at zero skew
         the falling wrap can come within a few ps of its neighbour and the combiner swallows it.
+        A seed that lands far from T is probed again at the point found, and placed from there.
+
+        Returns vcntl, vduty, the seed's duty error against nominal at zero skew, and its landing:
+        the first probe's D_rise - T and D_fall - T, and the second probe's or None.
         """
         if seed is None:
-            return self.vcntl, None, 0.0
+            return self.vcntl, None, 0.0, None
         delays = self.bench.probe(f"probe{seed}", seed, self.vcntl)
         skew = (delays[1] - delays[0]) - (self.first[1] - self.first[0])
-        vduty = self.vdd / 2 - skew / (self.knob[1] - self.knob[0])
-        vduty = float(np.clip(vduty, self.vdd / 2 - VDUTY_SPAN, self.vdd / 2 + VDUTY_SPAN))
-        rise = delays[0] + self.knob[0] * (vduty - self.vdd / 2)
-        vcntl = interpolate_voltage(*self.coarse, PERIOD * PERIOD / rise)
-        if not self.low <= vcntl <= self.high:
-            raise MeasurementError(f"seed {seed} locks at {vcntl:.4f} V, outside the window")
+        vcntl, vduty = self.corrected(seed, self.vcntl, self.vdd / 2, delays)
         print(f"seed {seed}: first edges {delays[0] * 1e9:.4f} ns rising, {delays[1] * 1e9:.4f} ns falling at the "
               f"nominal lock point, so {vcntl:.4f} V, vduty {vduty:.4f} V")
-        return vcntl, vduty, skew
+        landing = [delays - PERIOD, None]
+        if needs_second_probe(delays):
+            again = self.bench.probe(f"reprobe{seed}", seed, vcntl, vduty)
+            landing[1] = again - PERIOD
+            vcntl, vduty = self.corrected(seed, vcntl, vduty, again)
+            print(f"seed {seed}: probed again, first edges {again[0] * 1e9:.4f} ns rising, {again[1] * 1e9:.4f} ns "
+                  f"falling, so {vcntl:.4f} V, vduty {vduty:.4f} V")
+        return vcntl, vduty, skew, landing
 
     def placed_at_lock(self, seed):
         """A placed run at the lock point, with the seed's duty error against nominal at zero skew."""
-        vcntl, vduty, skew = self.lock_point(seed)
+        vcntl, vduty, skew, landing = self.lock_point(seed)
         run = self.bench.placed_run("nominal" if seed is None else f"seed{seed}", seed, vcntl, vduty)
-        return dict(run, vduty=self.vdd / 2 if vduty is None else vduty, skew=skew)
+        return dict(run, vduty=self.vdd / 2 if vduty is None else vduty, skew=skew, landing=landing)
 
     def placed(self, seeds):
         """Nominal and seeds, each once at its own lock point, placed at both conditions."""
@@ -736,6 +916,21 @@ class Corner:
         return {key: future.result()[0] for key, future in jobs.items()}
 
 
+def landings(seeds, runs):
+    """Each seed's probes and placed run against T on both edges, and the worst placed landing."""
+    for seed in seeds:
+        run = runs[seed]
+        first, second = run["landing"]
+        again = ("not probed again" if second is None else
+                 f"probed again, landed {second[0] / PS:+.1f} ps, {second[1] / PS:+.1f} ps")
+        print(f"seed {seed} landing (D_rise - T, D_fall - T): probe at the nominal lock point {first[0] / PS:+.1f} ps, "
+              f"{first[1] / PS:+.1f} ps, {again}, placed run {(run['delay_rise'] - PERIOD) / PS:+.1f} ps, "
+              f"{(run['delay_fall'] - PERIOD) / PS:+.1f} ps")
+    print(f"reprobed_seeds = {sum(runs[seed]['landing'][1] is not None for seed in seeds)}")
+    print(f"landing_rise_ps = {worst(runs[seed]['delay_rise'] - PERIOD for seed in seeds) / PS:.2f}")
+    print(f"landing_fall_ps = {worst(runs[seed]['delay_fall'] - PERIOD for seed in seeds) / PS:.2f}")
+
+
 def report(nominal, seeds, duty, tag=""):
     """Figures of one mode. nominal and seeds map condition to figures; seeds is a list of those."""
     deviations = [figures[condition]["deviation"] for figures in seeds for condition in figures]
@@ -754,10 +949,37 @@ def report(nominal, seeds, duty, tag=""):
     if usable:
         errors = block_errors([{c: f["edges"] for c, f in figures.items()} for figures in usable],
                               {c: f["edges"] for c, f in nominal.items()})
+        stage_pct = errors["stage"] / (PERIOD / 9) * 100
         print(f"stage_edge_rms{tag}_ps = {errors['stage'] / PS:.3f}")
-        print(f"stage_sigma{tag}_pct = {errors['stage'] / (PERIOD / 9) * 100:.3f}")
+        print(f"stage_sigma{tag}_pct = {stage_pct:.3f}")
         print(f"shifter_edge_rms{tag}_ps = {errors['shifter'] / PS:.3f}")
+        print(f"amplifier_edge_rms{tag}_ps = {errors['amplifier'] / PS:.3f}")
+        print(f"inverter_edge_rms{tag}_ps = {errors['inverter'] / PS:.3f}")
         print(f"combiner_edge_rms{tag}_ps = {errors['combiner'] / PS:.3f}")
+        print(f"blocks against the example split: stage {stage_pct:.2f}% (budget {STAGE_BUDGET_PCT:.1f}%), "
+              + ", ".join(f"{label} {errors[name] / PS:.2f} ps ({EDGE_BUDGETS[name] / PS:.1f} ps)"
+                          for name, label in (("amplifier", "amplifier edge"), ("inverter", "output inverter"),
+                                              ("combiner", "combiner path"))))
+        print(f"shifter split: amplifier and inverter {math.hypot(errors['amplifier'], errors['inverter']) / PS:.2f} ps "
+              f"in quadrature, the whole shifter edge {errors['shifter'] / PS:.2f} ps")
+
+    # each wrap and the periods inside the line against the nominal's, in ps and in % of T/9
+    spread_seeds = [figures for figures in seeds if all(f["periods"] is not None for f in figures.values())]
+    if len(spread_seeds) != len(seeds):
+        print(f"seeds without placed periods{tag}: {len(seeds) - len(spread_seeds)}")
+    if not all(f["periods"] is not None for f in nominal.values()):
+        print(f"the nominal run{tag} lost an output toggle, so the wraps have no spread against it")
+    elif spread_seeds:
+        spread = period_spread([{c: f["periods"] for c, f in figures.items()} for figures in spread_seeds],
+                               {c: f["periods"] for c, f in nominal.items()})
+        names = {"rise_wrap": "rise_wrap_rms", "fall_wrap": "fall_wrap_rms", "inside": "inside_period_rms"}
+        for kind, name in names.items():
+            print(f"{name}{tag}_ps = {spread[kind] / PS:.3f}")
+            print(f"{name}{tag}_pct = {spread[kind] / (PERIOD / 9) * 100:.3f}")
+        print(f"wrap_rms_max{tag}_ps = {max(spread['rise_wrap'], spread['fall_wrap']) / PS:.3f}")
+        print(f"wraps against their budget of {WRAP_BUDGET / PS:.1f} ps rms: rising {spread['rise_wrap'] / PS:.2f} ps, "
+              f"falling {spread['fall_wrap'] / PS:.2f} ps, and the periods inside the line "
+              f"{spread['inside'] / PS:.2f} ps ({INSIDE_EXAMPLE / PS:.1f} ps in the example split)")
 
 
 def main():
@@ -803,6 +1025,7 @@ def main():
         print(f"seed {seed} at {run['vcntl']:.4f} V, vduty {run['vduty']:.4f} V: D_rise - T "
               f"{(run['delay_rise'] - PERIOD) / PS:+.2f} ps, D_fall - T {(run['delay_fall'] - PERIOD) / PS:+.2f} ps, "
               f"D_fall - D_rise at zero skew {error / PS:+.2f} ps, run's own deviation {run['deviation']:+.2f} %")
+    landings(seeds, starts)
 
     if placed is not None:
         nominal = placed_figures(placed[None])

@@ -272,7 +272,7 @@ def main():
                   f"{record['lock_longest']}, {record['lock_preset']}, relock {record['relock']}, "
                   f"a_d {record.get('a_d')}, coupled bandwidth {record['bandwidth']} to "
                   f"{record.get('bandwidth_high')} Hz, knob reach {record.get('duty_reach')} s, "
-                  f"duty settle {record.get('duty_settle')}, missing pulses (D_fall move, final error) "
+                  f"duty settle {record.get('duty_settle')}, missing pulses (D_fall move, D_fall - D_rise change) "
                   f"{missing}, flag reversals (over then under, under then over) by run "
                   f"{record['reversals']}, override steps in T {record['steps']}", file=sys.stderr)
         print(f"the bandwidth rows hold up to {result['duty_scale_limit']:.3g} times the duty pump's "

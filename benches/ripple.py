@@ -12,7 +12,14 @@ from shudlx import ripple, spice  # noqa: E402
 from model import blocks as blk  # noqa: E402
 from model import loop, measure  # noqa: E402
 
-RATE = 400e6
+# The ripple bench runs where the loop gain peaks, since a larger a lifts the loop's error transfer
+# at 50 MHz. The model bench's a_max is 0.257 at tt (395 MHz, band 1), 0.247 at ss (335 MHz, band 2)
+# and 0.319 at ff (345 MHz, band 2), from `signoff sim signoff/shudlx.toml model --corner <c>` on
+# commit f3549c6 (model). The corners peak at different rates, so the bench takes ff's, the highest
+# of the three. At 345 MHz the model's search chooses band 2 at every corner, with a of 0.222 at
+# tt, 0.238 at ss and 0.319 at ff.
+RATE = 345e6
+TIMING = ripple.Timing(RATE)
 
 PRESET_DECK = """Vdd vdd 0 {vdd}
 Von on 0 {vdd}
@@ -124,10 +131,10 @@ def main():
     step = args.step_ps * 1e-12
 
     band, v_guess, slope = choose_band(vdd, header, netlist, workdir)
-    v_start = ripple.find_lock_point(band, v_guess, slope, vdd, header, netlist, workdir, step)
-    _, (time, phases, others) = ripple.ripple_run(band, v_start, header, netlist, workdir, step,
+    v_start = ripple.find_lock_point(TIMING, band, v_guess, slope, vdd, header, netlist, workdir, step)
+    _, (time, phases, others) = ripple.ripple_run(TIMING, band, v_start, header, netlist, workdir, step,
                                                   args.ripple_mv * 1e-3)
-    result = ripple.figures(time, phases, others, vdd, table=Path(workdir) / "ripple_edges.csv")
+    result = ripple.figures(time, phases, others, vdd, TIMING, table=Path(workdir) / "ripple_edges.csv")
     result["band"] = band
     result["v_start"] = v_start
 

@@ -44,6 +44,15 @@ Cband1_n out_n sw1_n {6.35f*cscale}
 Nsw1_p sw1_p band1 vss vss nmos_lvt nfin=1 l=20n m=16
 Nsw1_n sw1_n band1 vss vss nmos_lvt nfin=1 l=20n m=16
 
+* DC path of every switch node, so that an off load does not rest on its switch's leakage
+* At 10 MOhm the off load's corner lies at 1 to 3 MHz, a hundred times below the slowest rate, so
+* the load stays in series with the switch parasitics. The node sits at vss in both band states, so
+* the resistors carry no DC current.
+Rsw0_p sw0_p vss {10meg*rscale}
+Rsw0_n sw0_n vss {10meg*rscale}
+Rsw1_p sw1_p vss {10meg*rscale}
+Rsw1_n sw1_n vss {10meg*rscale}
+
 * duty skew sinks, mirrors of duty_bias's masters at a quarter of their units
 * A current pulled from one output lowers both its levels, which moves the stage's rising and
 * falling crossings apart. About 0.57 uA a side at zero skew (tt), 4% of a load half, and 0.1 V

@@ -257,7 +257,7 @@ Review of the corners
 The landing of the logic, the model and the corner benches was read again as a designer would read
 it, and one of its cases (M1) added a second loop, so the revised plan had a fresh reading of its
 own. The cases below are the ones built here. M2 (matching bought with current) and M4 (presets and
-floor that track the line, and a DC path for every node of the stage) are not built yet and stand
+floor that track the line) are not built yet and stand
 in signoff/pending, and so does the gap that M7's measured stall leaves against the model.
 
 .. list-table::
@@ -341,9 +341,9 @@ in signoff/pending, and so does the gap that M7's measured stall leaves against 
      - Each duty detector pulse ends about 250 ps after it starts (a local RC and gate), while the
        flip-flop stays set until its partner edge or arm clears it, so no pulse of the other sign
        follows.
-     - model row duty_relock (falling wrap within 7 ps of T at the end of the relock run) and the
-       largest move of D_fall printed by the model bench; logic bench scenario
-       duty_hold_missing_pulses.
+     - model row duty_relock (since N4, the worst change of D_fall - D_rise from the relock to the
+       end of the run) and the largest move of D_fall printed by the model bench; logic bench
+       scenario duty_hold_missing_pulses.
    * - M10
      - The skew moves the rising crossings too, so the two integrators form one coupled loop, and at
        a = 0.1 and 320 MHz a_d = a/5 takes the bandwidth from 5.37 to 4.85 MHz.
@@ -363,3 +363,88 @@ in signoff/pending, and so does the gap that M7's measured stall leaves against 
      - logic bench scenarios duty_release_after_lock, duty_hold_loss_of_lock,
        duty_hold_missing_pulses, duty_hold_line_fault, duty_hold_flag_in_lock and
        duty_disable_while_locked.
+
+Review of the duty loop landing
+-------------------------------
+
+The landing of the duty loop, the decode gap and the mismatch bench in CI was read again, and
+copies of three benches were run on cases that the benches do not hold: ten other mismatch seeds
+at every corner, the decode with D_rise swept across the gap at large skews, and the whole
+transistor top level through four missing reference pulses. The decode made no wrong decision.
+The other cases are below. N1 and N5 set the matching budget that the line's redesign aims at,
+and that redesign is not built yet, so period_deviation stays in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - With D_rise = T + e every stage runs T/9 + e/9, so a period inside the line carries e/9
+       while the rising wrap carries -8e/9, 8.9 ps (3.2% of the 278 ps period) at e = 10 ps before
+       any mismatch. The wrap also carries stage 1's error, two amplifier edges, four output
+       inverters and two combiner paths. On ten seeds outside CI's the worst period was a wrap at
+       every corner (-10.8%, -12.4% and -11.1%).
+     - period_deviation
+     - Each wrap gets its own budget of 4.2 ps rms at the worst corner (architecture, sections
+       Budgets and Mismatch), for example stage spread 1.1% of T/9, 1.2 ps per amplifier edge,
+       0.5 ps per output inverter and 0.7 ps per combiner path. The matching that meets it is not
+       built yet.
+     - mismatch bench figures rise_wrap_rms_ps, fall_wrap_rms_ps and inside_period_rms_ps, printed
+       beside their budgets, and the rms edge error of each block with the shifter split into
+       amplifier_edge_rms_ps and inverter_edge_rms_ps.
+   * - N2
+     - At ss one of the other seeds found no operating point in the placed run (singular matrix
+       at the band capacitors of stages 4, 5 and 8), with both of the bench's fallbacks, so
+       period_deviation would have had no figure at that corner.
+     - period_deviation unjudged
+     - Every switch node of the band loads has a DC path, 10 MOhm to vss, which carries no current in
+       either band state (M4's DC path). Operating point failures then still came at random knob
+       values, from the varactors' internal nodes, so a deck that finds no operating point with
+       either solver starts last from the nominal circuit's operating point (``.nodeset``).
+     - ``make mismatch`` at ss, thirty seeds, every one simulated (mismatch check note, section
+       Full search at ss).
+   * - N3
+     - Some seeds' placed runs landed 45 to 51 ps from T, where the mismatch check note gave 27
+       and 41 ps, and one gave a placement self-check of 2%.
+     - period_deviation accuracy
+     - A seed whose probe at the nominal lock point lands more than 20 ps from T on either edge
+       is probed again at its corrected point and placed from that second probe.
+     - mismatch bench log (each seed's landing), figures landing_rise_ps and landing_fall_ps,
+       and the spread in the mismatch check note.
+   * - N4
+     - On transistors at tt, four missing reference pulses with duty_release held high: the main
+       loop relocked in 18 cycles as the model says, but the duty loop integrated the main loop's
+       relock error and D_fall - D_rise stayed near 12 ps for 20 cycles. The model judged
+       duty_relock 100 cycles later, which hid the transient. The 9x output carried runts down to
+       10.7 ps during reacquisition.
+     - Falling wrap after relock
+     - The model's duty_relock row takes the worst change of D_fall - D_rise from before the gap,
+       over every cycle from the relock to the end of the run, with the logic's duty_release
+       emulated. The README states that clk9 is valid only while locked is set.
+     - model row duty_relock; ``make relock``, the whole transistor top level through four missing
+       pulses at tt with duty_release and duty_zero driven as the logic drives them (relock check
+       note).
+   * - N5
+     - A pair's threshold offset turns into time through the slope of the line's crossing (about
+       0.74 mV/ps), 19.1 ps / sqrt(m) per edge whatever its current, so current buys nothing for
+       the stage's and the shifters' input pairs or the symmetric loads.
+     - Matching budget
+     - Pair and load terms are bought with units or a steeper crossing, tails and mirrors with
+       current or degeneration. The line bench gives the slope that sets every pair's share.
+     - line bench figures crossing_slope_band0_mv_per_ps to crossing_slope_band3_mv_per_ps and
+       crossing_slope_min_mv_per_ps; mismatch bench per-block rms.
+   * - N6
+     - A may reach 0.456, about 50 MHz at 500 MHz, and with line_bias's pole carried as a lag the
+       bandwidth and the error transfer of 50 MHz ripple rise past their budgets. Tails and loads
+       grown for matching slow the pole further.
+     - bandwidth_high, ripple
+     - line_bias's poles must stay at 250 MHz or more after the line's redesign. The ripple bench
+       runs at 345 MHz, where the model bench finds the highest a of the three corners (0.319 at
+       ff, band 2).
+     - model bench bandwidth rows with the lag; ripple bench rows deterministic_jitter and
+       deterministic_jitter_stretch at 345 MHz.

@@ -20,7 +20,7 @@ STEP_POINTS = 40
 # asks of the knob (four sigma of the line's duty error), either sign.
 DUTY_START = 100e-12
 DUTY_TOLERANCE = 0.01
-# the duty loop's own static error limit, which the falling wrap must be back within after a relock
+# the duty loop's own static error limit, which D_fall - D_rise must stay within after a relock
 DUTY_STATIC = 7e-12
 # the control logic's lock and loss counts, emulated where the model runs without it
 LOCK_HOLD = 32
@@ -150,13 +150,18 @@ class Logic:
         self.flag = bool(record.over or record.under)
 
 
-def duty_missing(blocks, f_ref, band, settle=DUTY_SETTLE, tail=TAIL, cycles=MAX_CYCLES):
+def duty_missing(blocks, f_ref, band, settle=DUTY_SETTLE, tail=TAIL, cycles=MAX_CYCLES, records=None):
     """Both loops locked, four missing reference pulses, then the relock with the logic's duty_release.
 
     Returns (largest move of D_fall from the skew alone, at the lock vcntl,
-    in seconds; |D_fall - T| at the duty detector at the end of the run,
-    which goes on until the main loop has locked and tail cycles more, as
-    the relock row's run), or None when the band does not reach T.
+    in seconds; the worst change of D_fall - D_rise from its value in the
+    last cycle before the gap, with its sign, over every cycle from the
+    relock to the end of the run), or None when the band does not reach T.
+    The relock is the first cycle from which the lock pattern holds, as the
+    transistor relock run reads it, or the relock row's lock if that comes
+    first. The run goes on until the main loop has locked and tail cycles
+    more, as the relock row's run, and its cycles from the first missing
+    pulse on are appended to records when a list is given.
     """
     period = 1.0 / f_ref
     start = blk.vcntl_for(blocks, band, period)
@@ -165,22 +170,50 @@ def duty_missing(blocks, f_ref, band, settle=DUTY_SETTLE, tail=TAIL, cycles=MAX_
     plant = loop.Plant(blocks, f_ref, band, start)
     loop.run(plant, SETTLE, band, False, True)
     for _ in range(settle):
-        plant.cycle(band, False, True, duty_release=True, duty_zero=False)
+        last = plant.cycle(band, False, True, duty_release=True, duty_zero=False)
     line = blk.delay(blocks, band, start)
     before = blk.skew(blocks, plant.vduty, band)[1]
 
     logic = Logic(locked=True)
-    records = []
+    run = []
     for index in range(MISSING + cycles + tail):
         record = plant.cycle(band, False, True, reference=index >= MISSING, duty_release=logic.release(),
                              duty_zero=False)
-        records.append(record)
+        run.append(record)
         logic.update(record)
-        lock = loop.lock_cycle([r.error if r.phase0_edges else math.inf for r in records], period)
-        if lock is not None and len(records) - lock >= tail and logic.locked:
+        lock = loop.lock_cycle([r.error if r.phase0_edges else math.inf for r in run], period)
+        if lock is not None and len(run) - lock >= tail and logic.locked:
             break
-    moves = [abs(blk.skew(blocks, r.vduty, band)[1] - before) * line for r in records]
-    return max(moves), abs(records[-1].fall_error)
+    else:
+        lock = None
+    if records is not None:
+        records.extend(run)
+    moves = [abs(blk.skew(blocks, r.vduty, band)[1] - before) * line for r in run]
+    if lock is None:
+        return max(moves), math.inf
+    return max(moves), skew_change(run, last.d_fall - last.delay, min(lock, pattern_held(run)))
+
+
+def pattern_held(records):
+    """First cycle from which every cycle has a phase 0 edge and samples the lock pattern, len(records) if none."""
+    start = len(records)
+    for record in reversed(records):
+        if not (record.phase0_edges and decode.lock_pattern(record.q)):
+            break
+        start -= 1
+    return start
+
+
+def skew_change(records, before, start):
+    """Worst change of D_fall - D_rise from before, with its sign, over records[start:]."""
+    if not 0 <= start < len(records):
+        raise ValueError(f"no cycle from {start} on in a run of {len(records)}")
+    if not math.isfinite(before):
+        raise ValueError(f"D_fall - D_rise before the gap is {before}")
+    changes = [r.d_fall - r.delay - before for r in records[start:]]
+    if not all(math.isfinite(change) for change in changes):
+        raise ValueError("a cycle after the relock has no D_fall or D_rise")
+    return max(changes, key=abs)
 
 
 def override_steps(blocks, f_ref, band, points=STEP_POINTS):
@@ -339,7 +372,7 @@ def figures(blocks, rates=RATES):
     result["duty_settle_cycles"] = cycles("duty_settle")
     missing = [r.get("duty_missing") for r in records]
     result["duty_missing_move_ps"] = _scaled(worst(m and m[0] for m in missing), 1e12, math.inf)
-    result["duty_relock_error_ps"] = _scaled(worst(m and m[1] for m in missing), 1e12, math.inf)
+    result["duty_relock_error_ps"] = _scaled(worst(m and abs(m[1]) for m in missing), 1e12, math.inf)
     result["duty_scale_limit"] = duty_scale_limit(blocks, records)
     # runs, over every rate and start, in which under set after over with no lock between (M5),
     # and those in which over set after under

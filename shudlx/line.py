@@ -285,3 +285,69 @@ def duty_slope(skew, step):
     if not (np.isfinite(step) and step > 0):
         raise MeasurementError(f"the slope step must be positive, got {step}")
     return (_skew_value(skew, "plus") - _skew_value(skew, "minus")) / (2 * step)
+
+
+def _next_crossing(time, value, sense, after, period):
+    """Time and slope of the first zero crossing of a sense after `after`, less than a period later."""
+    above = value >= 0
+    index = np.flatnonzero((~above[:-1] & above[1:]) if sense == "rise" else (above[:-1] & ~above[1:]))
+    slope = (value[index + 1] - value[index]) / (time[index + 1] - time[index])
+    crossings = time[index] - value[index] / slope
+    later = np.flatnonzero(crossings > after)
+    if later.size == 0 or crossings[later[0]] - after >= period:
+        raise MeasurementError(f"no {sense} crossing within a period of {after:.4g} s")
+    return float(crossings[later[0]]), abs(float(slope[later[0]]))
+
+
+def crossing_slope(time, outputs, start, period):
+    """Mean |dV/dt| of the stage outputs' zero crossings along one edge and the one after it.
+
+    outputs are the differential outputs of consecutive stages. The rising crossing of the first
+    comes after start, each later stage's after the one before it, and every stage's falling
+    crossing after its rising one, each less than a period later. A crossing's slope is that of the
+    two samples around it. Returns the (rising, falling) means in V/s.
+    """
+    period = _period(period)
+    time = _edges("time", time)
+    if len(outputs) < 1:
+        raise MeasurementError("one or more stage outputs are needed")
+    rising, falling = [], []
+    here = float(start)
+    for k, output in enumerate(outputs):
+        value = np.asarray(output, dtype=float)
+        if value.shape != time.shape or not np.all(np.isfinite(value)):
+            raise MeasurementError(f"stage output {k} does not match the time axis or is not finite")
+        try:
+            here, slope = _next_crossing(time, value, "rise", here, period)
+            rising.append(slope)
+            falling.append(_next_crossing(time, value, "fall", here, period)[1])
+        except MeasurementError as error:
+            raise MeasurementError(f"stage output {k}: {error}") from None
+    return float(np.mean(rising)), float(np.mean(falling))
+
+
+def slope_at_delay(delays, slopes, target):
+    """A slope at the delay target, from points of one band at one rate.
+
+    log(slope) is interpolated linearly in log(delay) between the two points that bracket target,
+    which is exact where the slope goes as a power of the delay. A target outside raises.
+    """
+    delays = np.asarray(delays, dtype=float)
+    slopes = np.asarray(slopes, dtype=float)
+    if delays.ndim != 1 or delays.shape != slopes.shape or delays.size < 2:
+        raise MeasurementError("the interpolation needs two or more points")
+    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(slopes))
+            and np.all(delays > 0) and np.all(slopes > 0)):
+        raise MeasurementError("a point holds a non-finite or non-positive value")
+    if not (np.isfinite(target) and target > 0):
+        raise MeasurementError(f"target delay must be positive, got {target}")
+    order = np.argsort(delays)
+    delays, slopes = np.log(delays[order]), np.log(slopes[order])
+    if np.any(np.diff(delays) <= 0):
+        raise MeasurementError("two points share a delay")
+    goal = np.log(target)
+    for k in range(delays.size - 1):
+        if delays[k] <= goal <= delays[k + 1]:
+            fraction = (goal - delays[k]) / (delays[k + 1] - delays[k])
+            return float(np.exp(slopes[k] + fraction * (slopes[k + 1] - slopes[k])))
+    raise MeasurementError(f"no two points bracket a delay of {target:.4g}")

@@ -338,29 +338,39 @@ def _run(deck, text, folder, columns):
     return read_run(folder / f"{deck.name}.dat", columns)
 
 
-def _hold(handle, header, netlist):
-    """Find the transistor lock point open loop, then run the hold deck from it."""
-    v_model, u_model = model_point(handle.v_lock, handle.vdd, handle.skew, *handle.line)
-    if not handle.window[0] <= v_model <= handle.window[1]:
-        raise ValueError(f"the model's lock point {v_model:.4f} V lies outside the window {handle.window}")
+def lock_point(band, v_lock, vdd, window, skew, line, header, netlist, workdir):
+    """The transistor lock point of both loops from the open-loop run in workdir/point.
+
+    Returns {"v_hold", "vduty_hold", "wall_seconds"}, the start of the hold run.
+    """
+    v_model, u_model = model_point(v_lock, vdd, skew, *line)
+    if not window[0] <= v_model <= window[1]:
+        raise ValueError(f"the model's lock point {v_model:.4f} V lies outside the window {window}")
     duties = (u_model - DUTY_POINT_OFFSET, u_model + DUTY_POINT_OFFSET)
     edges = reference_edges(DUTY_POINT_EDGES[1] + 2)
     point = Deck("point", edges, edges[DUTY_POINT_EDGES[1]] + PERIOD / 2 + POINT_SPAN + EDGE, v_model)
     duty_held = [(0.0, duties[0]), (DUTY_POINT_CHANGE, duties[0]), (DUTY_POINT_CHANGE + EDGE, duties[1])]
     text = spice.deck_text("shudlx lock point, vcntl and vduty held",
-                           top_body(point, handle.band, [(0.0, v_model)], 2 * point.stop,
+                           top_body(point, band, [(0.0, v_model)], 2 * point.stop,
                                     f"{phase_probes('xdut.')} v(vcntl)" + DUTY_PROBE, duty_held), header, netlist)
-    run = _run(point, text, handle.workdir / "point", POINT_COLUMNS + 1)
-    slope = log_slope(*handle.line, v_model)
-    v_hold, u_hold, delays = duty_lock_point(run, handle.vdd, v_model, duties, slope)
-    handle.point = {"v_hold": v_hold, "vduty_hold": u_hold, "wall_seconds": point.wall_seconds}
+    run = _run(point, text, Path(workdir) / "point", POINT_COLUMNS + 1)
+    slope = log_slope(*line, v_model)
+    v_hold, u_hold, delays = duty_lock_point(run, vdd, v_model, duties, slope)
     print(f"lock point at {v_model:.4f} V: rising, falling {delays[0] * 1e9:.4f}, {delays[1] * 1e9:.4f} ns at "
           f"vduty {duties[0]:.4f} V, {delays[2] * 1e9:.4f}, {delays[3] * 1e9:.4f} ns at {duties[1]:.4f} V; "
           f"hold run from {v_hold:.4f} V, vduty {u_hold:.4f} V (model vduty {u_model:.4f} V)", file=sys.stderr)
-    if not handle.window[0] <= v_hold <= handle.window[1]:
-        raise ValueError(f"the lock point {v_hold:.4f} V lies outside the window {handle.window}")
-    if not handle.skew.offsets[0] <= u_hold - handle.vdd / 2 <= handle.skew.offsets[-1]:
+    if not window[0] <= v_hold <= window[1]:
+        raise ValueError(f"the lock point {v_hold:.4f} V lies outside the window {window}")
+    if not skew.offsets[0] <= u_hold - vdd / 2 <= skew.offsets[-1]:
         raise ValueError(f"the duty lock point {u_hold:.4f} V lies beyond the skew table")
+    return {"v_hold": v_hold, "vduty_hold": u_hold, "wall_seconds": point.wall_seconds}
+
+
+def _hold(handle, header, netlist):
+    """Find the transistor lock point open loop, then run the hold deck from it."""
+    handle.point = lock_point(handle.band, handle.v_lock, handle.vdd, handle.window, handle.skew, handle.line,
+                              header, netlist, handle.workdir)
+    v_hold, u_hold = handle.point["v_hold"], handle.point["vduty_hold"]
 
     edges = reference_edges(HOLD_BEFORE + HOLD_AFTER + 2, PHASE_STEP, HOLD_BEFORE)
     handle.hold = Deck("hold", edges, edges[-1] + PERIOD / 2, v_hold)

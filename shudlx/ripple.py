@@ -3,11 +3,13 @@
 The run starts at the transistor line's lock point, found open loop from one
 held vcntl and the slope of the band's chain table, with the sine on the IP's
 supply from time zero. Once the start error has died away, every rising edge
-of clk9_p over two whole ripple periods is compared with a T/9 grid tied to
-the reference edges, with one constant offset fitted, so the static error's
-8/9 sawtooth is included.
+of clk9_p over the whole reference cycles that span two ripple periods is
+compared with a T/9 grid tied to the reference edges, with one constant
+offset fitted, so the static error's 8/9 sawtooth is included. The reference
+runs at the rate that the bench gives in a Timing.
 """
 
+import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,25 +18,27 @@ import numpy as np
 
 from . import loop, loopbench, measure, spice
 
-PERIOD = loopbench.PERIOD
 OUTPUT_EDGES = loopbench.OUTPUT_EDGES
-GRID = PERIOD / OUTPUT_EDGES
 
 RIPPLE_FREQUENCY = 50e6
 RIPPLE_PP = 0.010
 STEP = loopbench.STEP
 
-# 400 MHz against 50 MHz puts one ripple period in exactly eight reference cycles.
-RIPPLE_CYCLES = 8
+# A rate that is not a multiple of 50 MHz puts a ripple period across a reference cycle, so the
+# judged cycles are rounded up to cover both periods, and the settling check compares the first
+# and last ripple period's worth of edges, which then overlap by a few edges.
 RIPPLE_PERIODS = 2
-JUDGED_CYCLES = RIPPLE_CYCLES * RIPPLE_PERIODS
 # Judged from cycle 7, 8 or 9, the runs at tt, ss and ff gave the same dj_pp_ps, and from cycle 6 it
 # rose by 0.6 ps at tt.
 SETTLE_CYCLES = 7
 
-# The last judged edge reaches phase 9 about 0.4 ns after the next reference edge, so the run stops
-# a third of a period after that edge.
-RUN_TAIL = PERIOD / 3
+# The last judged edge reaches phase 9 about 0.4 ns after the next reference edge at 400 MHz, so the
+# run stops a third of a period after that edge.
+RUN_TAIL_SHARE = 1 / 3
+
+# the loop bench's lock-point span and hold release, in its periods
+POINT_SPAN_SHARE = loopbench.POINT_SPAN / loopbench.PERIOD
+HOLD_RELEASE_CYCLES = (loopbench.HOLD_RELEASE - loopbench.FIRST_EDGE) / loopbench.PERIOD
 
 # Lock point: vcntl held at the chains' lock voltage and the delay read on one edge. The first edges
 # after the static start come through 15, 5 and 1 ps early (tt), so edge 2 is the one read. At tt the
@@ -42,15 +46,72 @@ RUN_TAIL = PERIOD / 3
 # one from two held values, which the settling cycles take out.
 POINT_EDGE = 2
 
-# The two judged ripple periods' mean errors may differ by this much, about three times the
-# shift seen at tt, ss and ff. More means that the loop was still settling from its start.
+# The two judged ripple periods' mean errors may differ by this much. More means that the loop was
+# still settling from its start. At 400 MHz the shift was about a third of this at tt, ss and ff, and
+# at 345 MHz it is 0.14 ps at tt and ff and 0.62 ps at ss.
 SETTLED_SHIFT = 1e-12
 
-# Judged edges more than this far off their grid slot belong to another slot.
-SLOT_TOLERANCE = GRID / 3
+# Judged edges more than this share of a grid step off their slot belong to another slot.
+SLOT_SHARE = 1 / 3
 
 COLUMNS = loopbench.HOLD_COLUMNS
 TABLE_COLUMNS = "edge,cycle,time_ns,error_ps"
+
+
+@dataclass(frozen=True)
+class Timing:
+    """The reference at one rate, laid out as the loop bench lays out its own at 400 MHz."""
+    rate: float
+
+    def __post_init__(self):
+        measure.checked_number("rate", self.rate, positive=True)
+
+    @property
+    def period(self):
+        return 1 / self.rate
+
+    @property
+    def grid(self):
+        return self.period / OUTPUT_EDGES
+
+    @property
+    def first_edge(self):
+        return loopbench.REFERENCE_FALL + self.period / 2
+
+    @property
+    def hold_release(self):
+        return self.first_edge + HOLD_RELEASE_CYCLES * self.period
+
+    @property
+    def point_span(self):
+        return POINT_SPAN_SHARE * self.period
+
+    @property
+    def run_tail(self):
+        return RUN_TAIL_SHARE * self.period
+
+    @property
+    def ripple_slots(self):
+        """Output edges in one ripple period, rounded down."""
+        return math.floor(OUTPUT_EDGES * self.rate / RIPPLE_FREQUENCY + 1e-6)
+
+    @property
+    def judged_cycles(self):
+        """Fewest whole reference cycles that span RIPPLE_PERIODS ripple periods."""
+        return math.ceil(RIPPLE_PERIODS * self.rate / RIPPLE_FREQUENCY - 1e-6)
+
+    def reference_edges(self, cycles):
+        return self.first_edge + self.period * np.arange(cycles)
+
+    def reference_source(self, edges):
+        """The reference high from time zero, falling once, then high for half of each period from each edge."""
+        transitions = [(loopbench.REFERENCE_FALL, False)]
+        for edge in edges:
+            transitions += [(edge, True), (edge + self.period / 2, False)]
+        points = [(0.0, True)]
+        for time, level in transitions:
+            points += [(time, not level), (time + loopbench.EDGE, level)]
+        return spice.pwl_source("ck", "ck_source", points)
 
 
 @dataclass
@@ -83,14 +144,14 @@ def with_supply(controls, ripple_pp):
     return "\n".join(lines)
 
 
-def top_deck(run, band, start_points, hold_end, probes, step, ripple_pp, header, netlist, title):
-    """The transistor top level as the loop bench builds it, at its own step and supply."""
+def top_deck(run, timing, band, start_points, hold_end, probes, step, ripple_pp, header, netlist, title):
+    """The transistor top level as the loop bench builds it, at its own rate, step and supply."""
     controls = with_supply(loopbench.controls(band, start_points, hold_end), ripple_pp)
     transient = loopbench.TRANSIENT.format(v_start=f"{start_points[0][1]:.5f}", more_start="",
                                            step=f"{step:.4g}", stop=f"{run.stop:.6e}", name=run.name,
                                            probes=probes)
     body = loopbench.TOP_BODY.format(root=spice.ROOT, controls=controls, logic_clocks=loopbench.LOGIC_CLOCKS,
-                                     reference=loopbench.reference_source(run.edges),
+                                     reference=timing.reference_source(run.edges),
                                      source_ohms=loopbench.SOURCE_OHMS, transient=transient)
     return spice.deck_text(title, body, header, netlist)
 
@@ -103,55 +164,57 @@ def simulate(run, text, folder, columns):
     return loopbench.read_run(Path(folder) / f"{run.name}.dat", columns)
 
 
-def point_delay(time, phases, vdd, edge=POINT_EDGE):
+def point_delay(time, phases, vdd, timing, edge=POINT_EDGE):
     """Line delay of rising edge `edge` after release, checked against its reference edge."""
     edges = [measure.crossings(time, phase, vdd / 2, "rise") for phase in phases]
     edges[0] = edges[0][edges[0] >= loopbench.RELEASE]
     starts, delays = measure.chained_delays(edges)
     if starts.size <= edge:
         raise ValueError(f"{starts.size} edges came through the line, {edge + 1} needed")
-    if abs(starts[edge] - loopbench.FIRST_EDGE - edge * PERIOD) > PERIOD / 4:
+    if abs(starts[edge] - timing.first_edge - edge * timing.period) > timing.period / 4:
         raise ValueError("the lock point's edge does not line up with the reference")
     return float(delays[edge])
 
 
-def lock_voltage(v_held, delay, slope):
+def lock_voltage(v_held, delay, slope, period):
     """vcntl at which the delay is one period, from the delay at v_held and d ln D / d vcntl."""
     delay = measure.checked_number("delay", delay, positive=True)
+    period = measure.checked_number("period", period, positive=True)
     if not slope < 0:
         raise ValueError(f"the delay must fall as vcntl rises, got a slope of {slope} per V")
-    return float(v_held + np.log(PERIOD / delay) / slope)
+    return float(v_held + np.log(period / delay) / slope)
 
 
-def find_lock_point(band, v_guess, slope, vdd, header, netlist, workdir, step=STEP):
+def find_lock_point(timing, band, v_guess, slope, vdd, header, netlist, workdir, step=STEP):
     """vcntl where the transistor line's delay is one period, from the line held at v_guess."""
-    edges = loopbench.reference_edges(POINT_EDGE + 2)
-    run = Run("point", edges, edges[POINT_EDGE] + loopbench.POINT_SPAN + loopbench.EDGE, v_guess)
-    text = top_deck(run, band, [(0.0, v_guess)], 2 * run.stop, f"{loopbench.phase_probes('xdut.')} v(vcntl)", step,
-                    0, header, netlist, "shudlx lock point, vcntl held, quiet supply")
+    edges = timing.reference_edges(POINT_EDGE + 2)
+    run = Run("point", edges, edges[POINT_EDGE] + timing.point_span + loopbench.EDGE, v_guess)
+    text = top_deck(run, timing, band, [(0.0, v_guess)], 2 * run.stop, f"{loopbench.phase_probes('xdut.')} v(vcntl)",
+                    step, 0, header, netlist, "shudlx lock point, vcntl held, quiet supply")
     time, phases, _ = simulate(run, text, Path(workdir) / "point", loopbench.POINT_COLUMNS)
-    delay = point_delay(time, phases, vdd)
-    v_lock = lock_voltage(v_guess, delay, slope)
+    delay = point_delay(time, phases, vdd, timing)
+    v_lock = lock_voltage(v_guess, delay, slope, timing.period)
     print(f"lock point: {v_guess:.4f} V {delay * 1e9:.4f} ns, slope {slope:.3f} per V, "
           f"ripple run from {v_lock:.4f} V", file=sys.stderr)
     return v_lock
 
 
-def ripple_run(band, v_start, header, netlist, workdir, step=STEP, ripple_pp=RIPPLE_PP):
+def ripple_run(timing, band, v_start, header, netlist, workdir, step=STEP, ripple_pp=RIPPLE_PP):
     """The closed loop from v_start, vcntl held as in the hold run, with the ripple on from time zero."""
-    edges = loopbench.reference_edges(SETTLE_CYCLES + JUDGED_CYCLES + 1)
-    run = Run("ripple", edges, edges[-1] + RUN_TAIL, v_start)
-    text = top_deck(run, band, [(0.0, v_start)], loopbench.HOLD_RELEASE, loopbench.hold_probes(), step,
+    edges = timing.reference_edges(SETTLE_CYCLES + timing.judged_cycles + 1)
+    run = Run("ripple", edges, edges[-1] + timing.run_tail, v_start)
+    text = top_deck(run, timing, band, [(0.0, v_start)], timing.hold_release, loopbench.hold_probes(), step,
                     ripple_pp, header, netlist, "shudlx closed loop with supply ripple")
     return run, simulate(run, text, Path(workdir) / "ripple", COLUMNS)
 
 
-def slot_errors(rises, first_slot, slots, grid=GRID, tolerance=SLOT_TOLERANCE):
+def slot_errors(rises, first_slot, slots, grid, tolerance=None):
     """Each rising edge's time against its slot of a grid, for `slots` slots from first_slot.
 
     Slot m lies at first_slot + m * grid. Exactly one edge must fall within
-    tolerance of every slot, and none may fall between the slots, so a
-    missing, doubled or stray edge fails. Returns the raw offsets t - slot.
+    tolerance (SLOT_SHARE of a grid step unless given) of every slot, and
+    none may fall between the slots, so a missing, doubled or stray edge
+    fails. Returns the raw offsets t - slot.
     """
     rises = measure.checked_vector("rises", rises, 1)
     if np.any(np.diff(rises) <= 0):
@@ -159,6 +222,8 @@ def slot_errors(rises, first_slot, slots, grid=GRID, tolerance=SLOT_TOLERANCE):
     first_slot = measure.checked_number("first_slot", first_slot)
     slots = measure.checked_count("slots", slots, 1)
     grid = measure.checked_number("grid", grid, positive=True)
+    tolerance = SLOT_SHARE * grid if tolerance is None else measure.checked_number("tolerance", tolerance,
+                                                                                   positive=True)
 
     window = rises[(rises >= first_slot - grid / 2) & (rises < first_slot + (slots - 0.5) * grid)]
     index = np.round((window - first_slot) / grid).astype(int)
@@ -200,22 +265,26 @@ def grid_errors(time, output, threshold, reference, first_cycle, cycles, edge="r
     return times, offsets - offset, lag + offset
 
 
-def figures(time, phases, others, vdd, first_cycle=SETTLE_CYCLES, cycles=JUDGED_CYCLES, table=None):
+def figures(time, phases, others, vdd, timing, first_cycle=SETTLE_CYCLES, cycles=None, table=None):
     """The bench's figures from one ripple run, and the table of every judged edge."""
     vcntl, over, under, up, down, supply, output = others
+    cycles = timing.judged_cycles if cycles is None else cycles
     loopbench.released(time, phases[0], vdd)
-    reference = loopbench.reference_edges(first_cycle + cycles + 1)
+    reference = timing.reference_edges(first_cycle + cycles + 1)
     times, errors, lag = grid_errors(time, output, vdd / 2, reference, first_cycle, cycles, "rise")
     _, fall_errors, _ = grid_errors(time, output, vdd / 2, reference, first_cycle, cycles, "fall")
 
-    rows, phase_errors = loop.cycles(time, phases, vcntl, over, under, up, down, vdd, PERIOD,
+    rows, phase_errors = loop.cycles(time, phases, vcntl, over, under, up, down, vdd, timing.period,
                                      start=loopbench.RELEASE)
     if phase_errors.size < first_cycle + cycles:
         raise ValueError(f"{phase_errors.size} cycles came through the line, {first_cycle + cycles} needed")
     judged = phase_errors[first_cycle:first_cycle + cycles]
     flags = loopbench.flag_cycles([row[4] for row in rows], [row[5] for row in rows])
 
-    per_period = errors.reshape(RIPPLE_PERIODS, -1)
+    slots = timing.ripple_slots
+    if errors.size < slots:
+        raise ValueError(f"{errors.size} judged edges, fewer than the {slots} of one ripple period")
+    per_period = errors[:slots], errors[-slots:]
     shift = float(np.mean(per_period[-1]) - np.mean(per_period[0]))
     if abs(shift) > SETTLED_SHIFT:
         raise ValueError(f"the mean edge error moved by {shift * 1e12:.2f} ps from the first judged ripple "
@@ -232,13 +301,13 @@ def figures(time, phases, others, vdd, first_cycle=SETTLE_CYCLES, cycles=JUDGED_
         "flag_cycles": flags,
     }
     if table is not None:
-        write_table(times, errors, reference[first_cycle], table)
+        write_table(times, errors, reference[first_cycle], timing.period, table)
         loop.write_table(rows, Path(table).with_name("ripple_cycles.csv"))
     return result
 
 
-def write_table(times, errors, anchor, path):
+def write_table(times, errors, anchor, period, path):
     with open(path, "w") as table:
         table.write(TABLE_COLUMNS + "\n")
         for index, (moment, error) in enumerate(zip(times, errors)):
-            table.write(f"{index},{int((moment - anchor) // PERIOD)},{moment * 1e9:.5f},{error * 1e12:.3f}\n")
+            table.write(f"{index},{int((moment - anchor) // period)},{moment * 1e9:.5f},{error * 1e12:.3f}\n")

@@ -680,8 +680,12 @@ def ramp_wave(time, rises, falls, vdd=0.7, ramp=20e-12):
     return np.interp(time, knots, levels)
 
 
-def write_taps(path, time, taps):
-    columns = list(taps) + [np.zeros_like(time)]
+def write_taps(path, time, taps, outputs=None):
+    """A wrdata file of the taps, the supply current and the stage outputs, by default the taps
+    of stages 1 to 9 about vdd/2 (35 mV/ps on a 20 ps ramp)."""
+    if outputs is None:
+        outputs = [tap - 0.35 for tap in taps[1:]]
+    columns = list(taps) + [np.zeros_like(time)] + list(outputs)
     np.savetxt(path, np.column_stack([c for column in columns for c in (time, column)]))
 
 
@@ -827,3 +831,165 @@ def test_bench_stall_fails_on_a_missing_run_or_bottom():
     point(points, 1, "slow", "bottom").delay = None
     with pytest.raises(line.MeasurementError, match="band 1"):
         bench.stall_runs(points, 0.7)
+
+
+# crossing slope
+
+def differential(time, rises, falls, swing, ramp):
+    """A stage output from -swing to +swing, crossing zero at rises and falls over a ramp each."""
+    return 2 * ramp_wave(time, rises, falls, vdd=swing, ramp=ramp) - swing
+
+
+def test_crossing_slope_of_known_ramps():
+    time = np.arange(0, 16e-9, 4e-12)
+    cycles = np.arange(6) * T
+    outputs = [differential(time, 1e-9 + cycles + k * T / 9, 1e-9 + cycles + k * T / 9 + T / 2, 0.29, 500e-12)
+               for k in range(1, 10)]
+    rising, falling = line.crossing_slope(time, outputs, 1e-9 + T, T)
+    assert rising == pytest.approx(0.58 / 500e-12, rel=1e-6)
+    assert falling == pytest.approx(0.58 / 500e-12, rel=1e-6)
+    # a steeper falling edge shows on the falling side alone, and swapped ramps swap the two
+    outputs = [differential(time, 1e-9 + cycles + k * T / 9, 1e-9 + cycles + k * T / 9 + T / 2, 0.29, 500e-12)
+               for k in range(1, 10)]
+    steep = [np.where(np.abs(np.mod(time - 1e-9 - k * T / 9, T) - T / 2) < T / 4,
+                      differential(time, 1e-9 + cycles + k * T / 9, 1e-9 + cycles + k * T / 9 + T / 2, 0.29, 250e-12),
+                      value) for k, value in zip(range(1, 10), outputs)]
+    rising, falling = line.crossing_slope(time, steep, 1e-9 + T, T)
+    assert rising == pytest.approx(0.58 / 500e-12, rel=1e-6)
+    assert falling == pytest.approx(0.58 / 250e-12, rel=1e-6)
+    rising, falling = line.crossing_slope(time, [-value for value in steep], 1e-9 + T, T)
+    assert rising == pytest.approx(0.58 / 250e-12, rel=1e-6)
+    assert falling == pytest.approx(0.58 / 500e-12, rel=1e-6)
+
+
+def test_crossing_slope_of_a_sine_at_the_sampled_step():
+    # 0.29 V at 400 MHz crosses zero at 2 pi f A, 0.729 mV/ps, and an 8 ps step reads it within 0.1%
+    time = np.arange(0, 10e-9, 8e-12)
+    outputs = [0.29 * np.sin(2 * np.pi * (time - k * T / 9) / T) for k in range(1, 10)]
+    rising, falling = line.crossing_slope(time, outputs, 0.5e-9, T)
+    assert rising == pytest.approx(2 * np.pi * 0.29 / T, rel=1e-3)
+    assert falling == pytest.approx(2 * np.pi * 0.29 / T, rel=1e-3)
+
+
+def test_crossing_slope_fails_on_a_lost_or_garbled_output():
+    time = np.arange(0, 16e-9, 4e-12)
+    cycles = np.arange(6) * T
+    outputs = [differential(time, 1e-9 + cycles + k * T / 9, 1e-9 + cycles + k * T / 9 + T / 2, 0.29, 500e-12)
+               for k in range(1, 10)]
+    stuck = list(outputs)
+    stuck[4] = np.where(time > 3e-9, 0.29, outputs[4])
+    with pytest.raises(line.MeasurementError, match="stage output 4"):
+        line.crossing_slope(time, stuck, 1e-9 + T, T)
+    short = list(outputs)
+    short[2] = outputs[2][:-5]
+    nan = list(outputs)
+    nan[7] = np.where(time > 5e-9, np.nan, outputs[7])
+    for bad in (short, nan, []):
+        with pytest.raises(line.MeasurementError):
+            line.crossing_slope(time, bad, 1e-9 + T, T)
+    with pytest.raises(line.MeasurementError):
+        line.crossing_slope(time, outputs, 1e-9 + T, 0.0)
+
+
+def test_slope_at_delay_between_its_neighbours():
+    # slope inverse to the delay is met exactly, in either order of the points
+    assert line.slope_at_delay([2.0, 2.5, 3.2], [1.0, 0.8, 0.625], 2.2) == pytest.approx(2.0 / 2.2)
+    assert line.slope_at_delay([3.2, 2.0, 2.5], [0.625, 1.0, 0.8], 2.9) == pytest.approx(2.0 / 2.9)
+    assert line.slope_at_delay([2.0, 2.5], [1.0, 0.8], 2.5) == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("delays, slopes, target", [
+    ([2.0, 2.5], [1.0, 0.8], 2.6),
+    ([2.0, 2.5], [1.0, 0.8], 1.9),
+    ([2.0], [1.0], 2.0),
+    ([2.0, 2.0], [1.0, 0.8], 2.0),
+    ([2.0, 2.5], [1.0, np.nan], 2.2),
+    ([2.0, 2.5], [1.0, -0.8], 2.2),
+    ([2.0, 2.5], [1.0, 0.8, 0.7], 2.2),
+])
+def test_slope_at_delay_rejects_garbled_input_and_targets_outside(delays, slopes, target):
+    with pytest.raises(line.MeasurementError):
+        line.slope_at_delay(delays, slopes, target)
+
+
+def slope_points(bench, direct=None):
+    """Fast-run steps of every band with a slope inverse to the delay, and the duty lock points."""
+    points = bench_points(bench)
+    share = {"vcntl_vdd": 0.7, "top": 0.8, "preset": 1.1, "bottom": 1.6}
+    for p in points:
+        if p.kind == "fast":
+            p.delay = p.period * 1e9 * share[p.role]
+            p.slope = 2.0 / p.delay
+    for band, rate in bench.DUTY_POINTS:
+        fast = point(points, band, "fast", "top")
+        run = bench.duty_schedule(bench.duty_run(band, rate, "zero", fast.period, 0.37, 0.7), 1.0)
+        step = run.steps[0]
+        step.delay, step.fall = fast.period * 1e9, fast.period * 1e9
+        step.slope = 2.0 / step.delay if direct is None else direct(band)
+        points.append(step)
+    return points
+
+
+def test_bench_slope_figures_at_each_lock_point():
+    bench = load_bench()
+    result = bench.slope_figures(slope_points(bench))
+    for band in range(4):
+        period = point(bench_points(bench), band, "fast", "top").period * 1e9
+        assert result[f"crossing_slope_band{band}_mv_per_ps"] == pytest.approx(2.0 / period)
+    assert result["crossing_slope_min_mv_per_ps"] == pytest.approx(2.0 / 2.75)
+    assert result["crossing_slope_interpolation_pct"] == pytest.approx(0, abs=1e-9)
+    # a fast run that does not reach its own period has no lock point to interpolate at
+    points = slope_points(bench)
+    for p in points:
+        if p.band == 0 and p.kind == "fast":
+            p.delay *= 2
+    with pytest.raises(line.MeasurementError, match="band 0"):
+        bench.slope_figures(points)
+
+
+def test_bench_slope_takes_the_duty_deck_and_the_worst_gap_in_both_orders():
+    bench = load_bench()
+    bands = [band for band, _ in bench.DUTY_POINTS]
+    for high, low in ((bands[0], bands[-1]), (bands[-1], bands[0])):
+        def direct(band):
+            period = 2.0 + 0.25 * band
+            return 2.0 / period * (1.1 if band == high else 0.98)
+        result = bench.slope_figures(slope_points(bench, direct))
+        assert result[f"crossing_slope_band{high}_mv_per_ps"] == pytest.approx(direct(high))
+        assert result[f"crossing_slope_band{low}_mv_per_ps"] == pytest.approx(direct(low))
+        assert result["crossing_slope_interpolation_pct"] == pytest.approx(100 * (1 / 1.1 - 1))
+
+
+def test_bench_slope_fails_without_a_slope_or_a_bracket():
+    bench = load_bench()
+    points = slope_points(bench)
+    for p in points:
+        if p.band == 3 and p.kind == "fast":
+            p.slope = None
+    with pytest.raises(line.MeasurementError, match="band 3"):
+        bench.slope_figures(points)
+    points = slope_points(bench)
+    next(p for p in points if p.kind == "duty").slope = None
+    with pytest.raises(line.MeasurementError):
+        bench.slope_figures(points)
+    points = [p for p in slope_points(bench) if p.kind != "duty"]
+    with pytest.raises(line.MeasurementError, match="duty lock point"):
+        bench.slope_figures(points)
+
+
+def test_bench_measures_the_slope_of_a_lock_point(tmp_path):
+    bench = load_bench()
+    period = 2.5e-9
+    run = bench.duty_schedule(bench.duty_run(1, "fast", "zero", period, 0.37, 0.7), 1.2)
+    time = np.arange(0, run.stop, 1e-12)
+    cycles = np.arange(8) * period
+    rises = [bench.START + period / 2 + cycles + k * 0.25e-9 for k in range(10)]
+    taps = [ramp_wave(time, rise, rise + period / 2) for rise in rises]
+    outputs = [differential(time, rise, rise + period / 2, 0.29, 600e-12) for rise in rises[1:]]
+    write_taps(tmp_path / f"{run.name}.dat", time, taps, outputs)
+    step = bench.measure_duty(run, 0.7, tmp_path).steps[0]
+    assert step.slope == pytest.approx(580 / 600, rel=1e-3)
+    # a level other than zero is no lock point for the slope
+    other = bench.duty_schedule(bench.duty_run(1, "fast", "high", period, 0.37, 0.7), 1.2)
+    write_taps(tmp_path / f"{other.name}.dat", time, taps, outputs)
+    assert bench.measure_duty(other, 0.7, tmp_path).steps[0].slope is None

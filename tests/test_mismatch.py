@@ -136,6 +136,7 @@ def line_waves(delays, vdd=0.7):
     for k in (0, 9):
         columns.append((square(time, starts + 50e-12 + k * through / 9 + 40e-12, period / 2) + 1) * vdd / 2)
     columns.append(np.zeros_like(time))
+    columns += [np.zeros_like(time)] * len(mismatch.AMPLIFIER_PROBES)
     return mismatch.Waves(time, columns, vdd)
 
 
@@ -246,13 +247,15 @@ STAGE = T / 9
 
 
 def edge_set(rise_stages, fall_stages, rise_combiner=None, fall_timing=(40 * PS, 40 * PS)):
-    """Both senses' paths: stage 0 of 100 ps, shifters of 45 ps, combiner of 100 ps unless given."""
+    """Both senses' paths: stage 0 of 100 ps, shifters of 45 ps (amplifiers 30 ps of it), combiner of
+    100 ps unless given."""
     edges = {}
     for sense, stages, reference in (("rise", rise_stages, 3.8e-9), ("fall", fall_stages, 3.8e-9 - T / 2)):
         edges[sense] = {"reference": reference,
                         "line": 100 * PS + np.concatenate([[0], np.cumsum(stages)]),
                         "tap": np.full(9, 44 * PS), "tap_b": np.full(9, 46 * PS),
-                        "timing": np.array([40 * PS, 40 * PS]), "combiner": np.full(9, 100 * PS)}
+                        "timing": np.array([40 * PS, 40 * PS]), "combiner": np.full(9, 100 * PS),
+                        "amplifier": np.full(10, 30 * PS), "amplifier_b": np.full(9, 31 * PS)}
     if rise_combiner is not None:
         edges["rise"]["combiner"] = np.asarray(rise_combiner, dtype=float)
     edges["fall"]["timing"] = np.asarray(fall_timing, dtype=float)
@@ -412,8 +415,12 @@ def wave(time, rises, falls, low=-1.0, high=1.0):
     return value
 
 
-def synthetic_run(rise_stages, fall_stages, cycles=4):
-    """Waves of a run with given stage delays, 45 ps shifters, 40 ps timing taps and 100 ps combiner."""
+def synthetic_run(rise_stages, fall_stages, cycles=4, amplifier_shift=None, amplifier_sense="right"):
+    """Waves of a run with given stage delays, 45 ps shifters, 40 ps timing taps and 100 ps combiner.
+
+    The amplifier outputs cross their trip level 30 ps (out_b) and 31 ps (out_a) after the line, plus
+    amplifier_shift[k] on shifter k's out_b. They swing about that level, so it is their midpoint.
+    """
     time = np.arange(0, 1.27e-9 + (cycles + 1.2) * T, 1e-12)
     rises = 1.27e-9 + T * np.arange(cycles + 2)
     falls = rises - T / 2
@@ -429,7 +436,15 @@ def synthetic_run(rise_stages, fall_stages, cycles=4):
                                       falls[:, None] + line_f[1:] + 145 * PS]).ravel())
     toggles = toggles[toggles < time[-1] - 20 * PS]
     output = wave(time, toggles[::2], toggles[1::2])
-    return mismatch.Waves(time, columns + taps + taps_b + timing + [output], vdd)
+    shift = np.zeros(10) if amplifier_shift is None else np.asarray(amplifier_shift)
+    high, low = vdd, 2 * vdd * mismatch.AMPLIFIER_LEVEL - vdd
+    if amplifier_sense == "right":
+        out_b = [wave(time, falls + line_f[k] + 30 * PS + shift[k], rises + line_r[k] + 30 * PS + shift[k], low, high)
+                 for k in range(10)]
+    else:
+        out_b = [wave(time, rises + line_r[k] + 30 * PS, falls + line_f[k] + 30 * PS, low, high) for k in range(10)]
+    out_a = [wave(time, rises + line_r[k] + 31 * PS, falls + line_f[k] + 31 * PS, low, high) for k in range(1, 10)]
+    return mismatch.Waves(time, columns + taps + taps_b + timing + [output] + out_b + out_a, vdd)
 
 
 def test_run_figures_recover_the_edges():
@@ -566,10 +581,72 @@ def test_a_deck_without_an_operating_point_runs_with_vduty_shifted_then_sparse(t
     assert [re.search(r"^Vduty vduty 0 (\S+)", deck, re.M).group(1) for deck in runs.decks] == \
         ["{vdd/2}", "0.350100", "0.350100"]
     assert [re.search(r"\.tran (\S+)", deck).group(1) for deck in runs.decks] == ["4.0000e-12"] * 3
-    bench, runs = _retry_bench(tmp_path, monkeypatch, 4, "Timestep too small; initial timepoint")
+
+
+class _ListingRuns:
+    """spice.run stand-in: the first `failures` transient decks find no operating point, and an
+    operating point deck writes its 'print all' listing."""
+
+    listing = "vcntl = 3.5e-01\nout_p = 4.1e-01\nn.xline.xstage2.ncap0_p#di = 1e-3\nvdd#branch = -2e-05\n"
+
+    def __init__(self, workdir, failures):
+        self.workdir, self.failures, self.decks, self.transients = workdir, failures, [], 0
+
+    def __call__(self, deck, name, workdir, stop_time=None):
+        self.decks.append(deck)
+        written = re.search(r"print all > (\S+)", deck)
+        if written:
+            (self.workdir / written.group(1)).write_text(self.listing)
+            return ""
+        self.transients += 1
+        if self.transients <= self.failures:
+            (self.workdir / f"{name}.log").write_text("Timestep too small; initial timepoint: trouble with node ckref")
+            raise mismatch.spice.SimulationError(f"{name}: ngspice exit 1")
+        return ""
+
+
+def test_a_deck_without_an_operating_point_starts_last_from_the_nominal_point(tmp_path, monkeypatch):
+    bench, _ = _retry_bench(tmp_path, monkeypatch, 0, "")
+    runs = _ListingRuns(tmp_path, 3)
+    monkeypatch.setattr(mismatch.spice, "run", runs)
+    bench.simulate("seed2007", 2007, 0.35, 0.33, 3e-9, 4e-12)
+    assert len(runs.decks) == 5
+    assert ".op" in runs.decks[3].split("\n") and ".nodeset" not in runs.decks[3]
+    last = runs.decks[4]
+    assert ".option sparse" in last and ".nodeset" in last
+    assert "+ v(vcntl)=3.500000e-01" in last and "+ v(out_p)=4.100000e-01" in last
+    assert "#" not in last.split(".option")[0]
+    for deck in runs.decks[:3]:
+        assert ".nodeset" not in deck
+
+    # it fails once the start from the nominal point fails too, and when the nominal point fails
+    runs = _ListingRuns(tmp_path, 4)
+    monkeypatch.setattr(mismatch.spice, "run", runs)
     with pytest.raises(mismatch.spice.SimulationError):
         bench.simulate("seed2007", 2007, 0.35, 0.33, 3e-9, 4e-12)
-    assert len(runs.decks) == 3
+    assert len(runs.decks) == 5
+    runs = _Runs(tmp_path, 4, "Timestep too small; initial timepoint")
+    monkeypatch.setattr(mismatch.spice, "run", runs)
+    with pytest.raises(mismatch.spice.SimulationError):
+        bench.simulate("seed2007", 2007, 0.35, 0.33, 3e-9, 4e-12)
+    assert len(runs.decks) == 4
+
+
+def test_a_nominal_point_without_its_listing_fails(tmp_path, monkeypatch):
+    bench, runs = _retry_bench(tmp_path, monkeypatch, 3, "Timestep too small; initial timepoint")
+    (tmp_path / "seed2007_nominal.txt").write_text("vcntl = 0.35\n")
+    with pytest.raises(MeasurementError):
+        bench.simulate("seed2007", 2007, 0.35, 0.33, 3e-9, 4e-12)
+    assert len(runs.decks) == 4
+
+
+def test_nodeset_keeps_the_external_nodes_and_fails_on_a_garbled_listing():
+    card = mismatch.nodeset("band1 = 6.65e-01\n\nxline.o3_p = 3.0e-01\nn.xref.nin_p#t = 2e-05\n"
+                            "vdd#branch = -1e-05\n")
+    assert card.split("\n") == [".nodeset", "+ v(band1)=6.650000e-01", "+ v(xline.o3_p)=3.000000e-01"]
+    for garbled in ("vcntl 0.35", "vcntl = abc", "vcntl = nan", "", "n.x#di = 1e-3\n"):
+        with pytest.raises(MeasurementError):
+            mismatch.nodeset(garbled)
 
 
 def test_a_deck_that_fails_otherwise_or_three_times_fails(tmp_path, monkeypatch):
@@ -581,3 +658,249 @@ def test_a_deck_that_fails_otherwise_or_three_times_fails(tmp_path, monkeypatch)
     with pytest.raises(mismatch.spice.SimulationError):
         bench.simulate("seed2000", 2000, 0.35, None, 3e-9, 4e-12)
     assert len(runs.decks) == 3
+
+
+def test_run_figures_read_the_amplifier_edges():
+    shift = np.zeros(10)
+    shift[4] = 5 * PS
+    shift[9] = -3 * PS
+    run = mismatch.run_figures(synthetic_run(np.full(9, STAGE), np.full(9, STAGE), amplifier_shift=shift), 1, 1)
+    for sense in mismatch.SENSES:
+        expected = np.full(10, 30 * PS) + shift
+        assert run["edges"][sense]["amplifier"] == pytest.approx(expected, abs=0.2 * PS)
+        assert run["edges"][sense]["amplifier_b"] == pytest.approx(np.full(9, 31 * PS), abs=0.2 * PS)
+    # an amplifier output of the wrong polarity has no edge of its sense nearby, and fails
+    with pytest.raises(MeasurementError):
+        mismatch.run_figures(synthetic_run(np.full(9, STAGE), np.full(9, STAGE), amplifier_sense="swapped"), 1, 1)
+
+
+def test_nearest_takes_either_side_and_fails_far_away():
+    edges = [1e-9, 3.5e-9, 6e-9]
+    assert list(mismatch.nearest("x", edges, [1.02e-9, 3.47e-9])) == [1e-9, 3.5e-9]
+    assert list(mismatch.nearest("x", edges, [0.99e-9, 6.01e-9])) == [1e-9, 6e-9]
+    with pytest.raises(MeasurementError):
+        mismatch.nearest("x", edges, [2.2e-9])
+    with pytest.raises(MeasurementError):
+        mismatch.nearest("x", [], [1e-9])
+    with pytest.raises(MeasurementError):
+        mismatch.nearest("x", [3e-9, 1e-9], [1e-9])
+
+
+def test_bad_amplifier_edges_fail():
+    for name, size in (("amplifier", 9), ("amplifier_b", 10)):
+        edges = edge_set(np.full(9, STAGE), np.full(9, STAGE))
+        edges["fall"][name] = np.full(size, 30 * PS)
+        with pytest.raises(MeasurementError):
+            mismatch.checked_edges(edges)
+    edges = edge_set(np.full(9, STAGE), np.full(9, STAGE))
+    del edges["rise"]["amplifier_b"]
+    with pytest.raises(MeasurementError):
+        mismatch.checked_edges(edges)
+
+
+def test_shifter_split_adds_up_edge_by_edge():
+    nominal = edge_set(np.full(9, STAGE), np.full(9, STAGE))
+    seed = edge_set(np.full(9, STAGE), np.full(9, STAGE))
+    # shifter 3: amplifier 2 ps late and its tap 5 ps late, so its inverter is 3 ps late
+    seed["rise"]["amplifier"][3] += 2 * PS
+    seed["rise"]["tap"][2] += 5 * PS
+    errors = mismatch.block_errors([{"c": seed}], {"c": nominal})
+    assert errors["shifter"] == pytest.approx(np.sqrt(25 / 40) * PS)
+    assert errors["amplifier"] == pytest.approx(np.sqrt(4 / 40) * PS)
+    assert errors["inverter"] == pytest.approx(np.sqrt(9 / 40) * PS)
+    # shifter 9's out_b drives tap 9 and the timing tap: a late amplifier with on-time outputs is
+    # an early inverter on both, and the whole shifter does not move
+    seed = edge_set(np.full(9, STAGE), np.full(9, STAGE))
+    seed["fall"]["amplifier"][9] += 4 * PS
+    errors = mismatch.block_errors([{"c": seed}], {"c": nominal})
+    assert errors["shifter"] == 0
+    assert errors["amplifier"] == pytest.approx(np.sqrt(32 / 40) * PS)
+    assert errors["inverter"] == pytest.approx(np.sqrt(32 / 40) * PS)
+    # out_a stands behind tap_b alone
+    seed = edge_set(np.full(9, STAGE), np.full(9, STAGE))
+    seed["rise"]["amplifier_b"][0] -= 6 * PS
+    seed["rise"]["tap_b"][0] -= 6 * PS
+    errors = mismatch.block_errors([{"c": seed}], {"c": nominal})
+    assert errors["amplifier"] == errors["shifter"] == pytest.approx(np.sqrt(36 / 40) * PS)
+    assert errors["inverter"] == pytest.approx(0, abs=1e-20)
+
+
+def labelled(changes):
+    periods = {(sense, k): STAGE for sense in mismatch.SENSES for k in range(1, 10)}
+    for key, change in changes.items():
+        periods[key] += change
+    return periods
+
+
+def test_period_spread_by_kind_against_nominal():
+    nominal = {"plus": labelled({("rise", 9): -8.9 * PS}), "minus": labelled({("rise", 9): 8.9 * PS})}
+    seed = {"plus": labelled({("rise", 9): -8.9 * PS + 3 * PS, ("fall", 9): -4 * PS, ("rise", 2): 2 * PS}),
+            "minus": labelled({("rise", 9): 8.9 * PS + 1 * PS, ("fall", 9): -4 * PS})}
+    spread = mismatch.period_spread([seed], nominal)
+    assert spread["rise_wrap"] == pytest.approx(np.sqrt(5) * PS)
+    assert spread["fall_wrap"] == pytest.approx(4 * PS)
+    assert spread["inside"] == pytest.approx(np.sqrt(4 / 32) * PS)
+    # the nominal's own static wrap error is not spread
+    assert mismatch.period_spread([nominal], nominal) == {"rise_wrap": 0, "fall_wrap": 0, "inside": 0}
+    # swapped senses swap the wraps
+    swapped = {c: {(mismatch.opposite(sense), k): value for (sense, k), value in periods.items()}
+               for c, periods in seed.items()}
+    nominal_swapped = {c: {(mismatch.opposite(sense), k): value for (sense, k), value in periods.items()}
+                       for c, periods in nominal.items()}
+    spread = mismatch.period_spread([swapped], nominal_swapped)
+    assert spread["fall_wrap"] == pytest.approx(np.sqrt(5) * PS) and spread["rise_wrap"] == pytest.approx(4 * PS)
+
+
+def test_period_spread_fails_on_missing_or_garbled_periods():
+    nominal = {"plus": labelled({})}
+    short = labelled({})
+    del short[("fall", 9)]
+    garbled = labelled({})
+    garbled[("rise", 3)] = "x"
+    unknown = labelled({})
+    unknown[("rise", 4)] = np.nan
+    for periods in ({"plus": short}, {"plus": garbled}, {"plus": unknown}, {"plus": None}, {}):
+        with pytest.raises(MeasurementError):
+            mismatch.period_spread([periods], nominal)
+    with pytest.raises(MeasurementError):
+        mismatch.period_spread([], nominal)
+
+
+def printed(text):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+def test_report_prints_the_wraps_and_the_split(capsys):
+    nominal = mismatch.placed_figures({"edges": edge_set(np.full(9, STAGE), np.full(9, STAGE))})
+    results = {}
+    for late in ("rise", "fall"):
+        edges = edge_set(np.full(9, STAGE), np.full(9, STAGE))
+        edges[late]["combiner"][8] += 6 * PS
+        edges[mismatch.opposite(late)]["combiner"][8] += 2 * PS
+        edges["rise"]["amplifier"][5] += 1 * PS
+        mismatch.report(nominal, [mismatch.placed_figures({"edges": edges})], [1 * PS])
+        results[late] = printed(capsys.readouterr().out)
+    for late, other in (("rise", "fall"), ("fall", "rise")):
+        figures = results[late]
+        assert figures[f"{late}_wrap_rms_ps"] == pytest.approx(6, abs=1e-6)
+        assert figures[f"{other}_wrap_rms_ps"] == pytest.approx(2, abs=1e-6)
+        assert figures[f"{late}_wrap_rms_pct"] == pytest.approx(6 * PS / STAGE * 100, abs=1e-3)
+        assert figures["wrap_rms_max_ps"] == pytest.approx(6, abs=1e-6)
+        # phase 8's period takes what the wrap gives up, at both conditions
+        assert figures["inside_period_rms_ps"] == pytest.approx(np.sqrt(2 * (36 + 4) / 32), abs=1e-3)
+        assert figures["amplifier_edge_rms_ps"] == pytest.approx(np.sqrt(2 / 80), abs=1e-3)
+        assert figures["inverter_edge_rms_ps"] == pytest.approx(np.sqrt(2 / 80), abs=1e-3)
+        assert figures["shifter_edge_rms_ps"] == 0
+
+
+# landing
+
+def test_second_probe_beyond_the_limit_on_either_edge():
+    assert not mismatch.needs_second_probe([T + 19 * PS, T - 19 * PS])
+    assert mismatch.needs_second_probe([T + 21 * PS, T])
+    assert mismatch.needs_second_probe([T, T + 21 * PS])
+    assert mismatch.needs_second_probe([T - 21 * PS, T])
+    assert mismatch.needs_second_probe([T, T - 21 * PS])
+    for bad in ([T], [T, np.nan], [T, T, T], "x"):
+        with pytest.raises((MeasurementError, ValueError)):
+            mismatch.needs_second_probe(bad)
+
+
+COARSE = ((0.33, 0.37), (2.6e-9, 2.0e-9))
+FIRST = (T, T + 17 * PS)
+KNOB = (2 * PS / 1e-3, -2 * PS / 1e-3)
+
+
+def nominal_delay(vcntl):
+    (v_low, v_high), (d_low, d_high) = COARSE
+    return d_low + (vcntl - v_low) * (d_high - d_low) / (v_high - v_low)
+
+
+def seed_model(scale, duty):
+    """A seed whose curve is the nominal one scaled and whose D_fall - D_rise at zero skew is duty off."""
+    def probe(vcntl, vduty):
+        rise = scale * nominal_delay(vcntl) + KNOB[0] * (vduty - 0.35)
+        return np.array([rise, rise + FIRST[1] - FIRST[0] + duty + (KNOB[1] - KNOB[0]) * (vduty - 0.35)])
+    return probe
+
+
+def test_corrected_point_by_hand():
+    lock = mismatch.interpolate_voltage(*COARSE, T)
+    vcntl, vduty = mismatch.corrected_point(COARSE, FIRST, KNOB, 0.7, lock, 0.35, [T + 50 * PS, T + 107 * PS])
+    # 40 ps of skew against nominal at -4 ps/mV is 10 mV up, which adds 20 ps to the rising edge
+    assert vduty == pytest.approx(0.36)
+    assert vcntl == pytest.approx(mismatch.interpolate_voltage(*COARSE, T * T / (T + 70 * PS)))
+    # the skew's sign sets the way vduty moves, and swapped edges are a different skew
+    _, lower = mismatch.corrected_point(COARSE, FIRST, KNOB, 0.7, lock, 0.35, [T + 50 * PS, T + 27 * PS])
+    assert lower == pytest.approx(0.34)
+    _, swapped = mismatch.corrected_point(COARSE, FIRST, KNOB, 0.7, lock, 0.35, [T + 107 * PS, T + 50 * PS])
+    assert swapped == pytest.approx(0.35 - 74 * PS / (4 * PS / 1e-3))
+
+
+def test_a_second_probe_lands_closer_and_a_seed_on_nominal_stays():
+    # the knob's rising move is not scaled with the seed's curve, so the first point misses a little
+    lock = mismatch.interpolate_voltage(*COARSE, T)
+    for scale, duty in ((1.06, 30 * PS), (0.95, -45 * PS)):
+        probe = seed_model(scale, duty)
+        first = mismatch.corrected_point(COARSE, FIRST, KNOB, 0.7, lock, 0.35, probe(lock, 0.35))
+        miss = np.max(np.abs(probe(*first) - FIRST))
+        second = mismatch.corrected_point(COARSE, FIRST, KNOB, 0.7, *first, probe(*first))
+        assert 0.1 * PS < miss < 3 * PS
+        assert np.max(np.abs(probe(*second) - FIRST)) < miss / 10
+    nominal = mismatch.corrected_point(COARSE, FIRST, KNOB, 0.7, lock, 0.35, seed_model(1, 0)(lock, 0.35))
+    assert nominal == pytest.approx((lock, 0.35), abs=1e-9)
+
+
+def test_corrected_point_fails_on_a_garbled_probe():
+    for bad in ([T], [T, np.nan], None):
+        with pytest.raises((MeasurementError, ValueError)):
+            mismatch.corrected_point(COARSE, FIRST, KNOB, 0.7, 0.34, 0.35, bad)
+
+
+def test_landings_print_each_seed_and_the_worst_either_way(capsys):
+    def run(rise, fall, first, second=None):
+        return {"delay_rise": T + rise * PS, "delay_fall": T + fall * PS,
+                "landing": [np.array(first) * PS, None if second is None else np.array(second) * PS]}
+    for runs, worst_rise, worst_fall in (
+            ({1: run(8, -3, [40, 30], [-12, 5]), 2: run(-15, 12, [5, -9])}, -15, 12),
+            ({1: run(-15, 12, [5, -9]), 2: run(8, -3, [40, 30], [-12, 5])}, -15, 12),
+            ({1: run(15, -12, [5, -9]), 2: run(-8, 3, [40, 30], [-12, 5])}, 15, -12)):
+        mismatch.landings([1, 2], runs)
+        out = capsys.readouterr().out
+        figures = printed(out)
+        assert figures["reprobed_seeds"] == 1
+        assert figures["landing_rise_ps"] == pytest.approx(worst_rise)
+        assert figures["landing_fall_ps"] == pytest.approx(worst_fall)
+        assert "probed again, landed -12.0 ps, +5.0 ps" in out and "not probed again" in out
+    with pytest.raises((MeasurementError, KeyError, TypeError)):
+        mismatch.landings([1], {1: {"delay_rise": T, "delay_fall": T}})
+    with pytest.raises(MeasurementError):
+        mismatch.landings([1], {1: run(np.nan, 0, [0, 0])})
+
+
+def test_lock_point_probes_again_only_a_seed_that_lands_far(capsys):
+    corner = mismatch.Corner.__new__(mismatch.Corner)
+    corner.coarse, corner.first, corner.knob, corner.vdd = COARSE, FIRST, KNOB, 0.7
+    corner.vcntl, corner.low, corner.high = mismatch.interpolate_voltage(*COARSE, T), 0.15, 0.55
+    # the nominal's first falling edge is 17 ps late, so a seed of the same skew lands 17 ps from T
+    cases = ((1.0, -5 * PS, 1), (1.0, -36 * PS, 1), (1.0075, -30 * PS, 1), (1.0, 5 * PS, 2), (1.0, -38 * PS, 2),
+             (1.0085, -30 * PS, 2), (0.9915, -17 * PS, 2))
+    for scale, duty, probes in cases:
+        calls = []
+
+        def probe(name, seed, vcntl, vduty=None, model=seed_model(scale, duty)):
+            calls.append((name, vcntl, vduty))
+            return model(vcntl, 0.35 if vduty is None else vduty)
+
+        corner.bench = type("FakeBench", (), {"probe": staticmethod(probe)})()
+        vcntl, vduty, skew, landing = corner.lock_point(2000)
+        assert len(calls) == probes
+        assert skew == pytest.approx(duty)
+        assert landing[0] == pytest.approx(seed_model(scale, duty)(corner.vcntl, 0.35) - T)
+        if probes == 1:
+            assert landing[1] is None
+        else:
+            first = mismatch.corrected_point(COARSE, FIRST, KNOB, 0.7, corner.vcntl, 0.35, landing[0] + T)
+            assert calls[1][1:] == pytest.approx(first)
+            assert landing[1] == pytest.approx(seed_model(scale, duty)(*first) - T)
+        capsys.readouterr()

@@ -1,4 +1,5 @@
 import dataclasses
+import math
 
 import pytest
 
@@ -135,3 +136,81 @@ def test_figures_count_runs_with_a_reversal(monkeypatch):
     result, _ = rows.figures(blocks, rates=(400e6, 410e6))
     assert result["flag_reversal_runs"] == 6
     assert result["flag_jump_runs"] == 2
+
+
+# D_fall - D_rise after the relock
+
+PS = 1e-12
+
+
+def _skews(*values):
+    """Cycles whose D_fall - D_rise is each value in ps, D_rise at T."""
+    return [loop.Cycle(q=(0, 0, 0, 0, 1, 1, 1, 1, 1), over=0, under=0, delay=T, error=0.0, vcntl=0.35,
+                       phase0_edges=1, phase9_edges=1, up_s=0.0, down_s=0.0, d_fall=T + value * PS)
+            for value in values]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_skew_change_catches_a_peak_right_after_relock(sign):
+    records = _skews(*(sign * value for value in (20, 15, 9, 6, 4, 3, 3)))
+    assert rows.skew_change(records, 1 * PS, 2) == pytest.approx(sign * 9 * PS - 1 * PS)
+    # a late cycle of the other sign, smaller, does not hide it; the order of the cycles does not matter
+    late = records + _skews(-sign * 5)
+    assert rows.skew_change(late, 1 * PS, 2) == pytest.approx(sign * 9 * PS - 1 * PS)
+    assert rows.skew_change(records[:2] + records[2:][::-1], 1 * PS, 2) == pytest.approx(sign * 9 * PS - 1 * PS)
+
+
+def test_skew_change_is_counted_from_the_value_before_the_gap():
+    records = _skews(0, 4, 6)
+    assert rows.skew_change(records, 6 * PS, 1) == pytest.approx(-2 * PS)
+    assert rows.skew_change(records, -6 * PS, 1) == pytest.approx(12 * PS)
+
+
+def test_skew_change_without_its_cycles_fails():
+    records = _skews(1, 2)
+    for start in (2, -1):
+        with pytest.raises(ValueError):
+            rows.skew_change(records, 0.0, start)
+    with pytest.raises(ValueError):
+        rows.skew_change(records, math.nan, 0)
+    with pytest.raises(ValueError):
+        rows.skew_change(records + [dataclasses.replace(records[0], d_fall=math.nan)], 0.0, 0)
+
+
+def test_pattern_held_counts_from_the_last_break():
+    records = _flags("lock", "over", "lock", "lock", "none", "lock", "lock")
+    assert rows.pattern_held(records) == 5
+    gap = [dataclasses.replace(records[0], phase0_edges=0)]
+    assert rows.pattern_held(records[:4] + gap) == 5
+    assert rows.pattern_held(records[:2]) == 2
+
+
+def test_duty_missing_takes_the_worst_cycle_from_the_relock_on():
+    blocks = make_blocks()
+    records = []
+    move, change = rows.duty_missing(blocks, 400e6, 1, records=records)
+    lock = loop.lock_cycle([r.error if r.phase0_edges else math.inf for r in records], T)
+    start = min(lock, rows.pattern_held(records))
+    assert 0 < start < lock + 1 and start < len(records) - rows.TAIL
+    # D_fall - D_rise of the last cycle before the gap, from a second plant run the same way
+    plant = loop.Plant(blocks, 400e6, 1, blk.vcntl_for(blocks, 1, T))
+    loop.run(plant, rows.SETTLE, 1, False, True)
+    for _ in range(rows.DUTY_SETTLE):
+        last = plant.cycle(1, False, True, duty_release=True, duty_zero=False)
+    changes = [r.d_fall - r.delay - (last.d_fall - last.delay) for r in records[start:]]
+    assert change == max(changes, key=abs)
+    assert abs(change) >= abs(changes[0]) and abs(change) >= abs(changes[-1])
+    assert abs(change) > 1 * PS
+
+
+def test_duty_relock_figure_is_the_worst_size_either_sign(monkeypatch):
+    blocks = make_blocks()
+    _, records = rows.figures(blocks, rates=(400e6,))
+    signed = {400e6: (1 * PS, -8 * PS), 410e6: (2 * PS, 5 * PS)}
+    monkeypatch.setattr(rows, "rate_figures",
+                        lambda blocks, f_ref: dict(records[0], f_ref=f_ref, duty_missing=signed[f_ref]))
+    result, _ = rows.figures(blocks, rates=(400e6, 410e6))
+    assert result["duty_relock_error_ps"] == pytest.approx(8)
+    signed[410e6] = (2 * PS, math.inf)
+    result, _ = rows.figures(blocks, rates=(400e6, 410e6))
+    assert result["duty_relock_error_ps"] == math.inf

@@ -27,3 +27,17 @@ runs again with KLU at half the step, then with the sparse solver at half the st
 2008's run stopped on node ckref at 4 ps with both solvers, and KLU at 2 ps gave the same period
 deviation as sparse at 2 ps (11.21946 against 11.21941%). The placement scales every edge to the
 judged delays, so a seed run 0.1 mV off in vduty is judged at the same conditions.
+
+With a DC path on every band load node (10 MOhm to vss, so that an off load no longer rests on its
+switch's leakage), seed 2007's placed deck at ss again found no operating point with either solver
+or with vduty 0.1 mV higher (``signoff sim benches/mismatch.toml mismatch_search --corner ss``,
+schematic, working tree of 23 December 2026 on commit f3549c6). ngspice reported singular matrices at
+the internal drain and thermal nodes of the base and band varactors, whose drain and source are the
+same net, and its own transient start failed as well. Run as an operating point alone, twelve
+placed decks of that run gave the same picture at random: seed 2007 failed with 10 MOhm and
+passed with 1 MOhm, seed 2001 the other way round, and seed 2007 failed with the resistors taken
+out. Started from a ``.nodeset`` of the nominal circuit's operating point at the same knobs, both
+failing decks found their point with the sparse solver. So a deck that still finds none after the
+sparse solver now gets one more try: the bench solves the nominal circuit's operating point, sets
+every external node to it with ``.nodeset`` and runs the seed's deck again. The nodeset only
+starts Newton's iteration, so the operating point that it finds is the seed's own.

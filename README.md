@@ -64,6 +64,18 @@ duty_release gates only the pump. This differs from the architecture, which arms
 a phase 0 edge after duty_release, and it leaves the pump to act only on the comparisons that follow
 the release.
 
+## Valid output
+
+clk9 is a valid clock only while locked is set, and only while the reference runs. When reference
+pulses go missing, the line empties and the loop comes back through over, so for the missing cycles
+and some 14 cycles after the reference returns the 9x output stalls, carries runts and pulses down
+to about 11 ps, and has the wrong count of edges a cycle (tt, schematic, `make relock`, note "Relock
+after missing reference pulses"). The logic runs on the reference, so it cannot see the gap itself.
+locked stays set through the gap and falls five cycles after the reference returns, once the
+sampled pattern has shown the loss, and it sets again only after 32 cycles of the lock pattern. A
+consumer must therefore stop using clk9 when its reference stops, and take it again once locked is
+set.
+
 ## Results
 
 Figures marked schematic are from the transistor netlists (no analog layout is drawn), simulated in ngspice
@@ -126,7 +138,12 @@ flow bench is run once, and its slow and fast figures are the Liberty corners of
 places each seed from its own measured edges at the judged line delays (doc/mismatch_check.rst). At
 ss seed 2009 loses a 9x output toggle at its lock point, and without it and seed 2004 (25.4%) the
 worst period there is 13.6%. The ripple bench holds the duty loop at zero skew, as the logic does
-before its first release (doc/failures/ripple-duty-zero.rst).
+before its first release (failure note "Supply ripple through the duty pump's zero level"). It runs at 345 MHz, in the
+band that its own search chooses there (band 2 at every corner), because over 320 to 500 MHz that is
+where the model bench finds the highest loop gain a of the three corners (0.319 at ff, against 0.222
+at tt and 0.238 at ss at the same rate), so the ripple rows are judged where the loop passes the
+most of the 50 MHz ripple (design review, case N6). A second run at 400 MHz would not fit CI's CPU
+time.
 
 The static phase error is fitted to the settling run's tail, where the detector, pump and filter are
 transistors and the line is behavioural. The hold run's first three edges after its static start
