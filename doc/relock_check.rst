@@ -121,7 +121,8 @@ Running it
 
 runs ``scripts/relock.py --out build/relock --corner tt``, which writes a configuration beside the
 run folder and calls ``signoff sim`` on it. The figures above come from ``make relock`` on commit
-COMMIT, which took 20.7 CPU-minutes on one core (the relock deck 15.7, the lock-point run 3.0 and
+3af105f (run from the working tree before it was committed, which differed from it in comment
+lines only), which took 20.7 CPU-minutes on one core (the relock deck 15.7, the lock-point run 3.0 and
 the block measurements about 2). The model's figures come from ``signoff sim signoff/shudlx.toml
 model --corner tt`` on the same commit.
 
