@@ -403,19 +403,20 @@ and that redesign is not built yet, so period_deviation stays in signoff/pending
        period_deviation would have had no figure at that corner.
      - period_deviation unjudged
      - Every switch node of the band loads has a DC path, 10 MOhm to vss, which carries no current in
-       either band state (M4's DC path). Operating point failures then still came at random knob
-       values, from the varactors' internal nodes, so a deck that finds no operating point with
-       either solver starts last from the nominal circuit's operating point (``.nodeset``).
-     - ``make mismatch`` at ss, thirty seeds, every one simulated (mismatch check note, section
-       Full search at ss).
+       either band state (M4's DC path). Operating point failures still came at random knob
+       values, because the device model's Newton iteration runs away from its zero start, so a deck
+       that finds no operating point with either solver starts last from the nominal circuit's
+       operating point (``.nodeset``).
+     - ``make mismatch`` at ss, thirty seeds, every one simulated (note "Mismatch bench: placed
+       form and full search", section Full search at ss).
    * - N3
-     - Some seeds' placed runs landed 45 to 51 ps from T, where the mismatch check note gave 27
+     - Some seeds' placed runs landed 45 to 51 ps from T, where the mismatch note gave 27
        and 41 ps, and one gave a placement self-check of 2%.
      - period_deviation accuracy
      - A seed whose probe at the nominal lock point lands more than 20 ps from T on either edge
        is probed again at its corrected point and placed from that second probe.
      - mismatch bench log (each seed's landing), figures landing_rise_ps and landing_fall_ps,
-       and the spread in the mismatch check note.
+       and the spread in the note "Mismatch bench: placed form and full search".
    * - N4
      - On transistors at tt, four missing reference pulses with duty_release held high: the main
        loop relocked in 18 cycles as the model says, but the duty loop integrated the main loop's
@@ -427,8 +428,10 @@ and that redesign is not built yet, so period_deviation stays in signoff/pending
        over every cycle from the relock to the end of the run, with the logic's duty_release
        emulated. The README states that clk9 is valid only while locked is set.
      - model row duty_relock; ``make relock``, the whole transistor top level through four missing
-       pulses at tt with duty_release and duty_zero driven as the logic drives them (relock check
-       note).
+       pulses at tt with duty_release and duty_zero driven as the logic drives them (note "Relock
+       after missing reference pulses"). Both miss 7 ps: the duty detector's one limited pulse in
+       the first missing cycle moves vduty before the logic can hold the pump, and the model's
+       knob slope near lock is too low. The row stands in signoff/pending.
    * - N5
      - A pair's threshold offset turns into time through the slope of the line's crossing (about
        0.74 mV/ps), 19.1 ps / sqrt(m) per edge whatever its current, so current buys nothing for

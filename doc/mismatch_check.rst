@@ -128,3 +128,66 @@ mismatch --corner tt``, working tree of 21 December 2026 on commit ada2b0c) gave
 and used 26.8 CPU-minutes (``simulation_cpu_minutes``) with the machine's eight cores all busy, 65 s
 a deck on average. In the first minutes of an earlier attempt, on a lighter machine, the
 same decks took 37 s each, about 15 CPU-minutes for the corner.
+
+Full search at ss
+-----------------
+
+``make mismatch`` at ss (``MISMATCH_WORKERS=4 signoff sim benches/mismatch.toml mismatch_search
+--corner ss``, schematic, on commit 3af105f, run from the working tree before it was committed,
+which differed from it only in comments and a log label) simulated every one of its thirty seeds at
+both conditions to the end, in 252 CPU-minutes (66 minutes on four workers). Seed 2007's placed run
+and three of its searched runs, and two searched runs of seed 2019, found their operating point only
+when started from the nominal circuit's operating point (failure note "Mismatch bench decks that
+KLU could not start"). Each searched run's worst period against the mean, in % of T/9:
+
+========  ==========  ==========
+Seed      Plus        Minus
+========  ==========  ==========
+2000      -11.52%     -10.69%
+2001      +9.79%      +9.45%
+2002      -9.61%      +8.59%
+2003      -11.23%     -12.11%
+2004      +15.57%     -14.44%
+2005      -11.41%     -14.01%
+2006      +7.21%      +7.73%
+2007      +12.90%     +12.81%
+2008      +10.62%     +11.18%
+2009      +15.62%     -14.77%
+2010      -16.47%     +92.65%
+2011      -9.77%      -8.71%
+2012      +11.23%     +10.11%
+2013      -16.93%     +10.00%
+2014      -10.85%     +16.52%
+2015      +81.28%     +105.14%
+2016      +10.63%     +21.04%
+2017      -14.49%     -14.64%
+2018      +10.08%     -11.53%
+2019      +10.04%     +10.44%
+2020      -18.26%     -18.17%
+2021      +10.05%     +9.64%
+2022      -7.57%      -10.06%
+2023      +11.11%     +11.36%
+2024      -11.62%     +14.97%
+2025      -11.06%     -13.62%
+2026      -18.36%     +10.94%
+2027      +12.00%     +17.10%
+2028      -14.90%     -14.37%
+2029      +7.81%      -8.18%
+========  ==========  ==========
+
+The worst is 105.1% (seed 2015 at the minus condition), where the combiner swallows an output
+toggle and the period reads as a missing half period. Seed 2015 does so at both conditions and
+seed 2010 at the minus condition. Without them the worst is 21.0% (seed 2016), and the median of
+the seeds' worst periods is 13.3%, against 8%. The bench takes the spreads from the placed
+periods of its seeds' start runs, and two of those lost an output toggle, so they cover 28 seeds
+at both conditions. There the rising wrap spreads by 17.5 ps rms, the falling wrap by 11.0 ps and
+the periods inside the line by 14.2 ps, against the wrap budget of 4.2 ps (architecture, sections
+Budgets and Mismatch). The blocks' edge errors are 2.76% of T/9 rms for the stages, 6.62 ps for the shifters' amplifier edges,
+2.46 ps for their output inverters and 5.72 ps for the combiner paths, against 1.1%, 1.2 ps,
+0.5 ps and 0.7 ps in the architecture's example split. Every block is therefore several times over
+its share, and the line's matching is what sets period_deviation.
+
+The placed runs of this search landed at +6.5 to +15.7 ps from T on the rising edge and +17.0 to
++23.9 ps on the falling edge, after the second probe that every seed got. The falling landing
+follows the nominal circuit's first-edge skew (D_fall - D_rise = +18.6 ps at ss), which the
+probes aim at.

@@ -330,7 +330,16 @@ def start(band, v_lock, vdd, window, line_vcntl, line_delays, line_lag, skew, he
 
 def _run(deck, text, folder, columns):
     began = clock.monotonic()
-    log = spice.run(text, deck.name, folder, stop_time=deck.stop, niceness=spice.FOREGROUND)
+    try:
+        log = spice.run(text, deck.name, folder, stop_time=deck.stop, niceness=spice.FOREGROUND)
+    except spice.SimulationError:
+        # KLU lost the hold deck's operating point at tt once, where the sparse solver found it
+        log = (Path(folder) / f"{deck.name}.log").read_text(errors="replace")
+        if "initial timepoint" not in log or "\n.option klu\n" not in text:
+            raise
+        print(f"{deck.name}: no operating point with klu, running again with sparse", file=sys.stderr)
+        text = text.replace("\n.option klu\n", "\n.option sparse\n")
+        log = spice.run(text, deck.name, folder, stop_time=deck.stop, niceness=spice.FOREGROUND)
     deck.wall_seconds = clock.monotonic() - began
     if "Transient op started" in log:
         raise spice.SimulationError(f"{deck.name}: the operating point fell back to a transient, which "

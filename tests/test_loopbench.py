@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -612,3 +614,37 @@ def test_falling_errors_need_falling_edges():
     phases[0] = np.where(time > 2e-9, VDD, phases[0])
     with pytest.raises(ValueError):
         loopbench.fall_errors(time, phases, VDD, 4)
+
+
+class _NoPoint:
+    """spice.run stand-in whose first `failures` runs find no operating point."""
+
+    def __init__(self, failures, message="Timestep too small; initial timepoint: trouble with node band0"):
+        self.failures, self.message, self.texts = failures, message, []
+
+    def __call__(self, text, name, folder, stop_time=None, niceness=None):
+        self.texts.append(text)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        if len(self.texts) <= self.failures:
+            (Path(folder) / f"{name}.log").write_text(self.message)
+            raise loopbench.spice.SimulationError(f"{name}: ngspice exit 1")
+        return "sim_end = 1"
+
+
+def test_a_run_without_an_operating_point_runs_again_with_sparse(tmp_path, monkeypatch):
+    deck = loopbench.Deck("hold", [1e-9], 2e-9, 0.35)
+    text = "* deck\n.option rshunt=1e9\n.option klu\n.tran 3e-12 2e-09\n"
+    monkeypatch.setattr(loopbench, "read_run", lambda path, columns: "waves")
+    runs = _NoPoint(1)
+    monkeypatch.setattr(loopbench.spice, "run", runs)
+    assert loopbench._run(deck, text, tmp_path / "hold", 3) == "waves"
+    assert [".option klu" in t for t in runs.texts] == [True, False]
+    assert ".option sparse" in runs.texts[1] and runs.texts[1].count(".option") == 2
+
+    # a second miss, another failure, or a deck already on sparse fails at once
+    for runs, deck_text, count in ((_NoPoint(2), text, 2), (_NoPoint(1, "singular matrix"), text, 1),
+                                   (_NoPoint(1), text.replace("klu", "sparse"), 1)):
+        monkeypatch.setattr(loopbench.spice, "run", runs)
+        with pytest.raises(loopbench.spice.SimulationError):
+            loopbench._run(deck, deck_text, tmp_path / "hold", 3)
+        assert len(runs.texts) == count

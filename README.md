@@ -69,7 +69,7 @@ the release.
 clk9 is a valid clock only while locked is set, and only while the reference runs. When reference
 pulses go missing, the line empties and the loop comes back through over, so for the missing cycles
 and some 14 cycles after the reference returns the 9x output stalls, carries runts and pulses down
-to about 11 ps, and has the wrong count of edges a cycle (tt, schematic, `make relock`, note "Relock
+to about 14 ps, and has the wrong count of edges a cycle (tt, schematic, `make relock`, note "Relock
 after missing reference pulses"). The logic runs on the reference, so it cannot see the gap itself.
 locked stays set through the gap and falls five cycles after the reference returns, once the
 sampled pattern has shown the loss, and it sets again only after 32 cycles of the lock pattern. A
@@ -209,10 +209,18 @@ the stock OpenROAD flow and times the routed layout (rtl/README.md, section Timi
 The mismatch bench runs in CI in its placed form: ten fixed seeds a corner, the devices of every
 instance of the line, level shifters and combiner drawn on their own, each seed run once near lock
 with vcntl and vduty placed from its own measured edges at (D_rise, D_fall) = (T + 10 ps, T + 7 ps)
-and (T - 10 ps, T - 7 ps). Longer runs are make targets outside CI, and their results are recorded
-in doc/. `make mismatch` runs the full search, with vcntl and vduty searched for every seed, at 30
-seeds a corner, and `make mismatch_check` compares the placed form with the search on three seeds
-(doc/mismatch_check.rst). `make expansion` compares the m-averaged mismatch draw with expanded
+and (T - 10 ps, T - 7 ps). A seed whose first probe lands more than 20 ps from T is probed again at
+its corrected point. Besides the worst period, the bench prints the rms of the rising wrap, the
+falling wrap and the periods inside the line against the wrap budget of 4.2 ps, and each block's
+rms edge error with the level shifter split into its amplifier edge and its output inverter. A
+deck that finds no operating point runs again with vduty 0.1 mV higher, then with the sparse
+solver, then started from the nominal circuit's operating point. Longer runs are make targets
+outside CI, and their results are recorded in doc/. `make mismatch` runs the full search, with
+vcntl and vduty searched for every seed, at 30 seeds a corner (recorded at ss), and `make
+mismatch_check` compares the placed form with the search on three seeds (note "Mismatch bench:
+placed form and full search"). `make relock` runs the whole transistor top level at tt through four
+missing reference pulses, with the logic's RTL driving the duty pump (note "Relock after missing
+reference pulses"). `make expansion` compares the m-averaged mismatch draw with expanded
 devices (doc/expansion_check.rst), `make crossings` runs each block's shortest bench at the corner
 crossings (doc/corner_crossings.rst), and `make wireload` runs every bench with wire_cap doubled
 (doc/wire_load_sweep.rst). The last two write their margin tables with scripts/margins.py.
