@@ -92,36 +92,61 @@ Figures at three corners
 ------------------------
 
 The bench ``mismatch`` of signoff/shudlx.toml (placed form, ten seeds a corner, schematic), in
-``.ci/run`` on a fresh clone of commit cbd01f6, gives:
+``.ci/run`` on a fresh clone of commit 38ae551, gives the figures below. The budgets are those of
+the architecture (sections Budgets and Mismatch) with its example split, and the wraps' 4.2 ps rms
+is the figure that matters at the worst corner.
 
 =====================================================  ========  ========  ========  ========
 Figure                                                 tt        ss        ff        Budget
 =====================================================  ========  ========  ========  ========
-Worst period against the mean (period_deviation_pct)   15.2%     79.6%     15.2%     8%
-Same, nominal circuit                                  3.4%      3.7%      3.4%
-Worst rising wrap                                      -10.0%    -11.9%    -9.9%     7.5%
-Worst falling wrap                                     -8.4%     8.2%      -8.5%     6.4%
-Worst other period                                     15.2%     25.4%     15.2%     5.8%
-D_fall - D_rise before the duty loop, worst            -86.9 ps  -66.7 ps  -102 ps
-Stage edge error, rms                                  9.66 ps   7.71 ps   10.1 ps   4.4 ps
-Same, share of T/9                                     3.48%     2.78%     3.62%     1.6%
-Level shifter edge error, rms                          4.92 ps   5.92 ps   4.42 ps   2 ps
-Combiner path error, rms                               2.58 ps   7.01 ps   1.86 ps   1 ps
-Simulation CPU-minutes                                 16.3      16.4      19.2
+Worst period against the mean (period_deviation_pct)   18.97%    78.15%    13.48%    8%
+Same, nominal circuit                                  3.41%     3.80%     3.38%
+Worst rising wrap                                      -9.94%    -10.92%   -9.93%
+Worst falling wrap                                     -8.47%    8.24%     -8.51%
+Worst other period                                     18.97%    21.40%    13.48%
+Rising wrap, rms against nominal                       8.50 ps   9.97 ps   8.68 ps   4.2 ps
+Falling wrap, rms against nominal                      8.63 ps   8.60 ps   8.30 ps   4.2 ps
+Periods inside the line, rms against nominal           14.13 ps  14.81 ps  12.81 ps  3.6 ps
+D_fall - D_rise before the duty loop, worst            -82.4 ps  -64.7 ps  -98.8 ps
+Stage edge error, rms                                  9.68 ps   7.72 ps   10.06 ps
+Same, share of T/9                                     3.49%     2.78%     3.62%     1.1%
+Level shifter edge error, rms                          4.95 ps   5.91 ps   4.40 ps
+Same, amplifier edge                                   4.90 ps   5.95 ps   4.37 ps   1.2 ps
+Same, output inverter                                  1.57 ps   2.38 ps   1.27 ps   0.5 ps
+Combiner path error, rms                               3.18 ps   5.84 ps   1.07 ps   0.7 ps
+Simulation CPU-minutes                                 8.5       9.7       10.4
 =====================================================  ========  ========  ========  ========
 
 At ss seed 2009 loses a 9x output toggle at its lock point, because two phase edges of the seed
 come too close for the combiner to pass both, and its worst period then reads as a whole missing
-half period (79.6%). Seed 2004 reaches 25.4% in a period inside the line, and without these two
-the worst at ss is 13.6%.
+half period (78.2%). Seed 2004 reaches 21.4% in a period inside the line at ss, and seed 2009
+19.0% at tt. The shifter's split is read at its amplifier's output, where it crosses 0.45 V at
+0.7 V (mid-swing and the output inverters' trip point). The two parts add up to the shifter's edge
+edge by edge, and their rms in quadrature is a little above the whole (5.14 against 4.94 ps at
+tt), so they are slightly anti-correlated. Every block is over its share, the amplifier edges and
+the stages most, and a period inside the line spreads as much as a wrap because the stages' own
+spread is not yet averaged down.
 
-At tt the worst period is a stage's own delay (seed 2009), not a wrap. At 3.5% of stage spread and
-4.9 ps per shifter edge a period spreads by about 12 ps rms, so the worst of 360 periods lands
-near 15%. With the duty loop holding D_fall, the rising and falling wraps exceed their budgets by
-2.5% and 2.0%, and that excess is the same stage and shifter spread. The row needs the stage at
-1.6% and the shifters at 2 ps rms (the architecture, sections Mismatch and Budgets), which the
-stage and shifter notes put at roughly ten times the present device counts and the current to
-keep their edges.
+Landing
+~~~~~~~
+
+Every seed's first probe at the nominal lock point lands 30 ps or more from T, so every seed is
+probed again at its corrected point. The placed runs then land at +6.8 to +17.0 ps (rising) and
++18.1 to +24.6 ps (falling) from T at tt, +6.5 to +15.5 and +17.7 to +23.9 ps at ss, and +1.6 to
++10.4 and +4.8 to +15.0 ps at ff (CI on commit 38ae551), where the note gave 27 and 41 ps before.
+The falling landing follows the nominal circuit's first-edge skew (D_fall - D_rise of +20.9,
++18.6 and +6.7 ps), which the probes aim at, so at tt and ss it still lies a few ps past 20 ps
+after the second probe. The second probes cost about 1.5 CPU-minutes a corner.
+
+The placed form is less exact than the comparison above suggests. With the second probe, seed
+2009 at tt landed 4.5 ps (rising) and 7 ps (falling) later than before, and its placed worst
+period went from 15.15% to 17.09%, because its rising phase 2 combiner path moved from 74.7 to
+68.6 ps, which the placement keeps as measured (``signoff sim signoff/shudlx.toml mismatch
+--corner tt`` before and after the second probe, working trees of 23 December 2026 on commit
+f3549c6, schematic). At ss the CI seeds 2000 to 2009 can be held
+against the full search below. Eight of them agree within 1.3 points of their worst period, seed
+2004 reads 21.4% placed against 15.6% searched, and seed 2009 loses a toggle in its placed run but
+not in its searched ones (15.6%).
 
 The first run of the placed form at tt (``MISMATCH_WORKERS=1 signoff sim benches/mismatch.toml
 mismatch --corner tt``, working tree of 21 December 2026 on commit ada2b0c) gave the same tt figures

@@ -84,7 +84,7 @@ Results
    * - Worst change of D_fall - D_rise from before the gap, relock to end (limit 7 ps)
      - 14.89 ps (cycle 16)
      - 5.06 ps
-     - 6.53 ps (320 MHz)
+     - 6.55 ps (320 MHz)
    * - D_rise - T and D_fall - T at the end
      - 1.46 ps, 9.23 ps
      - not printed
@@ -123,8 +123,8 @@ runs ``scripts/relock.py --out build/relock --corner tt``, which writes a config
 run folder and calls ``signoff sim`` on it. The figures above come from ``make relock`` on commit
 3af105f (run from the working tree before it was committed, which differed from it in comment
 lines only), which took 20.7 CPU-minutes on one core (the relock deck 15.7, the lock-point run 3.0 and
-the block measurements about 2). The model's figures come from ``signoff sim signoff/shudlx.toml
-model --corner tt`` on the same commit.
+the block measurements about 2). The model's figures come from the model bench at tt in ``.ci/run`` on
+a fresh clone of commit 38ae551, whose circuits are those of commit 3af105f.
 
 The run has no mismatch, no supply noise and the wire load of CI. It covers one rate and one corner,
 and the logic's counters start from a chosen state rather than from a lock acquired in the run.

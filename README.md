@@ -102,7 +102,8 @@ specification's rows that are not met, and the parts not built yet, are listed i
 | Lock with the override off, from the preset | 12 cycles | 15 cycles | 11 cycles | 100 | model, model bench |
 | Relock after four missing pulses (stretch) | 14 cycles | 15 cycles | 21 cycles | 150 | model, model bench |
 | Duty loop settling after release, from 100 ps of line duty error, worst rate | 107 cycles | 126 cycles | 78 cycles | 200 | model, model bench |
-| Falling wrap error after the relock run, worst rate | 1.37 ps | 1.78 ps | 0.92 ps | 7 ps | model, model bench |
+| Change of D_fall - D_rise from before four missing pulses, from the relock to the end, worst rate | 6.55 ps | 7.51 ps (pending) | 6.04 ps | 7 ps | model, model bench |
+| The same at 400 MHz on the whole transistor top level, logic in RTL | 14.89 ps (pending) | | | 7 ps | schematic, `make relock` |
 | Override step per cycle, worst each way | 0.002T to 0.15T | 0.005T to 0.13T | 0.001T to 0.21T | 0.03T to 0.12T | model, model bench (pending) |
 | Shortest line delay (band 0, vcntl at vdd - 0.15 V) | 0.77 ns | 0.92 ns | 0.65 ns | 2.0 ns or less | schematic, line bench |
 | Longest line delay (band 3 at 320 MHz, window bottom) | 5.70 ns | 5.42 ns | 5.59 ns | 3.125 ns or more | schematic, line bench |
@@ -119,10 +120,12 @@ specification's rows that are not met, and the parts not built yet, are listed i
 | Routed logic: worst setup and hold slack over the slow and fast Liberty corners with a 5% derate | 0.040 ns (slow), 0.015 ns (slow) | | | 0 or more | routed layout of the logic, flow bench |
 | Detector and pump offset, worst of 20 seeds and the window | 4.9 ps | 7.0 ps | 4.2 ps | 10 ps | schematic, pfdcp bench |
 | Duty detector and duty pump offset, worst of 20 seeds and the knob's range | 4.1 ps | 4.4 ps | 3.8 ps | 7 ps | schematic, pfdcp bench |
-| 9x rising edge jitter, peak to peak, with 10 mV peak to peak of 50 MHz on the supply and the duty loop at zero | 4.7 ps | 7.5 ps | 1.8 ps | 15 ps (stretch 8 ps) | schematic, ripple bench |
-| The same on the falling edges, which the row does not judge | 5.6 ps | 9.8 ps | 1.7 ps | | schematic, ripple bench |
+| 9x rising edge jitter, peak to peak, with 10 mV peak to peak of 50 MHz on the supply and the duty loop at zero, 345 MHz | 4.47 ps | 6.91 ps | 2.29 ps | 15 ps (stretch 8 ps) | schematic, ripple bench |
+| The same on the falling edges, which the row does not judge | 5.39 ps | 9.73 ps | 2.70 ps | | schematic, ripple bench |
 | Random jitter from 100 kHz to 200 MHz at 3.6 GHz, an estimate from .noise and the stage ISF | 4.70 ps | 4.13 ps | 3.64 ps | 5 ps | model, model bench |
-| Worst 9x period against the mean under mismatch, ten seeds, both wraps held | 15.2% | 79.6% (one seed loses a toggle) | 15.2% | 8% (pending) | schematic, mismatch bench |
+| Worst 9x period against the mean under mismatch, ten seeds, both wraps held | 19.0% | 78.2% (one seed loses a toggle) | 13.5% | 8% (pending) | schematic, mismatch bench |
+| Rising and falling wrap, rms against nominal under mismatch | 8.50, 8.63 ps | 9.97, 8.60 ps | 8.68, 8.30 ps | 4.2 ps (architecture) | schematic, mismatch bench |
+| Slope of the line's crossing at each band's lock point, band 0 to band 3 | 1.14, 1.17, 0.93, 0.76 mV/ps | 0.87, 0.94, 0.79, 0.61 mV/ps | 1.22, 1.27, 1.14, 0.87 mV/ps | | schematic, line bench |
 | Pump up/down mismatch over the window, worst band | 0.13% | 0.94% | 0.10% | 5% | schematic, pump deck |
 | Pump current, band 0 to band 3 | 46.4 to 25.8 uA | 53.2 to 30.4 uA | 52.1 to 28.8 uA | | schematic, pump deck |
 | Wrong flag decisions, arming errors | 0 of 71, 0 of 5 | 0 of 71, 0 of 5 | 0 of 71, 0 of 5 | 0 | schematic, decode bench |
@@ -131,13 +134,16 @@ specification's rows that are not met, and the parts not built yet, are listed i
 | Reference buffer skew | 1.42 ps | 1.29 ps | 1.29 ps | 3 ps | schematic, refbuf bench |
 
 Every figure in the table comes from `.ci/run` on a fresh clone of commit cbd01f6 (22 December
-2026), which ended SIGNOFF OPEN with only the rows of signoff/pending failing. The two rows of the
+2026), which ended SIGNOFF OPEN with only the rows of signoff/pending failing, except the rows of
+the relock, the ripple bench, the mismatch bench and the crossing slope, which come from `.ci/run`
+on a fresh clone of commit 38ae551, and the relock on transistors, which comes from `make relock` on
+commit 3af105f (note "Relock after missing reference pulses"). The two rows of the
 routed logic come from `.ci/run` on a fresh clone of commit 549218f, which ended the same way; the
 flow bench is run once, and its slow and fast figures are the Liberty corners of the stock flow
 (rtl/README.md, section Timing constraints). The mismatch bench
-places each seed from its own measured edges at the judged line delays (doc/mismatch_check.rst). At
-ss seed 2009 loses a 9x output toggle at its lock point, and without it and seed 2004 (25.4%) the
-worst period there is 13.6%. The ripple bench holds the duty loop at zero skew, as the logic does
+places each seed from its own measured edges at the judged line delays (note "Mismatch bench: placed
+form and full search"). At ss seed 2009 loses a 9x output toggle at its lock point, and seed 2004
+reaches 21.4%. The full search at ss ran every one of its thirty seeds (same note). The ripple bench holds the duty loop at zero skew, as the logic does
 before its first release (failure note "Supply ripple through the duty pump's zero level"). It runs at 345 MHz, in the
 band that its own search chooses there (band 2 at every corner), because over 320 to 500 MHz that is
 where the model bench finds the highest loop gain a of the three corners (0.319 at ff, against 0.222
