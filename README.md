@@ -203,8 +203,8 @@ make test
 It installs its Python packages, runs the pytest suite, then `signoff run signoff/shudlx.toml` over
 every bench at the tt, ss and ff corners and the flow bench once, with the planted faults, and prints signoff/pending, the list
 of what is not met or not built yet. `.ci/run` ends with the CPU time of the whole run, because a
-later machine may have only two cores. On a fresh clone of commit 549218f it took 57 minutes and
-197.6 CPU-minutes on eight cores, against at most 240. Each bench runs one deck at a time on the
+later machine may have only two cores. On a fresh clone of commit 38ae551 it took 64 minutes and
+216.4 CPU-minutes on eight cores, against at most 240. Each bench runs one deck at a time on the
 core that signoff gives it, and signoff runs four benches at once (`make test SIGNOFF_CORES=N` sets
 another count), because past four simulations at once each takes 45 to 50% more CPU time on this
 machine (failure note on the loop bench's CI time, section "Simulations side by side"). `make model`,
