@@ -530,31 +530,54 @@ def bandwidth(a, f_ref):
 BANDWIDTH_POINTS = 4000
 
 
-def coupled_response(a, rise, fall, omega, fall_ratio=1.0):
+def lag_shares(lag, z):
+    """L(z): the share of a vcntl step that the line delay of each later edge carries.
+
+    The pump moves vcntl as phase 0 launches the next edge, and the line's
+    own voltage follows it through a first-order lag of `lag` periods. An
+    edge launched k periods after the move sees the lagged voltage averaged
+    over its flight, 1 - (lag)(1 - q) q^k with q = exp(-1 / lag), so the
+    first edge carries s0 = 1 - lag (1 - q) and each later one adds
+    lag (1 - q)^2 q^(k-1). L(1) is 1, and without a lag L is 1.
+    """
+    z = np.asarray(z, dtype=complex)
+    if not math.isfinite(lag) or lag < 0:
+        raise ValueError(f"lag must be a finite number of periods, 0 or more, got {lag!r}")
+    if lag == 0:
+        return np.ones_like(z)
+    q = math.exp(-1.0 / lag)
+    return 1 - lag * (1 - q) + lag * (1 - q) ** 2 / (z - q)
+
+
+def coupled_response(a, rise, fall, omega, fall_ratio=1.0, lag=0.0):
     """Transfers from the reference phase to the phase 9 rising and falling edges of both loops.
 
     The errors at the two detectors are e = (D_rise - T, D_fall - T) less the
     reference phase w, which moves both phase 0 edges alike. Each cycle the
     main pump moves both delays by -a e_rise (the falling one fall_ratio as
-    far, the two delays' ratio) and the duty pump moves them by rise e_fall
-    and fall e_fall (rise > 0 and fall = -a_d < 0 for the duty knob):
-    x[n+1] = x[n] - M (x[n] - w[n] (1, 1)), M = [[a, -rise], [fall_ratio a, -fall]].
+    far, the two delays' ratio), through the line's lag of `lag` periods
+    (lag_shares), and the duty pump moves them by rise e_fall and fall e_fall
+    (rise > 0 and fall = -a_d < 0 for the duty knob):
+    (z - 1) x = -M(z) (x - w (1, 1)), M(z) = [[a L(z), -rise], [fall_ratio a L(z), -fall]].
     """
-    m = np.array([[a, -rise], [fall_ratio * a, -fall]], dtype=float)
-    drive = m @ np.ones(2)
     z = np.exp(1j * np.asarray(omega, dtype=float))
+    shares = lag_shares(lag, z)
+    m00, m01 = a * shares, -rise
+    m10, m11 = fall_ratio * a * shares, -fall
+    drive = m00 + m01, m10 + m11
     # (z I - (I - M))^-1 M (1, 1) for a 2x2 system
-    p, q = z - 1 + m[0, 0], m[0, 1]
-    r, t = m[1, 0], z - 1 + m[1, 1]
+    p, q = z - 1 + m00, m01
+    r, t = m10, z - 1 + m11
     det = p * t - q * r
     return (t * drive[0] - q * drive[1]) / det, (p * drive[1] - r * drive[0]) / det
 
 
-def coupled_bandwidth(a, rise, fall, f_ref, fall_ratio=1.0):
+def coupled_bandwidth(a, rise, fall, f_ref, fall_ratio=1.0, lag=0.0):
     """-3 dB frequencies of the rising and falling edges' transfers, f_ref / 2 when one never drops.
 
     Each is the first frequency where the transfer falls below 1/sqrt(2), so
-    a peak above 1 before it does not count as a crossing.
+    a peak above 1 before it does not count as a crossing. lag is the line's
+    lag in periods.
     """
     if not 0 < a <= 1 or not math.isfinite(rise) or not math.isfinite(fall):
         raise ValueError(f"loop gains out of range: a {a}, rise {rise}, fall {fall}")
@@ -564,8 +587,8 @@ def coupled_bandwidth(a, rise, fall, f_ref, fall_ratio=1.0):
     found = []
     for side in (0, 1):
         def gain(w, side=side):
-            return abs(coupled_response(a, rise, fall, [w], fall_ratio)[side][0])
-        magnitudes = np.abs(coupled_response(a, rise, fall, omega, fall_ratio)[side])
+            return abs(coupled_response(a, rise, fall, [w], fall_ratio, lag)[side][0])
+        magnitudes = np.abs(coupled_response(a, rise, fall, omega, fall_ratio, lag)[side])
         below = np.flatnonzero(magnitudes < 2 ** -0.5)
         if below.size == 0:
             found.append(0.5 * f_ref)
