@@ -6,7 +6,7 @@ CONFIG := signoff/shudlx.toml
 FULL_CONFIG := benches/mismatch.toml
 LOOP_OUT := build/loop
 
-.PHONY: all loop line decode model logic flow port_timing relock tuning noise behavioural expansion crossings wireload mismatch mismatch_check test deps signoff pytest clean
+.PHONY: all loop line decode model logic flow port_timing relock transfer tuning noise behavioural expansion crossings wireload mismatch mismatch_check test deps signoff pytest clean
 
 all: loop
 
@@ -35,6 +35,10 @@ port_timing:
 # the transistor top level at tt through four missing reference pulses, with the logic's RTL in the loop
 relock:
 	$(PYTHON) scripts/relock.py --out build/relock --corner tt
+
+# the transistor loop's transfer at f_ref / 10 at every corner; CI runs it at ff alone
+transfer:
+	signoff sim $(CONFIG) transfer --corner tt,ss,ff --out build/transfer
 
 # tuning curves of the four bands at every corner, from the line bench
 tuning:

@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from shudlx import behavioural_line, spice  # noqa: E402
 from model import blocks as blk  # noqa: E402
 from model import loop, measure, noise, rows  # noqa: E402
+from benches import pfdcp  # noqa: E402
 
 WORKERS = 2
 LOOP_WORKERS = 4
@@ -74,7 +75,15 @@ def measure_blocks(vdd, header, netlist, workdir, workers=WORKERS, loop_only=Fal
         body, stop, step_at = measure.line_lag_deck(vdd)
         submit("line_lag", "line_lag", "line lag after a small vcntl step", body, stop, ["circuits/delay_line.sp"])
         if not loop_only:
+            body, stop, low_step_at = measure.line_lag_deck(vdd, period=measure.LINE_LAG_LOW_PERIOD,
+                                                            start=measure.LINE_LAG_LOW)
+            submit("line_lag", "line_lag_low", "line lag after a small vcntl step, low vcntl", body, stop,
+                   ["circuits/delay_line.sp"])
             submit("lag", "lag", "pump lag after a vcntl step", *measure.lag_deck(vdd, LAG_BAND))
+            gain_points = [vdd / 2 if point is None else point for point in measure.PUMP_GAIN_POINTS]
+            for point in gain_points:
+                folder = f"pump_gain_{point * 1e3:.0f}mV"
+                jobs[folder] = pool.submit(pump_gain_run, folder, point, header, netlist, workdir / folder, vdd)
         for band in blk.BANDS:
             for side in ("up", "down"):
                 submit_pump(band, side)
@@ -103,6 +112,10 @@ def measure_blocks(vdd, header, netlist, workdir, workers=WORKERS, loop_only=Fal
         presets = [measure.preset_voltage(logs[f"pump{band}_up"]) for band in blk.BANDS]
         preset_v = presets[0]
         line_lag, change, rms = measure.line_lag_results(workdir / "line_lag" / "line_lag.dat", step_at)
+        if not loop_only:
+            low_lag, low_change, low_rms = measure.line_lag_results(workdir / "line_lag_low" / "line_lag.dat",
+                                                                    low_step_at, measure.LINE_LAG_LOW_PERIOD)
+            line_lags = ((measure.LINE_LAG_LOW, vdd / 2), (low_lag, line_lag))
         sample_delay = measure.sample_delay_results(workdir / "sampling_clock" / "sampling_clock.dat", vdd)
 
         if loop_only:
@@ -123,6 +136,9 @@ def measure_blocks(vdd, header, netlist, workdir, workers=WORKERS, loop_only=Fal
 
     print(f"line lag after a {measure.LINE_LAG_STEP * 1e3:.0f} mV step: {line_lag * 1e9:.3f} ns, delay "
           f"{change * 1e12:.1f} ps, fit rms {rms * 1e12:.2f} ps", file=sys.stderr)
+    if not loop_only:
+        print(f"line lag from {measure.LINE_LAG_LOW:.3f} V: {low_lag * 1e9:.3f} ns, delay {low_change * 1e12:.1f} ps, "
+              f"fit rms {low_rms * 1e12:.2f} ps", file=sys.stderr)
     for band in blk.BANDS:
         print(f"band {band} at vcntl {vdd / 2:.3f} V: D_rise, D_fall (ns) at vduty offsets " + ", ".join(
             f"{offset * 1e3:+.0f} mV {rise * 1e9:.4f} {fall * 1e9:.4f}"
@@ -153,8 +169,29 @@ def measure_blocks(vdd, header, netlist, workdir, workers=WORKERS, loop_only=Fal
           f"duty detector pulse limit {limit * 1e12:.1f} ps; sampling clock delay {sample_delay * 1e12:.1f} ps",
           file=sys.stderr)
     duty = measure.duty_blocks(vdd, skew, duty_pump, c_duty, limit, sample_delay)
+    plain = measure.build(vdd, c_loop, preset_v, pump, tuning, stalls)
+    shares = []
+    for point in gain_points:
+        drifts = logs[f"pump_gain_{point * 1e3:.0f}mV"]
+        icp = blk.icp(plain, measure.PUMP_GAIN_BAND, point)
+        shares.append(measure.pump_gain_share(drifts, measure.PUMP_GAIN_OFFSET, c_loop, icp))
+        print(f"detector and pump at {point:.3f} V, phase 9 at -5, 0, +5 ps: vcntl drifts "
+              + " ".join(f"{d * 1e6:.2f}" for d in drifts) + f" uV a cycle, small-signal gain {shares[-1]:.3f} "
+              f"of Icp {icp * 1e6:.2f} uA over {c_loop * 1e12:.3f} pF", file=sys.stderr)
     return measure.build(vdd, c_loop, preset_v, pump, tuning, stalls, override, line_lag, duty,
-                         down_lag=down_lag), lag
+                         down_lag=down_lag, line_lags=line_lags, pump_gain=(gain_points, shares)), lag
+
+
+def pump_gain_run(name, point, header, netlist, folder, vdd):
+    """vcntl drifts a cycle of the pfdcp bench's detector and pump deck with phase 9 at -5, 0 and +5 ps."""
+    offset = measure.PUMP_GAIN_OFFSET
+    try:
+        found = pfdcp.measure_run(name, point, header, netlist, folder, vdd, (-offset, 0.0, offset))
+    except pfdcp.MeasurementError as error:
+        raise measure.MeasurementError(f"{name}: {error}") from None
+    if found["offset"] is None:
+        raise measure.MeasurementError(f"{name}: the pump's limiter acted")
+    return found["drifts"]
 
 
 def pump_sweep(vdd, band, side, header, netlist, folder):
@@ -226,10 +263,14 @@ def loop_bench(blocks, header, netlist, workdir):
     low, high = blocks.window
     line_vcntl = np.linspace(low, high, int(np.ceil((high - low) / LINE_GRID)) + 1)
     line_delays = blk.delay(blocks, band, line_vcntl)
+    plant = loop.Plant(blocks, LOOP_RATE, band, loopbench.start_voltage(blocks.window))
+    errors = [plant.cycle(band, False, True).error for _ in range(loopbench.SETTLE_MOST)]
+    cycles = loopbench.settle_length(errors, 1.0 / LOOP_RATE)
+    print(f"settling run of {cycles} cycles, from the model's settling at the corner", file=sys.stderr)
     handle = loopbench.start(band=band, v_lock=v_lock, vdd=blocks.vdd, window=blocks.window,
                              line_vcntl=line_vcntl, line_delays=line_delays, line_lag=blocks.line_lag,
                              skew=behavioural_line.Skew.from_blocks(blocks, band),
-                             header=header, netlist=netlist, workdir=workdir)
+                             header=header, netlist=netlist, workdir=workdir, settle_cycles=cycles)
     return band, handle
 
 
@@ -267,7 +308,8 @@ def main():
         result.update(jitter)
         for record in records:
             missing = record.get("duty_missing")
-            print(f"{record['f_ref'] / 1e6:.0f} MHz: band {record['band']}, a {record['a']}, "
+            print(f"{record['f_ref'] / 1e6:.0f} MHz: band {record['band']}, a {record['a']}, small-signal "
+                  f"{record['a_small']}, lag {record['lag']} T, "
                   f"locks {record['lock_self_correcting']}, {record['lock_two_periods']}, "
                   f"{record['lock_longest']}, {record['lock_preset']}, relock {record['relock']}, "
                   f"a_d {record.get('a_d')}, coupled bandwidth {record['bandwidth']} to "

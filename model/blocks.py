@@ -26,6 +26,12 @@ class Blocks:
     override_scale_down: float = None
     # time constant with which the line's delay follows vcntl (the line bias decoupling)
     line_lag: float = 0.0
+    # the same at two or more vcntl points, (vcntl, lag), for the small-signal transfer at each
+    # lock point, since the bias slows as its current falls (None: line_lag everywhere)
+    line_lags: tuple = None
+    # the detector and pump's small-signal charge over Icp times the pulse-width change, at vcntl
+    # points (vcntl, share), where the shortest pulses have not reached their full swing (None: 1)
+    pump_gain: tuple = None
     # duty loop: the skew tables are shares of the zero-skew delay against vduty - vdd / 2, and the
     # line's own duty error is (D_fall - D_rise) / D at zero skew
     duty_error: float = 0.0
@@ -56,6 +62,8 @@ class Blocks:
         if isinstance(lag, bool) or not isinstance(lag, (int, float)) or not math.isfinite(lag) or lag < 0:
             raise ValueError(f"line_lag must be a finite time of 0 or more, got {lag!r}")
         self.line_lag = float(lag)
+        self.line_lags = _point_table("line_lags", self.line_lags, 0.0)
+        self.pump_gain = _point_table("pump_gain", self.pump_gain, None)
         self.down_lag = _down_lag_table(self.down_lag)
         self._check_duty()
         if self.override_fraction > 1:
@@ -144,6 +152,23 @@ def _array(name, values, minimum):
     if not np.all(np.isfinite(array)):
         raise ValueError(f"{name} holds a non-finite value")
     return array
+
+
+def _point_table(name, table, minimum):
+    """(vcntl, values) as two float arrays, vcntl rising, values finite and above minimum or positive."""
+    if table is None:
+        return None
+    try:
+        points, values = (np.asarray(column, dtype=float) for column in table)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} needs vcntl points and values") from None
+    if points.ndim != 1 or points.shape != values.shape or points.size < 2:
+        raise ValueError(f"{name} needs two or more points, each with a value")
+    if not np.all(np.isfinite(points)) or not np.all(np.isfinite(values)) or np.any(np.diff(points) <= 0):
+        raise ValueError(f"{name} needs finite values at rising vcntl points")
+    if np.any(values < minimum) if minimum is not None else np.any(values <= 0):
+        raise ValueError(f"{name} holds a value out of range")
+    return points, values
 
 
 def _down_lag_table(table):
@@ -328,6 +353,28 @@ def icp(blocks, band, vcntl):
 def gain(blocks, band, vcntl):
     """Loop gain a = Icp Kd / C per cycle (for a delay error, the period cancels)."""
     return icp(blocks, band, vcntl) * kd(blocks, band, vcntl) / blocks.c_loop
+
+
+def line_lag_at(blocks, vcntl):
+    """The line's lag at vcntl, straight through the line_lags points and on past them, 0 at least."""
+    if blocks.line_lags is None:
+        return blocks.line_lag
+    points, lags = blocks.line_lags
+    k = int(np.clip(np.searchsorted(points, vcntl) - 1, 0, points.size - 2))
+    slope = (lags[k + 1] - lags[k]) / (points[k + 1] - points[k])
+    return max(0.0, float(lags[k] + slope * (vcntl - points[k])))
+
+
+def pump_gain_at(blocks, vcntl):
+    """The detector and pump's small-signal gain over Icp at vcntl, flat past the table's ends."""
+    if blocks.pump_gain is None:
+        return 1.0
+    return float(np.interp(vcntl, *blocks.pump_gain))
+
+
+def small_signal_gain(blocks, band, vcntl):
+    """Loop gain for small errors: a times the pump's small-signal share."""
+    return gain(blocks, band, vcntl) * pump_gain_at(blocks, vcntl)
 
 
 def skew(blocks, vduty, band=1):

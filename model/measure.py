@@ -418,8 +418,8 @@ LINE_LAG_SHORTEST = 0.02
 LINE_LAG_LONGEST = 20.0
 
 
-def line_lag_deck(vdd, band=LINE_LAG_BAND, period=LINE_LAG_PERIOD):
-    """The line and its bias, clocked, while vcntl rises by LINE_LAG_STEP from vdd / 2.
+def line_lag_deck(vdd, band=LINE_LAG_BAND, period=LINE_LAG_PERIOD, start=None):
+    """The line and its bias, clocked, while vcntl rises by LINE_LAG_STEP from start (vdd / 2 unless given).
 
     Returns (body, stop, step time). The step comes just before a rising
     reference edge, so every edge launched after it sees the bias settle.
@@ -428,7 +428,8 @@ def line_lag_deck(vdd, band=LINE_LAG_BAND, period=LINE_LAG_PERIOD):
     rises = [LINE_LAG_START + k * period for k in range(cycles + 1)]
     step_at = rises[LINE_LAG_BEFORE] - CHAIN_RAMP
     stop = rises[-1] + period
-    start, end = vdd / 2, vdd / 2 + LINE_LAG_STEP
+    start = vdd / 2 if start is None else start
+    end = start + LINE_LAG_STEP
     bits = [(band >> bit) & 1 for bit in (0, 1)]
     outputs = " ".join(f"o{k}_p o{k}_n" for k in range(10))
     lines = [
@@ -535,6 +536,41 @@ def line_lag(edges, step_at, period):
     if abs(amplitude * math.exp(-np.min(times) / tau)) < 0.01 * abs(change):
         tau = 0.0
     return tau, change, rms
+
+
+# The bias slows as its current falls, so the lag is also read near the lowest lock points. Band 1
+# there delays by 1.14 periods at 320 MHz at tt and ff, and 0.94 at ss, well short of the stall.
+LINE_LAG_LOW = 0.27
+LINE_LAG_LOW_PERIOD = 3.125e-9
+
+
+# small-signal gain of the detector and pump
+# The detector's pulses at lock are as short as its reset overlap (16 ps at ff), and a few ps more
+# width moves more charge than Icp times the change while they grow to their full swing. Phase 9
+# is moved this far either way of phase 0 at two vcntl points, and the change of the vcntl drift
+# per cycle over the change of the offset is set against Icp / C.
+PUMP_GAIN_OFFSET = 5e-12
+PUMP_GAIN_POINTS = (LINE_LAG_LOW, None)
+# the detector deck runs the pump in band 3
+PUMP_GAIN_BAND = 3
+
+
+def pump_gain_share(drifts, offset, c_loop, icp):
+    """(drift at +offset - drift at -offset) / (2 offset) in V/s, over Icp / C.
+
+    drifts are the vcntl drifts per cycle (V) at -offset, 0 and +offset in
+    that order. A later phase 9 widens up, so the drift must rise with the
+    offset; anything else is a swapped edge or a dead pump.
+    """
+    drifts = np.asarray(drifts, dtype=float)
+    if drifts.shape != (3,) or not np.all(np.isfinite(drifts)):
+        raise MeasurementError(f"pump gain needs three finite drifts, got {drifts!r}")
+    for name, value in (("offset", offset), ("c_loop", c_loop), ("icp", icp)):
+        if not math.isfinite(value) or value <= 0:
+            raise MeasurementError(f"pump gain: {name} must be positive, got {value!r}")
+    if not drifts[0] < drifts[1] < drifts[2]:
+        raise MeasurementError(f"vcntl drifts {drifts} do not rise with the phase 9 offset")
+    return float((drifts[2] - drifts[0]) / (2 * offset) * c_loop / icp)
 
 
 # override
@@ -721,7 +757,8 @@ def loop_duty_blocks(vdd, zero_levels, sample_delay, levels=None):
     return found
 
 
-def build(vdd, c_loop, preset_v, pump, tuning, stalls, override=None, line_lag=0.0, duty=None, down_lag=None):
+def build(vdd, c_loop, preset_v, pump, tuning, stalls, override=None, line_lag=0.0, duty=None, down_lag=None,
+          line_lags=None, pump_gain=None):
     """Blocks from the measured tables, with the stall ratio taken at the window bottom.
 
     Without override the Blocks defaults stand for it, and without down_lag the down current has no lag.
@@ -744,7 +781,8 @@ def build(vdd, c_loop, preset_v, pump, tuning, stalls, override=None, line_lag=0
                       override_scale_down=float(np.mean(down)))
     return blk.Blocks(vdd=vdd, c_loop=c_loop, preset_v=preset_v, window=window, tuning=tables,
                       stall_ratio=stall_ratio, running_in_stall={band: 3 for band in blk.BANDS},
-                      pump=pump, line_lag=float(line_lag), down_lag=down_lag, **scales, **(duty or {}))
+                      pump=pump, line_lag=float(line_lag), down_lag=down_lag, line_lags=line_lags,
+                      pump_gain=pump_gain, **scales, **(duty or {}))
 
 
 # duty loop

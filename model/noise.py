@@ -65,14 +65,15 @@ class NoiseError(measure.MeasurementError):
 
 def operating_point(blocks, f_ref=F_REF):
     """Band, lock vcntl, loop gain and delay gain at f_ref, as the model's rows find them."""
-    band, failed = loop.choose_band(blocks, f_ref)
-    if failed:
-        raise NoiseError(f"the search fails at {f_ref / 1e6:.0f} MHz")
+    # A failed search keeps the nearest band, as the logic does, and unlocked_rates counts it.
+    band, _ = loop.choose_band(blocks, f_ref)
     vcntl = blk.vcntl_for(blocks, band, 1.0 / f_ref)
     if vcntl is None:
         raise NoiseError(f"band {band} does not reach {1e9 / f_ref:.3f} ns")
-    return {"band": band, "vcntl": vcntl, "a": blk.gain(blocks, band, vcntl),
-            "kd": blk.kd(blocks, band, vcntl), "icp": blk.icp(blocks, band, vcntl)}
+    # noise is a small signal, so the loop takes the pump's small-signal gain and the lag at vcntl
+    return {"band": band, "vcntl": vcntl, "a": blk.small_signal_gain(blocks, band, vcntl),
+            "kd": blk.kd(blocks, band, vcntl), "icp": blk.icp(blocks, band, vcntl),
+            "lag": blk.line_lag_at(blocks, vcntl)}
 
 
 def _line_supplies(vdd, band, vcntl):
@@ -744,7 +745,7 @@ def run(blocks, header, netlist, workdir, simulate, pool):
 
     freq = np.geomspace(BAND[0], BAND[1], GRID_POINTS)
     # the line follows its bias through the lag before an edge samples it, aliases included
-    lagged = bias_equivalent(vbn, vbp) / (1 + (2 * np.pi * bias_freq * blocks.line_lag) ** 2)
+    lagged = bias_equivalent(vbn, vbp) / (1 + (2 * np.pi * bias_freq * point["lag"]) ** 2)
     bias_density = sampled(bias_freq, lagged, freq, F_REF, period) / period ** 2
     charge_density = sampled(pump_freq, off, freq, F_REF, period) + sampled(pump_freq, on, freq, F_REF, OVERLAP)
     parts = {
@@ -753,7 +754,7 @@ def run(blocks, header, netlist, workdir, simulate, pool):
         "pump": [{"charge": True, "density": charge_density}],
         "cmos": cmos_sources(reference, tap, timing, freq, F_REF),
     }
-    densities = output_density(freq, period, point["a"], point["kd"], blocks.c_loop, blocks.line_lag, parts)
+    densities = output_density(freq, period, point["a"], point["kd"], blocks.c_loop, point["lag"], parts)
     shares = {name: integrate(freq, density) * 1e12 for name, density in densities.items()}
     densities["line"] = densities.pop("stages") + densities.pop("bias")
     densities["total"] = densities["line"] + densities["pump"] + densities["cmos"]

@@ -253,15 +253,19 @@ def rate_figures(blocks, f_ref):
 
     lock_point = blk.vcntl_for(blocks, band, period)
     if lock_point is None:
-        found.update(a=None, a_d=None, bandwidth=None, bandwidth_high=None, duty_rise=None, vduty=None,
-                     duty_reach=None, duty_settle=None, duty_missing=None)
+        found.update(a=None, a_small=None, lag=None, a_d=None, bandwidth=None, bandwidth_high=None,
+                     duty_rise=None, vduty=None, duty_reach=None, duty_settle=None, duty_missing=None)
     else:
         a = blk.gain(blocks, band, lock_point)
         vduty = blk.duty_lock(blocks, band)
         rise, fall = blk.duty_gains(blocks, band, lock_point, vduty)
-        found.update(a=a, a_d=-fall, duty_rise=rise, vduty=vduty)
+        # The bandwidth is a small-signal figure, so it takes the pump's small-signal gain and the
+        # line's lag at the lock point.
+        small = blk.small_signal_gain(blocks, band, lock_point)
+        lag = blk.line_lag_at(blocks, lock_point) / period
+        found.update(a=a, a_small=small, lag=lag, a_d=-fall, duty_rise=rise, vduty=vduty)
         # The combiner takes both edges of phase 9, so both transfers are held to both bandwidth rows.
-        edges = loop.coupled_bandwidth(min(a, 1.0), rise, fall, f_ref, _fall_ratio(blocks, band, vduty))
+        edges = loop.coupled_bandwidth(min(small, 1.0), rise, fall, f_ref, _fall_ratio(blocks, band, vduty), lag)
         found["bandwidth"], found["bandwidth_high"] = min(edges), max(edges)
         reach = blk.delay(blocks, band, lock_point) * abs(_duty_range(blocks, band))
         found["duty_reach"] = reach
@@ -314,8 +318,8 @@ def duty_scale_limit(blocks, records, low=BANDWIDTH_LOW, ratio=BANDWIDTH_RATIO, 
             if record["a"] is None:
                 continue
             f_ref = record["f_ref"]
-            edges = loop.coupled_bandwidth(min(record["a"], 1.0), scale * record["duty_rise"],
-                                           -scale * record["a_d"], f_ref)
+            edges = loop.coupled_bandwidth(min(record["a_small"], 1.0), scale * record["duty_rise"],
+                                           -scale * record["a_d"], f_ref, lag=record["lag"])
             if min(edges) < low or max(edges) > ratio * f_ref:
                 return False
         return True
@@ -365,6 +369,7 @@ def figures(blocks, rates=RATES):
         "relock_cycles": cycles("relock"),
         "a_min": _scaled(worst(gains, min), 1.0, 0.0),
         "a_max": _scaled(worst(gains, max), 1.0, math.inf),
+        "a_small_max": _scaled(worst((r["a_small"] for r in records), max), 1.0, math.inf),
     }
     duty_gains = [r["a_d"] for r in records]
     result["a_d_min"] = _scaled(worst(duty_gains, min), 1.0, 0.0)
