@@ -56,6 +56,23 @@ the nine stages and no single period carries it. A rising vduty lowers D_fall - 
 loop then restores D_rise with vcntl. The two integrators are coupled through the line, so the model
 computes the bandwidth rows from the transfer of both loops.
 
+## Loop bandwidth
+
+The loop is a sampled first-order loop whose gain a = Icp Kd / C is set by the band's pump current,
+the line's delay gain at the lock point and the 3.7 pF loop capacitor. Three things put the
+small-signal gain above that a, and the bandwidth rows take all of them. The detector's pulses at
+lock are only as wide as its reset overlap, and while a pulse grows to its full swing a few ps more
+width moves 1.35 to 1.46 times Icp per ps (model bench, measured on the pfdcp bench's detector and
+pump deck with phase 9 moved 5 ps either way at two control voltages). The line follows vcntl through
+line_bias's poles, slower low in the window where the bias current is small, and the model bench
+reads that lag at 0.27 V and at vdd/2. The pump is biased by the PTAT source, so at ff and 110 C it
+runs 1.7 times its current at -10 C, and the line there is so fast that the search keeps band 3 at
+320 MHz with its lock point low in the window. That hot case is where the loop is widest. The
+transfer bench runs the whole transistor top level at ff with 10 ps of reference phase modulation
+at f_ref/10, in band 2 at 345 MHz at the corner and in band 3 at 320 MHz at 110 C, and its row holds
+|H| at f_ref/10 to 1/sqrt(2) or less (failure note "Loop bandwidth above a tenth of the reference
+at ff and 110 C").
+
 The logic drives the pump's two controls. duty_zero holds vduty at its zero-skew level from reset and
 while the control bit duty_disable is set. duty_release lets the pump run once locked is set, and it
 falls on a flag, a loss of lock or a restart, which holds vduty where it was. A write of duty_disable
@@ -176,8 +193,9 @@ The main job runs the loop bench at tt (after the block measurements of the mode
 prints its figures and redraws the lock plot. The bench follows the specification's two runs, because
 one transistor run long enough to settle takes over 30 minutes a corner. The settling run keeps the
 samplers, decode, detector, pump and filter on transistors (circuits/loop_core.sp) around a
-behavioural line that follows the model's tuning curve and the line bias's lag, and runs 44 cycles
-from the window bottom. The hold run is ten cycles of the whole transistor top level, started at the
+behavioural line that follows the model's tuning curve and the line bias's lag, and runs from the
+window bottom for as many cycles as the model takes to settle from there at that corner (44 at
+least). The hold run is ten cycles of the whole transistor top level, started at the
 lock point of both loops that short open-loop runs find on transistors (vcntl for D_rise = T, then
 vduty for D_fall = T), with the duty loop released and a 0.05T reference step after three cycles in
 lock. Figures of the settling run start with settle_ and those of the hold run with hold_.
@@ -210,7 +228,9 @@ another count), because past four simulations at once each takes 45 to 50% more 
 machine (failure note on the loop bench's CI time, section "Simulations side by side"). `make model`,
 `make line`, `make decode` and `make logic` run one bench at tt, `make flow` takes the logic through
 the stock OpenROAD flow and times the routed layout (rtl/README.md, section Timing constraints), and `make tuning` runs the line bench at all three corners and redraws the tuning curves.
-`make noise` runs the model bench at tt and redraws the phase noise plot.
+`make noise` runs the model bench at tt and redraws the phase noise plot. CI runs the transfer bench
+at ff alone, where the loop gain peaks, and `make transfer` runs it at tt (400 MHz, band 1) and ss
+(335 MHz, band 2) as well.
 
 The mismatch bench runs in CI in its placed form: ten fixed seeds a corner, the devices of every
 instance of the line, level shifters and combiner drawn on their own, each seed run once near lock
@@ -247,7 +267,7 @@ signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending
 | rtl/ | the control logic in SystemVerilog (sequencer, band search, watchdog, registers) |
 | flow/ | the logic's flow configuration, timing constraints, post-CTS hook and corner timing script |
 | model/ | the phase-domain model and the measurements that feed it |
-| benches/ | command benches (line, decode, pfdcp, cells, model and loop, ripple, mismatch, flow, logic with its cocotb scenarios in benches/logic/), the pump deck and the behavioural loop deck |
+| benches/ | command benches (line, decode, pfdcp, cells, model and loop, ripple, transfer, mismatch, flow, logic with its cocotb scenarios in benches/logic/), the pump deck and the behavioural loop deck |
 | shudlx/ | the benches' simulation and measurement code, the loop bench's decks and its behavioural line |
 | scripts/ | the lock, tuning and phase noise plot generators, the expansion check, the margin tables and the bring-up runs |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
