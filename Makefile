@@ -36,9 +36,9 @@ port_timing:
 relock:
 	$(PYTHON) scripts/relock.py --out build/relock --corner tt
 
-# the transistor loop's transfer at f_ref / 10 at every corner; CI runs it at ff alone
+# the transistor loop's transfer at f_ref / 10 at every corner where a peaks; CI runs ff at 110 C alone
 transfer:
-	signoff sim $(CONFIG) transfer --corner tt,ss,ff --out build/transfer
+	TRANSFER_ALL=1 signoff sim $(CONFIG) transfer --corner tt,ss,ff --out build/transfer
 
 # tuning curves of the four bands at every corner, from the line bench
 tuning:

@@ -13,16 +13,21 @@ from shudlx import ripple, spice, transfer  # noqa: E402
 from model import blocks as blk  # noqa: E402
 from model import measure  # noqa: E402
 
-# Each corner runs where the loop gain peaks, in the band that the search keeps there. The model
-# bench's a peaks at 400 MHz in band 1 at tt, 335 MHz in band 2 at ss and 345 MHz in band 2 at ff
-# (`signoff sim signoff/shudlx.toml model`, schematic). The fast corner also runs at 110 C at its own
-# supply, where the PTAT pump runs 1.7 times its cold current and band 3 at 320 MHz has the highest
-# gain of every supply and temperature that the specification allows. There the search finds
-# every band short and keeps band 3.
+# CI runs the widest case alone: ff at 110 C and its own supply, where the PTAT pump runs 1.7 times
+# its cold current and band 3 at 320 MHz has the highest gain of every supply and temperature that
+# the specification allows. There the search finds every band short and keeps band 3. With
+# TRANSFER_ALL=1 each corner also runs where the model bench's a peaks, in the band that the search
+# keeps: 400 MHz in band 1 at tt, 335 MHz in band 2 at ss and 345 MHz in band 2 at ff. CI's CPU time
+# does not hold those runs as well.
 CASES = {
+    "tt": [],
+    "ss": [],
+    "ff": [(320e6, 110.0, 3)],
+}
+MORE_CASES = {
     "tt": [(400e6, None, 1)],
     "ss": [(335e6, None, 2)],
-    "ff": [(345e6, None, 2), (320e6, 110.0, 3)],
+    "ff": [(345e6, None, 2)],
 }
 
 
@@ -89,7 +94,12 @@ def main():
         process = os.environ.get("SIGNOFF_PROCESS", corner)
         if process not in CASES:
             raise measure.MeasurementError(f"no transfer cases for process {process!r}")
-        cases = CASES[process]
+        every = os.environ.get("TRANSFER_ALL", "0")
+        if every not in ("0", "1"):
+            raise measure.MeasurementError(f"TRANSFER_ALL must be 0 or 1, got {every!r}")
+        cases = MORE_CASES[process] + CASES[process] if every == "1" else CASES[process]
+        if not cases:
+            raise measure.MeasurementError(f"no transfer case at {corner} unless TRANSFER_ALL=1")
 
     result = {}
     for rate, temp, band in cases:

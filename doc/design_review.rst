@@ -240,7 +240,7 @@ named.
      - The pump ignored the band code, so a fell to about 0.07 in band 0 at 500 MHz.
      - bandwidth_low, lock rows
      - Icp scales with the band (a reference diode per band, weights 20, 24, 30 and 38), and the loop
-       capacitor is sized for the re-laddered line's delay gain (3.7 pF since N7).
+       capacitor is 2.5 pF for the re-laddered line's delay gain.
      - model bench a_min, a_max and the bandwidth rows at tt, ss and ff.
    * - L10
      - The down source's gate filter (20 kOhm, 1 pF) trailed the replica by 60 mV for some 30 cycles
@@ -466,7 +466,7 @@ Review of the loop transfer
      - Fix
      - Covered by
    * - N7
-     - At ff, 110 C and 320 MHz (band 3) the transistor loop passed f_ref / 10 at |H| 0.94.
+     - At ff, 110 C and 320 MHz (band 3) the transistor loop passed f_ref / 10 at |H| 0.93.
      - bandwidth_high
-     - 3.7 pF loop capacitor. The model takes the pump's small-signal gain and lag at lock.
+     - Not built (signoff/pending). The model takes the pump's small-signal gain and lag at lock.
      - transfer bench; model bandwidth rows.

@@ -176,9 +176,10 @@ def test_phase_offsets_are_a_sine_of_the_modulation_period():
 # bench
 
 def test_bench_cases_cover_the_fast_corner_hot_and_cold():
-    cases = load_bench().CASES
-    assert (320e6, 110.0, 3) in cases["ff"]
-    assert (345e6, None, 2) in cases["ff"]
+    bench = load_bench()
+    assert bench.CASES["ff"] == [(320e6, 110.0, 3)]
+    assert (345e6, None, 2) in bench.MORE_CASES["ff"]
+    assert all(bench.MORE_CASES[corner] for corner in ("tt", "ss", "ff"))
 
 
 def test_hot_header_takes_the_new_temperature(tmp_path):
@@ -197,3 +198,20 @@ def test_hot_header_refuses_a_header_without_one_temperature(tmp_path):
     header.write_text("* ff\n.include models\n")
     with pytest.raises(Exception, match="temp"):
         bench.corner_header(header, 110.0, tmp_path / "hot")
+
+
+@pytest.mark.parametrize("every, corner", [("yes", "ff"), ("0", "tt")])
+def test_bench_refuses_a_garbled_switch_or_a_corner_without_cases(monkeypatch, tmp_path, every, corner):
+    bench = load_bench()
+    for name in ("header", "netlist"):
+        (tmp_path / name).write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setenv("SIGNOFF_PROCESS", corner)
+    monkeypatch.setenv("TRANSFER_ALL", every)
+    monkeypatch.setattr("sys.argv", ["transfer.py"])
+    with pytest.raises(Exception, match="TRANSFER_ALL"):
+        bench.main()

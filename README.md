@@ -59,19 +59,21 @@ computes the bandwidth rows from the transfer of both loops.
 ## Loop bandwidth
 
 The loop is a sampled first-order loop whose gain a = Icp Kd / C is set by the band's pump current,
-the line's delay gain at the lock point and the 3.7 pF loop capacitor. Three things put the
-small-signal gain above that a, and the bandwidth rows take all of them. The detector's pulses at
-lock are only as wide as its reset overlap, and while a pulse grows to its full swing a few ps more
-width moves 1.35 to 1.46 times Icp per ps (model bench, measured on the pfdcp bench's detector and
-pump deck with phase 9 moved 5 ps either way at two control voltages). The line follows vcntl through
-line_bias's poles, slower low in the window where the bias current is small, and the model bench
-reads that lag at 0.27 V and at vdd/2. The pump is biased by the PTAT source, so at ff and 110 C it
-runs 1.7 times its current at -10 C, and the line there is so fast that the search keeps band 3 at
-320 MHz with its lock point low in the window. That hot case is where the loop is widest. The
-transfer bench runs the whole transistor top level at ff with 10 ps of reference phase modulation
-at f_ref/10, in band 2 at 345 MHz at the corner and in band 3 at 320 MHz at 110 C, and its row holds
-|H| at f_ref/10 to 1/sqrt(2) or less (failure note "Loop bandwidth above a tenth of the reference
-at ff and 110 C").
+the line's delay gain at the lock point and the 2.5 pF loop capacitor. Three things put the
+small-signal gain above that a, and the model's bandwidth rows take all of them. The detector's
+pulses at lock are only as wide as its reset overlap, and while a pulse grows to its full swing a
+few ps more width moves 1.35 to 1.45 times Icp per ps (model bench, on the pfdcp bench's detector and
+pump deck with phase 9 moved 5 ps either way at two control voltages). The line follows vcntl
+through line_bias's poles, slower low in the window where the bias current is small, and the model
+bench reads that lag at 0.27 V and at vdd/2. The pump is biased by the PTAT source, so at ff and
+110 C it runs 1.7 times its current at -10 C, and the line there is so fast that the search keeps
+band 3 at 320 MHz with its lock point low in the window. That hot case is where the loop is widest.
+The transfer bench runs the whole transistor top level at ff with 10 ps of reference phase
+modulation at f_ref/10, in band 3 at 320 MHz at 110 C, and its row holds |H| at f_ref/10 to
+1/sqrt(2) or less. Neither that row nor the model's highest
+bandwidth is met, and both stand in signoff/pending. A larger loop capacitor meets them but slows
+the large-signal loop past what the settling and ripple runs and CI's time allow (failure note
+"Loop bandwidth above a tenth of the reference at ff and 110 C").
 
 The logic drives the pump's two controls. duty_zero holds vduty at its zero-skew level from reset and
 while the control bit duty_disable is set. duty_release lets the pump run once locked is set, and it
@@ -111,8 +113,10 @@ specification's rows that are not met, and the parts not built yet, are listed i
 | Power at 3.6 GHz, buffers and 30 fF spines included | 1.18 mW | 0.94 mW | 1.68 mW | 12 mW at tt | schematic, hold run |
 | Loop gain a over 320 to 500 MHz | 0.19 to 0.26 | 0.15 to 0.25 | 0.21 to 0.32 | 0.1 to 0.456 | model, model bench |
 | Duty loop gain a_d over 320 to 500 MHz | 0.008 to 0.012 | 0.007 to 0.010 | 0.011 to 0.016 | | model, model bench |
-| Lowest bandwidth, coupled loops | 12.8 MHz | 9.6 MHz | 13.8 MHz | 5 MHz or more | model, model bench |
-| Highest bandwidth over Fref, coupled loops | 0.054 | 0.051 | 0.070 | 0.1 or less | model, model bench |
+| Small-signal loop gain, largest (a times the pump's small-signal share) | 0.37 | 0.34 | 0.46 | | model, model bench |
+| Lowest bandwidth, coupled loops, small-signal gain and lag at the lock point | 22.0 MHz | 15.8 MHz | 23.2 MHz | 5 MHz or more | model, model bench |
+| Highest bandwidth over Fref, the same | 0.095 | 0.089 | 0.120 (pending) | 0.1 or less | model, model bench |
+| Transistor loop's abs(H) at Fref/10 under 10 ps of reference phase modulation, band 2 at 345 MHz and band 3 at 320 MHz and 110 C | | | 0.70, 0.93 (pending) | 0.707 | schematic, transfer bench (both cases in CI on 6bc6943) |
 | Rates from 320 to 500 MHz that do not lock | 0 of 37 | 0 of 37 | 0 of 37 | 0 | model, model bench |
 | Lock from two periods, worst rate | 20 cycles | 21 cycles | 20 cycles | 150 | model, model bench |
 | Lock from the longest delay, worst rate | 22 cycles | 23 cycles | 20 cycles | 150 | model, model bench |
@@ -139,7 +143,7 @@ specification's rows that are not met, and the parts not built yet, are listed i
 | Duty detector and duty pump offset, worst of 20 seeds and the knob's range | 4.1 ps | 4.4 ps | 3.8 ps | 7 ps | schematic, pfdcp bench |
 | 9x rising edge jitter, peak to peak, with 10 mV peak to peak of 50 MHz on the supply and the duty loop at zero, 345 MHz | 4.47 ps | 6.91 ps | 2.29 ps | 15 ps (stretch 8 ps) | schematic, ripple bench |
 | The same on the falling edges, which the row does not judge | 5.39 ps | 9.73 ps | 2.70 ps | | schematic, ripple bench |
-| Random jitter from 100 kHz to 200 MHz at 3.6 GHz, an estimate from .noise and the stage ISF | 4.70 ps | 4.13 ps | 3.64 ps | 5 ps | model, model bench |
+| Random jitter from 100 kHz to 200 MHz at 3.6 GHz, an estimate from .noise and the stage ISF | 4.95 ps | 4.36 ps | 3.85 ps | 5 ps | model, model bench |
 | Worst 9x period against the mean under mismatch, ten seeds, both wraps held | 19.0% | 78.2% (one seed loses a toggle) | 13.5% | 8% (pending) | schematic, mismatch bench |
 | Rising and falling wrap, rms against nominal under mismatch | 8.50, 8.63 ps | 9.97, 8.60 ps | 8.68, 8.30 ps | 4.2 ps (architecture) | schematic, mismatch bench |
 | Slope of the line's crossing at each band's lock point, band 0 to band 3 | 1.14, 1.17, 0.93, 0.76 mV/ps | 0.87, 0.94, 0.79, 0.61 mV/ps | 1.22, 1.27, 1.14, 0.87 mV/ps | | schematic, line bench |
@@ -153,7 +157,9 @@ specification's rows that are not met, and the parts not built yet, are listed i
 Every figure in the table comes from `.ci/run` on a fresh clone of commit cbd01f6 (22 December
 2026), which ended SIGNOFF OPEN with only the rows of signoff/pending failing, except the rows of
 the relock, the ripple bench, the mismatch bench and the crossing slope, which come from `.ci/run`
-on a fresh clone of commit 38ae551, and the relock on transistors, which comes from `make relock` on
+on a fresh clone of commit 38ae551, the bandwidth rows, the small-signal gain, the transfer bench
+and the random jitter, which come from `.ci/run` on a fresh clone of commit 6bc6943, and the relock
+on transistors, which comes from `make relock` on
 commit 3af105f (note "Relock after missing reference pulses"). The two rows of the
 routed logic come from `.ci/run` on a fresh clone of commit 549218f, which ended the same way; the
 flow bench is run once, and its slow and fast figures are the Liberty corners of the stock flow
@@ -183,7 +189,7 @@ drawn by scripts/plot_tuning.py:
 
 The phase noise of the 3.6 GHz output by source at tt, the corner with the most random jitter, is an
 estimate from .noise at the stage's bias points and its ISF, not a simulated noise. It is drawn by
-scripts/plot_noise.py from the model bench's phase_noise.csv of the same run:
+scripts/plot_noise.py from the model bench's phase_noise.csv in the CI run on commit 6bc6943:
 
 ![phase noise by source](doc/phase_noise.png)
 
@@ -193,9 +199,8 @@ The main job runs the loop bench at tt (after the block measurements of the mode
 prints its figures and redraws the lock plot. The bench follows the specification's two runs, because
 one transistor run long enough to settle takes over 30 minutes a corner. The settling run keeps the
 samplers, decode, detector, pump and filter on transistors (circuits/loop_core.sp) around a
-behavioural line that follows the model's tuning curve and the line bias's lag, and runs from the
-window bottom for as many cycles as the model takes to settle from there at that corner (44 at
-least). The hold run is ten cycles of the whole transistor top level, started at the
+behavioural line that follows the model's tuning curve and the line bias's lag, and runs 44 cycles
+from the window bottom. The hold run is ten cycles of the whole transistor top level, started at the
 lock point of both loops that short open-loop runs find on transistors (vcntl for D_rise = T, then
 vduty for D_fall = T), with the duty loop released and a 0.05T reference step after three cycles in
 lock. Figures of the settling run start with settle_ and those of the hold run with hold_.
@@ -229,8 +234,9 @@ machine (failure note on the loop bench's CI time, section "Simulations side by 
 `make line`, `make decode` and `make logic` run one bench at tt, `make flow` takes the logic through
 the stock OpenROAD flow and times the routed layout (rtl/README.md, section Timing constraints), and `make tuning` runs the line bench at all three corners and redraws the tuning curves.
 `make noise` runs the model bench at tt and redraws the phase noise plot. CI runs the transfer bench
-at ff alone, where the loop gain peaks, and `make transfer` runs it at tt (400 MHz, band 1) and ss
-(335 MHz, band 2) as well.
+in its widest case alone (ff, 110 C, 320 MHz, band 3), and `make transfer` adds the rate where the
+model's a peaks at each corner (400 MHz in band 1 at tt, 335 MHz in band 2 at ss, 345 MHz in band 2
+at ff).
 
 The mismatch bench runs in CI in its placed form: ten fixed seeds a corner, the devices of every
 instance of the line, level shifters and combiner drawn on their own, each seed run once near lock
