@@ -1,4 +1,4 @@
-"""Transfer bench: the transistor loop's closed-loop transfer from one stretched reference period."""
+"""Transfer bench: the transistor loop's closed-loop transfer at f_ref / 10 from reference phase modulation."""
 
 import argparse
 import os
@@ -14,8 +14,8 @@ from model import blocks as blk  # noqa: E402
 from model import measure  # noqa: E402
 
 # CI runs the widest case alone: ff at 110 C and its own supply, where the PTAT pump runs 1.7 times
-# its cold current and band 3 at 320 MHz has the highest gain of every supply and temperature that
-# the specification allows. There the search finds every band short and keeps band 3. With
+# its cold current and band 3 at 320 MHz has the highest gain that the model bench found at ff at
+# 110 C and either supply. There the search finds every band short and keeps band 3. With
 # TRANSFER_ALL=1 each corner also runs where the model bench's a peaks, in the band that the search
 # keeps: 400 MHz in band 1 at tt, 335 MHz in band 2 at ss and 345 MHz in band 2 at ff. CI's CPU time
 # does not hold those runs as well.
@@ -62,7 +62,8 @@ def run_case(rate, temp, band, vdd, header, netlist, workdir, step=ripple.STEP):
     folder = Path(workdir) / name
     header = corner_header(header, temp, folder)
     timing = ripple.Timing(rate)
-    # The chain's lock voltage is within a few ps of the top level's, which the settling cycles take out.
+    # The chain's lock voltage puts the top level within about 10 ps of lock, which the settling cycles
+    # take out.
     v_start, preset_v = lock_voltage(band, rate, vdd, header, netlist, folder)
     print(f"{name}: band {band}, preset {preset_v:.4f} V, chain puts D = T at {v_start:.4f} V", file=sys.stderr)
     run, (time, phases, others) = transfer.run_deck(timing, band, v_start, header, netlist, folder, step)
@@ -76,7 +77,7 @@ def main():
                         help="a rate in MHz and a band, with a temperature in C after @, in place of the "
                              "corner's cases")
     parser.add_argument("--step-ps", type=float, default=ripple.STEP * 1e12,
-                        help="largest time step of the lock-point and transfer runs in ps")
+                        help="largest time step of the transfer runs in ps")
     args = parser.parse_args()
     header, netlist, workdir = spice.signoff_env()
     try:

@@ -19,18 +19,17 @@ import numpy as np
 
 from . import loop, loopbench, measure, ripple
 
-# 10 ps of phase, 6.2 ps of period, keeps the detector's pulses within a few ps of their lock
+# 10 ps of phase, 6.2 ps of period, keeps the detector's pulses within about 7 ps of their lock
 # width at every rate, so the loop answers in its small-signal gain.
 AMPLITUDE = 10e-12
 # cycles in one modulation period
 MODULATION_CYCLES = 10
-# The first cycles carry the start's early edges, the chain's few ps of lock error and the onset of
-# the modulation. A sampled loop of a = 0.2 and a lag of 0.3 T, started 9 ps off, reads within 0.3%
+# The first cycles carry the start's early edges, the chain's lock error of up to about 10 ps and
+# the onset of the modulation. A sampled loop of a = 0.2 and a lag of 0.3 T, started 9 ps off, reads within 0.3%
 # of its |H| from cycle 6 over one whole period, and whole periods keep the drift term apart from
 # the sine.
 SETTLE_CYCLES = 6
 JUDGED_PERIODS = 1
-HALF_POWER = 2 ** -0.5
 
 # The fit's residual may be this share of the period's sine. More means that the line's answer is
 # not a sine at the modulation (a flag, a lost edge or a start that has not died away).

@@ -6,11 +6,11 @@ and met their limits at tt, ss and ff. Nothing measured the closed-loop transfer
 Once it was measured, the whole transistor top level at ff, 0.735 V and 110 C in band 3 at 320 MHz
 passed the reference's phase modulation at f_ref / 10 with |H| = 0.932 at -68 degrees, where
 1/sqrt(2) puts the -3 dB point at f_ref / 10, and the corner itself (-10 C) in band 2 at 345 MHz
-gave 0.696 at -82 degrees (`signoff sim signoff/shudlx.toml transfer --corner ff` on commit
-76bcfe9, schematic). A single stretched reference period gave the same picture at 110 C (an
-earlier form of the bench, with 15 ps on one period in place of the modulation, run on the circuits
-of commit cb0fc22 and not kept): the line delay answered with 0.32, 0.36, 0.21 and 0.07 of the
-stretch in the four cycles after it, which puts |H| at 0.88.
+gave 0.696 at -82 degrees (`signoff sim signoff/shudlx.toml transfer --corner ff` on commit 76bcfe9,
+schematic). A single stretched reference period gave the same picture at 110 C (an earlier form of
+the bench, with 15 ps on one period in place of the modulation, run on the circuits of commit
+cb0fc22 and not kept): the line delay answered with 0.32, 0.36, 0.21 and 0.07 of the stretch in the
+four cycles after it, which puts |H| at 0.88.
 
 Causes
 ------
@@ -30,35 +30,34 @@ them.
   deck, schematic, on the circuits of commit 1524ee7). In a long run at ff and 345 MHz the loop
   crawled from 1.7 ps to 0.2 ps of error over 15 cycles, so the smallest errors move less charge
   again.
-- The line follows vcntl through line_bias's poles. The model took the lag from a step at vdd / 2
-  in band 1 (0.56 ns at ff), but at the hot lock point of 0.28 V the bias current is lower and the
-  lag is 1.07 ns, a third of the period at 320 MHz. The bandwidth rows left the lag out.
+- The line follows vcntl through line_bias's poles. The model took the lag from a step at vdd / 2 in
+  band 1 (0.56 ns at ff), but at the hot lock point of 0.28 V the bias current is lower and the lag
+  is 1.07 ns, a third of the period at 320 MHz. The bandwidth rows left the lag out.
 
 What was built
 --------------
 
-The transfer bench runs the whole transistor top level with 10 ps of phase on the reference at
-f_ref / 10, and fits the line delay and the reference period with a sine over one modulation period
-after six cycles. Its row, bandwidth_transistors, holds |H| at or under 1/sqrt(2) at ff in band 3 at
-320 MHz and 110 C. Each case costs about 8 CPU-minutes, and with the case in band 2 at 345 MHz as
-well `.ci/run` on commit 6bc6943 took 247.6 CPU-minutes, so CI runs the hot case alone and
-`make transfer` runs the other cases. The stretched period was tried first,
-but its baseline sits anywhere in the detector's crawl band, and at ff and 345 MHz the answer drifted
-by 0.05 of the stretch a cycle for ten cycles after it, so a sine with an offset and a drift term
-took its place.
+The transfer bench runs the whole transistor top level with 10 ps of phase on the reference at f_ref
+/ 10, and fits the line delay and the reference period with a sine over one modulation period after
+six cycles. Its row, bandwidth_transistors, holds |H| at or under 1/sqrt(2) at ff in band 3 at 320
+MHz and 110 C. Each case costs about 8 CPU-minutes, and with the case in band 2 at 345 MHz as well
+`.ci/run` on commit 6bc6943 took 247.6 CPU-minutes, so CI runs the hot case alone and `make
+transfer` runs the other cases. The stretched period was tried first, but its baseline sits anywhere
+in the detector's crawl band, and at ff and 345 MHz the answer drifted by 0.05 of the stretch a
+cycle for ten cycles after it, so a sine with an offset and a drift term took its place.
 
 The model bench now measures the pump's small-signal gain with the pfdcp bench's detector and pump
 deck at 0.27 V and at vdd / 2 (phase 9 moved 5 ps either way), and the line's lag after a 10 mV step
 from 0.27 V as well as from vdd / 2. The bandwidth rows and the random jitter estimate take a times
 the pump's share and the lag at each rate's lock point, in the sampled transfer of both loops with
 the lag's flight average in it (loop.lag_shares). The noise estimate also keeps the band that a
-failed search keeps, as the logic does, so the model bench runs at the hot corner crossings. At
-345 MHz at ff with the 3.7 pF of the first attempt below, the model's small-signal gain of 0.31 and
-lag of 0.20 T (its run at 3.6 pF, scaled) put |H| at 0.53 against the transistors' 0.48, where a alone (0.22, no lag) gives
-0.37, so the model now errs on the wide side. On the landed circuits (`.ci/run` on commit 6bc6943, schematic) the
-model's highest bandwidth is 0.120 f_ref at ff, 0.095 at tt and 0.089 at ss, its lowest 15.8 MHz
-at ss, and the random jitter estimate at tt rose from 4.70 to 4.95 ps once it took the small-signal gain
-and the lag at the lock point.
+failed search keeps, as the logic does, so the model bench runs at the hot corner crossings. At 345
+MHz at ff with the 3.7 pF of the first attempt below, the model's small-signal gain of 0.31 and lag
+of 0.20 T (its run at 3.6 pF, scaled) put |H| at 0.53 against the transistors' 0.48, where a alone
+(0.22, no lag) gives 0.37, so the model now errs on the wide side. On the landed circuits (`.ci/run`
+on commit 6bc6943, schematic) the model's highest bandwidth is 0.120 f_ref at ff, 0.095 at tt and
+0.089 at ss, its lowest 15.8 MHz at ss, and the random jitter estimate at tt rose from 4.70 to 4.95
+ps once it took the small-signal gain and the lag at the lock point.
 
 Attempts at the mend
 --------------------
@@ -68,25 +67,25 @@ None of these is landed, and bandwidth_transistors and bandwidth_high stand in s
 1. Loop capacitor 3.6 and 3.7 pF in place of 2.5 pF. With 3.7 pF (commit 1524ee7, schematic, the
    transfer bench at ff and the model bench at tt, ss and at ff and 110 C run with `signoff sim` on
    its circuits and model) the transfer bench gave 0.476 at 345 MHz and 0.666 at 320 MHz and 110 C,
-   and the model's highest bandwidth was 0.098 f_ref at ff and 110 C, 0.054 at ss, 0.057 at tt,
-   with a_min 0.102 at ss and the lowest bandwidth 9.5 MHz. But
-   every gain fell, not only the small-signal one. From the window bottom the settling run locked at
-   cycles 25, 36 and 29 at tt, ss and ff against 17, 17 and 16, and at 44 cycles its tail still
-   drifted by 1.43 ps a cycle at ss and 0.35 at ff, against 0.05. Runs as long as the model's own
-   settling (54, 70 and 56 cycles) settled, but the ripple bench at ss no longer settled in its
-   seven cycles (the mean edge error moved by 1.34 ps between its two ripple periods), and `.ci/run`
-   on commit 1524ee7 took 290.7 CPU-minutes against 240.
+   and the model's highest bandwidth was 0.098 f_ref at ff and 110 C, 0.054 at ss, 0.057 at tt, with
+   a_min 0.102 at ss and the lowest bandwidth 9.5 MHz. But every gain fell, not only the
+   small-signal one. From the window bottom the settling run locked at cycles 25, 36 and 29 at tt,
+   ss and ff against 17, 17 and 16, and at 44 cycles its tail still drifted by 1.43 ps a cycle at ss
+   and 0.35 at ff, against 0.05. Runs as long as the model's own settling (54, 70 and 56 cycles)
+   settled, but the ripple bench at ss no longer settled in its seven cycles (the mean edge error
+   moved by 1.34 ps between its two ripple periods), and `.ci/run` on commit 1524ee7 took 290.7
+   CPU-minutes against 240.
 2. 4.0 pF (the model bench on the same tree with the capacitor changed). The model's highest
    bandwidth at ff and 110 C fell to 0.089 f_ref, but the smallest a at ss fell to 0.094, under the
    loop_gain_low row's 0.1.
-3. The detector's output inverters at 8 fins in place of 4, to form the short pulses sooner
-   (pfdcp deck at tt, schematic, a copy of the netlist of commit 1524ee7 outside the project). The
-   overlap fell from 18.8 to 16.6 ps, and the drift per ps of offset rose to 1.8 to 1.9 times
-   Icp / C within 5 ps of zero and was still 1.2 to 1.3 times at 20 ps, so the excess grew.
+3. The detector's output inverters at 8 fins in place of 4, to form the short pulses sooner (pfdcp
+   deck at tt, schematic, a copy of the netlist of commit 1524ee7 outside the project). The overlap
+   fell from 18.8 to 16.6 ps, and the drift per ps of offset rose to 1.8 to 1.9 times Icp / C within
+   5 ps of zero and was still 1.2 to 1.3 times at 20 ps, so the excess grew.
 
-The capacitor buys the small-signal bandwidth only with the large-signal gain, and the settling
-and ripple runs, sized for the old gain, then cost more than CI has. The mend that fits is a
-detector and pump whose small-signal gain is Icp, so that the capacitor can stay near 2.5 pF: a
-reset overlap long enough for the pulses to reach full swing, which the pump's offsets then pay
-for in mismatch, or switch drive that forms a 16 ps pulse fully. A pump current that falls with
-temperature as the line's delay gain does would narrow the spread as well.
+The capacitor buys the small-signal bandwidth only with the large-signal gain, and the settling and
+ripple runs, sized for the old gain, then cost more than CI has. The mend that fits is a detector
+and pump whose small-signal gain is Icp, so that the capacitor can stay near 2.5 pF: a reset overlap
+long enough for the pulses to reach full swing, which the pump's offsets then pay for in mismatch,
+or switch drive that forms a 16 ps pulse fully. A pump current that rose less with temperature would
+narrow the spread too, but ss, the corner with the smallest gain, is hot as well.
