@@ -263,10 +263,14 @@ def loop_bench(blocks, header, netlist, workdir):
     low, high = blocks.window
     line_vcntl = np.linspace(low, high, int(np.ceil((high - low) / LINE_GRID)) + 1)
     line_delays = blk.delay(blocks, band, line_vcntl)
+    plant = loop.Plant(blocks, LOOP_RATE, band, loopbench.start_voltage(blocks.window))
+    errors = [plant.cycle(band, False, True).error for _ in range(loopbench.SETTLE_MOST)]
+    cycles = loopbench.settle_length(errors, 1.0 / LOOP_RATE)
+    print(f"settling run of {cycles} cycles, from the model's settling at the corner", file=sys.stderr)
     handle = loopbench.start(band=band, v_lock=v_lock, vdd=blocks.vdd, window=blocks.window,
                              line_vcntl=line_vcntl, line_delays=line_delays, line_lag=blocks.line_lag,
                              skew=behavioural_line.Skew.from_blocks(blocks, band),
-                             header=header, netlist=netlist, workdir=workdir)
+                             header=header, netlist=netlist, workdir=workdir, settle_cycles=cycles)
     return band, handle
 
 

@@ -47,8 +47,8 @@ set vmid = "$&vmid"
 set vwin_top = "$&vwin_top"
 set vabove = "$&vabove"
 set vsweep_top = "$&vsweep_top"
-* the loop filter holds 2.5 pF scaled by cscale
-let cap_pf = 2.5*v(cs)
+* the loop filter holds 3.7 pF scaled by cscale
+let cap_pf = 3.7*v(cs)
 set cap_pf = "$&cap_pf"
 * the transient set is unpowered during the sweeps, which otherwise failed to converge
 alter vddt 0

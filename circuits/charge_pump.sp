@@ -4,8 +4,8 @@
 * band weights
 * Each band has its own reference diode, and Icp is about 192 / weight times the ibias current.
 * The line's delay gain grows with the band's preset delay, so the weights follow the presets
-* (1.88, 2.37, 3.04 and 3.51 ns at tt). With the 2.5 pF loop capacitor the loop gain then spans
-* 0.19 to 0.26 over 320 to 500 MHz at tt.
+* (1.88, 2.37, 3.04 and 3.51 ns at tt). With the 3.7 pF loop capacitor the loop gain then spans
+* 0.13 to 0.17 over 320 to 500 MHz at tt.
 .param weight_band0=20 weight_band1=24 weight_band2=30 weight_band3=38
 
 * band decode, selb<k> is low in band k

@@ -2,10 +2,11 @@
 .subckt loop_filter vcntl preset vdd vss
 
 * loop capacitor, cloop is the knob
-* 2.5 pF sets a = Icp Kd / C near 0.25 with the line's measured delay gain (12 to 15 ns/V at the
-* lock points) and the pump's band currents. Lowering Icp instead would raise the time offset of
-* every fixed charge error in the pump.
-.param cloop=2.5p
+* 3.7 pF holds the small-signal bandwidth under f_ref / 10 at ff and 110 C, where the PTAT pump
+* runs 1.7 times its cold current, the short pulses at lock move about 1.4 times Icp per ps and
+* the line lags vcntl by a third of a period, and it keeps a at 0.1 or more at ss. Lowering Icp
+* instead would raise the time offset of every fixed charge error in the pump.
+.param cloop=3.7p
 Cloop vcntl vss {cloop*cscale}
 
 * preset complement
@@ -17,8 +18,9 @@ Npass_n vcntl preset mid vss nmos_rvt nfin=2 l=20n m=32
 Npass_p vcntl preset_b mid vdd pmos_rvt nfin=2 l=20n m=32
 
 * preset divider
-* A 4k divider settles the loop capacitor within 1 mV in about 30 ns, inside the 16 cycles of
-* preset, but draws 175 uA, so both of its ends are switched off outside preset. The 300k pair
+* A 4k divider settles the loop capacitor within 1 mV in about 43 ns, before the search reads its
+* first band 24 cycles after reset, but draws 175 uA, so both of its ends are switched off outside
+* preset. The 300k pair
 * keeps mid at vdd/2 meanwhile, which holds the off switch near zero bias and its leakage into
 * vcntl below a nanoamp.
 Ndiv_top top preset_b vdd vdd pmos_rvt nfin=2 l=20n m=32

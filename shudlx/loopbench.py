@@ -30,10 +30,14 @@ RELEASE = PRESET_END + EDGE
 # which moved vcntl by 0.8 mV (about 10 ps of error at tt) when both let go together.
 HOLD_END = PRESET_END + 0.1e-9
 
-# Settling run: at ss the loop locked at cycle 18 after 14 cycles of over, and its error
-# still fell by about 0.79 a cycle at cycle 33 (0.45 ps), so the drift of an 8-cycle window falls
-# below 0.05 ps a cycle near cycle 34, and 44 cycles leave a whole window after it.
+# Settling run: its length follows the model's settling from the same start at the corner, a
+# whole drift window past the cycle from which the model's drift stays under DRIFT_LIMIT, and
+# SETTLE_CYCLES at least. The model settles a little later than the transistors, whose pump
+# moves more charge for a small error than Icp (at tt the transistor run had settled by cycle 44
+# where the model takes 49), so the run needs no margin of its own.
 SETTLE_CYCLES = 44
+# the most cycles the model is run for, and the longest settling run
+SETTLE_MOST = 120
 
 # The first rising edge after the static start comes through the line 6 to 16 ps early.
 FIRST_EDGE_CYCLES = 1
@@ -298,7 +302,8 @@ def model_point(v_lock, vdd, skew, line_vcntl, line_delays):
     return float(v_lock - np.log1p(rise) / log_slope(line_vcntl, line_delays, v_lock)), vdd / 2 + offset
 
 
-def start(band, v_lock, vdd, window, line_vcntl, line_delays, line_lag, skew, header, netlist, workdir):
+def start(band, v_lock, vdd, window, line_vcntl, line_delays, line_lag, skew, header, netlist, workdir,
+          settle_cycles=SETTLE_CYCLES):
     """Start the settling run, and the lock-point run followed by the hold run, and return at once.
 
     The settling run takes the transistor samplers, decode, detectors, pumps
@@ -314,7 +319,7 @@ def start(band, v_lock, vdd, window, line_vcntl, line_delays, line_lag, skew, he
         raise ValueError(f"v_lock {v_lock} V lies outside the window {window}")
 
     # spare edges, so that the last cycles counted have passed the line
-    edges = reference_edges(SETTLE_CYCLES + 3)
+    edges = reference_edges(settle_cycles + 3)
     settle = Deck("settle", edges, edges[-1] + PERIOD / 2, v_start)
     settle_text = spice.deck_text("shudlx settling run, behavioural line",
                                   settle_body(settle, band, vdd, line_vcntl, line_delays, line_lag, skew),
@@ -528,6 +533,23 @@ def flag_cycles(over, under):
     if not np.all(np.isin(over, (0, 1))) or not np.all(np.isin(under, (0, 1))):
         raise ValueError("flags must be 0 or 1")
     return int(np.count_nonzero((over > 0) | (under > 0)))
+
+
+def settle_length(errors, period=PERIOD, limit=DRIFT_LIMIT, window=DRIFT_WINDOW, shortest=SETTLE_CYCLES):
+    """Cycles of the settling run from the model's errors of each cycle from the same start.
+
+    A cycle without an error (nan, a missing edge in a stall) counts as a
+    whole period off. The model must settle within its errors.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < window:
+        raise ValueError(f"the model's settling needs {window} cycles or more")
+    errors = np.where(np.isfinite(errors), errors, period)
+    tail, slope = settled_tail(errors, 0, limit, window)
+    if tail is None:
+        raise ValueError(f"the model has not settled within {errors.size} cycles (drift {slope * 1e12:.3f} ps a "
+                         f"cycle at the end)")
+    return max(int(shortest), tail + window)
 
 
 def window_slopes(errors, window=DRIFT_WINDOW):

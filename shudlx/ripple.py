@@ -28,9 +28,10 @@ STEP = loopbench.STEP
 # judged cycles are rounded up to cover both periods, and the settling check compares the first
 # and last ripple period's worth of edges, which then overlap by a few edges.
 RIPPLE_PERIODS = 2
-# Judged from cycle 7, 8 or 9, the runs at tt, ss and ff gave the same dj_pp_ps, and from cycle 6 it
-# rose by 0.6 ps at tt.
-SETTLE_CYCLES = 7
+# With the 3.7 pF loop capacitor the loop at ss takes out its start error of about 6 ps by 0.8 or
+# so a cycle, and judged from cycle 7 the mean error still moved by 1.27 ps between the two ripple
+# periods, 0.95 ps from cycle 8 (on fewer cycles). Ten cycles leave it under SETTLED_SHIFT.
+SETTLE_CYCLES = 10
 
 # The last judged edge reaches phase 9 about 0.4 ns after the next reference edge at 400 MHz, so the
 # run stops a third of a period after that edge.

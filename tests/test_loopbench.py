@@ -648,3 +648,36 @@ def test_a_run_without_an_operating_point_runs_again_with_sparse(tmp_path, monke
         with pytest.raises(loopbench.spice.SimulationError):
             loopbench._run(deck, deck_text, tmp_path / "hold", 3)
         assert len(runs.texts) == count
+
+
+# settling run length from the model
+
+def test_settle_length_follows_the_models_tail():
+    period = loopbench.PERIOD
+    # a start error of 100 ps that decays by 0.85 a cycle from cycle 10, after ten cycles of override
+    errors = np.concatenate([np.full(10, 0.3 * period), 100e-12 * 0.85 ** np.arange(110)])
+    slopes = 100e-12 * 0.15 * 0.85 ** np.arange(110)
+    settled = 10 + int(np.argmax(slopes < loopbench.DRIFT_LIMIT))
+    length = loopbench.settle_length(errors)
+    # a window's slope is the slope of its middle, half a window after its first cycle
+    assert settled - loopbench.DRIFT_WINDOW // 2 - 1 <= length - loopbench.DRIFT_WINDOW <= settled
+    assert length > loopbench.SETTLE_CYCLES
+
+
+def test_settle_length_is_never_shorter_than_the_shortest_run():
+    errors = np.concatenate([np.full(4, 1e-10), np.zeros(60)])
+    assert loopbench.settle_length(errors) == loopbench.SETTLE_CYCLES
+
+
+def test_settle_length_counts_a_missing_edge_as_unsettled():
+    errors = np.zeros(100)
+    errors[70] = np.nan
+    assert loopbench.settle_length(errors) >= 71 + loopbench.DRIFT_WINDOW
+
+
+def test_settle_length_refuses_a_model_that_never_settles():
+    ramp = 1e-12 * np.arange(120)
+    with pytest.raises(ValueError, match="not settled"):
+        loopbench.settle_length(ramp)
+    with pytest.raises(ValueError):
+        loopbench.settle_length([1e-12] * 3)

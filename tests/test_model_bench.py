@@ -27,6 +27,8 @@ def test_loop_mode_starts_the_transistor_loop_in_the_searched_band(monkeypatch):
     started = {}
     fake = types.ModuleType("shudlx.loopbench")
     fake.start = lambda **arguments: started.update(arguments) or "handle"
+    real = importlib.import_module("shudlx.loopbench")
+    fake.start_voltage, fake.settle_length, fake.SETTLE_MOST = real.start_voltage, real.settle_length, real.SETTLE_MOST
     # the real module may already be imported by another test, and must never start here
     monkeypatch.setitem(sys.modules, "shudlx.loopbench", fake)
     blocks = blk.nominal()
@@ -44,6 +46,8 @@ def test_loop_mode_starts_the_transistor_loop_in_the_searched_band(monkeypatch):
     assert started["line_lag"] == blocks.line_lag
     # the falling edges follow the model's skew tables of that band
     assert started["skew"] == behavioural_line.Skew.from_blocks(blocks, band)
+    # the settling run is as long as the model's own settling from the window bottom
+    assert started["settle_cycles"] >= real.SETTLE_CYCLES
 
 
 def test_loop_mode_fails_without_the_loop_bench(monkeypatch):
