@@ -1,6 +1,7 @@
 """Decode bench: sample latches, decode and phase detector against the decode table."""
 
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,8 +16,11 @@ START = 0.5 * T
 EDGE = 20e-12
 SOURCE_OHMS = 1000
 PUMP_LOAD = 1e-15
-# 4 and 5 ps stopped at ff (time step too small); 3 ps gives the same decisions as 2 ps there
-MAX_STEP = 3e-12
+# 3 ps gives the same decisions as 2 ps at ff. At tt and ss 4 ps gave the same decisions as 3 ps,
+# and the arming margin within 0.006, in 70% of the time. At ff 4 and 5 ps stopped (time step too
+# small), so a deck that stops so runs again at FALLBACK_STEP (class Steps).
+MAX_STEP = 4e-12
+FALLBACK_STEP = 3e-12
 HOLD = 0.2
 READ = 0.9
 DELTA = 0.02
@@ -421,11 +425,32 @@ def gap_run():
     return cycles
 
 
-def run_part(name, cycles, header, netlist, workdir, detector=True):
+class Steps:
+    """The largest step of the bench's decks: MAX_STEP until a deck stops at it, FALLBACK_STEP after.
+
+    At ff the sweep and gap decks stopped 53 and 94 s into their runs at 4 ps, so once one deck has
+    stopped the decks that start later begin at FALLBACK_STEP.
+    """
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.step = MAX_STEP
+
+    def run(self, deck, name, workdir, stop):
+        with self.lock:
+            step = self.step
+        log = spice.run_or_shorter_step(spice.with_step(deck, step), name, workdir, FALLBACK_STEP, stop_time=stop)
+        if spice.largest_step((Path(workdir) / f"{name}.sp").read_text(errors="replace")) < step:
+            with self.lock:
+                self.step = FALLBACK_STEP
+        return log
+
+
+def run_part(name, cycles, header, netlist, workdir, detector=True, steps=None):
     data = f"{name}.dat"
     body, stop = deck_body(cycles, data, detector)
     deck = spice.deck_text(f"decode bench, {name}", body, header, netlist)
-    spice.run(deck, name, workdir, stop_time=stop)
+    (steps or Steps()).run(deck, name, workdir, stop)
     return load_waves(Path(workdir) / data, stop, SIGNALS if detector else FLAG_SIGNALS)
 
 
@@ -478,8 +503,9 @@ def main():
     vdd = header_vdd(header)
     # The gap run leaves out the detector and the phase 9 dummy, which no flag sees, to save run time
     parts = {"thresholds": (threshold_cycles(), True), "sweep": (sweep_cycles(), True), "gaps": (gap_run(), False)}
+    steps = Steps()
     with ThreadPoolExecutor(max_workers=spice.workers(2)) as pool:
-        futures = {name: pool.submit(run_part, name, cycles, header, netlist, workdir, detector)
+        futures = {name: pool.submit(run_part, name, cycles, header, netlist, workdir, detector, steps)
                    for name, (cycles, detector) in parts.items()}
         runs = {name: future.result() for name, future in futures.items()}
 

@@ -13,7 +13,9 @@ vmd vc cd 0
 vband0 b0 0 0
 vband1 b1 0 0
 xbias_up ibias_up vdd 0 ptat_bias
-xpump_up on 0 0 on ibias_up b0 b1 cu vdd 0 charge_pump
+* the bias current into the up pump, for the band mirror ratio Icp / ibias
+vmib ibias_up_pump ibias_up 0
+xpump_up on 0 0 on ibias_up_pump b0 b1 cu vdd 0 charge_pump
 xbias_dn ibias_dn vdd 0 ptat_bias
 xpump_dn 0 on on 0 ibias_dn b0 b1 cd vdd 0 charge_pump
 
@@ -71,6 +73,10 @@ foreach band 0 1 2 3
   meas dc mismatch_worst max mismatch from=0.15 to=$vwin_top
   let icp = (iup_mid + idn_mid)/2
   set icp_$band = "$&icp"
+  let ib = i(vmib)*1e6
+  meas dc ib_mid find ib at=$vmid
+  let ratio = iup_mid/ib_mid
+  set ratio_$band = "$&ratio"
   set mismatch_$band = "$&mismatch_worst"
 
   * limiter: the cut side just outside the window, and where each side falls to half
@@ -98,6 +104,19 @@ let mismatch_band1_pct = $mismatch_1
 let mismatch_band2_pct = $mismatch_2
 let mismatch_band3_pct = $mismatch_3
 print icp_band0_ua icp_band1_ua icp_band2_ua icp_band3_ua
+let mirror_band0 = $ratio_0
+let mirror_band1 = $ratio_1
+let mirror_band2 = $ratio_2
+let mirror_band3 = $ratio_3
+print mirror_band0 mirror_band1 mirror_band2 mirror_band3
+* Icp is 192 / weight times ibias by design, with the band weights 20, 24, 30 and 38 of the
+* architecture typed in here, so a weight written wrong in the pump shows as a mirror error
+let mirror_error0 = 100*abs(mirror_band0*20/192 - 1)
+let mirror_error1 = 100*abs(mirror_band1*24/192 - 1)
+let mirror_error2 = 100*abs(mirror_band2*30/192 - 1)
+let mirror_error3 = 100*abs(mirror_band3*38/192 - 1)
+let mirror_error_pct = max(max(mirror_error0, mirror_error1), max(mirror_error2, mirror_error3))
+print mirror_error_pct
 print mismatch_band0_pct mismatch_band1_pct mismatch_band2_pct mismatch_band3_pct
 let pump_mismatch_pct = max(max(mismatch_band0_pct, mismatch_band1_pct), max(mismatch_band2_pct, mismatch_band3_pct))
 print pump_mismatch_pct

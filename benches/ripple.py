@@ -131,7 +131,7 @@ def main():
     step = args.step_ps * 1e-12
 
     band, v_guess, slope = choose_band(vdd, header, netlist, workdir)
-    v_start = ripple.find_lock_point(TIMING, band, v_guess, slope, vdd, header, netlist, workdir, step)
+    v_start, step = ripple.find_lock_point(TIMING, band, v_guess, slope, vdd, header, netlist, workdir, step)
     _, (time, phases, others) = ripple.ripple_run(TIMING, band, v_start, header, netlist, workdir, step,
                                                   args.ripple_mv * 1e-3)
     result = ripple.figures(time, phases, others, vdd, TIMING, table=Path(workdir) / "ripple_edges.csv")

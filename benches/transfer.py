@@ -57,7 +57,7 @@ def lock_voltage(band, rate, vdd, header, netlist, folder):
     return v_lock, preset_v
 
 
-def run_case(rate, temp, band, vdd, header, netlist, workdir, step=ripple.STEP):
+def run_case(rate, temp, band, vdd, header, netlist, workdir, step=transfer.STEP):
     name = f"{rate / 1e6:.0f}MHz" + ("" if temp is None else f"_{temp:g}C")
     folder = Path(workdir) / name
     header = corner_header(header, temp, folder)
@@ -76,7 +76,7 @@ def main():
     parser.add_argument("--case", action="append", default=None, metavar="MHZ:BAND[@TEMP]",
                         help="a rate in MHz and a band, with a temperature in C after @, in place of the "
                              "corner's cases")
-    parser.add_argument("--step-ps", type=float, default=ripple.STEP * 1e12,
+    parser.add_argument("--step-ps", type=float, default=transfer.STEP * 1e12,
                         help="largest time step of the transfer runs in ps")
     args = parser.parse_args()
     header, netlist, workdir = spice.signoff_env()

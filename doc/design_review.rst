@@ -240,8 +240,9 @@ named.
      - The pump ignored the band code, so a fell to about 0.07 in band 0 at 500 MHz.
      - bandwidth_low, lock rows
      - Icp scales with the band (a reference diode per band, weights 20, 24, 30 and 38), and the loop
-       capacitor is 2.5 pF for the re-laddered line's delay gain.
-     - model bench a_min, a_max and the bandwidth rows at tt, ss and ff.
+       capacitor is 3.7 pF for the re-laddered line's delay gain and the loop's width (N7).
+     - model bench a_min, a_max and the bandwidth rows at tt, ss and ff; pump deck row
+       pump_band_ratio (Icp / ibias against 192 / weight in every band).
    * - L10
      - The down source's gate filter (20 kOhm, 1 pF) trailed the replica by 60 mV for some 30 cycles
        after the override, so the printed static error was a transient.
@@ -468,5 +469,5 @@ Review of the loop transfer
    * - N7
      - At ff, 110 C and 320 MHz (band 3) the transistor loop passed f_ref / 10 at |H| 0.93.
      - bandwidth_high
-     - Not built (signoff/pending). The model takes the pump's small-signal gain and lag at lock.
+     - Loop capacitor 3.7 pF; the model takes the pump's small-signal gain and lag at lock.
      - transfer bench; model bandwidth rows.

@@ -450,8 +450,9 @@ def duty_gains(blocks, band, vcntl, vduty):
 
 def nominal():
     """Blocks at tt, typed in from the model bench at tt (schematic, run build/lag/model_tt), for
-    benches that run no ngspice."""
-    return Blocks(vdd=0.7, c_loop=2.5e-12, preset_v=0.3471, window=(0.1275, 0.5723),
+    benches that run no ngspice. c_loop is loop_filter's capacitor, which the model bench reads from
+    the netlist."""
+    return Blocks(vdd=0.7, c_loop=3.7e-12, preset_v=0.3471, window=(0.1275, 0.5723),
                   tuning={band: (NOMINAL_VCNTL, delays) for band, delays in NOMINAL_DELAY.items()},
                   stall_ratio=dict(NOMINAL_STALL), running_in_stall={band: 3 for band in BANDS},
                   pump={band: (PUMP_VCNTL, up, NOMINAL_DOWN[band]) for band, up in NOMINAL_UP.items()},

@@ -22,7 +22,13 @@ OUTPUT_EDGES = loopbench.OUTPUT_EDGES
 
 RIPPLE_FREQUENCY = 50e6
 RIPPLE_PP = 0.010
-STEP = loopbench.STEP
+# Largest time step of the ripple bench's decks. Its figures come from the edges of the line, which
+# the supply moves, and at ss they came out within 0.1 ps at 3, 4 and 6 ps (dj_pp_ps 7.75, 7.82 and
+# 7.71), at tt 4.51 and 4.40 ps at 3 and 4 ps, with the ripple run in about 80% of the time at
+# 4 ps. At ff the lock-point deck stops at 4, 5 and 6 ps (time step too small, at the band inputs),
+# so a corner whose lock-point deck stops so runs both decks at the loop bench's 3 ps.
+STEP = 4e-12
+FALLBACK_STEP = loopbench.STEP
 
 # A rate that is not a multiple of 50 MHz puts a ripple period across a reference cycle, so the
 # judged cycles are rounded up to cover both periods, and the settling check compares the first
@@ -158,7 +164,7 @@ def top_deck(run, timing, band, start_points, hold_end, probes, step, ripple_pp,
 
 
 def simulate(run, text, folder, columns):
-    log = spice.run(text, run.name, folder, stop_time=run.stop)
+    log = spice.run_or_shorter_step(text, run.name, folder, FALLBACK_STEP, stop_time=run.stop)
     if "Transient op started" in log:
         raise spice.SimulationError(f"{run.name}: the operating point fell back to a transient, which "
                                     f"ignores the start voltage; see {Path(folder) / run.name}.log")
@@ -186,8 +192,20 @@ def lock_voltage(v_held, delay, slope, period):
     return float(v_held + np.log(period / delay) / slope)
 
 
+def deck_step(folder, name):
+    """The largest step of the deck that ran last in folder under name."""
+    path = Path(folder) / f"{name}.sp"
+    if not path.is_file():
+        raise spice.SimulationError(f"missing {path}")
+    return measure.checked_number("step", spice.largest_step(path.read_text(errors="replace")), positive=True)
+
+
 def find_lock_point(timing, band, v_guess, slope, vdd, header, netlist, workdir, step=STEP):
-    """vcntl where the transistor line's delay is one period, from the line held at v_guess."""
+    """vcntl where the transistor line's delay is one period, from the line held at v_guess.
+
+    Returns that vcntl and the step the deck ran at, which is FALLBACK_STEP
+    where it stopped at `step` with a time step too small.
+    """
     edges = timing.reference_edges(POINT_EDGE + 2)
     run = Run("point", edges, edges[POINT_EDGE] + timing.point_span + loopbench.EDGE, v_guess)
     text = top_deck(run, timing, band, [(0.0, v_guess)], 2 * run.stop, f"{loopbench.phase_probes('xdut.')} v(vcntl)",
@@ -195,9 +213,10 @@ def find_lock_point(timing, band, v_guess, slope, vdd, header, netlist, workdir,
     time, phases, _ = simulate(run, text, Path(workdir) / "point", loopbench.POINT_COLUMNS)
     delay = point_delay(time, phases, vdd, timing)
     v_lock = lock_voltage(v_guess, delay, slope, timing.period)
+    ran_at = deck_step(Path(workdir) / "point", run.name)
     print(f"lock point: {v_guess:.4f} V {delay * 1e9:.4f} ns, slope {slope:.3f} per V, "
-          f"ripple run from {v_lock:.4f} V", file=sys.stderr)
-    return v_lock
+          f"ripple run from {v_lock:.4f} V at a {ran_at * 1e12:.3g} ps step", file=sys.stderr)
+    return v_lock, ran_at
 
 
 def ripple_run(timing, band, v_start, header, netlist, workdir, step=STEP, ripple_pp=RIPPLE_PP):

@@ -167,6 +167,58 @@ def run(deck, name, workdir, stop_time=None, timeout=None, niceness=None):
     return text
 
 
+# '.tran TSTEP TSTOP' or '.tran TSTEP TSTOP TSTART TMAX'; the largest step is TMAX where it is
+# given, and TSTEP otherwise
+TRAN_LINE = re.compile(r"^\.tran (\S+) (\S+)(?: (\S+) (\S+))?$", re.MULTILINE)
+
+
+def _tran_line(deck):
+    lines = list(TRAN_LINE.finditer(deck))
+    if len(lines) != 1:
+        raise SimulationError(f"the deck holds {len(lines)} '.tran' lines of two or four fields, 1 expected")
+    return lines[0]
+
+
+def largest_step(deck):
+    """The largest time step of the deck's one .tran line, in seconds."""
+    found = _tran_line(deck)
+    text = found.group(4) if found.group(4) is not None else found.group(1)
+    try:
+        return float(text)
+    except ValueError:
+        raise SimulationError(f"the .tran line's step '{text}' is not a plain number") from None
+
+
+def with_step(deck, step):
+    """The deck with the largest step of its one .tran line set to step."""
+    step = float(step)
+    if not math.isfinite(step) or step <= 0:
+        raise ValueError(f"step must be above zero, got {step}")
+    found = _tran_line(deck)
+    if found.group(4) is not None:
+        line = f".tran {found.group(1)} {found.group(2)} {found.group(3)} {step:.4g}"
+    else:
+        line = f".tran {step:.4g} {found.group(2)}"
+    return deck[:found.start()] + line + deck[found.end():]
+
+
+def run_or_shorter_step(deck, name, workdir, step, **options):
+    """run() the deck, and once more at the largest step `step` if it stopped with a time step too small.
+
+    options are run()'s own. A deck already at that step, or one that failed in
+    another way, fails as run() does.
+    """
+    try:
+        return run(deck, name, workdir, **options)
+    except SimulationError:
+        log = (Path(workdir) / f"{name}.log").read_text(errors="replace")
+        shorter = with_step(deck, step)
+        if "Timestep too small" not in log or shorter == deck:
+            raise
+    print(f"{name}: time step too small, running again at a {step * 1e12:.3g} ps step", file=sys.stderr)
+    return run(shorter, name, workdir, **options)
+
+
 def read_wrdata(path, columns):
     """Read an ngspice wrdata file of `columns` vectors into (time, [values...])."""
     import numpy as np

@@ -30,6 +30,10 @@ MODULATION_CYCLES = 10
 # the sine.
 SETTLE_CYCLES = 6
 JUDGED_PERIODS = 1
+# Largest time step. The answer comes from the pump's small-signal gain, which the step moves: at ff
+# and 110 C in band 3 at 320 MHz, |H| was 0.666 at 3 ps and 0.642 at 4 ps, so the transfer runs at the
+# loop bench's 3 ps.
+STEP = loopbench.STEP
 
 # The fit's residual may be this share of the period's sine. More means that the line's answer is
 # not a sine at the modulation (a flag, a lost edge or a start that has not died away).
@@ -81,7 +85,7 @@ def transfer_at(delays, periods, first, period_cycles=MODULATION_CYCLES):
     return answer / drive, residual
 
 
-def run_deck(timing, band, v_start, header, netlist, workdir, step=ripple.STEP):
+def run_deck(timing, band, v_start, header, netlist, workdir, step=STEP):
     """The closed loop from v_start, vcntl held as in the hold run, the reference phase modulated."""
     cycles = SETTLE_CYCLES + JUDGED_PERIODS * MODULATION_CYCLES + 2
     edges = timing.reference_edges(cycles) + phase_offsets(cycles)

@@ -394,3 +394,43 @@ def test_bench_fails_outside_signoff():
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "wrong_decisions" not in result.stdout
+
+
+# decks at the long step until one stops at it
+
+def test_decks_after_one_that_stopped_start_at_the_fallback_step(tmp_path, monkeypatch):
+    steps = []
+
+    def run(deck, name, workdir, stop_time=None, timeout=None, niceness=None):
+        step = spice.largest_step(deck)
+        steps.append((name, step))
+        (Path(workdir) / f"{name}.sp").write_text(deck)
+        if step > decode.FALLBACK_STEP:
+            (Path(workdir) / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-10\n")
+            raise spice.SimulationError(f"{name}: stopped")
+        return "sim_end = 1e-08\n"
+
+    monkeypatch.setattr(spice, "run", run)
+    deck = f"* deck\n.tran 1p 1.00000e-08 0 {decode.MAX_STEP}\n.end\n"
+    shared = decode.Steps()
+    shared.run(deck, "thresholds", tmp_path, 1e-8)
+    shared.run(deck, "sweep", tmp_path, 1e-8)
+    assert decode.MAX_STEP > decode.FALLBACK_STEP
+    assert steps == [("thresholds", decode.MAX_STEP), ("thresholds", decode.FALLBACK_STEP),
+                     ("sweep", decode.FALLBACK_STEP)]
+
+
+def test_decks_stay_at_the_long_step_while_none_stops(tmp_path, monkeypatch):
+    steps = []
+
+    def run(deck, name, workdir, stop_time=None, timeout=None, niceness=None):
+        steps.append(spice.largest_step(deck))
+        (Path(workdir) / f"{name}.sp").write_text(deck)
+        return "sim_end = 1e-08\n"
+
+    monkeypatch.setattr(spice, "run", run)
+    deck = f"* deck\n.tran 1p 1.00000e-08 0 {decode.MAX_STEP}\n.end\n"
+    shared = decode.Steps()
+    for name in ("thresholds", "sweep", "gaps"):
+        shared.run(deck, name, tmp_path, 1e-8)
+    assert steps == [decode.MAX_STEP] * 3

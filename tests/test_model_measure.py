@@ -512,3 +512,13 @@ def test_blocks_take_the_down_lag_only_when_given():
     built = measure.build(0.7, 2.5e-12, 0.35, synthetic_pump(), nominal.tuning, stalls, None, 1e-9,
                           down_lag=([0.0, 1e-9], [2.0, 0.5]))
     assert list(built.down_lag[0]) == [0.0, 1e-9] and list(built.down_lag[1]) == [2.0, 0.5]
+
+
+def test_nominal_blocks_carry_the_loop_filters_capacitor():
+    # the logic bench runs on the typed-in blocks, so their loop must be as slow as the circuit's
+    text = (spice.ROOT / "circuits" / "loop_filter.sp").read_text()
+    built = measure.loop_capacitance(text, {"cscale": 1.0, "wire_cap": 0.0})
+    assert blk.nominal().c_loop == pytest.approx(built, rel=1e-3)
+    # the same check reads a capacitor of half the size as a miss
+    assert blk.nominal().c_loop != pytest.approx(measure.loop_capacitance(
+        text.replace(".param cloop=3.7p", ".param cloop=1.85p"), {"cscale": 1.0, "wire_cap": 0.0}), rel=1e-3)

@@ -370,3 +370,41 @@ def test_search_slope_is_that_of_the_band_table(monkeypatch):
                 / (2 * step))
     assert slope < 0
     assert slope == pytest.approx(expected, rel=0.02)
+
+
+# the step of the ripple bench's decks follows the lock-point deck
+
+def test_deck_step_reads_the_tran_line_of_the_deck_that_ran(tmp_path):
+    (tmp_path / "point.sp").write_text("* deck\n.tran 4e-12 1.0e-08\n.end\n")
+    assert ripple.deck_step(tmp_path, "point") == pytest.approx(4e-12)
+    (tmp_path / "two.sp").write_text("* deck\n.tran 4e-12 1.0e-08\n.tran 3e-12 1.0e-08\n.end\n")
+    (tmp_path / "zero.sp").write_text("* deck\n.tran 0 1.0e-08\n.end\n")
+    for name in ("two", "missing"):
+        with pytest.raises(ripple.spice.SimulationError):
+            ripple.deck_step(tmp_path, name)
+    with pytest.raises(ValueError):
+        ripple.deck_step(tmp_path, "zero")
+
+
+@pytest.mark.parametrize("stops_at, expected", [((), 4e-12), (("4e-12",), 3e-12)])
+def test_lock_point_runs_at_the_long_step_or_else_at_the_fallback(tmp_path, monkeypatch, stops_at, expected):
+    steps = []
+
+    def run(deck, name, workdir, stop_time=None, timeout=None, niceness=None):
+        step = ripple.spice.TRAN_LINE.search(deck).group(1)
+        steps.append(step)
+        (workdir / f"{name}.sp").write_text(deck)
+        if step in stops_at:
+            (workdir / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 4.6e-09\n")
+            raise ripple.spice.SimulationError(f"{name}: stopped")
+        return "sim_end = 1e-08\n"
+
+    monkeypatch.setattr(ripple.spice, "run", run)
+    monkeypatch.setattr(ripple.loopbench, "read_run", lambda path, columns: (None, None, None))
+    # the line held at 0.34 V gives one period, so the lock point stays there
+    monkeypatch.setattr(ripple, "point_delay", lambda time, phases, vdd, timing: timing.period)
+    (tmp_path / "point").mkdir()
+    v_lock, step = ripple.find_lock_point(TIMING, 2, 0.34, -6.0, VDD, tmp_path / "h.spice", tmp_path / "c.spice",
+                                          tmp_path)
+    assert v_lock == pytest.approx(0.34) and step == pytest.approx(expected)
+    assert steps == ["4e-12"] + ["3e-12"] * len(stops_at)

@@ -184,3 +184,101 @@ def test_workers_from_a_garbled_count_fail(monkeypatch, given):
     monkeypatch.setenv("OMP_NUM_THREADS", given)
     with pytest.raises(spice.SimulationError):
         spice.workers(2)
+
+
+# a deck that stops with a time step too small runs once more at a shorter step
+
+def test_with_step_sets_the_largest_step_of_the_one_tran_line():
+    deck = DECK.format(stop="2n")
+    assert ".tran 3e-12 2n\n" in spice.with_step(deck, 3e-12)
+    assert ".tran 10p" not in spice.with_step(deck, 3e-12)
+    assert spice.with_step(spice.with_step(deck, 3e-12), 3e-12) == spice.with_step(deck, 3e-12)
+
+
+@pytest.mark.parametrize("deck", [DECK.format(stop="2n").replace(".tran 10p 2n\n", ""),
+                                  DECK.format(stop="2n").replace(".tran 10p 2n\n", ".tran 10p 2n\n.tran 5p 2n\n")])
+def test_with_step_fails_without_exactly_one_tran_line(deck):
+    with pytest.raises(spice.SimulationError, match="tran"):
+        spice.with_step(deck, 3e-12)
+
+
+@pytest.mark.parametrize("step", [0.0, -3e-12, float("nan")])
+def test_with_step_refuses_a_step_that_is_not_above_zero(step):
+    with pytest.raises(ValueError):
+        spice.with_step(DECK.format(stop="2n"), step)
+
+
+class FakeRuns:
+    """spice.run that stops every deck whose step is not `passes` with the given log line."""
+
+    def __init__(self, passes, line="doAnalyses: TRAN:  Timestep too small; time = 4.31e-10"):
+        self.passes, self.line, self.steps = passes, line, []
+
+    def __call__(self, deck, name, workdir, stop_time=None, timeout=None, niceness=None):
+        step = spice.TRAN_LINE.search(deck).group(1)
+        self.steps.append(step)
+        if step != self.passes:
+            (workdir / f"{name}.log").write_text(self.line + "\n")
+            raise spice.SimulationError(f"{name}: stopped")
+        return "sim_end = 2e-09\n"
+
+
+def test_a_deck_that_stops_on_its_step_runs_again_at_the_shorter_one(tmp_path, monkeypatch, capsys):
+    runs = FakeRuns("3e-12")
+    monkeypatch.setattr(spice, "run", runs)
+    deck = spice.with_step(DECK.format(stop="2n"), 6e-12)
+    assert spice.run_or_shorter_step(deck, "divider", tmp_path, 3e-12) == "sim_end = 2e-09\n"
+    assert runs.steps == ["6e-12", "3e-12"]
+    assert "running again at a 3 ps step" in capsys.readouterr().err
+
+
+def test_a_deck_at_the_shorter_step_or_with_another_error_fails_at_once(tmp_path, monkeypatch):
+    runs = FakeRuns("1e-12")
+    monkeypatch.setattr(spice, "run", runs)
+    with pytest.raises(spice.SimulationError):
+        spice.run_or_shorter_step(spice.with_step(DECK.format(stop="2n"), 3e-12), "divider", tmp_path, 3e-12)
+    assert runs.steps == ["3e-12"]
+    runs = FakeRuns("3e-12", line="Error on line 4: unknown model")
+    monkeypatch.setattr(spice, "run", runs)
+    with pytest.raises(spice.SimulationError):
+        spice.run_or_shorter_step(spice.with_step(DECK.format(stop="2n"), 6e-12), "divider", tmp_path, 3e-12)
+    assert runs.steps == ["6e-12"]
+
+
+def test_a_deck_that_stops_at_the_shorter_step_too_fails(tmp_path, monkeypatch):
+    runs = FakeRuns("1e-12")
+    monkeypatch.setattr(spice, "run", runs)
+    with pytest.raises(spice.SimulationError):
+        spice.run_or_shorter_step(spice.with_step(DECK.format(stop="2n"), 6e-12), "divider", tmp_path, 3e-12)
+    assert runs.steps == ["6e-12", "3e-12"]
+
+
+def test_with_step_sets_tmax_of_a_four_field_tran_line():
+    deck = DECK.format(stop="2n").replace(".tran 10p 2n\n", ".tran 1p 2n 0 4e-12\n")
+    assert spice.largest_step(deck) == pytest.approx(4e-12)
+    shorter = spice.with_step(deck, 3e-12)
+    assert ".tran 1p 2n 0 3e-12\n" in shorter and spice.largest_step(shorter) == pytest.approx(3e-12)
+    assert spice.largest_step(DECK.format(stop="2n").replace(".tran 10p", ".tran 1e-11")) == pytest.approx(10e-12)
+    # the benches write plain numbers, and a step with a unit suffix is not read
+    with pytest.raises(spice.SimulationError):
+        spice.largest_step(DECK.format(stop="2n"))
+    with pytest.raises(spice.SimulationError):
+        spice.largest_step(DECK.format(stop="2n").replace(".tran 10p 2n\n", ".tran 10p 2n 0\n"))
+    with pytest.raises(spice.SimulationError):
+        spice.largest_step(deck.replace("0 4e-12", "0 4ps"))
+
+
+def test_a_four_field_deck_that_stops_runs_again_at_the_shorter_tmax(tmp_path, monkeypatch):
+    steps = []
+
+    def run(deck, name, workdir, stop_time=None, timeout=None, niceness=None):
+        steps.append(spice.largest_step(deck))
+        if steps[-1] > 3.5e-12:
+            (workdir / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-09\n")
+            raise spice.SimulationError(f"{name}: stopped")
+        return "sim_end = 2e-09\n"
+
+    monkeypatch.setattr(spice, "run", run)
+    deck = DECK.format(stop="2n").replace(".tran 10p 2n\n", ".tran 1p 2n 0 4e-12\n")
+    spice.run_or_shorter_step(deck, "divider", tmp_path, 3e-12, stop_time=2e-9)
+    assert steps == pytest.approx([4e-12, 3e-12])

@@ -54,15 +54,13 @@ the lag's flight average in it (loop.lag_shares). The noise estimate also keeps 
 failed search keeps, as the logic does, so the model bench runs at the hot corner crossings. At 345
 MHz at ff with the 3.7 pF of the first attempt below, the model's small-signal gain of 0.31 and lag
 of 0.20 T (its run at 3.6 pF, scaled) put |H| at 0.53 against the transistors' 0.48, where a alone
-(0.22, no lag) gives 0.37, so the model now errs on the wide side. On the landed circuits (`.ci/run`
-on commit 6bc6943, schematic) the model's highest bandwidth is 0.120 f_ref at ff, 0.095 at tt and
-0.089 at ss, its lowest 15.8 MHz at ss, and the random jitter estimate at tt rose from 4.70 to 4.95
+(0.22, no lag) gives 0.37, so the model now errs on the wide side. With the 2.5 pF capacitor
+(`.ci/run` on commit 6bc6943, schematic) the model's highest bandwidth was 0.120 f_ref at ff, 0.095
+at tt and 0.089 at ss, its lowest 15.8 MHz at ss, and the random jitter estimate at tt rose from 4.70 to 4.95
 ps once it took the small-signal gain and the lag at the lock point.
 
 Attempts at the mend
 --------------------
-
-None of these is landed, and bandwidth_transistors and bandwidth_high stand in signoff/pending.
 
 1. Loop capacitor 3.6 and 3.7 pF in place of 2.5 pF. With 3.7 pF (commit 1524ee7, schematic, the
    transfer bench at ff and the model bench at tt, ss and at ff and 110 C run with `signoff sim` on
@@ -74,7 +72,7 @@ None of these is landed, and bandwidth_transistors and bandwidth_high stand in s
    and 0.35 at ff, against 0.05. Runs as long as the model's own settling (54, 70 and 56 cycles)
    settled, but the ripple bench at ss no longer settled in its seven cycles (the mean edge error
    moved by 1.34 ps between its two ripple periods), and `.ci/run` on commit 1524ee7 took 290.7
-   CPU-minutes against 240.
+   CPU-minutes against 240. This attempt was withdrawn at first, and is the one now built (below).
 2. 4.0 pF (the model bench on the same tree with the capacitor changed). The model's highest
    bandwidth at ff and 110 C fell to 0.089 f_ref, but the smallest a at ss fell to 0.094, under the
    loop_gain_low row's 0.1.
@@ -83,9 +81,40 @@ None of these is landed, and bandwidth_transistors and bandwidth_high stand in s
    fell from 18.8 to 16.6 ps, and the drift per ps of offset rose to 1.8 to 1.9 times Icp / C within
    5 ps of zero and was still 1.2 to 1.3 times at 20 ps, so the excess grew.
 
-The capacitor buys the small-signal bandwidth only with the large-signal gain, and the settling and
-ripple runs, sized for the old gain, then cost more than CI has. The mend that fits is a detector
-and pump whose small-signal gain is Icp, so that the capacitor can stay near 2.5 pF: a reset overlap
-long enough for the pulses to reach full swing, which the pump's offsets then pay for in mismatch,
-or switch drive that forms a 16 ps pulse fully. A pump current that rose less with temperature would
-narrow the spread too, but ss, the corner with the smallest gain, is hot as well.
+Fix
+---
+
+The loop capacitor is 3.7 pF. The capacitor buys the small-signal bandwidth only with the
+large-signal gain, so the benches that follow the loop from a start error are as long as the slower
+loop needs, and none of the rows that they judge is eased. The settling run is as long as the
+model's own settling from the window bottom at the corner. The ripple bench judges its two ripple
+periods from cycle 10 in place of cycle 7: at ss its start error of about 6 ps dies out by some 0.85
+a cycle, and from cycle 10 the mean edge error moved by 0.67 ps between the two periods, against at
+most 1 ps.
+
+On the circuits of commit 4542e69 (schematic, `signoff sim` at one corner each):
+
+- Transfer bench, |H| at f_ref / 10 at ff: 0.476 at -97 degrees in band 2 at 345 MHz, 0.666 at -89
+  degrees in band 3 at 320 MHz and 110 C, and 0.614 at -92 degrees in the same case at 0.665 V
+  (`TRANSFER_ALL=1 signoff sim signoff/shudlx.toml transfer --corner ff`, and `--at vdd=0.665`).
+- Model bench at the hot crossings: the highest bandwidth is 0.098 f_ref at ff, 0.735 V and 110 C
+  and 0.089 at ff, 0.665 V and 110 C, the lowest 18.1 and 18.0 MHz, a_min 0.146 and 0.161, and the
+  random jitter estimate 4.46 and 4.53 ps (`signoff sim signoff/shudlx.toml model --corner ff --at
+  temp=110`, and `--at vdd=0.665`). The band search fails at 30 and 15 of the 37 rates there, and
+  those crossings stand open under corner_crossings in signoff/pending.
+- Loop bench at ss: a settling run of 70 cycles locked at cycle 36 after 18 cycles with a flag,
+  with a static phase error of 1.87 ps and a tail drift of -0.032 ps a cycle.
+- Ripple bench at ss: 7.75 ps peak to peak on the rising edges, against 15 ps and the stretch of
+  8 ps.
+
+The longer runs cost CPU time in CI: `.ci/run` on a fresh clone of commit 4542e69 took 268.7
+CPU-minutes, against 240 (note on the loop bench's CI time, section "CI past 240 CPU-minutes with the
+3.7 pF capacitor"). A longer time step was tried first. At ss the ripple bench gave the same jitter
+within 0.1 ps at 3, 4 and 6 ps (7.75, 7.82 and 7.71 ps), and its closed-loop run took 328 s of
+ngspice CPU at 6 ps against 609 s at 3 ps. But at ff the lock-point deck stopped at 4, 5 and 6 ps
+(time step too small, trouble with node band0; at 6 ps also with band0 driven through 1 Ohm, loaded
+with 10 fF or with ITL4 at 60), at tt it stopped at 5 and 6 ps, the settling run's static error at ss
+moved by 0.27 ps at 4.5 ps and by 1.0 ps at 6 ps, and the transfer bench at ff and 110 C gave |H|
+0.642 at 4 ps against 0.666 at 3 ps, because the pump's small-signal gain moves with the step. Only
+the ripple bench, whose figures come from the line's edges, runs at 4 ps where its lock-point deck
+allows it.

@@ -59,7 +59,7 @@ computes the bandwidth rows from the transfer of both loops.
 ## Loop bandwidth
 
 The loop is a sampled first-order loop whose gain a = Icp Kd / C is set by the band's pump current,
-the line's delay gain at the lock point and the 2.5 pF loop capacitor. Three things put the
+the line's delay gain at the lock point and the 3.7 pF loop capacitor. Three things put the
 small-signal gain above that a, and the model's bandwidth rows take all of them. The detector's
 pulses at lock are only as wide as its reset overlap, and while a pulse grows to its full swing a
 few ps more width moves 1.35 to 1.45 times Icp per ps (model bench, on the pfdcp bench's detector and
@@ -70,10 +70,10 @@ bench reads that lag at 0.27 V and at vdd/2. The pump is biased by the PTAT sour
 band 3 at 320 MHz with its lock point low in the window. That hot case is where the loop is widest.
 The transfer bench runs the whole transistor top level at ff with 10 ps of reference phase
 modulation at f_ref/10, in band 3 at 320 MHz at 110 C, and its row holds |H| at f_ref/10 to
-1/sqrt(2) or less. Neither that row nor the model's highest
-bandwidth is met, and both stand in signoff/pending. A larger loop capacitor meets them but slows
-the large-signal loop past what the settling and ripple runs and CI's time allow (failure note
-"Loop bandwidth above a tenth of the reference at ff and 110 C").
+1/sqrt(2) or less. The capacitor is as large as the smallest a at ss (0.1 or more) allows, so it
+also slows the large-signal loop: the settling run is as long as the model's own settling from the
+window bottom at each corner, and the ripple bench judges from cycle 10 (failure note "Loop
+bandwidth above a tenth of the reference at ff and 110 C").
 
 The logic drives the pump's two controls. duty_zero holds vduty at its zero-skew level from reset and
 while the control bit duty_disable is set. duty_release lets the pump run once locked is set, and it
@@ -149,6 +149,7 @@ specification's rows that are not met, and the parts not built yet, are listed i
 | Slope of the line's crossing at each band's lock point, band 0 to band 3 | 1.14, 1.17, 0.93, 0.76 mV/ps | 0.87, 0.94, 0.79, 0.61 mV/ps | 1.22, 1.27, 1.14, 0.87 mV/ps | | schematic, line bench |
 | Pump up/down mismatch over the window, worst band | 0.13% | 0.94% | 0.10% | 5% | schematic, pump deck |
 | Pump current, band 0 to band 3 | 46.4 to 25.8 uA | 53.2 to 30.4 uA | 52.1 to 28.8 uA | | schematic, pump deck |
+| Pump Icp / ibias against 192 / weight, worst band | 2.76% | 3.56% | 2.36% | 10% | schematic, pump deck |
 | Wrong flag decisions, arming errors | 0 of 71, 0 of 5 | 0 of 71, 0 of 5 | 0 of 71, 0 of 5 | 0 | schematic, decode bench |
 | Decode gap from 1.3T to 2T with D_fall - D_rise of 0 and +-60 ps, arming delay over 1.5 t_cb | 0 of 24, 1.53 | 0 of 24, 1.62 | 0 of 24, 1.43 | 0, 1 or more | schematic, decode bench |
 | Level shifter duty error | -0.003% of T | -0.10% of T | -0.02% of T | 0.5% | schematic, cells bench |
@@ -199,8 +200,9 @@ The main job runs the loop bench at tt (after the block measurements of the mode
 prints its figures and redraws the lock plot. The bench follows the specification's two runs, because
 one transistor run long enough to settle takes over 30 minutes a corner. The settling run keeps the
 samplers, decode, detector, pump and filter on transistors (circuits/loop_core.sp) around a
-behavioural line that follows the model's tuning curve and the line bias's lag, and runs 44 cycles
-from the window bottom. The hold run is ten cycles of the whole transistor top level, started at the
+behavioural line that follows the model's tuning curve and the line bias's lag, and runs from the
+window bottom for as many cycles as the model takes to settle from there at the corner (44 at least),
+a whole drift window past the cycle from which its drift stays under 0.05 ps a cycle. The hold run is ten cycles of the whole transistor top level, started at the
 lock point of both loops that short open-loop runs find on transistors (vcntl for D_rise = T, then
 vduty for D_fall = T), with the duty loop released and a 0.05T reference step after three cycles in
 lock. Figures of the settling run start with settle_ and those of the hold run with hold_.
