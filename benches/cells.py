@@ -12,8 +12,9 @@ from shudlx import measure, spice  # noqa: E402
 
 T = 2.5e-9
 EDGE = 20e-12
-# A 2 ps step gave every figure of the three cell benches at tt, ss and ff within 0.11 ps (the
-# reference buffer's skew, 1.33 against 1.42 ps at tt) or 0.001% of T of a 1 ps step, in half the time.
+# A 2 ps step gave every figure of the three cell benches at tt, ss and ff within 0.12 ps (the
+# reference buffer's delay and skew, 1.33 against 1.42 ps of skew at tt) or 0.001% of T of a 1 ps
+# step, in half the time.
 MAX_STEP = 2e-12
 DRIVE_OHMS = 300
 CLOCK_OHMS = 1e3

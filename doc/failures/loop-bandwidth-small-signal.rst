@@ -108,13 +108,11 @@ On the circuits of commit 4542e69 (schematic, `signoff sim` at one corner each):
   8 ps.
 
 The longer runs cost CPU time in CI: `.ci/run` on a fresh clone of commit 4542e69 took 268.7
-CPU-minutes, against 240 (note on the loop bench's CI time, section "CI past 240 CPU-minutes with the
-3.7 pF capacitor"). A longer time step was tried first. At ss the ripple bench gave the same jitter
-within 0.1 ps at 3, 4 and 6 ps (7.75, 7.82 and 7.71 ps), and its closed-loop run took 328 s of
-ngspice CPU at 6 ps against 609 s at 3 ps. But at ff the lock-point deck stopped at 4, 5 and 6 ps
-(time step too small, trouble with node band0; at 6 ps also with band0 driven through 1 Ohm, loaded
-with 10 fF or with ITL4 at 60), at tt it stopped at 5 and 6 ps, the settling run's static error at ss
-moved by 0.27 ps at 4.5 ps and by 1.0 ps at 6 ps, and the transfer bench at ff and 110 C gave |H|
-0.642 at 4 ps against 0.666 at 3 ps, because the pump's small-signal gain moves with the step. Only
-the ripple bench, whose figures come from the line's edges, runs at 4 ps where its lock-point deck
-allows it.
+CPU-minutes, against 240. The note on the loop bench's CI time (section "CI past 240 CPU-minutes with
+the 3.7 pF capacitor") lists what pays for them. The loop and transfer benches keep their 3 ps step:
+the settling run's static error at ss moved by 0.27 ps at 4.5 ps and by 1.0 ps at 6 ps, and the
+transfer bench at ff and 110 C gave |H| 0.642 at 4 ps against 0.666 at 3 ps, because the pump's
+small-signal gain moves with the step. At ss the ripple bench gave the same jitter within 0.1 ps at
+3, 4 and 6 ps (7.75, 7.82 and 7.71 ps), but at ff the lock-point deck of the whole top level stopped
+at 4, 5 and 6 ps (time step too small, trouble with node band0; at 6 ps also with band0 driven
+through 1 Ohm, loaded with 10 fF or with ITL4 at 60), and at tt at 5 and 6 ps.

@@ -195,3 +195,48 @@ The flow bench takes the control logic through the stock OpenROAD flow on one co
 routed layout at the slow and fast corners. In `.ci/run` on a fresh clone of commit 549218f it took
 3.1 CPU-minutes, and its planted fault (a crossing bound written in ns) 3.5 more. That run took
 197.6 CPU-minutes and 57 minutes on 8 cores in all, within the spread of the run on commit 42f42f8.
+
+
+CI past 240 CPU-minutes with the 3.7 pF capacitor
+-------------------------------------------------
+
+With the loop capacitor at 3.7 pF (failure note "Loop bandwidth above a tenth of the reference at ff
+and 110 C") the settling run lasts 54, 70 and 56 cycles at tt, ss and ff in place of 44, and the
+ripple bench judges from cycle 10 in place of 7. `.ci/run` on a fresh clone of commit 4542e69 took
+268.7 CPU-minutes. By the ngspice CPU that each bench logs over tt, ss and ff, the loop took 59.2,
+the ripple 40.2, the line 32.0, mismatch 31.4, decode 27.3, the model 16.1, pfdcp 13.2, the
+transfer bench 8.8 (ff alone) and the three cell benches 7.4, and the faults 16.5, of which the
+pump_band_weights fault, which reran the model bench at three corners to trip loop_gain_low, took
+13.4.
+
+The cuts, each checked against that run:
+
+- The pump deck prints each band's Icp over the PTAT bias current that feeds it, against 192 /
+  weight with the architecture's weights typed in (2.8, 3.6 and 2.4% off at tt, ss and ff, worst
+  band), and its row pump_band_ratio holds that within 10%. The pump_band_weights fault trips it
+  (47.9% at ss) at the pump deck's cost. loop_gain_low is still judged in every run.
+- The ripple bench runs at 4 ps where its lock-point deck allows it: 4.40 against 4.51 ps of jitter
+  at tt, 7.82 against 7.75 ps at ss, with the closed-loop run in about 80% of the time. At ff the
+  lock-point deck stops at 4 ps, and both decks run at 3 ps.
+- The decode bench runs at 4 ps: at tt and ss every decision came out as at 3 ps and the arming
+  margin within 0.006, in 70% of the time. At ff its decks stop at 4 ps, the first after 5 s, and
+  once one has stopped the others start at 3 ps.
+- The cell benches run at 2 ps in place of 1 ps: every figure at tt, ss and ff within 0.12 ps (the
+  reference buffer's delay and skew) or 0.001% of T, in half the time.
+
+A longer step did not pay elsewhere. The loop bench's lock-point and hold decks at 4 ps took 5 to
+16% less time at tt and ss, and its settling run 10% less at tt, while the settling run's static
+error moved by 0.27 ps at 4.5 ps and its deck stopped at ff after 95 s. The transfer bench's |H| moved
+from 0.666 to 0.642 at 4 ps. The mismatch bench at 6 ps took about 11% less time per deck at tt and
+ran into its step fallbacks at ff.
+
+With these, `.ci/run` on a fresh clone of commit e2a4e50 (empty HOME) ended SIGNOFF OPEN with only
+the rows of signoff/pending failing and every planted fault caught, in 71 minutes and 273.9
+CPU-minutes, against 240. The faults took 2.4 CPU-minutes of ngspice in place of 16.5, the ripple
+bench 35.3 in place of 40.2, decode 25.0 in place of 27.3 and the cell benches 4.6 in place of 7.4.
+But decks that had not changed took more CPU than in the run on commit 4542e69: the loop bench's
+settling deck at tt 669 s against 532 s and its hold deck 439 s against 346 s, the loop 72.6
+CPU-minutes in place of 59.2, the line 40.6 in place of 32.0 and pfdcp 16.4 in place of 13.2, with
+four benches at once in both runs, while the model bench took 14.4 in place of 16.1. Taken against
+the run on commit 4542e69 deck for deck, the cuts come to about 27 CPU-minutes, which would put
+that run near 241. The limit is not met, and it stands in signoff/pending as ci_cpu_time.

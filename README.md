@@ -105,27 +105,27 @@ specification's rows that are not met, and the parts not built yet, are listed i
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
-| Settling run from the window bottom at 400 MHz: lock cycle, cycles with a flag | 17, 11 (band 1) | 17, 13 (band 2) | 16, 12 (band 2) | locks, 1 or more | settling run: transistor loop core, behavioural line |
-| Static phase error of phase 9, drift of the fitted tail | 1.77 ps, 0.017 ps a cycle | 1.90 ps, -0.029 ps a cycle | 0.75 ps, 0.003 ps a cycle | 10 ps, 0.05 ps a cycle | settling run |
-| Hold run from the lock point of both loops: worst error of the three cycles in lock, nine output edges every cycle, correction of the right sign | 2.9 ps, yes, yes | 4.7 ps, yes, yes | 0.8 ps, yes, yes | 1% of T, yes, yes | schematic, hold run |
-| Hold run: worst D_fall - T of the same three cycles, duty loop released | 0.52 ps | 4.99 ps | 0.12 ps | | schematic, hold run |
-| Model against transistors after a 0.05T phase step | 2.6% | 4.1% | 3.2% | 20% | schematic and model, hold run |
+| Settling run from the window bottom at 400 MHz, as long as the model's settling at the corner: lock cycle, cycles with a flag | 25, 15 (band 1) | 36, 18 (band 2) | 29, 17 (band 2) | locks, 1 or more | settling run: transistor loop core, behavioural line |
+| Static phase error of phase 9, drift of the fitted tail | 1.73 ps, -0.014 ps a cycle | 1.87 ps, -0.032 ps a cycle | 0.78 ps, -0.016 ps a cycle | 10 ps, 0.05 ps a cycle | settling run |
+| Hold run from the lock point of both loops: worst error of the three cycles in lock, nine output edges every cycle, correction of the right sign | 3.2 ps, yes, yes | 5.4 ps, yes, yes | 1.1 ps, yes, yes | 1% of T, yes, yes | schematic, hold run |
+| Hold run: worst D_fall - T of the same three cycles, duty loop released | 0.66 ps | 3.99 ps | 0.28 ps |  | schematic, hold run |
+| Model against transistors after a 0.05T phase step | 2.6% | 4.1% | 1.6% | 20% | schematic and model, hold run |
 | Power at 3.6 GHz, buffers and 30 fF spines included | 1.18 mW | 0.94 mW | 1.68 mW | 12 mW at tt | schematic, hold run |
-| Loop gain a over 320 to 500 MHz | 0.19 to 0.26 | 0.15 to 0.25 | 0.21 to 0.32 | 0.1 to 0.456 | model, model bench |
-| Duty loop gain a_d over 320 to 500 MHz | 0.008 to 0.012 | 0.007 to 0.010 | 0.011 to 0.016 | | model, model bench |
-| Small-signal loop gain, largest (a times the pump's small-signal share) | 0.37 | 0.34 | 0.46 | | model, model bench |
-| Lowest bandwidth, coupled loops, small-signal gain and lag at the lock point | 22.0 MHz | 15.8 MHz | 23.2 MHz | 5 MHz or more | model, model bench |
-| Highest bandwidth over Fref, the same | 0.095 | 0.089 | 0.120 (pending) | 0.1 or less | model, model bench |
-| Transistor loop's abs(H) at Fref/10 under 10 ps of reference phase modulation, band 2 at 345 MHz and band 3 at 320 MHz and 110 C | | | 0.70, 0.93 (pending) | 0.707 | schematic, transfer bench (both cases in CI on 6bc6943) |
+| Loop gain a over 320 to 500 MHz | 0.127 to 0.174 | 0.102 to 0.167 | 0.144 to 0.215 | 0.1 to 0.456 | model, model bench |
+| Duty loop gain a_d over 320 to 500 MHz | 0.008 to 0.012 | 0.007 to 0.010 | 0.011 to 0.016 |  | model, model bench |
+| Small-signal loop gain, largest (a times the pump's small-signal share) | 0.25 | 0.23 | 0.31 |  | model, model bench |
+| Lowest bandwidth, coupled loops, small-signal gain and lag at the lock point | 13.3 MHz | 9.5 MHz | 13.9 MHz | 5 MHz or more | model, model bench |
+| Highest bandwidth over Fref, the same | 0.057 | 0.054 | 0.072 | 0.1 or less | model, model bench |
+| Transistor loop's abs(H) at Fref/10 under 10 ps of reference phase modulation, band 3 at 320 MHz and 110 C, and band 2 at 345 MHz |  |  | 0.666, 0.476 | 0.707 | schematic, transfer bench (the 345 MHz case with `make transfer`) |
 | Rates from 320 to 500 MHz that do not lock | 0 of 37 | 0 of 37 | 0 of 37 | 0 | model, model bench |
-| Lock from two periods, worst rate | 20 cycles | 21 cycles | 20 cycles | 150 | model, model bench |
-| Lock from the longest delay, worst rate | 22 cycles | 23 cycles | 20 cycles | 150 | model, model bench |
-| Lock with the override off, from the preset | 12 cycles | 15 cycles | 11 cycles | 100 | model, model bench |
-| Relock after four missing pulses (stretch) | 14 cycles | 15 cycles | 21 cycles | 150 | model, model bench |
-| Duty loop settling after release, from 100 ps of line duty error, worst rate | 107 cycles | 126 cycles | 78 cycles | 200 | model, model bench |
-| Change of D_fall - D_rise from before four missing pulses, from the relock to the end, worst rate | 6.55 ps | 7.51 ps (pending) | 6.04 ps | 7 ps | model, model bench |
+| Lock from two periods, worst rate | 35 cycles | 34 cycles | 29 cycles | 150 | model, model bench |
+| Lock from the longest delay, worst rate | 39 cycles | 41 cycles | 34 cycles | 150 | model, model bench |
+| Lock with the override off, from the preset | 19 cycles | 23 cycles | 17 cycles | 100 | model, model bench |
+| Relock after four missing pulses (stretch) | 26 cycles | 30 cycles | 25 cycles | 150 | model, model bench |
+| Duty loop settling after release, from 100 ps of line duty error, worst rate | 107 cycles | 125 cycles | 77 cycles | 200 | model, model bench |
+| Change of D_fall - D_rise from before four missing pulses, from the relock to the end, worst rate | 6.93 ps | 7.59 ps (pending) | 6.34 ps | 7 ps | model, model bench |
 | The same at 400 MHz on the whole transistor top level, logic in RTL | 14.89 ps (pending) | | | 7 ps | schematic, `make relock` |
-| Override step per cycle, worst each way | 0.002T to 0.15T | 0.005T to 0.13T | 0.001T to 0.21T | 0.03T to 0.12T | model, model bench (pending) |
+| Override step per cycle, worst each way | 0.0009T to 0.10T | 0.0031T to 0.09T | 0.0003T to 0.14T | 0.03T to 0.12T | model, model bench (pending) |
 | Shortest line delay (band 0, vcntl at vdd - 0.15 V) | 0.77 ns | 0.92 ns | 0.65 ns | 2.0 ns or less | schematic, line bench |
 | Longest line delay (band 3 at 320 MHz, window bottom) | 5.70 ns | 5.42 ns | 5.59 ns | 3.125 ns or more | schematic, line bench |
 | Worst band overlap | 230% | 160% | 266% | 8% or more | schematic, line bench |
@@ -141,9 +141,9 @@ specification's rows that are not met, and the parts not built yet, are listed i
 | Routed logic: worst setup and hold slack over the slow and fast Liberty corners with a 5% derate | 0.040 ns (slow), 0.015 ns (slow) | | | 0 or more | routed layout of the logic, flow bench |
 | Detector and pump offset, worst of 20 seeds and the window | 4.9 ps | 7.0 ps | 4.2 ps | 10 ps | schematic, pfdcp bench |
 | Duty detector and duty pump offset, worst of 20 seeds and the knob's range | 4.1 ps | 4.4 ps | 3.8 ps | 7 ps | schematic, pfdcp bench |
-| 9x rising edge jitter, peak to peak, with 10 mV peak to peak of 50 MHz on the supply and the duty loop at zero, 345 MHz | 4.47 ps | 6.91 ps | 2.29 ps | 15 ps (stretch 8 ps) | schematic, ripple bench |
-| The same on the falling edges, which the row does not judge | 5.39 ps | 9.73 ps | 2.70 ps | | schematic, ripple bench |
-| Random jitter from 100 kHz to 200 MHz at 3.6 GHz, an estimate from .noise and the stage ISF | 4.95 ps | 4.36 ps | 3.85 ps | 5 ps | model, model bench |
+| 9x rising edge jitter, peak to peak, with 10 mV peak to peak of 50 MHz on the supply and the duty loop at zero, 345 MHz | 4.40 ps | 7.82 ps | 2.58 ps | 15 ps (stretch 8 ps) | schematic, ripple bench |
+| The same on the falling edges, which the row does not judge | 5.32 ps | 10.90 ps | 2.91 ps |  | schematic, ripple bench |
+| Random jitter from 100 kHz to 200 MHz at 3.6 GHz, an estimate from .noise and the stage ISF | 4.65 ps | 4.14 ps | 3.63 ps | 5 ps | model, model bench |
 | Worst 9x period against the mean under mismatch, ten seeds, both wraps held | 19.0% | 78.2% (one seed loses a toggle) | 13.5% | 8% (pending) | schematic, mismatch bench |
 | Rising and falling wrap, rms against nominal under mismatch | 8.50, 8.63 ps | 9.97, 8.60 ps | 8.68, 8.30 ps | 4.2 ps (architecture) | schematic, mismatch bench |
 | Slope of the line's crossing at each band's lock point, band 0 to band 3 | 1.14, 1.17, 0.93, 0.76 mV/ps | 0.87, 0.94, 0.79, 0.61 mV/ps | 1.22, 1.27, 1.14, 0.87 mV/ps | | schematic, line bench |
@@ -151,16 +151,19 @@ specification's rows that are not met, and the parts not built yet, are listed i
 | Pump current, band 0 to band 3 | 46.4 to 25.8 uA | 53.2 to 30.4 uA | 52.1 to 28.8 uA | | schematic, pump deck |
 | Pump Icp / ibias against 192 / weight, worst band | 2.76% | 3.56% | 2.36% | 10% | schematic, pump deck |
 | Wrong flag decisions, arming errors | 0 of 71, 0 of 5 | 0 of 71, 0 of 5 | 0 of 71, 0 of 5 | 0 | schematic, decode bench |
-| Decode gap from 1.3T to 2T with D_fall - D_rise of 0 and +-60 ps, arming delay over 1.5 t_cb | 0 of 24, 1.53 | 0 of 24, 1.62 | 0 of 24, 1.43 | 0, 1 or more | schematic, decode bench |
-| Level shifter duty error | -0.003% of T | -0.10% of T | -0.02% of T | 0.5% | schematic, cells bench |
-| Reference buffer skew | 1.42 ps | 1.29 ps | 1.29 ps | 3 ps | schematic, refbuf bench |
+| Decode gap from 1.3T to 2T with D_fall - D_rise of 0 and +-60 ps, arming delay over 1.5 t_cb | 0 of 24, 1.52 | 0 of 24, 1.61 | 0 of 24, 1.43 | 0, 1 or more | schematic, decode bench |
+| Level shifter duty error | -0.003% of T | -0.101% of T | -0.019% of T | 0.5% | schematic, cells bench |
+| Reference buffer skew | 1.33 ps | 1.18 ps | 1.23 ps | 3 ps | schematic, refbuf bench |
 
 Every figure in the table comes from `.ci/run` on a fresh clone of commit cbd01f6 (22 December
 2026), which ended SIGNOFF OPEN with only the rows of signoff/pending failing, except the rows of
-the relock, the ripple bench, the mismatch bench and the crossing slope, which come from `.ci/run`
-on a fresh clone of commit 38ae551, the bandwidth rows, the small-signal gain, the transfer bench
-and the random jitter, which come from `.ci/run` on a fresh clone of commit 6bc6943, and the relock
-on transistors, which comes from `make relock` on
+the mismatch bench and the crossing slope, which come from `.ci/run`
+on a fresh clone of commit 38ae551, the rows of the settling and hold runs, the model bench, the
+transfer bench, the ripple bench, the pump's mirror ratio, the decode bench and the three cell
+benches, which come from `.ci/run` on a fresh clone of commit e2a4e50 with the 3.7 pF loop
+capacitor (the transfer bench's case at 345 MHz from `TRANSFER_ALL=1 signoff sim
+signoff/shudlx.toml transfer --corner ff` on the circuits of commit 4542e69, which are the same),
+and the relock on transistors, which comes from `make relock` on
 commit 3af105f (note "Relock after missing reference pulses"). The two rows of the
 routed logic come from `.ci/run` on a fresh clone of commit 549218f, which ended the same way; the
 flow bench is run once, and its slow and fast figures are the Liberty corners of the stock flow
@@ -171,7 +174,8 @@ reaches 21.4%. The full search at ss ran every one of its thirty seeds (same not
 before its first release (failure note "Supply ripple through the duty pump's zero level"). It runs at 345 MHz, in the
 band that its own search chooses there (band 2 at every corner), because over 320 to 500 MHz that is
 where the model bench finds the highest loop gain a of the three corners (0.319 at ff, against 0.222
-at tt and 0.238 at ss at the same rate), so the ripple rows are judged where the loop passes the
+at tt and 0.238 at ss at the same rate, on commit f3549c6 with the 2.5 pF capacitor, which scales
+every a alike), so the ripple rows are judged where the loop passes the
 most of the 50 MHz ripple (design review, case N6). A second run at 400 MHz would not fit CI's CPU
 time.
 
@@ -180,9 +184,9 @@ transistors and the line is behavioural. The hold run's first three edges after 
 come 15, 5 and 1 ps early at a held vcntl (tt), so its ten cycles give no settled static error; they
 show the error staying inside the lock band.
 
-The lock transient of the loop bench's settling run at tt in that CI run, drawn by scripts/plot_lock.py
-from the bench's settle.csv, and the tuning curves of the line bench at tt, ss and ff in the same run,
-drawn by scripts/plot_tuning.py:
+The lock transient of the loop bench's settling run at tt in the CI run on commit e2a4e50, drawn by
+scripts/plot_lock.py from the bench's settle.csv, and the tuning curves of the line bench at tt, ss
+and ff in the CI run on commit cbd01f6, drawn by scripts/plot_tuning.py:
 
 ![lock transient](doc/lock_transient.png)
 
@@ -190,7 +194,7 @@ drawn by scripts/plot_tuning.py:
 
 The phase noise of the 3.6 GHz output by source at tt, the corner with the most random jitter, is an
 estimate from .noise at the stage's bias points and its ISF, not a simulated noise. It is drawn by
-scripts/plot_noise.py from the model bench's phase_noise.csv in the CI run on commit 6bc6943:
+scripts/plot_noise.py from the model bench's phase_noise.csv in the CI run on commit e2a4e50:
 
 ![phase noise by source](doc/phase_noise.png)
 
@@ -215,9 +219,11 @@ make loop
 ```
 
 The simulation steps are as long as each bench's figures allow, because CI runs every bench at three
-corners. The line bench and the model's tuning chains run at 8 ps, the loop and decode benches at 3 ps,
-and the pfdcp bench, whose offsets move at longer steps, at 1.9 ps. Each bench's log gives the CPU
-time of every ngspice run.
+corners. The line bench and the model's tuning chains run at 8 ps, the ripple and decode benches at
+4 ps where their decks allow it and at 3 ps where they stop at 4 ps (ff), the loop and transfer
+benches at 3 ps, because the pump's small-signal gain and the settling run's static error move at
+longer steps, the cell benches at 2 ps, and the pfdcp bench, whose offsets move at longer steps, at
+1.9 ps. Each bench's log gives the CPU time of every ngspice run.
 
 The tests, which CI runs (`.ci/run` installs make if needed, checks for the tools and calls this):
 
@@ -228,8 +234,10 @@ make test
 It installs its Python packages, runs the pytest suite, then `signoff run signoff/shudlx.toml` over
 every bench at the tt, ss and ff corners and the flow bench once, with the planted faults, and prints signoff/pending, the list
 of what is not met or not built yet. `.ci/run` ends with the CPU time of the whole run, because a
-later machine may have only two cores. On a fresh clone of commit 38ae551 it took 64 minutes and
-216.4 CPU-minutes on eight cores, against at most 240. Each bench runs one deck at a time on the
+later machine may have only two cores. On a fresh clone of commit e2a4e50 it took 71 minutes and
+273.9 CPU-minutes on eight cores, against at most 240, so CI's CPU limit is not met and stands in
+signoff/pending (ci_cpu_time; note on the loop bench's CI time, section "CI past 240 CPU-minutes
+with the 3.7 pF capacitor"). Each bench runs one deck at a time on the
 core that signoff gives it, and signoff runs four benches at once (`make test SIGNOFF_CORES=N` sets
 another count), because past four simulations at once each takes 45 to 50% more CPU time on this
 machine (failure note on the loop bench's CI time, section "Simulations side by side"). `make model`,
