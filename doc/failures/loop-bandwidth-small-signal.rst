@@ -97,6 +97,8 @@ On the circuits of commit 4542e69 (schematic, `signoff sim` at one corner each):
 - Transfer bench, |H| at f_ref / 10 at ff: 0.476 at -97 degrees in band 2 at 345 MHz, 0.666 at -89
   degrees in band 3 at 320 MHz and 110 C, and 0.614 at -92 degrees in the same case at 0.665 V
   (`TRANSFER_ALL=1 signoff sim signoff/shudlx.toml transfer --corner ff`, and `--at vdd=0.665`).
+  The cases of `make transfer` at tt (400 MHz, band 1) and ss (335 MHz, band 2) were not run with
+  3.7 pF.
 - Model bench at the hot crossings: the highest bandwidth is 0.098 f_ref at ff, 0.735 V and 110 C
   and 0.089 at ff, 0.665 V and 110 C, the lowest 18.1 and 18.0 MHz, a_min 0.146 and 0.161, and the
   random jitter estimate 4.46 and 4.53 ps (`signoff sim signoff/shudlx.toml model --corner ff --at
